@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PFD and pump bench"""
 
+import resource
 import sys
 import time
 from pathlib import Path
@@ -36,6 +37,10 @@ def main():
         print(f"pump: {hertz / 1e9:.1f} GHz in band {channel.band}, {channel.gain / 1e6:.1f} MHz/V toward "
               f"{channel.tap:.3f} V, lock at {channel.vlock:.3f} V, vtune load {channel.vtune_load.farad * 1e12:.3f} pF,"
               f" code {code}", flush=True)
+
+    # lock offset alone in a mismatch sample
+    if corner.seed:
+        return sample(corner, pump, channels, started)
 
     # currents across the window, hold leakage
     low, high = corner.window
@@ -84,9 +89,39 @@ def main():
     switch = pump.switch_stress
     print(f"# thin-oxide dn switches: worst {switch.volts:.4f} V, {switch.device} {switch.pair} in run {switch.run}")
     print(f"dn_switch_stress_v = {switch.volts:.4f}")
-    print(f"pump: {pump.runs} runs, {pump.cpu_s:.0f} s of simulator CPU, {time.time() - started:.0f} s in all",
-          flush=True)
+    report_cpu(pump, started)
     return 0
+
+
+def sample(corner, pump, channels, started):
+    """Lock offset at every channel of a mismatch sample, the only figure that its row judges.
+
+    The channels share one run with the middle channel's vtune load, which moves the ripple and not the
+    charge per cycle.
+    """
+    middle = channels[len(channels) // 2][0]
+    locks = pump.lock_offsets([dict(code=code, vctrl=channel.vlock) for channel, code in channels],
+                              middle.vtune_load, name="lock_channels")
+    if not any(pump.draws.values()):
+        raise MeasureError(f"no threshold shift was drawn for {', '.join(pump.draws)}, which does not fit a run "
+                           "with mismatch")
+    print("# threshold shifts drawn for " + ", ".join(f"{device} {value * 1e3:.3f} mV"
+                                                     for device, value in pump.draws.items()))
+    print(f"# pump bench at {corner.name}, mismatch sample {corner.seed}: lock offset alone, at the trim code for "
+          f"the sample's own oscillator gain, vtune loaded as at {middle.hertz / 1e9:.1f} GHz "
+          f"({middle.vtune_load.farad * 1e12:.3f} pF)")
+    for (channel, code), lock in zip(channels, locks):
+        print(f"# {channel.hertz / 1e9:.1f} GHz: band {channel.band}, gain {channel.gain / 1e6:.1f} MHz/V, code "
+              f"{code}, vctrl {lock.vctrl:.3f} V, slope {lock.slope * 1e6:.0f} uA")
+        print(f"lock_offset_ns = {lock.offset * 1e9:.4f}")
+    report_cpu(pump, started)
+    return 0
+
+
+def report_cpu(pump, started):
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"pump: {pump.runs} runs, {pump.cpu_s:.0f} s of simulator CPU and {own.ru_utime + own.ru_stime:.0f} s of "
+          f"its own, {time.time() - started:.0f} s in all", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
 """Pump measurement tests"""
 
 import math
+import re
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -125,6 +128,16 @@ def test_ripple_of_a_known_tone_under_drift():
     assert found == pytest.approx(2e-3, rel=0.02)
     doubled = pm.ripple(wave(time, vtune=1.2 + 2 * tone), "vtune", 1e-9, 1e-9 + 2 * PERIOD)
     assert doubled == pytest.approx(4e-3, rel=0.02)
+
+
+def test_ripple_over_a_single_cycle():
+    print("ripple: the same tone and ramp over one cycle, as the lock run reads its last cycle")
+    time = np.linspace(0, 8e-9, 8001)
+    tone = 2e-3 * np.cos(2 * np.pi * pm.REFERENCE_HZ * time + 0.4)
+    value = 1.2 + 20e6 * time + tone + 1e-3 * np.sin(4 * np.pi * pm.REFERENCE_HZ * time)
+    assert pm.ripple(wave(time, vtune=value), "vtune", 4e-9, 4e-9 + PERIOD) == pytest.approx(2e-3, rel=0.02)
+    halved = pm.ripple(wave(time, vtune=1.2 + 0.5 * tone), "vtune", 4e-9, 4e-9 + PERIOD)
+    assert halved == pytest.approx(1e-3, rel=0.02)
 
 
 def test_ripple_refuses_a_window_of_part_cycles():
@@ -339,3 +352,120 @@ def test_hold_refuses_a_block_without_a_level():
     print("hold: a block with no vctrl is refused")
     with pytest.raises(pm.MeasureError, match="no vctrl"):
         pm.hold_times([dict(vctrl=1.25), dict(code=33)], pm.CURVE_PRESET_S)
+
+
+# simulator runs and their own CPU
+BUSY = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end:\n    pass\n"
+
+
+def test_run_counts_its_own_child_alone(tmp_path):
+    print("run: a child busy 0.3 s after a 1 s sleep, while another busy 0.5 s ends beside it in a thread")
+    script = "import time\ntime.sleep(1.0)\n" + BUSY.format(seconds=0.3) + "print('done')\nraise SystemExit(3)\n"
+    beside = threading.Thread(target=subprocess.run, args=([sys.executable, "-c", BUSY.format(seconds=0.5)],))
+    beside.start()
+    code, cpu, log = pm.run_counted([sys.executable, "-c", script], tmp_path, tmp_path / "run.log")
+    beside.join()
+    assert code == 3
+    assert 0.25 < cpu < 0.6
+    assert "done" in log and (tmp_path / "run.log").read_text() == log
+
+
+def test_run_refuses_a_child_past_its_time(tmp_path):
+    print("run: a child that sleeps past its time-out is stopped and refused")
+    with pytest.raises(pm.MeasureError, match="ran past"):
+        pm.run_counted(["sleep", "5"], tmp_path, tmp_path / "run.log", timeout=0.3)
+
+
+# oscillator runs
+class FakeSupplies:
+    vdd, vcc = VDD, 2.5
+
+
+def tune_steps(lines):
+    body = next(line for line in lines if line.startswith("vtune_src"))
+    numbers = [float(value) for value in re.findall(pm.NUMBER, body.split("pwl(")[1])]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    return [(earlier[0], later[1]) for earlier, later in zip(points, points[1:]) if later[1] != earlier[1]]
+
+
+def test_oscillator_steps_at_start_when_its_first_level_is_not_counted():
+    print("oscillator: vmid to 0.9375 V, stepping after the count or at the start")
+    oscillator = pm.OscillatorMeasure.__new__(pm.OscillatorMeasure)
+    oscillator.corner = FakeSupplies()
+    counted, stop = oscillator._circuit(4, [1.25, 0.9375], 1.6e-9)
+    assert tune_steps(counted) == [(pytest.approx(2.2e-9), 0.9375)]
+    assert stop == pytest.approx(2.2e-9 + pm.OSCILLATOR_SETTLE_S + pm.OSCILLATOR_COUNT_S)
+    skipped, stop = oscillator._circuit(4, [1.25, 0.9375], 1.6e-9, first_counted=False)
+    assert tune_steps(skipped) == [(pytest.approx(1.6e-9), 0.9375)]
+    assert stop == pytest.approx(1.6e-9 + pm.OSCILLATOR_SETTLE_S + pm.OSCILLATOR_COUNT_S)
+
+
+def test_oscillator_refuses_a_lone_uncounted_level():
+    print("oscillator: one level that is not counted is refused")
+    oscillator = pm.OscillatorMeasure.__new__(pm.OscillatorMeasure)
+    oscillator.corner = FakeSupplies()
+    oscillator.cache = {}
+    with pytest.raises(pm.MeasureError, match="second one"):
+        oscillator.frequencies(4, [1.25], first_counted=False)
+
+
+# lock offset from a pulsed run
+def fake_lock_runs(session, zeros, slope=0.33e-3):
+    """Give session a pulsed run whose cycles carry slope times the phase less the block's zero (keyed by
+    code), and log the delays of each run's blocks."""
+    asked = []
+
+    def pulsed(name, blocks, vtune_load, preset=pm.PRESET_S):
+        asked.append([list(block["delays"]) for block in blocks])
+        results, windows, begin = [], [], 1e-9
+        for block in blocks:
+            zero = zeros[block["code"]]
+            results.append([pm.Cycle(delay, slope * (delay - zero), delay + 0.4e-9, 0.4e-9)
+                            for delay in block["delays"]])
+            windows.append([(begin + index * PERIOD, begin + (index + 1) * PERIOD)
+                            for index in range(len(block["delays"]))])
+            begin = windows[-1][-1][1] + 5e-9
+        time = np.linspace(0, begin, 40001)
+        vtune = 1.0 + 3e-3 * np.cos(2 * np.pi * pm.REFERENCE_HZ * time)
+        return results, wave(time, vtune=vtune), windows
+
+    session.pulsed = pulsed
+    return asked
+
+
+def test_lock_offset_without_currents_guesses_the_nominal_ratio():
+    print("lock: a zero at 0.64 ns found from the 3/16 guess, with no terms")
+    session = measure()
+    asked = fake_lock_runs(session, {36: 0.64e-9})
+    found = session.lock_offset(36, 0.95, None)
+    centre = 3 / 16 * PERIOD + pm.INJECTION_GUESS_S
+    assert asked == [[[centre - pm.SPAN_S] * pm.LOCK_CYCLES_BELOW + [centre + pm.SPAN_S] * pm.LOCK_CYCLES_ABOVE]]
+    assert found.offset == pytest.approx(0.64e-9, abs=1e-14)
+    assert found.slope == pytest.approx(0.33e-3)
+    assert found.ripple == pytest.approx(3e-3, rel=0.02)
+    assert found.ratio_period is None and found.up is None
+
+
+def test_lock_offset_takes_a_far_zero_again_and_refuses_one_that_stays_far():
+    print("lock: a zero at 1.0 ns is taken again around its estimate; a falling charge is refused")
+    session = measure()
+    asked = fake_lock_runs(session, {36: 1.0e-9})
+    found = session.lock_offset(36, 0.95, None)
+    assert len(asked) == 2 and asked[1][0][0] == pytest.approx(1.0e-9 - pm.SPAN_S)
+    assert found.offset == pytest.approx(1.0e-9, abs=1e-14)
+    fake_lock_runs(session, {36: 0.64e-9}, slope=-0.33e-3)
+    with pytest.raises(pm.MeasureError, match="does not rise"):
+        session.lock_offset(36, 0.95, None)
+
+
+def test_lock_offsets_share_a_run_and_take_again_only_the_far_one():
+    print("lock: three points in one run, zeros 0.60, 0.95 and 0.66 ns; only the second is run again")
+    session = measure()
+    asked = fake_lock_runs(session, {35: 0.60e-9, 36: 0.95e-9, 37: 0.66e-9})
+    points = [dict(code=35, vctrl=1.37), dict(code=36, vctrl=0.95), dict(code=37, vctrl=1.19)]
+    found = session.lock_offsets(points, None)
+    assert [len(run) for run in asked] == [3, 1]
+    assert [lock.offset for lock in found] == [pytest.approx(zero, abs=1e-14) for zero in (0.60e-9, 0.95e-9, 0.66e-9)]
+    assert [lock.code for lock in found] == [35, 36, 37] and found[2].vctrl == 1.19
+    with pytest.raises(pm.MeasureError, match="at least one point"):
+        session.lock_offsets([], None)

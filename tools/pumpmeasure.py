@@ -4,8 +4,8 @@ import dataclasses
 import math
 import os
 import re
-import resource
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +23,7 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 STRESS_GROUPS = {"xpump": "pump", "xpfd": "pfd"}
 DN_SWITCHES = ("xpump.xmdno", "xpump.xmdnd")
 DRAW_DEVICES = (("xbias.xpsink", "sg13_hv_pmos"), ("xbias.xpfeed", "sg13_hv_pmos"), ("xbias.xnbotout", "sg13_hv_nmos"))
+RUN_TIMEOUT_S = 1800
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|failed!|[Tt]imestep too small|aborted|no such vector|"
                      r"Unable to open|Transient op|Undefined parameter|unknown subckt", re.M)
 
@@ -48,10 +49,12 @@ PULSED_MAX_STEP_S = 20e-9
 CURVE_PHASES_S = np.array([-1.0, -0.5, -0.2, 0.0, 0.2, 0.5, 0.8, 1.5]) * 1e-9
 SPAN_S = 60e-12
 INJECTION_GUESS_S = 50e-12
-# vctrl, the zero node and the dump node take about ten cycles to settle after the release. Twelve cycles
-# below read within 0.01 ns of twenty at 1.37 V (typical), where four read 0.045 ns under twelve.
-LOCK_CYCLES_BELOW = 12
-LOCK_CYCLES_ABOVE = 3
+# vctrl, the zero node and the dump node take about ten cycles to settle after the release, and the charge
+# still creeps by 0.2 to 0.4 fC a cycle after twenty. Eight cycles below and two above read 0.654 ns at
+# 0.948 V (typical), as twelve and three do, and eight and three read 0.650 ns.
+LOCK_CYCLES_BELOW = 8
+LOCK_CYCLES_ABOVE = 2
+NOMINAL_RATIO = 3 / 16
 EDGE_S = 40e-12
 # The static runs step by up to a few ns, at which the trapezoidal rule rings for several steps after an
 # input edge and reads as overshoot. Forced time points after each input change resolve the edge instead.
@@ -163,6 +166,32 @@ def mismatch_in_header(path):
     if not sections:
         return ""
     return f"{', '.join(sections)} with seed {seed[1] if seed else 'unset'}"
+
+
+def run_counted(command, folder, log_path, timeout=RUN_TIMEOUT_S):
+    """Run a command with its output in log_path, and return its exit code, its own CPU seconds and the log.
+
+    The CPU is read from this child alone (wait4), because a caller may run other simulators in threads
+    meanwhile, and the whole process's children's time would count theirs too.
+    """
+    expired = threading.Event()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise MeasureError(f"{command[0]} ran past {timeout:.0f} s, see {log_path}")
+    return process.returncode, usage.ru_utime + usage.ru_stime, Path(log_path).read_text(errors="replace")
 
 
 def window_lead(delays):
@@ -308,21 +337,15 @@ class PumpMeasure:
                 ".endc", ".end", ""]
         deck.write_text("\n".join(text))
         print(f"pump: running {name}", flush=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         started = time.time()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                              timeout=1800)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        returncode, cpu, log = run_counted(["ngspice", "-b", deck.name], self.folder, self.folder / f"{name}.log")
         self.cpu_s += cpu
         self.runs += 1
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
         print(f"pump: {name} done, {cpu:.1f} s of CPU, {time.time() - started:.1f} s", flush=True)
-        if done.returncode != 0 or FAILURE.search(log):
+        if returncode != 0 or FAILURE.search(log):
             found = FAILURE.search(log)
             raise MeasureError(f"ngspice failed on {name} ({found[0].strip() if found else 'exit code '}"
-                               f"{'' if found else done.returncode}), see {deck.with_suffix('.log')}")
+                               f"{'' if found else returncode}), see {deck.with_suffix('.log')}")
         return log
 
     def powered(self, name, make):
@@ -568,15 +591,22 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} pump_current
                 code_changes[index].append((start, bit * vdd))
             level_changes.append((start, float(block["vctrl"])))
             switch_changes.append((start + (SUPPLY_RAMP_S + 5e-9) * (number == 0), 1))
-            pfd_changes.append((start, vdd))
-            offset_changes.append((start, 0.0))
             if number == 0:
                 hold_changes.append((POWER_UP_S, 0.0))
             hold_time = holds[number]
             release = start + hold_time
             switch_changes.append((release, 0))
-            offset_changes.append((release - min(OFFSET_LEAD_S, hold_time / 2), vdd * bool(block["offset"])))
-            pfd_changes.append((release + 0.5e-9, 0.0))
+
+            # Keep the offset on through the hold between two blocks that both have it on, because each of
+            # its edges costs time steps in the inverters and level shifters.
+            if not (block["offset"] and number and blocks[number - 1]["offset"]):
+                offset_changes.append((start, 0.0))
+                offset_changes.append((release - min(OFFSET_LEAD_S, hold_time / 2), vdd * bool(block["offset"])))
+
+            # Hold the PFD through the power-up alone. Every later block finds both flops reset by the last
+            # reset pulse, and a hold edge for each block cost time steps in the PFD and the pump's inputs.
+            if number == 0:
+                pfd_changes += [(start, vdd), (release + 0.5e-9, 0.0)]
             first = release + 2e-9
             block_windows = []
             lead = window_lead(delays)
@@ -646,8 +676,9 @@ save {' '.join(f'v({node})' for node in nodes)} i(vprobe)
 tran 10p {stop:.6e} 0 {PULSED_MAX_STEP_S:.3e} uic
 let charge_current = i(vprobe)
 wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
-"""
-        self.powered(name, lambda: ("\n".join(self._core(*core) + circuit), control, PULSED_OPTIONS))
+{self._draw_probe()}"""
+        log = self.powered(name, lambda: ("\n".join(self._core(*core) + circuit), control, PULSED_OPTIONS))
+        self._read_draws(log)
         wave = read_wrdata(data)
         self._record_stress(wave, devices, name, after=POWER_UP_S)
         results = [[self._cycle(wave, edge_window, block["delays"][index])
@@ -660,43 +691,54 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
         return results, wave, windows
 
     # lock offset and its terms
-    def lock_offset(self, code, vctrl, vtune_load, currents, name="lock", guess=None):
+    def lock_offset(self, code, vctrl, vtune_load, currents=None, name="lock", guess=None):
         """Divider delay at which the net charge per reference cycle is zero with the offset on.
 
-        The run holds the phase below the guess for twelve cycles and above it for three, takes the last cycle of
-        each, and puts the zero between them. A zero that lands more than SPAN_S outside the pair is taken
-        again around the new estimate, once.
+        The run holds the phase below the guess for LOCK_CYCLES_BELOW cycles and above it for
+        LOCK_CYCLES_ABOVE, takes the last cycle of each, and puts the zero between them. A zero that lands
+        more than SPAN_S outside the pair is taken again around the new estimate, once. Without the static
+        currents the guess takes the nominal offset ratio, and the terms of the offset are left as None.
         """
-        up, dn, offset = (float(np.interp(vctrl, currents.volts, values_))
-                          for values_ in (currents.up, currents.dn, currents.offset))
-        centre = offset / up * PERIOD + INJECTION_GUESS_S if guess is None else guess
+        return self.lock_offsets([dict(code=code, vctrl=vctrl, currents=currents, guess=guess)], vtune_load,
+                                 name)[0]
+
+    def lock_offsets(self, points, vtune_load, name="lock"):
+        """Lock offsets of several points (dicts with code, vctrl and, where known, currents and guess), as
+        the blocks of one pulsed run with one vtune load. Points whose zero lands outside their pair are
+        taken again together in one more run."""
+        if not points:
+            raise MeasureError("a lock run needs at least one point")
+        centres, currents = [], []
+        for point in points:
+            found = point.get("currents")
+            if found is None:
+                currents.append(None)
+                centre = NOMINAL_RATIO * PERIOD + INJECTION_GUESS_S
+            else:
+                currents.append(tuple(float(np.interp(point["vctrl"], found.volts, values_))
+                                      for values_ in (found.up, found.dn, found.offset)))
+                centre = currents[-1][2] / currents[-1][0] * PERIOD + INJECTION_GUESS_S
+            centres.append(centre if point.get("guess") is None else point["guess"])
+        locks, pending = [None] * len(points), list(range(len(points)))
         for attempt in range(2):
-            below, above = centre - SPAN_S, centre + SPAN_S
-            delays = [below] * LOCK_CYCLES_BELOW + [above] * LOCK_CYCLES_ABOVE
-            results, wave, windows = self.pulsed(f"{name}_{attempt}", [dict(code=code, vctrl=vctrl, offset=True,
-                                                                             delays=delays)], vtune_load)
-            cycles, window = results[0], windows[0]
-            first, second = cycles[LOCK_CYCLES_BELOW - 1], cycles[-1]
-            zero, share = zero_crossing(first, second)
-            if first.phase - SPAN_S <= zero <= second.phase + SPAN_S:
-                break
-            centre = zero
-        else:
-            raise MeasureError(f"code {code}: the zero of the net charge, {zero * 1e9:.3f} ns, stays outside the "
-                               "measured pair")
-
-        def between(a, b):
-            return a + share * (b - a)
-
-        ripple_below = ripple(wave, "vtune", window[LOCK_CYCLES_BELOW - 2][0], window[LOCK_CYCLES_BELOW - 1][1])
-        ripple_above = ripple(wave, "vtune", window[-2][0], window[-1][1])
-        up_width = between(first.up_width, second.up_width)
-        dn_width = between(first.dn_width, second.dn_width)
-        terms = lock_terms(zero, up, dn, offset, up_width, dn_width)
-        return LockOffset(int(code), float(vctrl), float(zero), terms["ratio_period"], terms["reset_overlap"],
-                          terms["mismatch"], terms["injection"],
-                          (second.charge - first.charge) / (second.phase - first.phase),
-                          between(ripple_below, ripple_above), up, dn, offset, dn_width)
+            blocks = [dict(code=points[index]["code"], vctrl=points[index]["vctrl"], offset=True,
+                           delays=[centres[index] - SPAN_S] * LOCK_CYCLES_BELOW
+                           + [centres[index] + SPAN_S] * LOCK_CYCLES_ABOVE) for index in pending]
+            results, wave, windows = self.pulsed(f"{name}_{attempt}", blocks, vtune_load)
+            again = []
+            for index, cycles, window in zip(pending, results, windows):
+                first, second = cycles[LOCK_CYCLES_BELOW - 1], cycles[-1]
+                zero, _ = zero_crossing(first, second)
+                if first.phase - SPAN_S <= zero <= second.phase + SPAN_S:
+                    locks[index] = _lock_result(points[index], currents[index], cycles, window, wave)
+                else:
+                    centres[index] = zero
+                    again.append(index)
+            pending = again
+            if not pending:
+                return locks
+        raise MeasureError(f"code {points[pending[0]]['code']} at {points[pending[0]]['vctrl']:.3f} V: the zero of "
+                           f"the net charge, {centres[pending[0]] * 1e9:.3f} ns, stays outside the measured pair")
 
     ramp = SUPPLY_RAMP_S
     options = ""
@@ -742,6 +784,31 @@ def with_spill(wave, cycle, periods):
             raise MeasureError(f"a quiet period of {(end - begin) * 1e9:.3f} ns is not one reference period")
     spill = _charge(wave, *periods[0]) - _charge(wave, *periods[1])
     return dataclasses.replace(cycle, charge=cycle.charge + spill)
+
+
+def _lock_result(point, currents, cycles, window, wave):
+    """LockOffset of a lock block from its last cycle below and its last cycle above."""
+    first, second = cycles[LOCK_CYCLES_BELOW - 1], cycles[-1]
+    zero, share = zero_crossing(first, second)
+
+    def between(a, b):
+        return a + share * (b - a)
+
+    # The ripple above is read over its last cycle alone, because the first one after the step still
+    # carries the filter's answer to it.
+    ripple_below = ripple(wave, "vtune", window[LOCK_CYCLES_BELOW - 2][0], window[LOCK_CYCLES_BELOW - 1][1])
+    ripple_above = ripple(wave, "vtune", *window[-1])
+    up_width = between(first.up_width, second.up_width)
+    dn_width = between(first.dn_width, second.dn_width)
+    up, dn, offset = currents if currents is not None else (None, None, None)
+    if currents is None:
+        terms = dict.fromkeys(("ratio_period", "reset_overlap", "mismatch", "injection"))
+    else:
+        terms = lock_terms(zero, up, dn, offset, up_width, dn_width)
+    return LockOffset(int(point["code"]), float(point["vctrl"]), float(zero), terms["ratio_period"],
+                      terms["reset_overlap"], terms["mismatch"], terms["injection"],
+                      (second.charge - first.charge) / (second.phase - first.phase),
+                      between(ripple_below, ripple_above), up, dn, offset, dn_width)
 
 
 def zero_crossing(first, second):
@@ -821,11 +888,12 @@ def _pulse_width(wave, column, threshold, begin, end):
 
 
 # oscillator gain and vtune load, measured for the trim code
-OSCILLATOR_START_S = 2.0e-9
+# The tank's swing and frequency settle within about 1.6 ns of the kick (at slow the count from 1.0 ns read
+# 4 MHz low, the count from 1.6 ns within 0.5 MHz of one from 3 ns).
+OSCILLATOR_START_S = 1.6e-9
 OSCILLATOR_SETTLE_S = 0.3e-9
 OSCILLATOR_COUNT_S = 0.6e-9
 OSCILLATOR_STEP_S = 2.4e-12
-SEARCH_START_S = 1.6e-9
 OSCILLATOR_ATTEMPTS = ((53e-12, OSCILLATOR_STEP_S), (127e-12, 0.75 * OSCILLATOR_STEP_S))
 LOAD_WINDOW_S = 0.25e-9
 PLATE_UM = 16.0
@@ -872,9 +940,9 @@ class OscillatorMeasure:
             if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist):
                 raise MeasureError(f"{self.corner.netlist} holds no subcircuit {cell}")
 
-    def _circuit(self, band, volts, start):
+    def _circuit(self, band, volts, start, first_counted=True):
         vdd, vcc = self.corner.vdd, self.corner.vcc
-        points, moment = [(0.0, volts[0])], start + OSCILLATOR_COUNT_S
+        points, moment = [(0.0, volts[0])], start + OSCILLATOR_COUNT_S * first_counted
         for volt in volts[1:]:
             points += [(moment, points[-1][1]), (moment + 50e-12, volt)]
             moment += OSCILLATOR_SETTLE_S + OSCILLATOR_COUNT_S
@@ -918,16 +986,19 @@ class OscillatorMeasure:
         ]
         return lines, moment
 
-    def frequencies(self, band, volts, start=OSCILLATOR_START_S):
+    def frequencies(self, band, volts, start=OSCILLATOR_START_S, first_counted=True):
         """Oscillator frequency at each control voltage, in one run that steps vtune, and the vtune load.
 
         The load is the charge into vtune over LOAD_WINDOW_S after each step, over the step, so it is the
-        capacitance that the filter's third pole and the reference ripple see.
+        capacitance that the filter's third pole and the reference ripple see. With first_counted false the
+        run starts at the first voltage only to step from it, and returns no frequency for it.
         """
-        key = (band, tuple(round(volt, 4) for volt in volts), start)
+        key = (band, tuple(round(volt, 4) for volt in volts), start, first_counted)
         if key in self.cache:
             return self.cache[key]
-        lines, stop = self._circuit(band, list(volts), start)
+        if not first_counted and len(volts) < 2:
+            raise MeasureError("a run that counts no frequency at its first voltage needs a second one")
+        lines, stop = self._circuit(band, list(volts), start, first_counted)
         name = f"oscillator_b{band}_" + "_".join(f"{volt:.3f}".replace(".", "p") for volt in volts)
         data = self.pump.folder / f"{name}.dat"
 
@@ -959,8 +1030,10 @@ wrdata {data.name} osc v(vtune) tune_current v(plate) plate_current
         wave = read_wrdata(data)
         found, loads, begin = [], [], start
         for index, _ in enumerate(volts):
-            found.append(frequency(wave.time, wave.column("osc"), begin, begin + OSCILLATOR_COUNT_S))
-            step = begin + OSCILLATOR_COUNT_S
+            step = begin
+            if index > 0 or first_counted:
+                found.append(frequency(wave.time, wave.column("osc"), begin, begin + OSCILLATOR_COUNT_S))
+                step = begin + OSCILLATOR_COUNT_S
             if index + 1 < len(volts):
                 load = []
                 for node, current in (("vtune", "tune_current"), ("plate", "plate_current")):
@@ -977,7 +1050,7 @@ wrdata {data.name} osc v(vtune) tune_current v(plate) plate_current
         return found, loads
 
     def vmid_frequency(self, band):
-        found, _ = self.frequencies(band, [self.corner.vcc / 2], start=SEARCH_START_S)
+        found, _ = self.frequencies(band, [self.corner.vcc / 2])
         return found[0]
 
     def channel(self, channel_hz):
@@ -986,9 +1059,13 @@ wrdata {data.name} osc v(vtune) tune_current v(plate) plate_current
         vcc = self.corner.vcc
         band = bandsearch.search(self.vmid_frequency, channel_hz)
         vmid = vcc / 2
-        side = 1 if channel_hz >= self.vmid_frequency(band) else -1
+        f_mid = self.vmid_frequency(band)
+        side = 1 if channel_hz >= f_mid else -1
         tap = vmid + side * vcc / 8
-        (f_mid, f_tap), loads = self.frequencies(band, [vmid, tap])
+
+        # The run to the tap steps away from vmid as soon as the tank has settled, because the search's run
+        # of the same band has counted vmid already.
+        (f_tap,), loads = self.frequencies(band, [vmid, tap], first_counted=False)
         gain = (f_tap - f_mid) / (tap - vmid)
         if not gain > 0:
             raise MeasureError(f"band {band} does not tune upward between {vmid:.3f} and {tap:.3f} V")
