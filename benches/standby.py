@@ -2,6 +2,7 @@
 """Standby and wake at one corner"""
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -49,7 +50,10 @@ def main():
     figure("first_edge_offset_ns", wake.offset_s * 1e9)
     figure("release_latency_ns", wake.latency_s * 1e9)
     figure("up_pulse_ns", result.up_pulse_s * 1e9)
-    print(f"standby: {time.time() - started:.0f} s in all, {runner.cpu_s:.0f} s of ngspice CPU", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    own = usage.ru_utime + usage.ru_stime
+    print(f"standby: {time.time() - started:.0f} s in all, {runner.cpu_s:.0f} s of ngspice CPU and {own:.0f} s "
+          f"of its own, {(runner.cpu_s + own) / 60:.1f} CPU minutes", flush=True)
     return 0
 
 

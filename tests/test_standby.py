@@ -326,3 +326,53 @@ def test_a_start_that_moves_before_rf_en_fails():
     assert standby.quiet_until(time, drifting, 0.2e-9, 0.01) == pytest.approx(0.008, abs=1e-4)
     with pytest.raises(StandbyError, match="fewer than 2"):
         standby.quiet_until(time, drifting, 0.0, 0.01)
+
+
+def test_a_run_is_charged_its_own_cpu_only(tmp_path):
+    print("a run that spins 0.3 s and one that sleeps 0.3 s, each charged its own CPU")
+    spin = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"]
+    status, cpu = standby.run_counted(spin, tmp_path, tmp_path / "spin.log", 60)
+    assert status == 0 and 0.25 < cpu < 1.0
+    status, cpu = standby.run_counted([sys.executable, "-c", "import time; time.sleep(0.3); print('slept')"],
+                                      tmp_path, tmp_path / "sleep.log", 60)
+    assert status == 0 and cpu < 0.15
+    assert (tmp_path / "sleep.log").read_text() == "slept\n"
+    status, _ = standby.run_counted([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, tmp_path / "exit.log", 60)
+    assert status == 3
+
+
+def test_a_stop_chain_pauses_on_each_condition_and_resumes_only_short_of_the_end():
+    print("a three-step stop chain, a single stop and a garbled condition")
+    lines = standby.stop_chain([("v(dn)", ">", 0.9), ("v(up)", ">", 0.9), ("v(up)", "<", 0.3)], 25e-9)
+    assert lines[0] == "stop when v(dn) > 0.9"
+    assert lines[1:] == ["if time[length(time) - 1] < 24.9750n", "delete all", "stop when v(up) > 0.9", "resume",
+                         "end", "if time[length(time) - 1] < 24.9750n", "delete all", "stop when v(up) < 0.3",
+                         "resume", "end"]
+    assert standby.stop_chain([("v(div_clk)", ">", 0.81)], 8.8e-9) == ["stop when v(div_clk) > 0.81"]
+    assert standby.stop_chain([], 8.8e-9) == []
+    with pytest.raises(StandbyError, match="not \\(vector"):
+        standby.stop_chain([("v(up)", "=", 0.3)], 8.8e-9)
+    with pytest.raises(StandbyError, match="not \\(vector"):
+        standby.stop_chain([("v(up)", "<")], 8.8e-9)
+
+
+def test_ngspice_stops_on_the_chain_and_keeps_the_waveform(tmp_path):
+    print("an RC step in ngspice that stops after rising past 0.5 V and falling below 0.3 V")
+    chain = standby.stop_chain([("v(out)", ">", 0.5), ("v(out)", "<", 0.3)], 20e-9)
+    deck = ["* rc", "v1 in 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)", "r1 in out 1k", "c1 out 0 1p", ".control",
+            chain[0], "tran 10p 20n", *chain[1:], "wrdata rc.dat v(out)", ".endc", ".end", ""]
+    (tmp_path / "rc.sp").write_text("\n".join(deck))
+    status, _ = standby.run_counted(["ngspice", "-b", "rc.sp"], tmp_path, tmp_path / "rc.log", 60)
+    assert status == 0
+    time, out = np.loadtxt(tmp_path / "rc.dat", unpack=True)
+    assert out.max() == pytest.approx(1 - np.exp(-2.05), abs=0.01)
+    assert 0.29 < out[-1] < 0.3
+    assert time[-1] == pytest.approx(3.15e-9 + 1e-9 * np.log(out.max() / 0.3), abs=20e-12)
+
+
+def test_a_probe_stops_on_the_first_divider_edge_and_then_on_ref_clk_high():
+    print("probe stops at 1.2 V and 1.08 V, divider edge first")
+    stops = standby.probe_stops(1.2)
+    assert stops == [("v(div_clk)", ">", pytest.approx(0.9)), ("v(ref_clk)", ">", pytest.approx(0.9))]
+    assert standby.probe_stops(1.08)[1][2] == pytest.approx(0.81)
+    assert standby.stop_chain(standby.probe_stops(1.2), 9.6e-9)[0] == "stop when v(div_clk) > 0.9"

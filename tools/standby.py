@@ -1,9 +1,13 @@
 """Standby stress, wake start-up and the first divider edge"""
 
 import math
+import os
 import re
+import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -360,6 +364,11 @@ def netlist_text(paths):
 # runs
 
 LEVELS = ("mmd.spice", "synth.spice")
+# Go straight to gmin stepping in larger steps for a transient's operating point. With the parts held as .ic,
+# plain Newton fails at tt and slow after its 100 iterations, and each costs about 0.25 s, because ngspice
+# clears the row of every .ic node against every node of the deck in every iteration. The DC decks keep the
+# default path, because another path can park a divider latch in its other state.
+HELD_OP_OPTIONS = "option noopiter gminfactor=100"
 FAILURE = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", re.M)
 
 
@@ -430,9 +439,6 @@ class Runner:
         return netlist_text([self.corner.netlist] + [self.root / "blocks" / level for level in LEVELS])
 
     def ngspice(self, name, params, circuit, control, extra=(), lines=()):
-        import resource
-        import subprocess
-        import time
         deck = self.folder / f"{name}.sp"
         text = [f"* {name}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         text += [f".include {self.root / 'blocks' / level}" for level in LEVELS]
@@ -443,19 +449,34 @@ class Runner:
         text += [".control", control.strip(), ".endc", ".end", ""]
         deck.write_text("\n".join(text))
         self.log(f"standby: running {name}")
-        started = time.time()
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                                timeout=3600)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        started = monotonic()
+        log = deck.with_suffix(".log")
+        status, cpu = run_counted(["ngspice", "-b", deck.name], self.folder, log, 3600)
         self.cpu_s += cpu
-        output = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(output)
-        self.log(f"standby: {name} done in {time.time() - started:.0f} s, {cpu:.0f} s of CPU")
-        if result.returncode != 0 or FAILURE.search(output):
-            raise StandbyError(f"ngspice failed on {name}, see {deck.with_suffix('.log')}")
+        output = log.read_text(errors="replace")
+        self.log(f"standby: {name} done in {monotonic() - started:.0f} s, {cpu:.0f} s of CPU")
+        if status != 0 or FAILURE.search(output):
+            raise StandbyError(f"ngspice failed on {name}, see {log}")
         return output
+
+
+def run_counted(command, folder, log, timeout_s):
+    """Exit status and CPU seconds of one command, its output going to log.
+
+    The CPU comes from the child's own wait status, so runs that other threads start at the same time are
+    not charged to it.
+    """
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    # Tell Popen the child is reaped, so it never waits on the pid again.
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def instance_devices(circuits, line, where="deck"):
@@ -633,25 +654,56 @@ WAKE_VECTORS = ("v(ref_clk)", "v(div_clk)", "v(div_rst)", "v(hold)", "v(rf_en)",
                 "v(dn)", "half", "v(strobe)")
 
 
+def stop_chain(conditions, stop_s):
+    """Control lines for a transient to stop_s that pauses on each condition in turn and ends on the last.
+
+    Each condition is (vector, ">" or "<", value). A paused run is resumed for the next condition only while
+    it is short of stop_s, because resume after a finished run would start the whole run again.
+    """
+    lines = []
+    for index, condition in enumerate(conditions):
+        if len(condition) != 3 or condition[1] not in (">", "<") or not math.isfinite(condition[2]):
+            raise StandbyError(f"stop condition {condition!r} is not (vector, > or <, value)")
+        vector, sense, value = condition
+        when = f"stop when {vector} {sense} {value:.6g}"
+        if index == 0:
+            lines.append(when)
+            continue
+        lines += [f"if time[length(time) - 1] < {stop_s * 0.999 * 1e9:.4f}n", "delete all", when, "resume", "end"]
+    return lines
+
+
+def probe_stops(vdd):
+    """Stop conditions of a probe: the first divider edge, then ref_clk high.
+
+    At fast the first edge with the probe's start count comes before R1, which release() needs as well. Once
+    the edge has come, ref_clk can be high only after R1, because the latency is more than half a reference
+    period.
+    """
+    return [("v(div_clk)", ">", 0.75 * vdd), ("v(ref_clk)", ">", 0.75 * vdd)]
+
+
 def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick_s=None, seed=(), fallback=(),
-             step_s=8e-12):
-    """One transient of the oscillator, dividers and phase detector, with the logic stand-in's timing."""
+             step_s=8e-12, until=None):
+    """One transient of the oscillator, dividers and phase detector, with the logic stand-in's timing.
+
+    The run ends at stop, or earlier on the last of the until conditions (see stop_chain). A powered run is a
+    probe, which by default ends once it holds the first divider edge and R1 (see probe_stops).
+    """
     from tools.waveform import read_wrdata
+    if until is None:
+        until = probe_stops(runner.corner.vdd) if powered else []
     bits = program_bits(start)
     params = {"t_on": f"{t_on * 1e9:.4f}n", "t_req": f"{t_req * 1e9:.4f}n", "on0": "{vdd}" if powered else "0",
               "s0": bits[0], "s1": bits[1], "s2": bits[2],
               "t_kick": f"{(t_on + 1e-9 if kick_s is None else kick_s) * 1e9:.4f}n",
               "kick": f"{kick_a * 1e6:.3f}u"}
+    chain = stop_chain(until, stop)
+    tran = f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p"
     data = f"{name}.dat"
-    control = f"""
-set wr_singlescale
-set wr_vecnames
-option method=trap
-tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p
-let tank = v(osc_p) - v(osc_n)
-let half = v(d2_p) - v(d2_n)
-wrdata {data} {' '.join(WAKE_VECTORS)}
-"""
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap", *chain[:1],
+                         tran, *chain[1:], "let tank = v(osc_p) - v(osc_n)", "let half = v(d2_p) - v(d2_n)",
+                         f"wrdata {data} {' '.join(WAKE_VECTORS)}"])
     starts = [seed] + ([fallback] if fallback and fallback != seed else [])
     for attempt, lines in enumerate(starts):
         try:
@@ -736,27 +788,46 @@ def measure(runner, probe_start=8, cycles=6, step_s=12e-12):
     return measure_wake(runner, stress, devices, probe_start, cycles, step_s)
 
 
-def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12):
-    """A probe release that measures the latency, then the wake with the start count it gives.
+@dataclass
+class Probe:
+    release: Release
+    period_s: float
+    rest_s: float
+    delay_s: float
 
-    The wake releases div_rst after cycles reference cycles. The sequence waits 8, but the oscillator and
-    the bias have settled well before 6, and nothing after that moves the first edge, so the run stops short
-    to save time. The start-up it measures must end before the release or the run fails.
+
+def probe(runner, probe_start=8, step_s=12e-12):
+    """Release latency with the divider running from a kicked oscillator, released on the second reference edge.
+
+    rest_s is the latency less probe_start divide-by-2 periods and delay_s the time from R0 to div_rst falling.
+    The run ends once it holds the first divider edge and R1.
     """
     vdd = runner.corner.vdd
-
-    # probe: powered from the start and kicked hard, released on the second reference edge
-    probe = wake_run(runner, "probe", probe_start, 0.1e-9, 3.3e-9, 8.8e-9, powered=True, kick_a=2e-3,
-                     kick_s=20e-12, seed=wake_seed(runner, True, probe_start),
-                     fallback=bias_seed(runner, rf_on=True), step_s=step_s)
-    first = release(probe.time, probe.column("v(ref_clk)"), probe.column("v(div_clk)"),
-                    probe.column("v(div_rst)"), vdd / 2)
-    period = half_period(probe.time, probe.column("half"), first.release_s, first.first_edge_s)
+    wave = wake_run(runner, "probe", probe_start, 0.1e-9, 3.3e-9, 9.6e-9, powered=True, kick_a=2e-3,
+                    kick_s=20e-12, seed=wake_seed(runner, True, probe_start),
+                    fallback=bias_seed(runner, rf_on=True), step_s=step_s)
+    first = release(wave.time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"), wave.column("v(div_rst)"),
+                    vdd / 2)
+    period = half_period(wave.time, wave.column("half"), first.release_s, first.first_edge_s)
     rest = first.latency_s - probe_start * period
     delay = first.release_s - first.r0_s
     runner.log(f"standby: probe released {delay * 1e12:.0f} ps after R0, first edge {first.latency_s * 1e9:.3f} ns "
                f"after div_rst with start count {probe_start}, so {rest * 1e9:.3f} ns besides "
                f"{probe_start} periods of {period * 1e12:.2f} ps")
+    return Probe(first, period, rest, delay)
+
+
+def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12):
+    """A probe release that measures the latency, then the wake with the start count it gives.
+
+    The wake releases div_rst after cycles reference cycles. The sequence waits 8, but the oscillator and
+    the bias have settled well before 6, and nothing after that moves the first edge, so the run stops short
+    to save time. The start-up it measures must end before the release or the run fails. The wake ends when
+    the UP pulse that pairs R1 with the first divider edge has ended.
+    """
+    vdd = runner.corner.vdd
+    measured = probe(runner, probe_start, step_s)
+    period, rest, delay = measured.period_s, measured.rest_s, measured.delay_s
     try:
         start, predicted = start_count(delay, rest, period)
     except StandbyError as error:
@@ -768,10 +839,11 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
     # wake: rf_en at 0.5 ns, the start-up cycles, then release on R0
     t_on = 0.5e-9
     t_req = t_on + cycles * REFERENCE_PERIOD_S - 1.0e-9
-    stop = t_req + 0.3e-9 + REFERENCE_PERIOD_S + 3.3e-9
+    stop = t_req + 0.3e-9 + REFERENCE_PERIOD_S + 4.5e-9
+    pulse_end = [("v(dn)", ">", 0.75 * vdd), ("v(up)", ">", 0.75 * vdd), ("v(up)", "<", 0.25 * vdd)]
     wave = wake_run(runner, "wake", start, t_on, t_req, stop, powered=False,
                     seed=wake_seed(runner, False, start), fallback=bias_seed(runner, rf_on=False),
-                    step_s=step_s)
+                    step_s=step_s, until=pulse_end)
     time = wave.time
     rf_on = rising_edges(time, wave.column("v(rf_en)"), vdd / 2)
     if len(rf_on) != 1:
