@@ -142,22 +142,24 @@ def main():
     taps = corner.taps
     log(f"corner {corner.name}, vcc {corner.vcc} V, vdd {corner.vdd} V, {corner.temp} C")
 
-    # band search, lock voltage and trim per channel
+    # band search, lock voltage and trim at 8.2 GHz
     window = corner.window
-    channels = [channel(tuning, taps, window, hertz) for hertz in CHANNELS_HZ]
-    spur = channel(tuning, taps, window, SPUR_CHANNEL_HZ)
-    for item in channels + [spur]:
-        log(f"{item.hertz / 1e9:.3f} GHz: nint {item.nint} frac {item.frac}, band {item.band}, lock at "
-            f"{item.vlock:.3f} V, gain {item.gain / 1e6:.1f} MHz/V there and {item.chord_gain / 1e6:.1f} "
-            f"towards the tap, code {item.code}")
-    middle = channels[1]
+    middle = channel(tuning, taps, window, CHANNELS_HZ[1])
 
-    # device noise at 8.2 GHz alongside the block runs below, which it shares nothing with
+    # device noise at 8.2 GHz alongside the tuning and block runs below, which it shares nothing with
     # The oscillator's noise reaches only the jitter, which is judged at typical alone, so the other corners
     # skip its kick transient and frozen points.
     background = ThreadPoolExecutor(max_workers=1)
     noise_run = background.submit(blocks.noise, corner, middle, corner.name == JITTER_CORNER)
     background.shutdown(wait=False)
+
+    # the other channels
+    channels = [middle if hertz == middle.hertz else channel(tuning, taps, window, hertz) for hertz in CHANNELS_HZ]
+    spur = channel(tuning, taps, window, SPUR_CHANNEL_HZ)
+    for item in channels + [spur]:
+        log(f"{item.hertz / 1e9:.3f} GHz: nint {item.nint} frac {item.frac}, band {item.band}, lock at "
+            f"{item.vlock:.3f} V, gain {item.gain / 1e6:.1f} MHz/V there and {item.chord_gain / 1e6:.1f} "
+            f"towards the tap, code {item.code}")
 
     distance, (worst_hz, worst_band, worst_v) = lock_point_sweep(tuning, taps, window)
     log(f"band search over 8.0 to 8.4 GHz in 2 MHz steps: worst lock point {worst_v:.3f} V "

@@ -201,11 +201,14 @@ def impedance(runner, band, vtune, pump, points_per_decade=40):
     params = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
     params.update({"rf": 0, "vset": f"{vtune:.5f}"})
     name = f"filter_b{band}_{vtune:.3f}".replace(".", "p")
+    # The ac run keeps its operating point as plot op1, which gives the leakage without a second solve.
     control = f"""
-op
+option keepopinfo
+ac dec {points_per_decade} 1k 10g
+setplot op1
 let leak = i(vleak) - v(vtune_osc) / {SHUNT_OHM}
 echo "filter.vtune_leak = $&leak"
-ac dec {points_per_decade} 1k 10g
+setplot ac1
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat real(v(vctrl)) imag(v(vctrl)) real(v(vtune)) imag(v(vtune))
@@ -249,7 +252,6 @@ def pump_load(runner, vtune, preset, points_per_decade=40):
     params = {"vset": f"{vtune:.5f}", "preset0": preset & 1, "preset1": preset >> 1}
     name = f"pump_load_{vtune:.3f}_p{preset}".replace(".", "p")
     control = f"""
-op
 ac dec {points_per_decade} 1k 10g
 set wr_singlescale
 set wr_vecnames

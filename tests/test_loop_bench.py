@@ -1,6 +1,7 @@
 """Measurements of the loop bench"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -170,3 +171,38 @@ def test_pump_taken_as_its_capacitance_at_one_megahertz():
         measure.with_capacitance(hertz[:-1], z_ctrl, active)
     with pytest.raises(MeasureError):
         measure.with_capacitance(hertz[40:], z_ctrl[40:], active[40:])
+
+
+class ResistorRunner:
+    """Stands in for the corner's runner with a filter of one resistor and one capacitor."""
+
+    def __init__(self, folder, leak_ohm):
+        self.folder, self.leak_ohm, self.tag = folder, leak_ohm, "test"
+
+    def run(self, name, params, circuit, control):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"* {name}", "vset vset 0 1.0", "lset vset vctrl 1e9", "iac 0 vctrl dc 0 ac 1",
+            "rfilter vctrl vtune 1k", "cfilter vtune 0 1n", "vleak vtune vtune_osc 0",
+            f"rleak vtune_osc 0 {self.leak_ohm}", ".control", control.strip(), ".endc", ".end", ""]))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+                              timeout=60)
+        if done.returncode != 0:
+            raise MeasureError(done.stdout + done.stderr)
+        return done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("leak_ohm", [1e6, 4e6])
+def test_filter_leakage_from_the_ac_operating_point(tmp_path, leak_ohm):
+    print(f"vtune leakage through {leak_ohm:.0e} ohm from the ac run's own operating point")
+    # The pump load takes its grid from an ac run, as pump_load does.
+    runner = ResistorRunner(tmp_path, leak_ohm)
+    runner.run("grid", {}, [], "ac dec 40 1k 10g\nset wr_singlescale\nset wr_vecnames\n"
+               "wrdata grid.dat real(v(vctrl)) imag(v(vctrl)) real(v(vtune)) imag(v(vtune))")
+    hertz, _, _ = measure.read_ac(tmp_path / "grid.dat")
+    pump = (hertz, 2j * np.pi * hertz * 1e-13)
+    result = measure.impedance(runner, 3, 1.0, pump)
+    current = 1.0 / (1e3 + leak_ohm)
+    assert result.vtune_leak_a == pytest.approx(current - current * leak_ohm / measure.SHUNT_OHM, rel=1e-4)
+    low = np.argmin(np.abs(hertz - 1e4))
+    assert abs(result.z_ctrl[low]) == pytest.approx(abs(1e3 + 1 / (2j * np.pi * 1e4 * (1e-9 + 1e-13))), rel=0.01)

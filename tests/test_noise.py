@@ -337,3 +337,92 @@ def test_no_varactor_is_refused(tmp_path):
         noise.varactor_nodes(netlist)
     with pytest.raises(NoiseError, match="cannot read"):
         noise.varactor_nodes(tmp_path / "none.spice")
+
+
+# runner start-up choices
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.name, self.vcc, self.vdd, self.folder = "tt", 2.5, 1.2, str(folder)
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* no models\n")
+        self.netlist.write_text("* no cells\n")
+
+
+@pytest.fixture
+def runner(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    divider = (CASES / "noise_resistors.sp").read_text() + "rtop vcc drive 1k\nvvcc vcc 0 2.5\n"
+    (decks / "divider.sp").write_text(divider)
+    (decks / "noise_seed.sp").write_text(".subckt bias top\nrtop top mid 1k\nrbottom mid 0 1k\n.ends\n"
+                                         "vvcc vcc 0 2.5\nxbias vcc bias\n")
+    monkeypatch.setattr(noise, "DECKS", decks)
+    print("test_noise: running the resistor case through the noise runner")
+    return noise.Runner(FakeCorner(tmp_path), tmp_path / "noise")
+
+
+def test_unseeded_noise_gives_the_spectrum_and_operating_point(runner):
+    spectrum, log = runner.noise("cold", "divider.sp", {}, "v(open)", "vdrive", "dec 10 1e4 1e8")
+    seeded = spectrum.output.copy()
+    spectrum, log = runner.noise("cold", "divider.sp", {}, "v(open)", "vdrive", "dec 10 1e4 1e8", seeded=False)
+    deck = (runner.folder / "cold.sp").read_text()
+    assert ".nodeset" not in deck and "op\nprint all\n" in deck
+    assert np.allclose(spectrum.output, noise.thermal_density(10e3, 27), rtol=0.005)
+    assert np.allclose(spectrum.output, seeded, rtol=1e-6)
+    assert runner.operating_point["vvcc#branch"] == pytest.approx(-2.5e-3, rel=1e-3)
+    assert runner.operating_point["held"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unseeded_run_falls_back_to_its_seed(runner, monkeypatch):
+    real, calls = runner._run, []
+
+    def failing_once(name, *args, **kwargs):
+        calls.append(name)
+        if len(calls) == 1:
+            raise noise.OperatingPointError("the operating point failed")
+        return real(name, *args, **kwargs)
+    monkeypatch.setattr(runner, "_run", failing_once)
+    spectrum, _ = runner.noise("cold", "divider.sp", {}, "v(open)", "vdrive", "dec 10 1e4 1e8", seeded=False)
+    assert calls[0] == "cold" and "cold_seed" in calls and calls[-1] == "cold"
+    assert ".nodeset" in (runner.folder / "cold.sp").read_text()
+    assert np.allclose(spectrum.output, noise.thermal_density(10e3, 27), rtol=0.005)
+
+
+def test_frozen_run_skips_the_plain_newton_solve(runner):
+    runner.frozen("held_point", "divider.sp", {}, "op\nprint v(drive)", [".nodeset v(drive)=2.4"])
+    runner.attempts("plain_point", "divider.sp", {}, "op\nprint v(drive)", [".nodeset v(drive)=2.4"])
+    assert "optran 0 1 1 " in (runner.folder / "held_point.sp").read_text()
+    assert "optran 1 1 1 " in (runner.folder / "plain_point.sp").read_text()
+    assert "v(drive) = 0" in (runner.folder / "held_point.log").read_text()
+
+
+def test_frozen_run_whose_operating_point_fails_is_run_again(runner, monkeypatch):
+    print("a held point whose operating point fails, then the same point run the usual way")
+    real, calls = runner._run, []
+
+    def failing_once(name, *args, **kwargs):
+        calls.append(kwargs.get("newton", True))
+        if len(calls) == 1:
+            raise noise.OperatingPointError("the operating point failed")
+        return real(name, *args, **kwargs)
+    monkeypatch.setattr(runner, "_run", failing_once)
+    log = runner.frozen("held_point", "divider.sp", {}, "op\nprint v(drive)", [".nodeset v(drive)=2.4"])
+    assert calls == [False, True] and "v(drive) = 0" in log
+    assert "optran 1 1 1 " in (runner.folder / "held_point.sp").read_text()
+
+
+def test_unseeded_run_with_no_circuit_fails(runner):
+    with pytest.raises(NoiseError):
+        runner.noise("none", "divider.sp", {}, "v(nowhere)", "vmissing", "dec 10 1e4 1e8", seeded=False)
+
+
+def test_unseeded_run_that_needs_the_transient_fallback_goes_to_its_seed(runner):
+    print("a cold start with no dc solution, then the same run from a seed")
+    (noise.DECKS / "floating.sp").write_text("vvcc vcc 0 2.5\nvdrive drive 0 dc 0 ac 1\nifeed 0 float 1u\n"
+                                             "cfloat float 0 1p\ncdrive drive float 1p\n"
+                                             "rseries float mid 1k\ncseries mid 0 1p\n")
+    runner.noise("floating", "floating.sp", {}, "v(float)", "vdrive", "dec 10 1e4 1e8", seeded=False)
+    assert (runner.folder / "floating_seed.sp").exists()
+    assert ".nodeset" in (runner.folder / "floating.sp").read_text()

@@ -238,8 +238,8 @@ class Runner:
     def run(self, name, fragment, params, control, extra=()):
         """Run one deck of the corner's header, its cells, a fragment of benches/loop and a control block.
 
-        Every run starts from nodesets, so its plain Newton solve comes first. From a cold start (the seed
-        runs) most decks converge fastest when gmin is stepped at once instead, skipping a plain solve that
+        The run starts from its seed's nodesets, so its plain Newton solve comes first. From a cold start (the
+        seed runs) most decks converge fastest when gmin is stepped at once instead, skipping a plain solve that
         fails in the bias core, but the oscillator and the divider converge best the usual way. Either can
         fail at some corner, so a deck whose operating point fails is run once more the other way.
         """
@@ -276,15 +276,31 @@ class Runner:
                   flush=True)
             return self._run(name, fragment, params, control, extra, not first, False)
 
-    def _run(self, name, fragment, params, control, extra, stepped, warm):
+    def frozen(self, name, fragment, params, control, extra):
+        """A run held at one point of a transient, starting from the transient's nodes there.
+
+        The plain Newton solve is skipped. From these nodesets it fails at nearly every point at typical and
+        leaves gmin stepping a worse start, which costs each operating point about twice the time of stepping
+        at once. A point whose operating point fails is run again the usual way.
+        """
+        try:
+            return self._run(name, fragment, params, control, extra, False, True, newton=False)
+        except OperatingPointError as error:
+            print(f"noise: {name}: {error} without the plain Newton solve; running it again with it", flush=True)
+            return self.attempts(name, fragment, params, control, extra)
+
+    def _run(self, name, fragment, params, control, extra, stepped, warm, newton=True, trial=False):
         deck = self.folder / f"{name}.sp"
         text = [f"* noise {name}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         if stepped:
             text.append(".option noopiter gminsteps=1 srcsteps=1")
+        elif trial:
+            # The transient fallback gets a single step, because a trial that needs it is run again anyway.
+            control = "optran 1 1 1 1n 1n 0\n" + control
         elif warm:
             # A run that starts near its solution and still fails the usual steps will not be saved by the
             # transient fallback's default 10 us, which can take minutes, so it gets 1 us.
-            control = "optran 1 1 1 10n 1u 0\n" + control
+            control = f"optran {int(newton)} 1 1 10n 1u 0\n" + control
         text += [f".param {key}={value}" for key, value in params.items()]
         text += [(DECKS / fragment).read_text(), *extra]
         text += [".control", control.strip(), ".endc", ".end", ""]
@@ -297,7 +313,7 @@ class Runner:
             raise NoiseError(f"ngspice timed out on {name}")
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        print(f"noise: {name} done in {time.time() - started:.1f} s", flush=True)
+        print(f"noise: {name} done in {time.time() - started:.1f} s, {used:.1f} s of CPU", flush=True)
         if re.search(r"Transient op failed|operating point could not|initial timepoint|DC:\s+Timestep too small", log):
             raise OperatingPointError(f"the operating point failed, see {deck.with_suffix('.log')}")
         failed = re.search(r"^\s*(Error|ERROR)\b.*|.*(failed!|aborted|[Tt]imestep too small|no such vector|"
@@ -309,7 +325,26 @@ class Runner:
             raise NoiseError(f"{name} ran with KLU, which breaks .noise; keep the default solver")
         return log
 
-    def noise(self, name, fragment, params, output, source, sweep, extra=()):
+    def unseeded(self, name, fragment, params, control, extra=()):
+        """A run from a cold start the usual way, its operating point printed first, or the seeded run if that fails.
+
+        Nodesets from a seed make the plain Newton solve of the pump and filter decks fail at slow, and the
+        seed itself is a solve with gmin stepped from the start, so the two cost up to ten times one cold solve.
+        A cold start that needs the transient fallback is run again from a seed, because the fallback's end
+        is not a settled operating point and the seeded run solves from it by gmin stepping.
+        """
+        try:
+            log = self._run(name, fragment, params, "op\nprint all\n" + control, extra, False, True, trial=True)
+            if re.search(r"Transient op started", log):
+                raise OperatingPointError("gmin and source stepping failed")
+        except OperatingPointError as error:
+            print(f"noise: {name}: {error}; running it again from a seed", flush=True)
+            return self.run(name, fragment, params, control, extra)
+        found = re.findall(rf"^([A-Za-z_][\w.#]*) = ({NUMBER})\s*$", log, re.M)
+        self.operating_point = {node: float(value) for node, value in found}
+        return log
+
+    def noise(self, name, fragment, params, output, source, sweep, extra=(), seeded=True):
         """One .noise run with a generator summary, read back from its raw file."""
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
@@ -319,7 +354,10 @@ setplot noise1
 set filetype=ascii
 write {raw.name} all
 """
-        log = self.run(name, fragment, params, control, extra)
+        if seeded:
+            log = self.run(name, fragment, params, control, extra)
+        else:
+            log = self.unseeded(name, fragment, params, control, extra)
         if not raw.exists():
             raise NoiseError(f"{name} wrote no noise spectrum")
         return read_noise(raw), log
@@ -440,7 +478,7 @@ def measure_pump(runner, code, vctrl_v):
     for name, (up, dn, offset, sign) in states.items():
         params = {"vcc": corner.vcc, "vdd": corner.vdd, "vctrl_v": f"{vctrl_v:.4f}", "up": up, "dn": dn,
                   "offset": offset, **_bits(code, 6)}
-        spectrum, _ = runner.noise(f"noise_{name}", "noise_pump.sp", params, "v(probe)", "vctrl", SWEEP)
+        spectrum, _ = runner.noise(f"noise_{name}", "noise_pump.sp", params, "v(probe)", "vctrl", SWEEP, seeded=False)
         held = runner.operating_point.get("vctrl#branch")
         if held is None:
             raise NoiseError(f"noise_{name} printed no output current")
@@ -465,7 +503,7 @@ def measure_filter(runner, band, vtune_v):
     corner = runner.corner
     params = {"vcc": corner.vcc, "vdd": corner.vdd, "vtune_v": f"{vtune_v:.4f}",
               **{f"band{index}": (band >> index) & 1 for index in range(3)}}
-    spectrum, _ = runner.noise("noise_filter", "noise_filter.sp", params, "v(vtune)", "iin", SWEEP)
+    spectrum, _ = runner.noise("noise_filter", "noise_filter.sp", params, "v(vtune)", "iin", SWEEP, seeded=False)
     resistors = spectrum.share("xlpf")
     return Source("filter", "current", _on_grid(spectrum.frequency, spectrum.input, FREQUENCY_HZ), "noise_filter",
                   detail={"lpf_share_1mhz": float(resistors[20]),
@@ -695,7 +733,7 @@ def measure_chain(runner, name, fragment, params, chains, stop_ns, source, balan
             order.append((path, stage, point))
             control += ["setplot noise1", "set filetype=ascii", f"write {name}_{path}_{key}.raw all"]
             start = _state_nodesets(state, point["time"], nodes)
-            found.update(_values(runner.attempts(f"{name}_{path}_{key}", fragment, params, "\n".join(control),
+            found.update(_values(runner.frozen(f"{name}_{path}_{key}", fragment, params, "\n".join(control),
                                                  extra + start)))
 
     # each stage's jitter and edge-time density, added along each path
@@ -771,7 +809,7 @@ KICK_SPACING = 4
 KICK_CHARGE_C = 5e-15
 KICK_WIDTH_S = 3e-12
 START_S = 2.2e-9
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 FROZEN_PHASES = 8
 TANK = ("osc_p", "osc_n")
 HELD = ("xvco.base_p", "xvco.base_n", "half_p", "half_n", "xdiv2.master_p", "xdiv2.master_n")
@@ -1038,7 +1076,7 @@ wrdata vco_state.dat {" ".join(f"v({node})" for node in nodes)}
         for part, (sweep, plot) in enumerate([(SWEEP, 1), (carrier, 3)]):
             control += [f"noise v(probe) vforce_osc_p {sweep} 1", f"setplot noise{plot}", "set filetype=ascii",
                         f"write vco_frozen_{index}_{part}.raw all"]
-        runner.attempts(f"vco_frozen_{index}", "noise_vco.sp", params, "\n".join(control), extra + start)
+        runner.frozen(f"vco_frozen_{index}", "noise_vco.sp", params, "\n".join(control), extra + start)
     white, slow = [], []
     for index in range(held):
         slow.append(_on_grid(*_spectrum(runner.folder / f"vco_frozen_{index}_0.raw"), FREQUENCY_HZ))
