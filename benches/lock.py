@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,11 @@ START_ERROR_NS = 0.3
 COUNTED_CYCLES = 10
 
 
+def cycles_run(run, warm, offset_ns):
+    """Ten reference cycles on transistors, started START_ERROR_NS late against offset_ns."""
+    return run.cycles(warm, offset_ns * 1e-9, START_ERROR_NS * 1e-9, NINT, FRAC, COUNTED_CYCLES / REFERENCE_HZ * 1e9)
+
+
 def cpu_minutes():
     """CPU time of this script and every simulator it has run, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -38,19 +44,33 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def model_plant(run, band, curve, vlock, code):
+    """The model's plant at this corner, or the reason it could not be measured."""
+    with run.slot():
+        try:
+            return blocks.plant_at(model_measure.Corner.from_environment(), band, curve, vlock, code), None
+        except (blocks.BlockError, PlantError, model_measure.MeasureError) as failure:
+            return None, failure
+
+
 def main():
     corner = loopruns.Corner.from_environment()
     run = loopruns.Runner(corner, ROOT / "benches" / "lock", ROOT / "build" / "rtl")
     started = time.time()
     print(f"lock: corner {corner.name}, channel {CHANNEL_HZ / 1e9:.3f} GHz, nint {NINT}, frac {FRAC}", flush=True)
+    with ThreadPoolExecutor(max_workers=loopruns.SLOTS + 1) as pool:
+        return measure(run, corner, pool, started)
 
-    # measure the kit flop that sets the modulator's output delay
-    flop_s, flop_edges = run.flop_delay()
-    print(f"lock: kit flop clock to output {flop_edges['rise'] * 1e12:.0f} ps rising, "
-          f"{flop_edges['fall'] * 1e12:.0f} ps falling", flush=True)
+
+def measure(run, corner, pool, started):
+    # measure the kit flop that sets the modulator's output delay, beside the band search
+    flop_job = pool.submit(run.flop_delay)
 
     # fit the oscillator at this corner and preset band and trim code from it
     band, curve = run.vco_curve(CHANNEL_HZ)
+    flop_s, flop_edges = flop_job.result()
+    print(f"lock: kit flop clock to output {flop_edges['rise'] * 1e12:.0f} ps rising, "
+          f"{flop_edges['fall'] * 1e12:.0f} ps falling", flush=True)
     gain = loopruns.gain_near(curve, CHANNEL_HZ)
     ratio = CHANNEL_HZ / REFERENCE_HZ
     code = trim_code(gain, ratio)
@@ -63,17 +83,35 @@ def main():
         cpu = run.cpu_probe(band, code, vlock, NINT, FRAC, length, flop_s)
         print(f"lock: {length:.0f} ns of the whole transistor deck took {cpu:.0f} s of CPU", flush=True)
         return 0
-    load, around, loads = run.vtune_load_near(band, curve[0], vlock)
+
+    # measure the model's plant, the vtune load and the settling seeds beside the warm-up
+    model_job = pool.submit(model_plant, run, band, curve, vlock, code)
+    load_job = pool.submit(run.vtune_load_near, band, curve[0], vlock)
+    seed_job = pool.submit(run.settle_seed, code, RELEASE_NS)
+
+    # time the transistor divider and receiver with the loop held, and keep the run paused for the ten cycles
+    warm = run.warm_up(band, code, vlock, NINT, FRAC, flop_s)
+    try:
+        return settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_s, warm, model_job,
+                                load_job, seed_job)
+    finally:
+        run.abandon(warm)
+
+
+def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_s, warm, model_job, load_job,
+                     seed_job):
+    strobe_s = warm.strobe_s
+    print(f"lock: strobe {strobe_s * 1e12:.0f} ps after the divider edge, reference receiver "
+          f"{warm.receiver_s * 1e12:.0f} ps", flush=True)
+    load, around, loads = load_job.result()
     print(f"lock: oscillator vtune load {loads[0] * 1e12:.3f} and {loads[1] * 1e12:.3f} pF at {around[0]:.3f} and "
           f"{around[1]:.3f} V, {load * 1e12:.3f} pF at the lock voltage", flush=True)
-
-    # time the transistor divider and receiver with the loop held
-    divider, strobe_s, receiver_s = run.warm_up(band, code, vlock, NINT, FRAC, flop_s)
-    print(f"lock: strobe {strobe_s * 1e12:.0f} ps after the divider edge, reference receiver "
-          f"{receiver_s * 1e12:.0f} ps", flush=True)
+    seed_job.result()
 
     # settle from the preset start with the oscillator and dividers fitted here
-    settled = run.settle(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, strobe_s)
+    settle_job = pool.submit(run.settle, curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, strobe_s)
+    plant, failure = model_job.result()
+    settled = settle_job.result()
     result = check_lock(settled.waveform, threshold=corner.vdd / 2, start_ns=RELEASE_NS)
     print(f"lock: settling run locked {int(result.locked)}, slips {result.slips}, "
           f"drift {result.drift_ppm} ppm, reasons {result.reasons}", flush=True)
@@ -84,12 +122,8 @@ def main():
         print(f"lock: {time.time() - started:.0f} s in all, {cpu_minutes():.1f} CPU minutes", flush=True)
         return 0
 
-    # count ten cycles on transistors, started late against this corner's own lock offset
-    if len(divider) < 3:
-        raise loopruns.RunError(f"the warm-up pass gave {len(divider)} divider edges, three are needed")
-    placement = loopruns.place_reference(divider[-1], result.offset_ns * 1e-9, START_ERROR_NS * 1e-9, receiver_s,
-                                         previous_edge_s=divider[-2])
-    cycles = run.cycles(band, code, vlock, placement, NINT, FRAC, COUNTED_CYCLES / REFERENCE_HZ * 1e9, flop_s)
+    # count ten cycles on transistors in the paused warm-up run, started late against this corner's own lock offset
+    cycles = cycles_run(run, warm, result.offset_ns)
     print(f"lock: transistor run counts {cycles.counts}, moduli {cycles.moduli}, "
           f"phase {[round(p, 3) for p in cycles.phase_ns]} ns", flush=True)
 
@@ -115,7 +149,8 @@ def main():
 
     # run the model from both runs' own starts
     try:
-        plant = blocks.plant_at(model_measure.Corner.from_environment(), band, curve, vlock, code)
+        if plant is None:
+            raise failure
         settle_start = loopruns.settle_start(settled.waveform, corner.vdd, RELEASE_NS * 1e-9)
         model_settle = timeloop.run(plant, band, code, settle_start.moduli, settle_start.cycles, corner.vcc / 2,
                                     settle_start.phase_s, release_cycle=settle_start.release_cycle,

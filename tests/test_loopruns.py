@@ -1,6 +1,7 @@
 """Loop run measurement tests"""
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -1023,3 +1024,145 @@ def test_pfd_phases_lose_an_edge_in_reset():
 def test_pfd_phases_refuse(reference, divider, release, reset):
     with pytest.raises(RunError):
         loopruns.pfd_phases(reference, divider, release, reset)
+
+
+# divider edges past the warm-up's pause
+
+def test_predict_edges_known_answer(tmp_path):
+    run = cycles_run(tmp_path / "cycles.dat")
+    rises = run["rises"]
+    for known in (5, 9):
+        divider = rises[:known]
+        strobe = divider + STROBE_DELAY
+        predicted = loopruns.predict_edges(divider, strobe, NINT, FRAC, pipeline=1, count=4)
+        print(f"predicted from {known} edges: {np.round(np.array(predicted) * 1e9, 4)} ns, "
+              f"written {np.round(rises[known - 1:known + 4] * 1e9, 4)} ns")
+        assert predicted == pytest.approx(rises[known - 1:known + 4], abs=0.2e-12)
+
+    # an oscillator that speeds up is predicted at its last period's rate
+    faster = rises[:9].copy()
+    faster[-1] = faster[-2] + (faster[-1] - faster[-2]) / 1.002
+    predicted = loopruns.predict_edges(faster, faster + STROBE_DELAY, NINT, FRAC, pipeline=1, count=1)
+    assert predicted[1] - predicted[0] == pytest.approx((rises[9] - rises[8]) / 1.002, abs=0.2e-12)
+
+    # the wrong pipeline pairs the periods with other moduli, so their rates disagree
+    with pytest.raises(RunError, match="too far apart"):
+        loopruns.predict_edges(rises[:9], rises[:9] + STROBE_DELAY, NINT, FRAC, pipeline=0, count=4)
+
+
+def test_predict_edges_refuses(tmp_path):
+    rises = cycles_run(tmp_path / "cycles.dat")["rises"]
+    with pytest.raises(RunError, match="three"):
+        loopruns.predict_edges(rises[:2], rises[:2] + STROBE_DELAY, NINT, FRAC)
+    with pytest.raises(RunError, match="no strobe"):
+        loopruns.predict_edges(rises[:4], [], NINT, FRAC)
+    pulled = rises[:8].copy()
+    pulled[-2] += 50e-12
+    with pytest.raises(RunError, match="too far apart"):
+        loopruns.predict_edges(pulled, rises[:8] + STROBE_DELAY, NINT, FRAC)
+
+
+# placement of the reference and release in the counting pass
+
+def placement_wave(path, release, source, names=("time", "v(hold)", "v(ref_src_p)")):
+    times = np.arange(0.0, 20e-9, 2e-12)
+    hold = np.interp(times, [0, release, release + 50e-12, 1], [VDD, VDD, 0.0, 0.0])
+    edges = source + PERIOD * np.arange(-3, 3)
+    reference = np.full_like(times, 0.75)
+    for edge in edges:
+        reference = np.where((times >= edge) & (times < edge + 1.6e-9),
+                             0.75 + np.clip((times - edge) / 100e-12, 0, 1), reference)
+    columns = dict(zip(("time", "v(hold)", "v(ref_src_p)"), (times, hold, reference)))
+    return write_wrdata(path, names, [columns[name] for name in names])
+
+
+def test_check_placement(tmp_path):
+    placement = loopruns.Placement(10.0e-9, 0.4e-9, 8.4e-9)
+    loopruns.check_placement(placement_wave(tmp_path / "right.dat", 8.4e-9, 10.0e-9), placement, VDD)
+    for name, release, source in (("late", 8.5e-9, 10.0e-9), ("early", 8.4e-9, 9.95e-9)):
+        with pytest.raises(RunError):
+            loopruns.check_placement(placement_wave(tmp_path / f"{name}.dat", release, source), placement, VDD)
+    with pytest.raises(FAILURES):
+        loopruns.check_placement(placement_wave(tmp_path / "short.dat", 8.4e-9, 10.0e-9, ("time", "v(hold)")),
+                                 placement, VDD)
+    with pytest.raises(FAILURES):
+        loopruns.check_placement(tmp_path / "missing.dat", placement, VDD)
+
+
+# simulator processes
+
+def test_run_counted_keeps_its_own_cpu(tmp_path):
+    busy = [sys.executable, "-c", "import sys, time\nend = time.process_time() + 0.3\n"
+            "while time.process_time() < end: pass\nprint('busy done')\nsys.exit(3)"]
+    code, cpu = loopruns.run_counted(busy, tmp_path, tmp_path / "busy.log", timeout=60)
+    print(f"busy process: exit {code}, {cpu:.2f} s of CPU")
+    assert code == 3
+    assert 0.25 <= cpu < 2.0
+    assert "busy done" in (tmp_path / "busy.log").read_text()
+    with pytest.raises(RunError, match="stopped"):
+        loopruns.run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, tmp_path / "slow.log",
+                             timeout=0.5)
+
+
+FAKE_NGSPICE = """#!{python}
+import pathlib, sys
+deck = pathlib.Path(sys.argv[-1])
+print("fake ngspice on " + deck.name, flush=True)
+if "{mode}" == "pause":
+    (deck.parent / (deck.stem + ".paused")).touch()
+    for line in sys.stdin:
+        print("got " + line.strip(), flush=True)
+        if line.strip() == "quit":
+            break
+    print("cycles.power = 2.5e-02")
+"""
+
+
+def fake_runner(tmp_path, monkeypatch, mode):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode))
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    corner = loopruns.Corner("tt", VDD, 2.5, 27.0, "header.spice", "cells.spice", str(tmp_path / "run"))
+    environment = signoff_init(tmp_path / "spice", ["osdi /kit/psp103.osdi"])
+    return loopruns.Runner(corner, tmp_path, tmp_path / "rtl", environment)
+
+
+def free_slots(runner):
+    taken = 0
+    while runner.slots.acquire(blocking=False):
+        taken += 1
+    for _ in range(taken):
+        runner.slots.release()
+    return taken
+
+
+def test_paused_run_resumes_and_frees_its_slot(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "pause")
+    paused = runner.start_paused("cycles", {"band0": 1}, ["r1 a 0 1k"], "tran 1p 10n")
+    assert free_slots(runner) == loopruns.SLOTS - 1
+    log, _ = runner.resume(paused, ["resume", "wrdata cycles.dat"])
+    print(f"fake ngspice log: {log!r}")
+    assert "got resume" in log and "got wrdata cycles.dat" in log and "got quit" in log
+    assert dict(loopruns.values(log))["cycles.power"] == pytest.approx(0.025)
+    assert free_slots(runner) == loopruns.SLOTS
+    assert ".param band0=1" in (tmp_path / "run" / "cycles.sp").read_text()
+
+    # abandoning a finished run does nothing
+    runner.abandon(paused)
+    assert free_slots(runner) == loopruns.SLOTS
+
+
+def test_paused_run_that_ends_early_fails(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "end")
+    with pytest.raises(RunError, match="before its pause"):
+        runner.start_paused("cycles", {}, ["r1 a 0 1k"], "tran 1p 10n")
+    assert free_slots(runner) == loopruns.SLOTS
+
+
+def test_parallel_keeps_order(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "end")
+    assert runner.parallel([lambda value=value: value * 2 for value in (3, 1, 2)]) == [6, 2, 4]
+    with pytest.raises(RunError):
+        runner.parallel([lambda: 1, lambda: (_ for _ in ()).throw(RunError("broken"))])

@@ -3,16 +3,18 @@
 import math
 import os
 import re
-import resource
 import subprocess
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from tools.mash import modulus, sequence
-from tools.waveform import read_wrdata, rising_edges
+from tools.waveform import WaveformError, read_wrdata, rising_edges
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELL_SPICE = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -29,6 +31,8 @@ SYNTH_NETS = ("vbg", "vbn", "vbn_rf", "iref", "vlo", "vmid", "vhi", "vvar0", "vv
 RF_NETS = ("osc_p", "osc_n", "d2_p", "d2_n", "vbn_rf")
 SYNTH_PORTS = ("div_clk", "strobe", "out_p", "out_n")
 SEED_CHOICES = ("held", "parts", "loop")
+CYCLES_SAVED = ("v(div_clk)", "v(strobe)", "v(p0)", "v(p1)", "v(p2)", "v(xsynth.ref_clk)", "v(xsynth.osc_p)",
+                "v(xsynth.osc_n)", "v(vtune)", "i(vvcc)", "i(vvdd)", "v(ref_src_p)", "v(hold)")
 RF_BLOCKS = ("xbias", "xvco", "xcoil", "xoutbuf", "xdiv2", "xmmd")
 OPERATING_POINT_FAILED = re.compile(r"Transient solution failed|initial timepoint|Transient op failed")
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|failed!|cannot|not found|[Tt]imestep too small|aborted", re.M)
@@ -40,6 +44,9 @@ MASH_RESET_S = 1.05e-9
 
 # The correction must land within this ratio of the model's own over the ten cycles.
 CORRECTION_RATIO = (2 / 3, 3 / 2)
+
+# ngspice processes of the bench at once, each on one thread
+SLOTS = 3
 
 
 class RunError(RuntimeError):
@@ -273,6 +280,48 @@ class Cycles:
     clocks: list = field(default_factory=list)
 
 
+@dataclass
+class Paused:
+    name: str
+    process: subprocess.Popen
+    log: object
+    log_path: Path
+    started: float
+    done: bool = False
+    resumed: bool = False
+    guard: threading.Lock = field(default_factory=threading.Lock)
+
+
+@dataclass
+class Warm:
+    paused: Paused
+    divider: np.ndarray
+    strobe: np.ndarray
+    strobe_s: float
+    receiver_s: float
+    pause_s: float
+    length_ns: float
+
+
+def run_counted(command, folder, log_path, timeout):
+    """Run a command into a log file and return its exit code and its own CPU seconds.
+
+    The process is reaped here with wait4, so its CPU stays its own while other runs finish beside it.
+    """
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode == -9:
+        raise RunError(f"{command[-1]} ran past {timeout} s and was stopped")
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -296,11 +345,23 @@ class Runner:
         self.solved = {}
         self.seeded = None
         self.cpu_s = 0.0
+        self.slots = threading.BoundedSemaphore(SLOTS)
         self.folder.mkdir(parents=True, exist_ok=True)
         spiceinit(self.folder, environment)
 
-    def ngspice(self, name, params, circuit, control, timeout=3600, extra=()):
-        """Run one deck made of the corner's header, its cells, a circuit file and a control block."""
+    @contextmanager
+    def slot(self):
+        """Hold one of the bench's ngspice slots, for a caller that runs its own simulator."""
+        with self.slots:
+            yield
+
+    def parallel(self, calls):
+        """Results of the given argument-free calls, run side by side in the ngspice slots."""
+        with ThreadPoolExecutor(max_workers=SLOTS) as pool:
+            return [job.result() for job in [pool.submit(call) for call in calls]]
+
+    def write_deck(self, name, params, circuit, control, extra=()):
+        """Write one deck made of the corner's header, its cells, a circuit file and a control block."""
         deck = self.folder / f"{name}.sp"
         text = [f"* {name}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         text += [f".include {self.decks.parent.parent / 'blocks' / level}" for level in LEVELS]
@@ -309,20 +370,83 @@ class Runner:
         text += [(self.decks / part).read_text() if part.endswith(".sp") else part for part in circuit]
         text += [".control", control.strip(), ".endc", ".end", ""]
         deck.write_text("\n".join(text))
-        print(f"lock: running {name}", flush=True)
-        start = time.time()
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                text=True, timeout=timeout)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        return deck
+
+    def ngspice(self, name, params, circuit, control, timeout=3600, extra=()):
+        """Run one deck made of the corner's header, its cells, a circuit file and a control block."""
+        deck = self.write_deck(name, params, circuit, control, extra)
+        path = self.folder / f"{name}.log"
+        with self.slots:
+            print(f"lock: running {name}", flush=True)
+            start = time.time()
+            returncode, cpu = run_counted(["ngspice", "-b", deck.name], self.folder, path, timeout)
         self.cpu_s += cpu
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        log = path.read_text(errors="replace")
         print(f"lock: {name} done in {time.time() - start:.0f} s, {cpu:.0f} s of CPU", flush=True)
-        if result.returncode != 0 or FAILURE.search(log):
-            raise RunError(f"ngspice failed on {name}, see {deck.with_suffix('.log')}")
+        if returncode != 0 or FAILURE.search(log):
+            raise RunError(f"ngspice failed on {name}, see {path}")
         return log, cpu
+
+    def start_paused(self, name, params, circuit, control, timeout=7200):
+        """Start a deck whose control block stops its transient and touches name.paused, and wait for that.
+
+        ngspice then reads further commands from its input, which resume() sends. The run holds its slot
+        while it waits, though it takes no CPU then.
+        """
+        deck = self.write_deck(name, params, circuit, control)
+        path = self.folder / f"{name}.log"
+        marker = self.folder / f"{name}.paused"
+        marker.unlink(missing_ok=True)
+        self.slots.acquire()
+        print(f"lock: running {name} to its pause", flush=True)
+        log = open(path, "w")
+        process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                   stdout=log, stderr=subprocess.STDOUT, text=True)
+        paused = Paused(name, process, log, path, time.time())
+        while not marker.exists():
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                self._finished(paused, usage.ru_utime + usage.ru_stime)
+                raise RunError(f"ngspice ended {name} before its pause, see {path}")
+            if time.time() - paused.started > timeout:
+                self.resume(paused, [], timeout=60)
+                raise RunError(f"{name} did not reach its pause within {timeout} s")
+            time.sleep(1)
+        print(f"lock: {name} paused after {time.time() - paused.started:.0f} s", flush=True)
+        return paused
+
+    def resume(self, paused, commands, timeout=3600):
+        """Send commands to a paused run, then quit it; return its log and its CPU seconds."""
+        with paused.guard:
+            if paused.resumed:
+                raise RunError(f"{paused.name} has already been resumed")
+            paused.resumed = True
+        try:
+            paused.process.stdin.write("\n".join(list(commands) + ["quit", ""]))
+            paused.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        timer = threading.Timer(timeout, paused.process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(paused.process.pid, 0)
+        finally:
+            timer.cancel()
+        paused.process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        self._finished(paused, cpu)
+        log = paused.log_path.read_text(errors="replace")
+        print(f"lock: {paused.name} done in {time.time() - paused.started:.0f} s, {cpu:.0f} s of CPU", flush=True)
+        if paused.process.returncode != 0 or FAILURE.search(log):
+            raise RunError(f"ngspice failed on {paused.name}, see {paused.log_path}")
+        return log, cpu
+
+    def _finished(self, paused, cpu):
+        paused.log.close()
+        paused.done = True
+        self.cpu_s += cpu
+        self.slots.release()
 
     # kit flop
 
@@ -379,7 +503,7 @@ wrdata {data.name} osc
         vcc = self.corner.vcc
         band, _ = pick_band(lambda b: self.vco_point(b, vcc / 2), channel_hz)
         volts = np.linspace(0.6, vcc - 0.6, points)
-        hertz = np.array([self.vco_point(band, v) for v in volts])
+        hertz = np.array(self.parallel([lambda v=v: self.vco_point(band, v) for v in volts]))
         return band, check_curve((volts, hertz))
 
     def vtune_load_near(self, band, volts, vtune):
@@ -393,7 +517,7 @@ wrdata {data.name} osc
             raise RunError(f"lock voltage {vtune:.3f} V is outside the fit's {volts[0]:.3f} to {volts[-1]:.3f} V")
         upper = int(np.clip(np.searchsorted(volts, vtune), 1, len(volts) - 1))
         low, high = float(volts[upper - 1]), float(volts[upper])
-        loads = [self.vtune_load(band, v) for v in (low, high)]
+        loads = self.parallel([lambda v=v: self.vtune_load(band, v) for v in (low, high)])
         return float(np.interp(vtune, [low, high], loads)), (low, high), loads
 
     def vtune_load(self, band, vtune, step_v=0.02, length_ns=5.0, step_ns=3.5):
@@ -434,9 +558,9 @@ echo "vtune.charge_step = $&before $&after"
         """Settling run: behavioural oscillator and dividers, every other block on transistors."""
         volts, hertz = check_curve(curve)
         vmid = self.corner.vcc / 2
-        params = {"release": f"{release_ns}n", "ref_delay": f"{ref_delay_ns}n", "offset": 1, "preset": 1,
-                  "vtune_load": f"{vtune_load:.4g}", "strobe_delay": f"{strobe_delay_s:.4g}"}
-        params.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
+        blocks = self.settle_seed(code, release_ns, ref_delay_ns)
+        params = dict(self._settle_params(code, release_ns, ref_delay_ns), vtune_load=f"{vtune_load:.4g}",
+                      strobe_delay=f"{strobe_delay_s:.4g}")
         table = " ".join(f"({v:.5f}, {f / 1e9:.6f})" for v, f in zip(volts, hertz))
         fit = [
             f"eoscillator fosc 0 table {{v(vtune)}} = {table}",
@@ -458,10 +582,6 @@ echo "settle.vctrl = $&vctrl_end"
 echo "settle.vtune = $&vtune_end"
 echo "settle.vfilter = $&vfilter_end"
 """
-        parts = self.seed("bias_seed", params, ["seed_bias.sp"], ("xbias", "xrefrx"), BIAS_NETS)
-        parts.update(self.seed("pump_seed", params, ["seed_pump.sp"], ("xpump", "xlpf"), ("vctrl", "vtune")))
-        blocks = self.seed("blocks_seed", params, ["settle.sp", "vseed_divider div_clk 0 0"] + nodeset_lines(parts),
-                           pseudo_transient=True)
         log, _ = self.ngspice("settle", params, ["settle.sp", "standin.sp"] + fit + nodeset_lines(blocks), control)
         found = dict(values(log))
         missing = [key for key in ("settle.vctrl", "settle.vtune", "settle.vfilter") if key not in found]
@@ -469,6 +589,20 @@ echo "settle.vfilter = $&vfilter_end"
             raise RunError(f"settle run printed no {', '.join(missing)}")
         return Settled(waveform, found["settle.vctrl"], found["settle.vtune"], found["settle.vfilter"],
                        release_ns)
+
+    @staticmethod
+    def _settle_params(code, release_ns, ref_delay_ns):
+        params = {"release": f"{release_ns}n", "ref_delay": f"{ref_delay_ns}n", "offset": 1, "preset": 1}
+        params.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
+        return params
+
+    def settle_seed(self, code, release_ns, ref_delay_ns=1.0):
+        """Nodesets of the settling deck's transistor blocks, which need neither the stand-in nor its fit."""
+        params = self._settle_params(code, release_ns, ref_delay_ns)
+        parts = self.seed("bias_seed", params, ["seed_bias.sp"], ("xbias", "xrefrx"), BIAS_NETS)
+        parts.update(self.seed("pump_seed", params, ["seed_pump.sp"], ("xpump", "xlpf"), ("vctrl", "vtune")))
+        return self.seed("blocks_seed", params, ["settle.sp", "vseed_divider div_clk 0 0"] + nodeset_lines(parts),
+                         pseudo_transient=True)
 
     def seed(self, name, params, circuit, blocks=None, nets=(), pseudo_transient=False):
         """Operating point of part of a deck, as nodesets for the next one.
@@ -569,12 +703,13 @@ echo "settle.vfilter = $&vfilter_end"
         voltages.update({f"xsynth.{node}": value for node, value in pump.items()})
         return voltages
 
-    def whole_deck(self, name, params, circuit, control, band, code, vtune):
+    def whole_deck(self, name, params, circuit, control, band, code, vtune, launch=None):
         """Run the whole deck from the first seed choice that gives it an operating point, and keep that one."""
+        launch = launch or self.ngspice
         choices = [self.seeded] if self.seeded else list(SEED_CHOICES)
         for choice in choices:
             try:
-                result = self.ngspice(name, params, circuit + self.transistor_seed(band, code, vtune, choice), control)
+                result = launch(name, params, circuit + self.transistor_seed(band, code, vtune, choice), control)
                 self.seeded = choice
                 return result
             except RunError:
@@ -589,8 +724,12 @@ echo "settle.vfilter = $&vfilter_end"
         params.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
         return params
 
-    def warm_up(self, band, code, vtune, nint, frac, cosim_delay_s, warm_ns=25.0):
-        """Every block on transistors with the loop held: divider and strobe edges and the receiver delay."""
+    def warm_up(self, band, code, vtune, nint, frac, cosim_delay_s, warm_ns=25.0, length_ns=100.0):
+        """Every block on transistors with the loop held, paused at warm_ns: divider, strobe and receiver timing.
+
+        The run stays paused for cycles(), which places the reference and releases the loop from there, so
+        the oscillator and divider start up only once.
+        """
         params = self._transistor_params(band, code)
         params.update({"release": "1u", "ref_delay": "1n"})
         warm = self.folder / "cycles_warm.dat"
@@ -598,49 +737,100 @@ echo "settle.vfilter = $&vfilter_end"
 set wr_singlescale
 set wr_vecnames
 option method=trap xtrtol=7
-save v(div_clk) v(strobe) v(xsynth.ref_clk) v(ref_src_p)
-tran 1p {warm_ns}n 0 2.4p
+save {" ".join(CYCLES_SAVED)}
+stop when time > {warm_ns}n
+tran 1p {length_ns}n 0 2.4p
 wrdata {warm.name} v(div_clk) v(strobe) v(xsynth.ref_clk) v(ref_src_p)
+shell touch cycles.paused
 """
-        self.whole_deck("cycles_warm", params, ["cycles.sp"] + self._transistor_models(nint, frac, vtune, cosim_delay_s),
-                        control, band, code, vtune)
-        wave = read_wrdata(warm)
-        threshold = self.corner.vdd / 2
-        divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
-        strobe = rising_edges(wave.time, wave.column("strobe"), threshold)
-        refclk = rising_edges(wave.time, wave.column("xsynth.ref_clk"), threshold)
-        source = rising_edges(wave.time, wave.column("ref_src_p"), 1.25)
-        if len(divider) < 2:
-            raise RunError(f"warm-up pass: {len(divider)} divider edges")
-        return divider, strobe_delay(divider, strobe), receiver_delay(source, refclk)
 
-    def cycles(self, band, code, vtune, placement, nint, frac, count_ns, cosim_delay_s,
-               pipeline=STROBE_PIPELINE):
-        """Ten reference cycles, every block on transistors, started in lock with a small phase error."""
-        params = self._transistor_params(band, code)
-        params.update({"release": f"{placement.release_s * 1e9:.4f}n",
-                       "ref_delay": f"{placement.ref_delay_s * 1e9:.4f}n"})
+        def launch(name, params, circuit, control):
+            warm.unlink(missing_ok=True)
+            paused = self.start_paused(name, params, circuit, control)
+            try:
+                reached = read_wrdata(warm).time[-1] >= warm_ns * 1e-9
+            except WaveformError:
+                reached = False
+            if not reached:
+                # The control block goes on past a failed transient, so the log is completed before it is read.
+                self.resume(paused, [], timeout=60)
+                raise RunError(f"ngspice ended the transient of {name} before its pause, see {paused.log_path}")
+            return paused
+
+        paused = self.whole_deck("cycles", params,
+                                 ["cycles.sp"] + self._transistor_models(nint, frac, vtune, cosim_delay_s), control,
+                                 band, code, vtune, launch=launch)
+        try:
+            wave = read_wrdata(warm)
+            threshold = self.corner.vdd / 2
+            divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
+            strobe = rising_edges(wave.time, wave.column("strobe"), threshold)
+            refclk = rising_edges(wave.time, wave.column("xsynth.ref_clk"), threshold)
+            source = rising_edges(wave.time, wave.column("ref_src_p"), 1.25)
+            if len(divider) < 2:
+                raise RunError(f"warm-up pass: {len(divider)} divider edges")
+            return Warm(paused, divider, strobe, strobe_delay(divider, strobe), receiver_delay(source, refclk),
+                        float(wave.time[-1]), length_ns)
+        except Exception:
+            self.abandon(paused)
+            raise
+
+    def abandon(self, warm_or_paused):
+        """Quit a paused run that will not be resumed."""
+        paused = warm_or_paused.paused if isinstance(warm_or_paused, Warm) else warm_or_paused
+        if not paused.resumed:
+            try:
+                self.resume(paused, [], timeout=60)
+            except RunError as error:
+                print(f"lock: {error}", flush=True)
+
+    def cycles(self, warm, offset_s, error_s, nint, frac, count_ns, pipeline=STROBE_PIPELINE,
+               margin_s=1e-9):
+        """Ten reference cycles, every block on transistors, started in lock with a small phase error.
+
+        The paused warm-up run goes on. Its reference is moved so that a received edge comes offset_s +
+        error_s ahead of a predicted divider edge, and the loop is released half a period before that edge,
+        at least margin_s after the pause, because the move steps the reference source at the pause.
+        """
+        try:
+            placement = next_placement(warm, offset_s, error_s, nint, frac, pipeline, margin_s)
+        except RunError:
+            self.abandon(warm)
+            raise
         start = placement.source_s
         stop_ns = (start + count_ns * 1e-9 + 1 / REFERENCE_HZ / 4) * 1e9
+        if stop_ns >= warm.length_ns:
+            self.abandon(warm)
+            raise RunError(f"the counting pass would end at {stop_ns:.3f} ns, past the run's {warm.length_ns:.0f} ns")
         data = self.folder / "cycles.dat"
-        control = f"""
-set wr_singlescale
-set wr_vecnames
-option method=trap xtrtol=7
-save v(div_clk) v(strobe) v(p0) v(p1) v(p2) v(xsynth.ref_clk) v(xsynth.osc_p) v(xsynth.osc_n) v(vtune) i(vvcc) i(vvdd)
-tran 1p {stop_ns:.3f}n 0 2.4p
-let osc = v(xsynth.osc_p) - v(xsynth.osc_n)
-let supply = -(i(vvcc) * {self.corner.vcc} + i(vvdd) * {self.corner.vdd})
-wrdata {data.name} v(div_clk) v(strobe) v(p0) v(p1) v(p2) v(xsynth.ref_clk) osc v(vtune) supply
-meas tran power avg supply from={start * 1e9:.4f}n to={stop_ns:.3f}n
-echo "cycles.power = $&power"
-"""
-        log, _ = self.whole_deck("cycles", params,
-                                 ["cycles.sp"] + self._transistor_models(nint, frac, vtune, cosim_delay_s), control,
-                                 band, code, vtune)
+        print(f"lock: reference edge placed at {start * 1e9:.3f} ns, loop released at "
+              f"{placement.release_s * 1e9:.3f} ns", flush=True)
+        commands = [
+            "delete all",
+            "let reference_pulse = @vrefp[pulse]",
+            f"let reference_pulse[2] = {placement.ref_delay_s:.6e}",
+            "alter @vrefp[pulse] = reference_pulse",
+            "let reference_pulse = @vrefn[pulse]",
+            f"let reference_pulse[2] = {placement.ref_delay_s:.6e}",
+            "alter @vrefn[pulse] = reference_pulse",
+            "let hold_pwl = @vhold[pwl]",
+            f"let hold_pwl[2] = {placement.release_s:.6e}",
+            f"let hold_pwl[4] = {placement.release_s + 50e-12:.6e}",
+            "alter @vhold[pwl] = hold_pwl",
+            f"stop when time > {stop_ns:.3f}n",
+            "resume",
+            "let osc = v(xsynth.osc_p) - v(xsynth.osc_n)",
+            f"let supply = -(i(vvcc) * {self.corner.vcc} + i(vvdd) * {self.corner.vdd})",
+            f"wrdata {data.name} v(div_clk) v(strobe) v(p0) v(p1) v(p2) v(xsynth.ref_clk) osc v(vtune) supply "
+            "v(hold) v(ref_src_p)",
+            f"meas tran power avg supply from={start * 1e9:.4f}n to={stop_ns:.3f}n",
+            'echo "cycles.power = $&power"',
+        ]
+        log, _ = self.resume(warm.paused, commands)
         found = dict(values(log))
         if "cycles.power" not in found:
             raise RunError("counting pass printed no power")
+        check_placement(data, placement, self.corner.vdd)
         return judge_cycles(data, start, stop_ns * 1e-9, nint, frac, pipeline, found["cycles.power"],
                             self.corner.vdd)
 
@@ -675,6 +865,66 @@ def strobe_delay(divider_edges, strobe_edges, count=4):
     if np.any(delays >= np.min(gaps)):
         raise RunError(f"strobe delays {np.round(delays * 1e9, 3)} ns are not within one divider period")
     return float(np.median(delays))
+
+
+def predict_edges(divider_edges, strobe_edges, nint, frac, pipeline=STROBE_PIPELINE, count=4):
+    """The last divider edge and the count edges after it, from the moduli to come and the oscillator's rate.
+
+    The rate is taken from the last period and its modulus, because the oscillator's amplitude and so its
+    frequency still creep up at the pause. The period before must agree within 1%, which a modulus taken
+    from the wrong strobe misses by 6% or more. Each period past the record has one strobe, so its
+    modulator clock is one on from the period before.
+    """
+    divider = np.asarray(divider_edges, dtype=float)
+    strobe = np.asarray(strobe_edges, dtype=float)
+    divider = divider[divider > MASH_RESET_S]
+    strobe = strobe[strobe > MASH_RESET_S]
+    if len(divider) < 3:
+        raise RunError(f"{len(divider)} divider edges after the modulator's reset, three are needed to predict")
+    clocks = period_words(divider, strobe, pipeline)
+    if any(clock is None for clock in clocks[-3:]):
+        raise RunError("a recent divider period has no strobe before it, so its modulus is unknown")
+    last = clocks[-1]
+    ys = sequence(max(last, 0) + count + 2, nint, frac, frac_en=True, dither_en=False)
+
+    def word(clock):
+        return 8 if clock < 0 else modulus(nint, ys[clock])
+
+    rates = [2 * word(clocks[index]) / (divider[index + 1] - divider[index]) for index in (-3, -2)]
+    if abs(rates[0] - rates[1]) > 0.01 * rates[1]:
+        raise RunError(f"the oscillator ran at {rates[0] / 1e9:.4f} and {rates[1] / 1e9:.4f} GHz over the last two "
+                       "periods, too far apart to predict from")
+    rate = float(rates[1])
+    edges = [float(divider[-1])]
+    for step in range(count):
+        edges.append(edges[-1] + 2 * word(last + step) / rate)
+    return edges
+
+
+def next_placement(warm, offset_s, error_s, nint, frac, pipeline=STROBE_PIPELINE, margin_s=1e-9):
+    """Placement on the first predicted divider edge whose release comes margin_s after the pause or later."""
+    predicted = predict_edges(warm.divider, warm.strobe, nint, frac, pipeline, count=6)
+    for previous, target in zip(predicted[:-1], predicted[1:]):
+        try:
+            placement = place_reference(target, offset_s, error_s, warm.receiver_s, previous_edge_s=previous)
+        except RunError:
+            continue
+        if placement.release_s > warm.pause_s + margin_s:
+            return placement
+    raise RunError(f"no predicted divider edge after {warm.pause_s * 1e9:.3f} ns can take the reference")
+
+
+def check_placement(path, placement, vdd, tolerance_s=20e-12):
+    """Refuse a transistor run whose loop release or reference edge is not where the placement put them."""
+    wave = read_wrdata(path)
+    falls = crossings(wave.time, wave.column("v(hold)"), vdd / 2)
+    release = falls[falls > 0]
+    if not len(release) or abs(release[-1] - (placement.release_s + 25e-12)) > tolerance_s:
+        found = "none" if not len(release) else f"{release[-1] * 1e9:.4f} ns"
+        raise RunError(f"hold fell at {found}, not at the release {placement.release_s * 1e9:.4f} ns")
+    source = rising_edges(wave.time, wave.column("v(ref_src_p)"), 1.25)
+    if not len(source) or np.min(np.abs(source - (placement.source_s + 50e-12))) > tolerance_s:
+        raise RunError(f"no reference source edge at {placement.source_s * 1e9:.4f} ns")
 
 
 def crossings(time, values, threshold):

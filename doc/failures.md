@@ -44,14 +44,16 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The transistor runs corrected far faster than the model after hold.** The pump's dn and offset sinks took 200 to 300 ns to reach their current after hold fell (offset 0 uA at 20 ns, 58 uA at 300 ns of 77 uA at typical), so both runs, released from hold, saw mostly up charge at first (fast: +301 mV in ten cycles against the model's +113 mV). Fixed in the pump (pump board 18:03): the sources stay biased in hold, and the offset reaches 77.9 uA 10 ns after hold.
 - **The lock bench took 26 to 60 CPU minutes a corner.** KLU in the whole deck (12% a step), saving only the vectors each run reads (about 10%), 2.5 ns oscillator fit points measured over their last 1 ns (about 1.2 MHz above a 4 ns run at every point, so the gain does not move) and 5 ns vtune-load runs brought the part before the settling run from 390 to 246 s at typical.
 - **The whole deck's operating point failed at slow and fast with the pump of 18:51.** Both nodeset choices failed in b7_slow and b6_fast, and "parts" now fails at typical too. Holding the same part voltages as .ic gave an operating point, but the transient then stopped at its first step, because the settling deck's bias (rf_en tied to en) had its RF outputs on while vbn_rf was held at 0, and the pump was solved with preset1 high, so its held preset switch pulled vctrl 78 mV towards vmid in the first 10 fs. The runner now has a third choice, tried first, with the two nodeset choices as fallbacks, that holds as .ic the bias and RF group solved with rf_en low, the pump and filter solved with preset off and vctrl at the lock voltage (seed_pump.sp takes {preset}), and the receiver and PFD from the settling deck's pseudo-transient (Runner._held_seeds). It converges at every corner with vctrl steady within 0.04 mV.
-- **In the clean-clone run the ten cycles stopped at slow and at fast.** At slow the 21.5 ns warm-up pass held only two divider edges, because the first edge comes about 15 ns into the run there, and at fast the model's filter fit inside the lock bench missed the simulated impedance by 3.5%, from the held pump's negative conductance above 10 MHz (the loop bench had been mended for it, the lock bench's plant not). The warm-up runs 25 ns, and the plant's network takes the pump as its capacitance at 1 MHz as the loop bench does. Neither corner has been rerun since.
+- **In the clean-clone run the ten cycles stopped at slow and at fast.** At slow the 21.5 ns warm-up pass held only two divider edges, because the first edge comes about 15 ns into the run there, and at fast the model's filter fit inside the lock bench missed the simulated impedance by 3.5%, from the held pump's negative conductance above 10 MHz (the loop bench had been mended for it, the lock bench's plant not). The warm-up runs 25 ns, and the plant's network takes the pump as its capacitance at 1 MHz as the loop bench does. With both, the bench ran through at fast (run /tmp/runs/lock_fast: locked, ten cycles counted right, +262.8 mV against the model's +250.8 mV).
+- **At slow the reference could not be placed on the warm-up's last divider edge.** The settling run locked (-1.23 ppm), but the release for a reference edge placed on that edge came at 21.577 ns, before the divider edge at 21.714 ns ahead of it (run /tmp/runs/lock_slow). A placement needs the period before its divider edge to hold the offset, the start error, the receiver delay and half a period (3.13 ns at slow), and a modulus-12 period is 2.93 ns. The warm-up and the ten cycles are now one ngspice run that pauses at 25 ns: the bench predicts the coming divider edges from the moduli and the last period's rate, places the reference on the first edge whose period leaves room for the release, moves the reference pulse and the hold release inside the paused run and resumes it, and refuses the run if either lands elsewhere. At slow this placed the reference right and every period counted right (run build/cpu_lock/r3_slow). The one run also saves the 22 ns that the ten cycles spent simulating the warm-up again.
+- **A settling run paused at 1 us and resumed stopped at slow** with too small a time step in xbias.xqsmall at 1.337 us (run build/cpu_lock/r3_slow), after "too many iterations" at the pause itself. The run also had the KLU solver, which took 6% off at typical. Which of the two caused it was not found, so the settling run runs straight through without KLU as before, and the ten cycles wait for its final lock offset.
 
 In the clean-clone run the settling run locks at every corner: at typical with the divider edge 0.743 ns after the reference edge, settled in 0.724 us with 1.16 ppm of drift, at slow with -1.23 ppm and at fast at 0.734 ns in 0.538 us with 0.67 ppm. At typical the ten cycles count every period right and correct a start 0.25 ns late by +234 mV against +209.3 mV in the model (13.54% of the step), and the synth draws 43.43 mW.
 
 Open, with no fix yet:
 
 - **The model does not follow the settling run within 20%.** From the settling run's own start at typical (clean-clone run, schematic with the stand-in), step_error_pct reads 116.4% on the settling run and 13.54% on the ten cycles. At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
-- **The lock bench takes about 50 minutes of CPU a corner** (typical, b4_tt: settling run 22.6, ten cycles 14.7 and warm-up 5.7 minutes), against about 20 for CI to end near 30 minutes. KLU and saving only the vectors read took about 20% off.
+- **The lock bench takes about 45 minutes of CPU a corner** (typical: settling run about 20, the whole deck's 64 ns about 18, oscillator fits, vtune loads, seeds and the model's measurements about 7), against about 20 for CI to end near 30 minutes. The oscillator fits, the vtune loads, the seeds and the model's measurements now run beside the warm-up and the settling run (at most three ngspice processes), which takes the wall time from about 50 to about 35 minutes. Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3, so the ten cycles still wait for the settling run.
 
 ## Charge pump, PFD and filter
 
@@ -82,9 +84,11 @@ Open, with no fix yet:
 - **Parking the offset sinks at zero drain voltage in hold kicked their gates by 80 mV at release**, because the sinks sat in triode and their channel charge went onto the shared gates when xoff rose by 1.1 V. The dump switch xmofd keeps them in saturation through hold.
 - **The dump follower was saturated whenever the pump was quiet with the offset on.** Between up pulses the 3/16 dump feed puts the offset's 80 uA into the dump node, and only the longer up pulse of a locked cycle takes it out. The follower's 100 uA tail sank it only with dump 0.15 V above vctrl and took tens of cycles to recover (0.147, 0.093, 0.079, 0.066 V after 1, 3, 10, 29 cycles at 1.37 V, typical). Each up turn-on moved xp by that difference into vctrl, so the lock offset crept up for 20 cycles (0.573, 0.617, 0.638 ns after 4, 12, 20 cycles) and a cycle after a quiet spell carried up to 35 fC more than a locked one. The tail is 400 uA (xmtl m=32, pair and loads m=4): 0.660 and 0.667 ns after 12 and 20 cycles (build/pump2/scratch/L2, L4).
 - **The loop bench's lock offset fell with vctrl (0.42 ns at 1.37 V) although the pump's does not.** Its points at the other lock voltages ran after the 0.963 V curve with 60 ns holds, and the bench switch set vctrl but not the filter's zero node (R1 into C1, 220 ns), so vctrl relaxed toward the zero node after release and the pump's own output capacitance added charge to the cycle. A settled lock at code 34, typical, reads 0.617, 0.634 and 0.622 ns at 1.371, 0.963 and 1.6 V (build/pump2/scratch/L1). tools/pumpmeasure.py now holds every block whose vctrl differs from the block before for the full 1.2 us preset (hold_times).
-- **The pump bench's lock offset was read before vctrl settled.** Four cycles below the zero read 0.045 ns under the settled value at 1.37 V. The run now takes twelve cycles below the zero and three above.
+- **The pump bench's lock offset was read before vctrl settled.** Four cycles below the zero read 0.045 ns under the settled value at 1.37 V. The run took twelve cycles below the zero and three above. The charge per cycle still creeps by 0.2 to 0.4 fC a cycle after twenty cycles at any phase, so no count gives a settled lock, and eight below with two above read the same 0.654 ns as twelve and three (code 36, 0.948 V, typical, runs build/cpu_pump/scratch/s1 to s6). The run now takes eight and two.
+- **The pump bench took 4 to 5 minutes of CPU a corner and each mismatch sample 3.5 to 4.4.** The lock runs take eight cycles below the zero and two above, the gain run steps from vmid at 1.6 ns and takes the vmid frequency from the band search's run of the same band (a count from 1.0 ns read 4 MHz low at slow, one from 1.6 ns is within 0.5 MHz of one from 3 ns), and the charge curve holds the PFD only through the first block's power-up, which takes 24% of its time points out. A mismatch sample runs only what lock_offset_ns needs (the band search, the gain runs and one lock run shared by the three channels at the 8.2 GHz vtune load, within 2 ps of three separate runs on sample 1). The nominal runs now take 3.0 to 3.5 minutes and a sample about 2.0 (runs build/cpu_pump/t2_tt, t2_slow, t2_fast and m2). A 40 ns settle after a mode change in the static currents run read the dn currents 5 to 10% wrong, so it stays at 200 ns.
+- **The pump tools counted other runs' CPU.** Each run's CPU was the change of RUSAGE_CHILDREN around it, so inside the loop bench, where the noise runs finish in a second thread meanwhile, the charge curve read 197.5 s of CPU in 106.8 s of wall time. Each run's CPU is now read from its own process (os.wait4), in the standby and noise tools too.
 
-The pump bench (`signoff sim` pump, schematic, runs build/pump2/t1_tt, t1_slow and t1_fast, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.650 to 0.658 ns at typical, 0.605 to 0.609 ns at slow and 0.664 to 0.693 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.4, -55.9 and -48.2 dBc at worst, the hold leakage 0.042, 0.124 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.217 and 1.318 V in the pump and 1.249, 1.182 and 1.311 V in the PFD. The eight mismatch samples at typical (run build/pump2/m1) give 0.627 to 0.698 ns. The PFD reset pulse is 393 ps at typical, about 550 ps at slow and 287 ps at fast.
+The pump bench (`signoff sim` pump, schematic, runs build/cpu_pump/t2_tt, t2_slow and t2_fast, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.645 to 0.653 ns at typical, 0.598 to 0.603 ns at slow and 0.663 to 0.690 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.4, -55.8 and -48.1 dBc at worst, the hold leakage 0.042, 0.124 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.217 and 1.318 V in the pump and 1.248, 1.182 and 1.311 V in the PFD. The eight mismatch samples at typical (run build/cpu_pump/m2) give 0.623 to 0.688 ns. The PFD reset pulse is 393 ps at typical, about 550 ps at slow and 287 ps at fast.
 
 Open, with no fix yet:
 
@@ -141,7 +145,7 @@ The standby run (`signoff sim` standby, schematic, runs build/standby/t7_tt, t7_
 Open, with no fix yet:
 
 - **At slow even the least start count puts the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst follows R0 by 0.51 ns and the divider needs 1.70 ns plus eight of its input periods to its first edge, so no count from 8 to 15 lands inside the window. Releasing div_rst on the falling ref_clk edge before R0 (with count 12) or a faster first cell would land it, and the relock model takes the measured edge in the meantime.
-- **The standby run takes 9 to 14 minutes of CPU a corner**, because the probe (8.8 ns) and the wake (25.5 ns) run the whole synth at about 11 s of CPU a nanosecond. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns) and a wake released after five reference cycles would not fit the 15.4 ns start-up at slow, so neither is used.
+- **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used.
 
 ## Oscillator
 
@@ -204,6 +208,7 @@ Open, with no fix yet:
 - **At slow the charge curve's point at -1.0 ns stopped the loop bench**, because the PFD misses a divider edge that comes 0.59 ns after its hold is released. The curve starts at -0.5 ns, which still covers the modulator's spread about every lock offset.
 - **The loop bench's lock offset at 8.0 GHz read 0.42 ns** (vctrl 1.37 V) where the pump bench read 0.65 ns, because the pulsed runs set vctrl for the other lock points but left the filter's zero node near 1 V, and vctrl relaxed toward it after release. Every level change now takes the full 1.2 us preset.
 - **The loop bench took 17 to 22 minutes of CPU a corner.** The tuning points run 1.8 ns, one pulsed run gives the whole charge curve and the points of the other lock voltages, the first divider edge comes from the standby probe alone without the wake run, the oscillator's noise runs only at typical, where jitter is judged, and the noise runs go in a second thread beside the block runs.
+- **The loop bench still took 13 to 22 minutes of CPU a corner.** The frozen points of the noise paths now go straight to gmin stepping (plain Newton failed at nearly every one at typical, and the spectra agree within 1e-5), the pump and filter noise runs start without a seed run unless their operating point needs the transient fallback (at slow the offset sink's spectrum from that fallback was 73% off), the impulse-sensitivity transient takes 100 steps a cycle instead of 200 (ISF rms within 0.3%), and the vtune leakage is read from the ac run's own operating point. With the cheaper charge curve and standby probe the bench takes 10.5, 16.9 and 12.5 minutes at typical, slow and fast (runs build/cpu_loop/t3_tt, t6_slow and t5_fast), still over the 8 planned. Skipping plain Newton costs about 40 s at fast, where it converges at most frozen points.
 
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, the jitter at typical at 1.554 to 1.686 ps and the relock at 0.63 to 1.06 us at typical, 1.39 to 1.49 us at slow and 0.66 to 0.79 us at fast.
 
@@ -242,7 +247,7 @@ Open, with no fix yet:
 
 Open, with no fix yet:
 
-- **The noise estimates take about 8 CPU minutes at typical**, in a second thread beside the loop bench's block runs, against a budget of about 3. The oscillator's impulse-sensitivity transient (20 kicks at 200 steps a cycle) takes about 200 s and runs only at typical, where jitter is judged.
+- **The noise estimates take about 4.5 CPU minutes at typical** (270 s in run build/cpu_loop/t3_tt), in a second thread beside the loop bench's block runs, against a budget of about 3. The oscillator's impulse-sensitivity transient (20 kicks at 100 steps a cycle) takes 74 s and runs only at typical, where jitter is judged, and the divider chain's frozen points 76 s.
 - **The reference receiver misses its -225 dB allocation.** At typical its white edge jitter is 0.79 ps rms (-224.0 dB at 1 MHz), and the flicker of the slow comparator output and the first inverter, whose 186 and 86 ps ramps carry 40 to 60 uA, moves the edge at low offsets and gives -208.6 dB at 10 kHz (-206.0 at slow, -211.5 at fast).
 - **The pump's own UP noise misses its -222 dB allocation**: 33 pA/rtHz at 1 MHz at code 24 at typical (-220.4 dB with the 0.85 ns UP pulse of the PFD run) and -216.5 dB at 10 kHz, with the bias block's share already left out.
 - **The divider after retiming misses its -225 dB allocation below about 100 kHz** (-214.6 dB at 10 kHz at typical, -231.7 at 1 MHz), for the same flicker of slow CMOS edges in the converter and the retimer.
