@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tools import simulator
 from tools.waveform import WaveformError, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,17 +43,7 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
-                 "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise MeasureError(f"not run under signoff: {', '.join(missing)} unset")
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_TEMP"]),
-                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-        except ValueError as error:
-            raise MeasureError(f"corner setting is not a number: {error}") from error
+        return cls(*simulator.corner_settings(MeasureError))
 
     @property
     def taps(self):

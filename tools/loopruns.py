@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tools import simulator
 from tools.mash import modulus, sequence
 from tools.waveform import WaveformError, read_wrdata, rising_edges
 
@@ -65,14 +66,7 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
-                 "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise RunError(f"not run under signoff: {', '.join(missing)} unset")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_TEMP"]),
-                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+        return cls(*simulator.corner_settings(RunError))
 
 
 def values(log):
@@ -304,22 +298,11 @@ class Warm:
 
 
 def run_counted(command, folder, log_path, timeout):
-    """Run a command into a log file and return its exit code and its own CPU seconds.
-
-    The process is reaped here with wait4, so its CPU stays its own while other runs finish beside it.
-    """
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode == -9:
+    """Exit code and own CPU seconds of one command, refused when it runs past timeout seconds."""
+    returncode, cpu, expired = simulator.run_counted(command, folder, log_path, timeout)
+    if expired:
         raise RunError(f"{command[-1]} ran past {timeout} s and was stopped")
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    return returncode, cpu
 
 
 def bits(value, width):

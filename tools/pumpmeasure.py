@@ -4,14 +4,13 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
-import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from tools import simulator
 from tools.waveform import read_wrdata, rising_edges
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -85,15 +84,7 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
-                 "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise MeasureError(f"not run under signoff: {', '.join(missing)} unset")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_TEMP"]),
-                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                   os.environ.get("SIGNOFF_SEED", ""))
+        return cls(*simulator.corner_settings(MeasureError), os.environ.get("SIGNOFF_SEED", ""))
 
     @property
     def window(self):
@@ -169,29 +160,11 @@ def mismatch_in_header(path):
 
 
 def run_counted(command, folder, log_path, timeout=RUN_TIMEOUT_S):
-    """Run a command with its output in log_path, and return its exit code, its own CPU seconds and the log.
-
-    The CPU is read from this child alone (wait4), because a caller may run other simulators in threads
-    meanwhile, and the whole process's children's time would count theirs too.
-    """
-    expired = threading.Event()
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-        def expire():
-            expired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout, expire)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if expired.is_set():
+    """Exit code, own CPU seconds and log of one command, refused when it runs past timeout seconds."""
+    returncode, cpu, expired = simulator.run_counted(command, folder, log_path, timeout)
+    if expired:
         raise MeasureError(f"{command[0]} ran past {timeout:.0f} s, see {log_path}")
-    return process.returncode, usage.ru_utime + usage.ru_stime, Path(log_path).read_text(errors="replace")
+    return returncode, cpu, Path(log_path).read_text(errors="replace")
 
 
 def window_lead(delays):

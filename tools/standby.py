@@ -1,16 +1,14 @@
 """Standby stress, wake start-up and the first divider edge"""
 
 import math
-import os
 import re
-import subprocess
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
 
 import numpy as np
 
+from tools import simulator
 from tools.waveform import WaveformError, rising_edges
 
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -461,22 +459,9 @@ class Runner:
 
 
 def run_counted(command, folder, log, timeout_s):
-    """Exit status and CPU seconds of one command, its output going to log.
-
-    The CPU comes from the child's own wait status, so runs that other threads start at the same time are
-    not charged to it.
-    """
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout_s, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    # Tell Popen the child is reaped, so it never waits on the pid again.
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    """Exit status and own CPU seconds of one command, its output going to log; a stopped run exits -9."""
+    status, cpu, _ = simulator.run_counted(command, folder, log, timeout_s)
+    return status, cpu
 
 
 def instance_devices(circuits, line, where="deck"):

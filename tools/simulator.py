@@ -1,0 +1,50 @@
+"""Simulator runs under signoff"""
+
+import os
+import subprocess
+import threading
+
+SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+
+
+def corner_settings(error):
+    """Name, vdd, vcc, temp, header, netlist and run folder of the corner that signoff runs.
+
+    error is the caller's exception class, raised when a setting is unset or not a number.
+    """
+    missing = [name for name in SETTINGS if not os.environ.get(name)]
+    if missing:
+        raise error(f"not run under signoff: {', '.join(missing)} unset")
+    try:
+        vdd, vcc, temp = (float(os.environ[name]) for name in SETTINGS[1:4])
+    except ValueError as failure:
+        raise error(f"corner setting is not a number: {failure}") from failure
+    return (os.environ["SIGNOFF_CORNER"], vdd, vcc, temp,
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+
+
+def run_counted(command, folder, log_path, timeout_s):
+    """Exit code, CPU seconds and whether it was stopped, for one command with its output in log_path.
+
+    The child is reaped here with wait4, so its CPU stays its own while other threads run simulators beside it.
+    A command still running after timeout_s is killed.
+    """
+    expired = threading.Event()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout_s, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+
+    # tell Popen the child is reaped, so it never waits on the pid again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, expired.is_set()
