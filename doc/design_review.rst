@@ -128,12 +128,12 @@ The first landed design was read as netlists, benches and waveforms, with operat
      - The correction check passes any rise of vtune, so a dead offset sink (0.9 ns UP pulses unbalanced) passes too, and the start error is 0.21 ns, not 0.3 ns, because it is taken against a fixed 0.6 ns.
      - high
      - The transistor run starts 0.3 ns later than the lock offset that the settling run measured at the same corner, and its change of vtune over the ten cycles must lie between 2/3 and 3/2 of the model's from the same start (``tools/loopruns.py``).
-     - Row model_agreement of the lock bench, with ``test_correction_check``, ``test_correction_check_refuses``, ``test_place_reference_known_answer`` and ``test_place_reference_error_sign`` (``tests/test_loopruns.py``). model_agreement is not met. With the pump's sources biased through hold the ten cycles agree within 13.54% at typical, but the settling run differs by 116.4% (clean-clone run at typical, schematic with the stand-in), which is open in ``doc/failures.md`` and stands in ``signoff/pending``.
+     - Row model_agreement of the lock bench, with ``test_correction_check``, ``test_correction_check_refuses``, ``test_place_reference_known_answer`` and ``test_place_reference_error_sign`` (``tests/test_loopruns.py``). model_agreement is not met. The ten cycles agree within 20.2%, 12.3% and 33.9% at typical, slow and fast, but the settling run differs by 116.8%, 29.9% and 112.3% (clean-clone ``.ci/run``, schematic with the stand-in), which is open in ``doc/failures.md`` and stands in ``signoff/pending``.
    * - 20
      - The settling run's vtune load is the typical 0.44 pF at every corner, the fast count margin rests on a chosen 100 ps co-simulation delay, and the bench's own measurements (lock voltage, band pick, edge placement, final decision) have no tests.
      - medium
      - The lock bench measures the running oscillator's vtune load at the corner's lock voltage and takes the d_cosim delay from the clock-to-output delay of the kit's sg13g2_dfrbp_1 at the corner, and prints both (lock.vtune_load_pf, lock.cosim_delay_ps).
-     - ``test_lock_voltage_known_answer``, ``test_pick_band_keeps_the_nearer``, ``test_place_reference_known_answer``, ``test_decide`` and their refusal tests (``tests/test_loopruns.py``). The load and flop measurements are ngspice runs of the bench with no test of their own.
+     - ``test_lock_voltage_known_answer``, ``test_pick_band_keeps_the_nearer``, ``test_place_reference_known_answer``, ``test_predict_edges_known_answer``, ``test_check_placement``, ``test_decide`` and their refusal tests (``tests/test_loopruns.py``). The load and flop measurements are ngspice runs of the bench with no test of their own.
 
 Review of the revised plan
 --------------------------

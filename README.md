@@ -25,27 +25,27 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | lowest frequency of the lowest band (GHz) | at most 8.0 | 7.602 | 7.286 | 7.902 | oscillator bench | schematic |
 | highest frequency of the highest band (GHz) | at least 8.4 | 8.898 | 8.532 | 9.23 | oscillator bench | schematic |
 | least overlap of adjacent bands (%) | at least 20 | 46.53 to 49.25 | 32.5 to 34.92 | 56.75 to 59.75 | oscillator bench | schematic |
-| bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.741 to 3.009 | 2.876 to 3.12 | 2.605 to 2.794 | loop bench | model |
-| phase margin after trim (deg) | at least 55 | 61.21 to 61.97 | 61.37 to 62.53 | 59.61 to 59.8 | loop bench | model |
-| lock offset after trim (ns) | 0.45 to 0.75 | 0.6495 to 0.6582 | 0.605 to 0.6089 | 0.6637 to 0.6926 | pump bench | schematic |
-| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.6268 to 0.6975 |  |  | pump bench | schematic |
-| reference spur (dBc) | at most -40 | -51.54 to -51.41 | -56.11 to -55.9 | -48.73 to -48.24 | pump bench | schematic |
-| rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.554 to 1.686 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.6336 to 1.056 | 1.392 to 1.485 | 0.656 to 0.7936 | loop bench | model |
+| bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | loop bench | model |
+| phase margin after trim (deg) | at least 55 | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | loop bench | model |
+| lock offset after trim (ns) | 0.45 to 0.75 | 0.6452 to 0.6531 | 0.598 to 0.603 | 0.6625 to 0.6897 | pump bench | schematic |
+| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.623 to 0.6882 |  |  | pump bench | schematic |
+| reference spur (dBc) | at most -40 | -51.82 to -51.41 | -56.22 to -55.81 | -48.79 to -48.08 | pump bench | schematic |
+| rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.565 to 1.683 |  |  | loop bench | model estimate |
+| relock to 1 ppm after standby (us) | at most 1.5 | 0.5824 to 1.053 | 1.411 to 1.488 | 0.6464 to 0.8096 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
-| locked on transistors | 1 | 1 |  |  | lock bench, both runs | schematic and stand-in |
-| model against transistors, share of the step (%) | at most 20 | 13.54 to 116.4 |  |  | lock bench, both runs | model and schematic |
-| power, both supplies, in lock (mW) | at most 50 at tt | 43.43 |  |  | transistor run | schematic |
-| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -49.56 | -38 | -46.05 | loop bench | model |
-| in-band floor, offset on (dBc/Hz) |  | -96.4 | -92.51 | -94.86 | loop bench | model estimate |
-| in-band floor, offset off (dBc/Hz) |  | -89 | -96.66 | -96.06 | loop bench | model estimate |
-| Banerjee figure, offset on (dB) |  | -209.7 | -205.8 | -208.2 | loop bench | model estimate |
-| Banerjee figure, offset off (dB) |  | -202.3 | -210 | -209.4 | loop bench | model estimate |
+| locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
+| model against transistors, share of the step (%) | at most 20 | 20.15 to 116.8 | 12.28 to 29.88 | 33.91 to 112.3 | lock bench, both runs | model and schematic |
+| power, both supplies, in lock (mW) | at most 50 at tt | 43.2 |  |  | transistor run | schematic |
+| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -51.82 | -38.64 | -46.11 | loop bench | model |
+| in-band floor, offset on (dBc/Hz) |  | -96.18 | -92.38 | -94.43 | loop bench | model estimate |
+| in-band floor, offset off (dBc/Hz) |  | -89 | -96.96 | -95.86 | loop bench | model estimate |
+| Banerjee figure, offset on (dB) |  | -209.5 | -205.7 | -207.8 | loop bench | model estimate |
+| Banerjee figure, offset off (dB) |  | -202.3 | -210.3 | -209.2 | loop bench | model estimate |
 | logic bench failures | 0 | 0 |  |  | logic bench | RTL against the model |
 | logic bench cases | at least 5 | 10 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table was filled from the finished bench runs of a `.ci/run` on a clean clone with an empty HOME, on 8 cores. At slow and fast the lock bench's settling run locked, but its ten reference cycles stopped (the causes and their fixes, not yet rerun, stand under lock_corners in `signoff/pending`), so those cells are empty, and the faults were still running when the table was written, so the run's verdict is not given here. Its spec check ended in ERROR after 74 minutes, with 27 of 34 items passed: lock_corners gave no value at slow and fast and was not yet listed in `signoff/pending`, and the other misses (model_agreement, lock_point and standby_first_edge at slow, and the flow rows) were listed. That run took more than 80 minutes, far over the 30 minutes planned, because the lock bench costs about 50 minutes of CPU a corner (settling run 20 to 25, ten cycles about 15, warm-up 6 to 8) and starts after the other benches. The loop bench takes 14 to 22 and the standby bench 9 to 14 minutes of CPU a corner. This stands in `signoff/pending` as ci_time. Rows that are unmet or unbuilt stand in `signoff/pending` with their best figures, and `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical.
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 73 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 28 of 34 items. The six it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical), lock_point and standby_first_edge at slow, and the three flow rows. The run is far over the 30 minutes planned, and at about 310 minutes of CPU over the 200 that a machine with two cores allows. The lock bench takes 38 to 48 CPU minutes and 36 to 46 minutes wall a corner, and the faults start only after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical.
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
@@ -58,7 +58,7 @@ make lock      # the closed loop at typical; writes doc/plots/lock_transient_tt.
 make test      # the project's own tests
 ```
 
-Both install the pinned Python packages of `requirements.txt` first. `make lock` takes about 50 minutes of CPU. `make vco`, `make divider`, `make pump`, `make loop`, `make logic` and `make signoff` run the oscillator bench, the divider run, the pump bench, the loop bench, the logic bench and the whole sign-off. `make tables` regenerates the device tables that the block sizes come from (`characterise/`). `CORNER=slow make lock` runs another corner.
+Both install the pinned Python packages of `requirements.txt` first. `make lock` takes about 40 minutes of CPU and about 36 minutes of wall time. `make vco`, `make divider`, `make pump`, `make loop`, `make logic` and `make signoff` run the oscillator bench, the divider run, the pump bench, the loop bench, the logic bench and the whole sign-off. `make tables` regenerates the device tables that the block sizes come from (`characterise/`). `CORNER=slow make lock` runs another corner.
 
 ## Benches
 
@@ -77,7 +77,7 @@ Both install the pinned Python packages of `requirements.txt` first. `make lock`
 Ten reference cycles of the whole deck with every block on transistors (32 ns) took 14.7 minutes of CPU at typical, so a settled run of 2 us would take about 15 hours. The lock bench therefore uses two runs at each corner, and every figure names its run.
 
 - The settling run keeps bias, refrx, pfd, pump and lpf on transistors. The oscillator and dividers are a behavioural stand-in fitted at that corner: the bench measures the transistor oscillator (loaded by div2 and outbuf) at five control voltages in the band that the band search picks, and the stand-in divides that tuning curve by twice the modulus that the modulator gives. The run starts from the preset band and trim code with vctrl preset to vmid, releases the preset and hold on the falling ref_clk edge, and runs 2 us. The lock decision (`tools/lockcheck.py`) reads its divider and reference edges and bounds the drift at 10 ppm over the hold window.
-- The transistor run has every block on transistors and the modulator in co-simulation, with the d_cosim delay set to the clock-to-output delay of a kit flip-flop at that corner. It starts in lock at the fitted lock voltage with the divider edge 0.25 ns later than the settling run's own lock offset, and counts ten reference cycles. Every output period must equal the modulus that the modulator gave, and the control voltage must move up by between 2/3 and 3/2 of what the model gives from the same start.
+- The transistor run has every block on transistors and the modulator in co-simulation, with the d_cosim delay set to the clock-to-output delay of a kit flip-flop at that corner. It starts at the fitted lock voltage with the loop held and pauses at 25 ns, once the divider runs. The bench then predicts the coming divider edges from the moduli and the last period, places the reference edge so that the divider edge follows it about 0.25 ns later than the settling run's own lock offset (0.3 ns at the source), on the first divider edge whose period leaves room for the release, moves the reference source and the hold release in the paused run, and resumes it for ten reference cycles. Every output period must equal the modulus that the modulator gave, and the control voltage must move up by between 2/3 and 3/2 of what the model gives from the same start.
 
 The model runs both starts and the bench prints step_error_pct for each, the largest difference of the phase error (settling run) and of the vtune change (transistor run) as a share of the step.
 
@@ -85,7 +85,7 @@ The model runs both starts and the bench prints step_error_pct for each, the lar
 
 The project's sign-off is the `signoff` command installed on the machine (`signoff help`). The project configures it in `signoff/begsynth.toml` and includes the locked limits in `signoff/begsynth.limits.toml`, which it copies and never edits. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, each with its reason. `.ci/run` installs what CI uses, runs the tests, runs `signoff run signoff/begsynth.toml` whole and prints the pending list.
 
-Three planted faults come with the parts they test, each a patch in `tests/faults/` that signoff applies to a copy: the band search keeping the farther band of its bracket (fails logic_bench), the offset sinks' degeneration resistors at half length (fails lock_offset) and C1 drawn with three of its ten plates (fails phase_margin). In the clean-clone run the logic fault gave 26 failures, the offset fault a lock offset of 0.978 to 1.081 ns at every corner and the filter fault a phase margin of 38.0 to 41.5 degrees at typical and slow, with fast still running when this was written.
+Three planted faults come with the parts they test, each a patch in `tests/faults/` that signoff applies to a copy: the band search keeping the farther band of its bracket (fails logic_bench), the offset sinks' degeneration resistors at half length (fails lock_offset) and C1 drawn with three of its ten plates (fails phase_margin). In the clean-clone run the logic fault gave 26 failures, the offset fault a lock offset of 0.971 to 1.076 ns and the filter fault a phase margin of 33.5 to 41.5 degrees, both at every corner.
 
 ## Tools
 

@@ -74,68 +74,67 @@ The figures come from the `signoff run` of `.ci/run` at the corners of `signoff/
 | largest thin-oxide stress with rf_en low | 1.214 | 1.154 | 1.272 | V | standby run | schematic |
 | start-up after rf_en | 12.61 | 15.4 | 10.77 | ns | standby run | schematic |
 | first divider edge after R1 | 0.582 | 1.114 | 0.456 | ns | standby run | schematic |
-| lock offset, 8.0 / 8.2 / 8.4 GHz | 0.6495 to 0.6582 | 0.605 to 0.6089 | 0.6637 to 0.6926 | ns | pump bench | schematic |
-| lock offset, 8 mismatch samples | 0.6268 to 0.6975 |  |  | ns | pump bench | schematic |
-| reference spur | -51.54 to -51.41 | -56.11 to -55.9 | -48.73 to -48.24 | dBc | pump bench | schematic |
+| lock offset, 8.0 / 8.2 / 8.4 GHz | 0.6452 to 0.6531 | 0.598 to 0.603 | 0.6625 to 0.6897 | ns | pump bench | schematic |
+| lock offset, 8 mismatch samples | 0.623 to 0.6882 |  |  | ns | pump bench | schematic |
+| reference spur | -51.82 to -51.41 | -56.22 to -55.81 | -48.79 to -48.08 | dBc | pump bench | schematic |
 | hold leakage at vctrl | 0.04223 | 0.1238 | 0.03675 | nA | pump bench | schematic |
-| largest thin-oxide stress in the pump | 1.254 | 1.217 | 1.318 | V | pump bench | schematic |
-| largest thin-oxide stress in the PFD | 1.249 | 1.182 | 1.311 | V | pump bench | schematic |
-| bandwidth after trim | 2.741 to 3.009 | 2.876 to 3.12 | 2.605 to 2.794 | MHz | loop bench | model |
-| phase margin after trim | 61.21 to 61.97 | 61.37 to 62.53 | 59.61 to 59.8 | deg | loop bench | model |
-| rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.554 to 1.686 |  |  | ps | loop bench | model |
-| relock to 1 ppm after 100 us and 10 ms of standby | 0.6336 to 1.056 | 1.392 to 1.485 | 0.656 to 0.7936 | us | loop bench | model |
-| boundary spur, 8.126 GHz channel | -49.56 | -38 | -46.05 | dBc | loop bench | model |
-| in-band floor at 8.2 GHz, offset on (estimate) | -96.4 | -92.51 | -94.86 | dBc/Hz | loop bench | model |
-| in-band floor at 8.2 GHz, offset off (estimate) | -89 | -96.66 | -96.06 | dBc/Hz | loop bench | model |
-| Banerjee figure, offset on (estimate) | -209.7 | -205.8 | -208.2 | dB | loop bench | model |
-| Banerjee figure, offset off (estimate) | -202.3 | -210 | -209.4 | dB | loop bench | model |
+| largest thin-oxide stress in the pump | 1.254 | 1.217 | 1.317 | V | pump bench | schematic |
+| largest thin-oxide stress in the PFD | 1.248 | 1.182 | 1.311 | V | pump bench | schematic |
+| bandwidth after trim | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | MHz | loop bench | model |
+| phase margin after trim | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | deg | loop bench | model |
+| rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.565 to 1.683 |  |  | ps | loop bench | model |
+| relock to 1 ppm after 100 us and 10 ms of standby | 0.5824 to 1.053 | 1.411 to 1.488 | 0.6464 to 0.8096 | us | loop bench | model |
+| boundary spur, 8.126 GHz channel | -51.82 | -38.64 | -46.11 | dBc | loop bench | model |
+| in-band floor at 8.2 GHz, offset on (estimate) | -96.18 | -92.38 | -94.43 | dBc/Hz | loop bench | model |
+| in-band floor at 8.2 GHz, offset off (estimate) | -89 | -96.96 | -95.86 | dBc/Hz | loop bench | model |
+| Banerjee figure, offset on (estimate) | -209.5 | -205.7 | -207.8 | dB | loop bench | model |
+| Banerjee figure, offset off (estimate) | -202.3 | -210.3 | -209.2 | dB | loop bench | model |
 | worst lock point from vmid, 8.0 to 8.4 GHz | 0.3482 | 0.4075 | 0.3011 | V | loop bench | model |
-| locked on transistors (1) | 1 |  |  |  | lock bench, both runs | schematic and stand-in |
-| settling time from the preset start | 0.724 |  | 0.5382 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
-| model against transistors, share of the step | 13.54 to 116.4 |  |  | % | lock bench, both runs | model and schematic |
-| power, both supplies, in lock | 43.43 |  |  | mW | transistor run | schematic |
+| locked on transistors (1) | 1 | 1 | 1 |  | lock bench, both runs | schematic and stand-in |
+| settling time from the preset start | 0.724 | 0.3337 | 0.5382 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
+| model against transistors, share of the step | 20.15 to 116.8 | 12.28 to 29.88 | 33.91 to 112.3 | % | lock bench, both runs | model and schematic |
+| power, both supplies, in lock | 43.2 |  |  | mW | transistor run | schematic |
 
 ## Phase noise
 
 Random jitter and phase noise are estimates from simulated device noise and sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient. The loop bench takes the noise of the reference receiver, PFD, pump, divider and filter from .noise at their bias points through the cycle, the oscillator's from 20 charge kicks in one transient for its impulse sensitivity and .noise at the cycle's bias points, and the modulator's quantisation noise with each modulus step of two oscillator periods. The PFD and pump's charge-against-phase curve, measured with the offset on and off, folds the modulator's timing spread into band.
 
-At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.686, 1.554 and 1.636 ps rms on the 8.0, 8.2 and 8.4 GHz channels. The share of each source at 8.2 GHz is below (loop bench at typical, model estimate).
+At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.683, 1.565 and 1.636 ps rms on the 8.0, 8.2 and 8.4 GHz channels. The share of each source at 8.2 GHz is below (loop bench at typical, model estimate).
 
 | source | rms jitter at 8.2 GHz (fs) |
 |---|---|
-| modulator quantisation | 1400 |
-| folding of the modulator spread through the charge curve | 411 |
-| pump up sources | 398 |
+| modulator quantisation | 1408 |
+| folding of the modulator spread through the charge curve | 429 |
+| pump up sources | 396 |
 | reference receiver | 217 |
-| pump dn sinks | 208 |
+| pump dn sinks | 207 |
 | offset sink | 125 |
 | divider after retiming | 88 |
 | oscillator | 78 |
-| filter resistors | 56 |
+| filter resistors | 55 |
 | PFD | 53 |
 
 The in-band floor is taken at 300 kHz on the 8.2 GHz channel, and the Banerjee figure is that floor less 10 log10(fref) and 20 log10(N).
 
 | corner | floor, offset on (dBc/Hz) | floor, offset off (dBc/Hz) | Banerjee, offset on (dB) | Banerjee, offset off (dB) |
 |---|---|---|---|---|
-| tt | -96.4 | -89.0 | -209.7 | -202.3 |
-| slow | -92.5 | -96.7 | -205.8 | -210.0 |
-| fast | -94.9 | -96.1 | -208.2 | -209.4 |
+| tt | -96.2 | -89.0 | -209.5 | -202.3 |
+| slow | -92.4 | -97.0 | -205.7 | -210.3 |
+| fast | -94.4 | -95.9 | -207.8 | -209.2 |
 
-With the offset off the loop locks with the divider edge 0.064 ns after the reference edge at typical, so the modulator's spread crosses zero phase, and the floor rises by 7.4 dB. At slow and fast the floor is lower with the offset off. The model's split of that floor by source at those corners has not been examined yet, so the cause is not known.
+With the offset off the loop locks with the divider edge 0.063 ns after the reference edge at typical, so the modulator's spread crosses zero phase, and the floor rises by 7.2 dB. At slow and fast the floor is lower with the offset off. The model's split of that floor by source at those corners has not been examined yet, so the cause is not known.
 
 
 ## Open items
 
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
-- The model and the transistors disagree on the settling run's response by 116.4% of the step at typical (the ten cycles agree within 13.54%).
-- At slow and fast the lock bench's ten cycles stopped in the clean-clone run (a warm-up too short at slow, a filter fit at fast); both are mended and not yet rerun.
+- The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 29.9% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 20.2%, 12.3% and 33.9%.
 - The lock point lies 0.4075 V from vmid at 8.152 GHz at slow, just beyond the 0.4 V of the lock_point row.
 - At slow the first divider edge after wake comes 1.114 ns after R1 with the least start count, outside 0.3 to 0.9 ns.
 - At slow and code 63 the up current is 13% below dn at the top of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.
 - At slow above about 8.45 GHz the second divider cell makes runt pulses when the modulus changes every cycle.
-- The boundary spur on the 8.126 GHz channel, a stretch row, is -38.0 dBc at slow against -45 dBc (-49.6 dBc at typical and -46.1 dBc at fast, model).
+- The boundary spur on the 8.126 GHz channel, a stretch row, is -38.6 dBc at slow against -45 dBc (-51.8 dBc at typical and -46.1 dBc at fast, model).
 - At slow and fast the in-band floor is lower with the offset off than with it on (model estimate).
 - The flow of the logic, the drawn pump and its layout fault are not built yet.

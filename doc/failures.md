@@ -48,11 +48,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **At slow the reference could not be placed on the warm-up's last divider edge.** The settling run locked (-1.23 ppm), but the release for a reference edge placed on that edge came at 21.577 ns, before the divider edge at 21.714 ns ahead of it (run /tmp/runs/lock_slow). A placement needs the period before its divider edge to hold the offset, the start error, the receiver delay and half a period (3.13 ns at slow), and a modulus-12 period is 2.93 ns. The warm-up and the ten cycles are now one ngspice run that pauses at 25 ns: the bench predicts the coming divider edges from the moduli and the last period's rate, places the reference on the first edge whose period leaves room for the release, moves the reference pulse and the hold release inside the paused run and resumes it, and refuses the run if either lands elsewhere. At slow this placed the reference right and every period counted right (run build/cpu_lock/r3_slow). The one run also saves the 22 ns that the ten cycles spent simulating the warm-up again.
 - **A settling run paused at 1 us and resumed stopped at slow** with too small a time step in xbias.xqsmall at 1.337 us (run build/cpu_lock/r3_slow), after "too many iterations" at the pause itself. The run also had the KLU solver, which took 6% off at typical. Which of the two caused it was not found, so the settling run runs straight through without KLU as before, and the ten cycles wait for its final lock offset.
 
-In the clean-clone run the settling run locks at every corner: at typical with the divider edge 0.743 ns after the reference edge, settled in 0.724 us with 1.16 ppm of drift, at slow with -1.23 ppm and at fast at 0.734 ns in 0.538 us with 0.67 ppm. At typical the ten cycles count every period right and correct a start 0.25 ns late by +234 mV against +209.3 mV in the model (13.54% of the step), and the synth draws 43.43 mW.
+In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.752 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.334 and 0.538 us with 1.16, -1.23 and 0.67 ppm of drift. The ten cycles count every period right and correct a start about 0.25 ns late by +172.1, +190.2 and +172.9 mV against +159.8, +191.4 and +168.2 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 38.1, 41.0 and 48.3 CPU minutes.
 
 Open, with no fix yet:
 
-- **The model does not follow the settling run within 20%.** From the settling run's own start at typical (clean-clone run, schematic with the stand-in), step_error_pct reads 116.4% on the settling run and 13.54% on the ten cycles. At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
+- **The model does not follow the settling run within 20%.** From the settling run's own start (clean-clone `.ci/run`, schematic with the stand-in), step_error_pct reads 116.8%, 29.9% and 112.3% on the settling run at typical, slow and fast, and 20.2%, 12.3% and 33.9% on the ten cycles (13.54% at typical when the ten cycles began 16.6 ns into the run, before the warm-up and the ten cycles became one run). At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
 - **The lock bench takes about 45 minutes of CPU a corner** (typical: settling run about 20, the whole deck's 64 ns about 18, oscillator fits, vtune loads, seeds and the model's measurements about 7), against about 20 for CI to end near 30 minutes. The oscillator fits, the vtune loads, the seeds and the model's measurements now run beside the warm-up and the settling run (at most three ngspice processes), which takes the wall time from about 50 to about 35 minutes. Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3, so the ten cycles still wait for the settling run.
 
 ## Charge pump, PFD and filter
