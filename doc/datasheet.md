@@ -130,7 +130,7 @@ With the offset off the loop locks with the divider edge 0.063 ns after the refe
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
 - The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 29.9% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 20.2%, 12.3% and 33.9%.
-- The lock point lies 0.4075 V from vmid at 8.152 GHz at slow, just beyond the 0.4 V of the lock_point row.
+- The lock point lies 0.4075 V from vmid at 8.152 GHz at slow, just beyond the 0.4 V of the lock_point row, because the band search keeps the band nearer in frequency, which is farther in voltage there.
 - At slow the first divider edge after wake comes 1.114 ns after R1 with the least start count, outside 0.3 to 0.9 ns.
 - At slow and code 63 the up current is 13% below dn at the top of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.

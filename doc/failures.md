@@ -144,7 +144,10 @@ The standby run (`signoff sim` standby, schematic, runs build/standby/t7_tt, t7_
 
 Open, with no fix yet:
 
-- **At slow even the least start count puts the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst follows R0 by 0.51 ns and the divider needs 1.70 ns plus eight of its input periods to its first edge, so no count from 8 to 15 lands inside the window. Releasing div_rst on the falling ref_clk edge before R0 (with count 12) or a faster first cell would land it, and the relock model takes the measured edge in the meantime.
+- **At slow even the least start count puts the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst follows R0 by 509 ps (337 ps in the kit flop from clock to Q_N, 172 ps in buf_4), and the first divider edge comes 257 ps, eleven divide-by-2 periods and 663 ps later (49 ps in the first cell, about 297 ps in cml2cmos, 317 ps in the retimer's output flop), so no count from 8 to 15 lands inside the window (probe deck with inner nodes, count 8, run build/att_standby/exp/base_slow). The first edge also snaps to a tank edge, about 130 ps apart at slow, so a small change of delay before div2 moves it only when it crosses one. The relock model takes the measured edge meanwhile. Four attempts were made on copies of the tree, none of them landed:
+  - A stronger div_rst driver (buf_8, buf_16, and dfrbp_2 with buf_16) left the first edge at 1.058 ns after R1 in the probe, because the delay sits in the flop (runs build/att_standby/exp/a1_b8_slow, a1_b16_slow, a1_f2b16_slow). A retimer output stage of twice the width gave 0.971 ns (a1_r1_slow), and a faster release of div2 (its gate resistor 2.4 to 0.8 kohm) landed on the same tank edge (a1_r2_slow). All three together gave 0.897 ns in one wake, 3 ps inside on a single tank phase, with two blocks changed and the divider, loop and lock benches not rerun (a1_r3_wake_slow), so it is not taken as a fix.
+  - A release on the falling ref_clk edge 1.6 ns before R0 lands count 12 at 0.605 ns at slow and count 14 at 0.466 ns at typical, but at fast even count 15 lands at -0.08 ns (wake decks build/att_standby/exp/a2_wake_slow_f12 and a2_wake_tt_f14), so neither edge alone serves every corner.
+  - With the release flop's clock chosen by an sg13g2_xor2_1 and the edge and count chosen per corner from the probe, the whole standby bench meets the row at every corner: falling edge and count 12 at slow (0.633 ns), falling and 14 at typical (0.587 ns), rising and 11 at fast (0.571 ns), with stress and start-up still met (runs build/att_standby/tree/build/att_standby/a3c_slow, a3c_tt and a3_fast). This needs a start-edge bit beside the start count and a falling-edge release flop in rtl/, a logic-bench case, the loop bench rerun and a seed fallback for the parked divider at count 11 at slow, whose operating point did not converge with rf_en low (it converges in 10 s from the count-8 solution). The xor adds 75 to 151 ps to the rising path, so a faster select cell would keep today's rising-edge figures.
 - **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used.
 
 ## Oscillator
@@ -214,7 +217,10 @@ The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts 
 
 Open, with no fix yet:
 
-- **At slow the lock point lies 0.4075 V from vmid at 8.152 GHz** in band 5, beyond the 0.4 V of the lock_point row, because the oscillator's band step at slow is wider than the band search's nearer-band rule can split. Two runs gave the same figure, and no change of the oscillator has been tried for it.
+- **At slow the lock point lies 0.4075 V from vmid at 8.152 GHz** in band 5, beyond the 0.4 V of the lock_point row. Band 5 runs at 8.0719 GHz and band 6 at 8.2326 GHz at vmid (a step of 160.7 MHz), so 8.152 GHz is 80.1 MHz above band 5 and 80.6 MHz below band 6, and the search's rule, the nearer band in frequency at vmid, keeps band 5. The gain falls towards the top of every band (about 190 MHz/V above vhi in band 5 against about 222 MHz/V below vlo in band 6), so band 5 needs 0.408 V from vmid and band 6 only 0.374 V. Three attempts were made on copies of the tree, none of them landed:
+  - The search's last check counts the lower band at vhi and the upper band at vlo and keeps the upper band when the two counts sum to less than twice the target (a tie keeps the lower band). With the model's search changed alone, the loop bench gives 0.3482, 0.3893 and 0.2916 V at typical, slow and fast, every channel keeps its band and trim code, and no other figure moves except one relock at fast (0.6432 against 0.6464 us), which meets the row (runs build/att_lockpoint/tree/build/a1_loop_tt, a1_loop_slow and a1_loop_fast). A 0.1 MHz grid on the stored tuning points reads 0.3945 V at slow. It needs the same rule in rtl/sequencer.sv (one more count of about 2600 reference cycles a search), the logic bench's expected bands, the band-side fault patch and the pump tool's channel table changed with it, so it is not landed yet.
+  - Every bank capacitor and its switch at 0.95 of their size, with the pad capacitor from 356 to 363 fF to keep the range, meets every oscillator row at every corner (range_low 7.929 GHz at fast) and gives 0.3774 V at slow, but the lock points move up, the in-band floor with the offset on worsens from -92.38 to -90.99 dBc/Hz and the boundary spur from -38.62 to -37.47 dBc at slow (runs build/att_lockpoint/tree_bank/build/b1_vco_slow, b1_vco_tt, b1_vco_fast and b2_loop_slow).
+  - Both together give 0.3675 V at slow with the same side effects (run build/att_lockpoint/tree_both/build/c1_loop_slow). With the new rule, what remains at slow is the band step itself.
 - **At slow the boundary spur is -38.0 dBc** against the -45 dBc stretch row (-49.6 dBc at typical, -46.1 dBc at fast).
 - **At slow and fast the in-band floor is lower with the offset off** (-96.7 against -92.5 dBc/Hz at slow, -96.1 against -94.9 at fast), where at typical the offset lowers it from -89.0 to -96.4 dBc/Hz. The model's split by source at those corners has not been examined yet.
 - **At slow the relock after standby takes 1.485 us**, within 1% of the 1.5 us row, because the first divider edge comes 1.078 ns after R1 with the least start count.
