@@ -16,13 +16,14 @@ from model import measure as model_measure  # noqa: E402
 from model.plant import PlantError  # noqa: E402
 from model.trim import trim_code  # noqa: E402
 from tools import loopruns  # noqa: E402
-from tools.lockcheck import check_lock  # noqa: E402
+from tools.lockcheck import check_lock, offset_from  # noqa: E402
 
 REFERENCE_HZ = 312.5e6
 CHANNEL_HZ = 8.2e9
 NINT = 13
 FRAC = round((CHANNEL_HZ / (2 * REFERENCE_HZ) - NINT) * 2 ** 24)
 SETTLE_NS = 2000
+ESTIMATE_NS = (1000, 1200, 1400, 1600)
 RELEASE_NS = 20
 START_ERROR_NS = 0.3
 COUNTED_CYCLES = 10
@@ -58,7 +59,7 @@ def main():
     run = loopruns.Runner(corner, ROOT / "benches" / "lock", ROOT / "build" / "rtl")
     started = time.time()
     print(f"lock: corner {corner.name}, channel {CHANNEL_HZ / 1e9:.3f} GHz, nint {NINT}, frac {FRAC}", flush=True)
-    with ThreadPoolExecutor(max_workers=loopruns.SLOTS + 1) as pool:
+    with ThreadPoolExecutor(max_workers=loopruns.SLOTS + 2) as pool:
         return measure(run, corner, pool, started)
 
 
@@ -90,26 +91,52 @@ def measure(run, corner, pool, started):
     seed_job = pool.submit(run.settle_seed, code, RELEASE_NS)
 
     # time the transistor divider and receiver with the loop held, and keep the run paused for the ten cycles
-    warm = run.warm_up(band, code, vlock, NINT, FRAC, flop_s)
+    warm_job = pool.submit(run.warm_up, band, code, vlock, NINT, FRAC, flop_s)
+    settling = warm = None
     try:
+        load, around, loads = load_job.result()
+        print(f"lock: oscillator vtune load {loads[0] * 1e12:.3f} and {loads[1] * 1e12:.3f} pF at {around[0]:.3f} and "
+              f"{around[1]:.3f} V, {load * 1e12:.3f} pF at the lock voltage", flush=True)
+        seed_job.result()
+
+        # settle from the preset start beside the warm-up, and estimate its lock offset at the first pause it allows
+        ref_delay_s = 1e-9
+        pauses = [loopruns.quiet_time(near * 1e-9, ref_delay_s) * 1e9 for near in ESTIMATE_NS]
+        settling = run.settle_begin(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, pauses[0],
+                                    ref_delay_ns=ref_delay_s * 1e9)
+        estimate = None
+        for pause in pauses:
+            if pause != settling.pause_ns:
+                run.settle_on(settling, pause)
+            estimate = offset_from(settling.head, corner.vdd / 2, start_ns=RELEASE_NS)
+            print(f"lock: settling run at {pause:.2f} ns, lock offset "
+                  f"{'still moving' if estimate is None else f'{estimate:.4f} ns'}", flush=True)
+            if estimate is not None:
+                break
+        warm = warm_job.result()
         return settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_s, warm, model_job,
-                                load_job, seed_job)
+                                load, settling, estimate)
     finally:
-        run.abandon(warm)
+        if warm is None:
+            try:
+                warm = warm_job.result()
+            except Exception:
+                # The warm-up's own failure is the one raised.
+                pass
+        if warm is not None:
+            run.abandon(warm)
+        if settling is not None:
+            run.abandon(settling.paused)
 
 
-def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_s, warm, model_job, load_job,
-                     seed_job):
-    strobe_s = warm.strobe_s
-    print(f"lock: strobe {strobe_s * 1e12:.0f} ps after the divider edge, reference receiver "
+def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_s, warm, model_job, load, settling,
+                     estimate):
+    print(f"lock: strobe {warm.strobe_s * 1e12:.0f} ps after the divider edge, reference receiver "
           f"{warm.receiver_s * 1e12:.0f} ps", flush=True)
-    load, around, loads = load_job.result()
-    print(f"lock: oscillator vtune load {loads[0] * 1e12:.3f} and {loads[1] * 1e12:.3f} pF at {around[0]:.3f} and "
-          f"{around[1]:.3f} V, {load * 1e12:.3f} pF at the lock voltage", flush=True)
-    seed_job.result()
 
-    # settle from the preset start with the oscillator and dividers fitted here
-    settle_job = pool.submit(run.settle, curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, strobe_s)
+    # run the ten cycles on the estimate beside the rest of the settling run, or wait for its end
+    settle_job = pool.submit(run.settle_end, settling)
+    cycles = cycles_run(run, warm, estimate) if estimate is not None else None
     plant, failure = model_job.result()
     settled = settle_job.result()
     result = check_lock(settled.waveform, threshold=corner.vdd / 2, start_ns=RELEASE_NS)
@@ -121,9 +148,13 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
         print("locked = 0")
         print(f"lock: {time.time() - started:.0f} s in all, {cpu_minutes():.1f} CPU minutes", flush=True)
         return 0
+    if estimate is None:
+        cycles = cycles_run(run, warm, result.offset_ns)
+    else:
+        print(f"lock: ten cycles started on the estimate {estimate:.4f} ns, the hold window's offset is "
+              f"{result.offset_ns:.4f} ns", flush=True)
 
-    # count ten cycles on transistors in the paused warm-up run, started late against this corner's own lock offset
-    cycles = cycles_run(run, warm, result.offset_ns)
+    # the ten cycles on transistors in the paused warm-up run start late against this corner's own lock offset
     print(f"lock: transistor run counts {cycles.counts}, moduli {cycles.moduli}, "
           f"phase {[round(p, 3) for p in cycles.phase_ns]} ns", flush=True)
 

@@ -142,6 +142,10 @@ def main():
     taps = corner.taps
     log(f"corner {corner.name}, vcc {corner.vcc} V, vdd {corner.vdd} V, {corner.temp} C")
 
+    # standby probe for the relock's first edge, which needs no channel, beside every run below
+    background = ThreadPoolExecutor(max_workers=2)
+    edge_job = background.submit(blocks.first_edge, corner)
+
     # band search, lock voltage and trim at 8.2 GHz
     window = corner.window
     middle = channel(tuning, taps, window, CHANNELS_HZ[1])
@@ -149,7 +153,6 @@ def main():
     # device noise at 8.2 GHz alongside the tuning and block runs below, which it shares nothing with
     # The oscillator's noise reaches only the jitter, which is judged at typical alone, so the other corners
     # skip its kick transient and frozen points.
-    background = ThreadPoolExecutor(max_workers=1)
     noise_run = background.submit(blocks.noise, corner, middle, corner.name == JITTER_CORNER)
     background.shutdown(wait=False)
 
@@ -186,7 +189,7 @@ def main():
         item.pump = there
     log("lock phase of the charge curve at the code of 8.2 GHz: " + ", ".join(
         f"{item.pump.lock_phase_s() * 1e9:.3f} ns at {item.vlock:.3f} V" for item in channels + [spur]))
-    first_edge, start_count, edge_run = blocks.first_edge(corner)
+    first_edge, start_count, edge_run = edge_job.result()
     noise = noise_run.result()
 
     # plant per channel, with every band measured at all three taps and any window end measured too

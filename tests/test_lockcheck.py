@@ -12,7 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.lockcheck import AVERAGE, DRIFT_PPM, HOLD_CYCLES, LockCheckError, check_lock, main  # noqa: E402
+from tools.lockcheck import (AVERAGE, DRIFT_PPM, HOLD_CYCLES, LockCheckError, check_lock, estimate_offset,  # noqa: E402
+                             main, offset_from)
 from tools.mash import sequence  # noqa: E402
 from tools.waveform import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
@@ -470,3 +471,74 @@ def test_bad_settings():
     with pytest.raises(LockCheckError, match="reference edges"):
         check_lock(path, 2.0, hold_cycles=6, average=2)
     print("bad settings rejected")
+
+
+# offset estimate of a running record
+
+def estimate_case(offset, step, count, tau=SETTLE_TAU, slip_at=None):
+    """Edges with the bench's MASH phase, whose 64-cycle means wander by up to about 8 ps."""
+    ref = FIRST_EDGE + PERIOD * np.arange(count)
+    div = ref + offset + mash_phase(count) + step * np.exp(-ref / tau)
+    if slip_at is not None:
+        div = np.delete(div, slip_at)
+    return ref, div, (0.0, ref[-1] + PERIOD)
+
+
+@pytest.mark.parametrize("offset", [0.6e-9, -0.4e-9, 1.2e-9])
+def test_estimate_of_a_settled_record(offset):
+    ref, div, span = estimate_case(offset, SETTLE_STEP, 800)
+    estimate = estimate_offset(ref, div, span)
+    print(f"offset {offset * 1e9:.3f} ns, estimate {estimate:.4f} ns")
+    assert estimate == pytest.approx(offset * 1e9, abs=0.01)
+
+
+def test_estimate_swapped_clocks_flip_sign():
+    ref, div, span = estimate_case(0.6e-9, SETTLE_STEP, 800)
+    assert estimate_offset(div, ref, span) == pytest.approx(-0.6, abs=0.01)
+
+
+def test_estimate_waits_while_the_phase_moves():
+    # 2 ns decaying with 300 ns: the moving means over the last 127 cycles span about 40 ps at 400 cycles
+    # and 4 ps at 600
+    ref, div, span = estimate_case(0.6e-9, SETTLE_STEP, 400)
+    assert estimate_offset(ref, div, span) is None
+    ref, div, span = estimate_case(0.6e-9, SETTLE_STEP, 600)
+    assert estimate_offset(ref, div, span) == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_estimate_judges_the_spread_either_way(sign):
+    ref, div, span = estimate_case(0.6e-9, 0.0, 400)
+    early = div.copy()
+    early[-2 * AVERAGE + 1:-AVERAGE] += sign * 60e-12
+    late = div.copy()
+    late[-AVERAGE // 2:] += sign * 60e-12
+    assert estimate_offset(ref, div, span) == pytest.approx(0.6, abs=0.01)
+    assert estimate_offset(ref, early, span) is None
+    assert estimate_offset(ref, late, span) is None
+
+
+def test_estimate_refuses_a_slip_in_its_window():
+    ref, div, span = estimate_case(0.6e-9, 0.0, 400, slip_at=390)
+    assert estimate_offset(ref, div, span) is None
+    ref, div, span = estimate_case(0.6e-9, 0.0, 400, slip_at=100)
+    assert estimate_offset(ref, div, span) == pytest.approx(0.6, abs=0.01)
+
+
+def test_estimate_refuses_too_short_a_record():
+    ref, div, span = estimate_case(0.6e-9, 0.0, 2 * AVERAGE)
+    with pytest.raises(LockCheckError, match="needs"):
+        estimate_offset(ref, div, span, start_ns=FIRST_EDGE * 1e9 + 5 * PERIOD * 1e9)
+    with pytest.raises(LockCheckError):
+        estimate_offset(ref[:2], div[:2], span)
+    with pytest.raises(LockCheckError):
+        estimate_offset(ref, div, span, average=0)
+
+
+def test_estimate_from_a_file(tmp_path):
+    path = locked_case(tmp_path / "head.dat", offset=0.6e-9, end=2.5e-6)
+    estimate = offset_from(path, VDD / 2)
+    print(f"estimate from the file {estimate:.4f} ns")
+    assert estimate == pytest.approx(0.6, abs=0.01)
+    with pytest.raises(WaveformError):
+        offset_from(tmp_path / "missing.dat", VDD / 2)

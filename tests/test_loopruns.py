@@ -1108,12 +1108,16 @@ FAKE_NGSPICE = """#!{python}
 import pathlib, sys
 deck = pathlib.Path(sys.argv[-1])
 print("fake ngspice on " + deck.name, flush=True)
-if "{mode}" == "pause":
+if "{mode}" in ("pause", "crash"):
     (deck.parent / (deck.stem + ".paused")).touch()
     for line in sys.stdin:
         print("got " + line.strip(), flush=True)
         if line.strip() == "quit":
             break
+        if line.startswith("shell touch "):
+            (deck.parent / line.split()[-1]).touch()
+        if line.strip() == "resume" and "{mode}" == "crash":
+            sys.exit(1)
     print("cycles.power = 2.5e-02")
 """
 
@@ -1152,6 +1156,45 @@ def test_paused_run_resumes_and_frees_its_slot(tmp_path, monkeypatch):
     # abandoning a finished run does nothing
     runner.abandon(paused)
     assert free_slots(runner) == loopruns.SLOTS
+
+
+def test_paused_run_advances_to_its_next_pause(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "pause")
+    paused = runner.start_paused("settle", {}, ["r1 a 0 1k"], "tran 1p 10n")
+    runner.advance(paused, ["delete all", "stop when time > 5n", "resume"])
+    assert (tmp_path / "run" / "settle.paused").exists()
+    assert free_slots(runner) == loopruns.SLOTS - 1
+    log, _ = runner.resume(paused, ["resume"])
+    print(f"fake ngspice log: {log!r}")
+    assert log.index("got stop when time > 5n") < log.index("got shell touch settle.paused") < log.index("got quit")
+    assert free_slots(runner) == loopruns.SLOTS
+
+
+def test_paused_run_that_ends_before_its_next_pause_fails(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "crash")
+    paused = runner.start_paused("settle", {}, ["r1 a 0 1k"], "tran 1p 10n")
+    with pytest.raises(RunError, match="before its pause"):
+        runner.advance(paused, ["delete all", "resume"])
+    assert free_slots(runner) == loopruns.SLOTS
+    runner.abandon(paused)
+    assert free_slots(runner) == loopruns.SLOTS
+
+
+@pytest.mark.parametrize("near, quiet", [(1000e-9, 1002.85e-9), (1201.25e-9, 1201.25e-9), (1201.26e-9, 1204.45e-9),
+                                         (0.0, 1.25e-9)])
+def test_quiet_time_known_answer(near, quiet):
+    assert loopruns.quiet_time(near, 1e-9) == pytest.approx(quiet, abs=1e-15)
+
+
+def test_quiet_time_follows_the_reference_delay():
+    assert loopruns.quiet_time(1000e-9, 2e-9) == pytest.approx(1000.65e-9, abs=1e-15)
+    assert loopruns.quiet_time(1000e-9, 2e-9, after_s=0.5e-9) == pytest.approx(1000.9e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("after", [0.0, -0.1e-9, 3.2e-9, 4e-9])
+def test_quiet_time_refuses_a_pause_outside_the_period(after):
+    with pytest.raises(RunError):
+        loopruns.quiet_time(1000e-9, 1e-9, after_s=after)
 
 
 def test_paused_run_that_ends_early_fails(tmp_path, monkeypatch):

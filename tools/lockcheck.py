@@ -61,6 +61,46 @@ def _moving_mean(errors, average):
     return means
 
 
+def _pair(ref, div_edges, half):
+    """Divider edge less reference edge for each reference edge, NaN unless one divider edge is in its window."""
+    low = np.searchsorted(div_edges, ref - half, side="left")
+    high = np.searchsorted(div_edges, ref + half, side="left")
+    single = high - low == 1
+    errors = np.full(len(ref), np.nan)
+    errors[single] = div_edges[low[single]] - ref[single]
+    return errors
+
+
+def _settings(ref_edges, div_edges, average):
+    if average < 1:
+        raise LockCheckError(f"average must be 1 cycle or more, not {average}")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(ref_edges) < 3:
+        raise LockCheckError(f"{len(ref_edges)} reference edges, too few to judge")
+    return ref_edges, div_edges, float(np.median(np.diff(ref_edges)))
+
+
+def estimate_offset(ref_edges, div_edges, span, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0):
+    """Lock offset in ns from the last average cycles of a record that is still running, or None.
+
+    The estimate stands only when every moving mean that ends in the last average cycles lies within
+    settle_tol_ps of the last one, with no slip in the cycles that those means span.
+    """
+    ref_edges, div_edges, period = _settings(ref_edges, div_edges, average)
+    if not settle_tol_ps > 0:
+        raise LockCheckError("tolerances must be positive")
+    half = period / 2
+    inside = (ref_edges >= start_ns * 1e-9) & (ref_edges - half >= span[0]) & (ref_edges + half <= span[1])
+    ref = ref_edges[inside]
+    if len(ref) < 2 * average - 1:
+        raise LockCheckError(f"{len(ref)} reference cycles after {start_ns:g} ns, the estimate needs {2 * average - 1}")
+    means = _moving_mean(_pair(ref, div_edges, half)[1 - 2 * average:], average)[average - 1:]
+    if np.any(np.isnan(means)) or np.max(np.abs(means - means[-1])) > settle_tol_ps * 1e-12:
+        return None
+    return float(means[-1]) * 1e9
+
+
 def judge_edges(ref_edges, div_edges, span, hold_cycles=HOLD_CYCLES, average=AVERAGE,
                 lock_tol_ps=LOCK_TOL_PS, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, drift_ppm=DRIFT_PPM):
     """Decide lock from edge times in seconds, with span the first and last time of the record."""
@@ -89,13 +129,8 @@ def judge_edges(ref_edges, div_edges, span, hold_cycles=HOLD_CYCLES, average=AVE
             f"{len(ref)} reference cycles after {start_ns:g} ns, the hold window needs {hold_cycles}")
 
     # Pair each reference edge with the divider edges in its window
-    low = np.searchsorted(div_edges, ref - half, side="left")
-    high = np.searchsorted(div_edges, ref + half, side="left")
-    found = high - low
-    errors = np.full(len(ref), np.nan)
-    single = found == 1
-    errors[single] = div_edges[low[single]] - ref[single]
-    slipped = ~single
+    errors = _pair(ref, div_edges, half)
+    slipped = np.isnan(errors)
 
     # Judge the hold window
     hold = slice(len(ref) - hold_cycles, None)
@@ -150,6 +185,16 @@ def judge_edges(ref_edges, div_edges, span, hold_cycles=HOLD_CYCLES, average=AVE
         cycles=len(ref),
         reasons=reasons,
     )
+
+
+def offset_from(path, threshold, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_clk",
+                div_column="div_clk", hysteresis=HYSTERESIS_V):
+    """Read the part of a lock bench waveform written so far and estimate its lock offset in ns, or None."""
+    wave = read_wrdata(path)
+    time = wave.time
+    ref_edges = rising_edges(time, wave.column(ref_column), threshold, hysteresis)
+    div_edges = rising_edges(time, wave.column(div_column), threshold, hysteresis)
+    return estimate_offset(ref_edges, div_edges, (time[0], time[-1]), average, settle_tol_ps, start_ns)
 
 
 def check_lock(path, threshold, hold_cycles=HOLD_CYCLES, average=AVERAGE, lock_tol_ps=LOCK_TOL_PS,

@@ -48,6 +48,10 @@ CORRECTION_RATIO = (2 / 3, 3 / 2)
 
 # ngspice processes of the bench at once, each on one thread
 SLOTS = 3
+SETTLE_HEAD = "settle_head.dat"
+# A pause lands just after a rising edge of the reference source and before the receiver moves, where the
+# settling run takes its longest steps.
+QUIET_AFTER_S = 0.25e-9
 
 
 class RunError(RuntimeError):
@@ -287,6 +291,15 @@ class Paused:
 
 
 @dataclass
+class Settling:
+    paused: Paused
+    head: Path
+    length_ns: float
+    release_ns: float
+    pause_ns: float
+
+
+@dataclass
 class Warm:
     paused: Paused
     divider: np.ndarray
@@ -295,6 +308,14 @@ class Warm:
     receiver_s: float
     pause_s: float
     length_ns: float
+
+
+def quiet_time(near_s, ref_delay_s, period_s=1 / REFERENCE_HZ, after_s=QUIET_AFTER_S):
+    """The first time from near_s on that lies after_s past a rising edge of the reference source."""
+    if not 0 < after_s < period_s:
+        raise RunError(f"a pause {after_s} s after the reference edge is outside its period")
+    cycles = np.ceil((near_s - ref_delay_s - after_s) / period_s - 1e-9)
+    return ref_delay_s + max(cycles, 0) * period_s + after_s
 
 
 def run_counted(command, folder, log_path, timeout):
@@ -386,18 +407,34 @@ class Runner:
         process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
                                    stdout=log, stderr=subprocess.STDOUT, text=True)
         paused = Paused(name, process, log, path, time.time())
-        while not marker.exists():
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                process.returncode = os.waitstatus_to_exitcode(status)
-                self._finished(paused, usage.ru_utime + usage.ru_stime)
-                raise RunError(f"ngspice ended {name} before its pause, see {path}")
-            if time.time() - paused.started > timeout:
-                self.resume(paused, [], timeout=60)
-                raise RunError(f"{name} did not reach its pause within {timeout} s")
-            time.sleep(1)
-        print(f"lock: {name} paused after {time.time() - paused.started:.0f} s", flush=True)
+        self._wait_for_pause(paused, marker, timeout)
         return paused
+
+    def advance(self, paused, commands, timeout=7200):
+        """Send commands to a paused run that end in its next pause, and wait for that pause."""
+        marker = self.folder / f"{paused.name}.paused"
+        marker.unlink(missing_ok=True)
+        try:
+            paused.process.stdin.write("\n".join(list(commands) + [f"shell touch {marker.name}", ""]))
+            paused.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self._wait_for_pause(paused, marker, timeout)
+
+    def _wait_for_pause(self, paused, marker, timeout):
+        started = time.time()
+        while not marker.exists():
+            pid, status, usage = os.wait4(paused.process.pid, os.WNOHANG)
+            if pid:
+                paused.process.returncode = os.waitstatus_to_exitcode(status)
+                paused.resumed = True
+                self._finished(paused, usage.ru_utime + usage.ru_stime)
+                raise RunError(f"ngspice ended {paused.name} before its pause, see {paused.log_path}")
+            if time.time() - started > timeout:
+                self.resume(paused, [], timeout=60)
+                raise RunError(f"{paused.name} did not reach its pause within {timeout} s")
+            time.sleep(1)
+        print(f"lock: {paused.name} paused after {time.time() - paused.started:.0f} s", flush=True)
 
     def resume(self, paused, commands, timeout=3600):
         """Send commands to a paused run, then quit it; return its log and its CPU seconds."""
@@ -536,42 +573,65 @@ echo "vtune.charge_step = $&before $&after"
 
     # settling run
 
-    def settle(self, curve, code, vtune_load, nint, frac, length_ns, release_ns, cosim_delay_s,
-               strobe_delay_s, ref_delay_ns=1.0):
-        """Settling run: behavioural oscillator and dividers, every other block on transistors."""
+    def settle_begin(self, curve, code, vtune_load, nint, frac, length_ns, release_ns, cosim_delay_s, pause_ns,
+                     ref_delay_ns=1.0):
+        """Settling run, behavioural oscillator and dividers and every other block on transistors, paused.
+
+        The run pauses at pause_ns with its clocks so far in settle_head.dat. settle_on() takes it to a
+        later pause and settle_end() to its end.
+        """
         volts, hertz = check_curve(curve)
         vmid = self.corner.vcc / 2
         blocks = self.settle_seed(code, release_ns, ref_delay_ns)
-        params = dict(self._settle_params(code, release_ns, ref_delay_ns), vtune_load=f"{vtune_load:.4g}",
-                      strobe_delay=f"{strobe_delay_s:.4g}")
+        params = dict(self._settle_params(code, release_ns, ref_delay_ns), vtune_load=f"{vtune_load:.4g}")
         table = " ".join(f"({v:.5f}, {f / 1e9:.6f})" for v, f in zip(volts, hertz))
         fit = [
             f"eoscillator fosc 0 table {{v(vtune)}} = {table}",
             cosim_model("mash", self.rtl / "mash11_cosim.vvp", nint, frac, cosim_delay_s),
             f".ic v(vctrl)={vmid} v(vtune)={vmid} v(xlpf.{LPF_C1_NODE})={vmid}",
         ]
-        waveform = self.folder / "settle.dat"
         control = f"""
 set wr_singlescale
 set wr_vecnames
 option method=trap xtrtol=7
 save v(ref_clk) v(div_clk) v(vtune) v(vctrl) v(xlpf.{LPF_C1_NODE}) v(m2) v(m1) v(m0)
+stop when time > {pause_ns}n
 tran 2p {length_ns}n 0 100p
-wrdata {waveform.name} v(ref_clk) v(div_clk) v(vtune) v(vctrl) v(m2) v(m1) v(m0)
-meas tran vctrl_end avg v(vctrl) from={length_ns - 200}n to={length_ns}n
-meas tran vtune_end avg v(vtune) from={length_ns - 200}n to={length_ns}n
-meas tran vfilter_end avg v(xlpf.{LPF_C1_NODE}) from={length_ns - 200}n to={length_ns}n
-echo "settle.vctrl = $&vctrl_end"
-echo "settle.vtune = $&vtune_end"
-echo "settle.vfilter = $&vfilter_end"
+wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)
+shell touch settle.paused
 """
-        log, _ = self.ngspice("settle", params, ["settle.sp", "standin.sp"] + fit + nodeset_lines(blocks), control)
+        circuit = ["settle.sp", "standin.sp"] + fit + nodeset_lines(blocks)
+        paused = self.start_paused("settle", params, circuit, control)
+        return Settling(paused, self.folder / SETTLE_HEAD, length_ns, release_ns, pause_ns)
+
+    def settle_on(self, settling, pause_ns):
+        """Take a paused settling run on to a later pause."""
+        self.advance(settling.paused, ["delete all", f"stop when time > {pause_ns}n", "resume",
+                                       f"wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)"])
+        settling.pause_ns = pause_ns
+
+    def settle_end(self, settling):
+        """Take a paused settling run to its end and read its final levels."""
+        waveform = self.folder / "settle.dat"
+        length_ns = settling.length_ns
+        commands = [
+            "delete all",
+            "resume",
+            f"wrdata {waveform.name} v(ref_clk) v(div_clk) v(vtune) v(vctrl) v(m2) v(m1) v(m0)",
+            f"meas tran vctrl_end avg v(vctrl) from={length_ns - 200}n to={length_ns}n",
+            f"meas tran vtune_end avg v(vtune) from={length_ns - 200}n to={length_ns}n",
+            f"meas tran vfilter_end avg v(xlpf.{LPF_C1_NODE}) from={length_ns - 200}n to={length_ns}n",
+            'echo "settle.vctrl = $&vctrl_end"',
+            'echo "settle.vtune = $&vtune_end"',
+            'echo "settle.vfilter = $&vfilter_end"',
+        ]
+        log, _ = self.resume(settling.paused, commands)
         found = dict(values(log))
         missing = [key for key in ("settle.vctrl", "settle.vtune", "settle.vfilter") if key not in found]
         if missing:
             raise RunError(f"settle run printed no {', '.join(missing)}")
         return Settled(waveform, found["settle.vctrl"], found["settle.vtune"], found["settle.vfilter"],
-                       release_ns)
+                       settling.release_ns)
 
     @staticmethod
     def _settle_params(code, release_ns, ref_delay_ns):

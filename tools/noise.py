@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -257,15 +258,26 @@ class Runner:
         if key in self.seeds:
             self.operating_point = self.seeds[key][1]
             return self.seeds[key][0]
-        if self.bias is None:
-            log = self.attempts("bias_seed", "noise_seed.sp", {"vcc": self.corner.vcc, "vdd": self.corner.vdd},
-                                "op\nprint all", (), cold=True)
-            self.bias = _nodesets(log, lambda node: node.startswith("xbias.") or node in ("vbg", "vbn", "vbn_rf"))
+        self.solve_bias()
         log = self.attempts(f"{name}_seed", fragment, params, "op\nprint all", [*extra, *self.bias], cold=True)
         found = re.findall(rf"^([A-Za-z_][\w.#]*) = ({NUMBER})\s*$", log, re.M)
         self.operating_point = {node: float(value) for node, value in found}
         self.seeds[key] = (_nodesets(log, lambda node: True), self.operating_point)
         return self.seeds[key][0]
+
+    def solve_bias(self):
+        """Nodesets of the bias solved alone, which every seed starts from."""
+        if self.bias is None:
+            log = self.attempts("bias_seed", "noise_seed.sp", {"vcc": self.corner.vcc, "vdd": self.corner.vdd},
+                                "op\nprint all", (), cold=True)
+            self.bias = _nodesets(log, lambda node: node.startswith("xbias.") or node in ("vbg", "vbn", "vbn_rf"))
+        return self.bias
+
+    def sibling(self):
+        """A runner in the same folder that starts from this one's bias, for runs in another thread."""
+        other = Runner(self.corner, self.folder)
+        other.bias = self.solve_bias()
+        return other
 
     def attempts(self, name, fragment, params, control, extra, cold=False):
         first = cold and fragment not in ("noise_vco.sp", "noise_divider.sp")
@@ -1099,27 +1111,43 @@ def measure(corner, code, band, vtune, gain_hz_per_v, folder=None, channel_hz=8.
     the in-band sources.
     """
     runner = Runner(corner, folder)
-    sources = {}
-    sources.update(measure_pump(runner, code, vtune))
-    sources["filter"] = measure_filter(runner, band, vtune)
-    sources["refrx"] = measure_refrx(runner)
-    sources["pfd"] = measure_pfd(runner)
-    sources["divider"] = measure_divider(runner)
+    runner.solve_bias()
+
+    def in_band(own):
+        found = dict(measure_pump(own, code, vtune))
+        found["filter"] = measure_filter(own, band, vtune)
+        found["refrx"] = measure_refrx(own)
+        found["pfd"] = measure_pfd(own)
+        return found
+
+    def tank_and_varactors(own):
+        tank = measure_vco(own, band, vtune, channel_hz)
+        varactors = measure_varactor_bias(own, band, vtune, tank.detail["swing_v"], gain_hz_per_v,
+                                          varactor_nodes(corner.netlist))
+        return tank, varactors
+
+    # run the block groups side by side, each with a runner of its own
+    parts = [(in_band, runner), (measure_divider, runner.sibling())]
+    if oscillator:
+        parts.append((tank_and_varactors, runner.sibling()))
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        jobs = [pool.submit(part, own) for part, own in parts]
+        results = [job.result() for job in jobs]
+    cpu_s = sum(own.cpu_s for _, own in parts)
+    sources = {**results[0], "divider": results[1]}
     if not oscillator:
-        print(f"noise: {runner.cpu_s:.0f} s of ngspice CPU at {corner.name}, oscillator not simulated", flush=True)
-        return Noise(corner.name, FREQUENCY_HZ.copy(), sources, None, None, cpu_s=runner.cpu_s)
+        print(f"noise: {cpu_s:.0f} s of ngspice CPU at {corner.name}, oscillator not simulated", flush=True)
+        return Noise(corner.name, FREQUENCY_HZ.copy(), sources, None, None, cpu_s=cpu_s)
 
     # oscillator: tank noise through the ISF, and its varactors' own bias through the gain
-    tank = measure_vco(runner, band, vtune, channel_hz)
-    varactors = measure_varactor_bias(runner, band, vtune, tank.detail["swing_v"], gain_hz_per_v,
-                                      varactor_nodes(corner.netlist))
+    tank, varactors = results[2]
     total = tank.density + varactors.density
     sources["vco"] = Source("vco", "phase", total, f"{tank.run}, {varactors.run}",
                             detail={"tank": tank.density, "varactor_bias": varactors.density, **tank.detail,
                                     "weights": varactors.detail["weights"]})
-    print(f"noise: {runner.cpu_s:.0f} s of ngspice CPU at {corner.name}", flush=True)
+    print(f"noise: {cpu_s:.0f} s of ngspice CPU at {corner.name}", flush=True)
     return Noise(corner.name, FREQUENCY_HZ.copy(), sources, 10 * np.log10(total / 2), tank.detail["isf"],
-                 cpu_s=runner.cpu_s)
+                 cpu_s=cpu_s)
 
 
 def figures(noise, pump_a, band=BANERJEE_BAND_HZ):

@@ -13,15 +13,17 @@ adivider_out [div_early] [div_clk] divider_out
 .model divider_out dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 
 * modulator clocked by the stand-in's program-load strobe
-* The strobe follows the divider edge by the transistor divider's own strobe delay at this corner, and the
-* modulator's output moves one kit flop's clock-to-output delay after it (d_cosim's delay, set by the bench).
+* The strobe is the divider's falling edge, half a period after its rising one. Any strobe that leaves the
+* modulator's output settled before the next one gives the same moduli through the register below, so
+* the settling run need not wait for the transistor divider's own strobe delay. The modulator's output
+* moves one kit flop's clock-to-output delay after the strobe (d_cosim's delay, set by the bench).
 vmash_reset rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 5n 0 5.05n {vdd})
 vmash_frac frac_en 0 {vdd}
 vmash_dither dither_en 0 0
 amash_in [dither_en frac_en rst_n] [dither_en_d frac_en_d rst_n_d] logic_in
 .model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 astrobe div_early strobe_d strobe_model
-.model strobe_model d_buffer(rise_delay={strobe_delay} fall_delay={strobe_delay})
+.model strobe_model d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 amash [dither_en_d frac_en_d rst_n_d strobe_d] [w2 w1 w0] mash
 
 * program register, as in the divider: the strobe loads the word then on p0..p2 for the next period

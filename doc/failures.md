@@ -46,7 +46,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The whole deck's operating point failed at slow and fast with the pump of 18:51.** Both nodeset choices failed in b7_slow and b6_fast, and "parts" now fails at typical too. Holding the same part voltages as .ic gave an operating point, but the transient then stopped at its first step, because the settling deck's bias (rf_en tied to en) had its RF outputs on while vbn_rf was held at 0, and the pump was solved with preset1 high, so its held preset switch pulled vctrl 78 mV towards vmid in the first 10 fs. The runner now has a third choice, tried first, with the two nodeset choices as fallbacks, that holds as .ic the bias and RF group solved with rf_en low, the pump and filter solved with preset off and vctrl at the lock voltage (seed_pump.sp takes {preset}), and the receiver and PFD from the settling deck's pseudo-transient (Runner._held_seeds). It converges at every corner with vctrl steady within 0.04 mV.
 - **In the clean-clone run the ten cycles stopped at slow and at fast.** At slow the 21.5 ns warm-up pass held only two divider edges, because the first edge comes about 15 ns into the run there, and at fast the model's filter fit inside the lock bench missed the simulated impedance by 3.5%, from the held pump's negative conductance above 10 MHz (the loop bench had been mended for it, the lock bench's plant not). The warm-up runs 25 ns, and the plant's network takes the pump as its capacitance at 1 MHz as the loop bench does. With both, the bench ran through at fast (run /tmp/runs/lock_fast: locked, ten cycles counted right, +262.8 mV against the model's +250.8 mV).
 - **At slow the reference could not be placed on the warm-up's last divider edge.** The settling run locked (-1.23 ppm), but the release for a reference edge placed on that edge came at 21.577 ns, before the divider edge at 21.714 ns ahead of it (run /tmp/runs/lock_slow). A placement needs the period before its divider edge to hold the offset, the start error, the receiver delay and half a period (3.13 ns at slow), and a modulus-12 period is 2.93 ns. The warm-up and the ten cycles are now one ngspice run that pauses at 25 ns: the bench predicts the coming divider edges from the moduli and the last period's rate, places the reference on the first edge whose period leaves room for the release, moves the reference pulse and the hold release inside the paused run and resumes it, and refuses the run if either lands elsewhere. At slow this placed the reference right and every period counted right (run build/cpu_lock/r3_slow). The one run also saves the 22 ns that the ten cycles spent simulating the warm-up again.
-- **A settling run paused at 1 us and resumed stopped at slow** with too small a time step in xbias.xqsmall at 1.337 us (run build/cpu_lock/r3_slow), after "too many iterations" at the pause itself. The run also had the KLU solver, which took 6% off at typical. Which of the two caused it was not found, so the settling run runs straight through without KLU as before, and the ten cycles wait for its final lock offset.
+- **A settling run paused at 1 us and resumed stopped at slow** with too small a time step in xbias.xqsmall at 1.337 us (run build/cpu_lock/r3_slow), after "too many iterations" at the pause itself. The run also had the KLU solver, and its pause fell 0.6 ns after a reference source edge, on the receiver's output edge. The settling run now keeps the default solver and pauses only 0.25 ns after a source edge, before the receiver moves, where its steps are 50 to 100 ps. Paused at 1.003 us and 1.201 us and resumed, it ran through at every corner (runs build/lk1_tt, lk1_slow, lk1_fast). Which of the two changes mended it was not separated.
+- **The ten cycles waited for the whole settling run, and the settling run for the warm-up.** The settling run took the stand-in's strobe delay from the warm-up, and the ten cycles took their start from the settling run's final lock offset, so the three runs followed one another (36 to 46 minutes a corner in the clean-clone run). The stand-in now clocks its modulator on its own divider's falling edge. Through the word register every strobe that leaves the word settled before the next one gives the same moduli, and at typical and fast the settling run gave the same offset, settling time and step errors as before. The settling run starts beside the warm-up and pauses at 1.0 us and then every 0.2 us until the 64-cycle mean of its phase error has stayed within 20 ps over the last 64 of them (tools/lockcheck.estimate_offset). The ten cycles start on that estimate while the settling run goes on to 2 us, and start_error_ns is still taken against the hold window's offset. The estimate stood at 1.201 us at typical and slow and at 1.003 us at fast, within 3, 9 and 1 ps of the final offsets, and the bench took 29, 30 and 33 minutes a corner with the machine fully loaded (runs build/lk1_tt, lk1_slow, lk1_fast).
+- **At slow the new stand-in started the modulator's first word one divider period later.** The first word after the modulator's reset is unknown for one period in both stand-ins, and its period moved from the fifth to the sixth divider period, before the release at 20 ns. The loop then met the reference at another phase, and it settled in 0.852 us instead of 0.334 us, with 6.53 ppm of drift in the hold window instead of -1.23 ppm (run build/lk1_slow). At typical and fast the unknown period stays where it was.
 
 In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.752 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.334 and 0.538 us with 1.16, -1.23 and 0.67 ppm of drift. The ten cycles count every period right and correct a start about 0.25 ns late by +172.1, +190.2 and +172.9 mV against +159.8, +191.4 and +168.2 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 38.1, 41.0 and 48.3 CPU minutes.
 
@@ -254,6 +256,7 @@ Open, with no fix yet:
 Open, with no fix yet:
 
 - **The noise estimates take about 4.5 CPU minutes at typical** (270 s in run build/cpu_loop/t3_tt), in a second thread beside the loop bench's block runs, against a budget of about 3. The oscillator's impulse-sensitivity transient (20 kicks at 100 steps a cycle) takes 74 s and runs only at typical, where jitter is judged, and the divider chain's frozen points 76 s.
+- **The loop bench's noise thread and its standby probe ran one after the other behind the block runs.** The noise estimates ran their groups in turn (about 300 s at typical) and the probe for the relock's first edge (about 150 s) waited for the pump runs. The in-band sources, the divider and the oscillator now run in three threads, each with a runner of its own that starts from one bias seed, and the probe starts with the bench. Every figure of the loop bench at typical is as before (run build/lp1_tt against the clean-clone run).
 - **The reference receiver misses its -225 dB allocation.** At typical its white edge jitter is 0.79 ps rms (-224.0 dB at 1 MHz), and the flicker of the slow comparator output and the first inverter, whose 186 and 86 ps ramps carry 40 to 60 uA, moves the edge at low offsets and gives -208.6 dB at 10 kHz (-206.0 at slow, -211.5 at fast).
 - **The pump's own UP noise misses its -222 dB allocation**: 33 pA/rtHz at 1 MHz at code 24 at typical (-220.4 dB with the 0.85 ns UP pulse of the PFD run) and -216.5 dB at 10 kHz, with the bias block's share already left out.
 - **The divider after retiming misses its -225 dB allocation below about 100 kHz** (-214.6 dB at 10 kHz at typical, -231.7 at 1 MHz), for the same flicker of slow CMOS edges in the converter and the retimer.
