@@ -157,8 +157,11 @@ def main():
     background.shutdown(wait=False)
 
     # the other channels
-    channels = [middle if hertz == middle.hertz else channel(tuning, taps, window, hertz) for hertz in CHANNELS_HZ]
-    spur = channel(tuning, taps, window, SPUR_CHANNEL_HZ)
+    others = [hertz for hertz in CHANNELS_HZ if hertz != middle.hertz] + [SPUR_CHANNEL_HZ]
+    with ThreadPoolExecutor(max_workers=len(others)) as pool:
+        found = dict(zip(others, pool.map(lambda hertz: channel(tuning, taps, window, hertz), others)))
+    channels = [middle if hertz == middle.hertz else found[hertz] for hertz in CHANNELS_HZ]
+    spur = found[SPUR_CHANNEL_HZ]
     for item in channels + [spur]:
         log(f"{item.hertz / 1e9:.3f} GHz: nint {item.nint} frac {item.frac}, band {item.band}, lock at "
             f"{item.vlock:.3f} V, gain {item.gain / 1e6:.1f} MHz/V there and {item.chord_gain / 1e6:.1f} "

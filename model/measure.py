@@ -3,7 +3,9 @@
 import os
 import re
 import subprocess
+import threading
 import time
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,7 +67,7 @@ def bits(value, width):
 
 
 class Runner:
-    """ngspice runs of the corner's header and cells, one at a time, with their CPU time kept."""
+    """ngspice runs of the corner's header and cells, with their CPU time kept."""
 
     def __init__(self, corner, tag="loop"):
         self.corner = corner
@@ -73,6 +75,7 @@ class Runner:
         self.folder = Path(corner.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu_s = 0.0
+        self.guard = threading.Lock()
         init = self.folder / ".spiceinit"
         if not init.exists():
             pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -100,7 +103,8 @@ class Runner:
         (self.folder / f"{name}.log").write_text(log)
         cpu = re.findall(rf"Total (?:analysis|elapsed) time \(seconds\) = ({NUMBER})", log)
         used = float(cpu[-1]) if cpu else time.time() - started
-        self.cpu_s += used
+        with self.guard:
+            self.cpu_s += used
         print(f"{self.tag}: {name} done, {used:.1f} s", flush=True)
         if result.returncode != 0 or FAILURE.search(log):
             raise MeasureError(f"ngspice failed on {name}, see {deck.with_suffix('.log')}")
@@ -126,10 +130,22 @@ class Tuning:
     def __init__(self, runner):
         self.runner = runner
         self.points = {}
+        self.pending = {}
+        self.guard = threading.Lock()
 
     def __call__(self, band, vtune):
+        # A point asked for from two threads at once is simulated once, by the first.
         key = (band, round(vtune, 4))
-        if key not in self.points:
+        with self.guard:
+            if key in self.points:
+                return self.points[key]
+            waiting = key in self.pending
+            if not waiting:
+                self.pending[key] = Future()
+            promise = self.pending[key]
+        if waiting:
+            return promise.result()
+        try:
             name = f"tuning_b{band}_{vtune:.3f}".replace(".", "p")
             params = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
             params["vtune"] = f"{vtune:.4f}"
@@ -142,12 +158,24 @@ let osc = v(osc_p) - v(osc_n)
 wrdata {name}.dat osc
 """
             self.runner.run(name, params, ["tuning.sp"], control)
-            self.points[key] = frequency(self.runner.folder / f"{name}.dat")
-        return self.points[key]
+            value = frequency(self.runner.folder / f"{name}.dat")
+        except BaseException as error:
+            promise.set_exception(error)
+            with self.guard:
+                del self.pending[key]
+            raise
+        with self.guard:
+            self.points[key] = value
+            del self.pending[key]
+        promise.set_result(value)
+        return value
 
     def curve(self, band, volts):
+        """The band's frequencies at the given voltages, the ones not yet simulated side by side."""
         volts = sorted(volts)
-        return np.array(volts), np.array([self(band, v) for v in volts])
+        with ThreadPoolExecutor(max_workers=len(volts) or 1) as pool:
+            freqs = list(pool.map(lambda v: self(band, v), volts))
+        return np.array(volts), np.array(freqs)
 
 
 def run_settled(runner, name, params, deck, control):

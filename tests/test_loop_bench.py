@@ -206,3 +206,48 @@ def test_filter_leakage_from_the_ac_operating_point(tmp_path, leak_ohm):
     assert result.vtune_leak_a == pytest.approx(current - current * leak_ohm / measure.SHUNT_OHM, rel=1e-4)
     low = np.argmin(np.abs(hertz - 1e4))
     assert abs(result.z_ctrl[low]) == pytest.approx(abs(1e3 + 1 / (2j * np.pi * 1e4 * (1e-9 + 1e-13))), rel=0.01)
+
+
+class SlowRunner:
+    """Writes a sine for each tuning deck after a pause, and counts the runs of each name."""
+
+    def __init__(self, folder, fail=()):
+        self.folder = folder
+        self.runs = {}
+        self.fail = fail
+
+    def run(self, name, params, circuit, control):
+        import time
+        self.runs[name] = self.runs.get(name, 0) + 1
+        time.sleep(0.2)
+        if name in self.fail:
+            raise MeasureError(f"ngspice failed on {name}")
+        band = sum(int(params[f"band{index}"]) << index for index in range(3))
+        write_wave(self.folder / f"{name}.dat", 7.6e9 + 0.136e9 * band + 200e6 * (float(params["vtune"]) - 1.25))
+
+
+def test_tuning_runs_a_point_once_across_threads(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    runner = SlowRunner(tmp_path)
+    tuning = measure.Tuning(runner)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        found = list(pool.map(lambda v: tuning(3, v), [1.25, 1.25, 0.95, 1.25]))
+    volts, freqs = tuning.curve(3, [1.55, 0.95, 1.25])
+    print(f"runs {runner.runs}, curve {freqs / 1e9} GHz")
+    assert runner.runs == {"tuning_b3_1p250": 1, "tuning_b3_0p950": 1, "tuning_b3_1p550": 1}
+    assert found[0] == found[1] == found[3] == pytest.approx(8.008e9, rel=1e-4)
+    assert list(volts) == [0.95, 1.25, 1.55]
+    assert np.all(np.diff(freqs) > 0) and freqs[2] - freqs[0] == pytest.approx(120e6, rel=1e-3)
+
+
+def test_tuning_failure_reaches_every_waiting_thread(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    runner = SlowRunner(tmp_path, fail=("tuning_b2_1p250",))
+    tuning = measure.Tuning(runner)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(tuning, 2, 1.25) for _ in range(3)]
+        for job in jobs:
+            with pytest.raises(MeasureError):
+                job.result()
+    assert runner.runs == {"tuning_b2_1p250": 1}
+    assert (2, 1.25) not in tuning.points

@@ -256,7 +256,7 @@ Open, with no fix yet:
 Open, with no fix yet:
 
 - **The noise estimates take about 4.5 CPU minutes at typical** (270 s in run build/cpu_loop/t3_tt), in a second thread beside the loop bench's block runs, against a budget of about 3. The oscillator's impulse-sensitivity transient (20 kicks at 100 steps a cycle) takes 74 s and runs only at typical, where jitter is judged, and the divider chain's frozen points 76 s.
-- **The loop bench's noise thread and its standby probe ran one after the other behind the block runs.** The noise estimates ran their groups in turn (about 300 s at typical) and the probe for the relock's first edge (about 150 s) waited for the pump runs. The in-band sources, the divider and the oscillator now run in three threads, each with a runner of its own that starts from one bias seed, and the probe starts with the bench. Every figure of the loop bench at typical is as before (run build/lp1_tt against the clean-clone run).
+- **The loop bench's noise thread and its standby probe ran one after the other behind the block runs.** The noise estimates ran their groups in turn (about 300 s at typical) and the probe for the relock's first edge (about 150 s) waited for the pump runs. The in-band sources, the divider and the oscillator now run in three threads, each with a runner of its own that starts from one bias seed, the probe starts with the bench, and the channels after 8.2 GHz search their bands side by side, with each band's taps measured together and every tuning point simulated once. Every figure of the loop bench at typical and fast is as before (runs build/lp2_tt and lp2_fast against the clean-clone run).
 - **The reference receiver misses its -225 dB allocation.** At typical its white edge jitter is 0.79 ps rms (-224.0 dB at 1 MHz), and the flicker of the slow comparator output and the first inverter, whose 186 and 86 ps ramps carry 40 to 60 uA, moves the edge at low offsets and gives -208.6 dB at 10 kHz (-206.0 at slow, -211.5 at fast).
 - **The pump's own UP noise misses its -222 dB allocation**: 33 pA/rtHz at 1 MHz at code 24 at typical (-220.4 dB with the 0.85 ns UP pulse of the PFD run) and -216.5 dB at 10 kHz, with the bias block's share already left out.
 - **The divider after retiming misses its -225 dB allocation below about 100 kHz** (-214.6 dB at 10 kHz at typical, -231.7 at 1 MHz), for the same flicker of slow CMOS edges in the converter and the retimer.
