@@ -51,3 +51,14 @@ def test_run_counted_reports_its_own_cpu_and_a_stop(tmp_path):
     code, _, stopped = simulator.run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
                                              tmp_path / "sleep.log", 0.5)
     assert stopped and code == -9
+
+
+def test_run_counted_keeps_the_error_stream_apart_when_asked(tmp_path):
+    print("run: both streams in one log, then standard error in a file of its own")
+    talk = [sys.executable, "-c", "import sys\nprint('out line', flush=True)\nprint('err line', file=sys.stderr)"]
+    code, _, stopped = simulator.run_counted(talk, tmp_path, tmp_path / "both.log", 60)
+    both = (tmp_path / "both.log").read_text()
+    assert (code, stopped) == (0, False) and "out line" in both and "err line" in both
+    simulator.run_counted(talk, tmp_path, tmp_path / "out.log", 60, errors_path=tmp_path / "err.log")
+    assert (tmp_path / "out.log").read_text() == "out line\n"
+    assert (tmp_path / "err.log").read_text() == "err line\n"

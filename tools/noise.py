@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from tools import simulator  # noqa: E402
 from tools.waveform import read_wrdata, rising_edges  # noqa: E402
 
 DECKS = ROOT / "benches" / "loop"
@@ -197,29 +198,15 @@ def _ngspice(deck, folder, timeout):
     Returns (None, seconds) when the run is stopped at timeout.
     """
     folder = Path(folder)
-    with open(folder / f"{deck}.out", "w+") as out, open(folder / f"{deck}.err", "w+") as err:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
-        started, usage, status = time.time(), None, 0
-        while usage is None:
-            pid, status, found = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                usage = found
-            elif time.time() - started > timeout:
-                process.kill()
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = -9
-                out.seek(0)
-                err.seek(0)
-                return None, usage.ru_utime + usage.ru_stime
-            else:
-                time.sleep(0.05)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        stdout, stderr = out.read(), err.read()
-    (folder / f"{deck}.out").unlink()
-    (folder / f"{deck}.err").unlink()
-    return subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr), usage.ru_utime + usage.ru_stime
+    out, err = folder / f"{deck}.out", folder / f"{deck}.err"
+    command = ["ngspice", "-b", deck]
+    code, used, expired = simulator.run_counted(command, folder, out, timeout, errors_path=err)
+    if expired:
+        return None, used
+    stdout, stderr = out.read_text(), err.read_text()
+    out.unlink()
+    err.unlink()
+    return subprocess.CompletedProcess(command, code, stdout, stderr), used
 
 
 class Runner:

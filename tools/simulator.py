@@ -24,15 +24,16 @@ def corner_settings(error):
             os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
 
 
-def run_counted(command, folder, log_path, timeout_s):
+def run_counted(command, folder, log_path, timeout_s, errors_path=None):
     """Exit code, CPU seconds and whether it was stopped, for one command with its output in log_path.
 
     The child is reaped here with wait4, so its CPU stays its own while other threads run simulators beside it.
-    A command still running after timeout_s is killed.
+    A command still running after timeout_s is killed. With errors_path its standard error goes there instead.
     """
     expired = threading.Event()
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path, "w") as log, open(errors_path or os.devnull, "w") as errors:
+        process = subprocess.Popen(command, cwd=folder, stdout=log,
+                                   stderr=errors if errors_path else subprocess.STDOUT)
 
         def expire():
             expired.set()
