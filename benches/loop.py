@@ -68,11 +68,17 @@ def curve_for(tuning, band, taps, window, hertz):
     return volts, freqs
 
 
+def facing_tap(tuning, taps):
+    """A band's frequency at vhi (side +1) or vlo (side -1), as the band search asks for it."""
+    vlo, _, vhi = taps
+    return lambda band, side: tuning(band, vhi if side > 0 else vlo)
+
+
 def channel(tuning, taps, window, hertz):
     """Band search, lock voltage, gains and trim code, as the logic would find them."""
-    vlo, vmid, vhi = taps
+    vmid = taps[1]
     nint, frac = scenarios.channel_word(hertz, REFERENCE_HZ)
-    band = bandsearch.search(lambda b: tuning(b, vmid), hertz)
+    band = bandsearch.search(lambda b: tuning(b, vmid), hertz, facing_tap(tuning, taps))
     volts, freqs = curve_for(tuning, band, taps, window, hertz)
     vlock = bandsearch.lock_voltage(volts, freqs, hertz)
     gain = bandsearch.gain_at(volts, freqs, vlock)
@@ -96,7 +102,7 @@ def lock_point_sweep(tuning, taps, window=None, passes=3):
     for _ in range(passes):
         worst = (-1.0, None)
         for hertz in SWEEP_HZ:
-            band = bandsearch.search(lambda b: tuning(b, vmid), hertz)
+            band = bandsearch.search(lambda b: tuning(b, vmid), hertz, facing_tap(tuning, taps))
             volts, freqs = tuning.curve(band, list(taps) + extended.get(band, []))
             vlock = extrapolated_lock(volts, freqs, hertz)
             distance = abs(vlock - vmid)

@@ -15,13 +15,18 @@ class SearchError(ValueError):
     pass
 
 
-def search(vmid_hz, channel_hz):
+def search(vmid_hz, channel_hz, tap_hz=None):
     """Band the logic keeps for a channel, from each band's frequency at vmid.
 
     vmid_hz is a list of the eight frequencies or a function of the band, asked only for the bands that
     the search counts. A binary search over band[2:0] finds the highest band at or below the channel
     (band 0 when every band is above it), then the band above is counted too and the nearer of the two is
     kept; a tie keeps the lower band.
+
+    With tap_hz, a function of the band and the side (+1 for vhi, -1 for vlo), the neighbour check counts
+    the lower band at vhi and the upper band at vlo instead, and keeps the upper band when the two counts
+    sum to less than twice the channel. The gain falls towards the top of every band, so the band nearer
+    in frequency at vmid can be the one farther from vmid in voltage.
     """
     if callable(vmid_hz):
         measured = {}
@@ -49,7 +54,10 @@ def search(vmid_hz, channel_hz):
     if band + 1 < BANDS:
         if at(band + 1) <= at(band):
             raise SearchError(f"band {band + 1} is not above band {band} at vmid")
-        if abs(at(band + 1) - channel_hz) < abs(at(band) - channel_hz):
+        if tap_hz is None:
+            if abs(at(band + 1) - channel_hz) < abs(at(band) - channel_hz):
+                band += 1
+        elif float(tap_hz(band + 1, -1)) + float(tap_hz(band, 1)) < 2 * channel_hz:
             band += 1
     return band
 

@@ -35,6 +35,37 @@ def test_nearer_band_in_both_orders():
     assert bandsearch.search(VMID, VMID[4] - 10e6) == 4
 
 
+def sloped(band, side):
+    # Gain of 220 MHz/V below vmid and 180 MHz/V above, 0.3 V to each tap.
+    return VMID[band] + (0.3 * 180e6 if side > 0 else -0.3 * 220e6)
+
+
+@pytest.mark.parametrize("channel, by_vmid, by_taps", [
+    (VMID[3] + 66e6, 3, 4),  # 2 MHz nearer band 3 at vmid: 0.367 V above it, 0.318 V below band 4
+    (VMID[3] + 61e6, 3, 3),  # 0.339 V above band 3 against 0.341 V below band 4
+    (VMID[3] + 70e6, 4, 4),  # nearer band 4 in both rules
+    (VMID[3] + 5e6, 3, 3),   # both taps beyond the channel: band 3 locks nearer vmid
+    (VMID[4] - 5e6, 4, 4),
+])
+def test_tap_rule_keeps_the_band_nearer_in_voltage(channel, by_vmid, by_taps):
+    vmid_rule = bandsearch.search(VMID, channel)
+    tap_rule = bandsearch.search(VMID, channel, sloped)
+    print(f"{channel / 1e9:.4f} GHz: band {vmid_rule} by the vmid counts, {tap_rule} by the tap counts")
+    assert (vmid_rule, tap_rule) == (by_vmid, by_taps)
+
+
+def test_tap_rule_asks_only_the_facing_taps():
+    asked = []
+
+    def recorded(band, side):
+        asked.append((band, side))
+        return sloped(band, side)
+
+    print("the lower band at vhi and the upper band at vlo")
+    bandsearch.search(VMID, VMID[5] + 60e6, recorded)
+    assert sorted(asked) == [(5, 1), (6, -1)]
+
+
 def test_search_refuses_bad_bands():
     print("a falling band list and a short one are refused")
     with pytest.raises(SearchError):

@@ -409,6 +409,41 @@ def test_oscillator_refuses_a_lone_uncounted_level():
         oscillator.frequencies(4, [1.25], first_counted=False)
 
 
+class SlopedOscillator:
+    """Bands 136 MHz apart at vmid, 260 MHz/V below vmid and 140 MHz/V above, with every run recorded."""
+
+    def __init__(self):
+        self.runs = []
+
+    @staticmethod
+    def hertz(band, volt):
+        vmid = 1.25
+        return 8.06e9 + (band - 3) * 136e6 + (volt - vmid) * (260e6 if volt < vmid else 140e6)
+
+    def __call__(self, band, volts, start=pm.OSCILLATOR_START_S, first_counted=True):
+        self.runs.append((band, tuple(volts), first_counted))
+        counted = volts if first_counted else volts[1:]
+        return [self.hertz(band, volt) for volt in counted], [pm.VtuneLoad(0.3e-12, 1.5e-3)] * (len(volts) - 1)
+
+
+@pytest.mark.parametrize("offset, band, tap, gain", [
+    (62e6, 5, 0.9375, 260e6),  # nearer band 4 at vmid, but band 5 needs 0.28 V against 0.44 V
+    (40e6, 4, 1.5625, 140e6),
+])
+def test_channel_keeps_the_band_nearer_in_voltage(offset, band, tap, gain):
+    print(f"oscillator: {offset / 1e6:.0f} MHz above band 4 keeps band {band}, gain toward {tap} V")
+    oscillator = pm.OscillatorMeasure.__new__(pm.OscillatorMeasure)
+    oscillator.corner = pm.Corner("tt", VDD, 2.5, 27.0, "", "", "")
+    oscillator.frequencies = SlopedOscillator()
+    channel = oscillator.channel(SlopedOscillator.hertz(4, 1.25) + offset)
+    assert (channel.band, channel.tap) == (band, pytest.approx(tap))
+    assert channel.gain == pytest.approx(gain, rel=1e-9)
+
+    # the search asks for the lower band at vhi and the upper band at vlo, and the gain run is one of them
+    taps = {run for run in oscillator.frequencies.runs if not run[2]}
+    assert taps == {(4, (1.25, 1.5625), False), (5, (1.25, 0.9375), False)}
+
+
 # lock offset from a pulsed run
 def fake_lock_runs(session, zeros, slope=0.33e-3):
     """Give session a pulsed run whose cycles carry slope times the phase less the block's zero (keyed by

@@ -1026,18 +1026,25 @@ wrdata {data.name} osc v(vtune) tune_current v(plate) plate_current
         found, _ = self.frequencies(band, [self.corner.vcc / 2])
         return found[0]
 
+    def tap_frequency(self, band, side):
+        """Frequency at vhi (side +1) or vlo (side -1), from the same run as the gain toward that tap."""
+        vmid = self.corner.vcc / 2
+        (found,), _ = self.frequencies(band, [vmid, vmid + side * self.corner.vcc / 8], first_counted=False)
+        return found
+
     def channel(self, channel_hz):
         """Band by the logic's search, gain toward the lock side, lock voltage and vtune load for a channel."""
         from model import bandsearch
         vcc = self.corner.vcc
-        band = bandsearch.search(self.vmid_frequency, channel_hz)
+        band = bandsearch.search(self.vmid_frequency, channel_hz, self.tap_frequency)
         vmid = vcc / 2
         f_mid = self.vmid_frequency(band)
         side = 1 if channel_hz >= f_mid else -1
         tap = vmid + side * vcc / 8
 
         # The run to the tap steps away from vmid as soon as the tank has settled, because the search's run
-        # of the same band has counted vmid already.
+        # of the same band has counted vmid already. The search's neighbour check has usually made this run
+        # already, because the band it keeps faces the channel from its lock side.
         (f_tap,), loads = self.frequencies(band, [vmid, tap], first_counted=False)
         gain = (f_tap - f_mid) / (tap - vmid)
         if not gain > 0:
