@@ -32,8 +32,8 @@ The figures of these cases are computed from the plan.
    * - 3
      - The binary band search ends on a fixed side of the bracket, so a channel 10 MHz above a band's vmid frequency keeps the lower band and needs vctrl = 0.49 V, outside the control window.
      - high
-     - The search counts the bracket's lower band and its upper neighbour for 1024 cycles each and keeps the one nearer the channel (``rtl/sequencer.sv``).
-     - Row lock_point of the loop bench, the worst distance of the lock point from vmid over 8.0 to 8.4 GHz in 2 MHz steps. ``test_rtl_check[band_search_keeps_nearer_side]`` and ``test_rtl_check[band_search_first_edges_of_range]`` (``tests/test_rtl.py``), ``test_search_keeps_the_nearer_band`` and ``test_nearer_band_in_both_orders`` (``tests/test_model_bandsearch.py``). The fault logic_band_side, which keeps the farther band, must fail logic_bench.
+     - The search counts the bracket's lower band at vhi and its upper neighbour at vlo for 1024 cycles each, and keeps the upper band when it lies less far above the channel than the lower band lies below it. The gain falls towards the top of every band, so this finds the band nearer vmid in voltage, which a comparison of the two bands at vmid missed at slow (``rtl/sequencer.sv``, ``model/bandsearch.py``).
+     - Row lock_point of the loop bench, the worst distance of the lock point from vmid over 8.0 to 8.4 GHz in 2 MHz steps. ``test_rtl_check[band_search_keeps_nearer_side]``, ``test_rtl_check[band_search_compares_the_facing_taps]`` and ``test_rtl_check[band_search_first_edges_of_range]`` (``tests/test_rtl.py``), ``test_search_keeps_the_nearer_band``, ``test_nearer_band_in_both_orders``, ``test_tap_rule_keeps_the_band_nearer_in_voltage`` and ``test_tap_rule_asks_only_the_facing_taps`` (``tests/test_model_bandsearch.py``), ``test_channel_keeps_the_band_nearer_in_voltage`` (``tests/test_pump.py``). The fault logic_band_side, which keeps the band whose facing tap lies farther from the channel, must fail logic_bench.
    * - 4
      - The lock detector accepts up to 1/64 of error, so a loop pinned 20 MHz short stays locked.
      - high

@@ -105,10 +105,12 @@ module sequencer #(
 
     // band search
     logic [2:0]         search_band;
+    logic [2:0]         search_kept;
     logic [1:0]         search_bit;
     logic [2:0]         candidate;
-    logic signed [29:0] error_candidate;
-    logic signed [29:0] error_chosen;
+    logic signed [29:0] error_tap;
+    logic signed [30:0] tap_sum;
+    logic               tap_checked;
     logic               side_high;
 
     // gain measure and trim
@@ -154,8 +156,6 @@ module sequencer #(
     logic [19:0]        count_edges;
     logic [14:0]        window_last;
     logic signed [29:0] count_error;
-    logic [28:0]        error_magnitude;
-    logic [28:0]        candidate_magnitude;
     logic               error_stage;
     logic               measure_ready;
 
@@ -172,12 +172,10 @@ module sequencer #(
             error_stage     <= 1'b0;
             measure_ready   <= 1'b0;
             count_error     <= '0;
-            error_magnitude <= '0;
         end else begin
             error_stage     <= measure_done;
             measure_ready   <= error_stage;
             count_error     <= $signed({2'b00, count_edges, 8'd0}) - $signed({2'b00, target >> target_shift});
-            error_magnitude <= count_error[29] ? 29'(-count_error) : 29'(count_error);
         end
     end
 
@@ -224,6 +222,9 @@ module sequencer #(
     assign run_word   = step == ARM || step == RUN || step == REFRESH || step == STANDBY_HOLD;
     assign xfer_word  = {dither_en & run_word, applied_frac_en & run_word, applied_nint, applied_frac};
     assign xfer_start = measure_start | sample_start | arm_start;
+
+    assign search_kept = (count_error <= 0) ? band : search_band;
+    assign tap_sum     = $signed({count_error[29], count_error}) + $signed({error_tap[29], error_tap});
 
     assign measuring = step == SEARCH_COUNT || step == NEAR_A_COUNT || step == NEAR_B_COUNT
                     || step == GAIN_MID || step == GAIN_TAP;
@@ -371,9 +372,8 @@ module sequencer #(
             search_band     <= '0;
             search_bit      <= '0;
             candidate       <= '0;
-            error_candidate <= '0;
-            error_chosen    <= '0;
-            candidate_magnitude <= '0;
+            error_tap       <= '0;
+            tap_checked     <= 1'b0;
             side_high       <= 1'b0;
             count_mid       <= '0;
             delta           <= '0;
@@ -446,9 +446,9 @@ module sequencer #(
                         if (timer == 16'(PRESET_SETTLE_CYCLES - 1)) begin
                             timer <= '0;
                             if (band_override) begin
-                                candidate <= band_value;
-                                band      <= band_value;
-                                step      <= NEAR_A_SET;
+                                band        <= band_value;
+                                tap_checked <= 1'b0;
+                                step        <= GAIN_SET;
                             end else begin
                                 search_band <= '0;
                                 search_bit  <= 2'd2;
@@ -472,21 +472,26 @@ module sequencer #(
                         end else if (measure_ready) begin
                             timer <= '0;
                             if (search_bit == 2'd0) begin
-                                candidate <= (count_error <= 0) ? band : search_band;
-                                band      <= (count_error <= 0) ? band : search_band;
-                                step      <= NEAR_A_SET;
+                                candidate   <= search_kept;
+                                band        <= search_kept;
+                                tap_checked <= 1'b0;
+                                if (search_kept == 3'd7) begin
+                                    step <= GAIN_SET;
+                                end else begin
+                                    preset <= PRESET_HI;
+                                    step   <= NEAR_A_SET;
+                                end
                             end else begin
-                                search_band <= (count_error <= 0) ? band : search_band;
-                                band        <= ((count_error <= 0) ? band : search_band)
-                                             | (3'b001 << (search_bit - 1'b1));
+                                search_band <= search_kept;
+                                band        <= search_kept | (3'b001 << (search_bit - 1'b1));
                                 search_bit  <= search_bit - 1'b1;
                                 step        <= SEARCH_SET;
                             end
                         end
 
-                    // count the bracket's lower band, then its upper neighbour, 1024 cycles each
+                    // count the bracket's lower band at vhi and its upper band at vlo, 1024 cycles each
                     NEAR_A_SET:
-                        if (timer == 16'(BAND_SETTLE_CYCLES - 1)) begin
+                        if (timer == 16'(PRESET_SETTLE_CYCLES - 1)) begin
                             measure_go     <= 1'b1;
                             measure_window <= 2'd1;
                             step           <= NEAR_A_COUNT;
@@ -497,45 +502,40 @@ module sequencer #(
                             cal_fail <= 1'b1;
                             step     <= FAIL;
                         end else if (measure_ready) begin
-                            timer           <= '0;
-                            error_candidate     <= count_error;
-                            candidate_magnitude <= error_magnitude;
-                            if (band_override || candidate == 3'd7) begin
-                                error_chosen <= count_error;
-                                step         <= GAIN_SET;
-                            end else begin
-                                band <= candidate + 1'b1;
-                                step <= NEAR_B_SET;
-                            end
+                            timer     <= '0;
+                            error_tap <= count_error;
+                            band      <= candidate + 1'b1;
+                            preset    <= PRESET_LO;
+                            step      <= NEAR_B_SET;
                         end
 
                     NEAR_B_SET:
-                        if (timer == 16'(BAND_SETTLE_CYCLES - 1)) begin
+                        if (timer == 16'(PRESET_SETTLE_CYCLES - 1)) begin
                             measure_go     <= 1'b1;
                             measure_window <= 2'd1;
                             step           <= NEAR_B_COUNT;
                         end
 
-                    // keep the band nearer the channel
+                    // Keep the upper band when it lies less far above the channel at vlo than the lower band
+                    // lies below it at vhi, which is when the two count errors sum below zero.
                     NEAR_B_COUNT:
                         if (measure_fail) begin
                             cal_fail <= 1'b1;
                             step     <= FAIL;
                         end else if (measure_ready) begin
-                            timer <= '0;
-                            if (error_magnitude < candidate_magnitude) begin
-                                error_chosen <= count_error;
-                            end else begin
-                                error_chosen <= error_candidate;
-                                band         <= candidate;
-                            end
+                            timer       <= '0;
+                            preset      <= PRESET_MID;
+                            tap_checked <= 1'b1;
+                            if (tap_sum >= 0)
+                                band <= candidate;
                             step <= GAIN_SET;
                         end
 
-                    // gain at vmid and at the tap on the lock side, 16384 cycles each
+                    // Count the gain at vmid and at the tap on the lock side, 16384 cycles each. After the
+                    // neighbour check vctrl comes back from vlo, so the first count waits a preset settle.
                     GAIN_SET:
-                        if (timer == 16'(BAND_SETTLE_CYCLES - 1)) begin
-                            side_high <= error_chosen < 0;
+                        if (timer == (tap_checked ? 16'(PRESET_SETTLE_CYCLES - 1)
+                                                  : 16'(BAND_SETTLE_CYCLES - 1))) begin
                             if (trim_override) begin
                                 code     <= trim_value;
                                 cal_done <= 1'b1;
@@ -552,8 +552,11 @@ module sequencer #(
                             cal_fail <= 1'b1;
                             step     <= FAIL;
                         end else if (measure_ready) begin
+                            // Take the lock side from this count, because a 256-cycle search count can put a
+                            // band within about 30 MHz of the channel on the wrong side.
                             count_mid <= measure_count;
-                            preset    <= side_high ? PRESET_HI : PRESET_LO;
+                            side_high <= count_error < 0;
+                            preset    <= (count_error < 0) ? PRESET_HI : PRESET_LO;
                             timer     <= '0;
                             step      <= TAP_SETTLE;
                         end

@@ -236,22 +236,33 @@ class Case:
         plant = self.plant
         nint, frac = harness.channel_word(hertz)
         target = harness.channel_hz(nint, frac if frac_en else 0)
-        vmid = plant.taps[1]
-        vmid_hz = [float(bandsearch.curve(*plant.bands[b])(vmid)) for b in range(8)]
-        band = bandsearch.search(vmid_hz, target)
+        vlo, vmid, vhi = plant.taps
+        shapes = [bandsearch.curve(*plant.bands[b]) for b in range(8)]
+        vmid_hz = [float(shape(vmid)) for shape in shapes]
+        tap_hz = [(float(shape(vlo)), float(shape(vhi))) for shape in shapes]
+        band = bandsearch.search(vmid_hz, target, lambda b, side: tap_hz[b][side > 0])
         volts, curve = plant.bands[band]
         vlock = bandsearch.lock_voltage(volts, curve, target)
         ratio = target / harness.REFERENCE_HZ
         code, gain, _ = bandsearch.trim_for(volts, curve, vlock, plant.taps, ratio, nint, harness.REFERENCE_HZ,
                                             self.constant)
         step = 2 * nint * harness.REFERENCE_HZ / 1024
-        return {"band": band, "code": code, "gain": gain, "vmid_hz": vmid_hz, "target": target,
-                "vlock": vlock, "step": step}
+        return {"band": band, "code": code, "gain": gain, "vmid_hz": vmid_hz, "tap_hz": tap_hz,
+                "target": target, "vlock": vlock, "step": step}
 
     def band_ok(self, band, expected):
-        """The model's band, or one within two 1024-cycle counts of it as near the channel."""
-        distance = [abs(f - expected["target"]) for f in expected["vmid_hz"]]
-        return distance[band] <= distance[expected["band"]] + 2 * expected["step"]
+        """The model's band, or one whose tap lies within two 1024-cycle counts as near the channel.
+
+        A band at or below the channel at vmid is judged by how far its vhi frequency falls short of the
+        channel, and a band above it by how far its vlo frequency lies beyond.
+        """
+        target = expected["target"]
+
+        def beyond(b):
+            low, high = expected["tap_hz"][b]
+            return target - high if expected["vmid_hz"][b] <= target else low - target
+
+        return beyond(band) <= beyond(expected["band"]) + 2 * expected["step"]
 
     async def calibrate(self, hertz, flags=ENABLE | FRAC_EN | OFFSET_EN, write=True):
         if write:

@@ -19,9 +19,10 @@ BAND3_MID_HZ = 8.06e9
 class OpenDivider:
     """Divider edges from an oscillator with straight tuning lines, no loop."""
 
-    def __init__(self, dut, gain_hz_per_v=225e6, mid_hz=None, loop_hz=None):
+    def __init__(self, dut, gain_hz_per_v=225e6, mid_hz=None, loop_hz=None, gain_above_hz_per_v=None):
         self.dut = dut
         self.gain = gain_hz_per_v
+        self.gain_above = gain_hz_per_v if gain_above_hz_per_v is None else gain_above_hz_per_v
         self.mid = mid_hz or (lambda band: BAND3_MID_HZ + (band - 3) * BAND_STEP_HZ)
         self.loop_hz = loop_hz
         self.edges = 0
@@ -32,7 +33,8 @@ class OpenDivider:
         band = int(self.dut.band.value)
         if preset == PRESET_OFF and self.loop_hz is not None:
             return self.loop_hz
-        return self.mid(band) + self.gain * TAP_V.get(preset, 0.0)
+        volts = TAP_V.get(preset, 0.0)
+        return self.mid(band) + (self.gain_above if volts > 0 else self.gain) * volts
 
     async def run(self):
         dut = self.dut
@@ -122,6 +124,26 @@ async def band_search_keeps_nearer_side(dut):
         dut._log.info(f"channel {target / 1e9:.4f} GHz: band {status['band']}")
         assert status["band"] == expected, status
         assert status["cal_done"] == 1 and status["cal_fail"] == 0
+
+
+@cocotb.test()
+async def band_search_compares_the_facing_taps(dut):
+    bench = Bench(dut)
+    constant = float(os.environ["TRIM_HZ_PER_V"])
+
+    # 260 MHz/V below vmid and 140 MHz/V above: 62 MHz above band 4 is nearer band 4 at vmid, but band 5
+    # reaches it 0.285 V below vmid against 0.443 V above for band 4; 40 MHz above band 4 keeps band 4
+    for offset, expected, gain in ((62e6, 5, 260e6), (40e6, 4, 140e6)):
+        divider = OpenDivider(dut, gain_hz_per_v=260e6, gain_above_hz_per_v=140e6)
+        bus = await bench.start(divider)
+        target = divider.mid(4) + offset
+        nint, frac = harness.channel_word(target)
+        status = await calibrate(dut, bus, nint, frac)
+        code = constant * 2 * (nint + frac / 2 ** 24) / gain
+        dut._log.info(f"channel {target / 1e9:.4f} GHz: band {status['band']}, code {status['code']}, "
+                      f"{code:.2f} from the {gain / 1e6:.0f} MHz/V side")
+        assert status["band"] == expected, status
+        assert abs(status["code"] - code) <= 0.75, (status, code)
 
 
 @cocotb.test()

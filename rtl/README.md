@@ -68,12 +68,12 @@ The following writes are refused. A refused write changes nothing and sets STATU
 You set the channel (addresses 1 to 3) and write CTRL with enable set. The sequencer then runs these steps.
 
 1. Start-up. rf_en goes high, and div_rst is released on the eighth reference edge after it. hold stays high and vctrl stays preset to vmid.
-2. Band search. The modulator is off, so the divider runs at the fixed modulus NINT. After 512 cycles of preset settling, a binary search over band[2:0] counts divider edges over 256 reference cycles at vmid for each trial band and keeps a bit when the band runs at or below the channel. The band above the result is then counted too, with 1024 cycles each, and the band nearer the channel is kept. This keeps the lock point within about 0.4 V of vmid.
-3. Gain trim. The kept band is counted over 16384 cycles at vmid and again at the tap on the lock side (vhi when the band runs below the channel at vmid, vlo otherwise), after 512 cycles of settling. The code is TRIM_HZ_PER_V x N / Kvco rounded to the nearest step, with N = 2 (NINT + FRAC / 2^24) and Kvco from the count difference over the 0.3 V tap step. A code outside 1 to 63, a gain that is zero or of the wrong sign, and a count that never comes back stop the sequence with STATUS.cal_fail set, hold high and vctrl at vmid.
+2. Band search. The modulator is off, so the divider runs at the fixed modulus NINT. After 512 cycles of preset settling, a binary search over band[2:0] counts divider edges over 256 reference cycles at vmid for each trial band and keeps a bit when the band runs at or below the channel. The resulting band is then counted over 1024 cycles at vhi and the band above it at vlo, each after 512 cycles of preset settling. The upper band is kept when it runs above the channel at vlo by less than the lower band runs below it at vhi, that is when the two count errors sum to less than zero, and a tie keeps the lower band. The gain falls towards the top of every band, so the band nearer the channel in frequency at vmid can be the one farther from vmid in voltage, and comparing the facing taps avoids that. This keeps the lock point within 0.4 V of vmid. Band 7 has no band above it, and the band override skips the search, so both go straight to the gain trim.
+3. Gain trim. The kept band is counted over 16384 cycles at vmid and again at the tap on the lock side, after 512 cycles of settling. The vmid count gives the side (vhi when the band runs below the channel at vmid, vlo otherwise), because a 256-cycle search count can place a band within about 30 MHz of the channel on the wrong side. The code is TRIM_HZ_PER_V x N / Kvco rounded to the nearest step, with N = 2 (NINT + FRAC / 2^24) and Kvco from the count difference over the 0.3 V tap step. A code outside 1 to 63, a gain that is zero or of the wrong sign, and a count that never comes back stop the sequence with STATUS.cal_fail set, hold high and vctrl at vmid.
 4. Lock. vctrl returns to vmid, the modulator is switched on through the handshake, and the preset and hold are released together. cal_done is set.
 5. Lock detection. Every 16 cycles the reference count less the divider edge count is sampled. The loop is declared locked when the samples stay within 1 of each other for 4096 cycles. It is declared lost when a sample leaves that window by 2 (a drift of 2 cycles), which sets STATUS.lost. With auto_relock set a lost lock starts the band search again.
 
-Every committed channel change and every cal_start restarts the sequence at step 2. A band search takes about 3000 reference cycles and the gain trim about 34000, so a calibration lasts about 120 us, and locked follows about 4100 cycles after release.
+Every committed channel change and every cal_start restarts the sequence at step 2. A band search takes about 4500 reference cycles and the gain trim about 34000, so a calibration lasts about 125 us, and locked follows about 4100 cycles after release.
 
 ## Standby
 
@@ -116,7 +116,7 @@ python3 -m pytest tests/test_rtl.py
 make logic
 ```
 
-`tests/test_rtl.py` synthesises the logic and runs `benches/logic/rtl_checks.py` in cocotb and Icarus against a divider with straight tuning lines and no loop: the reset state, both sides of the band search, the ends of the band range, the trim code at two gains, cal_fail at a low and a negative gain, lock on the exact channel, no lock 20 MHz short, loss of lock, the commit on address 3, every refused write, the band and trim overrides, and the standby and wake order to the picosecond. `make logic` runs the logic bench (`benches/logic.py`), which closes the loop around the model for the cases below and runs the reset test, and `make logic-reset` runs the reset test alone.
+`tests/test_rtl.py` synthesises the logic and runs `benches/logic/rtl_checks.py` in cocotb and Icarus against a divider with straight tuning lines and no loop: the reset state, both sides of the band search, the neighbour check on tuning lines whose gain falls above vmid, the ends of the band range, the trim code at two gains, cal_fail at a low and a negative gain, lock on the exact channel, no lock 20 MHz short, loss of lock, the commit on address 3, every refused write, the band and trim overrides, and the standby and wake order to the picosecond. `make logic` runs the logic bench (`benches/logic.py`), which closes the loop around the model for the cases below and runs the reset test, and `make logic-reset` runs the reset test alone.
 
 | case | plant | checks |
 | --- | --- | --- |
