@@ -212,15 +212,12 @@ Open, with no fix yet:
 - **The loop bench's lock offset at 8.0 GHz read 0.42 ns** (vctrl 1.37 V) where the pump bench read 0.65 ns, because the pulsed runs set vctrl for the other lock points but left the filter's zero node near 1 V, and vctrl relaxed toward it after release. Every level change now takes the full 1.2 us preset.
 - **The loop bench took 17 to 22 minutes of CPU a corner.** The tuning points run 1.8 ns, one pulsed run gives the whole charge curve and the points of the other lock voltages, the first divider edge comes from the standby probe alone without the wake run, the oscillator's noise runs only at typical, where jitter is judged, and the noise runs go in a second thread beside the block runs.
 - **The loop bench still took 13 to 22 minutes of CPU a corner.** The frozen points of the noise paths now go straight to gmin stepping (plain Newton failed at nearly every one at typical, and the spectra agree within 1e-5), the pump and filter noise runs start without a seed run unless their operating point needs the transient fallback (at slow the offset sink's spectrum from that fallback was 73% off), the impulse-sensitivity transient takes 100 steps a cycle instead of 200 (ISF rms within 0.3%), and the vtune leakage is read from the ac run's own operating point. With the cheaper charge curve and standby probe the bench takes 10.5, 16.9 and 12.5 minutes at typical, slow and fast (runs build/cpu_loop/t3_tt, t6_slow and t5_fast), still over the 8 planned. Skipping plain Newton costs about 40 s at fast, where it converges at most frozen points.
+- **At slow the lock point lay 0.4075 V from vmid at 8.152 GHz in band 5**, beyond the 0.4 V of the lock_point row. The channel was 0.5 MHz nearer band 5 than band 6 at vmid (80.1 against 80.6 MHz of a 160.7 MHz step), and the search kept the band nearer in frequency. The gain falls towards the top of every band (about 190 MHz/V above vhi in band 5 against about 222 MHz/V below vlo in band 6), so band 5 needed 0.408 V from vmid and band 6 only 0.374 V. The neighbour check now counts the bracket's lower band at vhi and its upper band at vlo, and it keeps the upper band when the two counts sum to less than twice the target (a tie keeps the lower band), in the sequencer, the model's search, the logic bench's expected band and the pump bench's channels. The two tap counts and their three preset settles make a band search about 1500 reference cycles longer. The worst lock point is now 0.3893 V at slow (8.314 GHz in band 6), 0.3482 V at typical and 0.2916 V at fast, and every channel keeps its band and trim code (runs build/land_lockpoint/tree/build/l1_slow, l1_tt and l1_fast). The other loop figures are those of the vmid rule, except the relock of 8.2 GHz at fast (0.6432 against 0.6464 us), because the sweep no longer measures band 1 at the window end, so the model's band 1 curve has one point fewer beyond vhi. A bank of 0.95 times the size also met the row at slow (0.3774 V), but it cost 1.4 dB of in-band floor and 1.2 dB of boundary spur there (run build/att_lockpoint/tree_bank/build/b2_loop_slow), so it was not taken.
 
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, the jitter at typical at 1.554 to 1.686 ps and the relock at 0.63 to 1.06 us at typical, 1.39 to 1.49 us at slow and 0.66 to 0.79 us at fast.
 
 Open, with no fix yet:
 
-- **At slow the lock point lies 0.4075 V from vmid at 8.152 GHz** in band 5, beyond the 0.4 V of the lock_point row. Band 5 runs at 8.0719 GHz and band 6 at 8.2326 GHz at vmid (a step of 160.7 MHz), so 8.152 GHz is 80.1 MHz above band 5 and 80.6 MHz below band 6, and the search's rule, the nearer band in frequency at vmid, keeps band 5. The gain falls towards the top of every band (about 190 MHz/V above vhi in band 5 against about 222 MHz/V below vlo in band 6), so band 5 needs 0.408 V from vmid and band 6 only 0.374 V. Three attempts were made on copies of the tree, none of them landed:
-  - The search's last check counts the lower band at vhi and the upper band at vlo and keeps the upper band when the two counts sum to less than twice the target (a tie keeps the lower band). With the model's search changed alone, the loop bench gives 0.3482, 0.3893 and 0.2916 V at typical, slow and fast, every channel keeps its band and trim code, and no other figure moves except one relock at fast (0.6432 against 0.6464 us), which meets the row (runs build/att_lockpoint/tree/build/a1_loop_tt, a1_loop_slow and a1_loop_fast). A 0.1 MHz grid on the stored tuning points reads 0.3945 V at slow. It needs the same rule in rtl/sequencer.sv (one more count of about 2600 reference cycles a search), the logic bench's expected bands, the band-side fault patch and the pump tool's channel table changed with it, so it is not landed yet.
-  - Every bank capacitor and its switch at 0.95 of their size, with the pad capacitor from 356 to 363 fF to keep the range, meets every oscillator row at every corner (range_low 7.929 GHz at fast) and gives 0.3774 V at slow, but the lock points move up, the in-band floor with the offset on worsens from -92.38 to -90.99 dBc/Hz and the boundary spur from -38.62 to -37.47 dBc at slow (runs build/att_lockpoint/tree_bank/build/b1_vco_slow, b1_vco_tt, b1_vco_fast and b2_loop_slow).
-  - Both together give 0.3675 V at slow with the same side effects (run build/att_lockpoint/tree_both/build/c1_loop_slow). With the new rule, what remains at slow is the band step itself.
 - **At slow the boundary spur is -38.0 dBc** against the -45 dBc stretch row (-49.6 dBc at typical, -46.1 dBc at fast).
 - **At slow and fast the in-band floor is lower with the offset off** (-96.7 against -92.5 dBc/Hz at slow, -96.1 against -94.9 at fast), where at typical the offset lowers it from -89.0 to -96.4 dBc/Hz. The model's split by source at those corners has not been examined yet.
 - **At slow the relock after standby takes 1.485 us**, within 1% of the 1.5 us row, because the first divider edge comes 1.078 ns after R1 with the least start count.
@@ -228,6 +225,7 @@ Open, with no fix yet:
 ## Logic
 
 - **The band search's count error took 48-bit arithmetic in one reference cycle.** It kept the whole 2^-24 resolution of FRAC, so a 16 by 4 multiply, a 48-bit subtraction and two 48-bit magnitudes made one path, and the logic came to about 5900 cells in Yosys. The counts carry one edge of uncertainty anyway, so the error is now kept in 1/256 of an edge (30 bits) and registered in two stages after the count, and the trim numerator is registered from N with 8 fractional bits. The logic is now about 5100 cells.
+- **The neighbour check at the taps first took the upper band's lock side from the binary search.** A 256-cycle count resolves about 30 MHz, so on the slow plant at 8.2 GHz band 6, 3 MHz under the channel at vmid, read above it. The search then bracketed bands 5 and 6, kept band 6 as the upper band and set the side low, and the gain was measured toward vlo, which gave code 30 against the model's 32 (logic bench, case long_standby). The side now comes from the 16384-cycle vmid count of the gain trim, which also drops the 1024-cycle vmid count of the lower band, and the logic bench passes every check (run build/land_lockpoint/tree/build/logic).
 - **The lock detector could need three count steps to declare loss.** Loss was judged against the whole lock window, so a window that had spread by 1 while the loop settled let the difference move by 3 before lost was set. Loss is now judged against the sample that declared lock, which is the plan's drift of 2 since lock.
 - **A plant pinned 20 MHz short barely slipped in the logic bench.** The bench gave the model one modulus a reference cycle, so a second divider period that started in the same cycle reused the first one's modulus. Those are the short periods, so the divider ran fast enough to sit at the reference rate, and loss of lock took 1551 cycles instead of about 800. The bench top now hands the modulator's next word (modulus_next) with the present one, and the pinned plant loses lock after 735 cycles.
 - **cocotb found no tests in a module named like its build folder.** The runner starts the simulator in the build's parent folder, so `import unit` found the folder `unit` as a namespace package. The bench modules are now `rtl_checks.py` and `cases.py`.
