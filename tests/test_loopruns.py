@@ -466,6 +466,34 @@ def test_pick_band_keeps_the_nearer(channel, band):
     assert all(measured[b] == BANDS_HZ[b] for b in measured)
 
 
+def sloped_tap(band, side):
+    # 220 MHz/V below vmid and 180 above, 0.3 V to each tap, on a 136 MHz band plan
+    return 7.7e9 + 0.136e9 * band + (0.3 * 180e6 if side > 0 else -0.3 * 220e6)
+
+
+@pytest.mark.parametrize("channel, by_vmid, by_taps", [(8.174e9, 3, 4), (8.169e9, 3, 3), (8.250e9, 4, 4)])
+def test_pick_band_compares_the_facing_taps(channel, by_vmid, by_taps):
+    plan = [7.7e9 + 0.136e9 * b for b in range(8)]
+    asked = []
+
+    def tap(band, side):
+        asked.append((band, side))
+        return sloped_tap(band, side)
+
+    assert loopruns.pick_band(lambda b: plan[b], channel)[0] == by_vmid
+    found, _ = loopruns.pick_band(lambda b: plan[b], channel, tap)
+    print(f"{channel / 1e9:.3f} GHz: band {by_vmid} at vmid, {found} by the taps {asked}")
+    assert found == by_taps
+    assert sorted(asked) == [(3, 1), (4, -1)] if channel < 8.25e9 else sorted(asked) == [(4, 1), (5, -1)]
+
+
+@pytest.mark.parametrize("value", [math.nan, 0.0, -8.2e9])
+def test_pick_band_refuses_a_bad_tap(value):
+    plan = [7.7e9 + 0.136e9 * b for b in range(8)]
+    with pytest.raises(RunError, match="tap"):
+        loopruns.pick_band(lambda b: plan[b], 8.174e9, lambda b, side: value)
+
+
 def test_pick_band_refuses_falling_bands():
     with pytest.raises(RunError, match="do not rise") as caught:
         loopruns.pick_band(lambda b: BANDS_HZ[::-1][b], 8.2e9)

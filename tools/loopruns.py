@@ -162,8 +162,14 @@ def gain_near(curve, target_hz):
     return float((hertz[index] - hertz[index - 1]) / (volts[index] - volts[index - 1]))
 
 
-def pick_band(frequency_at_vmid, channel_hz, bands=8):
-    """Band search as the logic does it: binary search at vmid, then the nearer band of the bracket."""
+def pick_band(frequency_at_vmid, channel_hz, frequency_at_tap=None):
+    """Band search as the logic does it, from model/bandsearch.py, with every frequency it asks for.
+
+    frequency_at_tap(band, side) gives the band at vhi (side +1) or vlo (side -1) for the neighbour check.
+    Without it the check keeps the band nearer the channel at vmid.
+    """
+    from model import bandsearch
+
     measured = {}
 
     def measure(band):
@@ -174,18 +180,16 @@ def pick_band(frequency_at_vmid, channel_hz, bands=8):
             measured[band] = hertz
         return measured[band]
 
-    # binary search for the lowest band that reaches the channel at vmid
-    low, high = 0, bands - 1
-    while low < high:
-        middle = (low + high) // 2
-        if measure(middle) < channel_hz:
-            low = middle + 1
-        else:
-            high = middle
+    def tap(band, side):
+        hertz = float(frequency_at_tap(band, side))
+        if not (math.isfinite(hertz) and hertz > 0):
+            raise RunError(f"band {band} gives {hertz} Hz at its {'upper' if side > 0 else 'lower'} tap")
+        return hertz
 
-    # keep the nearer of the bracket's two bands
-    candidates = [band for band in (low - 1, low) if band >= 0]
-    band = min(candidates, key=lambda b: abs(measure(b) - channel_hz))
+    try:
+        band = bandsearch.search(measure, channel_hz, tap if frequency_at_tap else None)
+    except bandsearch.SearchError as error:
+        raise RunError(f"band search: {error}") from None
 
     # A search over bands that fall with the code ends on a wrong band, so refuse it.
     order = sorted(measured)
@@ -521,7 +525,8 @@ wrdata {data.name} osc
     def vco_curve(self, channel_hz, points=5):
         """Band search as the logic does it, then the chosen band's tuning curve over the window."""
         vcc = self.corner.vcc
-        band, _ = pick_band(lambda b: self.vco_point(b, vcc / 2), channel_hz)
+        band, _ = pick_band(lambda b: self.vco_point(b, vcc / 2), channel_hz,
+                            lambda b, side: self.vco_point(b, vcc / 2 + side * vcc / 8))
         volts = np.linspace(0.6, vcc - 0.6, points)
         hertz = np.array(self.parallel([lambda v=v: self.vco_point(band, v) for v in volts]))
         return band, check_curve((volts, hertz))
