@@ -50,7 +50,7 @@ The bias currents are vbg over rppd resistors, so the pump current times R1 does
 
 ## Using the synthesizer
 
-Write NINT, FRAC0 and FRAC1 (the last write commits the word) and set CTRL.enable. The logic powers the RF blocks, releases the divider, searches the band at vmid, trims the pump code as TRIM_HZ_PER_V x N / Kvco from counts at vmid and at the tap on the lock side, releases the preset and hold on a falling ref_clk edge and reports lock in STATUS after 4096 cycles within one count. A code outside 1 to 63 stops the calibration with STATUS.cal_fail. Every committed channel change runs the band search and trim again.
+Write NINT, FRAC0 and FRAC1 (the last write commits the word) and set CTRL.enable. The logic powers the RF blocks, releases the divider, searches the band at vmid, keeps whichever of the two bands around the channel needs the smaller step beyond its facing tap (the lower band counted at vhi, the upper at vlo), trims the pump code as TRIM_HZ_PER_V x N / Kvco from counts at vmid and at the tap on the lock side, releases the preset and hold on a falling ref_clk edge and reports lock in STATUS after 4096 cycles within one count. A code outside 1 to 63 stops the calibration with STATUS.cal_fail. Every committed channel change runs the band search and trim again.
 
 For standby, set CTRL.standby. hold rises on the falling ref_clk edge, then div_rst and rf_en fall, and the filter keeps its charge. Set the start count in CTRL[10:8] so that the first divider edge after release lands at the lock offset after the reference edge it pairs with (the standby run gives the count at each corner). In a standby longer than 100 us the logic relocks on the old word for 1024 cycles every 100 us to restore the filter voltage. A word committed during standby is applied at wake.
 
@@ -130,7 +130,6 @@ With the offset off the loop locks with the divider edge 0.063 ns after the refe
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
 - The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 29.9% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 20.2%, 12.3% and 33.9%.
-- The lock point lies 0.4075 V from vmid at 8.152 GHz at slow, just beyond the 0.4 V of the lock_point row, because the band search keeps the band nearer in frequency, which is farther in voltage there.
 - At slow the first divider edge after wake comes 1.114 ns after R1 with the least start count, outside 0.3 to 0.9 ns.
 - At slow and code 63 the up current is 13% below dn at the top of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.
