@@ -24,6 +24,7 @@ CASES = [
     "integer_lock",
     "calibration_fails",
     "standby_and_wake",
+    "wake_on_the_falling_edge",
     "long_standby",
     "channel_in_standby",
     "loss_of_lock",

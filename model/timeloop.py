@@ -351,14 +351,16 @@ class Loop:
         return other
 
     def step(self, band=None, code=None, preset=0, hold=False, offset_en=True, running=True, moduli=None,
-             start_count=None, hold_at_s=None, release_at_s=None):
+             start_count=None, hold_at_s=None, release_at_s=None, released_s=0.0):
         """One reference cycle from the next reference edge; the divider edge times within it.
 
         On the cycle that releases the divider (running after a cycle without), the first divider period
         runs on start_count (the plant's own by default) and ends first_edge_s after the next reference
-        edge at the plant's start count, two oscillator periods later for each count more. hold_at_s holds
-        the pump and PFD from that time after the reference edge on, and release_at_s releases a hold at
-        that time, as the logic does on the falling ref_clk edge.
+        edge at the plant's start count, two oscillator periods later for each count more. A divider
+        released on the falling edge before this cycle's reference edge gives released_s, the time from the
+        release to that edge, and its first edge comes that much earlier. hold_at_s holds the pump and PFD
+        from that time after the reference edge on, and release_at_s releases a hold at that time, as the
+        logic does on the falling ref_clk edge.
         """
         if band is not None and band != self.band:
             self.band = self._check_band(band)
@@ -391,7 +393,10 @@ class Loop:
             first = self.plant.start_count if start_count is None else self._check_modulus(start_count)
             self.count = 2 * first
             late = self.plant.first_edge_s + 2 * (first - self.plant.start_count) / frequency
-            self.cycles = self.count - frequency * (self.period + late)
+            if not 0 <= released_s < self.period + late:
+                raise PlantError(f"a release {released_s * 1e9:.3f} ns before the reference edge does not put "
+                                 f"the first divider edge after it")
+            self.cycles = self.count - frequency * (self.period + late - released_s)
             self.pair_reference = self.pair_divider = None
             self.last_reference = None
         self.running = bool(running)

@@ -26,6 +26,7 @@ module registers #(
     output logic        cal_start,
     output logic        auto_relock,
     output logic [2:0]  start_count,
+    output logic        start_edge,
 
     // committed channel word
     output logic [3:0]  nint,
@@ -82,6 +83,7 @@ module registers #(
             cal_start        <= 1'b0;
             auto_relock      <= 1'b0;
             start_count      <= START_COUNT_RESET;
+            start_edge       <= 1'b0;
             nint_staged      <= NINT_RESET;
             nint_refused     <= 1'b0;
             frac_low_staged  <= FRAC_RESET[15:0];
@@ -113,6 +115,7 @@ module registers #(
                         cal_start   <= write_data[5];
                         auto_relock <= write_data[6];
                         start_count <= write_data[10:8];
+                        start_edge  <= write_data[11];
                     end
 
                     // refuse a NINT outside the divider's range and the commit after it
@@ -175,7 +178,7 @@ module registers #(
     // read back
     always_comb begin
         case (address)
-            CTRL:    read_data = {5'd0, start_count, 1'b0, auto_relock, 1'b0, offset_en,
+            CTRL:    read_data = {4'd0, start_edge, start_count, 1'b0, auto_relock, 1'b0, offset_en,
                                   dither_en, frac_en, standby, enable};
             NINT:    read_data = {12'd0, nint_staged};
             FRAC0:   read_data = frac_low_staged;

@@ -29,6 +29,7 @@ module sequencer #(
     input  logic        offset_allowed,
     input  logic        cal_start,
     input  logic        auto_relock,
+    input  logic        start_edge,
     input  logic [3:0]  nint,
     input  logic [23:0] frac,
     input  logic        commit,
@@ -96,6 +97,9 @@ module sequencer #(
     logic        refresh;
     logic        to_off;
     logic        armed;
+    logic        div_rst_rise;
+    logic        div_rst_fall;
+    logic        hold_next;
     logic        arm_start;
 
     // channel in use
@@ -388,7 +392,7 @@ module sequencer #(
             code            <= CODE_NOMINAL;
             preset          <= PRESET_MID;
             rf_en           <= 1'b0;
-            div_rst         <= 1'b1;
+            div_rst_rise    <= 1'b1;
         end else begin
             timer         <= timer + 1'b1;
             standby_timer <= standby_timer + 1'b1;
@@ -423,8 +427,8 @@ module sequencer #(
                     // start the oscillator and divider, then calibrate
                     START:
                         if (timer == 16'(STARTUP_CYCLES - 1)) begin
-                            div_rst <= 1'b0;
-                            step    <= CAL_BEGIN;
+                            div_rst_rise <= 1'b0;
+                            step         <= CAL_BEGIN;
                         end
 
                     // take the committed channel and preset vctrl to vmid
@@ -629,8 +633,8 @@ module sequencer #(
                     // hold and offset off first, then div_rst, then rf_en
                     STANDBY_HOLD:
                         if (!xfer_busy || timer == 16'(TIMEOUT_CYCLES)) begin
-                            div_rst <= 1'b1;
-                            step    <= STANDBY_RESET;
+                            div_rst_rise <= 1'b1;
+                            step         <= STANDBY_RESET;
                         end
 
                     STANDBY_RESET: begin
@@ -655,12 +659,13 @@ module sequencer #(
                             step  <= WAKE;
                         end
 
-                    // Release div_rst on a reference edge with the start count on p.
-                    // hold follows on the next falling edge, before the edge that pairs.
+                    // Release div_rst on a reference edge, or with start_edge on the falling edge after it,
+                    // with the start count on p. hold follows on the next falling edge after the release,
+                    // before the edge that pairs.
                     WAKE:
                         if (timer == 16'(STARTUP_CYCLES - 1)) begin
-                            div_rst <= 1'b0;
-                            timer   <= '0;
+                            div_rst_rise <= 1'b0;
+                            timer        <= '0;
                             if (!refresh && recalibrate) begin
                                 step <= CAL_BEGIN;
                             end else begin
@@ -688,14 +693,22 @@ module sequencer #(
         end
     end
 
+    // div_rst from the rising edge, or half a cycle later with start_edge
+    // The falling-edge copy also keeps hold up for one more falling edge, so the PFD is armed half a cycle
+    // before the rising edge that pairs with the first divider edge on either release edge.
+    assign div_rst   = start_edge ? div_rst_fall : div_rst_rise;
+    assign hold_next = hold_request || (start_edge && div_rst_fall);
+
     // hold and offset_en change on the falling edge, half a cycle clear of the pump pulses
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            hold      <= 1'b1;
-            offset_en <= 1'b0;
+            div_rst_fall <= 1'b1;
+            hold         <= 1'b1;
+            offset_en    <= 1'b0;
         end else begin
-            hold      <= hold_request;
-            offset_en <= offset_allowed && !hold_request;
+            div_rst_fall <= div_rst_rise;
+            hold         <= hold_next;
+            offset_en    <= offset_allowed && !hold_next;
         end
     end
 

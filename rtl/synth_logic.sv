@@ -44,6 +44,7 @@ module synth_logic #(
 
     logic        enable, standby, frac_en, dither_en, offset_allowed, cal_start, auto_relock;
     logic [2:0]  start_count;
+    logic        start_edge;
     logic [3:0]  nint;
     logic [23:0] frac;
     logic        commit;
@@ -78,6 +79,7 @@ module synth_logic #(
         .cal_start     (cal_start),
         .auto_relock   (auto_relock),
         .start_count   (start_count),
+        .start_edge    (start_edge),
         .nint          (nint),
         .frac          (frac),
         .commit        (commit),
@@ -116,6 +118,7 @@ module synth_logic #(
         .offset_allowed (offset_allowed),
         .cal_start      (cal_start),
         .auto_relock    (auto_relock),
+        .start_edge     (start_edge),
         .nint           (nint),
         .frac           (frac),
         .commit         (commit),

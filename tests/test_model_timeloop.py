@@ -199,6 +199,28 @@ def test_release_places_the_first_edge():
     assert edges[0] - release - plant.period_s == pytest.approx(plant.first_edge_s + 2 / 8.194e9, rel=1e-3, abs=0)
 
 
+def test_a_release_on_the_falling_edge_brings_the_first_edge_earlier():
+    plant = standin_plant()
+    half = plant.period_s / 2
+    print("released half a period before the reference edge of the first running cycle, start count 15")
+    loop = Loop(plant, BAND, CODE, 1.25, 0.6e-9)
+    loop.hold(100)
+    loop.step(hold=True, running=False)
+    edge = loop.reference_edge
+    edges = loop.step(hold=True, running=True, start_count=15, released_s=half)
+    late = plant.first_edge_s + 2 * (15 - plant.start_count) / 8.194e9
+    print(f"first edge {(edges[0] - edge - plant.period_s) * 1e9:.4f} ns after R1, {(late - half) * 1e9:.4f} expected")
+    assert edges[0] - edge - plant.period_s == pytest.approx(late - half, rel=2e-3, abs=0)
+
+    print("a release that would put the first edge before the reference edge, or a negative one, fails")
+    for released in (plant.period_s + late + 1e-12, -1e-12, float("nan")):
+        loop = Loop(plant, BAND, CODE, 1.25, 0.6e-9)
+        loop.hold(100)
+        loop.step(hold=True, running=False)
+        with pytest.raises(PlantError, match="release"):
+            loop.step(hold=True, running=True, start_count=15, released_s=released)
+
+
 def test_pinned_oscillator_ignores_vtune():
     plant = standin_plant()
     loop = Loop(plant, BAND, CODE, 1.25, 0.6e-9)

@@ -19,7 +19,8 @@ from model import trim  # noqa: E402
 CHECKS = ["reset_outputs_known", "band_search_keeps_nearer_side", "band_search_first_edges_of_range",
           "trim_code_follows_gain", "trim_out_of_range_fails", "lock_on_exact_channel",
           "no_lock_twenty_megahertz_short", "lost_when_pinned_short", "channel_commits_on_last_word",
-          "refused_words", "standby_order_and_wake", "overrides_skip_search_and_trim"]
+          "refused_words", "standby_order_and_wake", "wake_on_the_falling_edge",
+          "overrides_skip_search_and_trim"]
 
 
 def test_yosys_synthesises_the_logic(tmp_path):

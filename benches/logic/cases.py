@@ -1,5 +1,6 @@
 """Logic bench cases around the loop model"""
 
+import dataclasses
 import json
 import math
 import os
@@ -14,10 +15,11 @@ from cocotb.utils import get_sim_time
 
 import harness
 from harness import (AUTO_RELOCK, CAL_START, CTRL, ENABLE, FRAC0, FRAC1, FRAC_EN, NINT, OFFSET_EN, PRESET_MID,
-                     PRESET_OFF, STANDBY, STATE_CALIBRATE, STATE_LOOP, Bus, Controls)
+                     PRESET_OFF, STANDBY, START_EDGE, STATE_CALIBRATE, STATE_LOOP, Bus, Controls)
 from model import bandsearch, trim
 from model.plant import Plant, PlantError
 from model.timeloop import Loop, LoopError
+from tools import standby
 
 CASES = harness.ROOT / "tests" / "cases"
 PERIOD_S = 1 / harness.REFERENCE_HZ
@@ -32,6 +34,8 @@ LOCK_PHASE_S = 0.15e-9
 REFRESH_PERIOD = 31250
 REFRESH_CYCLES = 1024
 STARTUP = 8
+# first divider edge 1.114 ns after R1 with count 8 released on R0, the standby bench's figure at slow
+LATE_FIRST_EDGE = {"first_edge_s": 1.114e-9, "start_count": 8}
 
 
 @dataclass
@@ -61,6 +65,8 @@ class PlantDriver:
         self.kick_handles = [getattr(dut, f"kick_{channel}") for channel in range(CHANNELS)]
         self.start_count = None
         self.origin_ps = None
+        self.reset_ps = None
+        self.released_ps = None
         self.controls = None
         self.waiters = []
         self.errors = []
@@ -125,7 +131,16 @@ class PlantDriver:
             waiter.event.set()
         self.waiters = []
 
+    async def watch_reset(self):
+        while True:
+            await Edge(self.dut.div_rst)
+            if self.dut.div_rst.value == 1:
+                self.reset_ps = int(get_sim_time("ps"))
+            else:
+                self.released_ps = int(get_sim_time("ps"))
+
     async def run(self):
+        cocotb.start_soon(self.watch_reset())
         try:
             await self.steps()
         except (LoopError, PlantError, UnknownControl) as error:
@@ -177,10 +192,15 @@ class PlantDriver:
             # The first divider period that starts in this cycle runs on p, a second on the modulator's next word.
             loop.queue = [controls.p + 8]
             loop.held_modulus = controls.p_next + 8
+
+            # a divider released on the falling edge started half a cycle before this reference edge
+            released = 0.0
+            if controls.running and not loop.running and self.released_ps is not None:
+                released = max(0, self.origin_ps + self.cycle * PERIOD_PS - self.released_ps) * 1e-12
             pairs = len(loop.pairs)
             edges = loop.step(band=controls.band, code=controls.code, preset=controls.preset,
                               hold=bool(controls.hold), offset_en=bool(controls.offset_en),
-                              running=controls.running, start_count=self.start_count)
+                              running=controls.running, start_count=self.start_count, released_s=released)
             self.fire(edges, now_ps)
             phase = math.nan
             if len(loop.pairs) > pairs:
@@ -311,8 +331,10 @@ class Case:
         self.check(f"locked held at {label}", held)
 
 
-async def run_case(dut, name, plant_name, body):
+async def run_case(dut, name, plant_name, body, figures=None):
     case = Case(dut, name, plant_name)
+    if figures:
+        case.plant = dataclasses.replace(case.plant, **figures)
     try:
         await case.start()
         await body(case)
@@ -367,21 +389,28 @@ async def enter_standby(case, flags):
     case.check("standby reached", cycles is not None, f"{cycles} cycles")
 
 
-def standby_order(case, start):
-    """Hold first, then div_rst, then rf_en low.
+def standby_order(case, start, count=None, falling=False):
+    """Hold first, then div_rst, then rf_en low, and the start count on p.
 
     hold changes on the falling edge, so it shows on the same sampled cycle as a div_rst that follows it
-    half a cycle later.
+    half a cycle later. With start_edge set div_rst follows the falling-edge flop and rises half a cycle
+    before rf_en falls, on the same sampled cycle, so that half cycle is taken from its own edge time.
     """
     words = [Controls.decode(w) for w in case.driver.words[start:]]
     held = next(i for i, c in enumerate(words) if c.hold)
     reset = next(i for i, c in enumerate(words) if c.div_rst)
     off = next(i for i, c in enumerate(words) if not c.rf_en)
     offset = words[held].offset_en
-    case.check("standby order hold, div_rst, rf_en", held <= reset < off and not offset,
-               f"cycles {held}, {reset}, {off} after the write, offset_en {offset}")
-    case.check("start count on p in standby", words[off].p + 8 == case.plant.start_count,
-               f"modulus {words[off].p + 8}, plant {case.plant.start_count}")
+    detail = f"cycles {held}, {reset}, {off} after the write, offset_en {offset}"
+    ordered = held <= reset < off
+    if falling:
+        lead_ps = case.driver.origin_ps + (start + off) * PERIOD_PS - case.driver.reset_ps
+        ordered = held <= reset == off and lead_ps == PERIOD_PS // 2
+        detail += f", div_rst high {lead_ps} ps before rf_en low"
+    case.check("standby order hold, div_rst, rf_en", ordered and not offset, detail)
+    count = case.plant.start_count if count is None else count
+    case.check("start count on p in standby", words[off].p + 8 == count,
+               f"modulus {words[off].p + 8}, start count {count}")
 
 
 def wake_order(case, start):
@@ -420,6 +449,59 @@ async def standby_and_wake(dut):
             await case.driver.cycles(LOCK_WINDOW)
             case.judge_lock(case.expected(8.2e9)["target"], "8.2000 GHz after wake", wake + cycles)
     await run_case(dut, "standby_and_wake", "tt", body)
+
+
+@cocotb.test()
+async def wake_on_the_falling_edge(dut):
+    async def body(case):
+        driver = case.driver
+        expected = await case.lock(8.2e9)
+
+        # release edge and start count as the standby bench picks them for this plant
+        period = 2 / expected["target"]
+        rest = case.plant.first_edge_s + PERIOD_S - case.plant.start_count * period
+        falling, count, landing = standby.release_choice(0.0, rest, period, PERIOD_S / 2)
+        case.check("falling edge for a late first edge", falling,
+                   f"start count {count}, {landing * 1e9:.3f} ns after R1 predicted")
+        flags = ENABLE | FRAC_EN | OFFSET_EN | START_EDGE
+
+        # standby and wake with start_edge set
+        start = driver.cycle
+        await case.bus.write(CTRL, harness.control(flags | STANDBY, count - 8))
+        cycles = await driver.wait(lambda c: not c.rf_en, 100)
+        case.check("standby reached", cycles is not None, f"{cycles} cycles")
+        standby_order(case, start, count, falling=True)
+        await Timer(20, "us")
+        start = driver.cycle
+        await case.bus.write(CTRL, harness.control(flags, count - 8))
+        cycles = await driver.wait(lambda c: c.locked, LOCK_LIMIT)
+
+        # div_rst on the falling edge, hold a cycle later
+        words = [Controls.decode(w) for w in driver.words[start:]]
+        on = next(i for i, c in enumerate(words) if c.rf_en)
+        release = next(i for i, c in enumerate(words) if i > on and not c.div_rst)
+        armed = next(i for i, c in enumerate(words) if i > on and not c.hold)
+        case.check("wake order rf_en, 8 cycles and a half, div_rst, hold",
+                   release - on == STARTUP + 1 and armed == release + 1,
+                   f"rf_en at {on}, div_rst seen released at {release}, hold seen released at {armed}")
+        phase_ps = (driver.released_ps - driver.origin_ps) % PERIOD_PS
+        case.check("div_rst released on a falling ref_clk edge", phase_ps == PERIOD_PS // 2,
+                   f"{phase_ps} ps after the rising edge")
+
+        # first divider edge against the prediction
+        first = next((i for i in range(start + release, len(driver.phase)) if math.isfinite(driver.phase[i])),
+                     None)
+        phase = math.nan if first is None else driver.phase[first]
+        case.check("first divider edge pairs as predicted", abs(phase - landing) < 5e-12,
+                   f"{phase * 1e9:.4f} ns after its reference edge, {landing * 1e9:.4f} ns predicted, "
+                   f"{first - start - release if first is not None else None} cycles after the release")
+        case.check("relocked after wake", cycles is not None and cycles < LOCK_WINDOW + 2000, f"{cycles} cycles")
+        states = {Controls.decode(w).state for w in driver.words[start + on:]}
+        case.check("no calibration at wake", STATE_CALIBRATE not in states, f"states {sorted(states)}")
+        if cycles is not None:
+            await driver.cycles(LOCK_WINDOW)
+            case.judge_lock(expected["target"], "8.2000 GHz after a falling-edge wake", start + on + cycles)
+    await run_case(dut, "wake_on_the_falling_edge", "slow", body, LATE_FIRST_EDGE)
 
 
 @cocotb.test()

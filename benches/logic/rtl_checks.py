@@ -9,7 +9,7 @@ from cocotb.utils import get_sim_time
 
 import harness
 from harness import (AUTO_RELOCK, CTRL, ENABLE, FRAC_EN, OFFSET_EN, PRESET_HI, PRESET_LO, PRESET_MID,
-                     PRESET_OFF, STANDBY, STATE_CALIBRATE, STATE_LOOP, Bus)
+                     PRESET_OFF, STANDBY, START_EDGE, STATE_CALIBRATE, STATE_LOOP, Bus)
 
 TAP_V = {PRESET_LO: -0.3, PRESET_MID: 0.0, PRESET_HI: 0.3}
 BAND_STEP_HZ = 136e6
@@ -247,8 +247,8 @@ async def refused_words(dut):
     assert status["refused"] == 0 and status["state"] == STATE_CALIBRATE, status
 
 
-@cocotb.test()
-async def standby_order_and_wake(dut):
+async def standby_and_wake(dut, flags=0, count=4):
+    """Each control change through a standby and wake, with its time and ref_clk level, and p in standby."""
     divider = OpenDivider(dut, loop_hz=8.2e9)
     bus = await start(dut, divider)
     await calibrate(dut, bus, *harness.channel_word(8.2e9))
@@ -270,10 +270,10 @@ async def standby_order_and_wake(dut):
 
     for name in ("hold", "offset_en", "div_rst", "rf_en"):
         cocotb.start_soon(watch(name))
-    await bus.write(CTRL, harness.control(ENABLE | FRAC_EN | OFFSET_EN | STANDBY))
+    await bus.write(CTRL, harness.control(ENABLE | FRAC_EN | OFFSET_EN | STANDBY | flags, count))
     await ClockCycles(dut.ref_clk, 200)
     p_standby = int(dut.p.value)
-    await bus.write(CTRL, harness.control(ENABLE | FRAC_EN | OFFSET_EN))
+    await bus.write(CTRL, harness.control(ENABLE | FRAC_EN | OFFSET_EN | flags, count))
     await ClockCycles(dut.ref_clk, 40)
     for change in changes:
         dut._log.info(f"{change}")
@@ -284,11 +284,32 @@ async def standby_order_and_wake(dut):
     assert order[4:] in ([("rf_en", 1), ("div_rst", 0), ("hold", 0), ("offset_en", 1)],
                          [("rf_en", 1), ("div_rst", 0), ("offset_en", 1), ("hold", 0)]), order
     times = {(name, value): (time, level) for time, name, value, level in changes}
+    return times, p_standby, bus
+
+
+@cocotb.test()
+async def standby_order_and_wake(dut):
+    times, p_standby, bus = await standby_and_wake(dut)
     wake, release, armed = times[("rf_en", 1)], times[("div_rst", 0)], times[("hold", 0)]
     assert release[0] - wake[0] == 8 * harness.REFERENCE_PS, (wake, release)
     assert release[1] == 1 and armed[1] == 0, (release, armed)
     assert armed[0] - release[0] == harness.REFERENCE_PS // 2, (release, armed)
     assert p_standby == 4
+    assert (await bus.status())["state"] == STATE_LOOP
+
+
+@cocotb.test()
+async def wake_on_the_falling_edge(dut):
+    times, p_standby, bus = await standby_and_wake(dut, START_EDGE, 6)
+    wake, release, armed = times[("rf_en", 1)], times[("div_rst", 0)], times[("hold", 0)]
+    dut._log.info(f"rf_en {wake}, div_rst released {release}, hold released {armed}")
+    assert release[0] - wake[0] == 8 * harness.REFERENCE_PS + harness.REFERENCE_PS // 2, (wake, release)
+    assert release[1] == 0 and armed[1] == 0, (release, armed)
+    assert armed[0] - release[0] == harness.REFERENCE_PS, (release, armed)
+    assert times[("offset_en", 1)][0] == armed[0], times
+    assert p_standby == 6
+    control = await bus.read(CTRL)
+    assert control >> 11 & 1 and control >> 8 & 7 == 6, hex(control)
     assert (await bus.status())["state"] == STATE_LOOP
 
 

@@ -29,7 +29,7 @@ The synthesizer's control logic is `synth_logic.sv`. It brings the loop up from 
 | hold | out | 1 | ref_clk falling | PFD and pump held |
 | preset | out | 2 | ref_clk | vctrl preset: 0 released, 1 vlo, 2 vmid, 3 vhi |
 | rf_en | out | 1 | ref_clk | oscillator, dividers and output buffer on |
-| div_rst | out | 1 | ref_clk | divider chain held in reset |
+| div_rst | out | 1 | ref_clk, falling with start_edge | divider chain held in reset |
 | p | out | 3 | strobe | program word, modulus less 8, to p0..p2 |
 | locked | out | 1 | ref_clk | copy of STATUS.locked |
 | cal_fail | out | 1 | ref_clk | copy of STATUS.cal_fail |
@@ -42,7 +42,7 @@ The bus is 16 bits wide and synchronous to ref_clk. You write a register by hold
 
 | address | name | bits | reset | meaning |
 | --- | --- | --- | --- | --- |
-| 0 | CTRL | 0 enable, 1 standby, 2 frac_en, 3 dither_en, 4 offset_en, 5 cal_start, 6 auto_relock, 10:8 start count | 0x0414 | control; cal_start reads 0 and starts a calibration when written 1 |
+| 0 | CTRL | 0 enable, 1 standby, 2 frac_en, 3 dither_en, 4 offset_en, 5 cal_start, 6 auto_relock, 10:8 start count, 11 start_edge | 0x0414 | control; cal_start reads 0 and starts a calibration when written 1 |
 | 1 | NINT | 3:0 | 13 | integer part of the channel, staged |
 | 2 | FRAC0 | 15:0 | 0 | FRAC[15:0], staged |
 | 3 | FRAC1 | 7:0 | 0 | FRAC[23:16]; this write commits NINT and FRAC together |
@@ -81,6 +81,8 @@ Set CTRL.standby while the loop is closed. On the falling ref_clk edge hold goes
 
 Clear CTRL.standby to wake. rf_en goes high, and div_rst is released on the eighth reference edge after it. hold and offset_en follow on the next falling edge of ref_clk, so the PFD is armed before the following reference edge (R1), which pairs with the first divider edge.
 
+Where the release latency is too long for the least count on that edge, set CTRL.start_edge with the start count. div_rst then comes from a copy registered on the falling edge of ref_clk, so it is released half a cycle later, on the falling edge after the eighth reference edge, and it also rises half a cycle later when standby is entered. hold and offset_en follow on the next falling edge, one cycle after the release, and the first divider edge pairs with the next rising edge. Each start count therefore lands half a reference period earlier than without start_edge. The standby bench prints the edge and the count it chooses at each corner.
+
 A standby longer than 100 us relocks briefly on its own. Every 31250 reference cycles of standby the sequencer wakes on the old channel word, runs the loop closed for 1024 cycles to restore the filter voltage, and goes back to standby in the same order. A channel word that you commit during standby is held on the reference side, so the refreshes keep the old word, band and code. The new word is applied at wake, with a band search and gain trim. Clearing enable takes the synthesizer down in the same order and leaves vctrl preset to vmid.
 
 ## Parameters
@@ -102,7 +104,7 @@ Pass TRIM_HZ_PER_V from `model/trim.py` whenever the model's constant changes. T
 
 ## Clocks and crossings
 
-hold and offset_en are registered on the falling edge of ref_clk. The path into them from the rising-edge registers has half a period (1.6 ns), and it must be timed as such.
+hold, offset_en and the falling-edge copy of div_rst are registered on the falling edge of ref_clk. The path into them from the rising-edge registers has half a period (1.6 ns), and it must be timed as such. start_edge selects the copy of div_rst that reaches the output, and the select must add as little delay as possible to the rising-edge copy, because its delay moves the first divider edge (the standby bench's stand-in uses a pair of kit tristate drivers).
 
 The crossing is a request toggle from ref_clk and an acknowledge toggle from strobe, each through two flops. The word held for the request and the edge-count snapshot held for the acknowledge stay still from two clocks before the toggle is seen until the next request, so the paths that carry them are false paths for timing. A count over a window is the difference of two snapshots requested exactly 2^n reference cycles apart, so the synchroniser latency cancels to within one edge.
 
@@ -116,7 +118,7 @@ python3 -m pytest tests/test_rtl.py
 make logic
 ```
 
-`tests/test_rtl.py` synthesises the logic and runs `benches/logic/rtl_checks.py` in cocotb and Icarus against a divider with straight tuning lines and no loop: the reset state, both sides of the band search, the ends of the band range, the trim code at two gains, cal_fail at a low and a negative gain, lock on the exact channel, no lock 20 MHz short, loss of lock, the commit on address 3, every refused write, the band and trim overrides, and the standby and wake order to the picosecond. `make logic` runs the logic bench (`benches/logic.py`), which closes the loop around the model for the cases below and runs the reset test, and `make logic-reset` runs the reset test alone.
+`tests/test_rtl.py` synthesises the logic and runs `benches/logic/rtl_checks.py` in cocotb and Icarus against a divider with straight tuning lines and no loop: the reset state, both sides of the band search, the ends of the band range, the trim code at two gains, cal_fail at a low and a negative gain, lock on the exact channel, no lock 20 MHz short, loss of lock, the commit on address 3, every refused write, the band and trim overrides, and the standby and wake order to the picosecond on both release edges. `make logic` runs the logic bench (`benches/logic.py`), which closes the loop around the model for the cases below and runs the reset test, and `make logic-reset` runs the reset test alone.
 
 | case | plant | checks |
 | --- | --- | --- |
@@ -124,6 +126,7 @@ make logic
 | integer_lock | tt | the same at 8.125 GHz in integer mode, modulus 13 throughout |
 | calibration_fails | tt, a quarter of the gain | cal_fail, hold and vmid kept, never locked |
 | standby_and_wake | tt | standby and wake order, start count on p, relock without calibration, filter kept |
+| wake_on_the_falling_edge | slow, first edge 1.114 ns after R1 at count 8 | edge and count as the standby bench chooses them, div_rst on the falling edge and hold a cycle later, first divider edge where the model puts it, relock |
 | long_standby | slow | 10 ms of standby: a refresh every 100 us on the old codes, filter restored, relock |
 | channel_in_standby | tt | a word written in standby, refreshes on the old word, calibration and lock at 8.4 GHz after wake |
 | loss_of_lock | tt | oscillator pinned 20 MHz short: lost, band search again, cal_fail, then lock after cal_start |
