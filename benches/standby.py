@@ -38,8 +38,10 @@ def main():
     wake = result.release
     print(f"standby: RF bias settled {ready.bias_s * 1e9:.2f} ns and tank {ready.oscillator_s * 1e9:.2f} ns after "
           f"rf_en, tank swing {ready.amplitude:.3f} V peak to peak differential", flush=True)
-    print(f"standby: start count {result.start} from the probe's {result.probe_latency_rest_s * 1e9:.3f} ns of "
-          f"release latency besides {result.probe_start} periods of {result.period_s * 1e12:.2f} ps and "
+    edge = "a falling ref_clk edge" if result.falling else "R0"
+    print(f"standby: start count {result.start} on {edge} from the probe's "
+          f"{result.probe_latency_rest_s * 1e9:.3f} ns of release latency besides {result.probe_start} periods of "
+          f"{result.period_s * 1e12:.2f} ps and "
           f"{result.release_delay_s * 1e12:.0f} ps from R0 to div_rst, predicted "
           f"{result.predicted_offset_s * 1e9:.3f} ns after R1", flush=True)
 

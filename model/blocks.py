@@ -149,27 +149,23 @@ def first_edge(corner):
         own = tool.Corner.from_environment(os.environ)
         own = dataclasses.replace(own, folder=str(Path(corner.folder) / "standby"))
         runner = tool.Runner(own, ROOT, os.environ, log=lambda text: print(text, flush=True))
-        probe = tool.wake_run(runner, "probe", PROBE_START, 0.1e-9, 3.3e-9, 8.8e-9, powered=True, kick_a=2e-3,
-                              kick_s=20e-12, seed=tool.wake_seed(runner, True, PROBE_START),
-                              fallback=tool.bias_seed(runner, rf_on=True), step_s=12e-12)
-        vdd = own.vdd
-        edge = tool.release(probe.time, probe.column("v(ref_clk)"), probe.column("v(div_clk)"),
-                            probe.column("v(div_rst)"), vdd / 2)
-        period = tool.half_period(probe.time, probe.column("half"), edge.release_s, edge.first_edge_s)
-        rest = edge.latency_s - PROBE_START * period
-        delay = edge.release_s - edge.r0_s
+        probe = tool.probe(runner, PROBE_START, stop_s=8.8e-9)
+        edge, period, rest, delay = probe.release, probe.period_s, probe.rest_s, probe.delay_s
     except tool.StandbyError as error:
         raise BlockError(f"first divider edge failed: {error}") from error
 
-    # nearest start count, as the wake takes it
+    # release edge and nearest start count, as the wake takes them
     # The standby bench refuses a count that lands more than a period from the offset; the wake still
-    # runs on the nearest one, and relock shows what that costs.
-    landings = {count: delay + rest + count * period - tool.REFERENCE_PERIOD_S for count in tool.START_COUNTS}
-    start = min(landings, key=lambda count: abs(landings[count] - tool.LOCK_OFFSET_S))
-    landing = landings[start]
+    # runs on the nearest one, and relock shows what that costs. The falling edge half a period before R0
+    # lands each count that much earlier.
+    landings = {(falling, count): delay + rest + count * period - tool.REFERENCE_PERIOD_S * (1.5 if falling else 1)
+                for falling in (False, True) for count in tool.START_COUNTS}
+    falling, start = min(landings, key=lambda key: (abs(landings[key] - tool.LOCK_OFFSET_S), key[0]))
+    landing = landings[(falling, start)]
     print(f"standby: probe released {delay * 1e12:.0f} ps after R0, latency {edge.latency_s * 1e9:.3f} ns at start "
-          f"count {PROBE_START} with {period * 1e12:.2f} ps periods; start count {start} puts the first edge "
-          f"{landing * 1e9:.3f} ns after R1", flush=True)
+          f"count {PROBE_START} with {period * 1e12:.2f} ps periods; start count {start} on the "
+          f"{'falling' if falling else 'rising'} edge puts the first edge {landing * 1e9:.3f} ns after R1",
+          flush=True)
     return landing, start, f"{own.folder}/probe, start count from its latency"
 
 

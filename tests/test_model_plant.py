@@ -3,6 +3,7 @@
 import json
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -265,22 +266,24 @@ def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True):
     return SimpleNamespace(time=time, column=lambda name: columns[name])
 
 
-@pytest.mark.parametrize("latency, start", [(2.9e-9, 10), (3.4e-9, 8), (4.0e-9, 8), (1.4e-9, 15)])
-def test_first_edge_from_the_probe(monkeypatch, tmp_path, latency, start):
-    # The start count is the one whose divide-by-2 periods put the first edge nearest 0.6 ns after R1, even
-    # when none lands within a period of it.
+@pytest.mark.parametrize("latency, falling, start", [(2.9e-9, False, 10), (3.4e-9, True, 15), (3.9e-9, True, 13),
+                                                     (1.4e-9, False, 15)])
+def test_first_edge_from_the_probe(monkeypatch, tmp_path, latency, falling, start):
+    # The release edge and start count are the ones whose divide-by-2 periods put the first edge nearest
+    # 0.6 ns after R1, even when none lands within a period of it. The falling edge lands half a reference
+    # period earlier.
     from model import blocks
     from tools import standby
     print(f"probe latency {latency * 1e9:.1f} ns at start count 8")
     corner = standby.Corner("tt", 1.2, 2.5, "header", "netlist", str(tmp_path))
     monkeypatch.setattr(standby.Corner, "from_environment", classmethod(lambda cls, environment: corner))
-    monkeypatch.setattr(standby, "Runner", lambda *args, **kwargs: None)
+    monkeypatch.setattr(standby, "Runner", lambda *args, **kwargs: SimpleNamespace(corner=corner, log=print))
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
     monkeypatch.setattr(standby, "wake_run", lambda *args, **kwargs: probe_wave(latency))
     landing, count, run = blocks.first_edge(corner)
     half = 1 / 4.1e9
-    expected = 0.3e-9 + (latency - 8 * half) + start * half - 1 / 312.5e6
+    expected = 0.3e-9 + (latency - 8 * half) + start * half - 1 / 312.5e6 * (1.5 if falling else 1)
     print(f"start count {count}, first edge {landing * 1e9:.4f} ns after R1 against {expected * 1e9:.4f} ns")
     assert count == start
     assert landing == pytest.approx(expected, abs=3e-12)
@@ -292,7 +295,7 @@ def test_first_edge_refuses_a_probe_without_an_edge(monkeypatch, tmp_path):
     print("probe whose divider never gives an edge")
     corner = standby.Corner("tt", 1.2, 2.5, "header", "netlist", str(tmp_path))
     monkeypatch.setattr(standby.Corner, "from_environment", classmethod(lambda cls, environment: corner))
-    monkeypatch.setattr(standby, "Runner", lambda *args, **kwargs: None)
+    monkeypatch.setattr(standby, "Runner", lambda *args, **kwargs: SimpleNamespace(corner=corner, log=print))
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
     monkeypatch.setattr(standby, "wake_run", lambda *args, **kwargs: probe_wave(3e-9, divider=False))

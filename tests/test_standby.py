@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -13,6 +14,7 @@ from tools import standby  # noqa: E402
 from tools.standby import StandbyError  # noqa: E402
 
 VDD = 1.2
+REFERENCE_S = 1 / 312.5e6
 NETLIST = """* test cells
 .subckt inv a y vdd vss
 xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u $ pull-up
@@ -194,6 +196,45 @@ def test_release_refuses_an_edge_during_reset_or_a_missing_edge():
         standby.release(time, ref, div, np.full_like(time, VDD), VDD / 2)
 
 
+def test_release_on_the_falling_edge_pairs_with_the_rising_edge_after_hold():
+    print("release 0.25 ns after the falling edge at 8.5 ns, hold on the falling edge at 11.7 ns, R1 at 13.3 ns")
+    time, ref, div, div_rst = release_waves(8.75e-9, 13.9e-9)
+    found = standby.release(time, ref, div, div_rst, VDD / 2, falling=True)
+    assert found.r0_s == pytest.approx(8.51e-9, abs=5e-12)
+    assert found.r1_s == pytest.approx(13.31e-9, abs=5e-12)
+    assert found.offset_s == pytest.approx(0.60e-9, abs=5e-12)
+    assert found.delay_s == pytest.approx(5.40e-9, abs=5e-12)
+
+    print("the same rising-edge release read as falling keeps R1 and moves R0 back half a period")
+    time, ref, div, div_rst = release_waves(7.15e-9, 10.7e-9)
+    rising = standby.release(time, ref, div, div_rst, VDD / 2)
+    falling = standby.release(time, ref, div, div_rst, VDD / 2, falling=True)
+    assert falling.r1_s == pytest.approx(rising.r1_s, abs=1e-12)
+    assert rising.r0_s - falling.r0_s == pytest.approx(1.6e-9, abs=5e-12)
+
+
+def test_release_choice_takes_the_falling_edge_only_where_the_rising_one_cannot_reach():
+    print("slow: 509 ps to div_rst, 1.697 ns of latency, 259.1 ps periods, falling edge 1.5 ns before R0")
+    falling, count, landing = standby.release_choice(0.509e-9, 1.697e-9, 259.1e-12, 1.5e-9)
+    assert (falling, count) == (True, 12)
+    assert landing == pytest.approx(0.509e-9 + 1.697e-9 + 12 * 259.1e-12 - 3.2e-9 - 1.5e-9)
+    print("typical: the rising edge with count 8 lands nearer than any falling count")
+    assert standby.release_choice(0.358e-9, 1.432e-9, 247.0e-12, 1.54e-9)[:2] == (False, 8)
+    print("fast: the falling edge cannot reach the offset even with count 15")
+    assert standby.release_choice(0.250e-9, 0.846e-9, 237.2e-12, 1.55e-9)[:2] == (False, 11)
+
+
+def test_release_choice_refuses_a_latency_out_of_reach_or_a_bad_lead():
+    with pytest.raises(StandbyError, match="on either edge"):
+        standby.release_choice(0.2e-9, 5.0e-9, 0.244e-9, 1.5e-9)
+    falling, count, landing = standby.release_choice(0.2e-9, 5.0e-9, 0.244e-9, 1.5e-9, reach=False)
+    assert (falling, count) == (True, 8)
+    assert landing == pytest.approx(0.2e-9 + 5.0e-9 + 8 * 0.244e-9 - 4.7e-9)
+    for lead in (0.0, -1e-9, 3.3e-9, float("nan")):
+        with pytest.raises(StandbyError, match="lead"):
+            standby.release_choice(0.2e-9, 1.4e-9, 0.244e-9, lead)
+
+
 def test_start_count_puts_the_edge_nearest_the_offset():
     print("start count for 0.2 ns to div_rst, 1.4 ns of latency and 244 ps periods")
     count, landing = standby.start_count(0.2e-9, 1.4e-9, 0.244e-9)
@@ -216,6 +257,65 @@ def test_start_count_refuses_a_latency_out_of_reach():
         standby.start_count(0.2e-9, float("nan"), 0.244e-9)
     with pytest.raises(StandbyError, match="not a usable time"):
         standby.start_count(0.2e-9, 1.4e-9, 0.0)
+
+
+def test_a_short_first_divide_by_2_cycle_is_a_marginal_start():
+    print("divide-by-2 edges every 259 ps, then the same after a 127 ps first cycle")
+    clean = 4.82e-9 + 259e-12 * np.arange(12)
+    assert not standby.marginal_start(clean)
+    short = np.concatenate(([4.826e-9], 4.953e-9 + 259e-12 * np.arange(11)))
+    assert standby.marginal_start(short)
+    print("a long first cycle is not a short one")
+    assert not standby.marginal_start(np.concatenate(([4.6e-9], clean[1:])))
+
+
+def probe_run(latency_s, marginal, release_delay_s=0.4e-9):
+    """Probe waveform: ref_clk from 0.2 ns, div_rst after the second reference edge, divide-by-2 at 4 GHz."""
+    time = np.arange(0, 9.6e-9, 1e-12)
+    released = 0.2e-9 + REFERENCE_S + release_delay_s
+    half = -0.3 * np.ones_like(time)
+    start = released + 0.2e-9
+    for edge in start + 250e-12 * np.arange(40):
+        half[(time >= edge) & (time < edge + 125e-12)] = 0.3
+    if marginal:
+        half[(time >= start - 130e-12) & (time < start - 120e-12)] = 0.05
+    columns = {"v(ref_clk)": square(time, REFERENCE_S, 0.2e-9),
+               "v(div_rst)": step(time, released, VDD, 0.0),
+               "v(div_clk)": step(time, released + latency_s, 0.0, VDD),
+               "half": half}
+    return SimpleNamespace(time=time, column=lambda name: columns[name])
+
+
+def test_a_probe_with_a_marginal_start_runs_again_with_a_later_kick(monkeypatch):
+    runs = []
+
+    def wake_run(runner, name, *args, kick_s=None, **kwargs):
+        runs.append((name, kick_s))
+        return probe_run(3.4e-9 if name == "probe" else 3.0e-9, marginal=name == "probe")
+
+    monkeypatch.setattr(standby, "wake_run", wake_run)
+    monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
+    monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
+    runner = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), log=print)
+    print("the first probe starts with a short cycle, the second does not")
+    found = standby.probe(runner)
+    assert [name for name, _ in runs] == ["probe", "probe_shifted"]
+    assert runs[1][1] - runs[0][1] == pytest.approx(250e-12 / 4, abs=1e-12)
+    assert found.release.latency_s == pytest.approx(3.0e-9, abs=5e-12)
+    assert found.period_s == pytest.approx(250e-12, abs=1e-12)
+    assert found.rest_s == pytest.approx(3.0e-9 - 8 * 250e-12, abs=5e-12)
+
+    print("a clean first probe runs once")
+    runs.clear()
+    monkeypatch.setattr(standby, "wake_run", lambda runner, name, *args, kick_s=None, **kwargs:
+                        runs.append(name) or probe_run(3.0e-9, marginal=False))
+    standby.probe(runner)
+    assert runs == ["probe"]
+
+    print("a short first cycle at both kick times fails")
+    monkeypatch.setattr(standby, "wake_run", lambda *args, **kwargs: probe_run(3.0e-9, marginal=True))
+    with pytest.raises(StandbyError, match="both kick times"):
+        standby.probe(runner)
 
 
 def test_program_bits():
@@ -266,6 +366,58 @@ def test_seed_cards_hold_every_node_but_the_skipped_ones():
     assert len(standby.seed_lines({f"n{index}": 1.0 for index in range(7)})) == 2
     with pytest.raises(StandbyError, match="no node voltages"):
         standby.seed_lines({"vtune": 0.6}, ("vtune",))
+
+
+class SeedRunner:
+    """solve() of a runner whose parked divider fails from the default start at the counts in failing."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.solved = {}
+        self.calls = []
+        self.logged = []
+
+    def log(self, line):
+        self.logged.append(line)
+
+    def solve(self, name, params, circuit, lines=(), extra=()):
+        self.calls.append((name, tuple(lines)))
+        if name in self.solved:
+            return self.solved[name]
+        count = 8 + params["s0"] + 2 * params["s1"] + 4 * params["s2"]
+        if count in self.failing and not lines:
+            raise StandbyError(f"ngspice failed on {name}")
+        self.solved[name] = {"xmmd.q0": 0.01 * count, "div_clk": 1.1, "p0": params["s0"] * VDD, "vcc": 2.5}
+        return self.solved[name]
+
+
+def test_a_parked_divider_that_fails_is_solved_again_from_the_count_8_divider():
+    print("count 11 fails from the default start, then converges from the count-8 divider")
+    runner = SeedRunner({11})
+    params = {"rf_level": "0", "s0": 1, "s1": 1, "s2": 0}
+    voltages = standby.parked_divider(runner, params, 11)
+    names = [name for name, _ in runner.calls]
+    assert names == ["mmd_seed0_11", "mmd_seed0_8", "mmd_seed0_11_from8"]
+    seed = runner.calls[-1][1]
+    assert seed and all(card.startswith(".nodeset") for card in seed)
+    assert "v(xmmd.q0)=0.08" in seed[0] and "v(div_clk)=1.1" in seed[0]
+    assert "p0" not in " ".join(seed) and "vcc" not in " ".join(seed)
+    assert voltages["xmmd.q0"] == pytest.approx(0.11)
+    assert runner.solved["mmd_seed0_11"] is voltages
+
+    print("a count that converges runs once, from the default start")
+    runner = SeedRunner({11})
+    standby.parked_divider(runner, {"rf_level": "0", "s0": 0, "s1": 0, "s2": 1}, 12)
+    assert runner.calls == [("mmd_seed0_12", ())]
+
+
+def test_a_failing_count_8_divider_or_a_failing_second_start_fails():
+    print("the count-8 divider has no other start to fall back on")
+    with pytest.raises(StandbyError, match="mmd_seed0_8"):
+        standby.parked_divider(SeedRunner({8}), {"rf_level": "0", "s0": 0, "s1": 0, "s2": 0}, 8)
+    print("count 11 fails when the count-8 divider fails too")
+    with pytest.raises(StandbyError, match="mmd_seed0_8"):
+        standby.parked_divider(SeedRunner({8, 11}), {"rf_level": "0", "s0": 1, "s1": 1, "s2": 0}, 11)
 
 
 def write_sweep(path, rows, names=("v-sweep", "vtune", "xmmd.fo1", "vvdd#branch")):

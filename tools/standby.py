@@ -16,6 +16,7 @@ THIN_OXIDE_LIMIT_V = 1.32
 REFERENCE_PERIOD_S = 1 / 312.5e6
 LOCK_OFFSET_S = 0.6e-9
 START_COUNTS = range(8, 16)
+SEED_COUNT = 8
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -293,22 +294,27 @@ def falling_edges(time, values, threshold, hysteresis=0.05):
     return rising_edges(time, -np.asarray(values, dtype=float), -threshold, hysteresis)
 
 
-def release(time, ref_clk, div_clk, div_rst, threshold):
+def release(time, ref_clk, div_clk, div_rst, threshold, falling=False):
     """Reference edges R0 and R1 around the div_rst release, and the first divider edge after it.
 
-    R0 is the last rising ref_clk edge before div_rst falls, R1 the next one.
+    R0 is the last rising ref_clk edge before div_rst falls, or the last falling one when falling is set.
+    hold is released on the first falling edge after div_rst, so R1, the edge that pairs, is the first
+    rising edge after that.
     """
     try:
         falls = falling_edges(time, div_rst, threshold)
         ref = rising_edges(time, ref_clk, threshold)
+        down = falling_edges(time, ref_clk, threshold)
         div = rising_edges(time, div_clk, threshold)
     except WaveformError as error:
         raise StandbyError(str(error)) from error
     if len(falls) != 1:
         raise StandbyError(f"div_rst falls {len(falls)} times, once is expected")
     released = float(falls[0])
-    before = ref[ref < released]
-    after = ref[ref > released]
+    taken = down if falling else ref
+    before = taken[taken < released]
+    armed = down[down > released]
+    after = ref[ref > armed[0]] if len(armed) else armed
     if len(before) == 0 or len(after) == 0:
         raise StandbyError("no reference edge on both sides of the release")
     early = div[div < released]
@@ -339,6 +345,29 @@ def start_count(release_delay_s, latency_rest_s, period_s, reference_s=REFERENCE
         raise StandbyError(f"no start count in {counts.start} to {counts.stop - 1} lands within one period "
                            f"of the offset (best {best} lands {landing * 1e9:.3f} ns after R1)")
     return best, landing
+
+
+def release_choice(release_delay_s, latency_rest_s, period_s, lead_s, reference_s=REFERENCE_PERIOD_S,
+                   offset_s=LOCK_OFFSET_S, counts=START_COUNTS, reach=True):
+    """Release edge and start count that put the first divider edge nearest the lock offset after R1.
+
+    A falling ref_clk edge comes lead_s before a rising edge and pairs with the rising edge after that one,
+    so each count lands lead_s earlier than on R0, which reaches a latency too long for the least count on
+    R0. The falling path is taken to have the rising one's delay. Returns (falling, count, landing); the
+    rising edge wins a tie.
+    """
+    if not math.isfinite(lead_s) or not 0 < lead_s < reference_s:
+        raise StandbyError(f"falling-edge lead {lead_s} is not inside a reference period")
+    options = []
+    for falling, reference in ((False, reference_s), (True, reference_s + lead_s)):
+        count, landing = start_count(release_delay_s, latency_rest_s, period_s, reference, offset_s, counts,
+                                     reach=False)
+        options.append((abs(landing - offset_s), falling, count, landing))
+    _, falling, count, landing = min(options, key=lambda option: (option[0], option[1]))
+    if reach and abs(landing - offset_s) > period_s:
+        raise StandbyError(f"no start count in {counts.start} to {counts.stop - 1} on either edge lands within "
+                           f"one period of the offset (best {count} lands {landing * 1e9:.3f} ns after R1)")
+    return falling, count, landing
 
 
 def program_bits(count):
@@ -551,21 +580,46 @@ def rf_seed(runner, rf_on, count, vtune=None):
             runner.solved[name] = runner.sweep(name, params, "mmd_seed.sp", "vvbn_rf", values)[-1]
         divider = runner.solved[name]
     else:
-        divider = runner.solve(name, params, "mmd_seed.sp")
+        divider = parked_divider(runner, params, count)
     voltages = dict(group)
-    voltages.update({node: value for node, value in divider.items()
-                     if node.startswith("xmmd.") or node in ("div_clk", "strobe")})
+    voltages.update(divider_nodes(divider))
     return voltages
 
 
-def ref_seed(runner, rf_on, count):
+def divider_nodes(voltages):
+    return {node: value for node, value in voltages.items()
+            if node.startswith("xmmd.") or node in ("div_clk", "strobe")}
+
+
+def parked_divider(runner, params, count):
+    """Node voltages of the divider parked with rf_en low, solved again from the count-8 divider on failure.
+
+    At slow the operating point of some counts (11) fails from the default start, while from .nodeset cards
+    of the count-8 solution it converges, since the counts differ only in the program bits. The default start
+    is tried first, because another start can leave the parked latches in the other state.
+    """
+    name = f"mmd_seed0_{count}"
+    try:
+        return runner.solve(name, params, "mmd_seed.sp")
+    except StandbyError as error:
+        if count == SEED_COUNT:
+            raise
+        runner.log(f"standby: {error}; solving it again from the count-{SEED_COUNT} divider")
+    base = dict(params, **dict(zip(("s0", "s1", "s2"), program_bits(SEED_COUNT))))
+    seed = seed_lines(divider_nodes(runner.solve(f"mmd_seed0_{SEED_COUNT}", base, "mmd_seed.sp")))
+    runner.solved[name] = runner.solve(f"{name}_from{SEED_COUNT}", params, "mmd_seed.sp", seed)
+    return runner.solved[name]
+
+
+def ref_seed(runner, rf_on, count, falling=False):
     """Node voltages of the bias, the reference path and the logic stand-in as the wake deck starts."""
     bits = program_bits(count)
-    params = {"on0": level(rf_on), "s0": bits[0], "s1": bits[1], "s2": bits[2]}
-    return runner.solve(f"ref_seed{int(rf_on)}_{count}", params, "ref_seed.sp", extra=[STDCELL_SPICE])
+    params = {"on0": level(rf_on), "s0": bits[0], "s1": bits[1], "s2": bits[2], "edge": int(falling)}
+    name = f"ref_seed{int(rf_on)}_{count}" + ("_falling" if falling else "")
+    return runner.solve(name, params, "ref_seed.sp", extra=[STDCELL_SPICE])
 
 
-def wake_seed(runner, rf_on, count):
+def wake_seed(runner, rf_on, count, falling=False):
     """Initial conditions of a transient from its parts, or the bias seed alone when a part cannot be solved.
 
     At slow the transient's operating point fails from the bias seed, with rf_en high as with it low, and it
@@ -574,7 +628,8 @@ def wake_seed(runner, rf_on, count):
     point is found, which then converges.
     """
     try:
-        voltages = {node: value for node, value in ref_seed(runner, rf_on, count).items() if node != "div_clk"}
+        voltages = {node: value for node, value in ref_seed(runner, rf_on, count, falling).items()
+                    if node != "div_clk"}
         voltages.update(rf_seed(runner, rf_on, count))
         return seed_lines(voltages, ("tune_src",), ".ic")
     except StandbyError as error:
@@ -669,7 +724,7 @@ def probe_stops(vdd):
 
 
 def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick_s=None, seed=(), fallback=(),
-             step_s=8e-12, until=None):
+             step_s=8e-12, until=None, falling=False):
     """One transient of the oscillator, dividers and phase detector, with the logic stand-in's timing.
 
     The run ends at stop, or earlier on the last of the until conditions (see stop_chain). A powered run is a
@@ -682,7 +737,7 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
     params = {"t_on": f"{t_on * 1e9:.4f}n", "t_req": f"{t_req * 1e9:.4f}n", "on0": "{vdd}" if powered else "0",
               "s0": bits[0], "s1": bits[1], "s2": bits[2],
               "t_kick": f"{(t_on + 1e-9 if kick_s is None else kick_s) * 1e9:.4f}n",
-              "kick": f"{kick_a * 1e6:.3f}u"}
+              "kick": f"{kick_a * 1e6:.3f}u", "edge": int(falling)}
     chain = stop_chain(until, stop)
     tran = f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p"
     data = f"{name}.dat"
@@ -710,8 +765,8 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
 STDCELL_SPICE = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def half_period(time, half, start, stop):
-    """Mean divide-by-2 period between two times."""
+def divide_edges(time, half, start, stop):
+    """Rising edges of the divide-by-2 between two times, at least five of them."""
     try:
         edges = rising_edges(time, half, 0.0, hysteresis=0.02)
     except WaveformError as error:
@@ -719,7 +774,19 @@ def half_period(time, half, start, stop):
     edges = edges[(edges > start) & (edges < stop)]
     if len(edges) < 5:
         raise StandbyError(f"only {len(edges)} divide-by-2 cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return edges
+
+
+def half_period(time, half, start, stop):
+    """Mean divide-by-2 period between two times."""
+    edges = divide_edges(time, half, start, stop)
     return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def marginal_start(edges):
+    """True when the divide-by-2 made a short first cycle, starting on a tank edge its reset had not let go."""
+    gaps = np.diff(edges)
+    return bool(gaps[0] < 0.75 * np.median(gaps[1:]))
 
 
 @dataclass
@@ -735,6 +802,7 @@ class Wake:
     startup: StartUp
     release: Release
     up_pulse_s: float
+    falling: bool = False
 
 
 def quiet_until(time, values, until_s, limit):
@@ -781,19 +849,30 @@ class Probe:
     delay_s: float
 
 
-def probe(runner, probe_start=8, step_s=12e-12):
+def probe(runner, probe_start=8, step_s=12e-12, stop_s=9.6e-9):
     """Release latency with the divider running from a kicked oscillator, released on the second reference edge.
 
     rest_s is the latency less probe_start divide-by-2 periods and delay_s the time from R0 to div_rst falling.
-    The run ends once it holds the first divider edge and R1.
+    A divide-by-2 that starts with a short cycle makes this run's first divider edge a period or more late,
+    so the probe then runs again with the oscillator kicked half a tank cycle later.
     """
     vdd = runner.corner.vdd
-    wave = wake_run(runner, "probe", probe_start, 0.1e-9, 3.3e-9, 9.6e-9, powered=True, kick_a=2e-3,
-                    kick_s=20e-12, seed=wake_seed(runner, True, probe_start),
-                    fallback=bias_seed(runner, rf_on=True), step_s=step_s)
-    first = release(wave.time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"), wave.column("v(div_rst)"),
-                    vdd / 2)
-    period = half_period(wave.time, wave.column("half"), first.release_s, first.first_edge_s)
+    kick_s = 20e-12
+    for name in ("probe", "probe_shifted"):
+        wave = wake_run(runner, name, probe_start, 0.1e-9, 3.3e-9, stop_s, powered=True, kick_a=2e-3,
+                        kick_s=kick_s, seed=wake_seed(runner, True, probe_start),
+                        fallback=bias_seed(runner, rf_on=True), step_s=step_s)
+        first = release(wave.time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"),
+                        wave.column("v(div_rst)"), vdd / 2)
+        edges = divide_edges(wave.time, wave.column("half"), first.release_s, first.first_edge_s)
+        if not marginal_start(edges):
+            break
+        period = float(np.median(np.diff(edges)))
+        runner.log(f"standby: {name} starts the divide-by-2 with a {(edges[1] - edges[0]) * 1e12:.0f} ps cycle")
+        kick_s += period / 4
+    else:
+        raise StandbyError("the divide-by-2 starts with a short cycle at both kick times")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
     rest = first.latency_s - probe_start * period
     delay = first.release_s - first.r0_s
     runner.log(f"standby: probe released {delay * 1e12:.0f} ps after R0, first edge {first.latency_s * 1e9:.3f} ns "
@@ -813,22 +892,28 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
     vdd = runner.corner.vdd
     measured = probe(runner, probe_start, step_s)
     period, rest, delay = measured.period_s, measured.rest_s, measured.delay_s
+    # Take the falling edge as half a period ahead of the rising one. The probe's own falling edge comes
+    # while the receiver is still settling from its start, about 90 ps early at slow, so it is not used.
+    lead = REFERENCE_PERIOD_S / 2
     try:
-        start, predicted = start_count(delay, rest, period)
+        falling, start, predicted = release_choice(delay, rest, period, lead)
     except StandbyError as error:
         # Measure the wake with the nearest count anyway, so the first-edge row fails on a figure.
         runner.log(f"standby: {error}; the wake runs with that count")
-        start, predicted = start_count(delay, rest, period, reach=False)
-    runner.log(f"standby: start count {start} puts the first edge {predicted * 1e9:.3f} ns after R1")
+        falling, start, predicted = release_choice(delay, rest, period, lead, reach=False)
+    edge = "falling" if falling else "rising"
+    runner.log(f"standby: start count {start} on the {edge} edge puts the first edge {predicted * 1e9:.3f} ns "
+               f"after R1")
 
-    # wake: rf_en at 0.5 ns, the start-up cycles, then release on R0
+    # wake: rf_en at 0.5 ns, the start-up cycles, then release on R0 or the falling edge after it
+    # The falling-edge release pairs with the second rising edge after R0, a period later.
     t_on = 0.5e-9
     t_req = t_on + cycles * REFERENCE_PERIOD_S - 1.0e-9
-    stop = t_req + 0.3e-9 + REFERENCE_PERIOD_S + 4.5e-9
+    stop = t_req + 0.3e-9 + REFERENCE_PERIOD_S + 4.5e-9 + (REFERENCE_PERIOD_S if falling else 0.0)
     pulse_end = [("v(dn)", ">", 0.75 * vdd), ("v(up)", ">", 0.75 * vdd), ("v(up)", "<", 0.25 * vdd)]
     wave = wake_run(runner, "wake", start, t_on, t_req, stop, powered=False,
-                    seed=wake_seed(runner, False, start), fallback=bias_seed(runner, rf_on=False),
-                    step_s=step_s, until=pulse_end)
+                    seed=wake_seed(runner, False, start, falling), fallback=bias_seed(runner, rf_on=False),
+                    step_s=step_s, until=pulse_end, falling=falling)
     time = wave.time
     rf_on = rising_edges(time, wave.column("v(rf_en)"), vdd / 2)
     if len(rf_on) != 1:
@@ -839,7 +924,8 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
     for column in ("tank", "v(vbn_rf)"):
         moved = quiet_until(time, wave.column(column), t_on, 0.01)
         runner.log(f"standby: {column} moves {moved * 1e3:.2f} mV before rf_en starts to rise")
-    result = release(time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"), wave.column("v(div_rst)"), vdd / 2)
+    result = release(time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"), wave.column("v(div_rst)"), vdd / 2,
+                     falling)
     ready = startup(time, wave.column("tank"), wave.column("v(vbn_rf)"), float(rf_on[0]), result.release_s)
     pulse = up_pulse(time, wave.column("v(up)"), result.r1_s - 0.2e-9, vdd / 2)
-    return Wake(stress, devices, probe_start, rest, delay, period, start, predicted, ready, result, pulse)
+    return Wake(stress, devices, probe_start, rest, delay, period, start, predicted, ready, result, pulse, falling)

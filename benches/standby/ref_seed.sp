@@ -20,8 +20,13 @@ vreq req 0 0
 xbuf_on rf_en on_src vdd 0 sg13g2_buf_4
 xref_b ref_clk_b ref_clk vdd 0 sg13g2_inv_1
 xflop_rst released released_n ref_clk req logic_rst_n vdd 0 sg13g2_dfrbp_1
-xbuf_rst div_rst released_n vdd 0 sg13g2_buf_4
-xflop_hold armed armed_n ref_clk_b released logic_rst_n vdd 0 sg13g2_dfrbp_1
+xflop_fall released_fall released_fall_n ref_clk_b released logic_rst_n vdd 0 sg13g2_dfrbp_1
+vedge start_edge 0 {edge * vdd}
+xedge_n start_edge_n start_edge vdd 0 sg13g2_inv_1
+xdrive_rise div_rst released_n start_edge vdd 0 sg13g2_ebufn_8
+xdrive_fall div_rst released_fall_n start_edge_n vdd 0 sg13g2_ebufn_8
+xdiv_released div_released div_rst vdd 0 sg13g2_inv_1
+xflop_hold armed armed_n ref_clk_b div_released logic_rst_n vdd 0 sg13g2_dfrbp_1
 xbuf_hold hold armed_n vdd 0 sg13g2_buf_1
 vs0 s0_src 0 {s0 * vdd}
 vs1 s1_src 0 {s1 * vdd}

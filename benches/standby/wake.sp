@@ -21,16 +21,25 @@ cw_ref ref_clk 0 10f
 
 * logic stand-in from kit cells
 * rf_en rises at t_on, or is high from the start when on0 is vdd. A request set at t_req is taken on the
-* next rising ref_clk edge, R0, which releases div_rst, and on the falling edge after it, which releases hold,
-* so the PFD is armed before R1. The start count sits on p0..p2 from the start.
+* next rising ref_clk edge, R0, which releases div_rst, or with edge at 1 on the falling edge after R0. hold
+* is released on the falling edge after div_rst, so the PFD is armed before the rising edge that pairs. The
+* start count sits on p0..p2 from the start.
+* The release flop is selected by two tristate drivers on div_rst, because they add about 50 ps at slow to
+* the rising path, where an xor2 in the flop's clock or a mux2 after the flops adds about 150 ps. The kit
+* has no clock mux.
 vlogic_rst logic_rst_n 0 pwl(0 0 0.1n 0 0.15n {vdd})
 von on_src 0 pwl(0 {on0} {t_on} {on0} {t_on + 50p} {vdd})
 vreq req 0 pwl(0 0 {t_req} 0 {t_req + 50p} {vdd})
 xbuf_on rf_en on_src vdd 0 sg13g2_buf_4
 xref_b ref_clk_b ref_clk vdd 0 sg13g2_inv_1
 xflop_rst released released_n ref_clk req logic_rst_n vdd 0 sg13g2_dfrbp_1
-xbuf_rst div_rst released_n vdd 0 sg13g2_buf_4
-xflop_hold armed armed_n ref_clk_b released logic_rst_n vdd 0 sg13g2_dfrbp_1
+xflop_fall released_fall released_fall_n ref_clk_b released logic_rst_n vdd 0 sg13g2_dfrbp_1
+vedge start_edge 0 {edge * vdd}
+xedge_n start_edge_n start_edge vdd 0 sg13g2_inv_1
+xdrive_rise div_rst released_n start_edge vdd 0 sg13g2_ebufn_8
+xdrive_fall div_rst released_fall_n start_edge_n vdd 0 sg13g2_ebufn_8
+xdiv_released div_released div_rst vdd 0 sg13g2_inv_1
+xflop_hold armed armed_n ref_clk_b div_released logic_rst_n vdd 0 sg13g2_dfrbp_1
 xbuf_hold hold armed_n vdd 0 sg13g2_buf_1
 vs0 s0_src 0 {s0 * vdd}
 vs1 s1_src 0 {s1 * vdd}
