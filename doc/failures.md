@@ -139,16 +139,15 @@ Open, with no fix yet:
 - **At slow the standby bench's operating points and transients did not converge.** A lone npn13G2 that carries no current fails plain Newton in ngspice-45 at every temperature (its quasi-saturation terms rci and vo are the trigger), so with rf_en low every operating point rests on gmin stepping, and in the large decks at slow every stepping method failed. ngspice then fell back on its transient operating point, which stopped at the first time point on a NaN solution and named the isolated-well diode of the varactor, the first device it checked. The bench now solves parts first (the bias, the RF group with the reference receiver, the parked divider with its tail bias ramped up in a DC sweep, and the logic stand-in with the PFD). The standby decks start from .nodeset cards of those parts, and the transients hold the parts' voltages as .ic while the operating point is found, then check that the tank and vbn_rf move less than 10 mV before rf_en.
 - **The second window end cost a second full operating point.** Each standby deck now sweeps vtune from the lower to the upper window end in five DC points after one operating point.
 - **The probe stopped before the first divider edge at slow**, which comes 8.1 ns into the run. The probe now runs 8.8 ns.
+- **At slow even the least start count put the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst followed R0 by 509 ps (337 ps in the kit flop from clock to Q_N, 172 ps in buf_4), and the first divider edge came 257 ps, eleven divide-by-2 periods and 663 ps later, so no count from 8 to 15 landed inside the window (probe deck with inner nodes, run build/att_standby/exp/base_slow). Stronger drivers, a faster retimer output and a faster div2 release took off at most 0.22 ns on one tank phase, and a release on the falling ref_clk edge alone missed at fast. CTRL.start_edge now releases div_rst from a copy registered on the falling edge, half a cycle after the rising edge, with hold and offset_en one cycle after the release, so each start count lands half a reference period earlier. The standby bench chooses the edge and the count at each corner from the probe. The logic stand-in has the same two release flops, and a pair of sg13g2_ebufn_8 tristate drivers on div_rst selects between them, because they add 52 ps at slow to the rising path, where an sg13g2_xor2_1 in the flop's clock adds 146 ps and a mux2 or an and-or gate after the flops 150 to 210 ps (cell deck build/land_standby/exp/select, 50 fF load). The kit has no clock mux.
+- **The parked divider's operating point for count 11 did not converge at slow with rf_en low**, and the wake from the bias seed alone failed after it. Every stepping method failed in 139 s on the default start, while from .nodeset cards of the count-8 solution the same deck converged in 9 s, since the counts differ only in the program bits. A parked divider that fails is now solved again that way, after the default start, which stays first because another start can leave the parked latches in their other state (run build/land_standby/tree/build/sb_slow_try1).
+- **The probe's first divider edge came 390 ps late at slow, from a short first divide-by-2 cycle.** With div_rst 52 ps later than before, div2's reset was still partly on at the first tank edge, its output made a 117 to 127 ps cycle, and the probe read 4.107 ns of latency with a mean period of 249.67 ps. The bench then chose count 11 (0.617 ns predicted) and the wake, on another tank phase, landed at 0.377 ns (run build/land_standby/tree/build/sb_slow_try1). A probe whose first divide-by-2 cycle is shorter than three quarters of the rest now runs again with the oscillator kicked half a tank cycle later, which at slow read 3.784 ns and 259.15 ps (run build/land_standby/tree/build/sb_slow). The loop bench takes its first edge from the same probe.
 
-The standby run (`signoff sim` standby, schematic, runs build/standby/t7_tt, t7_slow and t7_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.61, 15.40 and 10.77 ns after rf_en. With start counts of 8, 8 and 11 the first divider edge comes 0.582, 1.114 and 0.456 ns after R1, the reference edge it pairs with, and the PFD's UP pulse at R1 is 0.940, 1.628 and 0.708 ns.
+The standby run (`signoff sim` standby, schematic, runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 12 at slow, and on the rising edge with 11 at fast. The first divider edge then comes 0.593, 0.640 and 0.575 ns after R1, the reference edge it pairs with, and the PFD's UP pulse at R1 is 0.952, 1.184 and 0.832 ns.
 
 Open, with no fix yet:
 
-- **At slow even the least start count puts the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst follows R0 by 509 ps (337 ps in the kit flop from clock to Q_N, 172 ps in buf_4), and the first divider edge comes 257 ps, eleven divide-by-2 periods and 663 ps later (49 ps in the first cell, about 297 ps in cml2cmos, 317 ps in the retimer's output flop), so no count from 8 to 15 lands inside the window (probe deck with inner nodes, count 8, run build/att_standby/exp/base_slow). The first edge also snaps to a tank edge, about 130 ps apart at slow, so a small change of delay before div2 moves it only when it crosses one. The relock model takes the measured edge meanwhile. Four attempts were made on copies of the tree, none of them landed:
-  - A stronger div_rst driver (buf_8, buf_16, and dfrbp_2 with buf_16) left the first edge at 1.058 ns after R1 in the probe, because the delay sits in the flop (runs build/att_standby/exp/a1_b8_slow, a1_b16_slow, a1_f2b16_slow). A retimer output stage of twice the width gave 0.971 ns (a1_r1_slow), and a faster release of div2 (its gate resistor 2.4 to 0.8 kohm) landed on the same tank edge (a1_r2_slow). All three together gave 0.897 ns in one wake, 3 ps inside on a single tank phase, with two blocks changed and the divider, loop and lock benches not rerun (a1_r3_wake_slow), so it is not taken as a fix.
-  - A release on the falling ref_clk edge 1.6 ns before R0 lands count 12 at 0.605 ns at slow and count 14 at 0.466 ns at typical, but at fast even count 15 lands at -0.08 ns (wake decks build/att_standby/exp/a2_wake_slow_f12 and a2_wake_tt_f14), so neither edge alone serves every corner.
-  - With the release flop's clock chosen by an sg13g2_xor2_1 and the edge and count chosen per corner from the probe, the whole standby bench meets the row at every corner: falling edge and count 12 at slow (0.633 ns), falling and 14 at typical (0.587 ns), rising and 11 at fast (0.571 ns), with stress and start-up still met (runs build/att_standby/tree/build/att_standby/a3c_slow, a3c_tt and a3_fast). This needs a start-edge bit beside the start count and a falling-edge release flop in rtl/, a logic-bench case, the loop bench rerun and a seed fallback for the parked divider at count 11 at slow, whose operating point did not converge with rf_en low (it converges in 10 s from the count-8 solution). The xor adds 75 to 151 ps to the rising path, so a faster select cell would keep today's rising-edge figures.
-- **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used.
+- **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast).
 
 ## Oscillator
 
@@ -212,8 +211,9 @@ Open, with no fix yet:
 - **The loop bench's lock offset at 8.0 GHz read 0.42 ns** (vctrl 1.37 V) where the pump bench read 0.65 ns, because the pulsed runs set vctrl for the other lock points but left the filter's zero node near 1 V, and vctrl relaxed toward it after release. Every level change now takes the full 1.2 us preset.
 - **The loop bench took 17 to 22 minutes of CPU a corner.** The tuning points run 1.8 ns, one pulsed run gives the whole charge curve and the points of the other lock voltages, the first divider edge comes from the standby probe alone without the wake run, the oscillator's noise runs only at typical, where jitter is judged, and the noise runs go in a second thread beside the block runs.
 - **The loop bench still took 13 to 22 minutes of CPU a corner.** The frozen points of the noise paths now go straight to gmin stepping (plain Newton failed at nearly every one at typical, and the spectra agree within 1e-5), the pump and filter noise runs start without a seed run unless their operating point needs the transient fallback (at slow the offset sink's spectrum from that fallback was 73% off), the impulse-sensitivity transient takes 100 steps a cycle instead of 200 (ISF rms within 0.3%), and the vtune leakage is read from the ac run's own operating point. With the cheaper charge curve and standby probe the bench takes 10.5, 16.9 and 12.5 minutes at typical, slow and fast (runs build/cpu_loop/t3_tt, t6_slow and t5_fast), still over the 8 planned. Skipping plain Newton costs about 40 s at fast, where it converges at most frozen points.
+- **At slow the relock after standby took up to 1.488 us**, within 1% of the 1.5 us row, because the probe put the first divider edge 1.078 ns after R1 with the least start count. With the falling-edge release and count 12 the probe puts it 0.581 ns after R1, and the relock takes 0.89 to 1.23 us (run build/land_standby/tree/build/loop_slow).
 
-The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, the jitter at typical at 1.554 to 1.686 ps and the relock at 0.63 to 1.06 us at typical, 1.39 to 1.49 us at slow and 0.66 to 0.79 us at fast.
+The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, and the jitter at typical at 1.554 to 1.686 ps. With the release edge and start count chosen per corner, the relock takes 0.43 to 1.05 us at typical, 0.89 to 1.23 us at slow and 0.65 to 0.81 us at fast (runs build/land_standby/tree/build/loop_tt, loop_slow and loop_fast).
 
 Open, with no fix yet:
 
@@ -223,7 +223,6 @@ Open, with no fix yet:
   - Both together give 0.3675 V at slow with the same side effects (run build/att_lockpoint/tree_both/build/c1_loop_slow). With the new rule, what remains at slow is the band step itself.
 - **At slow the boundary spur is -38.0 dBc** against the -45 dBc stretch row (-49.6 dBc at typical, -46.1 dBc at fast).
 - **At slow and fast the in-band floor is lower with the offset off** (-96.7 against -92.5 dBc/Hz at slow, -96.1 against -94.9 at fast), where at typical the offset lowers it from -89.0 to -96.4 dBc/Hz. The model's split by source at those corners has not been examined yet.
-- **At slow the relock after standby takes 1.485 us**, within 1% of the 1.5 us row, because the first divider edge comes 1.078 ns after R1 with the least start count.
 
 ## Logic
 
