@@ -103,7 +103,7 @@ The first landed design was read as netlists, benches and waveforms, with operat
      - One en drives bias, refrx, vco and outbuf, and div2 and the divider have no enable or reset, so standby can't be built and the divider wakes with its start phase anywhere in 3.2 ns.
      - high
      - rf_en gates the RF tail bias (vbn_rf, from a second replica loop in ``blocks/bias.spice``) and enables the oscillator, div2, the divider and outbuf. div_rst parks div2 and the divider (``blocks/div2.spice``, ``blocks/mmd.spice``), and the sequencer releases it on a reference edge with the start count.
-     - Rows standby_stress, standby_startup, standby_first_edge and standby_first_edge_delay of the standby bench, logic case standby_and_wake, ``test_rtl_check[standby_order_and_wake]`` (``tests/test_rtl.py``) and row relock. The standby bench gives every figure at every corner. At slow the first divider edge comes 1.114 ns after R1 even with the least start count, so standby_first_edge stands in ``signoff/pending`` (standby runs, schematic).
+     - Rows standby_stress, standby_startup, standby_first_edge and standby_first_edge_delay of the standby bench, logic case standby_and_wake, ``test_rtl_check[standby_order_and_wake]`` (``tests/test_rtl.py``) and row relock. The standby bench gives every figure at every corner. At slow the first divider edge came 1.114 ns after R1 even with the least start count, so CTRL.start_edge can release div_rst on the falling ref_clk edge instead, and logic case wake_on_the_falling_edge and ``test_rtl_check[wake_on_the_falling_edge]`` check that release (standby runs, schematic).
    * - 15
      - With vbn off, cml2cmos holds 1.96 to 1.99 V across its thin-oxide sinks and comparator pair for the whole standby.
      - high
@@ -158,7 +158,7 @@ The revised plan (standby enables, divider reset, program-load strobe, AC-couple
      - p0..p2 load only on the program-load strobe, which div_rst stops, so the first cycle after release runs on the last word. The first edge lands 0.73 ns early to 0.24 ns late (1.46 ns early from a cleared register) against a 0.3 ns window.
      - high
      - The program register in ``blocks/retimer.spice`` is transparent while div_rst is high, so it follows the start count, and the strobe is gated by div_rst, so no rf_en or div_rst edge clocks the modulator.
-     - Rows standby_first_edge and standby_first_edge_delay of the standby bench and divider_release of the divider run. Logic case standby_and_wake checks the start count on p in standby. Tests ``test_release_finds_r0_r1_and_the_first_edge`` and ``test_start_count_puts_the_edge_nearest_the_offset`` (``tests/test_standby.py``). Start counts of 8 and 11 put the first divider edge 0.582 and 0.456 ns after R1 at typical and fast, and at slow the least count 8 gives 1.114 ns, outside the 0.3 to 0.9 ns row (standby runs, schematic).
+     - Rows standby_first_edge and standby_first_edge_delay of the standby bench and divider_release of the divider run. Logic case standby_and_wake checks the start count on p in standby. Tests ``test_release_finds_r0_r1_and_the_first_edge``, ``test_release_on_the_falling_edge_pairs_with_the_rising_edge_after_hold``, ``test_release_choice_takes_the_falling_edge_only_where_the_rising_one_cannot_reach`` and ``test_start_count_puts_the_edge_nearest_the_offset`` (``tests/test_standby.py``). With the release edge and start count chosen per corner (the falling edge and 14 at typical, the falling edge and 12 at slow, the rising edge and 11 at fast) the first divider edge comes 0.5925, 0.6399 and 0.5748 ns after R1, inside the 0.3 to 0.9 ns row (clean-clone ``.ci/run``, standby runs, schematic).
    * - 23
      - A rated varactor needs more area (sg13_hv_nmos has 7.43 nm of oxide against 2.24 nm) and loads vtune more. Keeping R3 C3 at 4.8 ns does not hold the margin, because 1.2 pF with 4 kohm gives 54.2 degrees at 2.95 MHz.
      - high

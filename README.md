@@ -31,21 +31,21 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.623 to 0.6882 |  |  | pump bench | schematic |
 | reference spur (dBc) | at most -40 | -51.82 to -51.41 | -56.22 to -55.81 | -48.79 to -48.08 | pump bench | schematic |
 | rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.565 to 1.683 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.5824 to 1.053 | 1.411 to 1.488 | 0.6464 to 0.8096 | loop bench | model |
+| relock to 1 ppm after standby (us) | at most 1.5 | 0.4288 to 1.05 | 0.8896 to 1.229 | 0.6432 to 0.8096 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
 | locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
-| model against transistors, share of the step (%) | at most 20 | 20.15 to 116.8 | 12.28 to 29.88 | 33.91 to 112.3 | lock bench, both runs | model and schematic |
-| power, both supplies, in lock (mW) | at most 50 at tt | 43.2 |  |  | transistor run | schematic |
-| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -51.82 | -38.64 | -46.11 | loop bench | model |
+| model against transistors, share of the step (%) | at most 20 | 19.82 to 116.8 | 11.62 to 99.02 | 34.25 to 112.3 | lock bench, both runs | model and schematic |
+| power, both supplies, in lock (mW) | at most 50 at tt | 43.21 |  |  | transistor run | schematic |
+| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -51.82 | -38.62 | -46.11 | loop bench | model |
 | in-band floor, offset on (dBc/Hz) |  | -96.18 | -92.38 | -94.43 | loop bench | model estimate |
 | in-band floor, offset off (dBc/Hz) |  | -89 | -96.96 | -95.86 | loop bench | model estimate |
 | Banerjee figure, offset on (dB) |  | -209.5 | -205.7 | -207.8 | loop bench | model estimate |
 | Banerjee figure, offset off (dB) |  | -202.3 | -210.3 | -209.2 | loop bench | model estimate |
 | logic bench failures | 0 | 0 |  |  | logic bench | RTL against the model |
-| logic bench cases | at least 5 | 10 |  |  | logic bench | RTL against the model |
+| logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 73 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 28 of 34 items. The six it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical), lock_point and standby_first_edge at slow, and the three flow rows. The run is far over the 30 minutes planned, and at about 310 minutes of CPU over the 200 that a machine with two cores allows. The lock bench takes 38 to 48 CPU minutes and 36 to 46 minutes wall a corner, and the faults start only after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical.
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 50 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 30 of 34 items. The four it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical) and the three flow rows. The run is over the 30 minutes planned, and at about 323 minutes of CPU over the 200 that a machine with two cores allows. The spec check took 38 minutes, of which the lock bench took 23 to 26 minutes wall (35 to 43 CPU minutes) a corner and could start only 12 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 9 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 

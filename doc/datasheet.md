@@ -21,7 +21,7 @@ The analog macro is `blocks/synth.spice`. Its control inputs come from the logic
 | ref_p, ref_n | in | vcc | 312.5 MHz differential reference from a 50 ohm source, terminated 50 ohm a side and AC-coupled inside |
 | en | in | vdd | enables the bias and the reference receiver |
 | rf_en | in | vdd | enables the oscillator, dividers and output buffer (their tail bias vbn_rf) |
-| div_rst | in | vdd | parks the divider chain and loads the start count; the falling edge on a reference edge releases it |
+| div_rst | in | vdd | parks the divider chain and loads the start count; its fall on a rising or, with CTRL.start_edge, a falling ref_clk edge releases it |
 | hold | in | vdd | holds the PFD in reset and parks the pump currents on the dump node (standby) |
 | band[2:0] | in | vdd | oscillator band; code 0 is the lowest band (every bank capacitor on) |
 | code[5:0] | in | vdd | pump current, 12.5 uA a step |
@@ -52,7 +52,7 @@ The bias currents are vbg over rppd resistors, so the pump current times R1 does
 
 Write NINT, FRAC0 and FRAC1 (the last write commits the word) and set CTRL.enable. The logic powers the RF blocks, releases the divider, searches the band at vmid, keeps whichever of the two bands around the channel needs the smaller step beyond its facing tap (the lower band counted at vhi, the upper at vlo), trims the pump code as TRIM_HZ_PER_V x N / Kvco from counts at vmid and at the tap on the lock side, releases the preset and hold on a falling ref_clk edge and reports lock in STATUS after 4096 cycles within one count. A code outside 1 to 63 stops the calibration with STATUS.cal_fail. Every committed channel change runs the band search and trim again.
 
-For standby, set CTRL.standby. hold rises on the falling ref_clk edge, then div_rst and rf_en fall, and the filter keeps its charge. Set the start count in CTRL[10:8] so that the first divider edge after release lands at the lock offset after the reference edge it pairs with (the standby run gives the count at each corner). In a standby longer than 100 us the logic relocks on the old word for 1024 cycles every 100 us to restore the filter voltage. A word committed during standby is applied at wake.
+For standby, set CTRL.standby. hold rises on the falling ref_clk edge, then div_rst and rf_en fall, and the filter keeps its charge. Set the start count in CTRL[10:8], and CTRL.start_edge where the release must come half a cycle later on the falling ref_clk edge, so that the first divider edge after release lands at the lock offset after the reference edge it pairs with. The standby run gives both at each corner: the falling edge and 14 at typical, the falling edge and 12 at slow, and the rising edge and 11 at fast. In a standby longer than 100 us the logic relocks on the old word for 1024 cycles every 100 us to restore the filter voltage. A word committed during standby is applied at wake.
 
 In standby the pump keeps its sources biased with their currents parked on the dump node, so it draws its operating current. The oscillator, dividers and output buffer are off.
 
@@ -72,8 +72,8 @@ The figures come from the `signoff run` of `.ci/run` at the corners of `signoff/
 | 12 and 13 alternation less 25 | -0.000455 | -0.000105 | -0.0006917 | periods | divider run | schematic |
 | release latency, start count 8 | 3.14 | 3.414 | 2.525 | ns | divider run | schematic |
 | largest thin-oxide stress with rf_en low | 1.214 | 1.154 | 1.272 | V | standby run | schematic |
-| start-up after rf_en | 12.61 | 15.4 | 10.77 | ns | standby run | schematic |
-| first divider edge after R1 | 0.582 | 1.114 | 0.456 | ns | standby run | schematic |
+| start-up after rf_en | 12.73 | 15.66 | 10.77 | ns | standby run | schematic |
+| first divider edge after R1 | 0.5925 | 0.6399 | 0.5748 | ns | standby run | schematic |
 | lock offset, 8.0 / 8.2 / 8.4 GHz | 0.6452 to 0.6531 | 0.598 to 0.603 | 0.6625 to 0.6897 | ns | pump bench | schematic |
 | lock offset, 8 mismatch samples | 0.623 to 0.6882 |  |  | ns | pump bench | schematic |
 | reference spur | -51.82 to -51.41 | -56.22 to -55.81 | -48.79 to -48.08 | dBc | pump bench | schematic |
@@ -83,17 +83,17 @@ The figures come from the `signoff run` of `.ci/run` at the corners of `signoff/
 | bandwidth after trim | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | MHz | loop bench | model |
 | phase margin after trim | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | deg | loop bench | model |
 | rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.565 to 1.683 |  |  | ps | loop bench | model |
-| relock to 1 ppm after 100 us and 10 ms of standby | 0.5824 to 1.053 | 1.411 to 1.488 | 0.6464 to 0.8096 | us | loop bench | model |
-| boundary spur, 8.126 GHz channel | -51.82 | -38.64 | -46.11 | dBc | loop bench | model |
+| relock to 1 ppm after 100 us and 10 ms of standby | 0.4288 to 1.05 | 0.8896 to 1.229 | 0.6432 to 0.8096 | us | loop bench | model |
+| boundary spur, 8.126 GHz channel | -51.82 | -38.62 | -46.11 | dBc | loop bench | model |
 | in-band floor at 8.2 GHz, offset on (estimate) | -96.18 | -92.38 | -94.43 | dBc/Hz | loop bench | model |
 | in-band floor at 8.2 GHz, offset off (estimate) | -89 | -96.96 | -95.86 | dBc/Hz | loop bench | model |
 | Banerjee figure, offset on (estimate) | -209.5 | -205.7 | -207.8 | dB | loop bench | model |
 | Banerjee figure, offset off (estimate) | -202.3 | -210.3 | -209.2 | dB | loop bench | model |
-| worst lock point from vmid, 8.0 to 8.4 GHz | 0.3482 | 0.4075 | 0.3011 | V | loop bench | model |
+| worst lock point from vmid, 8.0 to 8.4 GHz | 0.3482 | 0.3893 | 0.2916 | V | loop bench | model |
 | locked on transistors (1) | 1 | 1 | 1 |  | lock bench, both runs | schematic and stand-in |
-| settling time from the preset start | 0.724 | 0.3337 | 0.5382 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
-| model against transistors, share of the step | 20.15 to 116.8 | 12.28 to 29.88 | 33.91 to 112.3 | % | lock bench, both runs | model and schematic |
-| power, both supplies, in lock | 43.2 |  |  | mW | transistor run | schematic |
+| settling time from the preset start | 0.724 | 0.8521 | 0.5382 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
+| model against transistors, share of the step | 19.82 to 116.8 | 11.62 to 99.02 | 34.25 to 112.3 | % | lock bench, both runs | model and schematic |
+| power, both supplies, in lock | 43.21 |  |  | mW | transistor run | schematic |
 
 ## Phase noise
 
@@ -129,8 +129,7 @@ With the offset off the loop locks with the divider edge 0.063 ns after the refe
 
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
-- The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 29.9% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 20.2%, 12.3% and 33.9%.
-- At slow the first divider edge after wake comes 1.114 ns after R1 with the least start count, outside 0.3 to 0.9 ns.
+- The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 99.0% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 19.8%, 11.6% and 34.3%.
 - At slow and code 63 the up current is 13% below dn at the top of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.
 - At slow above about 8.45 GHz the second divider cell makes runt pulses when the modulus changes every cycle.

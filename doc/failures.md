@@ -50,12 +50,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The ten cycles waited for the whole settling run, and the settling run for the warm-up.** The settling run took the stand-in's strobe delay from the warm-up, and the ten cycles took their start from the settling run's final lock offset, so the three runs followed one another (36 to 46 minutes a corner in the clean-clone run). The stand-in now clocks its modulator on its own divider's falling edge. Through the word register every strobe that leaves the word settled before the next one gives the same moduli, and at typical and fast the settling run gave the same offset, settling time and step errors as before. The settling run starts beside the warm-up and pauses at 1.0 us and then every 0.2 us until the 64-cycle mean of its phase error has stayed within 20 ps over the last 64 of them (tools/lockcheck.estimate_offset). The ten cycles start on that estimate while the settling run goes on to 2 us, and start_error_ns is still taken against the hold window's offset. The estimate stood at 1.201 us at typical and slow and at 1.003 us at fast, within 3, 9 and 1 ps of the final offsets, and the bench took 29, 30 and 33 minutes a corner with the machine fully loaded (runs build/lk1_tt, lk1_slow, lk1_fast).
 - **At slow the new stand-in started the modulator's first word one divider period later.** The first word after the modulator's reset is unknown for one period in both stand-ins, and its period moved from the fifth to the sixth divider period, before the release at 20 ns. The loop then met the reference at another phase, and it settled in 0.852 us instead of 0.334 us, with 6.53 ppm of drift in the hold window instead of -1.23 ppm (run build/lk1_slow). At typical and fast the unknown period stays where it was.
 
-In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.752 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.334 and 0.538 us with 1.16, -1.23 and 0.67 ppm of drift. The ten cycles count every period right and correct a start about 0.25 ns late by +172.1, +190.2 and +172.9 mV against +159.8, +191.4 and +168.2 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 38.1, 41.0 and 48.3 CPU minutes.
+In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.754 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.852 and 0.538 us with -0.24, 6.53 and -0.20 ppm of drift. The ten cycles started on the estimates 0.746, 0.762 and 0.735 ns, count every period right and correct a start about 0.25 ns late by +176.8, +197.6 and +173.8 mV against +161.4, +196.3 and +168.8 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 35.0, 37.1 and 42.6 CPU minutes and 23, 25 and 26 minutes wall.
 
 Open, with no fix yet:
 
-- **The model does not follow the settling run within 20%.** From the settling run's own start (clean-clone `.ci/run`, schematic with the stand-in), step_error_pct reads 116.8%, 29.9% and 112.3% on the settling run at typical, slow and fast, and 20.2%, 12.3% and 33.9% on the ten cycles (13.54% at typical when the ten cycles began 16.6 ns into the run, before the warm-up and the ten cycles became one run). At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
-- **The lock bench takes about 45 minutes of CPU a corner** (typical: settling run about 20, the whole deck's 64 ns about 18, oscillator fits, vtune loads, seeds and the model's measurements about 7), against about 20 for CI to end near 30 minutes. The oscillator fits, the vtune loads, the seeds and the model's measurements now run beside the warm-up and the settling run (at most three ngspice processes), which takes the wall time from about 50 to about 35 minutes. Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3, so the ten cycles still wait for the settling run.
+- **The model does not follow the settling run within 20%.** From the settling run's own start (clean-clone `.ci/run`, schematic with the stand-in), step_error_pct reads 116.8%, 99.0% and 112.3% on the settling run at typical, slow and fast, and 19.8%, 11.6% and 34.3% on the ten cycles (29.9% on the settling run at slow before the stand-in's strobe moved to its divider's falling edge, which changed the start at slow) (13.54% at typical when the ten cycles began 16.6 ns into the run, before the warm-up and the ten cycles became one run). At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
+- **The whole `.ci/run` takes about 50 minutes and about 323 CPU minutes** (clean-clone run), against about 30 and 200. The lock bench takes 35 to 43 CPU minutes a corner (settling run 15 to 17, the whole deck's 64 ns 13 to 18, oscillator fits, vtune loads, seeds and the model's measurements about 6), and signoff queues it after the oscillator, loop and pump runs and the pump's eight mismatch samples, so it starts about 12 minutes into the spec check. With the settling run beside the warm-up and the ten cycles on its estimate it takes 23 to 26 minutes wall instead of 36 to 46, and the spec check ends after 38 minutes. The faults take 9 minutes after it (the C1 fault reruns the loop bench at every corner, two at a time). Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3.
 
 ## Charge pump, PFD and filter
 
