@@ -85,7 +85,7 @@ The model runs both starts and the bench prints step_error_pct for each, the lar
 
 The project's sign-off is the `signoff` command installed on the machine (`signoff help`). The project configures it in `signoff/begsynth.toml` and includes the locked limits in `signoff/begsynth.limits.toml`, which it copies and never edits. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, each with its reason. `.ci/run` installs what CI uses, runs the tests, runs `signoff run signoff/begsynth.toml` whole and prints the pending list.
 
-Three planted faults come with the parts they test, each a patch in `tests/faults/` that signoff applies to a copy: the band search keeping the farther band of its bracket (fails logic_bench), the offset sinks' degeneration resistors at half length (fails lock_offset) and C1 drawn with three of its ten plates (fails phase_margin). In the clean-clone run the logic fault gave 26 failures, the offset fault a lock offset of 0.971 to 1.076 ns and the filter fault a phase margin of 33.5 to 41.5 degrees, both at every corner.
+Three planted faults come with the parts they test, each a patch in `tests/faults/` that signoff applies to a copy: the band search keeping the band of its bracket whose facing tap lies farther from the channel (fails logic_bench), the offset sinks' degeneration resistors at half length (fails lock_offset) and C1 drawn with three of its ten plates (fails phase_margin). In the clean-clone run the logic fault gave 30 failures, the offset fault a lock offset of 0.971 to 1.076 ns and the filter fault a phase margin of 33.5 to 41.5 degrees, both at every corner.
 
 ## Tools
 
