@@ -71,14 +71,29 @@ def _pair(ref, div_edges, half):
     return errors
 
 
-def _settings(ref_edges, div_edges, average):
-    if average < 1:
-        raise LockCheckError(f"average must be 1 cycle or more, not {average}")
+def _cycles(ref_edges, div_edges, span, start_ns):
+    """Reference period, divider edges and the reference edges whose window lies in the record after start."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
+
+    # Estimate the reference period
     if len(ref_edges) < 3:
         raise LockCheckError(f"{len(ref_edges)} reference edges, too few to judge")
-    return ref_edges, div_edges, float(np.median(np.diff(ref_edges)))
+    period = float(np.median(np.diff(ref_edges)))
+    half = period / 2
+
+    # Keep reference edges whose whole window lies in the record after start
+    inside = (ref_edges >= start_ns * 1e-9) & (ref_edges - half >= span[0]) & (ref_edges + half <= span[1])
+    return period, div_edges, ref_edges[inside]
+
+
+def _edges(path, threshold, ref_column, div_column, hysteresis):
+    """Reference and divider rising edges of a lock bench waveform, and its first and last time."""
+    wave = read_wrdata(path)
+    time = wave.time
+    ref_edges = rising_edges(time, wave.column(ref_column), threshold, hysteresis)
+    div_edges = rising_edges(time, wave.column(div_column), threshold, hysteresis)
+    return ref_edges, div_edges, (time[0], time[-1])
 
 
 def estimate_offset(ref_edges, div_edges, span, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0):
@@ -87,15 +102,14 @@ def estimate_offset(ref_edges, div_edges, span, average=AVERAGE, settle_tol_ps=S
     The estimate stands only when every moving mean that ends in the last average cycles lies within
     settle_tol_ps of the last one, with no slip in the cycles that those means span.
     """
-    ref_edges, div_edges, period = _settings(ref_edges, div_edges, average)
+    if average < 1:
+        raise LockCheckError(f"average must be 1 cycle or more, not {average}")
     if not settle_tol_ps > 0:
         raise LockCheckError("tolerances must be positive")
-    half = period / 2
-    inside = (ref_edges >= start_ns * 1e-9) & (ref_edges - half >= span[0]) & (ref_edges + half <= span[1])
-    ref = ref_edges[inside]
+    period, div_edges, ref = _cycles(ref_edges, div_edges, span, start_ns)
     if len(ref) < 2 * average - 1:
         raise LockCheckError(f"{len(ref)} reference cycles after {start_ns:g} ns, the estimate needs {2 * average - 1}")
-    means = _moving_mean(_pair(ref, div_edges, half)[1 - 2 * average:], average)[average - 1:]
+    means = _moving_mean(_pair(ref, div_edges, period / 2)[1 - 2 * average:], average)[average - 1:]
     if np.any(np.isnan(means)) or np.max(np.abs(means - means[-1])) > settle_tol_ps * 1e-12:
         return None
     return float(means[-1]) * 1e9
@@ -111,19 +125,9 @@ def judge_edges(ref_edges, div_edges, span, hold_cycles=HOLD_CYCLES, average=AVE
         raise LockCheckError(f"average must be 1 to {hold_cycles - 2} cycles, not {average}")
     if not (lock_tol_ps > 0 and settle_tol_ps > 0 and drift_ppm > 0):
         raise LockCheckError("tolerances must be positive")
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
     start = start_ns * 1e-9
-
-    # Estimate the reference period
-    if len(ref_edges) < 3:
-        raise LockCheckError(f"{len(ref_edges)} reference edges, too few to judge")
-    period = float(np.median(np.diff(ref_edges)))
+    period, div_edges, ref = _cycles(ref_edges, div_edges, span, start_ns)
     half = period / 2
-
-    # Keep reference edges whose whole window lies in the record after start
-    inside = (ref_edges >= start) & (ref_edges - half >= span[0]) & (ref_edges + half <= span[1])
-    ref = ref_edges[inside]
     if len(ref) < hold_cycles:
         raise LockCheckError(
             f"{len(ref)} reference cycles after {start_ns:g} ns, the hold window needs {hold_cycles}")
@@ -190,23 +194,17 @@ def judge_edges(ref_edges, div_edges, span, hold_cycles=HOLD_CYCLES, average=AVE
 def offset_from(path, threshold, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_clk",
                 div_column="div_clk", hysteresis=HYSTERESIS_V):
     """Read the part of a lock bench waveform written so far and estimate its lock offset in ns, or None."""
-    wave = read_wrdata(path)
-    time = wave.time
-    ref_edges = rising_edges(time, wave.column(ref_column), threshold, hysteresis)
-    div_edges = rising_edges(time, wave.column(div_column), threshold, hysteresis)
-    return estimate_offset(ref_edges, div_edges, (time[0], time[-1]), average, settle_tol_ps, start_ns)
+    ref_edges, div_edges, span = _edges(path, threshold, ref_column, div_column, hysteresis)
+    return estimate_offset(ref_edges, div_edges, span, average, settle_tol_ps, start_ns)
 
 
 def check_lock(path, threshold, hold_cycles=HOLD_CYCLES, average=AVERAGE, lock_tol_ps=LOCK_TOL_PS,
                settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_clk", div_column="div_clk",
                hysteresis=HYSTERESIS_V, drift_ppm=DRIFT_PPM):
     """Read a lock bench waveform and decide lock from its reference and divider clocks."""
-    wave = read_wrdata(path)
-    time = wave.time
-    ref_edges = rising_edges(time, wave.column(ref_column), threshold, hysteresis)
-    div_edges = rising_edges(time, wave.column(div_column), threshold, hysteresis)
-    return judge_edges(ref_edges, div_edges, (time[0], time[-1]), hold_cycles, average,
-                       lock_tol_ps, settle_tol_ps, start_ns, drift_ppm)
+    ref_edges, div_edges, span = _edges(path, threshold, ref_column, div_column, hysteresis)
+    return judge_edges(ref_edges, div_edges, span, hold_cycles, average, lock_tol_ps, settle_tol_ps, start_ns,
+                       drift_ppm)
 
 
 def main(argv=None):
