@@ -100,16 +100,12 @@ def measure(run, corner, pool, started):
         seed_job.result()
 
         # settle from the preset start beside the warm-up, and estimate its lock offset at the first pause it allows
-        ref_delay_s = 1e-9
-        pauses = [loopruns.quiet_time(near * 1e-9, ref_delay_s) * 1e9 for near in ESTIMATE_NS]
-        settling = run.settle_begin(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, pauses[0],
-                                    ref_delay_ns=ref_delay_s * 1e9)
-        estimate = None
-        for pause in pauses:
-            if pause != settling.pause_ns:
-                run.settle_on(settling, pause)
+        settling = run.settle_begin(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, ESTIMATE_NS[0])
+        for index, near in enumerate(ESTIMATE_NS):
+            if index:
+                run.settle_on(settling, near)
             estimate = offset_from(settling.head, corner.vdd / 2, start_ns=RELEASE_NS)
-            print(f"lock: settling run at {pause:.2f} ns, lock offset "
+            print(f"lock: settling run at {settling.pause_ns:.2f} ns, lock offset "
                   f"{'still moving' if estimate is None else f'{estimate:.4f} ns'}", flush=True)
             if estimate is not None:
                 break

@@ -300,6 +300,7 @@ class Settling:
     head: Path
     length_ns: float
     release_ns: float
+    ref_delay_ns: float
     pause_ns: float
 
 
@@ -578,13 +579,14 @@ echo "vtune.charge_step = $&before $&after"
 
     # settling run
 
-    def settle_begin(self, curve, code, vtune_load, nint, frac, length_ns, release_ns, cosim_delay_s, pause_ns,
+    def settle_begin(self, curve, code, vtune_load, nint, frac, length_ns, release_ns, cosim_delay_s, near_ns,
                      ref_delay_ns=1.0):
         """Settling run, behavioural oscillator and dividers and every other block on transistors, paused.
 
-        The run pauses at pause_ns with its clocks so far in settle_head.dat. settle_on() takes it to a
-        later pause and settle_end() to its end.
+        The run pauses at the first quiet time from near_ns on (quiet_time) with its clocks so far in
+        settle_head.dat. settle_on() takes it to a later pause and settle_end() to its end.
         """
+        pause_ns = quiet_time(near_ns * 1e-9, ref_delay_ns * 1e-9) * 1e9
         volts, hertz = check_curve(curve)
         vmid = self.corner.vcc / 2
         blocks = self.settle_seed(code, release_ns, ref_delay_ns)
@@ -607,10 +609,11 @@ shell touch settle.paused
 """
         circuit = ["settle.sp", "standin.sp"] + fit + nodeset_lines(blocks)
         paused = self.start_paused("settle", params, circuit, control)
-        return Settling(paused, self.folder / SETTLE_HEAD, length_ns, release_ns, pause_ns)
+        return Settling(paused, self.folder / SETTLE_HEAD, length_ns, release_ns, ref_delay_ns, pause_ns)
 
-    def settle_on(self, settling, pause_ns):
-        """Take a paused settling run on to a later pause."""
+    def settle_on(self, settling, near_ns):
+        """Take a paused settling run on to its first quiet time from near_ns on."""
+        pause_ns = quiet_time(near_ns * 1e-9, settling.ref_delay_ns * 1e-9) * 1e9
         self.advance(settling.paused, ["delete all", f"stop when time > {pause_ns}n", "resume",
                                        f"wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)"])
         settling.pause_ns = pause_ns
