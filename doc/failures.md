@@ -55,7 +55,7 @@ In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loo
 Open, with no fix yet:
 
 - **The model does not follow the settling run within 20%.** From the settling run's own start (clean-clone `.ci/run`, schematic with the stand-in), step_error_pct reads 116.8%, 99.0% and 112.3% on the settling run at typical, slow and fast, and 19.8%, 11.6% and 34.3% on the ten cycles (29.9% on the settling run at slow before the stand-in's strobe moved to its divider's falling edge, which changed the start at slow) (13.54% at typical when the ten cycles began 16.6 ns into the run, before the warm-up and the ten cycles became one run). At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
-- **The whole `.ci/run` takes 50 to 54 minutes and about 323 to 348 CPU minutes** (two clean-clone runs of the same figures), against about 30 and 200. The lock bench takes 35 to 43 CPU minutes a corner (settling run 15 to 17, the whole deck's 64 ns 13 to 18, oscillator fits, vtune loads, seeds and the model's measurements about 6), and signoff queues it after the oscillator, loop and pump runs and the pump's eight mismatch samples, so it starts about 12 minutes into the spec check. With the settling run beside the warm-up and the ten cycles on its estimate it takes 23 to 26 minutes wall instead of 36 to 46, and the spec check ends after 38 minutes. The faults take 9 minutes after it (the C1 fault reruns the loop bench at every corner, two at a time). Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3.
+- **The whole `.ci/run` takes 50 to 54 minutes and about 323 to 348 CPU minutes** (two clean-clone runs of the same figures), against about 30 and 200. The lock bench takes 35 to 51 CPU minutes a corner over the two runs (in the first: settling run 15 to 17, the whole deck's 64 ns 13 to 18, oscillator fits, vtune loads, seeds and the model's measurements about 6), and signoff queues it after the oscillator, loop and pump runs and the pump's eight mismatch samples, so it starts about 12 minutes into the spec check. With the settling run beside the warm-up and the ten cycles on its estimate it takes 23 to 31 minutes wall instead of 36 to 46, and the spec check ends after 38 to 42 minutes. The faults take 9 minutes after it (the C1 fault reruns the loop bench at every corner, two at a time). Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3.
 
 ## Charge pump, PFD and filter
 
