@@ -7,91 +7,91 @@
 * driven by the vbg follower, a low base impedance.
 * Self-heating is off in every HBT of the bias. Their thermal nodes go to NaN in the first Newton
 * steps of some decks and stop the transient at 125 C. No device here heats by more than 1.4 K.
-xqsmall smallc vbg sum vss npn13G2 Nx=1 selft=0 $ 10 uA, beta 760 in npn_ic
-xrsmallc drive smallc vss rppd w=1u l=116u $ 30 kohm (rppd): qsmall VCB 0.21 V at slow, VCE 1.37 V at fast
-xqlarge mirror vbg large vss npn13G2 Nx=1 m=8 selft=0 $ eight units for a VT ln 8 delta VBE
-xrdelta large sum vss rppd w=1u l=20u $ 5.2 kohm (rppd) sets 10 uA a side
-xrptat sum vss vss rppd w=1u l=57.5u $ 14.8 kohm, length trimmed for a flat vbg at 27 C
-xpmirror mirror mirror vcc vcc sg13_hv_pmos w=10u l=2u $ |VGS| 1.04 V at 10 uA (hvp_gmid): qlarge VCB 0.24 V at slow, VCE 1.37 V at fast
-xpdrive drive mirror vcc vcc sg13_hv_pmos w=10u l=2u $ matches xpmirror
-xcdrive drive vss cap_cmim w=20u l=20u $ 0.6 pF (unit) dominant pole, about 90 degrees of margin
+xqsmall smallc vbg sum vss npn13G2 Nx=1 selft=0 ; 10 uA, beta 760 in npn_ic
+xrsmallc drive smallc vss rppd w=1u l=116u ; 30 kohm (rppd): qsmall VCB 0.21 V at slow, VCE 1.37 V at fast
+xqlarge mirror vbg large vss npn13G2 Nx=1 m=8 selft=0 ; eight units for a VT ln 8 delta VBE
+xrdelta large sum vss rppd w=1u l=20u ; 5.2 kohm (rppd) sets 10 uA a side
+xrptat sum vss vss rppd w=1u l=57.5u ; 14.8 kohm, length trimmed for a flat vbg at 27 C
+xpmirror mirror mirror vcc vcc sg13_hv_pmos w=10u l=2u ; |VGS| 1.04 V at 10 uA (hvp_gmid): qlarge VCB 0.24 V at slow, VCE 1.37 V at fast
+xpdrive drive mirror vcc vcc sg13_hv_pmos w=10u l=2u ; matches xpmirror
+xcdrive drive vss cap_cmim w=20u l=20u ; 0.6 pF (unit) dominant pole, about 90 degrees of margin
 
 * force vbg across rppd
-xqout pdiode drive vbg vss npn13G2 Nx=1 selft=0 $ follower at 20 uA (npn_ic)
-xrload vbg vss vss rppd w=1u l=202u $ 51.9 kohm (rppd) for 20 uA, 10 uA in each copy unit
-xpdiode pdiode pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=2 $ |VGS| 0.9 V at 10 uA a unit, 0.48 uA/um in hvp_gmid
+xqout pdiode drive vbg vss npn13G2 Nx=1 selft=0 ; follower at 20 uA (npn_ic)
+xrload vbg vss vss rppd w=1u l=202u ; 51.9 kohm (rppd) for 20 uA, 10 uA in each copy unit
+xpdiode pdiode pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=2 ; |VGS| 0.9 V at 10 uA a unit, 0.48 uA/um in hvp_gmid
 
 * copy the reference current
-xpfeed follow pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 $ 100 uA into the replica tail
-xpsink sinktop pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=5 $ 50 uA for iref
+xpfeed follow pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 ; 100 uA into the replica tail
+xpsink sinktop pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=5 ; 50 uA for iref
 
 * kick the core at start-up
 * Pull drive up while vbg is low, because the core also balances with no current.
-xnsense kick vbg vss vss sg13_hv_nmos w=1u l=1u $ trips near 0.75 V against the 1.2 uA pull-up (hvn_gmid)
-xpweak1 kick vss vcc vcc sg13_hv_pmos w=0.5u l=20u $ 1.2 uA pull-up, long channel
-xnkickoff kick off vss vss sg13_hv_nmos w=1u l=0.45u $ minimum switch
-xpkickinv kickn kick vcc vcc sg13_hv_pmos w=1u l=0.45u $ minimum inverter
-xnkickinv kickn kick vss vss sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
-xpkick drive kickn vcc vcc sg13_hv_pmos w=1u l=0.45u $ minimum size, pulls drive to vcc for under 300 ns
+xnsense kick vbg vss vss sg13_hv_nmos w=1u l=1u ; trips near 0.75 V against the 1.2 uA pull-up (hvn_gmid)
+xpweak1 kick vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
+xnkickoff kick off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
+xpkickinv kickn kick vcc vcc sg13_hv_pmos w=1u l=0.45u ; minimum inverter
+xnkickinv kickn kick vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
+xpkick drive kickn vcc vcc sg13_hv_pmos w=1u l=0.45u ; minimum size, pulls drive to vcc for under 300 ns
 
 * shift en to vcc levels
-xnenable off en vss vss sg13_hv_nmos w=1u l=0.45u $ 1.2 V gate overrides the 1.2 uA pull-up
-xpweak2 off vss vcc vcc sg13_hv_pmos w=0.5u l=20u $ 1.2 uA pull-up, long channel
+xnenable off en vss vss sg13_hv_nmos w=1u l=0.45u ; 1.2 V gate overrides the 1.2 uA pull-up
+xpweak2 off vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
 
 * clamp everything off
-xnoffdrive drive off vss vss sg13_hv_nmos w=1u l=0.45u $ minimum switch
-xnofffollow follow off vss vss sg13_hv_nmos w=1u l=0.45u $ minimum switch
-xnoffvbn vbn off vss vss sg13_hv_nmos w=1u l=0.45u $ minimum switch
+xnoffdrive drive off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
+xnofffollow follow off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
+xnoffvbn vbn off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
 
 * replicate a unit tail for vbn
-xrshift follow replica vss rppd w=1u l=19u $ 4.9 kohm drops 0.5 V to set the replica VCE near the tails' 1 V
-xqreplica replica vbn replicae vss npn13G2 Nx=1 selft=0 $ unit tail replica, vbn 0.951 V in unit
-xrreplica replicae vss vss rppd w=1u l=6u $ unit degeneration, 1.61 kohm in rppd
-xrfollower vcc followc vss rppd w=1u l=19u $ 4.9 kohm holds the follower VCE near 1 V, under BVceo
-xqfollower followc follow vbn vss npn13G2 Nx=1 selft=0 $ about 120 uA with the chip's base current (npn_ic)
-xqpull vbn vbn pulle vss npn13G2 Nx=1 selft=0 $ unit tail as the follower's 100 uA load
-xrpull pulle vss vss rppd w=1u l=6u $ unit degeneration
-xccomp follow vss cap_cmim w=36u l=36u $ 2 pF (unit) dominant pole, 90 degrees of margin
-xcvbn vbn vss cap_cmim w=52u l=52u $ 4.1 pF (unit) takes the tails' kickback above 200 MHz
+xrshift follow replica vss rppd w=1u l=19u ; 4.9 kohm drops 0.5 V to set the replica VCE near the tails' 1 V
+xqreplica replica vbn replicae vss npn13G2 Nx=1 selft=0 ; unit tail replica, vbn 0.951 V in unit
+xrreplica replicae vss vss rppd w=1u l=6u ; unit degeneration, 1.61 kohm in rppd
+xrfollower vcc followc vss rppd w=1u l=19u ; 4.9 kohm holds the follower VCE near 1 V, under BVceo
+xqfollower followc follow vbn vss npn13G2 Nx=1 selft=0 ; about 120 uA with the chip's base current (npn_ic)
+xqpull vbn vbn pulle vss npn13G2 Nx=1 selft=0 ; unit tail as the follower's 100 uA load
+xrpull pulle vss vss rppd w=1u l=6u ; unit degeneration
+xccomp follow vss cap_cmim w=36u l=36u ; 2 pF (unit) dominant pole, 90 degrees of margin
+xcvbn vbn vss cap_cmim w=52u l=52u ; 4.1 pF (unit) takes the tails' kickback above 200 MHz
 
 * sink iref
-xncasin sinktop tap9 sinkmidin vss sg13_hv_nmos w=20u l=1u $ cascode, 4.3 uA/um at 0.9 V in hvn_gmid
-xnbotin sinkmidin sinktop vss vss sg13_hv_nmos w=22u l=2u $ VGS 0.9 V at 50 uA, 2.2 uA/um in hvn_gmid
-xncasout iref tap9 sinkmidout vss sg13_hv_nmos w=20u l=1u $ matches xncasin
-xnbotout sinkmidout sinktop vss vss sg13_hv_nmos w=22u l=2u $ matches xnbotin
+xncasin sinktop tap9 sinkmidin vss sg13_hv_nmos w=20u l=1u ; cascode, 4.3 uA/um at 0.9 V in hvn_gmid
+xnbotin sinkmidin sinktop vss vss sg13_hv_nmos w=22u l=2u ; VGS 0.9 V at 50 uA, 2.2 uA/um in hvn_gmid
+xncasout iref tap9 sinkmidout vss sg13_hv_nmos w=20u l=1u ; matches xncasin
+xnbotout sinkmidout sinktop vss vss sg13_hv_nmos w=22u l=2u ; matches xnbotin
 
 * divide vcc into sixteenths
-xr1 vcc tap15 vss rppd w=1u l=7.5u $ 2.0 kohm a segment (rppd), 32 kohm and 78 uA in all
-xr2 tap15 tap14 vss rppd w=1u l=7.5u $ segment
-xr3 tap14 tap13 vss rppd w=1u l=7.5u $ segment
-xr4 tap13 tap12 vss rppd w=1u l=7.5u $ segment
-xr5 tap12 tap11 vss rppd w=1u l=7.5u $ segment
-xr6 tap11 vhi vss rppd w=1u l=7.5u $ segment
-xr7 vhi tap9 vss rppd w=1u l=7.5u $ segment
-xr8 tap9 vmid vss rppd w=1u l=7.5u $ segment
-xr9 vmid tap7 vss rppd w=1u l=7.5u $ segment
-xr10 tap7 vlo vss rppd w=1u l=7.5u $ segment
-xr11 vlo tap5 vss rppd w=1u l=7.5u $ segment
-xr12 tap5 tap4 vss rppd w=1u l=7.5u $ segment
-xr13 tap4 tap3 vss rppd w=1u l=7.5u $ segment
-xr14 tap3 tap2 vss rppd w=1u l=7.5u $ segment
-xr15 tap2 tap1 vss rppd w=1u l=7.5u $ segment
-xr16 tap1 vss vss rppd w=1u l=7.5u $ segment
+xr1 vcc tap15 vss rppd w=1u l=7.5u ; 2.0 kohm a segment (rppd), 32 kohm and 78 uA in all
+xr2 tap15 tap14 vss rppd w=1u l=7.5u ; segment
+xr3 tap14 tap13 vss rppd w=1u l=7.5u ; segment
+xr4 tap13 tap12 vss rppd w=1u l=7.5u ; segment
+xr5 tap12 tap11 vss rppd w=1u l=7.5u ; segment
+xr6 tap11 vhi vss rppd w=1u l=7.5u ; segment
+xr7 vhi tap9 vss rppd w=1u l=7.5u ; segment
+xr8 tap9 vmid vss rppd w=1u l=7.5u ; segment
+xr9 vmid tap7 vss rppd w=1u l=7.5u ; segment
+xr10 tap7 vlo vss rppd w=1u l=7.5u ; segment
+xr11 vlo tap5 vss rppd w=1u l=7.5u ; segment
+xr12 tap5 tap4 vss rppd w=1u l=7.5u ; segment
+xr13 tap4 tap3 vss rppd w=1u l=7.5u ; segment
+xr14 tap3 tap2 vss rppd w=1u l=7.5u ; segment
+xr15 tap2 tap1 vss rppd w=1u l=7.5u ; segment
+xr16 tap1 vss vss rppd w=1u l=7.5u ; segment
 
 * isolate the varactor taps
-xrvar0 tap7 vvar0 vss rppd w=1u l=7.5u $ 2 kohm isolates the oscillator from the pump taps
-xrvar1 vhi vvar1 vss rppd w=1u l=7.5u $ as xrvar0
-xrvar2 tap13 vvar2 vss rppd w=1u l=7.5u $ as xrvar0
-xrvar3 tap15 vvar3 vss rppd w=1u l=7.5u $ as xrvar0
+xrvar0 tap7 vvar0 vss rppd w=1u l=7.5u ; 2 kohm isolates the oscillator from the pump taps
+xrvar1 vhi vvar1 vss rppd w=1u l=7.5u ; as xrvar0
+xrvar2 tap13 vvar2 vss rppd w=1u l=7.5u ; as xrvar0
+xrvar3 tap15 vvar3 vss rppd w=1u l=7.5u ; as xrvar0
 
 * bypass the taps
-xclo vlo vss cap_cmim w=36u l=36u $ 2 pF (unit), 15 ns with the 7.5 kohm tap
-xcmid vmid vss cap_cmim w=36u l=36u $ as xclo
-xchi vhi vss cap_cmim w=36u l=36u $ as xclo
-xcvar0 vvar0 vss cap_cmim w=36u l=36u $ as xclo
-xcvar1 vvar1 vss cap_cmim w=36u l=36u $ as xclo
-xcvar2 vvar2 vss cap_cmim w=36u l=36u $ as xclo
-xcvar3 vvar3 vss cap_cmim w=36u l=36u $ as xclo
+xclo vlo vss cap_cmim w=36u l=36u ; 2 pF (unit), 15 ns with the 7.5 kohm tap
+xcmid vmid vss cap_cmim w=36u l=36u ; as xclo
+xchi vhi vss cap_cmim w=36u l=36u ; as xclo
+xcvar0 vvar0 vss cap_cmim w=36u l=36u ; as xclo
+xcvar1 vvar1 vss cap_cmim w=36u l=36u ; as xclo
+xcvar2 vvar2 vss cap_cmim w=36u l=36u ; as xclo
+xcvar3 vvar3 vss cap_cmim w=36u l=36u ; as xclo
 
 * wire loads
 cwsmallc smallc vss 2f
@@ -127,31 +127,31 @@ cwtap15 tap15 vss 2f
 * replicate a unit tail for the RF group
 * A second replica loop, always on, so switching the RF tails draws nothing from vbn or pdiode. The
 * reference receiver runs on vbn through the whole wake sequence.
-xprf_feed follow_rf pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 $ 100 uA, as xpfeed
-xrrf_shift follow_rf replica_rf vss rppd w=1u l=19u $ as xrshift
-xqrf_replica replica_rf loop_rf replicae_rf vss npn13G2 Nx=1 selft=0 $ as xqreplica
-xrrf_replica replicae_rf vss vss rppd w=1u l=6u $ unit degeneration
-xrrf_loop vcc loopc_rf vss rppd w=1u l=19u $ as xrfollower
-xqrf_loop loopc_rf follow_rf loop_rf vss npn13G2 Nx=1 selft=0 $ as xqfollower
-xqrf_loopload loop_rf loop_rf loope_rf vss npn13G2 Nx=1 selft=0 $ 130 uA, the output follower's load below
-xrrf_loopload loope_rf vss vss rppd w=1u l=4.3u $ 1.17 kohm (rppd) for 130 uA
-xcrf_comp follow_rf vss cap_cmim w=36u l=36u $ 2 pF (unit) dominant pole, as xccomp
-xcrf_loop loop_rf vss cap_cmim w=18u l=18u $ 0.5 pF
+xprf_feed follow_rf pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 ; 100 uA, as xpfeed
+xrrf_shift follow_rf replica_rf vss rppd w=1u l=19u ; as xrshift
+xqrf_replica replica_rf loop_rf replicae_rf vss npn13G2 Nx=1 selft=0 ; as xqreplica
+xrrf_replica replicae_rf vss vss rppd w=1u l=6u ; unit degeneration
+xrrf_loop vcc loopc_rf vss rppd w=1u l=19u ; as xrfollower
+xqrf_loop loopc_rf follow_rf loop_rf vss npn13G2 Nx=1 selft=0 ; as xqfollower
+xqrf_loopload loop_rf loop_rf loope_rf vss npn13G2 Nx=1 selft=0 ; 130 uA, the output follower's load below
+xrrf_loopload loope_rf vss vss rppd w=1u l=4.3u ; 1.17 kohm (rppd) for 130 uA
+xcrf_comp follow_rf vss cap_cmim w=36u l=36u ; 2 pF (unit) dominant pole, as xccomp
+xcrf_loop loop_rf vss cap_cmim w=18u l=18u ; 0.5 pF
 
 * gate the RF tail bias with rf_en
 * The output follower copies the loop follower, and its 100 uA pull and the RF group's base current
 * of about 30 uA match the loop's 130 uA load.
-xnrf_on off_rf rf_en rf_mid vss sg13_hv_nmos w=1u l=0.45u $ 1.2 V gate overrides the 1.2 uA pull-up
-xnrf_en rf_mid en vss vss sg13_hv_nmos w=1u l=0.45u $ and en, so vbn_rf is off with the bias
-xprf_weak off_rf vss vcc vcc sg13_hv_pmos w=0.5u l=20u $ 1.2 uA pull-up, long channel
-xprf_switch follow_rf off_rf gate_rf vcc sg13_hv_pmos w=2u l=0.45u $ VSG near 1.8 V on, 0.2 uA of base current
-xnrf_gate gate_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u $ holds the follower off in standby
-xrrf_out vcc outc_rf vss rppd w=1u l=19u $ as xrfollower
-xqrf_out outc_rf gate_rf vbn_rf vss npn13G2 Nx=1 selft=0 $ as xqrf_loop
-xqrf_pull vbn_rf vbn_rf pulle_rf vss npn13G2 Nx=1 selft=0 $ unit tail as the follower's 100 uA load
-xrrf_pull pulle_rf vss vss rppd w=1u l=6u $ unit degeneration
-xcrf_vbn vbn_rf vss cap_cmim w=31u l=31u $ 1.5 pF with about 1.3 pF of tail bases
-xnrf_vbn vbn_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u $ clamps the RF tails off in standby
+xnrf_on off_rf rf_en rf_mid vss sg13_hv_nmos w=1u l=0.45u ; 1.2 V gate overrides the 1.2 uA pull-up
+xnrf_en rf_mid en vss vss sg13_hv_nmos w=1u l=0.45u ; and en, so vbn_rf is off with the bias
+xprf_weak off_rf vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
+xprf_switch follow_rf off_rf gate_rf vcc sg13_hv_pmos w=2u l=0.45u ; VSG near 1.8 V on, 0.2 uA of base current
+xnrf_gate gate_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u ; holds the follower off in standby
+xrrf_out vcc outc_rf vss rppd w=1u l=19u ; as xrfollower
+xqrf_out outc_rf gate_rf vbn_rf vss npn13G2 Nx=1 selft=0 ; as xqrf_loop
+xqrf_pull vbn_rf vbn_rf pulle_rf vss npn13G2 Nx=1 selft=0 ; unit tail as the follower's 100 uA load
+xrrf_pull pulle_rf vss vss rppd w=1u l=6u ; unit degeneration
+xcrf_vbn vbn_rf vss cap_cmim w=31u l=31u ; 1.5 pF with about 1.3 pF of tail bases
+xnrf_vbn vbn_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u ; clamps the RF tails off in standby
 cwfollow_rf follow_rf vss 5f
 cwreplica_rf replica_rf vss 2f
 cwreplicae_rf replicae_rf vss 2f

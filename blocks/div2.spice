@@ -9,59 +9,59 @@
 * The ratio is about 0.43, so the clock pairs steer fully from 0.1 V peak a side on the tank up, and the
 * tank node sees about 23 fF. Above 0.5 V a side the clock bases forward-bias the clock collectors by
 * 0.3 V at 125 C, which only slows the edges.
-xcin_p in_p clock_p cap_cmim w=5u l=5u $ 38 fF at 1.516 fF/um2 (unit.csv)
-xcin_n in_n clock_n cap_cmim w=5u l=5u $ as xcin_p
-xcsh_p clock_p vss cap_cmim w=4.6u l=4.6u $ 32 fF, with about 12 fF of clock bases sets the 0.43 ratio
-xcsh_n clock_n vss cap_cmim w=4.6u l=4.6u $ as xcsh_p
-xrck_p clock_bias clock_p vss rppd w=0.5u l=10u $ 5.2 kohm (rppd.csv), high-pass near 0.4 GHz
-xrck_n clock_bias clock_n vss rppd w=0.5u l=10u $ as xrck_p
+xcin_p in_p clock_p cap_cmim w=5u l=5u ; 38 fF at 1.516 fF/um2 (unit.csv)
+xcin_n in_n clock_n cap_cmim w=5u l=5u ; as xcin_p
+xcsh_p clock_p vss cap_cmim w=4.6u l=4.6u ; 32 fF, with about 12 fF of clock bases sets the 0.43 ratio
+xcsh_n clock_n vss cap_cmim w=4.6u l=4.6u ; as xcsh_p
+xrck_p clock_bias clock_p vss rppd w=0.5u l=10u ; 5.2 kohm (rppd.csv), high-pass near 0.4 GHz
+xrck_n clock_bias clock_n vss rppd w=0.5u l=10u ; as xrck_p
 
 * clock bias
 * The bases sit one VBE and 0.11 V under vcc, about 1.6 V, so the tails keep 0.6 V VCE at the clock
 * crossing and the clock collectors stay within 0.25 V of forward bias at 0.3 V a side.
-xrbias vcc bias_top vss rppd w=1u l=4u $ 1.1 kohm (rppd.csv), 0.11 V at 100 uA
-xqdiode bias_top bias_top clock_bias vss npn13G2 Nx=1 selft=0 $ VBE 0.79 V at 100 uA (npn_ic.csv), tracks the latch VBE
-xqbias clock_bias vbn bias_emitter vss npn13G2 Nx=1 selft=0 $ unit tail, 100 uA at vbn 0.951 V (unit.csv)
-xrbias_tail bias_emitter tail_return vss rppd w=1u l=6u $ unit degeneration, 1.61 kohm (rppd.csv)
-xcbias clock_bias vss cap_cmim w=10u l=10u $ 152 fF (unit.csv), holds the bias against clock feedthrough
+xrbias vcc bias_top vss rppd w=1u l=4u ; 1.1 kohm (rppd.csv), 0.11 V at 100 uA
+xqdiode bias_top bias_top clock_bias vss npn13G2 Nx=1 selft=0 ; VBE 0.79 V at 100 uA (npn_ic.csv), tracks the latch VBE
+xqbias clock_bias vbn bias_emitter vss npn13G2 Nx=1 selft=0 ; unit tail, 100 uA at vbn 0.951 V (unit.csv)
+xrbias_tail bias_emitter tail_return vss rppd w=1u l=6u ; unit degeneration, 1.61 kohm (rppd.csv)
+xcbias clock_bias vss cap_cmim w=10u l=10u ; 152 fF (unit.csv), holds the bias against clock feedthrough
 
 * master latch
-xrm_p vcc master_p vss rppd w=2u l=2u $ 293 ohm (rppd.csv w 2u rows), 0.35 V swing at 1.2 mA
-xrm_n vcc master_n vss rppd w=2u l=2u $ as xrm_p
-xqm_dp master_n out_n master_track vss npn13G2 Nx=1 selft=0 $ 1.2 mA at Nx 1, fT 316 GHz (npn_ic.csv)
-xqm_dn master_p out_p master_track vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqm_hp master_n master_p master_hold vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqm_hn master_p master_n master_hold vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqm_ct master_track clock_p master_tail vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqm_ch master_hold clock_n master_tail vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqm_tail master_tail vbn master_emitter vss npn13G2 Nx=1 m=12 selft=0 $ 12 unit tails, 1.2 mA, stage delay 6.9 ps (cml_delay.csv)
-xrm_tail master_emitter tail_return vss rppd w=1u l=6u m=12 $ unit degeneration for each tail
+xrm_p vcc master_p vss rppd w=2u l=2u ; 293 ohm (rppd.csv w 2u rows), 0.35 V swing at 1.2 mA
+xrm_n vcc master_n vss rppd w=2u l=2u ; as xrm_p
+xqm_dp master_n out_n master_track vss npn13G2 Nx=1 selft=0 ; 1.2 mA at Nx 1, fT 316 GHz (npn_ic.csv)
+xqm_dn master_p out_p master_track vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqm_hp master_n master_p master_hold vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqm_hn master_p master_n master_hold vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqm_ct master_track clock_p master_tail vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqm_ch master_hold clock_n master_tail vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqm_tail master_tail vbn master_emitter vss npn13G2 Nx=1 m=12 selft=0 ; 12 unit tails, 1.2 mA, stage delay 6.9 ps (cml_delay.csv)
+xrm_tail master_emitter tail_return vss rppd w=1u l=6u m=12 ; unit degeneration for each tail
 
 * slave latch
-xrs_p vcc out_p vss rppd w=2u l=2u $ as xrm_p
-xrs_n vcc out_n vss rppd w=2u l=2u $ as xrm_p
-xqs_dp out_n master_p slave_track vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqs_dn out_p master_n slave_track vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqs_hp out_n out_p slave_hold vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqs_hn out_p out_n slave_hold vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqs_ct slave_track clock_n slave_tail vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqs_ch slave_hold clock_p slave_tail vss npn13G2 Nx=1 selft=0 $ as xqm_dp
-xqs_tail slave_tail vbn slave_emitter vss npn13G2 Nx=1 m=12 selft=0 $ as xqm_tail
-xrs_tail slave_emitter tail_return vss rppd w=1u l=6u m=12 $ as xrm_tail
+xrs_p vcc out_p vss rppd w=2u l=2u ; as xrm_p
+xrs_n vcc out_n vss rppd w=2u l=2u ; as xrm_p
+xqs_dp out_n master_p slave_track vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqs_dn out_p master_n slave_track vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqs_hp out_n out_p slave_hold vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqs_hn out_p out_n slave_hold vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqs_ct slave_track clock_n slave_tail vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqs_ch slave_hold clock_p slave_tail vss npn13G2 Nx=1 selft=0 ; as xqm_dp
+xqs_tail slave_tail vbn slave_emitter vss npn13G2 Nx=1 m=12 selft=0 ; as xqm_tail
+xrs_tail slave_emitter tail_return vss rppd w=1u l=6u m=12 ; as xrm_tail
 
 * enable
-xmen tail_return rf_en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 $ about 2 ohm at VGS 1.14 V, 5 mV under 160 mV of degeneration
+xmen tail_return rf_en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 ; about 2 ohm at VGS 1.14 V, 5 mV under 160 mV of degeneration
 
 * park on div_rst
 * 16 unit tails pull master_p down harder than the 12 of the latch can hold it, so the master reads
 * 0 in either clock phase and the slave parks out_p low while the tank runs. The RC on the switch gate
 * delays the release by about 0.2 ns, so the first cell is free before the first output edge.
-xqr_c master_p clock_bias reset_cascode vss npn13G2 Nx=1 selft=0 $ cascode, 3 fF on master_p instead of 50
-xqr_d master_n clock_bias clock_bias vss npn13G2 Nx=1 selft=0 $ matches the cascode's load on master_n
-xqr_i reset_cascode vbn reset_emitter vss npn13G2 Nx=1 m=16 selft=0 $ 1.6 mA, a third over the latch tail
-xrr_i reset_emitter reset_return vss rppd w=1u l=6u m=16 $ unit degeneration each
-xrr_g div_rst reset_gate vss rppd w=1u l=9u $ 2.4 kohm (rppd.csv) with 70 fF of switch gate
-xmr reset_return reset_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=4 $ about 15 ohm, under 25 mV at 1.6 mA
+xqr_c master_p clock_bias reset_cascode vss npn13G2 Nx=1 selft=0 ; cascode, 3 fF on master_p instead of 50
+xqr_d master_n clock_bias clock_bias vss npn13G2 Nx=1 selft=0 ; matches the cascode's load on master_n
+xqr_i reset_cascode vbn reset_emitter vss npn13G2 Nx=1 m=16 selft=0 ; 1.6 mA, a third over the latch tail
+xrr_i reset_emitter reset_return vss rppd w=1u l=6u m=16 ; unit degeneration each
+xrr_g div_rst reset_gate vss rppd w=1u l=9u ; 2.4 kohm (rppd.csv) with 70 fF of switch gate
+xmr reset_return reset_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 15 ohm, under 25 mV at 1.6 mA
 
 * wire loads
 cw1 clock_p vss 3f
