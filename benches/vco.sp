@@ -70,6 +70,14 @@ xr_slave_tail slave_emitter 0 0 rppd w=1u l=6u m=3
 c_half_p half_p 0 3f
 c_half_n half_n 0 3f
 
+* breakdown probe
+* A core device on its own base feed, with the emitter grounded as the tail is for a differential change.
+* Self-heating is off, so the collector current's rise over its value at 1.0 V is avalanche alone.
+vprobe probe_collector 0 1.0
+vprobe_level probe_level 0 0
+xr_probe probe_level probe_base 0 rppd w=0.5u l=4u
+xq_probe probe_collector probe_base 0 0 npn13G2 Nx=3 selft=0
+
 * output buffer into 100 ohm and 0.2 pF a side
 xbuf osc_p osc_n rf_en vbn_rf out_p out_n vcc_buf 0 outbuf
 xr_out out_p out_n 0 rppd w=5u l=1.7u
@@ -104,7 +112,10 @@ let f_gain3 = vector(5)*0 - 1
 let f_gain4 = vector(2)*0 - 1
 let out_lo = vector(8)*0 - 1
 let out_hi = vector(8)*0 - 1
-let load = vector(3)*0 - 1
+let tank_lo = vector(8)*0 - 1
+let tank_hi = vector(8)*0 - 1
+let load = vector(5)*0 - 1
+let breakdown = -1
 let swing = -1
 let icore = -1
 let ibuf = -1
@@ -113,6 +124,7 @@ let stress = -1
 let standby = -1
 let reverse = -10
 let collector = -10
+let forward = -10
 let failures = 0
 
 * thin-oxide terminal pairs
@@ -157,13 +169,13 @@ foreach point 0 1 2
 end
 end
 
-* vtune load in band 3 at vmid and vmid +-0.4 V, small signal at 1 MHz
+* vtune load in band 3 over vmid +-0.4 V in 0.2 V steps, small signal at 1 MHz
 * The load with the swing is within about 10% of it, but a transient reads it only once the varactor
-* gates have settled, about 12 ns after the tank starts.
-foreach slot 0 1 2
+* gates have settled, about 12 ns after the tank starts. The band code moves only the bank, which hangs
+* on the tank and not on vtune, so one band stands for the others.
+foreach slot 0 1 2 3 4
   setplot $results
-  let index = 2*$slot
-  let tune = tune_steps[index]
+  let tune = tune_steps[$slot]
   set tune = "$&tune"
   reset
   alter vband0 dc = $&logic_high
@@ -318,14 +330,28 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
         let {$results}.collector = across
       end
     end
+    foreach pair v(xvco.base_p)-v(osc_p) v(xvco.base_n)-v(osc_n)
+      let across = -10
+      let across = vecmax($pair)
+      if across < -5
+        echo Error: $pair cannot be read in run $run
+        let {$results}.failures = {$results}.failures + 1
+      end
+      let held = {$results}.forward
+      if across > held
+        let {$results}.forward = across
+      end
+    end
 
     if $run < 16
       if $high_end > 0.5
         let {$results}.f_hi[$code] = freq
         let {$results}.out_hi[$code] = out_swing
+        let {$results}.tank_hi[$code] = amp_late/4
       else
         let {$results}.f_lo[$code] = freq
         let {$results}.out_lo[$code] = out_swing
+        let {$results}.tank_lo[$code] = amp_late/4
       end
     else
       if $code < 3.5
@@ -343,9 +369,43 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
   destroy $curplot
 end
 
+* breakdown of a core device with its base feed
+* Set the base level for 2 mA at 1.0 V, about half of band 0's tail at typical, then sweep the collector
+* up to where avalanche adds a tenth to that current.
+setplot $results
+reset
+alter vprobe dc = 1.0
+dc vprobe_level 0.7 1.0 1m
+let current = -i(vprobe)
+let level = -1
+meas dc level find v(probe_level) when current=2m
+if level < 0
+  echo Error: the breakdown probe found no base level for 2 mA
+  let {$results}.failures = {$results}.failures + 1
+else
+  set level = "$&level"
+  destroy $curplot
+  reset
+  alter vprobe_level dc = $level
+  dc vprobe 0.8 2.4 10m
+  let current = -i(vprobe)
+  let start = -1
+  meas dc start find current at=1.0
+  let rise = current/abs(start)
+  let avalanche = -1
+  meas dc avalanche find v(probe_collector) when rise=1.1 cross=1
+  if start < 0 or avalanche < 0
+    echo Error: the breakdown probe's collector current did not reach its criterion
+    let {$results}.failures = {$results}.failures + 1
+  else
+    let {$results}.breakdown = avalanche
+  end
+end
+destroy $curplot
+
 * figures
 setplot $results
-if failures > 0 or vecmin(f_lo) < 0 or vecmin(f_hi) < 0 or vecmin(f_gain3) < 0 or vecmin(f_gain4) < 0 or vecmin(out_lo) < 0 or vecmin(out_hi) < 0 or vecmin(load) < 0 or swing < 0 or leak < 0 or stress < 0 or standby < 0 or reverse < -5 or collector < -5
+if failures > 0 or vecmin(f_lo) < 0 or vecmin(f_hi) < 0 or vecmin(f_gain3) < 0 or vecmin(f_gain4) < 0 or vecmin(out_lo) < 0 or vecmin(out_hi) < 0 or vecmin(tank_lo) < 0 or vecmin(tank_hi) < 0 or vecmin(load) < 0 or breakdown < 0 or swing < 0 or leak < 0 or stress < 0 or standby < 0 or reverse < -5 or collector < -5 or forward < -5
   echo Error: $&failures checks failed or a figure is missing, and no figure is printed
 else
   let value = f_lo[0]
@@ -369,17 +429,28 @@ else
   echo "kvco_spread_pct = $&value"
   let value = (f_gain4[1] - f_gain4[0])/0.8*1e3
   echo "kvco_mhz_per_v = $&value"
+  * swing_v is the differential peak in band 3 at vmid, twice the swing a side
   echo "swing_v = $&swing"
   echo "icore_ma = $&icore"
   echo "ibuf_ma = $&ibuf"
   echo "oxide_stress_v = $&stress"
   echo "standby_stress_v = $&standby"
   echo "vbe_reverse_v = $&reverse"
+  echo "vbc_forward_v = $&forward"
   echo "vce_core_v = $&collector"
+  echo "bv_core_v = $&breakdown"
+  let value = breakdown - collector
+  echo "vce_margin_v = $&value"
   echo "vtune_leak_na = $&leak"
-  foreach slot 0 1 2
+  foreach slot 0 1 2 3 4
     let value = load[$slot]
     echo "vtune_pf = $&value"
+  end
+  foreach band 0 1 2 3 4 5 6 7
+    let value = tank_lo[$band]
+    echo "tank_swing_v = $&value"
+    let value = tank_hi[$band]
+    echo "tank_swing_v = $&value"
   end
   foreach band 0 1 2 3 4 5 6 7
     let value = out_lo[$band]

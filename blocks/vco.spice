@@ -10,23 +10,25 @@
 *   core and tank wiring (30 fF wiring)   41 fF
 *   the coil's own capacitance            30 fF
 *   div2 input (30 fF allowed)            25 fF
-*   outbuf input (50 fF allowed)          38 fF
+*   outbuf input (50 fF allowed)          32 fF
 * The bank and varactor scale with the coil, the core, loads and wiring do not, so these leave the pad about
 * half of each side. The tail current follows the band code, because band 0 carries the bank's switch loss.
 
 * cross-coupled core
-* The bases are biased 0.83 V under vcc and driven through xc_cross, so at 0.5 V a side the base-collector
-* junction stays under 0.1 V of forward bias at 27 C (0.45 V at fast, with 0.72 V a side). VCE peaks near
-* 1.9 V at fast, above BVceo, which the 2 kohm base feed allows.
+* The bases are biased 0.80 V under vcc at typical (0.77 to 0.84 V over the corners) and driven through xc_cross,
+* so the base-collector junction reaches 0.11 V of forward bias at typical and 0.54 V at fast, with up to 0.53
+* and 0.76 V a side. VCE is 1.62 to 1.67 V with no swing and peaks at 1.79 (slow) to 1.92 V (fast), past the
+* 1.74 to 1.82 V at which avalanche adds a tenth to a core device's current on its own base feed, so the core
+* stands outside its breakdown (doc/failures.md).
 xq_p osc_p base_p tail vss npn13G2 Nx=3 ; 1.4 mA per Nx at the 4.1 mA of band 0 at 27 C, under the fT peak near 2.4 mA per Nx (npn_ic.csv)
 xq_n osc_n base_n tail vss npn13G2 Nx=3 ; as xq_p
 xc_cross_p osc_n base_p cap_cmim w=6.5u l=6.5u ; 64 fF (unit.csv), passes 0.72 of the swing to the base
 xc_cross_n osc_p base_n cap_cmim w=6.5u l=6.5u ; as xc_cross_p
-xr_base_p core_bias base_p vss rppd w=0.5u l=4u ; 2.1 kohm (rppd.csv), low enough for the base above BVceo, 5% of the tank loss
+xr_base_p core_bias base_p vss rppd w=0.5u l=4u ; 2.1 kohm (rppd.csv), 5% of the tank loss, sets the core's breakdown at 1.74 to 1.82 V
 xr_base_n core_bias base_n vss rppd w=0.5u l=4u ; as xr_base_p
 
 * base bias
-xr_core_bias vcc core_bias vss rppd w=1u l=32u ; 8.3 kohm (rppd.csv) drops 0.83 V at the unit tail's 100 uA, tracking vbg
+xr_core_bias vcc core_bias vss rppd w=1u l=32u ; 8.3 kohm (rppd.csv) drops 0.80 V at typical (0.77 to 0.84 V) at the unit tail's current, tracking vbg
 xq_core_bias core_bias vbn core_bias_emitter vss npn13G2 Nx=1 ; unit tail (unit.csv)
 xr_core_bias_tail core_bias_emitter tail_return vss rppd w=1u l=6u ; unit degeneration, 1.61 kohm (rppd.csv)
 xc_core_bias core_bias vss cap_cmim w=20u l=20u ; 0.6 pF (unit.csv), AC ground for the base feeds
@@ -49,17 +51,18 @@ xm_en tail_return en vss vss sg13_lv_nmos w=600u l=0.13u ng=60 ; about 1 ohm at 
 
 * capacitor bank
 * The block has no vdd, so each band bit drives its switch through a resistor-loaded inverter. Code 0 turns every
-* bank capacitor on and gives the lowest frequency. The inverter's high level is 1.0 to 1.13 V over the corners, inside the lv gate rating.
+* bank capacitor on and gives the lowest frequency. A cleared bit leaves select at 0.4 of vcc from xr_up and xr_dn,
+* 0.95 to 1.05 V over the corners, so the switch gates stay under the band bits' own 1.14 to 1.26 V.
 xc_bank0_p osc_p bank0_p cap_cmim w=5.2u l=5.2u ; 41 fF (unit.csv), a step of 0.53 of a band's span at 27 C
 xc_bank0_n osc_n bank0_n cap_cmim w=5.2u l=5.2u ; as xc_bank0_p
 xm_bank0 bank0_p select0 bank0_n vss sg13_lv_nmos w=21u l=0.13u ng=4 ; 40 ohm on at VGS 1.0 V against 15 fF off, differential so each side sees half
-xr_top0_p band0 bank0_p vss rhigh w=0.5u l=73.5u ; 200 kohm at the kit's 1360 ohm/sq, with xr_bot0_p holds an off switch at half of band0
+xr_top0_p band0 bank0_p vss rhigh w=0.5u l=73.5u ; 238 kohm (3.24 kohm/um at 0.5 um in the kit's model), with xr_bot0_p holds an off switch at half of band0
 xr_top0_n band0 bank0_n vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot0_p bank0_p vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot0_n bank0_n vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
-xm_inv0 select0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ; minimum, sinks the 16 uA of the load
-xr_up0 vcc select0 vss rhigh w=0.5u l=55.1u ; 150 kohm, with xr_dn0 sets select0 near 0.4 of vcc
-xr_dn0 select0 vss vss rhigh w=0.5u l=36.8u ; 100 kohm
+xm_inv0 select0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ; minimum, sinks the 14 uA of the load
+xr_up0 vcc select0 vss rhigh w=0.5u l=55.1u ; 179 kohm, with xr_dn0 sets select0 near 0.4 of vcc
+xr_dn0 select0 vss vss rhigh w=0.5u l=36.8u ; 119 kohm
 
 * Bits 1 and 2 are trimmed 5 and 10% under their binary weight, because the wiring and resistor capacitance on each bank node does not scale.
 xc_bank1_p osc_p bank1_p cap_cmim w=7.12u l=7.12u ; 77 fF (unit.csv), twice the LSB less the trim
@@ -87,7 +90,7 @@ xr_dn2 select2 vss vss rhigh w=0.5u l=36.8u ; as xr_dn0
 * varactor bias levels
 * The string interpolates 8, 9, 11, 12 and 14 sixteenths of vcc between the taps (7, 10, 13 and 15 sixteenths).
 * Slices sit on 7, 9, 10, 12, 13 and 14 sixteenths.
-xr_string0 vvar0 level8 vss rhigh w=0.5u l=73.5u ; 200 kohm a segment, under 1 uA from each tap
+xr_string0 vvar0 level8 vss rhigh w=0.5u l=73.5u ; 238 kohm a segment, under 1 uA from each tap
 xr_string1 level8 level9 vss rhigh w=0.5u l=73.5u ; as xr_string0
 xr_string2 level9 vvar1 vss rhigh w=0.5u l=73.5u ; as xr_string0
 xr_string3 vvar1 level11 vss rhigh w=0.5u l=73.5u ; as xr_string0
@@ -104,57 +107,60 @@ xc_level14 level14 vss cap_cmim w=36u l=36u ; as xc_level9
 * its gate is one threshold over vtune, so the slices on the substrate tune the lower part of the window and the
 * slices in the isolated well, free of body effect, tune the top. The widths were fitted in the oscillator at
 * all three corners for the flattest gain over vmid +-0.4 V that the three allow together.
+* Each slice's Q below is at 8.2 GHz and 27 C at its own gate level over the window (ac run of the slice alone,
+* up to a fifth lower at 125 C). In the kit's model it falls with the finger count more than with the finger
+* width, so the six-finger slices are the lossiest and hvvar.csv's four-finger device (Q 7.7 to 16) stands for none.
 xc_var0_p osc_p gate0_p cap_cmim w=13.61u l=13.61u ; 281 fF (unit.csv), 18 fF per um of slice width, passes about 0.9 of the swing
-xm_var0_p vtune gate0_p vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 rfmode=1 ; 2.5 um fingers at the shortest thick-oxide length, Q 8 at the C-V step and 11 to 16 away from it at 8.2 GHz (hvvar.csv)
-xr_var0_p vvar0 gate0_p vss rhigh w=0.5u l=14.7u ; 40 kohm, loads the tank by under 3% and filters its own noise above 25 MHz
+xm_var0_p vtune gate0_p vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 rfmode=1 ; 2.5 um fingers at the shortest thick-oxide length, Q 6.3 at the C-V step to 9.2 in place
+xr_var0_p vvar0 gate0_p vss rhigh w=0.5u l=14.7u ; 48 kohm, loads the tank by under 3% and filters its own noise above about 20 MHz
 xc_var0_n osc_n gate0_n cap_cmim w=13.61u l=13.61u ; as xc_var0_p
 xm_var0_n vtune gate0_n vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 rfmode=1 ; as xm_var0_p
 xr_var0_n vvar0 gate0_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var1_p osc_p gate1_p cap_cmim w=8.51u l=8.51u ; 110 fF, as xc_var0_p
-xm_var1_p vtune gate1_p vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
+xm_var1_p vtune gate1_p vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 rfmode=1 ; 3.0 um fingers, Q 10 to 23 in place
 xr_var1_p level9 gate1_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var1_n osc_n gate1_n cap_cmim w=8.51u l=8.51u ; as xc_var1_p
 xm_var1_n vtune gate1_n vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
 xr_var1_n level9 gate1_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var2_p osc_p gate2_p cap_cmim w=10.06u l=10.06u ; 153 fF, as xc_var0_p
-xm_var2_p vtune gate2_p vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 rfmode=1 ; as xm_var0_p
+xm_var2_p vtune gate2_p vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 rfmode=1 ; 2.8 um fingers, Q 8.7 to 16.5 in place
 xr_var2_p vvar1 gate2_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var2_n osc_n gate2_n cap_cmim w=10.06u l=10.06u ; as xc_var2_p
 xm_var2_n vtune gate2_n vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 rfmode=1 ; as xm_var0_p
 xr_var2_n vvar1 gate2_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var3_p osc_p gate3_p cap_cmim w=6.85u l=6.85u ; 71 fF, as xc_var0_p
-xm_var3_p vtune gate3_p vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
+xm_var3_p vtune gate3_p vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 rfmode=1 ; 2.0 um fingers, Q 11 to 27 in place
 xr_var3_p level12 gate3_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var3_n osc_n gate3_n cap_cmim w=6.85u l=6.85u ; as xc_var3_p
 xm_var3_n vtune gate3_n vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
 xr_var3_n level12 gate3_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var4_p osc_p gate4_p cap_cmim w=8.26u l=8.26u ; 104 fF, as xc_var0_p
-xm_var4_p vtune gate4_p vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
+xm_var4_p vtune gate4_p vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 rfmode=1 ; 2.8 um fingers, Q 10 to 26 in place
 xr_var4_p vvar2 gate4_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var4_n osc_n gate4_n cap_cmim w=8.26u l=8.26u ; as xc_var4_p
 xm_var4_n vtune gate4_n vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
 xr_var4_n vvar2 gate4_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var5_p osc_p gate5_p cap_cmim w=11.15u l=11.15u ; 188 fF, as xc_var0_p
-xm_var5_p vtune gate5_p vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 rfmode=1 ; bulk tied in xiso_var, no body effect, Q 7 at the C-V step, 6 to 8 below it and 11 to 16 above it (hvvar.csv)
+xm_var5_p vtune gate5_p vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 rfmode=1 ; bulk tied in xiso_var, no body effect, Q 7.5 at the C-V step, 6.9 to 8.5 below it and 9.4 to 15.4 above it in place
 xr_var5_p vvar2 gate5_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var5_n osc_n gate5_n cap_cmim w=11.15u l=11.15u ; as xc_var5_p
 xm_var5_n vtune gate5_n vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 rfmode=1 ; as xm_var5_p
 xr_var5_n vvar2 gate5_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var6_p osc_p gate6_p cap_cmim w=5.46u l=5.46u ; 45 fF, as xc_var0_p
-xm_var6_p vtune gate6_p vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 rfmode=1 ; as xm_var5_p
+xm_var6_p vtune gate6_p vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 rfmode=1 ; bulk tied as xm_var5_p, one finger, Q 14.5 to 34.5 in place
 xr_var6_p level14 gate6_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var6_n osc_n gate6_n cap_cmim w=5.46u l=5.46u ; as xc_var6_p
 xm_var6_n vtune gate6_n vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 rfmode=1 ; as xm_var5_p
 xr_var6_n level14 gate6_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 * The top slice's gate sits on the tank at vcc, the highest level there is.
-xm_var7_p vtune osc_p vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 rfmode=1 ; as xm_var5_p, no coupling capacitor
+xm_var7_p vtune osc_p vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 rfmode=1 ; bulk tied as xm_var5_p, no coupling capacitor, Q 12.1 at the bottom of the window to 6.0 at the top in place
 xm_var7_n vtune osc_n vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 rfmode=1 ; as xm_var7_p
 xiso_var vtune vcc vss isolbox w=11u l=11u ; isolated p-well of the three tied slices, 79 um2 inside its n-well ring at vcc, 67 fF on vtune at 1.2 V and 125 C
 

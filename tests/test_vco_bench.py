@@ -18,7 +18,7 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run_bench(folder, swap=0, dead=-1, drop=None):
+def run_bench(folder, swap=0, dead=-1, drop=None, edit=None):
     """Run the bench deck on the stand-ins and return its figures, each a list of values, and its log."""
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1"] + [f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}'" for name in OSDI]
@@ -29,6 +29,9 @@ def run_bench(folder, swap=0, dead=-1, drop=None):
             text = "\n".join(line for line in text.splitlines() if not line.startswith(drop))
         (folder / stub.name).write_text(text)
     deck = BENCH.read_text()
+    if edit:
+        assert edit[0] in deck, f"the bench has no line {edit[0]!r} to edit"
+        deck = deck.replace(*edit)
     deck = re.sub(r"^\.include \.\./blocks/(\w+\.spice)$", r".include \1", deck, flags=re.M)
     deck = deck.replace(".param vcc=2.5 vdd=1.2", f".param vcc=2.5 vdd=1.2\n.param swap={swap} dead={dead}")
     (folder / "vco.sp").write_text(deck)
@@ -81,7 +84,29 @@ def test_swing_and_currents(nominal):
 def test_vtune_figures(nominal):
     figures, _ = nominal
     assert single(figures, "vtune_leak_na") == pytest.approx(0.95, abs=0.01)
-    assert figures["vtune_pf"] == pytest.approx([0.3] * 3, rel=0.03)
+    assert figures["vtune_pf"] == pytest.approx([0.3] * 5, rel=0.03)
+
+
+def test_tank_swing_of_every_band_and_end(nominal):
+    # The stand-in swings 0.4 - 0.0125 code V a side, the same at both ends of the window.
+    figures, _ = nominal
+    expected = [0.4 - 0.0125 * code for code in range(8) for _ in range(2)]
+    assert figures["tank_swing_v"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_breakdown_and_margin(nominal):
+    # The probe is the kit's device at typical, so its breakdown does not move with the stand-ins;
+    # the stand-in core peaks at 2.0 V VCE.
+    figures, _ = nominal
+    breakdown = single(figures, "bv_core_v")
+    assert breakdown == pytest.approx(1.792, abs=0.01)
+    assert single(figures, "vce_margin_v") == pytest.approx(breakdown - 2.0, abs=1e-4)
+
+
+def test_a_probe_short_of_its_criterion_prints_nothing(tmp_path):
+    figures, log = run_bench(tmp_path, edit=("dc vprobe 0.8 2.4 10m", "dc vprobe 0.8 1.2 10m"))
+    assert "did not reach its criterion" in log
+    assert figures == {}
 
 
 def test_stress_picks_the_worst_pair_and_run(nominal, swapped):
@@ -96,6 +121,12 @@ def test_reverse_picks_either_base(nominal, swapped):
     assert single(nominal[0], "vbe_reverse_v") == pytest.approx(0.2, abs=5e-3)
     assert single(swapped[0], "vbe_reverse_v") == pytest.approx(0.3, abs=5e-3)
     assert single(nominal[0], "vce_core_v") == pytest.approx(2.0, abs=5e-3)
+
+
+def test_forward_bias_picks_either_base(nominal, swapped):
+    # Band 7 swings least, 0.3125 V a side, so the base nearest its collector is there.
+    assert single(nominal[0], "vbc_forward_v") == pytest.approx(-0.3125, abs=5e-3)
+    assert single(swapped[0], "vbc_forward_v") == pytest.approx(-0.2125, abs=5e-3)
 
 
 def test_leak_picks_either_end(swapped):

@@ -64,7 +64,7 @@ Both install the pinned Python packages of `requirements.txt` first. `make lock`
 
 | bench | what runs | rows |
 |---|---|---|
-| vco | `benches/vco.sp`: the oscillator with its coil, div2 and outbuf loads, every band at both window ends | range, overlap, thin-oxide stress with the swing and in standby, vtune leakage, output swing |
+| vco | `benches/vco.sp`: the oscillator with its coil, div2 and outbuf loads, every band at both window ends | range, overlap, thin-oxide stress with the swing and in standby, vtune leakage, output swing, core breakdown margin, tank swing, vtune load |
 | divider | `benches/divider.sp`: div2 and the divider chain driven at the tank swing of the corner through the tank's impedance, every modulus from 8 to 15 and a 12 and 13 alternation | count and toggle errors, word setup and register margin |
 | standby | `benches/standby.py`: the whole synth with rf_en low at both window ends, then the wake and the first divider edge | standby stress, start-up, first edge after R1 |
 | pump | `benches/pump.py`: PFD, pump and filter with the oscillator's vtune load at the trim code for the gain measured at the corner, 8 mismatch samples at typical | lock offset and its terms, reference spur, currents, hold leakage, stress |

@@ -132,6 +132,7 @@ These stand in `signoff/pending` with their figures, and `doc/failures.md` gives
 - The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 99.0% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 19.8%, 11.6% and 34.3%.
 - At slow and code 63 the up current is 13% below dn at the top of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.
+- The oscillator core's VCE peaks 0.05 to 0.11 V above the breakdown of a core device on its own base feed (1.74 to 1.82 V, schematic).
 - At slow above about 8.45 GHz the second divider cell makes runt pulses when the modulus changes every cycle.
 - The boundary spur on the 8.126 GHz channel, a stretch row, is -38.6 dBc at slow against -45 dBc (-51.8 dBc at typical and -46.1 dBc at fast, model).
 - At slow and fast the in-band floor is lower with the offset off than with it on (model estimate).

@@ -179,6 +179,13 @@ Open, with no fix yet:
 - **A bench measurement could pass on a value left by the line before.** A let that fails on a missing node keeps the vector's old value. Every stress, reverse voltage and load now starts from a value that no real reading can give, and the bench counts a failure and prints no figure when one is left; a test on stand-in blocks covers it (`tests/test_vco_bench.py`).
 - **Plain Newton failed on every operating point of the bench**, and each failure cost 1.5 to 3 s of CPU before gmin stepping converged. The bench goes straight to gmin stepping (`noopiter`), and the node shunt is gone, because 10 Gohm on vtune would read as leakage.
 - **A transient read the vtune load 12% low at fast**, because the varactor gates settle through their 40 kohm feeds for about 12 ns after the tank starts. The bench reads the load by AC at the operating point instead: 0.29 to 0.37 pF over vmid +-0.4 V at every corner (0.32 pF at vmid at typical), under the 0.4 pF of C2/2. A 26 ns run at fast read 0.29 pF with the swing where AC reads 0.33 pF.
+- **The least tank swing was printed for band 3 alone.** The bench now prints the swing a side (peak, a quarter of the differential peak-to-peak) of every band at both window ends, and vco_tank_swing judges the least against 0.2 V, twice the 0.1 V a side from which div2 divides. The least is 0.485 V at typical and 0.655 V at fast in band 7, and 0.300 V at slow in band 0, each at the bottom of the window, and the most 0.531, 0.331 and 0.759 V (runs build/sim/vco_tt, vco_slow and vco_fast). At fast that is above the 0.7 V a side up to which div2 was shown to divide. swing_v, the differential peak in band 3 at vmid, is twice the swing a side.
+- **The vtune load had no bound.** The bench reads it at five points over vmid +-0.4 V in 0.2 V steps (0.285 to 0.356 pF at typical, 0.283 to 0.349 pF at slow and 0.290 to 0.368 pF at fast, same runs), and vco_vtune_load holds it within 0.12 to 0.50 pF. The band comes from the loop model on the plan's filter (`tools/vtune_band.py`): above 0.50 pF the phase margin falls under 56.5 degrees with the crossover at 3.5 MHz, and under 0.12 pF the reference spur of the offset sink and its up pulse rises over -40 dBc (crossover 2.5 to 3.5 MHz, ratio 25.6 to 26.88, lock offset 0.45 to 0.75 ns). The margin alone sets no lower bound, because it grows as the load falls. The drawn lpf has R3 at 10.8 kohm and C2 at 0.82 pF in the loop, which the band does not take.
+- **Several reasons in the oscillator and outbuf did not match the operating point** (op and transients of the bench netlist at each corner, and ac runs of each varactor slice and of the rhigh lengths alone at typical, run by hand from build/oppt and build/bv). A cleared band bit leaves select at 0.95 to 1.05 V, not 1.0 to 1.13 V, and the largest thin-oxide voltage is the band bit itself, 1.14 to 1.26 V. The core's bases sit 0.77 to 0.84 V under vcc, not 0.83 V, and their base-collector junction reaches 0.11 V of forward bias at typical and 0.54 V at fast, not 0.45 V. The slices' Q was quoted from the four-finger device of hvvar.csv (8 at the C-V step, 11 to 16 away), but in place at 8.2 GHz and 27 C the six-finger slices read 6.0 to 12.1 and the one- and two-finger slices up to 23 to 34.5, because the model's loss grows with the finger count. Every rhigh resistor is 3.24 kohm per um at 0.5 um wide in the kit's model, about 19% above the 1360 ohm/sq that the values were worked from (238 kohm for the 200 kohm segments, 48 kohm for the 40 kohm gate feeds, 195 kohm and 12.5 uA for outbuf's 177 kohm and 14 uA). outbuf's bases sit 0.82 (fast) to 1.04 V (slow) under vcc, not 0.83 V, because the pair's base current also flows in the 8.3 kohm and 5.2 kohm feeds, the input takes 0.66 to 0.68 of the tank swing, not 0.6, and the pair's base-collector junction reaches 0.54 V of forward bias at fast. The reasons now give these figures.
+
+Open, with no fix yet:
+
+- **The core's VCE passes the breakdown that its own base feed allows.** Its VCE rested on a comment that the 2 kohm base feed allows it above BVceo. The bench now sweeps a core device (Nx 3, self-heating off, emitter grounded as the tail is for a differential change) on its own 2.1 kohm feed, from a level set for 2 mA at 1.0 V, to where avalanche adds 10% to the collector current (bv_core_v). With the base open the same criterion gives 1.50 V at typical (hand run), inside the kit's 1.4 to 1.6 V, so it is as strict as the rating. On the feed it gives 1.791, 1.741 and 1.814 V at typical, slow and fast, and the core peaks at 1.854, 1.787 and 1.920 V, so vco_breakdown misses by 0.063, 0.047 and 0.106 V (runs build/sim/vco_tt, vco_slow and vco_fast). The probe runs at the corner's temperature, and the core's own heating, about 14 K from 3.3 mW on the model's 4.2 K/mW, would take about 12 mV more off (hand run). VCE is already 1.62 to 1.67 V with no swing. At 8.2 GHz xc_cross puts about 300 ohm from each base to the other tank node, and on 300 ohm the probe reads 2.06 to 2.21 V (hand runs), but the DC feed closes the avalanche loop for any differential drift, so that is the figure judged. A shorter feed raises it (1.82 to 1.93 V at about 1.1 kohm, 1.89 to 2.02 V at about 0.7 kohm, hand runs) and costs tank loss and swing, and a lower collector level needs a lower base bias and so a lower tail node, which sits at 0.84 V at typical above its 0.16 V of degeneration. No change has been made.
 
 ## Bias and reference receiver
 
