@@ -72,7 +72,8 @@ c_half_n half_n 0 3f
 
 * breakdown probe
 * A core device on its own base feed, with the emitter grounded as the tail is for a differential change.
-* Self-heating is off, so the collector current's rise over its value at 1.0 V is avalanche alone.
+* Self-heating is off, so the collector current's rise over its value at 1.0 V is avalanche alone. xr_probe
+* must stay a copy of xr_base_p in blocks/vco.spice, because the bench cannot read the block's size.
 vprobe probe_collector 0 1.0
 vprobe_level probe_level 0 0
 xr_probe probe_level probe_base 0 rppd w=0.5u l=4u

@@ -8,11 +8,11 @@
 * Self-heating is off in every HBT of the bias. Their thermal nodes go to NaN in the first Newton
 * steps of some decks and stop the transient at 125 C. No device here heats by more than 1.4 K.
 xqsmall smallc vbg sum vss npn13G2 Nx=1 selft=0 ; 10 uA, beta 760 in npn_ic
-xrsmallc drive smallc vss rppd w=1u l=116u ; 30 kohm (rppd): qsmall VCB 0.21 V at slow, VCE 1.37 V at fast
+xrsmallc drive smallc vss rppd w=1u l=116u ; 30 kohm (rppd): qsmall VCB 0.20 V at slow, VCE 1.33 V at fast
 xqlarge mirror vbg large vss npn13G2 Nx=1 m=8 selft=0 ; eight units for a VT ln 8 delta VBE
 xrdelta large sum vss rppd w=1u l=20u ; 5.2 kohm (rppd) sets 10 uA a side
 xrptat sum vss vss rppd w=1u l=57.5u ; 14.8 kohm, length trimmed for a flat vbg at 27 C
-xpmirror mirror mirror vcc vcc sg13_hv_pmos w=10u l=2u ; |VGS| 1.04 V at 10 uA (hvp_gmid): qlarge VCB 0.24 V at slow, VCE 1.37 V at fast
+xpmirror mirror mirror vcc vcc sg13_hv_pmos w=10u l=2u ; |VGS| 1.04 V at 10 uA (hvp_gmid): qlarge VCB 0.23 V at slow, VCE 1.34 V at fast
 xpdrive drive mirror vcc vcc sg13_hv_pmos w=10u l=2u ; matches xpmirror
 xcdrive drive vss cap_cmim w=20u l=20u ; 0.6 pF (unit) dominant pole, about 90 degrees of margin
 
@@ -44,11 +44,11 @@ xnofffollow follow off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
 xnoffvbn vbn off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
 
 * replicate a unit tail for vbn
-xrshift follow replica vss rppd w=1u l=19u ; 4.9 kohm drops 0.5 V to set the replica VCE near the tails' 1 V
+xrshift follow replica vss rppd w=1u l=19u ; 4.9 kohm drops 0.5 V, replica VCE 0.88 to 1.18 V over the corners against 0.32 to 0.78 V on the oscillator and outbuf tails
 xqreplica replica vbn replicae vss npn13G2 Nx=1 selft=0 ; unit tail replica, vbn 0.951 V in unit
 xrreplica replicae vss vss rppd w=1u l=6u ; unit degeneration, 1.61 kohm in rppd
 xrfollower vcc followc vss rppd w=1u l=19u ; 4.9 kohm holds the follower VCE near 1 V, under BVceo
-xqfollower followc follow vbn vss npn13G2 Nx=1 selft=0 ; about 120 uA with the chip's base current (npn_ic)
+xqfollower followc follow vbn vss npn13G2 Nx=1 selft=0 ; about 100 uA with the base current of the tails on vbn (npn_ic)
 xqpull vbn vbn pulle vss npn13G2 Nx=1 selft=0 ; unit tail as the follower's 100 uA load
 xrpull pulle vss vss rppd w=1u l=6u ; unit degeneration
 xccomp follow vss cap_cmim w=36u l=36u ; 2 pF (unit) dominant pole, 90 degrees of margin
@@ -139,12 +139,13 @@ xcrf_comp follow_rf vss cap_cmim w=36u l=36u ; 2 pF (unit) dominant pole, as xcc
 xcrf_loop loop_rf vss cap_cmim w=18u l=18u ; 0.5 pF
 
 * gate the RF tail bias with rf_en
-* The output follower copies the loop follower, and its 100 uA pull and the RF group's base current
-* of about 30 uA match the loop's 130 uA load.
+* The output follower copies the loop follower. Its 100 uA pull and the RF group's base current (16 uA at
+* typical, 5 to 43 uA over the corners) stand against the loop's 130 uA load, which holds vbn_rf within 8 mV
+* of loop_rf.
 xnrf_on off_rf rf_en rf_mid vss sg13_hv_nmos w=1u l=0.45u ; 1.2 V gate overrides the 1.2 uA pull-up
 xnrf_en rf_mid en vss vss sg13_hv_nmos w=1u l=0.45u ; and en, so vbn_rf is off with the bias
 xprf_weak off_rf vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
-xprf_switch follow_rf off_rf gate_rf vcc sg13_hv_pmos w=2u l=0.45u ; VSG near 1.8 V on, 0.2 uA of base current
+xprf_switch follow_rf off_rf gate_rf vcc sg13_hv_pmos w=2u l=0.45u ; VSG 1.54 to 1.84 V on, 0.2 uA of base current
 xnrf_gate gate_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u ; holds the follower off in standby
 xrrf_out vcc outc_rf vss rppd w=1u l=19u ; as xrfollower
 xqrf_out outc_rf gate_rf vbn_rf vss npn13G2 Nx=1 selft=0 ; as xqrf_loop

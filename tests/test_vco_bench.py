@@ -144,3 +144,13 @@ def test_a_node_that_cannot_be_read_prints_nothing(tmp_path):
     figures, log = run_bench(tmp_path, drop="btail ")
     assert "cannot be read" in log
     assert figures == {}
+
+
+def test_probe_copies_the_core_base_feed():
+    def size(text, name):
+        found = re.findall(rf"^{name} \S+ \S+ \S+ rppd (w=\S+ l=\S+)", text, re.M)
+        assert len(found) == 1, f"{name} appears {len(found)} times"
+        return found[0]
+
+    block = (ROOT / "blocks" / "vco.spice").read_text()
+    assert size(BENCH.read_text(), "xr_probe") == size(block, "xr_base_p") == size(block, "xr_base_n")

@@ -186,6 +186,7 @@ Open, with no fix yet:
 Open, with no fix yet:
 
 - **The core's VCE passes the breakdown that its own base feed allows.** Its VCE rested on a comment that the 2 kohm base feed allows it above BVceo. The bench now sweeps a core device (Nx 3, self-heating off, emitter grounded as the tail is for a differential change) on its own 2.1 kohm feed, from a level set for 2 mA at 1.0 V, to where avalanche adds 10% to the collector current (bv_core_v). With the base open the same criterion gives 1.50 V at typical (hand run), inside the kit's 1.4 to 1.6 V, so it is as strict as the rating. On the feed it gives 1.791, 1.741 and 1.814 V at typical, slow and fast, and the core peaks at 1.854, 1.787 and 1.920 V, so vco_breakdown misses by 0.063, 0.047 and 0.106 V (runs build/sim/vco_tt, vco_slow and vco_fast). The probe runs at the corner's temperature, and the core's own heating, about 14 K from 3.3 mW on the model's 4.2 K/mW, would take about 12 mV more off (hand run). VCE is already 1.62 to 1.67 V with no swing. At 8.2 GHz xc_cross puts about 300 ohm from each base to the other tank node, and on 300 ohm the probe reads 2.06 to 2.21 V (hand runs), but the DC feed closes the avalanche loop for any differential drift, so that is the figure judged. A shorter feed raises it (1.82 to 1.93 V at about 1.1 kohm, 1.89 to 2.02 V at about 0.7 kohm, hand runs) and costs tank loss and swing, and a lower collector level needs a lower base bias and so a lower tail node, which sits at 0.84 V at typical above its 0.16 V of degeneration. No change has been made.
+- **A 0.7 kohm base feed (rppd 0.5/1.2 um) cleared the breakdown but moved the bands.** On it the probe reads 1.886 V at slow and 2.018 V at fast (hand runs), and the core peaks at 1.769 and 1.943 V, so the margin would be 0.117 and 0.075 V. The feed loads the tank, so the least swing a side fell from 0.300 to 0.266 V at slow and from 0.655 to 0.500 V at fast, the output swing at slow from 0.474 to 0.460 V, and the bands rose by about 80 MHz, which left the fast corner's lowest frequency at 7.983 GHz against 8.0 (runs build/sim/try_slow and try_fast). The phase noise of the lossier tank was not run, so the 2.1 kohm feed is kept.
 
 ## Bias and reference receiver
 
@@ -198,6 +199,7 @@ Open, with no fix yet:
 - **The duty cycle was 47 to 48%** from the comparator's uneven output. The first inverter trips near 0.7 V (PMOS five times the NMOS).
 - **Edges at slow were 65 to 70 ps** with two output inverters. Three inverters, with the final PMOS trimmed to 1.95 um, give 58 ps.
 - **The receiver woke slowly** (first edge 72 ns after en, still settling at 180 ns), from a 0.5 pF and 200 kohm re-bias. 0.26 pF and 100 kohm cut it to 18 to 31 ns.
+- **Several reasons in the bias did not match its operating point** (op of the oscillator bench's netlist at each corner, run by hand from build/oppt). The vbn follower carries about 100 uA, not 120 uA. The RF group draws 16 uA of base current at typical (5 to 43 uA over the corners), not 30 uA, and vbn_rf stays within 8 mV of the loop's level. The replica tail sits at 0.88 to 1.18 V VCE, while the oscillator and outbuf tails sit at 0.32 to 0.78 V, not near 1 V. The bandgap pair reaches 1.33 and 1.34 V VCE at fast, not 1.37 V. The reasons now give these figures.
 
 Open, with no fix yet:
 
