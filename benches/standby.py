@@ -26,13 +26,30 @@ def main():
         stress, devices = standby.standby_stress(runner)
         print(f"standby: worst thin-oxide stress {stress.volts:.3f} V on {stress.device} between {stress.pair[0]} "
               f"and {stress.pair[1]}, {devices} devices", flush=True)
-        print("# operating points of the RF group and the reference path on transistors, rf_en low, vtune at each "
+        print("# schematic: operating points of the RF group and the reference path, rf_en low, vtune at each "
               "end of the window")
         figure("stress_v", stress.volts)
+        fall = standby.fall_stress(runner)
+        print(f"standby: worst thin-oxide stress through the rf_en fall {fall.stress.volts:.3f} V on "
+              f"{fall.stress.device} between {fall.stress.pair[0]} and {fall.stress.pair[1]} at "
+              f"{fall.stress.time_s * 1e9:.2f} ns, {fall.devices} devices", flush=True)
+        print("# schematic: fall run of every block of the synth, running from its parked divider, then the pump and "
+              "PFD held, div_rst asserted and rf_en low, 4 ns more at steps of up to 12 ps, every node of every "
+              "thin-oxide device judged")
+        figure("stress_v", fall.stress.volts)
         result = standby.measure_wake(runner, stress, devices)
     except standby.StandbyError as error:
         print(f"Error: {error}", flush=True)
         return 1
+
+    rise = result.rise
+    print(f"standby: worst thin-oxide stress through the rf_en rise {rise.volts:.3f} V on {rise.device} between "
+          f"{rise.pair[0]} and {rise.pair[1]} at {rise.time_s * 1e9:.2f} ns", flush=True)
+    print("# schematic: wake run at steps of up to 12 ps, every node of the thin-oxide devices of the bias, "
+          "reference receiver, oscillator, output buffer, div2, divider and PFD; the pump and filter are not in "
+          "this deck, their inputs and bias taps stay static through the wake, and the DC points and the fall run "
+          "judge them")
+    figure("stress_v", rise.volts)
 
     ready = result.startup
     wake = result.release

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tools import standby  # noqa: E402
 from tools.standby import StandbyError  # noqa: E402
+from tools.waveform import Waveform  # noqa: E402
 
 VDD = 1.2
 REFERENCE_S = 1 / 312.5e6
@@ -528,3 +529,80 @@ def test_a_probe_stops_on_the_first_divider_edge_and_then_on_ref_clk_high():
     assert stops == [("v(div_clk)", ">", pytest.approx(0.9)), ("v(ref_clk)", ">", pytest.approx(0.9))]
     assert standby.probe_stops(1.08)[1][2] == pytest.approx(0.81)
     assert standby.stop_chain(standby.probe_stops(1.2), 9.6e-9)[0] == "stop when v(div_clk) > 0.9"
+
+
+# stress through the rf_en edges
+
+CASES = ROOT / "tests" / "cases"
+AMPLIFIER = standby.Device("x.amplifier", "sg13_lv_nmos", ("x.drain", "x.gate", "0", "0"))
+PULL_UP = standby.Device("x.pull_up", "sg13_lv_pmos", ("x.out", "x.drain", "vdd", "vdd"))
+
+
+def test_a_nanosecond_excursion_is_found_on_its_device_in_either_order():
+    print("a 1.45 V gate for 1 ns against a steady 1.2 V, devices in both orders")
+    wave = standby.read_transient(CASES / "standby_transient.dat")
+    for devices in ([AMPLIFIER, PULL_UP], [PULL_UP, AMPLIFIER]):
+        worst = standby.transient_stress(devices, wave)
+        assert worst.device == "x.amplifier"
+        assert worst.volts == pytest.approx(1.45, abs=1e-6)
+        assert set(worst.pair) == {"x.gate", "0"}
+        assert 2.0e-9 <= worst.time_s < 2.05e-9
+    worst = standby.transient_stress([PULL_UP], wave)
+    assert worst.volts == pytest.approx(1.2, abs=1e-6)
+    assert set(worst.pair) == {"x.out", "vdd"}
+    assert worst.time_s == 0.0
+
+
+def test_the_transient_window_leaves_out_what_lies_outside_it():
+    print("the same waveform judged from 3.1 ns and up to 1.9 ns")
+    wave = standby.read_transient(CASES / "standby_transient.dat")
+    late = standby.transient_stress([AMPLIFIER, PULL_UP], wave, start_s=3.1e-9)
+    assert late.device == "x.pull_up" and late.volts == pytest.approx(1.2, abs=1e-6)
+    assert 3.1e-9 <= late.time_s < 3.15e-9
+    early = standby.transient_stress([AMPLIFIER], wave, stop_s=1.9e-9)
+    assert early.volts == pytest.approx(0.6, abs=1e-6)
+
+
+def test_coarse_samples_a_missing_node_or_a_garbled_file_fail():
+    print("120 ps samples, a node with no column and a row with a field missing")
+    wave = standby.read_transient(CASES / "standby_transient.dat")
+    coarse = Waveform(wave.path, wave.names, wave.data[::10])
+    with pytest.raises(StandbyError, match="apart"):
+        standby.transient_stress([AMPLIFIER], coarse)
+    missing = standby.Device("x.lost", "sg13_lv_nmos", ("x.drain", "x.lost_gate", "0", "0"))
+    with pytest.raises(StandbyError, match="no voltage for node x.lost_gate of x.lost"):
+        standby.transient_stress([AMPLIFIER, missing], wave)
+    with pytest.raises(StandbyError, match="no thin-oxide devices"):
+        standby.transient_stress([], wave)
+    with pytest.raises(StandbyError, match="fields"):
+        standby.read_transient(CASES / "standby_transient_garbled.dat")
+    with pytest.raises(StandbyError, match="cannot read"):
+        standby.read_transient(CASES / "standby_transient_none.dat")
+
+
+def test_every_node_but_ground_is_written_once():
+    print("vectors of two devices that share a drain")
+    assert standby.stress_vectors([AMPLIFIER, PULL_UP]) == ["v(vdd)", "v(x.drain)", "v(x.gate)", "v(x.out)"]
+    with pytest.raises(StandbyError, match="no thin-oxide devices"):
+        standby.stress_vectors([])
+
+
+def test_a_run_that_still_moves_at_its_end_is_seen():
+    print("the largest move over the last 0.5 ns and over the last 2.5 ns, which hold the output's step")
+    wave = standby.read_transient(CASES / "standby_transient.dat")
+    assert standby.settled_until(wave, ["v(x.out)", "v(x.gate)"], 6e-9, 0.5e-9) == pytest.approx(0.0)
+    assert standby.settled_until(wave, ["v(x.out)", "v(x.gate)"], 6e-9, 2.5e-9) == pytest.approx(1.2)
+    with pytest.raises(StandbyError, match="no column"):
+        standby.settled_until(wave, ["v(x.none)"], 6e-9, 0.5e-9)
+
+
+def test_the_fall_run_holds_the_parts_but_not_the_driven_nets(monkeypatch):
+    print("the fall run's initial conditions from the powered parts, rf_en and div_rst left out")
+    parts = {"vmid": 1.25, "rf_en": 1.2, "div_rst": 1.2, "xmmd.xdown.gate_p": 0.85, "vtune": 1.0}
+    monkeypatch.setattr(standby, "rf_seed", lambda runner, rf_on, count: dict(parts) if rf_on else {})
+    lines = standby.fall_seed(None, 12)
+    text = " ".join(lines)
+    assert lines[0].startswith(".ic ")
+    assert "v(xmmd.xdown.gate_p)=0.85" in text and "v(vmid)=1.25" in text
+    assert "v(rf_en)" not in text and "v(div_rst)" not in text
+    assert lines[-1] == ".ic v(vctrl)=1.25 v(vtune)=1.25"

@@ -156,6 +156,7 @@ class Stress:
     volts: float
     device: str
     pair: tuple
+    time_s: float = None
 
 
 def worst_stress(devices, voltages):
@@ -177,6 +178,68 @@ def worst_stress(devices, voltages):
                 volts = abs(levels[first] - levels[second])
                 if worst is None or volts > worst.volts:
                     worst = Stress(volts, device.name, (device.nodes[first], device.nodes[second]))
+    return worst
+
+
+def stress_vectors(devices):
+    """The node vectors a transient must write for its devices to be judged, ground left out."""
+    if not devices:
+        raise StandbyError("no thin-oxide devices to judge")
+    return [f"v({node})" for node in sorted({node for device in devices for node in device.nodes if node != "0"})]
+
+
+def read_transient(path):
+    """A transient written by wrdata with vector names."""
+    from tools.waveform import read_wrdata
+    try:
+        return read_wrdata(path)
+    except WaveformError as error:
+        raise StandbyError(str(error)) from error
+
+
+def transient_stress(devices, wave, start_s=None, stop_s=None, max_gap_s=0.1e-9):
+    """Largest voltage across any terminal pair of any device at any sample of a transient, with its time.
+
+    The samples must lie within max_gap_s of each other, so that an excursion of a nanosecond cannot fall
+    between them.
+    """
+    if not devices:
+        raise StandbyError("no thin-oxide devices to judge")
+    time = np.asarray(wave.time, dtype=float)
+    start = time[0] if start_s is None else start_s
+    stop = time[-1] if stop_s is None else stop_s
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise StandbyError(f"fewer than 2 samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    gap = float(np.max(np.diff(time[inside])))
+    if not gap <= max_gap_s:
+        raise StandbyError(f"samples lie up to {gap * 1e12:.0f} ps apart, more than the {max_gap_s * 1e12:.0f} ps "
+                           f"that a short excursion needs")
+    levels = {}
+
+    def level(node, device):
+        if node == "0":
+            return np.zeros(int(inside.sum()))
+        if node not in levels:
+            try:
+                values = np.asarray(wave.column(f"v({node})"), dtype=float)[inside]
+            except WaveformError as error:
+                raise StandbyError(f"no voltage for node {node} of {device.name}") from error
+            if not np.all(np.isfinite(values)):
+                raise StandbyError(f"node {node} of {device.name} is not finite")
+            levels[node] = values
+        return levels[node]
+
+    worst = None
+    for device in devices:
+        traces = [level(node, device) for node in device.nodes]
+        for first in range(4):
+            for second in range(first + 1, 4):
+                across = np.abs(traces[first] - traces[second])
+                index = int(np.argmax(across))
+                if worst is None or across[index] > worst.volts:
+                    worst = Stress(float(across[index]), device.name, (device.nodes[first], device.nodes[second]),
+                                   float(time[inside][index]))
     return worst
 
 
@@ -724,7 +787,7 @@ def probe_stops(vdd):
 
 
 def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick_s=None, seed=(), fallback=(),
-             step_s=8e-12, until=None, falling=False):
+             step_s=8e-12, until=None, falling=False, vectors=()):
     """One transient of the oscillator, dividers and phase detector, with the logic stand-in's timing.
 
     The run ends at stop, or earlier on the last of the until conditions (see stop_chain). A powered run is a
@@ -743,7 +806,7 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
     data = f"{name}.dat"
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap", *chain[:1],
                          tran, *chain[1:], "let tank = v(osc_p) - v(osc_n)", "let half = v(d2_p) - v(d2_n)",
-                         f"wrdata {data} {' '.join(WAKE_VECTORS)}"])
+                         f"wrdata {data} {' '.join(WAKE_VECTORS + tuple(vectors))}"])
     starts = [seed] + ([fallback] if fallback and fallback != seed else [])
     for attempt, lines in enumerate(starts):
         try:
@@ -803,6 +866,7 @@ class Wake:
     release: Release
     up_pulse_s: float
     falling: bool = False
+    rise: Stress = None
 
 
 def quiet_until(time, values, until_s, limit):
@@ -911,9 +975,10 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
     t_req = t_on + cycles * REFERENCE_PERIOD_S - 1.0e-9
     stop = t_req + 0.3e-9 + REFERENCE_PERIOD_S + 4.5e-9 + (REFERENCE_PERIOD_S if falling else 0.0)
     pulse_end = [("v(dn)", ">", 0.75 * vdd), ("v(up)", ">", 0.75 * vdd), ("v(up)", "<", 0.25 * vdd)]
+    judged = wake_devices(runner)
     wave = wake_run(runner, "wake", start, t_on, t_req, stop, powered=False,
                     seed=wake_seed(runner, False, start, falling), fallback=bias_seed(runner, rf_on=False),
-                    step_s=step_s, until=pulse_end, falling=falling)
+                    step_s=step_s, until=pulse_end, falling=falling, vectors=stress_vectors(judged))
     time = wave.time
     rf_on = rising_edges(time, wave.column("v(rf_en)"), vdd / 2)
     if len(rf_on) != 1:
@@ -928,4 +993,118 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
                      falling)
     ready = startup(time, wave.column("tank"), wave.column("v(vbn_rf)"), float(rf_on[0]), result.release_s)
     pulse = up_pulse(time, wave.column("v(up)"), result.r1_s - 0.2e-9, vdd / 2)
-    return Wake(stress, devices, probe_start, rest, delay, period, start, predicted, ready, result, pulse, falling)
+    rise = rise_stress(runner, judged, wave, t_on)
+    return Wake(stress, devices, probe_start, rest, delay, period, start, predicted, ready, result, pulse, falling,
+                rise)
+
+
+# stress through the rf_en edges
+
+def wake_devices(runner):
+    """Thin-oxide devices of the wake deck."""
+    circuits = read_subcircuits(runner.netlist(), "cells and levels")
+    devices = deck_devices(circuits, (runner.root / "benches" / "standby" / "wake.sp").read_text(), "wake.sp")
+    if not devices:
+        raise StandbyError("wake.sp holds no thin-oxide devices")
+    return devices
+
+
+def rise_stress(runner, devices, wave, t_on):
+    """Worst stress of the wake run from just before rf_en rises to its end."""
+    stress = transient_stress(devices, wave, start_s=t_on - 0.2e-9)
+    runner.log(f"standby: rf_en rise, {len(devices)} thin-oxide devices, worst {stress.volts:.3f} V on "
+               f"{stress.device} between {stress.pair[0]} and {stress.pair[1]} at {stress.time_s * 1e9:.2f} ns")
+    return stress
+
+
+FALL_VECTORS = ("v(rf_en)", "v(div_rst)", "v(hold)", "v(vbn_rf)", "tank")
+# Nets that the entry's sources drive to other levels than the parts' solutions hold.
+FALL_DRIVEN = ("rf_en", "div_rst", "hold", "offset_en", "tune_src", "vtune", "vctrl")
+
+
+@dataclass
+class Fall:
+    stress: Stress
+    devices: int
+    bias_v: float
+    tank_v: float
+    moved_v: float
+
+
+def fall_seed(runner, count):
+    """Initial conditions of the fall run: the powered parts, and vctrl and vtune at vmid."""
+    voltages = rf_seed(runner, True, count)
+    lines = seed_lines(voltages, FALL_DRIVEN, ".ic")
+    vmid = voltages["vmid"]
+    return lines + [f".ic v(vctrl)={vmid:.7g} v(vtune)={vmid:.7g}"]
+
+
+def settled_until(wave, vectors, stop_s, span_s):
+    """Largest move of any of the vectors over the last span_s of a run."""
+    time = np.asarray(wave.time, dtype=float)
+    last = time >= stop_s - span_s
+    if last.sum() < 2:
+        raise StandbyError(f"fewer than 2 samples in the last {span_s * 1e9:.2f} ns")
+    moved = 0.0
+    for vector in vectors:
+        try:
+            values = np.asarray(wave.column(vector), dtype=float)[last]
+        except WaveformError as error:
+            raise StandbyError(str(error)) from error
+        moved = max(moved, float(np.ptp(values)))
+    return moved
+
+
+def fall_stress(runner, count=STANDBY_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.5e-9, t_off=2.0e-9,
+                settle_s=4.0e-9, settled_v=0.02):
+    """Worst stress of every thin-oxide device of the synth through the standby entry, ending with rf_en low.
+
+    The run starts with the synth powered and the divider released from its parked state, then holds the pump
+    and the PFD, asserts div_rst and drops rf_en, and runs settle_s more. It is judged from just before the
+    hold, and every written node must move less than settled_v over its last half nanosecond.
+    """
+    circuits = read_subcircuits(runner.netlist(), "cells and levels")
+    devices = deck_devices(circuits, (runner.root / "benches" / "standby" / "fall.sp").read_text(), "fall.sp")
+    if not devices:
+        raise StandbyError("fall.sp holds no thin-oxide devices")
+    vectors = stress_vectors(devices)
+    bits = program_bits(count)
+    stop = t_off + settle_s
+    params = {"t_hold": f"{t_hold * 1e9:.4f}n", "t_rst": f"{t_rst * 1e9:.4f}n", "t_off": f"{t_off * 1e9:.4f}n",
+              "s0": bits[0], "s1": bits[1], "s2": bits[2], "t_kick": "0.02n", "kick": "2m"}
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap",
+                         f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p",
+                         "let tank = v(osc_p) - v(osc_n)",
+                         f"wrdata fall.dat {' '.join(FALL_VECTORS + tuple(vectors))}"])
+    starts = [fall_seed(runner, count), bias_seed(runner, rf_on=True)]
+    for attempt, lines in enumerate(starts):
+        name = "fall" if attempt == 0 else f"fall_{attempt}"
+        try:
+            runner.ngspice(name, params, "fall.sp", control.replace("fall.dat", f"{name}.dat"),
+                           extra=[STDCELL_SPICE], lines=lines)
+            break
+        except StandbyError as error:
+            if attempt == len(starts) - 1:
+                raise
+            runner.log(f"standby: {error}; the fall run is tried again from the bias seed alone")
+    wave = read_transient(runner.folder / f"{name}.dat")
+    try:
+        falls = falling_edges(wave.time, wave.column("v(rf_en)"), runner.corner.vdd / 2)
+    except WaveformError as error:
+        raise StandbyError(str(error)) from error
+    if len(falls) != 1:
+        raise StandbyError(f"rf_en falls {len(falls)} times in the fall run, once is expected")
+
+    bias = float(np.max(np.abs(wave.column("v(vbn_rf)")[wave.time >= stop - 0.5e-9])))
+    tank = settled_until(wave, ["tank"], stop, 0.5e-9)
+    moved = settled_until(wave, vectors, stop, 0.5e-9)
+    runner.log(f"standby: fall run ends with vbn_rf at {bias * 1e3:.1f} mV, the tank moving {tank * 1e3:.2f} mV "
+               f"and no node more than {moved * 1e3:.2f} mV over its last 0.5 ns")
+    if not moved <= settled_v:
+        raise StandbyError(f"a node still moves {moved * 1e3:.1f} mV at the end of the fall run, so it has not settled")
+    if not bias <= 0.05:
+        raise StandbyError(f"vbn_rf is still {bias:.3f} V at the end of the fall run, so the RF bias has not fallen")
+    stress = transient_stress(devices, wave, start_s=t_hold - 0.1e-9)
+    runner.log(f"standby: rf_en fall, {len(devices)} thin-oxide devices, worst {stress.volts:.3f} V on "
+               f"{stress.device} between {stress.pair[0]} and {stress.pair[1]} at {stress.time_s * 1e9:.2f} ns")
+    return Fall(stress, len(devices), bias, tank, moved)
