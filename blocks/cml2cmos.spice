@@ -7,12 +7,13 @@
 
 * followers with a flat level shift
 * Each follower sinks 100 uA through its shift resistor into an nmos sink, so the comparator gates sit near
-* 0.6 V. An npn sink that low would saturate at -40 C. The capacitor across each resistor carries the edge
-* and the sink holds the level, so the shift is flat and no edge moves with the duty cycle of the first cell.
+* 0.9 V and the tail keeps about 0.2 V. An npn sink that low would saturate at -40 C. The capacitor across
+* each resistor carries the edge and the sink holds the level, so the shift is flat and no edge moves with the
+* duty cycle of the first cell.
 xqf_p vcc in_p follow_p vss npn13G2 Nx=1 selft=0                    ; Nx 1 at 100 uA, npn_ic
 xqf_n vcc in_n follow_n vss npn13G2 Nx=1 selft=0                    ; as xqf_p
-xrs_p follow_p shift_p vss rppd w=1u l=30u                  ; 7.8 kohm, with the switch below 0.93 V at 100 uA, rppd
-xrs_n follow_n shift_n vss rppd w=1u l=30u                  ; as xrs_p
+xrs_p follow_p shift_p vss rppd w=1u l=21u                  ; 5.5 kohm, 0.55 V at 100 uA, rppd
+xrs_n follow_n shift_n vss rppd w=1u l=21u                  ; as xrs_p
 xcs_p follow_p gate_p cap_cmim w=9u l=9u                    ; 120 fF against about 10 fF of gate and sink
 xcs_n follow_n gate_n cap_cmim w=9u l=9u                    ; as xcs_p
 xms_p gate_p sink vss vss sg13_lv_nmos w=4u l=0.5u          ; 100 uA sink, long for output resistance, lvn_gmid
@@ -28,7 +29,7 @@ xmr_m sink      reference vdd vdd sg13_lv_pmos w=1u l=0.5u  ; as xmr_d
 xmr_s sink      sink      vss vss sg13_lv_nmos w=1.2u l=0.5u ; 30 uA, 1 to 3.3 of each sink
 
 * comparator with a mirror load
-xmn_p sense gate_p pair vss sg13_lv_nmos w=6u l=0.13u       ; 80 uA/um at 0.6 V, lvn_gmid
+xmn_p sense gate_p pair vss sg13_lv_nmos w=6u l=0.13u       ; 42 uA/um at VGS 0.66 V, lvn_gmid
 xmn_n swing gate_n pair vss sg13_lv_nmos w=6u l=0.13u       ; as xmn_p
 xmn_t pair  sink   vss  vss sg13_lv_nmos w=20u l=0.5u       ; 500 uA tail, five sinks
 xmp_d sense sense  vdd vdd sg13_lv_pmos w=8u l=0.13u        ; 500 uA at 0.75 V, lvp_gmid
@@ -44,8 +45,9 @@ xmb_n out   drive vss vss sg13_lv_nmos w=5u l=0.13u         ; half the pull-up, 
 
 * clamp in standby
 * With the RF bias off, nothing sinks the followers and their emitters rise to about 2 V. The shift is
-* opened by thick-oxide switches and the comparator gates and output are pulled to ground, so every
-* thin-oxide device stays within vdd and fo1 rests low, where the parked divider expects it.
+* opened by thick-oxide switches and the comparator gates and its output node are pulled to ground, so
+* every thin-oxide device stays within vdd. fo1 rests low, at the level the parked divider holds, so it makes
+* no edge at wake.
 xmi_p rf_en_b rf_en vdd vdd sg13_lv_pmos w=1u l=0.13u       ; minimum inverter, inv_delay 0.5x
 xmi_n rf_en_b rf_en vss vss sg13_lv_nmos w=0.5u l=0.13u     ; as xmi_p
 xmh_a level_off rf_en   vss vss sg13_hv_nmos w=2u l=0.45u   ; 1.2 V gates override the cross-coupled loads
@@ -54,9 +56,21 @@ xmh_c level_off level_on vcc vcc sg13_hv_pmos w=0.5u l=2u   ; 10 uA against 50 u
 xmh_d level_on  level_off vcc vcc sg13_hv_pmos w=0.5u l=2u   ; as xmh_c
 xmc_p gate_p rf_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, the shift is open
 xmc_n gate_n rf_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; as xmc_p
-xmc_s drive  rf_en   vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; holds out low, off the fast swing node
+xmc_w swing  rf_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; holds out low, minimum on the fast node
+
+* clamp at wake until the sinks are up
+* The switches close about 2 ns after rf_en, while the sinks wait for vbn_rf, so the unsunk followers reached
+* the gates (1.5 V at typical for 2 ns). A second clamp holds the gates and the output node low through a
+* node that a copy of the sink current pulls down from vdd, and lets go as that current comes up.
+xmr_u unbiased sink vss vss sg13_lv_nmos w=1.2u l=0.5u      ; 30 uA copy of xmr_s
+xr_u  vdd unbiased vss rppd w=0.5u l=77u                    ; 40 kohm, lets go at about half the sink current, rppd
+xmu_p gate_p unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_p
+xmu_n gate_n unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_p
+xmu_w swing  unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_w
 
 * wire loads
+* unbiased has none, because 0.5 to 2 fF there made the divider run's operating point fail at slow in every
+* stepping method.
 cw1  follow_p          vss 2f
 cw2  follow_n          vss 2f
 cw3  gate_p            vss 2f
