@@ -1017,6 +1017,8 @@ def rise_stress(runner, devices, wave, t_on):
     return stress
 
 
+# Blocks that rf_en switches off; the reference path keeps running in standby.
+RF_GROUP = ("xvco.", "xoutbuf.", "xdiv2.", "xmmd.")
 FALL_VECTORS = ("v(rf_en)", "v(div_rst)", "v(hold)", "v(vbn_rf)", "tank")
 # Nets that the entry's sources drive to other levels than the parts' solutions hold.
 FALL_DRIVEN = ("rf_en", "div_rst", "hold", "offset_en", "tune_src", "vtune", "vctrl")
@@ -1055,13 +1057,14 @@ def settled_until(wave, vectors, stop_s, span_s):
     return moved
 
 
-def fall_stress(runner, count=STANDBY_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.5e-9, t_off=2.0e-9,
+def fall_stress(runner, count=SEED_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.5e-9, t_off=2.0e-9,
                 settle_s=4.0e-9, settled_v=0.02):
     """Worst stress of every thin-oxide device of the synth through the standby entry, ending with rf_en low.
 
     The run starts with the synth powered and the divider released from its parked state, then holds the pump
     and the PFD, asserts div_rst and drops rf_en, and runs settle_s more. It is judged from just before the
-    hold, and every written node must move less than settled_v over its last half nanosecond.
+    hold, and every node of the RF group must move less than settled_v over its last half nanosecond, while the
+    reference path runs on.
     """
     circuits = read_subcircuits(runner.netlist(), "cells and levels")
     devices = deck_devices(circuits, (runner.root / "benches" / "standby" / "fall.sp").read_text(), "fall.sp")
@@ -1097,11 +1100,13 @@ def fall_stress(runner, count=STANDBY_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst
 
     bias = float(np.max(np.abs(wave.column("v(vbn_rf)")[wave.time >= stop - 0.5e-9])))
     tank = settled_until(wave, ["tank"], stop, 0.5e-9)
-    moved = settled_until(wave, vectors, stop, 0.5e-9)
+    group = [device for device in devices if device.name.startswith(RF_GROUP)]
+    moved = settled_until(wave, stress_vectors(group), stop, 0.5e-9)
     runner.log(f"standby: fall run ends with vbn_rf at {bias * 1e3:.1f} mV, the tank moving {tank * 1e3:.2f} mV "
-               f"and no node more than {moved * 1e3:.2f} mV over its last 0.5 ns")
+               f"and no node of the RF group more than {moved * 1e3:.2f} mV over its last 0.5 ns")
     if not moved <= settled_v:
-        raise StandbyError(f"a node still moves {moved * 1e3:.1f} mV at the end of the fall run, so it has not settled")
+        raise StandbyError(f"a node of the RF group still moves {moved * 1e3:.1f} mV at the end of the fall run, so it "
+                           f"has not settled")
     if not bias <= 0.05:
         raise StandbyError(f"vbn_rf is still {bias:.3f} V at the end of the fall run, so the RF bias has not fallen")
     stress = transient_stress(devices, wave, start_s=t_hold - 0.1e-9)
