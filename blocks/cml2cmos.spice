@@ -7,13 +7,12 @@
 
 * followers with a flat level shift
 * Each follower sinks 100 uA through its shift resistor into an nmos sink, so the comparator gates sit near
-* 0.9 V and the tail keeps about 0.2 V. An npn sink that low would saturate at -40 C. The capacitor across
-* each resistor carries the edge and the sink holds the level, so the shift is flat and no edge moves with the
-* duty cycle of the first cell.
+* 0.8 V. An npn sink that low would saturate at -40 C. The capacitor across each resistor carries the edge
+* and the sink holds the level, so the shift is flat and no edge moves with the duty cycle of the first cell.
 xqf_p vcc in_p follow_p vss npn13G2 Nx=1 selft=0                    ; Nx 1 at 100 uA, npn_ic
 xqf_n vcc in_n follow_n vss npn13G2 Nx=1 selft=0                    ; as xqf_p
-xrs_p follow_p shift_p vss rppd w=1u l=21u                  ; 5.5 kohm, 0.55 V at 100 uA, rppd
-xrs_n follow_n shift_n vss rppd w=1u l=21u                  ; as xrs_p
+xrs_p follow_p shift_p vss rppd w=1u l=24u                  ; 6.3 kohm, lifts the tail to about 0.15 V, rppd
+xrs_n follow_n shift_n vss rppd w=1u l=24u                  ; as xrs_p
 xcs_p follow_p gate_p cap_cmim w=9u l=9u                    ; 120 fF against about 10 fF of gate and sink
 xcs_n follow_n gate_n cap_cmim w=9u l=9u                    ; as xcs_p
 xms_p gate_p sink vss vss sg13_lv_nmos w=4u l=0.5u          ; 100 uA sink, long for output resistance, lvn_gmid
@@ -45,9 +44,8 @@ xmb_n out   drive vss vss sg13_lv_nmos w=5u l=0.13u         ; half the pull-up, 
 
 * clamp in standby
 * With the RF bias off, nothing sinks the followers and their emitters rise to about 2 V. The shift is
-* opened by thick-oxide switches and the comparator gates and its output node are pulled to ground, so
-* every thin-oxide device stays within vdd. fo1 rests low, at the level the parked divider holds, so it makes
-* no edge at wake.
+* opened by thick-oxide switches and the comparator gates are pulled to ground, so every thin-oxide device
+* stays within vdd.
 xmi_p rf_en_b rf_en vdd vdd sg13_lv_pmos w=1u l=0.13u       ; minimum inverter, inv_delay 0.5x
 xmi_n rf_en_b rf_en vss vss sg13_lv_nmos w=0.5u l=0.13u     ; as xmi_p
 xmh_a level_off rf_en   vss vss sg13_hv_nmos w=2u l=0.45u   ; 1.2 V gates override the cross-coupled loads
@@ -56,17 +54,20 @@ xmh_c level_off level_on vcc vcc sg13_hv_pmos w=0.5u l=2u   ; 10 uA against 50 u
 xmh_d level_on  level_off vcc vcc sg13_hv_pmos w=0.5u l=2u   ; as xmh_c
 xmc_p gate_p rf_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum, the shift is open
 xmc_n gate_n rf_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; as xmc_p
-xmc_w swing  rf_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u    ; holds out low, minimum on the fast node
+xmc_s drive  rf_en   vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; holds drive high, off the fast swing node
 
 * clamp at wake until the sinks are up
 * The switches close about 2 ns after rf_en, while the sinks wait for vbn_rf, so the unsunk followers reached
-* the gates (1.5 V at typical for 2 ns). A second clamp holds the gates and the output node low through a
-* node that a copy of the sink current pulls down from vdd, and lets go as that current comes up.
+* the gates (1.5 V at typical for 2 ns). A second clamp holds the gates low through a node that a copy of the
+* sink current pulls down from vdd, and lets go as that current comes up. The same node holds the
+* comparator's output node low whenever the sinks are off, so fo1 rests low, at the level the parked
+* divider holds, and makes no edge at wake. That clamp is of minimum width, because at slow a 0.5 um one
+* on the fast node moved one divider edge by 0.07 input periods.
 xmr_u unbiased sink vss vss sg13_lv_nmos w=1.2u l=0.5u      ; 30 uA copy of xmr_s
 xr_u  vdd unbiased vss rppd w=0.5u l=77u                    ; 40 kohm, lets go at about half the sink current, rppd
 xmu_p gate_p unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_p
 xmu_n gate_n unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_p
-xmu_w swing  unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_w
+xmu_w swing  unbiased vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, beats the idle mirror's leakage
 
 * wire loads
 * unbiased has none, because 0.5 to 2 fF there made the divider run's operating point fail at slow in every
