@@ -123,7 +123,7 @@ Open, with no fix yet:
 - **With the added latch the first edge after release came 2 ns after div_rst at slow**, too late for a start count of 8 to put it within 0.9 ns of R1 when div_rst falls on R0. The divider now parks one fo1 cycle later in its count, with the third cell's modulus pulse already up, which takes 0.43 to 0.47 ns off, so the first edge comes 0.71 (fast) to 1.53 ns (slow) plus S T2 after release.
 - **The operating point went to NaN at slow with the divider parked**, with VBIC thermal nodes in the first Newton steps. Self-heating is off in every HBT of div2, the first cell and the level converters, which at typical moves the first edge after release by under 1 ps.
 - **The first standby clamp in cml2cmos slowed its output by 40 to 80 ps at slow.** Its thick-oxide switches sat on the follower side with their wells on the follower emitters, which the 100 uA sinks had to slew. The switches moved to the comparator side at 4 um, with the shift resistor shortened to keep the gates at the same level, and the output clamp moved from the comparator's mirror node to the driver's input. The converter is then 15 ps slower at slow and 12 to 24 ps faster at fast than before.
-- **The cml2cmos comparator tail sat in triode at every corner**, with the pair node at 0.09 to 0.125 V. The gates sat near 0.7 V and the pair takes about 0.66 V at 42 uA/um, which left the 20 um tail under its saturation voltage. The shift resistor is now 5.5 kohm (21 um), and the gates settle at 0.89, 0.91 and 0.95 V and the pair node at 0.18, 0.21 and 0.23 V at typical, slow and fast (runs build/scratch/g_tt, v2_slow and g_fast). A tail, reference and sinks of twice the width at half the density were tried first with a 6.2 kohm shift, but the sinks, then in weak inversion, follow their drain voltage more, and the gates fell to 0.72 V and the pair node to 0.075 V at typical (run build/scratch/d_tt).
+- **The cml2cmos comparator tail sat in triode at every corner**, with the pair node at 0.09 to 0.125 V. The gates sat near 0.7 V and the pair takes about 0.66 V at 42 uA/um, which left the 20 um tail under its saturation voltage. A 5.5 kohm shift (21 um) set the gates at 0.89, 0.91 and 0.95 V and the pair node at 0.18, 0.21 and 0.23 V at typical, slow and fast (bias, div2 and divider deck, runs build/scratch/g_tt, v2_slow and g_fast), but with it the divider run at slow counted wrong by whole periods at every modulus (run build/sim/div_slow_v2), and a 6.5 kohm shift (25 um) did the same (build/optest/run_Q). A tail, reference and sinks of twice the width at half the density with a 6.2 kohm shift let the gates fall to 0.72 V and the pair node to 0.075 V at typical (run build/scratch/d_tt), since the sinks in weak inversion follow their drain voltage more. The shift is now 6.3 kohm (24 um), which gave the gates 0.82 to 0.86 V and the pair node 0.14 V at typical in the same deck (run build/scratch/b_tt). That is only partly out of triode, and the divider run at slow keeps its count errors within 0.036 of a period with it (build/optest/run_Z2).
 - **The divider run took 7 minutes of CPU at typical with the transistor oscillator at its top band.** The run now drives div2 with the oscillator bench's lowest tank swing at each corner at the top of its highest band through 20 ohm, runs every modulus in one transient from a counter of kit flops on the strobe, and takes the oscillator out, so it runs once a corner.
 
 The divider run of the final netlists (`signoff sim` divider, schematic, div2 driven at the oscillator's lowest tank swing at each corner through 20 ohm) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0019 to +0.0134 divide-by-2 periods at typical (8.90 GHz, 0.48 V a side), -0.034 to +0.036 at slow (8.40 GHz, 0.31 V) and -0.0056 to +0.0138 at fast (9.30 GHz, 0.64 V), and the alternating 12 and 13 within 0.0006 periods. The first edge comes 1.34 (typical), 1.50 (slow) and 0.80 ns (fast) plus the start count's periods after div_rst falls. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.39 to 1.48 ns before the next one, and the register's bits change 0.23 (typical), 0.27 (slow) and 0.38 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.19, 1.06 and 1.41 mA from vdd.
@@ -146,9 +146,9 @@ Open, with no fix yet:
 - **The parked divider's operating point for count 11 did not converge at slow with rf_en low**, and the wake from the bias seed alone failed after it. Every stepping method failed in 139 s on the default start, while from .nodeset cards of the count-8 solution the same deck converged in 9 s, since the counts differ only in the program bits. A parked divider that fails is now solved again that way, after the default start, which stays first because another start can leave the parked latches in their other state (run build/land_standby/tree/build/sb_slow_try1).
 - **The probe's first divider edge came 390 ps late at slow, from a short first divide-by-2 cycle.** With div_rst 52 ps later than before, div2's reset was still partly on at the first tank edge, its output made a 117 to 127 ps cycle, and the probe read 4.107 ns of latency with a mean period of 249.67 ps. The bench then chose count 11 (0.617 ns predicted) and the wake, on another tank phase, landed at 0.377 ns (run build/land_standby/tree/build/sb_slow_try1). A probe whose first divide-by-2 cycle is shorter than three quarters of the rest now runs again with the oscillator kicked half a tank cycle later, which at slow read 3.784 ns and 259.15 ps (run build/land_standby/tree/build/sb_slow). The loop bench takes its first edge from the same probe.
 
-- **At every wake the comparator gates of cml2cmos went above 1.32 V for 1 to 3 ns**, 1.60, 1.50 and 1.34 V at fast, typical and slow in the wake run. The thick-oxide latch closed the shift switches about 2 ns after rf_en rose, while the nmos sinks waited for vbn_rf, so the followers' emitters, near 2 V with no sink current, reached the gates through the switches and the 120 fF shift capacitors. A deck of the bias, div2 and the divider with rf_en through a kit buf_4 showed the same, 1.435 V on gate_n at typical and above 1.32 V from 6.2 to 7.6 ns after the start, with the sink node still under 0.35 V (run build/scratch/w_tt). The standby row judged DC points only, so it never saw the wake, and every 100 us refresh of a long standby repeats it. A second clamp now holds the gates and the comparator's output node low through a node that a copy of the sink current pulls down from vdd through 40 kohm, and lets go as the sinks come up. In the same deck the gates then peak at 0.95 V at typical, 1.01 V at slow and 1.04 V at fast, and rise from ground (runs build/scratch/g_tt, v2_slow and g_fast). The standby bench now also judges every thin-oxide device over the wake run and over a fall run of the whole synth through the standby entry, with every node written at steps of up to 12 ps.
+- **At every wake the comparator gates of cml2cmos went above 1.32 V for 1 to 3 ns**, 1.60, 1.50 and 1.34 V at fast, typical and slow in the wake run. The thick-oxide latch closed the shift switches about 2 ns after rf_en rose, while the nmos sinks waited for vbn_rf, so the followers' emitters, near 2 V with no sink current, reached the gates through the switches and the 120 fF shift capacitors. A deck of the bias, div2 and the divider with rf_en through a kit buf_4 showed the same, 1.435 V on gate_n at typical and above 1.32 V from 6.2 to 7.6 ns after the start, with the sink node still under 0.35 V (run build/scratch/w_tt). The standby row judged DC points only, so it never saw the wake, and every 100 us refresh of a long standby repeats it. A second clamp now holds the gates low through a node that a copy of the sink current pulls down from vdd through 40 kohm, and lets go as the sinks come up. With a 5.5 kohm shift the gates then peaked at 0.95 V at typical, 1.01 V at slow and 1.04 V at fast in the same deck, rising from ground (runs build/scratch/g_tt, v2_slow and g_fast). The standby bench now also judges every thin-oxide device over the wake run and over a fall run of the whole synth through the standby entry, with every node written at steps of up to 12 ps.
 - **A clamp and a level shifter gated by a bias detector broke the divider run's operating point at slow.** The first fix held the clamps, and the latch that closes the switches, on the NAND of rf_en and a node where a copy of the reference current met a fixed 16 uA pull-down. The gates then stayed under 0.77 V through the wake (runs build/scratch/a_tt and a_fast), but dynamic gmin, true gmin and source stepping and the transient operating point of the divider run all failed at slow (run build/sim/div_slow_e), and so did the same with a 40 kohm pull-down, with the output clamp back on the driver, with the latch on rf_en, and with the latch pulled over through a copy of the sink current in series with its thick-oxide input (op decks in build/optest). The clamp on the sink-current node alone converges, but a wire load of 0.5 to 2 fF on that node fails the same way, so the node carries none. The divider deck's operating point at slow rests on gmin stepping narrowly enough that any change in the converter can break it.
-- **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The clamp now pulls the comparator's output node low, so fo1 rests low, as the parked divider holds it, and makes no edge at wake.
+- **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The sink-current node now also pulls the comparator's output node low through a minimum device, so fo1 rests low, as the parked divider holds it, and makes no edge at wake. A 0.5 um clamp there moved one output edge of the divider run at slow by 0.07 input periods, over the 0.05 allowed (build/optest/run_Y), and two of them with the 5.5 kohm shift made it count wrong by two periods (run_P); the minimum one with the 7.8 kohm shift moved it by 0.089 (run_Z1), and with the 6.3 kohm shift by 0.036 (run_Z2).
 
 The standby run (`signoff sim` standby, schematic, runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 12 at slow, and on the rising edge with 11 at fast. The first divider edge then comes 0.593, 0.640 and 0.575 ns after R1, the reference edge it pairs with, and the PFD's UP pulse at R1 is 0.952, 1.184 and 0.832 ns.
 
