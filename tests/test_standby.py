@@ -606,3 +606,9 @@ def test_the_fall_run_holds_the_parts_but_not_the_driven_nets(monkeypatch):
     assert "v(xmmd.xdown.gate_p)=0.85" in text and "v(vmid)=1.25" in text
     assert "v(rf_en)" not in text and "v(div_rst)" not in text
     assert lines[-1] == ".ic v(vctrl)=1.25 v(vtune)=1.25"
+
+
+def test_a_vector_is_written_once_when_a_device_shares_it():
+    print("the wake's own vectors and a device's nodes that repeat two of them")
+    assert standby.written(("v(rf_en)", "tank"), ["v(vdd)", "v(rf_en)", "v(x.gate)", "v(vdd)"]) == [
+        "v(rf_en)", "tank", "v(vdd)", "v(x.gate)"]

@@ -181,6 +181,15 @@ def worst_stress(devices, voltages):
     return worst
 
 
+def written(vectors, more):
+    """vectors, then those of more that are not among them, each once."""
+    names = list(vectors)
+    for vector in more:
+        if vector not in names:
+            names.append(vector)
+    return names
+
+
 def stress_vectors(devices):
     """The node vectors a transient must write for its devices to be judged, ground left out."""
     if not devices:
@@ -806,7 +815,7 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
     data = f"{name}.dat"
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap", *chain[:1],
                          tran, *chain[1:], "let tank = v(osc_p) - v(osc_n)", "let half = v(d2_p) - v(d2_n)",
-                         f"wrdata {data} {' '.join(WAKE_VECTORS + tuple(vectors))}"])
+                         f"wrdata {data} {' '.join(written(WAKE_VECTORS, vectors))}"])
     starts = [seed] + ([fallback] if fallback and fallback != seed else [])
     for attempt, lines in enumerate(starts):
         try:
@@ -1078,7 +1087,7 @@ def fall_stress(runner, count=SEED_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap",
                          f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p",
                          "let tank = v(osc_p) - v(osc_n)",
-                         f"wrdata fall.dat {' '.join(FALL_VECTORS + tuple(vectors))}"])
+                         f"wrdata fall.dat {' '.join(written(FALL_VECTORS, vectors))}"])
     starts = [fall_seed(runner, count), bias_seed(runner, rf_on=True)]
     for attempt, lines in enumerate(starts):
         name = "fall" if attempt == 0 else f"fall_{attempt}"
