@@ -61,10 +61,12 @@ xmc_s drive  rf_en   vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; holds drive high, 
 * the gates (1.5 V at typical for 2 ns). A second clamp holds the gates low through a node that a copy of the
 * sink current pulls down from vdd, and lets go as that current comes up. The same node holds the
 * comparator's output node low whenever the sinks are off, so fo1 rests low, at the level the parked
-* divider holds, and makes no edge at wake. That clamp is of minimum width, because at slow a 0.5 um one
+* divider holds, and makes no edge at wake. rf_en low raises the node at once, because the RF bias takes
+* about 45 ns to fall and the idle comparator would drive fo1 high meanwhile. That clamp is of minimum width, because at slow a 0.5 um one
 * on the fast node moved one divider edge by 0.07 input periods.
 xmr_u unbiased sink vss vss sg13_lv_nmos w=1.2u l=0.5u      ; 30 uA copy of xmr_s
 xr_u  vdd unbiased vss rppd w=0.5u l=77u                    ; 40 kohm, lets go at about half the sink current, rppd
+xmp_u unbiased rf_en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; clamps at once on rf_en low, 0.2 mA against the 30 uA copy
 xmu_p gate_p unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_p
 xmu_n gate_n unbiased vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xmc_p
 xmu_w swing  unbiased vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, beats the idle mirror's leakage

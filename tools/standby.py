@@ -1066,12 +1066,13 @@ def settled_until(wave, vectors, stop_s, span_s):
     return moved
 
 
-def fall_stress(runner, count=SEED_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.5e-9, t_off=2.0e-9,
-                settle_s=4.0e-9, settled_v=0.02):
+def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
+                settle_s=80e-9, settled_v=0.02, bias_off_v=0.05):
     """Worst stress of every thin-oxide device of the synth through the standby entry, ending with rf_en low.
 
     The run starts with the synth powered and the divider released from its parked state, then holds the pump
-    and the PFD, asserts div_rst and drops rf_en, and runs settle_s more. It is judged from just before the
+    and the PFD, asserts div_rst and drops rf_en, and ends once vbn_rf is under bias_off_v, which takes about
+    45 ns at slow, or settle_s after rf_en. It is judged from just before the
     hold, and every node of the RF group must move less than settled_v over its last half nanosecond, while the
     reference path runs on.
     """
@@ -1085,6 +1086,7 @@ def fall_stress(runner, count=SEED_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.
     params = {"t_hold": f"{t_hold * 1e9:.4f}n", "t_rst": f"{t_rst * 1e9:.4f}n", "t_off": f"{t_off * 1e9:.4f}n",
               "s0": bits[0], "s1": bits[1], "s2": bits[2], "t_kick": "0.02n", "kick": "2m"}
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap",
+                         f"stop when v(vbn_rf) < {bias_off_v:.4g}",
                          f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p",
                          "let tank = v(osc_p) - v(osc_n)",
                          f"wrdata fall.dat {' '.join(written(FALL_VECTORS, vectors))}"])
@@ -1107,16 +1109,17 @@ def fall_stress(runner, count=SEED_COUNT, step_s=12e-12, t_hold=1.0e-9, t_rst=1.
     if len(falls) != 1:
         raise StandbyError(f"rf_en falls {len(falls)} times in the fall run, once is expected")
 
-    bias = float(np.max(np.abs(wave.column("v(vbn_rf)")[wave.time >= stop - 0.5e-9])))
-    tank = settled_until(wave, ["tank"], stop, 0.5e-9)
+    end = float(wave.time[-1])
+    bias = float(np.max(np.abs(wave.column("v(vbn_rf)")[wave.time >= end - 0.5e-9])))
+    tank = settled_until(wave, ["tank"], end, 0.5e-9)
     group = [device for device in devices if device.name.startswith(RF_GROUP)]
-    moved = settled_until(wave, stress_vectors(group), stop, 0.5e-9)
-    runner.log(f"standby: fall run ends with vbn_rf at {bias * 1e3:.1f} mV, the tank moving {tank * 1e3:.2f} mV "
+    moved = settled_until(wave, stress_vectors(group), end, 0.5e-9)
+    runner.log(f"standby: fall run ends {(end - t_off) * 1e9:.1f} ns after rf_en with vbn_rf at {bias * 1e3:.1f} mV, the tank moving {tank * 1e3:.2f} mV "
                f"and no node of the RF group more than {moved * 1e3:.2f} mV over its last 0.5 ns")
     if not moved <= settled_v:
         raise StandbyError(f"a node of the RF group still moves {moved * 1e3:.1f} mV at the end of the fall run, so it "
                            f"has not settled")
-    if not bias <= 0.05:
+    if not bias <= bias_off_v * 1.5:
         raise StandbyError(f"vbn_rf is still {bias:.3f} V at the end of the fall run, so the RF bias has not fallen")
     stress = transient_stress(devices, wave, start_s=t_hold - 0.1e-9)
     runner.log(f"standby: rf_en fall, {len(devices)} thin-oxide devices, worst {stress.volts:.3f} V on "
