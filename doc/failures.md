@@ -148,7 +148,7 @@ Open, with no fix yet:
 
 - **At every wake the comparator gates of cml2cmos went above 1.32 V for 1 to 3 ns**, 1.60, 1.50 and 1.34 V at fast, typical and slow in the wake run. The thick-oxide latch closed the shift switches about 2 ns after rf_en rose, while the nmos sinks waited for vbn_rf, so the followers' emitters, near 2 V with no sink current, reached the gates through the switches and the 120 fF shift capacitors. A deck of the bias, div2 and the divider with rf_en through a kit buf_4 showed the same, 1.435 V on gate_n at typical and above 1.32 V from 6.2 to 7.6 ns after the start, with the sink node still under 0.35 V (run build/scratch/w_tt). The standby row judged DC points only, so it never saw the wake, and every 100 us refresh of a long standby repeats it. A second clamp now holds the gates low through a node that a copy of the sink current pulls down from vdd through 40 kohm, and lets go as the sinks come up. With a 5.5 kohm shift the gates then peaked at 0.95 V at typical, 1.01 V at slow and 1.04 V at fast in the same deck, rising from ground (runs build/scratch/g_tt, v2_slow and g_fast). The standby bench now also judges every thin-oxide device over the wake run and over a fall run of the whole synth through the standby entry, with every node written at steps of up to 12 ps.
 - **A clamp and a level shifter gated by a bias detector broke the divider run's operating point at slow.** The first fix held the clamps, and the latch that closes the switches, on the NAND of rf_en and a node where a copy of the reference current met a fixed 16 uA pull-down. The gates then stayed under 0.77 V through the wake (runs build/scratch/a_tt and a_fast), but dynamic gmin, true gmin and source stepping and the transient operating point of the divider run all failed at slow (run build/sim/div_slow_e), and so did the same with a 40 kohm pull-down, with the output clamp back on the driver, with the latch on rf_en, and with the latch pulled over through a copy of the sink current in series with its thick-oxide input (op decks in build/optest). The clamp on the sink-current node alone converges, but a wire load of 0.5 to 2 fF on that node fails the same way, so the node carries none. The divider deck's operating point at slow rests on gmin stepping narrowly enough that any change in the converter can break it.
-- **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The sink-current node now also pulls the comparator's output node low through a minimum device, so fo1 rests low, as the parked divider holds it, and makes no edge at wake. A 0.5 um clamp there moved one output edge of the divider run at slow by 0.07 input periods, over the 0.05 allowed (build/optest/run_Y), and two of them with the 5.5 kohm shift made it count wrong by two periods (run_P); the minimum one with the 7.8 kohm shift moved it by 0.089 (run_Z1), and with the 6.3 kohm shift by 0.036 (run_Z2).
+- **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The sink-current node now also pulls the comparator's output node low through a minimum device, so fo1 rests low, as the parked divider holds it, and makes no edge at wake. A 0.5 um clamp there moved one output edge of the divider run at slow by 0.07 input periods, over the 0.05 allowed (build/optest/run_Y), and two of them with the 5.5 kohm shift made it count wrong by two periods (run_P); the minimum one with the 7.8 kohm shift moved it by 0.089 (run_Z1), and with the 6.3 kohm shift by 0.036 (run_Z2). The RF bias then took about 45 ns to fall after rf_en (vbn_rf under 50 mV 46 ns after it at slow, run build/scratch/z_slow), and meanwhile the comparator, with its gates clamped and its tail still on, drove fo1 high from about 6 to 16 ns after rf_en, because the clamp node waited for the sink current to go. A pmos on rf_en now raises that node at once.
 
 The standby run (`signoff sim` standby, schematic, runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 12 at slow, and on the rising edge with 11 at fast. The first divider edge then comes 0.593, 0.640 and 0.575 ns after R1, the reference edge it pairs with, and the PFD's UP pulse at R1 is 0.952, 1.184 and 0.832 ns.
 
