@@ -152,11 +152,11 @@ Open, with no fix yet:
 
 The standby run (`signoff sim` standby, schematic, runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 12 at slow, and on the rising edge with 11 at fast. The first divider edge then comes 0.593, 0.640 and 0.575 ns after R1, the reference edge it pairs with, and the PFD's UP pulse at R1 is 0.952, 1.184 and 0.832 ns.
 
-The standby run of the final netlists (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.211 V at typical and 1.154 V at slow with rf_en low (FAST_DC). Through the rf_en fall (the fall run, whole synth) the worst is 1.420 V at typical, on the retimer's xma_op between a_m and a_mb, and 1.423 V at slow, on the pump's xlsu.xmna between lowb and ground (FAST_FALL). Through the rf_en rise (the wake run) it is 1.421 V at typical and 1.339 V at slow, both on the retimer's xma_op once the divider runs after the release (FAST_RISE). cml2cmos itself stays within 1.237 V (typical) and 1.173 V (slow) through the rise and 1.234 and 1.170 V through the fall, where its gates had reached 1.50 and 1.34 V. The RF bias and the tank settle 12.73 and 15.66 ns after rf_en (FAST_START), and the first divider edge comes 0.561 and 0.624 ns after R1 (FAST_EDGE). The bench took 6.1 and 5.8 CPU minutes at typical and slow (FAST_CPU), of which the fall run took 123 and 87 s.
+The standby run of the final netlists (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.211 V at typical, 1.154 V at slow and 1.269 V at fast with rf_en low. Through the rf_en fall (the fall run of the whole synth) the worst is 1.420, 1.423 and 1.496 V, on the retimer's xma_op between a_m and a_mb at typical and fast and on the pump's xlsu.xmna between lowb and ground at slow. Through the rf_en rise (the wake run) it is 1.421, 1.339 and 1.500 V, each on the retimer's xma_op once the divider runs after the release. cml2cmos itself stays within 1.237, 1.173 and 1.293 V through the rise and 1.234, 1.170 and 1.295 V through the fall, and its comparator gates peak at 0.95, 0.97 and 0.97 V through the rise, where they had reached 1.50, 1.34 and 1.60 V. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, and the first divider edge comes 0.561, 0.624 and 0.557 ns after R1. The bench took 6.1, 5.8 and 6.7 CPU minutes, of which the fall run took 123, 87 and 97 s; the RF bias is under 60 mV 31.4, 48.9 and 21.0 ns after rf_en.
 
 Open, with no fix yet:
 
-- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at every corner. The retimer's master node a_mb rises to 1.40 V at fo1 edges while a_m sits at ground (1.42 V on xma_op at typical in both runs), the keeper stack node first_k of each CMOS cell takes 1.38 V against first_b, and the PFD's DN evaluate stack 1.34 V in the fall run at typical. These nodes sit between two off devices and take the kick of a clock edge, and the retimer and the CMOS cells carry no junction areas, so nothing holds them. At slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. Every one of them comes from the running divider or the running pump, not from rf_en, and the fix belongs in those blocks (junction areas, or the stack nodes driven).
+- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at every corner. The retimer's master node a_mb rises to 1.40 V at fo1 edges while a_m sits at ground (1.42 V on xma_op at typical in both runs), the keeper stack node first_k of each CMOS cell takes 1.38 V against first_b, and the PFD's DN evaluate stack 1.34 V in the fall run at typical, and 1.50, 1.46 and 1.42 V at fast. These nodes sit between two off devices and take the kick of a clock edge, and the retimer and the CMOS cells carry no junction areas, so nothing holds them. At slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. Every one of them comes from the running divider or the running pump, not from rf_en, and the fix belongs in those blocks (junction areas, or the stack nodes driven).
 
 - **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast).
 
