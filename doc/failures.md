@@ -123,7 +123,7 @@ Open, with no fix yet:
 - **With the added latch the first edge after release came 2 ns after div_rst at slow**, too late for a start count of 8 to put it within 0.9 ns of R1 when div_rst falls on R0. The divider now parks one fo1 cycle later in its count, with the third cell's modulus pulse already up, which takes 0.43 to 0.47 ns off, so the first edge comes 0.71 (fast) to 1.53 ns (slow) plus S T2 after release.
 - **The operating point went to NaN at slow with the divider parked**, with VBIC thermal nodes in the first Newton steps. Self-heating is off in every HBT of div2, the first cell and the level converters, which at typical moves the first edge after release by under 1 ps.
 - **The first standby clamp in cml2cmos slowed its output by 40 to 80 ps at slow.** Its thick-oxide switches sat on the follower side with their wells on the follower emitters, which the 100 uA sinks had to slew. The switches moved to the comparator side at 4 um, with the shift resistor shortened to keep the gates at the same level, and the output clamp moved from the comparator's mirror node to the driver's input. The converter is then 15 ps slower at slow and 12 to 24 ps faster at fast than before.
-- **The cml2cmos comparator tail sat in triode at every corner**, with the pair node at 0.09 to 0.125 V. The gates sat near 0.7 V and the pair takes about 0.66 V at 42 uA/um, which left the 20 um tail under its saturation voltage. A 5.5 kohm shift (21 um) set the gates at 0.89, 0.91 and 0.95 V and the pair node at 0.18, 0.21 and 0.23 V at typical, slow and fast (bias, div2 and divider deck, runs build/scratch/g_tt, v2_slow and g_fast), but with it the divider run at slow counted wrong by whole periods at every modulus (run build/sim/div_slow_v2), and a 6.5 kohm shift (25 um) did the same (build/optest/run_Q). A tail, reference and sinks of twice the width at half the density with a 6.2 kohm shift let the gates fall to 0.72 V and the pair node to 0.075 V at typical (run build/scratch/d_tt), since the sinks in weak inversion follow their drain voltage more. The shift is now 6.3 kohm (24 um), which gave the gates 0.82 to 0.86 V and the pair node 0.14 V at typical in the same deck (run build/scratch/b_tt). That is only partly out of triode, and the divider run at slow keeps its count errors within 0.036 of a period with it (build/optest/run_Z2).
+- **The cml2cmos comparator tail sat in triode at every corner**, with the pair node at 0.09 to 0.125 V. The gates sat near 0.7 V and the pair takes about 0.66 V at 42 uA/um, which left the 20 um tail under its saturation voltage. A 5.5 kohm shift (21 um) set the gates at 0.89, 0.91 and 0.95 V and the pair node at 0.18, 0.21 and 0.23 V at typical, slow and fast (bias, div2 and divider deck, runs build/scratch/g_tt, v2_slow and g_fast), but with it the divider run at slow counted wrong by whole periods at every modulus (run build/sim/div_slow_v2), and a 6.5 kohm shift (25 um) did the same (build/optest/run_Q). A tail, reference and sinks of twice the width at half the density with a 6.2 kohm shift let the gates fall to 0.72 V and the pair node to 0.075 V at typical (run build/scratch/d_tt), since the sinks in weak inversion follow their drain voltage more. The shift is now 6.3 kohm (24 um), which gave the gates 0.82 to 0.86 V and the pair node 0.14 V at typical in the same deck (run build/scratch/b_tt). That is only partly out of triode. With the final converter the divider run counts within -0.036 to +0.032 periods at slow and -0.0051 to +0.0063 at fast, and the 12 and 13 alternation within 0.0028 and 0.00065 (runs build/sim/div_slow_final and div_fast_final); typical was not run again.
 - **The divider run took 7 minutes of CPU at typical with the transistor oscillator at its top band.** The run now drives div2 with the oscillator bench's lowest tank swing at each corner at the top of its highest band through 20 ohm, runs every modulus in one transient from a counter of kit flops on the strobe, and takes the oscillator out, so it runs once a corner.
 
 The divider run of the final netlists (`signoff sim` divider, schematic, div2 driven at the oscillator's lowest tank swing at each corner through 20 ohm) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0019 to +0.0134 divide-by-2 periods at typical (8.90 GHz, 0.48 V a side), -0.034 to +0.036 at slow (8.40 GHz, 0.31 V) and -0.0056 to +0.0138 at fast (9.30 GHz, 0.64 V), and the alternating 12 and 13 within 0.0006 periods. The first edge comes 1.34 (typical), 1.50 (slow) and 0.80 ns (fast) plus the start count's periods after div_rst falls. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.39 to 1.48 ns before the next one, and the register's bits change 0.23 (typical), 0.27 (slow) and 0.38 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.19, 1.06 and 1.41 mA from vdd.
