@@ -15,17 +15,21 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vcc=2.5 release=1.5n
-* Shunt every node with 1 Gohm and raise the junction gmin to 1e-11, because the operating point with the
-* divider parked otherwise fails at the bias replica at some corners. 1.2 nA a node moves a dynamic latch
-* node by under 2 mV in a cycle.
-.option method=trap rshunt=1e9 gmin=1e-11
+* Shunt every node with 10 Gohm, raise the junction gmin to 1e-11 and go straight to gmin stepping, because
+* the operating point with the divider parked otherwise fails at some corners, and it fails for some cell
+* sizes at 1 Gohm. 0.12 nA a node moves a dynamic latch node by under 1 mV in a cycle.
+.option method=trap rshunt=1e10 gmin=1e-11 noopiter
 
-* the oscillator's lowest tank swing a side at each corner and the top of its highest band
-* The swings are the oscillator bench's figures for its redesigned core, 0.31 to 0.35 V at slow, 0.48 to
-* 0.52 V at typical and 0.64 to 0.69 V at fast, and the bands top out near 8.5, 8.9 and 9.3 GHz. The corner
-* is read from vcc.
-.param swing={vcc < 2.45 ? 0.31 : (vcc > 2.55 ? 0.64 : 0.48)}
-.param f_in={vcc < 2.45 ? 8.4e9 : (vcc > 2.55 ? 9.3e9 : 8.9e9)}
+* tank swings and the top band's upper end
+* The figures are the oscillator bench's (signoff sim vco at each corner, schematic): the smallest and the
+* largest swing a side over its 23 runs, taken as a quarter of each run's differential peak-to-peak
+* (amp_late in its log), and f_b7_hi_ghz. Slow gives 0.300 to 0.331 V and 8.532 GHz, typical 0.485 to
+* 0.531 V and 8.898 GHz, fast 0.655 to 0.760 V and 9.230 GHz. The corner is read from vcc.
+.param swing_small={vcc < 2.45 ? 0.300 : (vcc > 2.55 ? 0.655 : 0.485)}
+.param swing_large={vcc < 2.45 ? 0.331 : (vcc > 2.55 ? 0.760 : 0.531)}
+.param f_in={vcc < 2.45 ? 8.532e9 : (vcc > 2.55 ? 9.230e9 : 8.898e9)}
+.param large=0
+.param swing={large > 0.5 ? swing_large : swing_small}
 
 * supplies, the divider on its own pair for its current
 vcc  vcc   0 {vcc}
@@ -86,7 +90,6 @@ cw_strobe strobe 0 10f
 
 .control
 set num_threads=1
-let failures = 0
 * moduli of the cycle from edge j to edge j + 1
 let moduli = vector(11) * 0
 let j = 1
@@ -97,187 +100,198 @@ end
 let moduli[9] = 12
 let moduli[10] = 13
 
-* release, then the start cycle and ten more, 50 steps a cycle at 8.4 GHz
-tran 2.4p 34n
-meas tran vsupply find v(vdd) at=1n
-let vth = vsupply / 2
-let t_rel = -1
-meas tran t_rel when v(div_rst)=$&vth fall=1
-let edges = vector(12) * 0 - 1
-let n = 1
-while n <= 11
-  let e = -1
-  meas tran e when v(div_out)=$&vth rise=$&n from=$&t_rel
-  let edges[n] = e
-  let n = n + 1
-end
-if t_rel < 0 or edges[11] < 0
-  echo "Error: the divider gave fewer than 11 edges after release"
-  let failures = failures + 1
-end
-
-* divide-by-2 period over the counted cycles
-let d2_a = -1
-let d2_b = -1
-let from_d2 = edges[1]
-meas tran d2_a when v(d2_p)=v(d2_n) rise=1 from=$&from_d2
-meas tran d2_b when v(d2_p)=v(d2_n) rise=101 from=$&from_d2
-if d2_a < 0 or d2_b < 0
-  echo "Error: no divide-by-2 period"
-  let failures = failures + 1
-end
-let t2 = (d2_b - d2_a) / 100
-let f_osc = 2 / t2 / 1e9
-echo "input_ghz = $&f_osc"
-
-if failures = 0
-  * moduli 8 to 15, the modulus changing at every cycle
-  let j = 1
-  while j <= 8
-    let error = (edges[j + 1] - edges[j]) / t2 - moduli[j]
-    echo "count_error = $&error"
-    let j = j + 1
+* the smallest swing, then the largest
+foreach drive 0 1
+  * release, then the start cycle and ten more, 50 steps a cycle at 8.4 GHz
+  alterparam large = $drive
+  reset
+  tran 2.4p 34n
+  let failures = 0
+  let drive_pp = -1
+  meas tran drive_pp pp v(sine_p) from=1n to=2n
+  let drive_v = drive_pp / 2
+  echo "drive_v = $&drive_v"
+  meas tran vsupply find v(vdd) at=1n
+  let vth = vsupply / 2
+  let t_rel = -1
+  meas tran t_rel when v(div_rst)=$&vth fall=1
+  let edges = vector(12) * 0 - 1
+  let n = 1
+  while n <= 11
+    let e = -1
+    meas tran e when v(div_out)=$&vth rise=$&n from=$&t_rel
+    let edges[n] = e
+    let n = n + 1
+  end
+  if t_rel < 0 or edges[11] < 0
+    echo "Error: the divider gave fewer than 11 edges after release"
+    let failures = failures + 1
   end
 
-  * 12 and 13 alternating, the toggle flop on the strobe giving bit 0
-  let error = (edges[11] - edges[9]) / t2 - 25
-  echo "toggle_error = $&error"
+  * divide-by-2 period over the counted cycles
+  let d2_a = -1
+  let d2_b = -1
+  let from_d2 = edges[1]
+  meas tran d2_a when v(d2_p)=v(d2_n) rise=1 from=$&from_d2
+  meas tran d2_b when v(d2_p)=v(d2_n) rise=101 from=$&from_d2
+  if d2_a < 0 or d2_b < 0
+    echo "Error: no divide-by-2 period"
+    let failures = failures + 1
+  end
+  let t2 = (d2_b - d2_a) / 100
+  let f_osc = 2 / t2 / 1e9
+  echo "input_ghz = $&f_osc"
 
-  * start cycle: release to the first edge, which ends a cycle of the start count 8
-  let release = (edges[1] - t_rel) * 1e9
-  let rest = (edges[1] - t_rel - 8 * t2) * 1e9
-  echo "release_ns = $&release"
-  echo "release_less_start_ns = $&rest"
+  if failures = 0
+    * moduli 8 to 15, the modulus changing at every cycle
+    let j = 1
+    while j <= 8
+      let error = (edges[j + 1] - edges[j]) / t2 - moduli[j]
+      echo "count_error = $&error"
+      let j = j + 1
+    end
 
-  * supply currents of the divide-by-2 and the divider over the counted cycles
-  let from_i = edges[1]
-  let to_i = edges[9]
-  meas tran i_vcc avg i(vccm) from=$&from_i to=$&to_i
-  meas tran i_vdd avg i(vddm) from=$&from_i to=$&to_i
-  let ivcc = -i_vcc * 1e3
-  let ivdd = -i_vdd * 1e3
-  echo "ivcc_ma = $&ivcc"
-  echo "ivdd_ma = $&ivdd"
+    * 12 and 13 alternating, the toggle flop on the strobe giving bit 0
+    let error = (edges[11] - edges[9]) / t2 - 25
+    echo "toggle_error = $&error"
 
-  * p0..p2 against the strobe, over the counted cycles
-  * word_hold is the strobe to the first change of p0..p2 after it, word_setup the last change to the next
-  * strobe. The register's outputs then change inside the divider, and reg_hold and reg_setup are their
-  * distance from the modulus pulses that use them: q2 from mod3, q1 from mod2, and q0 after its level
-  * converter from the first cell's modulus pulse.
-  let word_hold = 1
-  let word_setup = 1
-  let reg_hold = 1
-  let reg_setup = 1
-  let j = 1
-  while j <= 8
-    let s_a = -1
-    let s_b = -1
-    let from_s = edges[j]
-    meas tran s_a when v(strobe)=$&vth rise=1 from=$&from_s
-    meas tran s_b when v(strobe)=$&vth rise=2 from=$&from_s
-    if s_a < 0 or s_b < 0
-      echo "Error: no strobe in cycle $&j"
+    * start cycle: release to the first edge, which ends a cycle of the start count 8
+    let release = (edges[1] - t_rel) * 1e9
+    let rest = (edges[1] - t_rel - 8 * t2) * 1e9
+    echo "release_ns = $&release"
+    echo "release_less_start_ns = $&rest"
+
+    * supply currents of the divide-by-2 and the divider over the counted cycles
+    let from_i = edges[1]
+    let to_i = edges[9]
+    meas tran i_vcc avg i(vccm) from=$&from_i to=$&to_i
+    meas tran i_vdd avg i(vddm) from=$&from_i to=$&to_i
+    let ivcc = -i_vcc * 1e3
+    let ivdd = -i_vdd * 1e3
+    echo "ivcc_ma = $&ivcc"
+    echo "ivdd_ma = $&ivdd"
+
+    * p0..p2 against the strobe, over the counted cycles
+    * word_hold is the strobe to the first change of p0..p2 after it, word_setup the last change to the next
+    * strobe. The register's outputs then change inside the divider, and reg_hold and reg_setup are their
+    * distance from the modulus pulses that use them: q2 from mod3, q1 from mod2, and q0 after its level
+    * converter from the first cell's modulus pulse.
+    let word_hold = 1
+    let word_setup = 1
+    let reg_hold = 1
+    let reg_setup = 1
+    let j = 1
+    while j <= 8
+      let s_a = -1
+      let s_b = -1
+      let from_s = edges[j]
+      meas tran s_a when v(strobe)=$&vth rise=1 from=$&from_s
+      meas tran s_b when v(strobe)=$&vth rise=2 from=$&from_s
+      if s_a < 0 or s_b < 0
+        echo "Error: no strobe in cycle $&j"
+        let failures = failures + 1
+      else
+        let first = s_b
+        let last = s_a
+        foreach bit p0 p1 p2
+          let c = -1
+          meas tran c when v($bit)=$&vth cross=1 from=$&s_a to=$&s_b
+          if c > 0
+            if c < first
+              let first = c
+            end
+            let c_last = -1
+            meas tran c_last when v($bit)=$&vth cross=LAST from=$&s_a to=$&s_b
+            if c_last > last
+              let last = c_last
+            end
+          end
+        end
+        if first < s_b
+          if first - s_a < word_hold
+            let word_hold = first - s_a
+          end
+          if s_b - last < word_setup
+            let word_setup = s_b - last
+          end
+        end
+
+        * register outputs after this strobe against the modulus pulses around them
+        let qc = vector(3) * 0 - 1
+        let b_end = vector(3) * 0 - 1
+        let b_start = vector(3) * 0 - 1
+        let c2 = -1
+        let c1 = -1
+        let c0 = -1
+        meas tran c2 when v(xmmd.q2)=$&vth cross=1 from=$&s_a to=$&s_b
+        meas tran c1 when v(xmmd.q1)=$&vth cross=1 from=$&s_a to=$&s_b
+        meas tran c0 when v(xmmd.q0_p)=v(xmmd.q0_n) cross=1 from=$&s_a to=$&s_b
+        if c2 > 0
+          let e_end = -1
+          let e_start = -1
+          meas tran e_end when v(xmmd.mod3)=$&vth fall=LAST to=$&c2
+          meas tran e_start when v(xmmd.mod3)=$&vth rise=1 from=$&c2
+          let qc[2] = c2
+          let b_end[2] = e_end
+          let b_start[2] = e_start
+        end
+        if c1 > 0
+          let e_end = -1
+          let e_start = -1
+          meas tran e_end when v(xmmd.mod2)=$&vth fall=LAST to=$&c1
+          meas tran e_start when v(xmmd.mod2)=$&vth rise=1 from=$&c1
+          let qc[1] = c1
+          let b_end[1] = e_end
+          let b_start[1] = e_start
+        end
+        if c0 > 0
+          let e_end = -1
+          let e_start = -1
+          meas tran e_end when v(xmmd.mod1_p)=v(xmmd.mod1_n) fall=LAST to=$&c0
+          meas tran e_start when v(xmmd.mod1_p)=v(xmmd.mod1_n) rise=1 from=$&c0
+          let qc[0] = c0
+          let b_end[0] = e_end
+          let b_start[0] = e_start
+        end
+        let i = 0
+        while i <= 2
+          if qc[i] > 0
+            if b_end[i] < 0 or b_start[i] < 0
+              echo "Error: no modulus pulse around a change of q$&i in cycle $&j"
+              let failures = failures + 1
+            else
+              if qc[i] - b_end[i] < reg_hold
+                let reg_hold = qc[i] - b_end[i]
+              end
+              if b_start[i] - qc[i] < reg_setup
+                let reg_setup = b_start[i] - qc[i]
+              end
+            end
+          end
+          let i = i + 1
+        end
+      end
+      let j = j + 1
+    end
+    if word_hold > 0.99 or reg_hold > 0.99
+      echo "Error: p0..p2 never changed in the counted cycles"
       let failures = failures + 1
     else
-      let first = s_b
-      let last = s_a
-      foreach bit p0 p1 p2
-        let c = -1
-        meas tran c when v($bit)=$&vth cross=1 from=$&s_a to=$&s_b
-        if c > 0
-          if c < first
-            let first = c
-          end
-          let c_last = -1
-          meas tran c_last when v($bit)=$&vth cross=LAST from=$&s_a to=$&s_b
-          if c_last > last
-            let last = c_last
-          end
-        end
-      end
-      if first < s_b
-        if first - s_a < word_hold
-          let word_hold = first - s_a
-        end
-        if s_b - last < word_setup
-          let word_setup = s_b - last
-        end
-      end
-
-      * register outputs after this strobe against the modulus pulses around them
-      let qc = vector(3) * 0 - 1
-      let b_end = vector(3) * 0 - 1
-      let b_start = vector(3) * 0 - 1
-      let c2 = -1
-      let c1 = -1
-      let c0 = -1
-      meas tran c2 when v(xmmd.q2)=$&vth cross=1 from=$&s_a to=$&s_b
-      meas tran c1 when v(xmmd.q1)=$&vth cross=1 from=$&s_a to=$&s_b
-      meas tran c0 when v(xmmd.q0_p)=v(xmmd.q0_n) cross=1 from=$&s_a to=$&s_b
-      if c2 > 0
-        let e_end = -1
-        let e_start = -1
-        meas tran e_end when v(xmmd.mod3)=$&vth fall=LAST to=$&c2
-        meas tran e_start when v(xmmd.mod3)=$&vth rise=1 from=$&c2
-        let qc[2] = c2
-        let b_end[2] = e_end
-        let b_start[2] = e_start
-      end
-      if c1 > 0
-        let e_end = -1
-        let e_start = -1
-        meas tran e_end when v(xmmd.mod2)=$&vth fall=LAST to=$&c1
-        meas tran e_start when v(xmmd.mod2)=$&vth rise=1 from=$&c1
-        let qc[1] = c1
-        let b_end[1] = e_end
-        let b_start[1] = e_start
-      end
-      if c0 > 0
-        let e_end = -1
-        let e_start = -1
-        meas tran e_end when v(xmmd.mod1_p)=v(xmmd.mod1_n) fall=LAST to=$&c0
-        meas tran e_start when v(xmmd.mod1_p)=v(xmmd.mod1_n) rise=1 from=$&c0
-        let qc[0] = c0
-        let b_end[0] = e_end
-        let b_start[0] = e_start
-      end
-      let i = 0
-      while i <= 2
-        if qc[i] > 0
-          if b_end[i] < 0 or b_start[i] < 0
-            echo "Error: no modulus pulse around a change of q$&i in cycle $&j"
-            let failures = failures + 1
-          else
-            if qc[i] - b_end[i] < reg_hold
-              let reg_hold = qc[i] - b_end[i]
-            end
-            if b_start[i] - qc[i] < reg_setup
-              let reg_setup = b_start[i] - qc[i]
-            end
-          end
-        end
-        let i = i + 1
-      end
+      let word_hold_ns = word_hold * 1e9
+      let word_setup_ns = word_setup * 1e9
+      let reg_hold_ns = reg_hold * 1e9
+      let reg_setup_ns = reg_setup * 1e9
+      echo "word_hold_ns = $&word_hold_ns"
+      echo "word_setup_ns = $&word_setup_ns"
+      echo "reg_hold_ns = $&reg_hold_ns"
+      echo "reg_setup_ns = $&reg_setup_ns"
     end
-    let j = j + 1
   end
-  if word_hold > 0.99 or reg_hold > 0.99
-    echo "Error: p0..p2 never changed in the counted cycles"
-    let failures = failures + 1
-  else
-    let word_hold_ns = word_hold * 1e9
-    let word_setup_ns = word_setup * 1e9
-    let reg_hold_ns = reg_hold * 1e9
-    let reg_setup_ns = reg_setup * 1e9
-    echo "word_hold_ns = $&word_hold_ns"
-    echo "word_setup_ns = $&word_setup_ns"
-    echo "reg_hold_ns = $&reg_hold_ns"
-    echo "reg_setup_ns = $&reg_setup_ns"
-  end
-end
 
-if failures > 0
-  echo "Error: $&failures divider measurements failed"
+  if failures > 0
+    echo "Error: $&failures divider measurements failed at a drive of $&drive_v V"
+  end
+  destroy all
 end
 .endc
 
