@@ -15,9 +15,8 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vcc=2.5 release=1.5n
-* Shunt every node with 10 Gohm, raise the junction gmin to 1e-11 and go straight to gmin stepping, because
-* the operating point with the divider parked otherwise fails at some corners, and it fails for some cell
-* sizes at 1 Gohm. 0.12 nA a node moves a dynamic latch node by under 1 mV in a cycle.
+* Shunt every node, raise the junction gmin to 1e-11 and go straight to gmin stepping, because the operating point with the
+* divider parked otherwise fails at some corners.
 .option method=trap rshunt=1e10 gmin=1e-11 noopiter
 
 * tank swings and the top band's upper end
@@ -103,10 +102,23 @@ let moduli[10] = 13
 * the smallest swing, then the largest
 foreach drive 0 1
   * release, then the start cycle and ten more, 50 steps a cycle at 8.4 GHz
+  * The parked divider's operating point fails for some cell sizes at one node shunt and converges at
+  * another, so the run tries a few shunts in turn. 1 Gohm moves a dynamic latch node by under 2 mV in a cycle.
   alterparam large = $drive
-  reset
-  tran 2.4p 34n
+  let points = 0
+  foreach shunt 1e10 1e9 1e11 3e9
+    if points = 0
+      option rshunt=$shunt
+      reset
+      tran 2.4p 34n
+      let points = length(v(div_out))
+    end
+  end
   let failures = 0
+  if points = 0
+    echo "Error: no operating point at any node shunt"
+    let failures = failures + 1
+  end
   let drive_pp = -1
   meas tran drive_pp pp v(sine_p) from=1n to=2n
   let drive_v = drive_pp / 2
@@ -293,6 +305,9 @@ foreach drive 0 1
   end
   destroy all
 end
+
+* CPU of both runs
+rusage time
 .endc
 
 .end

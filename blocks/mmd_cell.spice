@@ -7,24 +7,24 @@ xmck_p clock_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u                 ; eight swi
 xmck_n clock_b clk vss vss sg13_lv_nmos w=2u l=0.13u                 ; half the pull-up, inv_delay 2x
 
 * prescaler master, open while clk is high: first = not slave and not swallow
-xm1_pa first_s slave_b   vdd     vdd sg13_lv_pmos w=1.5u l=0.13u     ; parallel pair into the switch, sized for 125 C, inv_delay 1x
-xm1_pb first_s swallow_b vdd     vdd sg13_lv_pmos w=1.5u l=0.13u     ; as xm1_pa
-xm1_ps first_b clock_b   first_s vdd sg13_lv_pmos w=2u l=0.13u       ; shared by the pair, so wider
-xm1_ns first_b clk       first_m vss sg13_lv_nmos w=1.5u l=0.13u     ; stack of three at 1.5u, inv_delay 1x
-xm1_na first_m slave_b   first_n vss sg13_lv_nmos w=1.5u l=0.13u     ; as xm1_ns
-xm1_nb first_n swallow_b vss     vss sg13_lv_nmos w=1.5u l=0.13u     ; as xm1_ns
-xm1_op first first_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u             ; slave input and keeper, inv_delay 0.5x
-xm1_on first first_b vss vss sg13_lv_nmos w=0.75u l=0.13u            ; half the pull-up, inv_delay 0.5x
+xm1_pa first_s slave_b   vdd     vdd sg13_lv_pmos w=3u l=0.13u       ; rises within a 195 ps phase of fo1 at slow, inv_delay 2x
+xm1_pb first_s swallow_b vdd     vdd sg13_lv_pmos w=1.5u l=0.13u     ; light on swallow_b, whose latch has the latest input, inv_delay 1x
+xm1_ps first_b clock_b   first_s vdd sg13_lv_pmos w=4u l=0.13u       ; shared by the pair, so wider
+xm1_ns first_b clk       first_m vss sg13_lv_nmos w=2.5u l=0.13u     ; stack of three for a 195 ps phase at slow, inv_delay 2x
+xm1_na first_m slave_b   first_n vss sg13_lv_nmos w=2.5u l=0.13u     ; as xm1_ns
+xm1_nb first_n swallow_b vss     vss sg13_lv_nmos w=1.5u l=0.13u     ; as xm1_pb
+xm1_op first first_b vdd vdd sg13_lv_pmos w=3u l=0.13u               ; slave input of 6 um and keeper, inv_delay 1x
+xm1_on first first_b vss vss sg13_lv_nmos w=1.5u l=0.13u             ; half the pull-up, inv_delay 1x
 xm1_kp first_k first   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u       ; keeper only holds the node, minimum
 xm1_kq first_b clk     first_k vdd sg13_lv_pmos w=0.5u l=0.13u       ; keeper, minimum
 xm1_kn first_b clock_b first_l vss sg13_lv_nmos w=0.5u l=0.13u       ; keeper, minimum
 xm1_ko first_l first   vss     vss sg13_lv_nmos w=0.5u l=0.13u       ; keeper, minimum
 
 * prescaler slave, open while clk is low: slave follows first
-xm2_pi slave_s first   vdd     vdd sg13_lv_pmos w=2u l=0.13u         ; two-stack, inv_delay 1x
-xm2_ps slave_b clk     slave_s vdd sg13_lv_pmos w=2u l=0.13u         ; as xm2_pi
-xm2_ns slave_b clock_b slave_m vss sg13_lv_nmos w=1u l=0.13u         ; half the pull-up stack
-xm2_ni slave_m first   vss     vss sg13_lv_nmos w=1u l=0.13u         ; as xm2_ns
+xm2_pi slave_s first   vdd     vdd sg13_lv_pmos w=4u l=0.13u         ; two-stack, rises within a 212 ps phase at slow, inv_delay 2x
+xm2_ps slave_b clk     slave_s vdd sg13_lv_pmos w=4u l=0.13u         ; as xm2_pi
+xm2_ns slave_b clock_b slave_m vss sg13_lv_nmos w=2u l=0.13u         ; half the pull-up stack
+xm2_ni slave_m first   vss     vss sg13_lv_nmos w=2u l=0.13u         ; as xm2_ns
 xm2_op slave slave_b vdd vdd sg13_lv_pmos w=3u l=0.13u               ; two gates, the end-of-cycle master and keeper, inv_delay 1x
 xm2_on slave slave_b vss vss sg13_lv_nmos w=1.5u l=0.13u             ; half the pull-up, inv_delay 1x
 xm2_kp slave_k slave   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u       ; keeper, minimum
@@ -33,12 +33,12 @@ xm2_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u       ; keeper, m
 xm2_ko slave_l slave   vss     vss sg13_lv_nmos w=0.5u l=0.13u       ; keeper, minimum
 
 * end-of-cycle master, open while clk is high: modout = modin and slave
-xm3_pa mod_s modin   vdd   vdd sg13_lv_pmos w=1.5u l=0.13u           ; as the prescaler master
-xm3_pb mod_s slave   vdd   vdd sg13_lv_pmos w=1.5u l=0.13u           ; as the prescaler master
-xm3_ps mod_b clock_b mod_s vdd sg13_lv_pmos w=2u l=0.13u             ; as the prescaler master
-xm3_ns mod_b clk     mod_m vss sg13_lv_nmos w=1.5u l=0.13u           ; as the prescaler master
-xm3_na mod_m modin   mod_n vss sg13_lv_nmos w=1.5u l=0.13u           ; as the prescaler master
-xm3_nb mod_n slave   vss   vss sg13_lv_nmos w=1.5u l=0.13u           ; as the prescaler master
+xm3_pa mod_s modin   vdd   vdd sg13_lv_pmos w=2u l=0.13u             ; parallel pair for a 195 ps phase at slow, inv_delay 1x
+xm3_pb mod_s slave   vdd   vdd sg13_lv_pmos w=2u l=0.13u             ; as xm3_pa
+xm3_ps mod_b clock_b mod_s vdd sg13_lv_pmos w=3u l=0.13u             ; shared by the pair, so wider
+xm3_ns mod_b clk     mod_m vss sg13_lv_nmos w=2.5u l=0.13u           ; as xm1_ns
+xm3_na mod_m modin   mod_n vss sg13_lv_nmos w=2.5u l=0.13u           ; as xm1_ns
+xm3_nb mod_n slave   vss   vss sg13_lv_nmos w=2.5u l=0.13u           ; as xm1_ns
 xm3_op modout mod_b vdd vdd sg13_lv_pmos w=3u l=0.13u                ; level converter or cell and route, 20 fF at 32 ps, inv_delay 1x
 xm3_on modout mod_b vss vss sg13_lv_nmos w=1.5u l=0.13u              ; half the pull-up, inv_delay 1x
 xm3_kp mod_k modout  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u           ; keeper, minimum
@@ -46,13 +46,19 @@ xm3_kq mod_b clk     mod_k vdd sg13_lv_pmos w=0.5u l=0.13u           ; keeper, m
 xm3_kn mod_b clock_b mod_l vss sg13_lv_nmos w=0.5u l=0.13u           ; keeper, minimum
 xm3_ko mod_l modout  vss   vss sg13_lv_nmos w=0.5u l=0.13u           ; keeper, minimum
 
+* local copy of modout
+* The swallow latch takes its own light copy of modout, because modout also drives the level converter
+* and the retimer and fell too late at slow for the latch to finish within the phase.
+xm3_lp mod_local mod_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u           ; swallow latch inputs, about 8 fF, inv_delay 1x
+xm3_ln mod_local mod_b vss vss sg13_lv_nmos w=1u l=0.13u             ; two thirds of the pull-up, so it falls first
+
 * end-of-cycle slave, open while clk is low: swallow = modout and p
-xm4_pa swallow_s modout    vdd       vdd sg13_lv_pmos w=1.5u l=0.13u ; as the prescaler master
-xm4_pb swallow_s p         vdd       vdd sg13_lv_pmos w=1.5u l=0.13u ; as the prescaler master
-xm4_ps swallow_b clk       swallow_s vdd sg13_lv_pmos w=2u l=0.13u   ; as the prescaler master
-xm4_ns swallow_b clock_b   swallow_m vss sg13_lv_nmos w=1.5u l=0.13u ; as the prescaler master
-xm4_na swallow_m modout    swallow_n vss sg13_lv_nmos w=1.5u l=0.13u ; as the prescaler master
-xm4_nb swallow_n p         vss       vss sg13_lv_nmos w=1.5u l=0.13u ; as the prescaler master
+xm4_pa swallow_s mod_local vdd       vdd sg13_lv_pmos w=3u l=0.13u   ; rises within the rest of a 212 ps phase after mod_local, inv_delay 2x
+xm4_pb swallow_s p         vdd       vdd sg13_lv_pmos w=2u l=0.13u   ; p is static in the cycle, inv_delay 1x
+xm4_ps swallow_b clk       swallow_s vdd sg13_lv_pmos w=4u l=0.13u   ; shared by the pair, so wider
+xm4_ns swallow_b clock_b   swallow_m vss sg13_lv_nmos w=2.5u l=0.13u ; as xm1_ns
+xm4_na swallow_m mod_local swallow_n vss sg13_lv_nmos w=2.5u l=0.13u ; as xm1_ns
+xm4_nb swallow_n p         vss       vss sg13_lv_nmos w=2.5u l=0.13u ; as xm1_ns
 xm4_op swallow swallow_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u         ; feeds only the keeper, minimum
 xm4_on swallow swallow_b vss vss sg13_lv_nmos w=0.5u l=0.13u         ; feeds only the keeper, minimum
 xm4_kp swallow_k swallow   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper, minimum
@@ -100,6 +106,7 @@ cw18 mod_n     vss 0.5f
 cw19 mod_k     vss 0.3f
 cw20 mod_l     vss 0.3f
 cw21 modout    vss 2f
+cw38 mod_local vss 1f
 cw22 swallow_b vss 1.5f
 cw23 swallow   vss 1f
 cw24 swallow_s vss 0.5f
