@@ -101,7 +101,7 @@ let moduli[10] = 13
 
 * the smallest swing, then the largest
 foreach drive 0 1
-  * release, then the start cycle and ten more, 50 steps a cycle at 8.4 GHz
+  * release, then the start cycle and ten more, about 50 steps a cycle at 8.5 GHz
   * The parked divider's operating point fails for some cell sizes at one node shunt and converges at
   * another, so the run tries a few shunts in turn. 1 Gohm moves a dynamic latch node by under 2 mV in a cycle.
   alterparam large = $drive

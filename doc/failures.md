@@ -125,16 +125,15 @@ Open, with no fix yet:
 - **The first standby clamp in cml2cmos slowed its output by 40 to 80 ps at slow.** Its thick-oxide switches sat on the follower side with their wells on the follower emitters, which the 100 uA sinks had to slew. The switches moved to the comparator side at 4 um, with the shift resistor shortened to keep the gates at the same level, and the output clamp moved from the comparator's mirror node to the driver's input. The converter is then 15 ps slower at slow and 12 to 24 ps faster at fast than before.
 - **The divider run took 7 minutes of CPU at typical with the transistor oscillator at its top band.** The run now drives div2 with the oscillator bench's lowest tank swing at each corner at the top of its highest band through 20 ohm, runs every modulus in one transient from a counter of kit flops on the strobe, and takes the oscillator out, so it runs once a corner.
 - **The divider run drove div2 at one swing a corner and at 8.40 GHz at slow**, so the largest swing was never divided and slow's top band (8.532 GHz) was never counted. The oscillator bench (`signoff sim vco`, schematic) gives 0.300 to 0.331 V a side over its 23 runs at slow, 0.485 to 0.531 V at typical and 0.655 to 0.760 V at fast, a quarter of each run's differential peak-to-peak, and its band 7 ends at 8.532, 8.898 and 9.230 GHz. The run now counts every modulus at the corner's smallest and largest swing at that frequency, one transient each.
-- **At slow and 8.532 GHz the second cell lost counts at both swings.** Its latches crossed half of vdd a median 131 to 159 ps after the fo1 edge that opened them, and the end-of-cycle latches up to 216 ps (mod_b) and 315 ps (swallow_b), while fo1 was high for as little as 195 ps and low for 212 ps. A latch then closed with its node part of the way, the minimum keeper held the slave's storage node near 0.8 V, fo2 gave a runt and modulus 10 counted 12, and the run lost an output edge (divider run at slow, 0.300 and 0.331 V, the cells of the previous entry).
+- **At slow and 8.532 GHz the second cell lost counts at both swings.** Its latches crossed half of vdd a median 131 to 159 ps after the fo1 edge that opened them, and the end-of-cycle latches up to 216 ps (mod_b) and 315 ps (swallow_b), while fo1 was high for as little as 195 ps and low for 212 ps. A latch then closed with its node part of the way, the minimum keeper held the slave's storage node near 0.8 V, fo2 gave a runt and modulus 10 counted 12, and the run lost an output edge (divider run at slow, 0.300 and 0.331 V, with the cells as they were).
 - **Wider clocked gates alone (three-stacks at 2.5 um, slave at 3 and 2 um) still counted moduli 10, 14 and 15 two periods long at slow**, at both swings (count_error +2.017, +1.998 and +2.002). mod2 fell about 0.3 ns after the rising edge of fo1, because modout also drives the level converter and the retimer, so the swallow latch rose only to 0.75 V in its phase and sagged to 0.55 V, and the prescaler master swallowed again. The operating point of that netlist also failed at slow with the 1 Gohm node shunt, and the run now tries 10, 1, 100 and 3 Gohm in turn.
-- **A light local copy of modout for the swallow latch, with that latch's pull-up at 3 and 4 um, let modulus 10 count right but lost an edge later (a 23-period cycle).** The prescaler master's pull-up finished only at the end of its phase, so the slave's storage node rose to 0.85 V before the slave closed and fo2 gave a runt. The master's pull-up is now 3 and 4 um with a 3 um output inverter, the slave's pull-up two 4 um devices and its pull-down 2 um, and the end-of-cycle master 2, 3 and 2.5 um. At slow and 0.300 V this counted every modulus within -0.013 to +0.019 periods, and vdd current rose from 1.12 to 1.18 mA.
+- **A light local copy of modout for the swallow latch, with that latch's pull-up at 3 and 4 um, let modulus 10 count right but lost an edge later at 0.300 V (a 23-period cycle).** The prescaler master's pull-up finished only at the end of its phase, so the slave's storage node rose to 0.85 V before the slave closed and fo2 gave a runt. The master's pull-up is now 3 and 4 um with a 3 um output inverter, the slave's pull-up two 4 um devices and its pull-down 2 um, and the end-of-cycle master 2, 3 and 2.5 um. At slow and 0.300 V this counted every modulus within -0.013 to +0.019 periods, and the divider drew 1.18 mA from vdd against 1.12 mA with the wider gates alone.
 
-The divider run of the final netlists (`signoff sim` divider, schematic, div2 driven at the oscillator's lowest tank swing at each corner through 20 ohm) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0019 to +0.0134 divide-by-2 periods at typical (8.90 GHz, 0.48 V a side), -0.034 to +0.036 at slow (8.40 GHz, 0.31 V) and -0.0056 to +0.0138 at fast (9.30 GHz, 0.64 V), and the alternating 12 and 13 within 0.0006 periods. The first edge comes 1.34 (typical), 1.50 (slow) and 0.80 ns (fast) plus the start count's periods after div_rst falls. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.39 to 1.48 ns before the next one, and the register's bits change 0.23 (typical), 0.27 (slow) and 0.38 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.19, 1.06 and 1.41 mA from vdd.
+The divider run of the final netlists (`signoff sim` divider at each corner, schematic, div2 driven through 20 ohm at the smallest and the largest tank swing of the oscillator bench, at the upper end of its top band) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0036 to +0.0095 divide-by-2 periods at typical (8.898 GHz, 0.485 and 0.531 V a side), -0.0131 to +0.0186 at slow (8.532 GHz, 0.300 and 0.331 V) and -0.0081 to +0.0100 at fast (9.230 GHz, 0.655 and 0.760 V), and the alternating 12 and 13 within 0.0007 periods. The two swings of a corner differ by under 0.001 periods in every figure. The first edge comes 1.35 (typical), 1.59 (slow) and 0.82 ns (fast) plus the start count's periods after div_rst falls (3.14, 3.47 and 2.56 ns for a start count of 8), within 2 ps of the previous cells at the same drive at slow. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.36 to 1.49 ns before the next one, and the register's bits change 0.21 (typical and slow) and 0.35 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.32, 1.18 and 1.53 mA from vdd, so the wider second and third cells add about 0.13 mA from vdd at typical (0.15 mW, with 43.21 mW for the whole synthesizer in lock before the change).
 
 Open, with no fix yet:
 
-- **At slow above about 8.45 GHz the second cell makes runt pulses on fo2 when the modulus changes at every cycle.** A run at 8.50 GHz, with the retimer one step before its final form, missed one output edge (a 23-period cycle) after a runt on fo2. Its latches only just complete within a phase of fo1 at 1.14 V and 125 C, and the reset pulls add about 2 fF to their nodes. The oscillator's highest band reaches about 8.5 GHz at slow, so a band-search count there could be wrong. The run holds slow at 8.40 GHz, the top channel. A fix needs faster CMOS cells or the second cell in CML.
-- **At slow the count error reaches 0.036 of a period at 8.40 GHz**, against 0.05, because the output flop's input still lands within about 0.1 ns of its capture edge. It counts right, with little margin.
+- **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
 
 ## Standby
 
