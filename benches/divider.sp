@@ -114,6 +114,7 @@ foreach drive 0 1
       let points = length(v(div_out))
     end
   end
+  rusage time
   let failures = 0
   if points = 0
     echo "Error: no operating point at any node shunt"
@@ -305,9 +306,6 @@ foreach drive 0 1
   end
   destroy all
 end
-
-* CPU of both runs
-rusage time
 .endc
 
 .end

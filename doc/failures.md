@@ -124,7 +124,7 @@ Open, with no fix yet:
 - **The operating point went to NaN at slow with the divider parked**, with VBIC thermal nodes in the first Newton steps. Self-heating is off in every HBT of div2, the first cell and the level converters, which at typical moves the first edge after release by under 1 ps.
 - **The first standby clamp in cml2cmos slowed its output by 40 to 80 ps at slow.** Its thick-oxide switches sat on the follower side with their wells on the follower emitters, which the 100 uA sinks had to slew. The switches moved to the comparator side at 4 um, with the shift resistor shortened to keep the gates at the same level, and the output clamp moved from the comparator's mirror node to the driver's input. The converter is then 15 ps slower at slow and 12 to 24 ps faster at fast than before.
 - **The divider run took 7 minutes of CPU at typical with the transistor oscillator at its top band.** The run now drives div2 with the oscillator bench's lowest tank swing at each corner at the top of its highest band through 20 ohm, runs every modulus in one transient from a counter of kit flops on the strobe, and takes the oscillator out, so it runs once a corner.
-- **The divider run drove div2 at one swing a corner and at 8.40 GHz at slow**, so the largest swing was never divided and slow's top band (8.532 GHz) was never counted. The oscillator bench (`signoff sim vco`, schematic) gives 0.300 to 0.331 V a side over its 23 runs at slow, 0.485 to 0.531 V at typical and 0.655 to 0.760 V at fast, a quarter of each run's differential peak-to-peak, and its band 7 ends at 8.532, 8.898 and 9.230 GHz. The run now counts every modulus at the corner's smallest and largest swing at that frequency, one transient each.
+- **The divider run drove div2 at one swing a corner and at 8.40 GHz at slow**, so the largest swing was never divided and slow's top band (8.532 GHz) was never counted. The oscillator bench (`signoff sim vco`, schematic) gives 0.300 to 0.331 V a side over its 23 runs at slow, 0.485 to 0.531 V at typical and 0.655 to 0.760 V at fast, a quarter of each run's differential peak-to-peak, and its band 7 ends at 8.532, 8.898 and 9.230 GHz. The run now counts every modulus at the corner's smallest and largest swing at that frequency, one transient each, and takes 331 s of CPU at typical (158 s for the second transient) and 180 and 207 s a transient at slow and fast.
 - **At slow and 8.532 GHz the second cell lost counts at both swings.** Its latches crossed half of vdd a median 131 to 159 ps after the fo1 edge that opened them, and the end-of-cycle latches up to 216 ps (mod_b) and 315 ps (swallow_b), while fo1 was high for as little as 195 ps and low for 212 ps. A latch then closed with its node part of the way, the minimum keeper held the slave's storage node near 0.8 V, fo2 gave a runt and modulus 10 counted 12, and the run lost an output edge (divider run at slow, 0.300 and 0.331 V, with the cells as they were).
 - **Wider clocked gates alone (three-stacks at 2.5 um, slave at 3 and 2 um) still counted moduli 10, 14 and 15 two periods long at slow**, at both swings (count_error +2.017, +1.998 and +2.002). mod2 fell about 0.3 ns after the rising edge of fo1, because modout also drives the level converter and the retimer, so the swallow latch rose only to 0.75 V in its phase and sagged to 0.55 V, and the prescaler master swallowed again. The operating point of that netlist also failed at slow with the 1 Gohm node shunt, and the run now tries 10, 1, 100 and 3 Gohm in turn.
 - **A light local copy of modout for the swallow latch, with that latch's pull-up at 3 and 4 um, let modulus 10 count right but lost an edge later at 0.300 V (a 23-period cycle).** The prescaler master's pull-up finished only at the end of its phase, so the slave's storage node rose to 0.85 V before the slave closed and fo2 gave a runt. The master's pull-up is now 3 and 4 um with a 3 um output inverter, the slave's pull-up two 4 um devices and its pull-down 2 um, and the end-of-cycle master 2, 3 and 2.5 um. At slow and 0.300 V this counted every modulus within -0.013 to +0.019 periods, and the divider drew 1.18 mA from vdd against 1.12 mA with the wider gates alone.
