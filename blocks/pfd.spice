@@ -42,8 +42,11 @@ xmdn_outn dn    ydn   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4
 * coincidence gate
 xmand_pa both_b up  vdd    vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; into the reset driver, inv_delay 1x row
 xmand_pb both_b dn  vdd    vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmand_pa
-xmand_na both_b up  both_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x stack, a 3x stack left both_s at -0.28 V
-xmand_nb both_s dn  vss    vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmand_na
+* up, which leads in lock, takes the lower device, so both_s sits at vss before dn arrives. With up on the
+* upper device both_s charged toward vdd less a threshold for as long as up had been high, and the reset
+* pulse grew from 490 to 575 ps across the spread at slow.
+xmand_na both_b dn  both_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x stack, a 3x stack left both_s at -0.28 V
+xmand_nb both_s up  vss    vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmand_na
 
 * reset driver
 * No extra delay stages are used. The loop from the later flop through this gate and back through
@@ -60,7 +63,9 @@ xcdn   xdn    vss cap_cmim w=2.2u l=2.2u                  ; as xcup
 xcph   xp_h   vss cap_cmim w=3.6u l=3.6u                  ; 20 fF, table unit
 xcnh   xn_h   vss cap_cmim w=3.6u l=3.6u                  ; as xcph
 xcboth both_s vss cap_cmim w=7u l=7u                      ; 74 fF, table unit
-xcrst  rst    vss cap_cmim w=3.6u l=3.6u                  ; 20 fF, the 4/2 um driver overshot rst by 75 mV into a lighter load at fast
+* The plate on rst also sets the reset pulse. The shortest up pulse of the spread must outlast the
+* pump's switch-gate edges, and with 20 fF it was 0.68 ns at slow, which bent the charge curve there.
+xcrst  rst    vss cap_cmim w=8u l=8u                      ; 97 fF, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
 xcupo  up     vss cap_cmim w=2.6u l=2.6u                  ; 10 fF, the output overshot the pump's input gates by 65 mV
 xcdno  dn     vss cap_cmim w=2.6u l=2.6u                  ; as xcupo
 

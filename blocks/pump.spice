@@ -55,16 +55,17 @@ cw2 outb vss 1f
 * fast level shifter to vcc
 * Thin-oxide pull-downs sit under thick-oxide cascodes on the dn cascode bias, so each pull-down sees
 * under 1.2 V and is about eight times stronger than a thick-oxide device at 1.2 V gate drive.
-* With 8 um pull-downs against an 8 um latch the switch gate took 0.4 to 0.55 ns to fall at slow,
-* so up pulses under about 0.8 ns lost charge and the charge curve stepped by 980 uA of slope between
-* 0.15 and 0.3 ns. The pull-downs are doubled and the latch halved, which makes the curve straight there.
+* The gate that turns a switch off rises through the latch alone. A 4 um latch took 0.8 ns to lift the
+* dump switch's gate at slow, and while both switches conducted the share of the up current that reached
+* vctrl depended on the pulse width, so the slope of the charge curve fell by 40% across the spread.
+* The latch is 12 um and the pull-downs 32 um, which keeps the pull-down ahead by the same ratio.
 .subckt pump_fshift in inb out outb vcas vcc vss
-xmna lowb in   vss  vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 0.4 mA/um at 1.2 V gate, table lvn_gmid
-xmnb low  inb  vss  vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; as xmna
-xmca outb vcas lowb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 87 uA/um at 1.4 V gate, table hvn_gmid
-xmcb out  vcas low  vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; as xmca
-xmpa outb out  vcc  vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; latch, 0.4 mA at full drive against 3.4 mA of pull-down, table hvp_gmid
-xmpb out  outb vcc  vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmpa
+xmna lowb in   vss  vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 0.4 mA/um at 1.2 V gate, table lvn_gmid
+xmnb low  inb  vss  vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; as xmna
+xmca outb vcas lowb vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; 87 uA/um at 1.4 V gate, table hvn_gmid
+xmcb out  vcas low  vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; as xmca
+xmpa outb out  vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; latch, 1.2 mA at full drive against 7 mA of pull-down, table hvp_gmid
+xmpb out  outb vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; as xmpa
 cw1 out  vss 2f
 cw2 outb vss 2f
 cw3 low  vss 1f
@@ -151,18 +152,30 @@ xmgu4 gp4 upon4   vcc  vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68
 xmgu5 gp5 upon5   vcc  vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmgu0
 
 * up sources, 12.5 uA units
-xmup0 xp  gp0 sup0 vcc sg13_hv_pmos w=24u l=0.6u m=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; same density as the reference diode, table hvp_gmid
-xmup1 xp  gp1 sup1 vcc sg13_hv_pmos w=24u l=0.6u m=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 2
-xmup2 xp  gp2 sup2 vcc sg13_hv_pmos w=24u l=0.6u m=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 4
-xmup3 xp  gp3 sup3 vcc sg13_hv_pmos w=24u l=0.6u m=8 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 8
-xmup4 xp  gp4 sup4 vcc sg13_hv_pmos w=24u l=0.6u m=16 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 16
-xmup5 xp  gp5 sup5 vcc sg13_hv_pmos w=24u l=0.6u m=32 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 32
+xmup0 xs  gp0 sup0 vcc sg13_hv_pmos w=24u l=0.6u m=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; same density as the reference diode, table hvp_gmid
+xmup1 xs  gp1 sup1 vcc sg13_hv_pmos w=24u l=0.6u m=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 2
+xmup2 xs  gp2 sup2 vcc sg13_hv_pmos w=24u l=0.6u m=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 4
+xmup3 xs  gp3 sup3 vcc sg13_hv_pmos w=24u l=0.6u m=8 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 8
+xmup4 xs  gp4 sup4 vcc sg13_hv_pmos w=24u l=0.6u m=16 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 16
+xmup5 xs  gp5 sup5 vcc sg13_hv_pmos w=24u l=0.6u m=32 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; as xmup0, binary weight 32
 xrup0 vcc sup0 vss rppd w=0.5u l=15.5u m=1                  ; 8.0 kohm a unit, table rppd
 xrup1 vcc sup1 vss rppd w=0.5u l=15.5u m=2                    ; as xrup0, binary weight 2
 xrup2 vcc sup2 vss rppd w=0.5u l=15.5u m=4                    ; as xrup0, binary weight 4
 xrup3 vcc sup3 vss rppd w=0.5u l=15.5u m=8                    ; as xrup0, binary weight 8
 xrup4 vcc sup4 vss rppd w=0.5u l=15.5u m=16                   ; as xrup0, binary weight 16
 xrup5 vcc sup5 vss rppd w=0.5u l=15.5u m=32                   ; as xrup0, binary weight 32
+
+* up cascode
+* The drain of the up sources held still. On xp it followed vctrl and the switches through every pulse,
+* and coupled through the sources' gate-drain capacitance into gp0 to gp5, so the up current moved with
+* the pulse width and with vctrl.
+xmuc  xp    gcas xs   vcc sg13_hv_pmos w=320u l=0.45u ng=16 as=66.8p ad=60.8p ps=366.68u pd=326.08u ; 1.4 uA/um at code 36, gm/ID 9, table hvp_gmid
+xrcu1 vcc   scu  vss  rppd w=0.5u l=15.5u                    ; pmos unit
+xmcu  cref  cref scu  vcc sg13_hv_pmos w=24u l=0.6u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; diode at the up unit's density, so gcas tracks the sources' gate
+xrcu2 cref  gcas vss  rppd w=0.5u l=66u                      ; 34 kohm, 0.43 V at 12.5 uA leaves the sources about 0.3 V of drain, table rppd
+xmcs  gcas  nbias scs vss sg13_hv_nmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; one dn unit, 12.5 uA
+xrcs  scs   vss  vss  rppd w=0.5u l=31u                      ; as xrdn0
+xccu  vcc   gcas cap_cmim w=36.3u l=36.3u                    ; 2 pF against the kicks of xp through the cascode's 0.1 pF of gate-drain, table unit
 
 * feed the dump node, 3/16 of each up unit
 * In lock the up pulses outlast the dn pulses by the offset's charge, which the dump node would lose, so
@@ -231,7 +244,9 @@ xmofd dump  offon_b xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.6
 xupg hold_b up     up_g   vdd vss pump_nand2 wn=2u wp=2u    ; up on the lower device, so the stack node never floats in operation, inv_delay 1x row
 xcupg up_g   vss    cap_cmim w=3.2u l=3.2u             ; 15 fF, the kit driver's edges in the static runs overshot up_g by 70 mV
 xup1 up_g   up_1   vdd vss pump_inv wn=2u wp=4u
-xup2 up_1   up_b_i vdd vss pump_inv wn=4u wp=8u             ; drives xup3 and a 16 um thin-oxide pull-down, inv_delay 4x row
+* The half-size pull-up of xup2 delays the up turn-off. The faster shifter had taken 45 fC from each up
+* pulse, which moved the lock offset to 0.74 ns at typical.
+xup2 up_1   up_b_i vdd vss pump_inv wn=4u wp=4u             ; 4 um pull-down drives xup3 and a 32 um thin-oxide pull-down, inv_delay 4x row
 xup3 up_b_i up_i   vdd vss pump_inv wn=2u wp=4u             ; drives one pull-down, 4/8 um overshot up_i at fast
 xcupi up_i   vss    cap_cmim w=2u l=2u                 ; 6 fF, table unit
 xdng hold_b dn     dn_g   vdd vss pump_nand2 wn=2u wp=2u    ; as xupg
@@ -256,8 +271,11 @@ xcgdo gdno   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF against the kick 
 xcgdd gdnd   vss    cap_cmim w=2.6u l=2.6u             ; as xcgdo
 
 * up steering switches
-xmupo vctrl gupo xp xp sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 49 uA/um at code 63 needs 1.8 V of gate drive, table hvp_gmid; own well on xp
-xmupd dump  gupd xp xp sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of the output switch so xp sees the same load
+* At 16 um the output switch dropped about 0.38 V in triode near the top of the lock range, which took
+* the cascode out of saturation at slow. The dump switch stays at 16 um, because a 32 um pair slowed
+* the steering.
+xmupo vctrl gupo xp xp sg13_hv_pmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 25 uA/um at code 63 needs 1.45 V of gate drive, table hvp_gmid; own well on xp
+xmupd dump  gupd xp xp sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 49 uA/um at code 63 needs 1.8 V of gate drive, table hvp_gmid
 
 * dn steering switches and cascodes
 xmdno ydo   gdno xn  vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 0.7 V gate drive, 59 uA/um in saturation, table lvn_gmid
@@ -404,6 +422,11 @@ cw99  vcn      vss 5f
 cw100 iref     vss 10f
 cw101 nbias    vss 10f
 cw102 xp       vss 10f
+cw113 xs       vss 10f
+cw114 gcas     vss 2f
+cw115 cref     vss 2f
+cw116 scu      vss 2f
+cw117 scs      vss 2f
 cw103 xn       vss 10f
 cw104 xoff     vss 5f
 cw106 dump     vss 10f
