@@ -50,7 +50,7 @@ xmand_nb both_s up  vss    vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 
 * reset driver
 * No extra delay stages are used. The loop from the later flop through this gate and back through
-* the flop reset holds both outputs high for 395 ps at typical, 550 ps at slow and 290 ps at fast.
+* the flop reset, with the plates on both_b and rst, holds both outputs high for about 0.6 ns at slow.
 xmrs_p rst both_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; four reset gates and wire, inv_delay 2x row
 xmrs_n rst both_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pmos for a mid-rail trip point
 
@@ -63,9 +63,12 @@ xcdn   xdn    vss cap_cmim w=2.2u l=2.2u                  ; as xcup
 xcph   xp_h   vss cap_cmim w=3.6u l=3.6u                  ; 20 fF, table unit
 xcnh   xn_h   vss cap_cmim w=3.6u l=3.6u                  ; as xcph
 xcboth both_s vss cap_cmim w=7u l=7u                      ; 74 fF, table unit
-* The plate on rst also sets the reset pulse. The shortest up pulse of the spread must outlast the
-* pump's switch-gate edges, and with 20 fF it was 0.68 ns at slow, which bent the charge curve there.
-xcrst  rst    vss cap_cmim w=8u l=8u                      ; 97 fF, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
+xcbb   both_b vss cap_cmim w=2.3u l=2.3u                  ; 8 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss
+* The plates on rst and both_b also set the reset pulse. The shortest up pulse of the spread must outlast
+* the pump's switch-gate edges, and with 20 fF on rst it was 0.68 ns at slow, which bent the charge curve
+* there. The reset must also end before the reference falls, 1.6 ns after its rise, at the latest phase
+* of the spread. With 20 fF on both_b as well it reached 0.77 ns at slow, and the curve fell away there.
+xcrst  rst    vss cap_cmim w=6.6u l=6.6u                  ; 66 fF, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
 xcupo  up     vss cap_cmim w=2.6u l=2.6u                  ; 10 fF, the output overshot the pump's input gates by 65 mV
 xcdno  dn     vss cap_cmim w=2.6u l=2.6u                  ; as xcupo
 

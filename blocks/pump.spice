@@ -175,7 +175,11 @@ xmcu  cref  cref scu  vcc sg13_hv_pmos w=24u l=0.6u as=8.16p ad=8.16p ps=48.68u 
 xrcu2 cref  gcas vss  rppd w=0.5u l=66u                      ; 34 kohm, 0.43 V at 12.5 uA leaves the sources about 0.3 V of drain, table rppd
 xmcs  gcas  nbias scs vss sg13_hv_nmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; one dn unit, 12.5 uA
 xrcs  scs   vss  vss  rppd w=0.5u l=31u                      ; as xrdn0
-xccu  vcc   gcas cap_cmim w=36.3u l=36.3u                    ; 2 pF against the kicks of xp through the cascode's 0.1 pF of gate-drain, table unit
+* The plate is split between vcc and vss, so the supply ramp leaves gcas near its level. All of it to vcc
+* lifted gcas with the ramp, and the 12.5 uA sink then took 200 ns to pull it down, so the first code
+* after power-up read 270 uA of up current at slow.
+xccu1 vcc   gcas cap_cmim w=25.7u l=25.7u                    ; 1 pF, with xccu2 2 pF against the kicks of xp through the cascode's 0.1 pF of gate-drain, table unit
+xccu2 gcas  vss  cap_cmim w=25.7u l=25.7u                    ; as xccu1
 
 * feed the dump node, 3/16 of each up unit
 * In lock the up pulses outlast the dn pulses by the offset's charge, which the dump node would lose, so
