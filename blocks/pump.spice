@@ -251,7 +251,7 @@ xup1 up_g   up_1   vdd vss pump_inv wn=2u wp=4u
 * The half-size pull-up of xup2 delays the up turn-off. The faster shifter had taken 45 fC from each up
 * pulse, which moved the lock offset to 0.74 ns at typical.
 xup2 up_1   up_b_i vdd vss pump_inv wn=4u wp=4u             ; 4 um pull-down drives xup3 and a 32 um thin-oxide pull-down, inv_delay 4x row
-xup3 up_b_i up_i   vdd vss pump_inv wn=2u wp=4u             ; drives one pull-down, 4/8 um overshot up_i at fast
+xup3 up_b_i up_i   vdd vss pump_inv wn=2u wp=4u             ; drives one 32 um pull-down, 4/8 um overshot up_i at fast
 xcupi up_i   vss    cap_cmim w=2u l=2u                 ; 6 fF, table unit
 xdng hold_b dn     dn_g   vdd vss pump_nand2 wn=2u wp=2u    ; as xupg
 xcdng dn_g   vss    cap_cmim w=3.2u l=3.2u             ; as xcupg

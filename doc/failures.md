@@ -90,6 +90,31 @@ Open, with no fix yet:
 - **The pump bench took 4 to 5 minutes of CPU a corner and each mismatch sample 3.5 to 4.4.** The lock runs take eight cycles below the zero and two above, the gain run steps from vmid at 1.6 ns and takes the vmid frequency from the band search's run of the same band (a count from 1.0 ns read 4 MHz low at slow, one from 1.6 ns is within 0.5 MHz of one from 3 ns), and the charge curve holds the PFD only through the first block's power-up, which takes 24% of its time points out. A mismatch sample runs only what lock_offset_ns needs (the band search, the gain runs and one lock run shared by the three channels at the 8.2 GHz vtune load, within 2 ps of three separate runs on sample 1). The nominal runs now take 3.0 to 3.5 minutes and a sample about 2.0 (runs build/cpu_pump/t2_tt, t2_slow, t2_fast and m2). A 40 ns settle after a mode change in the static currents run read the dn currents 5 to 10% wrong, so it stays at 200 ns.
 - **The pump tools counted other runs' CPU.** Each run's CPU was the change of RUSAGE_CHILDREN around it, so inside the loop bench, where the noise runs finish in a second thread meanwhile, the charge curve read 197.5 s of CPU in 106.8 s of wall time. Each run's CPU is now read from its own process (os.wait4), in the standby and noise tools too.
 
+- **The charge per cycle grew ever more slowly with phase across the modulator's spread, with the offset on.** In periodic steady state (eight cycles at each phase, the last four averaged, every bench switch off, tools/pumpmeasure.py pulsed runs from a scratch harness) the slope of a quadratic fit to the curve at lock − 0.3, lock and lock + 0.3 ns was 435, 340 and 244 uA at slow (code 36, 1.020 V), and the spread from one end to the other was 34 to 63% at the slow lock points, 25 to 51% at typical and 43 to 45% at fast (schematic, runs build/curve/slow_base, tt_base and fast_base). Sixteen cycles at each phase read the same (64% against 63%, build/curve/slow_base_c16). The waveforms of a settled cycle at slow (code 35, 1.165 V, 0.9 ns phase, with 10 ohm probes on the output, dn and offset paths) showed three causes. First, the switch gates: gupd, which turns the dump switch off, rose through the 4 um latch of the fast shifter from 0 to 2 V in 0.8 ns, so for the first 0.6 ns of each up pulse both switches conducted and only 110 to 290 uA of the 384 uA reached vctrl. How much of that reached vctrl depended on how far the pulse had run, because xp tracked the on-state of the switches. Second, the common drain xp moved by 0.1 to 0.25 V within each pulse (1.49 to 1.62 V at 0.8 V of vctrl, up to 1.76 V at 1.3 V, where the output switch ran in triode), and through the sources' gate-drain capacitance gp5 moved by 11 mV with it, about 6% of the up current. Third, the PFD's reset pulse grew from 488 to 575 ps between 0.3 and 0.9 ns of phase at slow, because both_s charged through the upper stack device, gated by up, for as long as up had been high before dn came. Note that in steady state away from the lock phase vctrl settles at the net current times R1 from the zero node, 0.2 to 0.27 V either side at lock ± 0.3 ns, so each point is taken at its own vctrl. Points at the lock phase preset 0.3 V either side read -9.3, -6.4 and -6.8 fC (build/curve/vs_E12m), so the level of vctrl alone does not bend the curve.
+- **Decoupling the up sources' gates alone moved the lock offset out of its window.** 0.5 pF of cmim from each gp node to vcc for each unit (31 pF in all) cut the spread at slow, code 35, from 46 to 13% of the segment slopes (353, 356, 331 and 312 uA), but took 68 fC from the cycle at the lock phase, which moves the lock offset by about 0.2 ns to 0.8 ns (build/curve/slow_E1). It was not kept.
+- **A cascode alone, or a faster latch alone, left most of the bend.** With one 320 um cascode under the sources the segment slopes at slow were 452, 394, 347 and 317 uA (36%), with a 12 um latch 352, 362, 279 and 268 uA (30%), with both 360, 376, 314 and 297 uA (23%), and a 0.5 pF dump plate on top of both gave 20% (build/curve/slow_E2, E3, E4, E6). An ideal follower on the dump node, tried only to find the cause, changed nothing (380, 377, 301 and 272 uA, build/curve/slow_E15), so the lag of the dump node behind vctrl is not the cause. An 8 um latch gave 23% and a pair of 32 um switches 37% (build/curve/slow_E17, E20).
+- **Swapping the coincidence stack of the PFD alone made the reset pulse constant but left the pump's bend.** With up on the lower device, both_s sits at vss before dn comes, and the up pulse grows by 144 to 155 ps for every 150 ps of phase at slow where it grew by 155 to 190 ps. The reset pulse fell to 427 ps at slow and the segment slopes stayed at 385, 382, 305 and 268 uA (build/curve/slow_E12).
+- **With the cascode, a 12 um latch, 32 um pull-downs and the swapped stack the lock offset rose to 0.74 ns.** The curve at slow was within 3% above lock − 0.15 ns, but the pump bench put the lock offset at 0.741 to 0.744 ns at typical with an injection term of 0.131 to 0.141 ns (build/sim/pump_tt_w1), because the faster turn-off took about 45 fC from every up pulse. A 2 um pull-up in xup2, which delays the turn-off, brought the zero back to 0.607 ns at typical and 0.553 ns at slow, and a 1 um pull-up overshot it to 0.46 ns with a 28% spread (build/curve/tt_E22w2, tt_E22w1).
+- **The curve then still fell at both ends.** At the short end the up pulse at lock − 0.3 ns was only 0.68 ns at slow, so the turn-off started while gupd was still rising, and a gate that had not reached its rail fell early and cut the tail. A wider output switch added charge and pulled the lock offset to 0.45 to 0.48 ns, which made the short end worse (47% at slow with 24 um, build/curve/slow_E26). At the long end the 16 um output switch dropped about 0.38 V in triode near 1.5 V of vctrl, which took the cascode out of saturation. A 97 fF plate on the PFD's rst node lengthened the reset pulse to about 0.6 ns at slow, so the shortest up pulse of the spread was 0.85 ns (segment slopes 359, 356, 369 and 299 uA, build/curve/slow_P1), and a 32 um output switch with a 4 um pull-up in xup2 then held the long end too (373, 372, 360 and 359 uA, 6.4% across the fit, build/curve/slow_P2).
+- **With both_s at vss the PFD's coincidence device held 1.327 V at fast.** dn's rising edge kicked both_b 67 mV over vdd through xmand_na, whose source now rests at vss (pump bench at fast, xmand_na drain to source). 20 fF on both_b held it to 1.281 V but lengthened the reset pulse to 0.77 ns at slow, so at the latest phase of the spread the reset ran into the reference's falling edge, 1.6 ns after its rise, and the last slope fell to 267 uA (build/curve/fast_F2, slow_F2). 8 fF on both_b with 66 fF on rst (in place of 97 fF) hold the reset at 0.60 ns at slow and xmand_na at 1.29 V at fast (build/curve/slow_F3, fast_F3).
+- **The first code after power-up had too little up current at slow.** The cascode bias plate went to vcc, so the supply ramp lifted gcas with vcc, and the 12.5 uA sink took about 200 ns to pull it down to its level. The pump bench's first static segment read 269 uA of up current at code 35 and 0.6 V against 400 uA at the codes after it (a pump bench run at slow whose folder, build/sim/pump_slow_final, was reused for the run below). A plate of 2 pF to vss alone stopped the bias's start-up on a time step at fast with all three ramps (build/curve/fast_F1). The plate is split, 1 pF to vcc and 1 pF to vss, and the first segment reads 374 uA (build/sim/pump_slow_final).
+
+- **Result on the final circuit, against the same measurement before the repair.** Twelve cycles at each of five phases from lock − 0.3 to lock + 0.3 ns, the last six averaged, centred on the lock offset of each channel from the pump bench, slopes of a quadratic fit at lock − 0.3, lock and lock + 0.3 ns (schematic). Before the repair the curve was centred on the old lock offsets with eight cycles a phase (build/curve/*_base).
+
+| corner, code, vctrl | before (uA) | spread before | after (uA) | spread after |
+|---|---|---|---|---|
+| slow, 37, 0.808 V | 397, 340, 282 | 34% | 340, 352, 365 | 7% |
+| slow, 36, 1.020 V | 435, 340, 244 | 56% | 409, 371, 333 | 21% |
+| slow, 35, 1.165 V | 429, 326, 223 | 63% | 395, 365, 336 | 16% |
+| tt, 37, 1.370 V | 439, 350, 261 | 51% | 435, 425, 415 | 5% |
+| tt, 36, 0.945 V | 431, 383, 336 | 25% | 412, 410, 409 | 1% |
+| tt, 35, 1.186 V | 432, 357, 283 | 42% | 405, 400, 395 | 3% |
+| fast, 38, 1.054 V | 515, 424, 333 | 43% | 506, 477, 448 | 12% |
+| fast, 36, 1.449 V | 430, 350, 271 | 45% | 475, 450, 426 | 11% |
+| fast, 35, 1.163 V | 463, 380, 296 | 44% | 462, 441, 420 | 10% |
+
+The runs are build/curve/slow_final, tt_final and fast_final. Across the modulator's own spread of ± 0.244 ns the spread is 6 to 17% at slow, 1 to 4% at typical and 8 to 10% at fast. The slope at the lock offset is now 0.85 to 0.95 of the static up current, where it was 0.70 to 0.85. The fit leaves 2.5 to 4 fC at typical, because the slope between neighbouring points still moves by up to 15% there (442, 403, 455 and 398 uA at code 37), and the dn flop's clock-to-output delay moved by up to 7 ps from one phase to the next in an earlier step of the same circuit (build/curve/tt_E16m).
+
 The pump bench (`signoff sim` pump, schematic, runs build/cpu_pump/t2_tt, t2_slow and t2_fast, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.645 to 0.653 ns at typical, 0.598 to 0.603 ns at slow and 0.663 to 0.690 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.4, -55.8 and -48.1 dBc at worst, the hold leakage 0.042, 0.124 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.217 and 1.318 V in the pump and 1.248, 1.182 and 1.311 V in the PFD. The eight mismatch samples at typical (run build/cpu_pump/m2) give 0.623 to 0.688 ns. The PFD reset pulse is 393 ps at typical, about 550 ps at slow and 287 ps at fast.
 
 Open, with no fix yet:
