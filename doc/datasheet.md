@@ -58,7 +58,7 @@ In standby the pump keeps its sources biased with their currents parked on the d
 
 ## Performance
 
-The figures come from the `signoff run` of `.ci/run` at the corners of `signoff/begsynth.limits.toml` (tt: 27 C, 1.2 and 2.5 V; slow: ss, 125 C, 1.14 and 2.375 V, worst-case resistors, capacitors and HBTs; fast: ff, -40 C, 1.26 and 2.625 V, best-case). A range gives the least and greatest value over the channels, bands or samples that the run covers. Schematic figures come from transistor-level runs of the blocks with estimated wire loads. The settling run has bias, refrx, pfd, pump and lpf on transistors and a stand-in for the oscillator and dividers fitted at that corner, and the transistor run has every block on transistors for ten reference cycles.
+The pump bench rows come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the last `.ci/run`. The other figures come from the `signoff run` of `.ci/run` at the corners of `signoff/begsynth.limits.toml` (tt: 27 C, 1.2 and 2.5 V; slow: ss, 125 C, 1.14 and 2.375 V, worst-case resistors, capacitors and HBTs; fast: ff, -40 C, 1.26 and 2.625 V, best-case). A range gives the least and greatest value over the channels, bands or samples that the run covers. Schematic figures come from transistor-level runs of the blocks with estimated wire loads. The settling run has bias, refrx, pfd, pump and lpf on transistors and a stand-in for the oscillator and dividers fitted at that corner, and the transistor run has every block on transistors for ten reference cycles.
 
 | parameter | tt | slow | fast | unit | run | from |
 |---|---|---|---|---|---|---|
@@ -74,12 +74,12 @@ The figures come from the `signoff run` of `.ci/run` at the corners of `signoff/
 | largest thin-oxide stress with rf_en low | 1.214 | 1.154 | 1.272 | V | standby run | schematic |
 | start-up after rf_en | 12.73 | 15.66 | 10.77 | ns | standby run | schematic |
 | first divider edge after R1 | 0.5925 | 0.6399 | 0.5748 | ns | standby run | schematic |
-| lock offset, 8.0 / 8.2 / 8.4 GHz | 0.6452 to 0.6531 | 0.598 to 0.603 | 0.6625 to 0.6897 | ns | pump bench | schematic |
-| lock offset, 8 mismatch samples | 0.623 to 0.6882 |  |  | ns | pump bench | schematic |
-| reference spur | -51.82 to -51.41 | -56.22 to -55.81 | -48.79 to -48.08 | dBc | pump bench | schematic |
-| hold leakage at vctrl | 0.04223 | 0.1238 | 0.03675 | nA | pump bench | schematic |
-| largest thin-oxide stress in the pump | 1.254 | 1.217 | 1.317 | V | pump bench | schematic |
-| largest thin-oxide stress in the PFD | 1.248 | 1.182 | 1.311 | V | pump bench | schematic |
+| lock offset, 8.0 / 8.2 / 8.4 GHz | 0.622 to 0.6346 | 0.5648 to 0.5722 | 0.6643 to 0.676 | ns | pump bench | schematic |
+| lock offset, 8 mismatch samples | 0.5921 to 0.6395 |  |  | ns | pump bench | schematic |
+| reference spur | -51.46 to -51.13 | -55.23 to -54.9 | -48.72 to -48.02 | dBc | pump bench | schematic |
+| hold leakage at vctrl | 0.04226 | 0.1631 | 0.0366 | nA | pump bench | schematic |
+| largest thin-oxide stress in the pump | 1.254 | 1.21 | 1.314 | V | pump bench | schematic |
+| largest thin-oxide stress in the PFD | 1.248 | 1.18 | 1.31 | V | pump bench | schematic |
 | bandwidth after trim | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | MHz | loop bench | model |
 | phase margin after trim | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | deg | loop bench | model |
 | rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.565 to 1.683 |  |  | ps | loop bench | model |

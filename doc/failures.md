@@ -115,14 +115,14 @@ Open, with no fix yet:
 
 The runs are build/curve/slow_final, tt_final and fast_final. Across the modulator's own spread of ± 0.244 ns the spread is 6 to 17% at slow, 1 to 4% at typical and 8 to 10% at fast. The slope at the lock offset is now 0.85 to 0.95 of the static up current, where it was 0.70 to 0.85. The fit leaves 2.5 to 4 fC at typical, because the slope between neighbouring points still moves by up to 15% there (442, 403, 455 and 398 uA at code 37), and the dn flop's clock-to-output delay moved by up to 7 ps from one phase to the next in an earlier step of the same circuit (build/curve/tt_E16m).
 
-The pump bench (`signoff sim` pump, schematic, runs build/cpu_pump/t2_tt, t2_slow and t2_fast, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.645 to 0.653 ns at typical, 0.598 to 0.603 ns at slow and 0.663 to 0.690 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.4, -55.8 and -48.1 dBc at worst, the hold leakage 0.042, 0.124 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.217 and 1.318 V in the pump and 1.248, 1.182 and 1.311 V in the PFD. The eight mismatch samples at typical (run build/cpu_pump/m2) give 0.623 to 0.688 ns. The PFD reset pulse is 393 ps at typical, about 550 ps at slow and 287 ps at fast.
+The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final, pump_slow_final and pump_fast_final, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.622 to 0.635 ns at typical, 0.565 to 0.572 ns at slow and 0.664 to 0.676 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.1, -54.9 and -48.0 dBc at worst, the hold leakage 0.042, 0.163 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.210 and 1.314 V in the pump and 1.248, 1.180 and 1.310 V in the PFD. The eight mismatch samples at typical give 0.592 to 0.640 ns. The PFD reset pulse is 403 to 405 ps at typical, 597 to 598 ps at slow and 280 to 281 ps at fast. The nominal runs took 108, 154 and 137 s of simulator CPU, and the eight samples 606 s.
 
 Open, with no fix yet:
 
-- **At the slow corner and code 63 the up current is 13% below dn at the top of the window** (572 against 657 uA at vctrl 1.775 V), because the up sources run out of headroom there, and the dn current is 10% below up at the bottom (626 against 699 uA at 0.6 V), where the dn cascode runs short. At the trim codes of every corner (36 to 41) both stay within 8% (pump bench, schematic).
+- **At the slow corner and code 63 the dn current is 8% below up at the bottom of the window** (627 against 680 uA at 0.6 V), where the dn cascode runs short. The up current now holds at the top (660 against 658 uA of dn at 1.775 V, where it was 572 against 657 uA before the up cascode). At the trim codes of every corner both stay within 4% (pump bench runs build/sim/pump_tt_final, pump_slow_final and pump_fast_final, schematic). In the steady-state curve at slow, code 37 and 0.808 V, vctrl sits near 0.55 V at lock − 0.3 ns, and the dn charge there falls by 25% (build/curve/slow_W1m, an earlier step of the same pump).
 - **The slow preset step did not settle to 1 mV within 2 us.**
-- **The charge delivered per cycle grows by only about 0.75 to 0.85 of the up current per unit of phase** (297 to 348 uA at code 32 and vctrl 0.963 V at typical against 400 uA, loop bench run r5_tt), with a bump to 436 uA between 0.15 and 0.3 ns. vctrl rises on C2 during an up pulse, and the up sources' common drain xp follows it through the switch, so part of each pulse's charge goes to xp and then to the dump node. The loop is trimmed from the measured curve.
-- **The pump's thin-oxide stress at fast is 1.318 V against 1.32 V** (xdn1.xmn, drain to source, in the 15-cycle lock runs), from the overshoot of the dn inverter.
+- **At slow and fast the charge curve still bends across the spread** (16 to 21% at slow above 1.0 V of vctrl, 10 to 12% at fast, against 1 to 5% at typical, runs above). At slow the up pulse at lock + 0.3 ns ends about 1.7 ns after the reference edge, near the reference's own fall, and the gate that turns the dump switch off still takes about 0.4 ns. The loop is trimmed from the measured curve.
+- **The pump's thin-oxide stress at fast is 1.314 V against 1.32 V, short of a 50 mV margin** (xdng.xmnb, gate to source, in the static currents run of build/sim/pump_fast_final). Every vdd node of the up and dn paths leaves the rails by 20 to 55 mV at fast (the dn pin 1.314 V from its kit driver, dn_1 1.314 V, hold_b 1.310 V, dn_i 1.306 V, gdno and gdnd 1.303 V, and gdnd down to -0.037 V, build/curve/fast_base), and with vdd at 1.26 V a bound of 1.27 V leaves 10 mV for each. Larger plates on ten of those nodes (hold_b 256 fF, dn_1, up_1, up_b_i, up_i and dn_i 20 fF, gdno and gdnd 30 fF, the PFD outputs 38 fF) brought the pump to 1.291 V at fast and moved the lock offset at slow from 0.553 to 0.50 ns (build/curve/fast_S1, slow_S1, an earlier step of the pump). They were not kept.
 
 ## Divider
 
