@@ -63,7 +63,9 @@ xcdn   xdn    vss cap_cmim w=2.2u l=2.2u                  ; as xcup
 xcph   xp_h   vss cap_cmim w=3.6u l=3.6u                  ; 20 fF, table unit
 xcnh   xn_h   vss cap_cmim w=3.6u l=3.6u                  ; as xcph
 xcboth both_s vss cap_cmim w=7u l=7u                      ; 74 fF, table unit
-xcbb   both_b vss cap_cmim w=2.3u l=2.3u                  ; 8 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss
+* The both_b plate goes to vdd. To vss it stopped the operating point of the loop bench's divider
+* noise run at slow, on the bias's bandgap, with every size tried from 6 to 14 fF.
+xcbb   vdd    both_b cap_cmim w=2.3u l=2.3u               ; 8 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss
 * The plates on rst and both_b also set the reset pulse. The shortest up pulse of the spread must outlast
 * the pump's switch-gate edges, and with 20 fF on rst it was 0.68 ns at slow, which bent the charge curve
 * there. The reset must also end before the reference falls, 1.6 ns after its rise, at the latest phase
