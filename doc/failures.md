@@ -116,14 +116,16 @@ Open, with no fix yet:
 
 The runs are build/curve/slow_final, tt_final and fast_final. Across the modulator's own spread of ± 0.244 ns the spread is 6 to 17% at slow, 1 to 4% at typical and 8 to 10% at fast. The slope at the lock offset is now 0.85 to 0.95 of the static up current, where it was 0.70 to 0.85. The fit leaves 2.5 to 4 fC at typical, because the slope between neighbouring points still moves by up to 15% there (442, 403, 455 and 398 uA at code 37), and the dn flop's clock-to-output delay moved by up to 7 ps from one phase to the next in an earlier step of the same circuit (build/curve/tt_E16m).
 
-The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final, pump_slow_final and pump_fast_final, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.622 to 0.635 ns at typical, 0.565 to 0.572 ns at slow and 0.664 to 0.676 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.1, -54.9 and -48.0 dBc at worst, the hold leakage 0.042, 0.163 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.210 and 1.314 V in the pump and 1.248, 1.180 and 1.310 V in the PFD. The eight mismatch samples at typical give 0.592 to 0.640 ns. The PFD reset pulse is 403 to 405 ps at typical, 597 to 598 ps at slow and 280 to 281 ps at fast. The nominal runs took 108, 154 and 137 s of simulator CPU, and the eight samples 606 s.
+The loop bench on the final circuit (model on block simulations, runs build/sim/loop_tt_final and loop_slow_final, with its own charge curve of one cycle after a preset) gives a bandwidth of 2.966 to 3.051 MHz at typical and 2.713 to 3.043 MHz at slow, a phase margin of 61.2 to 62.0 and 59.7 to 61.0 degrees, and relock in 0.355 to 1.062 and 1.014 to 1.197 us. Its in-band floor estimate at 300 kHz with the offset on is -100.6 dBc/Hz at typical and -97.5 dBc/Hz at slow, against -94.6 and -87.1 dBc/Hz with it off, where the clean-clone run gave -96.2 and -92.4 on against -89.0 and -97.0 off. The jitter estimate at typical is 1.375 to 1.521 ps, and the boundary spur -47.0 dBc at typical and -42.9 dBc at slow. The two runs took 6.6 and 8.2 CPU minutes.
+
+The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final, pump_slow_final2 and pump_fast_final2, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.622 to 0.635 ns at typical, 0.565 to 0.572 ns at slow and 0.664 to 0.676 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.1, -54.9 and -48.0 dBc at worst, the hold leakage 0.042, 0.163 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.210 and 1.314 V in the pump and 1.248, 1.180 and 1.310 V in the PFD. The eight mismatch samples at typical give 0.592 to 0.640 ns. The PFD reset pulse is 403 to 405 ps at typical, 597 to 598 ps at slow and 280 to 281 ps at fast. The nominal runs took 108, 129 and 113 s of simulator CPU, and the eight samples 606 s.
 
 Open, with no fix yet:
 
-- **At the slow corner and code 63 the dn current is 8% below up at the bottom of the window** (627 against 680 uA at 0.6 V), where the dn cascode runs short. The up current now holds at the top (660 against 658 uA of dn at 1.775 V, where it was 572 against 657 uA before the up cascode). At the trim codes of every corner both stay within 4% (pump bench runs build/sim/pump_tt_final, pump_slow_final and pump_fast_final, schematic). In the steady-state curve at slow, code 37 and 0.808 V, vctrl sits near 0.55 V at lock − 0.3 ns, and the dn charge there falls by 25% (build/curve/slow_W1m, an earlier step of the same pump).
+- **At the slow corner and code 63 the dn current is 8% below up at the bottom of the window** (627 against 680 uA at 0.6 V), where the dn cascode runs short. The up current now holds at the top (660 against 658 uA of dn at 1.775 V, where it was 572 against 657 uA before the up cascode). At the trim codes of every corner both stay within 4% (pump bench runs build/sim/pump_tt_final, pump_slow_final2 and pump_fast_final2, schematic). In the steady-state curve at slow, code 37 and 0.808 V, vctrl sits near 0.55 V at lock − 0.3 ns, and the dn charge there falls by 25% (build/curve/slow_W1m, an earlier step of the same pump).
 - **The slow preset step did not settle to 1 mV within 2 us.**
 - **At slow and fast the charge curve still bends across the spread** (16 to 21% at slow above 1.0 V of vctrl, 10 to 12% at fast, against 1 to 5% at typical, runs above). At slow the up pulse at lock + 0.3 ns ends about 1.7 ns after the reference edge, near the reference's own fall, and the gate that turns the dump switch off still takes about 0.4 ns. The loop is trimmed from the measured curve.
-- **The pump's thin-oxide stress at fast is 1.314 V against 1.32 V, short of a 50 mV margin** (xdng.xmnb, gate to source, in the static currents run of build/sim/pump_fast_final). Every vdd node of the up and dn paths leaves the rails by 20 to 55 mV at fast (the dn pin 1.314 V from its kit driver, dn_1 1.314 V, hold_b 1.310 V, dn_i 1.306 V, gdno and gdnd 1.303 V, and gdnd down to -0.037 V, build/curve/fast_base), and with vdd at 1.26 V a bound of 1.27 V leaves 10 mV for each. Larger plates on ten of those nodes (hold_b 256 fF, dn_1, up_1, up_b_i, up_i and dn_i 20 fF, gdno and gdnd 30 fF, the PFD outputs 38 fF) brought the pump to 1.291 V at fast and moved the lock offset at slow from 0.553 to 0.50 ns (build/curve/fast_S1, slow_S1, an earlier step of the pump). They were not kept.
+- **The pump's thin-oxide stress at fast is 1.314 V against 1.32 V, short of a 50 mV margin** (xdng.xmnb, gate to source, in the static currents run of build/sim/pump_fast_final2). Every vdd node of the up and dn paths leaves the rails by 20 to 55 mV at fast (the dn pin 1.314 V from its kit driver, dn_1 1.314 V, hold_b 1.310 V, dn_i 1.306 V, gdno and gdnd 1.303 V, and gdnd down to -0.037 V, build/curve/fast_base), and with vdd at 1.26 V a bound of 1.27 V leaves 10 mV for each. Larger plates on ten of those nodes (hold_b 256 fF, dn_1, up_1, up_b_i, up_i and dn_i 20 fF, gdno and gdnd 30 fF, the PFD outputs 38 fF) brought the pump to 1.291 V at fast and moved the lock offset at slow from 0.553 to 0.50 ns (build/curve/fast_S1, slow_S1, an earlier step of the pump). They were not kept.
 
 ## Divider
 
