@@ -97,7 +97,7 @@ Open, with no fix yet:
 - **With the cascode, a 12 um latch, 32 um pull-downs and the swapped stack the lock offset rose to 0.74 ns.** The curve at slow was within 3% above lock − 0.15 ns, but the pump bench put the lock offset at 0.741 to 0.744 ns at typical with an injection term of 0.131 to 0.141 ns (build/sim/pump_tt_w1), because the faster turn-off took about 45 fC from every up pulse. A 2 um pull-up in xup2, which delays the turn-off, brought the zero back to 0.607 ns at typical and 0.553 ns at slow, and a 1 um pull-up overshot it to 0.46 ns with a 28% spread (build/curve/tt_E22w2, tt_E22w1).
 - **The curve then still fell at both ends.** At the short end the up pulse at lock − 0.3 ns was only 0.68 ns at slow, so the turn-off started while gupd was still rising, and a gate that had not reached its rail fell early and cut the tail. A wider output switch added charge and pulled the lock offset to 0.45 to 0.48 ns, which made the short end worse (47% at slow with 24 um, build/curve/slow_E26). At the long end the 16 um output switch dropped about 0.38 V in triode near 1.5 V of vctrl, which took the cascode out of saturation. A 97 fF plate on the PFD's rst node lengthened the reset pulse to about 0.6 ns at slow, so the shortest up pulse of the spread was 0.85 ns (segment slopes 359, 356, 369 and 299 uA, build/curve/slow_P1), and a 32 um output switch with a 4 um pull-up in xup2 then held the long end too (373, 372, 360 and 359 uA, 6.4% across the fit, build/curve/slow_P2).
 - **With both_s at vss the PFD's coincidence device held 1.327 V at fast.** dn's rising edge kicked both_b 67 mV over vdd through xmand_na, whose source now rests at vss (pump bench at fast, xmand_na drain to source). 20 fF on both_b held it to 1.281 V but lengthened the reset pulse to 0.77 ns at slow, so at the latest phase of the spread the reset ran into the reference's falling edge, 1.6 ns after its rise, and the last slope fell to 267 uA (build/curve/fast_F2, slow_F2). 8 fF on both_b with 66 fF on rst (in place of 97 fF) hold the reset at 0.60 ns at slow and xmand_na at 1.29 V at fast (build/curve/slow_F3, fast_F3).
-- **With the both_b plate to vss the loop bench stopped at slow.** The operating point of its divider noise run, which loads the divider with a held PFD, failed on the bias's bandgap (xqsmall) with every plate from 6 to 14 fF, and passed with no plate or with the old PFD (build/sim/loop_slow_final, build/optest). The plate goes from both_b to vdd, which holds both_b the same way in operation, and the operating point then passes. The pump bench at slow and fast was run again with it (build/sim/pump_slow_final2, pump_fast_final2). The curves and the typical pump bench run above are from the plate to vss.
+- **With the both_b plate to vss the loop bench stopped at slow.** The operating point of its divider noise run, which loads the divider with a held PFD, failed on the bias's bandgap (xqsmall) with every plate from 6 to 14 fF, and passed with no plate or with the old PFD (build/sim/loop_slow_final, build/optest). The plate goes from both_b to vdd, which holds both_b the same way in operation, and the operating point then passes. The pump bench was run again with it at every corner (build/sim/pump_tt_final2, pump_slow_final2, pump_fast_final2) and gives the figures below to the last digit but 0.1 mV of PFD stress. The curves and the eight mismatch samples are from the plate to vss. With the offset fault's patch the lock offset at typical is 0.967 to 0.971 ns (build/faultcopy/build/sim/fault_tt).
 - **The first code after power-up had too little up current at slow.** The cascode bias plate went to vcc, so the supply ramp lifted gcas with vcc, and the 12.5 uA sink took about 200 ns to pull it down to its level. The pump bench's first static segment read 269 uA of up current at code 35 and 0.6 V against 400 uA at the codes after it (a pump bench run at slow whose folder, build/sim/pump_slow_final, was reused for the run below). A plate of 2 pF to vss alone stopped the bias's start-up on a time step at fast with all three ramps (build/curve/fast_F1). The plate is split, 1 pF to vcc and 1 pF to vss, and the first segment reads 374 uA (build/sim/pump_slow_final).
 
 - **Result on the final circuit, against the same measurement before the repair.** Twelve cycles at each of five phases from lock − 0.3 to lock + 0.3 ns, the last six averaged, centred on the lock offset of each channel from the pump bench, slopes of a quadratic fit at lock − 0.3, lock and lock + 0.3 ns (schematic). Before the repair the curve was centred on the old lock offsets with eight cycles a phase (build/curve/*_base).
@@ -118,7 +118,7 @@ The runs are build/curve/slow_final, tt_final and fast_final. Across the modulat
 
 The loop bench on the final circuit (model on block simulations, runs build/sim/loop_tt_final and loop_slow_final, with its own charge curve of one cycle after a preset) gives a bandwidth of 2.966 to 3.051 MHz at typical and 2.713 to 3.043 MHz at slow, a phase margin of 61.2 to 62.0 and 59.7 to 61.0 degrees, and relock in 0.355 to 1.062 and 1.014 to 1.197 us. Its in-band floor estimate at 300 kHz with the offset on is -100.6 dBc/Hz at typical and -97.5 dBc/Hz at slow, against -94.6 and -87.1 dBc/Hz with it off, where the clean-clone run gave -96.2 and -92.4 on against -89.0 and -97.0 off. The jitter estimate at typical is 1.375 to 1.521 ps, and the boundary spur -47.0 dBc at typical and -42.9 dBc at slow. The two runs took 6.6 and 8.2 CPU minutes.
 
-The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final, pump_slow_final2 and pump_fast_final2, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.622 to 0.635 ns at typical, 0.565 to 0.572 ns at slow and 0.664 to 0.676 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.1, -54.9 and -48.0 dBc at worst, the hold leakage 0.042, 0.163 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.210 and 1.314 V in the pump and 1.248, 1.180 and 1.310 V in the PFD. The eight mismatch samples at typical give 0.592 to 0.640 ns. The PFD reset pulse is 403 to 405 ps at typical, 597 to 598 ps at slow and 280 to 281 ps at fast. The nominal runs took 108, 129 and 113 s of simulator CPU, and the eight samples 606 s.
+The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final2, pump_slow_final2 and pump_fast_final2, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.622 to 0.635 ns at typical, 0.565 to 0.572 ns at slow and 0.664 to 0.676 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.1, -54.9 and -48.0 dBc at worst, the hold leakage 0.042, 0.163 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.210 and 1.314 V in the pump and 1.248, 1.180 and 1.310 V in the PFD. The eight mismatch samples at typical give 0.592 to 0.640 ns (build/sim/pump_tt_final). The PFD reset pulse is 403 to 405 ps at typical, 597 to 598 ps at slow and 280 to 281 ps at fast. The nominal runs took 77, 129 and 113 s of simulator CPU, and the eight samples 606 s.
 
 Open, with no fix yet:
 
