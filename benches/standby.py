@@ -39,7 +39,7 @@ def main():
     print(f"standby: RF bias settled {ready.bias_s * 1e9:.2f} ns and tank {ready.oscillator_s * 1e9:.2f} ns after "
           f"rf_en, tank swing {ready.amplitude:.3f} V peak to peak differential", flush=True)
     edge = "a falling ref_clk edge" if result.falling else "R0"
-    print(f"standby: start count {result.start} on {edge} from the probe's "
+    print(f"standby: start count {result.start} on {edge} from the probes' "
           f"{result.probe_latency_rest_s * 1e9:.3f} ns of release latency besides {result.probe_start} periods of "
           f"{result.period_s * 1e12:.2f} ps and "
           f"{result.release_delay_s * 1e12:.0f} ps from R0 to div_rst, predicted "
@@ -52,6 +52,16 @@ def main():
     figure("first_edge_offset_ns", wake.offset_s * 1e9)
     figure("release_latency_ns", wake.latency_s * 1e9)
     figure("up_pulse_ns", result.up_pulse_s * 1e9)
+
+    # first edge at each probe phase
+    phases = ", ".join(f"{run} at tank phase {phase:.2f}" for run, phase in zip(result.probe_runs, result.phases))
+    print(f"# schematic: wake's div_rst and R1 with the release latency of {phases}")
+    for offset in result.phase_offsets_s:
+        figure("first_edge_offset_ns", offset * 1e9)
+        figure("first_edge_ns", (offset + wake.r1_s - wake.r0_s) * 1e9)
+    worst, offset = standby.worst_offset(result.phase_offsets_s)
+    print(f"standby: worst first edge {offset * 1e9:.3f} ns after R1, {result.probe_runs[worst]} at tank phase "
+          f"{result.phases[worst]:.2f}", flush=True)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     own = usage.ru_utime + usage.ru_stime
     print(f"standby: {time.time() - started:.0f} s in all, {runner.cpu_s:.0f} s of ngspice CPU and {own:.0f} s "

@@ -136,13 +136,13 @@ PROBE_START = 8
 
 
 def first_edge(corner):
-    """First divider edge after R1 when div_rst is released on R0, from the probe run of tools/standby.py.
+    """First divider edge after R1 when div_rst is released on R0, from the probe runs of tools/standby.py.
 
-    The probe runs powered from the start and is released with a start count of 8. Its latency less the
-    start count's divide-by-2 periods and its release delay after R0 give the start count that the wake
-    takes, and where that puts the first edge. The wake run, which costs twice the probe, is left to the
-    standby bench, which judges the first edge itself. Returns the delay after R1, the start count and the
-    run that made them.
+    The probes run powered from the start and are released with a start count of 8 at several tank phases.
+    The middle of their latencies less the start count's divide-by-2 periods and the release delay after R0
+    give the start count that the wake takes, and each probe's latency gives the first edge at its phase.
+    The edge farthest from the lock offset is returned, with the start count and the runs that made them.
+    The wake run, which costs twice a probe, is left to the standby bench, which judges the first edge itself.
     """
     tool = _tool("standby")
     try:
@@ -150,23 +150,26 @@ def first_edge(corner):
         own = dataclasses.replace(own, folder=str(Path(corner.folder) / "standby"))
         runner = tool.Runner(own, ROOT, os.environ, log=lambda text: print(text, flush=True))
         probe = tool.probe(runner, PROBE_START, stop_s=8.8e-9)
-        edge, period, rest, delay = probe.release, probe.period_s, probe.rest_s, probe.delay_s
+        period, rest, delay = probe.period_s, probe.rest_s, probe.delay_s
+
+        # release edge and nearest start count, as the wake takes them
+        # The standby bench refuses a count that lands more than a period from the offset; the wake still
+        # runs on the nearest one, and relock shows what that costs. The falling edge half a period before R0
+        # lands each count that much earlier.
+        landings = {(falling, count): delay + rest + count * period - tool.REFERENCE_PERIOD_S * (1.5 if falling else 1)
+                    for falling in (False, True) for count in tool.START_COUNTS}
+        falling, start = min(landings, key=lambda key: (abs(landings[key] - tool.LOCK_OFFSET_S), key[0]))
+        middle = rest + PROBE_START * period
+        offsets = [landings[(falling, start)] + latency - middle for latency in probe.latencies_s]
+        worst, landing = tool.worst_offset(offsets)
     except tool.StandbyError as error:
         raise BlockError(f"first divider edge failed: {error}") from error
-
-    # release edge and nearest start count, as the wake takes them
-    # The standby bench refuses a count that lands more than a period from the offset; the wake still
-    # runs on the nearest one, and relock shows what that costs. The falling edge half a period before R0
-    # lands each count that much earlier.
-    landings = {(falling, count): delay + rest + count * period - tool.REFERENCE_PERIOD_S * (1.5 if falling else 1)
-                for falling in (False, True) for count in tool.START_COUNTS}
-    falling, start = min(landings, key=lambda key: (abs(landings[key] - tool.LOCK_OFFSET_S), key[0]))
-    landing = landings[(falling, start)]
-    print(f"standby: probe released {delay * 1e12:.0f} ps after R0, latency {edge.latency_s * 1e9:.3f} ns at start "
-          f"count {PROBE_START} with {period * 1e12:.2f} ps periods; start count {start} on the "
-          f"{'falling' if falling else 'rising'} edge puts the first edge {landing * 1e9:.3f} ns after R1",
-          flush=True)
-    return landing, start, f"{own.folder}/probe, start count from its latency"
+    print(f"standby: probes released {delay * 1e12:.0f} ps after R0, latency {min(probe.latencies_s) * 1e9:.3f} to "
+          f"{max(probe.latencies_s) * 1e9:.3f} ns at start count {PROBE_START} with {period * 1e12:.2f} ps periods; "
+          f"start count {start} on the {'falling' if falling else 'rising'} edge puts the first edge "
+          f"{min(offsets) * 1e9:.3f} to {max(offsets) * 1e9:.3f} ns after R1, worst {landing * 1e9:.3f} ns "
+          f"({probe.runs[worst]})", flush=True)
+    return landing, start, f"{own.folder}/{probe.runs[worst]}, the worst of {len(probe.runs)} tank phases"
 
 
 def plant_at(corner, band, curve, vlock, code, release=False):

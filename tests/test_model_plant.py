@@ -245,8 +245,11 @@ def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
         blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12)
 
 
-def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True):
-    """Probe waveform: ref_clk from 0.2 ns, div_rst falling after the second reference edge, divide-by-2 at 4.1 GHz."""
+def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True, kick_s=20e-12):
+    """Probe waveform: ref_clk from 0.2 ns, div_rst falling after the second reference edge, divide-by-2 at 4.1 GHz.
+
+    The tank runs at 8.2 GHz from kick_s.
+    """
     from types import SimpleNamespace
     time = np.arange(0, 10e-9, 1e-12)
     period = 1 / 312.5e6
@@ -262,8 +265,18 @@ def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True):
     columns = {"v(ref_clk)": square(references, period / 2),
                "v(div_rst)": vdd * 0.5 * (1 - np.tanh((time - release) / 10e-12)),
                "v(div_clk)": square([release + latency_s] if divider else [], 1e-9),
-               "half": 0.3 * np.sin(2 * np.pi * 4.1e9 * time)}
+               "half": 0.3 * np.sin(2 * np.pi * 4.1e9 * time),
+               "tank": 0.4 * np.sin(2 * np.pi * 8.2e9 * (time - kick_s))}
     return SimpleNamespace(time=time, column=lambda name: columns[name])
+
+
+SPREADS = {"probe": 0.0, "probe_phase1": 40e-12, "probe_phase2": -30e-12, "probe_phase3": 20e-12}
+
+
+def phase_wave(latency_s, **options):
+    """wake_run stand-in whose latency moves with the probe's tank phase by SPREADS."""
+    return lambda runner, name, *args, kick_s=None, **kwargs: probe_wave(latency_s + SPREADS[name], kick_s=kick_s,
+                                                                          **options)
 
 
 @pytest.mark.parametrize("latency, falling, start", [(2.9e-9, False, 10), (3.4e-9, True, 15), (3.9e-9, True, 13),
@@ -280,13 +293,17 @@ def test_first_edge_from_the_probe(monkeypatch, tmp_path, latency, falling, star
     monkeypatch.setattr(standby, "Runner", lambda *args, **kwargs: SimpleNamespace(corner=corner, log=print))
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
-    monkeypatch.setattr(standby, "wake_run", lambda *args, **kwargs: probe_wave(latency))
+    monkeypatch.setattr(standby, "wake_run", phase_wave(latency))
     landing, count, run = blocks.first_edge(corner)
     half = 1 / 4.1e9
-    expected = 0.3e-9 + (latency - 8 * half) + start * half - 1 / 312.5e6 * (1.5 if falling else 1)
-    print(f"start count {count}, first edge {landing * 1e9:.4f} ns after R1 against {expected * 1e9:.4f} ns")
+    middle = 0.3e-9 + (latency + 5e-12 - 8 * half) + start * half - 1 / 312.5e6 * (1.5 if falling else 1)
+    edges = {name: middle + spread - 5e-12 for name, spread in SPREADS.items()}
+    worst = max(edges, key=lambda name: abs(edges[name] - 0.6e-9))
+    print(f"start count {count}, worst first edge {landing * 1e9:.4f} ns after R1 against {edges[worst] * 1e9:.4f} ns "
+          f"({worst})")
     assert count == start
-    assert landing == pytest.approx(expected, abs=3e-12)
+    assert landing == pytest.approx(edges[worst], abs=3e-12)
+    assert worst in run
 
 
 def test_first_edge_refuses_a_probe_without_an_edge(monkeypatch, tmp_path):
@@ -298,6 +315,6 @@ def test_first_edge_refuses_a_probe_without_an_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(standby, "Runner", lambda *args, **kwargs: SimpleNamespace(corner=corner, log=print))
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
-    monkeypatch.setattr(standby, "wake_run", lambda *args, **kwargs: probe_wave(3e-9, divider=False))
+    monkeypatch.setattr(standby, "wake_run", phase_wave(3e-9, divider=False))
     with pytest.raises(blocks.BlockError):
         blocks.first_edge(corner)

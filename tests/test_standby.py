@@ -269,8 +269,14 @@ def test_a_short_first_divide_by_2_cycle_is_a_marginal_start():
     assert not standby.marginal_start(np.concatenate(([4.6e-9], clean[1:])))
 
 
-def probe_run(latency_s, marginal, release_delay_s=0.4e-9):
-    """Probe waveform: ref_clk from 0.2 ns, div_rst after the second reference edge, divide-by-2 at 4 GHz."""
+TANK_S = 125e-12
+
+
+def probe_run(latency_s, marginal, release_delay_s=0.4e-9, kick_s=20e-12):
+    """Probe waveform: ref_clk from 0.2 ns, div_rst after the second reference edge, divide-by-2 at 4 GHz.
+
+    The tank runs at 8 GHz from kick_s with its rising zero crossings at kick_s plus whole cycles.
+    """
     time = np.arange(0, 9.6e-9, 1e-12)
     released = 0.2e-9 + REFERENCE_S + release_delay_s
     half = -0.3 * np.ones_like(time)
@@ -279,43 +285,117 @@ def probe_run(latency_s, marginal, release_delay_s=0.4e-9):
         half[(time >= edge) & (time < edge + 125e-12)] = 0.3
     if marginal:
         half[(time >= start - 130e-12) & (time < start - 120e-12)] = 0.05
+    tank = 0.4 * np.sin(2 * np.pi * (time - kick_s) / TANK_S)
     columns = {"v(ref_clk)": square(time, REFERENCE_S, 0.2e-9),
                "v(div_rst)": step(time, released, VDD, 0.0),
                "v(div_clk)": step(time, released + latency_s, 0.0, VDD),
-               "half": half}
+               "half": half, "tank": tank}
     return SimpleNamespace(time=time, column=lambda name: columns[name])
 
 
-def test_a_probe_with_a_marginal_start_runs_again_with_a_later_kick(monkeypatch):
+def probe_runner(monkeypatch, latency, marginal=lambda name: False):
     runs = []
 
     def wake_run(runner, name, *args, kick_s=None, **kwargs):
         runs.append((name, kick_s))
-        return probe_run(3.4e-9 if name == "probe" else 3.0e-9, marginal=name == "probe")
+        return probe_run(latency(name), marginal(name), kick_s=kick_s)
 
     monkeypatch.setattr(standby, "wake_run", wake_run)
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
-    runner = SimpleNamespace(corner=SimpleNamespace(vdd=VDD), log=print)
-    print("the first probe starts with a short cycle, the second does not")
+    return SimpleNamespace(corner=SimpleNamespace(vdd=VDD), log=print), runs
+
+
+def test_the_probes_release_at_four_tank_phases(monkeypatch):
+    latencies = {"probe": 3.0e-9, "probe_phase1": 3.1e-9, "probe_phase2": 2.95e-9, "probe_phase3": 3.05e-9}
+    runner, runs = probe_runner(monkeypatch, latencies.get)
+    print("four probes, each kicked a quarter tank cycle after the one before")
     found = standby.probe(runner)
-    assert [name for name, _ in runs] == ["probe", "probe_shifted"]
-    assert runs[1][1] - runs[0][1] == pytest.approx(250e-12 / 4, abs=1e-12)
-    assert found.release.latency_s == pytest.approx(3.0e-9, abs=5e-12)
+    assert [name for name, _ in runs] == list(latencies)
+    kicks = np.array([kick for _, kick in runs])
+    assert np.diff(kicks) == pytest.approx([TANK_S / 4] * 3, abs=1e-12)
+    assert found.latencies_s == pytest.approx(list(latencies.values()), abs=5e-12)
+    assert found.runs == tuple(latencies)
     assert found.period_s == pytest.approx(250e-12, abs=1e-12)
-    assert found.rest_s == pytest.approx(3.0e-9 - 8 * 250e-12, abs=5e-12)
+    print("the middle of the latencies sets rest_s")
+    assert found.rest_s == pytest.approx(3.025e-9 - 8 * 250e-12, abs=5e-12)
+    assert found.release.latency_s == pytest.approx(3.0e-9, abs=5e-12)
+    print(f"tank phases {found.phases}")
+    released = 0.2e-9 + REFERENCE_S + 0.4e-9 + 10e-12
+    expected = [((released - kick) / TANK_S) % 1 for kick in kicks]
+    assert found.phases == pytest.approx(expected, abs=0.02)
 
-    print("a clean first probe runs once")
-    runs.clear()
-    monkeypatch.setattr(standby, "wake_run", lambda runner, name, *args, kick_s=None, **kwargs:
-                        runs.append(name) or probe_run(3.0e-9, marginal=False))
-    standby.probe(runner)
-    assert runs == ["probe"]
 
-    print("a short first cycle at both kick times fails")
-    monkeypatch.setattr(standby, "wake_run", lambda *args, **kwargs: probe_run(3.0e-9, marginal=True))
-    with pytest.raises(StandbyError, match="both kick times"):
+def test_a_short_first_cycle_fails_the_probe_without_a_rerun(monkeypatch):
+    print("the third probe starts the divide-by-2 with a short cycle")
+    runner, runs = probe_runner(monkeypatch, lambda name: 3.0e-9, lambda name: name == "probe_phase2")
+    with pytest.raises(StandbyError, match="probe_phase2 starts the divide-by-2 with a"):
         standby.probe(runner)
+    assert [name for name, _ in runs] == ["probe", "probe_phase1", "probe_phase2"]
+
+
+def test_probes_that_miss_part_of_the_tank_cycle_are_refused(monkeypatch):
+    print("four probes kicked at the same time")
+    runner, runs = probe_runner(monkeypatch, lambda name: 3.0e-9)
+    monkeypatch.setattr(standby, "wake_run", lambda runner, name, *args, kick_s=None, **kwargs:
+                        probe_run(3.0e-9, False, kick_s=20e-12))
+    with pytest.raises(StandbyError, match="leave a gap"):
+        standby.probe(runner)
+
+
+def test_tank_phase_of_a_known_sine():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    tank = 0.3 * np.sin(2 * np.pi * (time - 30e-12) / TANK_S)
+    print("release 0.25 and 0.9 of a cycle after a rising zero crossing")
+    assert standby.tank_phase(time, tank, 30e-12 + 5 * TANK_S + TANK_S / 4) == pytest.approx(0.25, abs=0.01)
+    assert standby.tank_phase(time, tank, 30e-12 + 7 * TANK_S + 0.9 * TANK_S) == pytest.approx(0.9, abs=0.01)
+    print("a sign swap moves the phase by half a cycle")
+    assert standby.tank_phase(time, -tank, 30e-12 + 5 * TANK_S + TANK_S / 4) == pytest.approx(0.75, abs=0.01)
+    with pytest.raises(StandbyError, match="fewer than two tank cycles"):
+        standby.tank_phase(time, tank, 100e-12)
+    with pytest.raises(StandbyError):
+        standby.tank_phase(time, np.zeros_like(time), 1e-9)
+
+
+def test_phase_gap_around_the_cycle():
+    assert standby.phase_gap([0.1, 0.35, 0.6, 0.85]) == pytest.approx(0.25)
+    assert standby.phase_gap([0.85, 0.1, 0.6, 0.35]) == pytest.approx(0.25)
+    assert standby.phase_gap([0.0, 0.1, 0.2, 0.3]) == pytest.approx(0.7)
+    with pytest.raises(StandbyError):
+        standby.phase_gap([0.2])
+    with pytest.raises(StandbyError):
+        standby.phase_gap([0.2, float("nan")])
+    with pytest.raises(StandbyError):
+        standby.phase_gap([0.2, 1.3])
+
+
+def test_phase_offsets_put_each_latency_on_the_wake_release():
+    wake = standby.Release(release_s=20.0e-9, r0_s=19.6e-9, r1_s=22.8e-9, first_edge_s=23.4e-9)
+    print("latencies 3.2 and 3.3 ns at count 8, the wake at count 10 with 250 ps periods")
+    offsets = standby.phase_offsets(wake, (3.2e-9, 3.3e-9), 2 * 250e-12)
+    assert offsets == pytest.approx((0.9e-9, 1.0e-9), abs=1e-15)
+    print("a later R1 moves every edge earlier")
+    later = standby.Release(20.0e-9, 19.6e-9, 23.0e-9, 23.4e-9)
+    assert standby.phase_offsets(later, (3.2e-9,), 0.0) == pytest.approx((0.2e-9,), abs=1e-15)
+    with pytest.raises(StandbyError, match="no probe latencies"):
+        standby.phase_offsets(wake, (), 0.0)
+    with pytest.raises(StandbyError, match="not finite"):
+        standby.phase_offsets(wake, (3.2e-9, float("nan")), 0.0)
+    with pytest.raises(StandbyError, match="not all after"):
+        standby.phase_offsets(wake, (3.2e-9, -1e-9), 0.0)
+
+
+def test_worst_offset_is_the_one_farthest_from_the_lock_offset():
+    print("0.55, 0.85 and 0.4 ns: 0.85 is 0.25 ns out, 0.4 only 0.2")
+    assert standby.worst_offset([0.55e-9, 0.85e-9, 0.4e-9]) == (1, 0.85e-9)
+    assert standby.worst_offset([0.4e-9, 0.55e-9, 0.85e-9]) == (2, 0.85e-9)
+    print("an early edge farther out than a late one")
+    assert standby.worst_offset([0.7e-9, 0.3e-9]) == (1, 0.3e-9)
+    assert standby.worst_offset([0.3e-9, 0.7e-9]) == (0, 0.3e-9)
+    with pytest.raises(StandbyError):
+        standby.worst_offset([])
+    with pytest.raises(StandbyError):
+        standby.worst_offset([0.5e-9, float("nan")])
 
 
 def test_program_bits():

@@ -784,7 +784,7 @@ def half_period(time, half, start, stop):
 
 
 def marginal_start(edges):
-    """True when the divide-by-2 made a short first cycle, starting on a tank edge its reset had not let go."""
+    """True when the divide-by-2 made a first cycle under three quarters of the others."""
     gaps = np.diff(edges)
     return bool(gaps[0] < 0.75 * np.median(gaps[1:]))
 
@@ -803,6 +803,9 @@ class Wake:
     release: Release
     up_pulse_s: float
     falling: bool = False
+    phase_offsets_s: tuple = ()
+    phases: tuple = ()
+    probe_runs: tuple = ()
 
 
 def quiet_until(time, values, until_s, limit):
@@ -847,44 +850,115 @@ class Probe:
     period_s: float
     rest_s: float
     delay_s: float
+    latencies_s: tuple
+    phases: tuple
+    runs: tuple
 
 
-def probe(runner, probe_start=8, step_s=12e-12, stop_s=9.6e-9):
-    """Release latency with the divider running from a kicked oscillator, released on the second reference edge.
+PHASES = 4
+KICK_S = 20e-12
 
-    rest_s is the latency less probe_start divide-by-2 periods and delay_s the time from R0 to div_rst falling.
-    A divide-by-2 that starts with a short cycle makes this run's first divider edge a period or more late,
-    so the probe then runs again with the oscillator kicked half a tank cycle later.
+
+def tank_phase(time, tank, at_s):
+    """Phase of the tank at at_s, in cycles after its last rising zero crossing."""
+    try:
+        edges = rising_edges(time, tank, 0.0, hysteresis=0.01)
+    except WaveformError as error:
+        raise StandbyError(str(error)) from error
+    before = edges[edges <= at_s]
+    if len(before) < 2:
+        raise StandbyError(f"fewer than two tank cycles before {at_s * 1e9:.3f} ns")
+    cycle = before[-1] - before[-2]
+    phase = (at_s - before[-1]) / cycle
+    if not 0 <= phase < 1.05:
+        raise StandbyError(f"the tank shows no cycle around {at_s * 1e9:.3f} ns")
+    return float(phase % 1.0)
+
+
+def phase_gap(phases):
+    """Largest gap between tank phases around the cycle, in cycles."""
+    if len(phases) < 2 or not all(math.isfinite(phase) and 0 <= phase < 1 for phase in phases):
+        raise StandbyError(f"tank phases {phases} are not two or more fractions of a cycle")
+    ordered = sorted(phases)
+    return max([b - a for a, b in zip(ordered, ordered[1:])] + [ordered[0] + 1 - ordered[-1]])
+
+
+def probe(runner, probe_start=8, step_s=12e-12, stop_s=9.6e-9, phases=PHASES):
+    """Release latency at several tank phases, with the divider running from a kicked oscillator.
+
+    Each probe is released on the second reference edge. The first one gives the divide-by-2 period, and
+    each later one kicks the oscillator a further 1/phases of a tank cycle later, which moves the tank's
+    phase at release by as much while the reference path and div_rst keep their timing. rest_s is the
+    middle of the latencies less probe_start divide-by-2 periods and delay_s the time from R0 to div_rst
+    falling. A short first divide-by-2 cycle in any probe is a failure of div2's release.
     """
     vdd = runner.corner.vdd
-    kick_s = 20e-12
-    for name in ("probe", "probe_shifted"):
+    first = period = None
+    latencies, seen, names = [], [], []
+    for index in range(phases):
+        name = "probe" if index == 0 else f"probe_phase{index}"
+        kick_s = KICK_S + (index * period / 2 / phases if index else 0.0)
         wave = wake_run(runner, name, probe_start, 0.1e-9, 3.3e-9, stop_s, powered=True, kick_a=2e-3,
                         kick_s=kick_s, seed=wake_seed(runner, True, probe_start),
                         fallback=bias_seed(runner, rf_on=True), step_s=step_s)
-        first = release(wave.time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"),
+        found = release(wave.time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"),
                         wave.column("v(div_rst)"), vdd / 2)
-        edges = divide_edges(wave.time, wave.column("half"), first.release_s, first.first_edge_s)
-        if not marginal_start(edges):
-            break
-        period = float(np.median(np.diff(edges)))
-        runner.log(f"standby: {name} starts the divide-by-2 with a {(edges[1] - edges[0]) * 1e12:.0f} ps cycle")
-        kick_s += period / 4
-    else:
-        raise StandbyError("the divide-by-2 starts with a short cycle at both kick times")
-    period = (edges[-1] - edges[0]) / (len(edges) - 1)
-    rest = first.latency_s - probe_start * period
+        edges = divide_edges(wave.time, wave.column("half"), found.release_s, found.first_edge_s)
+        if marginal_start(edges):
+            raise StandbyError(f"{name} starts the divide-by-2 with a {(edges[1] - edges[0]) * 1e12:.0f} ps cycle, "
+                               f"so div2's first cycle after release depends on the tank's phase")
+        if index == 0:
+            first = found
+            period = (edges[-1] - edges[0]) / (len(edges) - 1)
+        phase = tank_phase(wave.time, wave.column("tank"), found.release_s)
+        runner.log(f"standby: {name} kicked at {kick_s * 1e12:.1f} ps releases at tank phase {phase:.2f}, "
+                   f"first edge {found.latency_s * 1e9:.3f} ns after div_rst")
+        latencies.append(found.latency_s)
+        seen.append(phase)
+        names.append(name)
+    if phases > 1 and phase_gap(seen) > 1.6 / phases:
+        raise StandbyError(f"the probes' tank phases {[round(phase, 2) for phase in seen]} leave a gap of "
+                           f"{phase_gap(seen):.2f} cycles")
+    rest = (min(latencies) + max(latencies)) / 2 - probe_start * period
     delay = first.release_s - first.r0_s
-    runner.log(f"standby: probe released {delay * 1e12:.0f} ps after R0, first edge {first.latency_s * 1e9:.3f} ns "
-               f"after div_rst with start count {probe_start}, so {rest * 1e9:.3f} ns besides "
-               f"{probe_start} periods of {period * 1e12:.2f} ps")
-    return Probe(first, period, rest, delay)
+    runner.log(f"standby: probe released {delay * 1e12:.0f} ps after R0, first edge {min(latencies) * 1e9:.3f} to "
+               f"{max(latencies) * 1e9:.3f} ns after div_rst with start count {probe_start}, so {rest * 1e9:.3f} ns "
+               f"at the middle besides {probe_start} periods of {period * 1e12:.2f} ps")
+    return Probe(first, period, rest, delay, tuple(latencies), tuple(seen), tuple(names))
+
+
+def phase_offsets(wake, latencies_s, shift_s):
+    """First divider edge after R1 at each probe's tank phase, from the wake's release and R1 timing.
+
+    The wake's div_rst fall and R1 come from the reference path and the logic stand-in, which do not see the
+    tank, and its first edge comes one release latency after div_rst falls. That latency depends only on
+    the tank's phase at release and the start count, each count more adding one divide-by-2 period
+    (shift_s in all), and the probes take it with the same div_rst driver and divider chain. A wake whose
+    tank had a probe's phase at release would therefore give that probe's latency and this edge.
+    """
+    if not latencies_s:
+        raise StandbyError("no probe latencies to combine with the wake")
+    for value in (*latencies_s, shift_s, wake.release_s, wake.r1_s):
+        if not math.isfinite(value):
+            raise StandbyError(f"time {value} is not finite")
+    if any(latency <= 0 for latency in latencies_s):
+        raise StandbyError(f"latencies {latencies_s} are not all after the release")
+    return tuple(wake.release_s + latency + shift_s - wake.r1_s for latency in latencies_s)
+
+
+def worst_offset(offsets_s, target_s=LOCK_OFFSET_S):
+    """Index and value of the first edge farthest from the lock offset; the earlier index wins a tie."""
+    if len(offsets_s) == 0 or not all(math.isfinite(value) for value in offsets_s):
+        raise StandbyError(f"first-edge offsets {offsets_s} are empty or not finite")
+    index = max(range(len(offsets_s)), key=lambda item: (abs(offsets_s[item] - target_s), -item))
+    return index, offsets_s[index]
 
 
 def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12):
-    """A probe release that measures the latency, then the wake with the start count it gives.
+    """Probe releases at several tank phases that measure the latency, then the wake with the count they give.
 
-    The wake releases div_rst after cycles reference cycles. The sequence waits 8, but the oscillator and
+    The count puts the middle of the probes' first edges nearest the lock offset, and the first edge after
+    R1 is given at each probe's phase (see phase_offsets). The wake releases div_rst after cycles reference cycles. The sequence waits 8, but the oscillator and
     the bias have settled well before 6, and nothing after that moves the first edge, so the run stops short
     to save time. The start-up it measures must end before the release or the run fails. The wake ends when
     the UP pulse that pairs R1 with the first divider edge has ended.
@@ -928,4 +1002,14 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
                      falling)
     ready = startup(time, wave.column("tank"), wave.column("v(vbn_rf)"), float(rf_on[0]), result.release_s)
     pulse = up_pulse(time, wave.column("v(up)"), result.r1_s - 0.2e-9, vdd / 2)
-    return Wake(stress, devices, probe_start, rest, delay, period, start, predicted, ready, result, pulse, falling)
+
+    # first edge at each probe's tank phase
+    offsets = phase_offsets(result, measured.latencies_s, (start - probe_start) * period)
+    worst, offset = worst_offset(offsets)
+    runner.log(f"standby: wake latency {result.latency_s * 1e9:.3f} ns at start count {start}, the probes "
+               f"{(min(measured.latencies_s) + (start - probe_start) * period) * 1e9:.3f} to "
+               f"{(max(measured.latencies_s) + (start - probe_start) * period) * 1e9:.3f} ns")
+    runner.log(f"standby: worst first edge {offset * 1e9:.3f} ns after R1, at tank phase "
+               f"{measured.phases[worst]:.2f} ({measured.runs[worst]})")
+    return Wake(stress, devices, probe_start, rest, delay, period, start, predicted, ready, result, pulse, falling,
+                offsets, measured.phases, measured.runs)
