@@ -81,13 +81,17 @@ xqf reference_collector vbn reference_emitter vss npn13G2 Nx=1 selft=0 ; unit ta
 xrf_tail reference_emitter tail_return vss rppd w=1u l=6u ; unit degeneration
 
 * release flop, master
-* The flop tracks the request while clock_p is high, as div2's own master does.
+* The flop tracks the request while clock_p is high, as div2's own master does. Its hold pair is degenerated,
+* because with a plain one the divider run's operating point fails at slow in every stepping method, and
+* with 293 ohm the loop gain is still about 1.9 at 125 C.
 xrtm_p vcc retime_m_p vss rppd w=1u l=3.1u ; 866 ohm (rppd.csv), 0.35 V swing at 0.4 mA
 xrtm_n vcc retime_m_n vss rppd w=1u l=3.1u ; as xrtm_p
 xqtm_dp retime_m_n request_ref retime_m_track vss npn13G2 Nx=1 selft=0 ; 0.4 mA, stage delay 11 ps (cml_delay.csv)
 xqtm_dn retime_m_p request retime_m_track vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
-xqtm_hp retime_m_n retime_m_p retime_m_hold vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
-xqtm_hn retime_m_p retime_m_n retime_m_hold vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
+xqtm_hp retime_m_n retime_m_p hold_emitter_p vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
+xqtm_hn retime_m_p retime_m_n hold_emitter_n vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
+xrtm_hp hold_emitter_p retime_m_hold vss rppd w=2u l=2u ; 293 ohm, 1.7 times 1/gm at 0.2 mA and 125 C
+xrtm_hn hold_emitter_n retime_m_hold vss rppd w=2u l=2u ; as xrtm_hp
 xqtm_ct retime_m_track clock_p retime_m_tail vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqtm_ch retime_m_hold clock_n retime_m_tail vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqtm_tail retime_m_tail vbn retime_m_emitter vss npn13G2 Nx=1 m=4 selft=0 ; 4 unit tails, 0.4 mA
@@ -166,5 +170,7 @@ cw47 steer_p vss 3f
 cw48 steer_n vss 3f
 cw49 steer_p_emitter vss 1f
 cw50 steer_n_emitter vss 1f
+cw51 hold_emitter_p vss 1f
+cw52 hold_emitter_n vss 1f
 
 .ends div2
