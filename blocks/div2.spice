@@ -57,7 +57,9 @@ xmen tail_return rf_en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 ; about 2 ohm a
 * 0 in either clock phase and the slave parks out_p low while the tank runs. The pull is steered off by
 * a flop of the tank clock, whose output changes only as clock_n rises, so it lets go early in the master's
 * hold phase, and the master's first track phase after it always makes a whole first cycle. The tail's
-* own switch turns off about 1 ns later through an RC, after the pull has been steered into reset_dump.
+* own switch turns off about 1 ns later through an RC, after the pull has been steered into reset_dump, and
+* the flop, its request and its followers turn off through a second RC about 2 ns after that, so they draw
+* nothing from vcc or vbn while div2 divides.
 xqr_on master_p steer_p reset_common vss npn13G2 Nx=1 selft=0 ; 1.6 mA at Nx 1, 3 fF on master_p, VCE 1.15 V at fast in reset
 xqr_off reset_dump steer_n reset_common vss npn13G2 Nx=1 selft=0 ; as xqr_on
 xrr_dump vcc reset_dump vss rppd w=2u l=2.5u ; 358 ohm (rppd.csv), 0.57 V at 1.6 mA holds xqr_off near 1.2 V VCE at fast
@@ -66,6 +68,8 @@ xqr_i reset_common vbn reset_emitter vss npn13G2 Nx=1 m=16 selft=0 ; 1.6 mA, a t
 xrr_i reset_emitter reset_return vss rppd w=1u l=6u m=16 ; unit degeneration each
 xrr_g div_rst reset_gate vss rppd w=1u l=50u ; 12.9 kohm (rppd.csv) with 70 fF of switch gate, 0.9 ns, well after the steer
 xmr reset_return reset_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 15 ohm, under 25 mV at 1.6 mA
+xrr_g2 reset_gate retime_gate vss rppd w=1u l=50u ; as xrr_g, with about 150 fF of switch gate
+xmrt retime_return retime_gate vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=17p ad=13.6p ps=53.4u pd=42.7u ; about 8 ohm, 9 mV at 1.1 mA against 160 mV of degeneration
 
 * reset request at CML levels
 * The request tail pulls request 0.35 V under vcc while div_rst is high, against request_ref 0.17 V under.
@@ -78,7 +82,7 @@ xmq request_return div_rst vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p p
 xrf_load vcc request_ref vss rppd w=1u l=6.5u ; 1.74 kohm, half the request swing
 xrf_drop request_ref reference_collector vss rppd w=1u l=40u ; as xrq_drop
 xqf reference_collector vbn reference_emitter vss npn13G2 Nx=1 selft=0 ; unit tail
-xrf_tail reference_emitter tail_return vss rppd w=1u l=6u ; unit degeneration
+xrf_tail reference_emitter retime_return vss rppd w=1u l=6u ; unit degeneration
 
 * release flop, master
 * The flop tracks the request while clock_p is high, as div2's own master does. Its hold pair is degenerated,
@@ -95,7 +99,7 @@ xrtm_hn hold_emitter_n retime_m_hold vss rppd w=2u l=2u ; as xrtm_hp
 xqtm_ct retime_m_track clock_p retime_m_tail vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqtm_ch retime_m_hold clock_n retime_m_tail vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqtm_tail retime_m_tail vbn retime_m_emitter vss npn13G2 Nx=1 m=4 selft=0 ; 4 unit tails, 0.4 mA
-xrtm_tail retime_m_emitter tail_return vss rppd w=1u l=6u m=4 ; unit degeneration for each tail
+xrtm_tail retime_m_emitter retime_return vss rppd w=1u l=6u m=4 ; unit degeneration for each tail
 
 * release flop, slave
 * The slave opens with clock_n, so the steer moves within about 25 ps of the start of the master's hold.
@@ -108,7 +112,7 @@ xqts_hn retime_p retime_n retime_s_hold vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqts_ct retime_s_track clock_n retime_s_tail vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqts_ch retime_s_hold clock_p retime_s_tail vss npn13G2 Nx=1 selft=0 ; as xqtm_dp
 xqts_tail retime_s_tail vbn retime_s_emitter vss npn13G2 Nx=1 m=4 selft=0 ; as xqtm_tail
-xrts_tail retime_s_emitter tail_return vss rppd w=1u l=6u m=4 ; as xrtm_tail
+xrts_tail retime_s_emitter retime_return vss rppd w=1u l=6u m=4 ; as xrtm_tail
 
 * steer followers
 * One VBE down, so xqr_on stays out of saturation with master_p forced 0.6 V under vcc.
@@ -116,8 +120,8 @@ xqsf_p vcc retime_p steer_p vss npn13G2 Nx=1 selft=0 ; unit current, drives 10 f
 xqsf_n vcc retime_n steer_n vss npn13G2 Nx=1 selft=0 ; as xqsf_p
 xqsf_sp steer_p vbn steer_p_emitter vss npn13G2 Nx=1 selft=0 ; unit sink
 xqsf_sn steer_n vbn steer_n_emitter vss npn13G2 Nx=1 selft=0 ; unit sink
-xrsf_p steer_p_emitter tail_return vss rppd w=1u l=6u ; unit degeneration
-xrsf_n steer_n_emitter tail_return vss rppd w=1u l=6u ; unit degeneration
+xrsf_p steer_p_emitter retime_return vss rppd w=1u l=6u ; unit degeneration
+xrsf_n steer_n_emitter retime_return vss rppd w=1u l=6u ; unit degeneration
 
 * wire loads
 cw1 clock_p vss 3f
@@ -172,5 +176,7 @@ cw49 steer_p_emitter vss 1f
 cw50 steer_n_emitter vss 1f
 cw51 hold_emitter_p vss 1f
 cw52 hold_emitter_n vss 1f
+cw53 retime_return vss 4f
+cw54 retime_gate vss 2f
 
 .ends div2
