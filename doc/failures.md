@@ -145,7 +145,7 @@ Open, with no fix yet:
 - **The parked divider's operating point for count 11 did not converge at slow with rf_en low**, and the wake from the bias seed alone failed after it. Every stepping method failed in 139 s on the default start, while from .nodeset cards of the count-8 solution the same deck converged in 9 s, since the counts differ only in the program bits. A parked divider that fails is now solved again that way, after the default start, which stays first because another start can leave the parked latches in their other state (run build/land_standby/tree/build/sb_slow_try1).
 - **The probe's first divider edge came 390 ps late at slow, from a short first divide-by-2 cycle.** With div_rst 52 ps later than before, div2's reset was still partly on at the first tank edge, its output made a 117 to 127 ps cycle, and the probe read 4.107 ns of latency with a mean period of 249.67 ps. The bench then chose count 11 (0.617 ns predicted) and the wake, on another tank phase, landed at 0.377 ns (run build/land_standby/tree/build/sb_slow_try1). A probe whose first divide-by-2 cycle is shorter than three quarters of the rest now runs again with the oscillator kicked half a tank cycle later, which at slow read 3.784 ns and 259.15 ps (run build/land_standby/tree/build/sb_slow). The loop bench takes its first edge from the same probe.
 - **The rerun hid a first divider edge that depended on the tank's phase at release.** The two slow probes above read 4.107 and 3.784 ns of latency half a tank cycle apart in kick time, so the first edge after R1 had two positions 0.32 ns apart, and the bench measured the wake at one phase only, so the late position could come out near 0.9 ns, the edge of the window. div2's reset pull was switched off through an RC of about 0.2 ns, and its 1.6 mA fell through the 1.2 mA hold of the master at whatever point of the tank cycle div_rst happened to fall. In a narrow band of phase the master was still partly held at its first track phase and the slave passed a short first cycle. The pull is now steered off by a CML flop on the tank clock (master open on clock_p, slave on clock_n, 0.4 mA each) through a request stage that puts div_rst on CML levels, two followers and a steering pair on master_p. The reset therefore lets go early in the master's hold phase, and the master's next track phase always makes a whole first cycle. The tail's own switch turns off about 0.9 ns later through a 12.9 kohm RC, after the current has been steered into a dump resistor. A deck of div2 and the divider chain driven by the slow corner's 0.31 V sine at 8.4 GHz through 20 ohm, released at eight phases over a tank cycle and six more within 16 ps of the step (scratch runs build/exp/new_slow and newfine_slow), gave a first divide-by-2 edge 349 to 467 ps after div_rst with every first cycle 238 ps, the full period. The same deck gave 281 to 362 ps with 215 ps first cycles at fast and 321 to 405 ps with 225 ps at typical. With the flop in its final form (below) it gives 379 to 468 ps at slow with 238 ps first cycles and the steer crossing 23 ps after clock_n rises (build/exp/off_slow). The old release in that deck gave 219 to 329 ps with first cycles of 230 to 238 ps (build/exp/base_slow and fine_slow), so the sine drive does not show the short cycle that the probe's transistor oscillator gave. The flop adds about 130 ps of latency at slow. In reset, xqr_off carries no current at 1.8 V VCE at fast, with its base 0.35 V under that of xqr_on.
-- **With the flop's four clock bases added, the clock coupling ratio fell from 0.448 to 0.401 at fast** (scratch runs build/exp/old_fast and new_fast, during reset), which loads the tank differently and steers the clock pairs less. The shunt capacitors of the clock coupling are now 22 fF instead of 32, which brings the ratio back to 0.450 (build/exp/cap_fast) with the same load on the tank.
+- **With the flop's four clock bases added, the clock coupling ratio fell from 0.448 to 0.401 at fast** (scratch runs build/exp/old_fast and new_fast, during reset), which loads the tank differently and steers the clock pairs less. The shunt capacitors of the clock coupling are now 22 fF instead of 32, which brings the ratio back to 0.450 (build/exp/cap_fast) with the same load on the tank. The oscillator run at slow with the final div2 spans 7.288 to 8.535 GHz with 32.5 to 34.9% band overlap and at least 0.473 V of output swing (build/sim/vco_slow), where it spanned 7.286 to 8.532 GHz with 32.5 to 34.9% before.
 - **With the release flop's master on a plain hold pair, the divider run's operating point failed at slow**, with dynamic and true gmin stepping and source stepping all failing, while the standby decks, which start from their parts' solutions, converged. The same deck converged in 7 to 13 s with the flop master's hold pair left out and failed with the slave's left out instead (scratch decks build/exp/divdeck v1, v7 and v6). The master's hold pair now has 293 ohm in each emitter, which leaves its loop gain near 1.9 at 125 C, and the deck then converges in 9 s (v12).
 - **With the release flop on all the time, the divider run at slow counted 13 and 10 for the programmed 11 and 12**, one output edge two divide-by-2 periods late, while fast counted within 0.013 periods. The flop, its request stage and its followers drew 1.1 mA from vcc and the base current of 11 unit tails from vbn_rf, which in the divider run comes from a replica fed through 15.5 kohm, and the output flop at slow captures within about 0.1 ns of its edge. The cause was not isolated further. The flop's group now returns through a switch of its own, whose gate follows the reset tail's through a second 12.9 kohm RC, so it turns off about 2 ns after the reset tail, once the pull has gone into reset_dump. The divider run at slow then counts within -0.016 to +0.016 periods and the 12 and 13 alternation within 0.0002 (run build/sim/divider_slow), and at fast within -0.009 to +0.013 and 0.0011 (build/sim/divider_fast). At start count 8 the first edge comes 3.651 ns (slow) and 2.632 ns (fast) after div_rst falls, 0.25 and 0.11 ns later than before, and div2 and the divider draw 3.38 and 5.11 mA from vcc against 3.32 and 4.98.
 - **The standby bench measured the first edge at one tank phase.** The probe now runs four times, each kicked a further quarter tank cycle later (an eighth of the first probe's divide-by-2 period), which moves the tank's phase at release by a quarter cycle while the reference path and div_rst keep their timing. A short first divide-by-2 cycle in any probe fails the run, and no probe is run again. The bench gives the first edge after R1 at each probe's phase as the wake's div_rst fall and R1 plus that probe's latency and the wake's extra count periods, because the reference path and the logic stand-in do not see the tank, and it prints the wake's own first edge beside them. The wake's own latency lies within 5 ps of the probes' range at every corner (5.105 ns against 5.007 to 5.100 at typical, 4.681 against 4.665 to 4.762 at slow, 3.547 against 3.483 to 3.572 at fast, runs build/sim/standby_tt, standby_slow and standby_fast). The loop bench's relock takes the probe phase whose first edge lies farthest from the lock offset.
