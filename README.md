@@ -31,7 +31,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.623 to 0.6882 |  |  | pump bench | schematic |
 | reference spur (dBc) | at most -40 | -51.82 to -51.41 | -56.22 to -55.81 | -48.79 to -48.08 | pump bench | schematic |
 | rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.565 to 1.683 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.4288 to 1.05 | 0.8896 to 1.229 | 0.6432 to 0.8096 | loop bench | model |
+| relock to 1 ppm after standby (us) | at most 1.5 | 0.8768 to 1.005 | 1.187 to 1.363 | 0.7168 to 0.7872 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
 | locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
 | model against transistors, share of the step (%) | at most 20 | 19.82 to 116.8 | 11.62 to 99.02 | 34.25 to 112.3 | lock bench, both runs | model and schematic |

@@ -148,7 +148,7 @@ Open, with no fix yet:
 - **With the flop's four clock bases added, the clock coupling ratio fell from 0.448 to 0.401 at fast** (scratch runs build/exp/old_fast and new_fast, during reset), which loads the tank differently and steers the clock pairs less. The shunt capacitors of the clock coupling are now 22 fF instead of 32, which brings the ratio back to 0.450 (build/exp/cap_fast) with the same load on the tank. The oscillator run at slow with the final div2 spans 7.288 to 8.535 GHz with 32.5 to 34.9% band overlap and at least 0.473 V of output swing (build/sim/vco_slow), where it spanned 7.286 to 8.532 GHz with 32.5 to 34.9% before.
 - **With the release flop's master on a plain hold pair, the divider run's operating point failed at slow**, with dynamic and true gmin stepping and source stepping all failing, while the standby decks, which start from their parts' solutions, converged. The same deck converged in 7 to 13 s with the flop master's hold pair left out and failed with the slave's left out instead (scratch decks build/exp/divdeck v1, v7 and v6). The master's hold pair now has 293 ohm in each emitter, which leaves its loop gain near 1.9 at 125 C, and the deck then converges in 9 s (v12).
 - **With the release flop on all the time, the divider run at slow counted 13 and 10 for the programmed 11 and 12**, one output edge two divide-by-2 periods late, while fast counted within 0.013 periods. The flop, its request stage and its followers drew 1.1 mA from vcc and the base current of 11 unit tails from vbn_rf, which in the divider run comes from a replica fed through 15.5 kohm, and the output flop at slow captures within about 0.1 ns of its edge. The cause was not isolated further. The flop's group now returns through a switch of its own, whose gate follows the reset tail's through a second 12.9 kohm RC, so it turns off about 2 ns after the reset tail, once the pull has gone into reset_dump. The divider run at slow then counts within -0.016 to +0.016 periods and the 12 and 13 alternation within 0.0002 (run build/sim/divider_slow), and at fast within -0.009 to +0.013 and 0.0011 (build/sim/divider_fast). At start count 8 the first edge comes 3.651 ns (slow) and 2.632 ns (fast) after div_rst falls, 0.25 and 0.11 ns later than before, and div2 and the divider draw 3.38 and 5.11 mA from vcc against 3.32 and 4.98.
-- **The standby bench measured the first edge at one tank phase.** The probe now runs four times, each kicked a further quarter tank cycle later (an eighth of the first probe's divide-by-2 period), which moves the tank's phase at release by a quarter cycle while the reference path and div_rst keep their timing. A short first divide-by-2 cycle in any probe fails the run, and no probe is run again. The bench gives the first edge after R1 at each probe's phase as the wake's div_rst fall and R1 plus that probe's latency and the wake's extra count periods, because the reference path and the logic stand-in do not see the tank, and it prints the wake's own first edge beside them. The wake's own latency lies within 5 ps of the probes' range at every corner (5.105 ns against 5.007 to 5.100 at typical, 4.681 against 4.665 to 4.762 at slow, 3.547 against 3.483 to 3.572 at fast, runs build/sim/standby_tt, standby_slow and standby_fast). The loop bench's relock takes the probe phase whose first edge lies farthest from the lock offset.
+- **The standby bench measured the first edge at one tank phase.** The probe now runs four times, each kicked a further quarter tank cycle later (an eighth of the first probe's divide-by-2 period), which moves the tank's phase at release by a quarter cycle while the reference path and div_rst keep their timing. A short first divide-by-2 cycle in any probe fails the run, and no probe is run again. The bench gives the first edge after R1 at each probe's phase as the wake's div_rst fall and R1 plus that probe's latency and the wake's extra count periods, because the reference path and the logic stand-in do not see the tank, and it prints the wake's own first edge beside them. The wake's own latency lies within 5 ps of the probes' range at every corner (5.105 ns against 5.007 to 5.100 at typical, 4.681 against 4.665 to 4.762 at slow, 3.547 against 3.483 to 3.572 at fast, runs build/sim/standby_tt, standby_slow and standby_fast). The loop bench's relock takes the probe phase whose first edge lies farthest from the lock offset, which the model puts 0.697 ns after R1 at typical, 0.423 ns at slow and 0.654 ns at fast (0.604 to 0.697, 0.423 to 0.520 and 0.565 to 0.654 over the phases, from the probes' own release delay). Relock to 1 ppm then takes 0.877 to 1.005 us at typical, 1.187 to 1.363 us at slow and 0.717 to 0.787 us at fast (model, runs build/sim/loop_tt, loop_slow and loop_fast), where the single probe gave 0.890 to 1.229 us at slow.
 
 The standby run (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.86, 15.77 and 10.82 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 11 at slow, and on the rising edge with 11 at fast. The probes release at tank phases a quarter cycle apart (0.15, 0.90, 0.65 and 0.40 of a cycle at typical, 1.00, 0.75, 0.49 and 0.25 at slow, 0.60, 0.35, 0.10 and 0.85 at fast), and over those phases and the wake's own the first divider edge comes 0.629 to 0.727 ns after R1 at typical, 0.477 to 0.574 ns at slow and 0.563 to 0.652 ns at fast. Every first divide-by-2 cycle is a whole one. The PFD's UP pulse at R1 is 1.093, 1.016 and 0.884 ns.
 
