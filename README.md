@@ -31,7 +31,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.5921 to 0.6395 |  |  | pump bench | schematic |
 | reference spur (dBc) | at most -40 | -51.46 to -51.13 | -55.23 to -54.9 | -48.72 to -48.02 | pump bench | schematic |
 | rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.565 to 1.683 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.4288 to 1.05 | 0.8896 to 1.229 | 0.6432 to 0.8096 | loop bench | model |
+| relock to 1 ppm after standby (us) | at most 1.5 | 0.8768 to 1.005 | 1.187 to 1.363 | 0.7168 to 0.7872 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
 | locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
 | model against transistors, share of the step (%) | at most 20 | 19.82 to 116.8 | 11.62 to 99.02 | 34.25 to 112.3 | lock bench, both runs | model and schematic |
@@ -66,7 +66,7 @@ Both install the pinned Python packages of `requirements.txt` first. `make lock`
 |---|---|---|
 | vco | `benches/vco.sp`: the oscillator with its coil, div2 and outbuf loads, every band at both window ends | range, overlap, thin-oxide stress with the swing and in standby, vtune leakage, output swing, core breakdown margin, tank swing, vtune load |
 | divider | `benches/divider.sp`: div2 and the divider chain driven at the tank swing of the corner through the tank's impedance, every modulus from 8 to 15 and a 12 and 13 alternation | count and toggle errors, word setup and register margin |
-| standby | `benches/standby.py`: the whole synth with rf_en low at both window ends, the standby entry down to rf_en low, then the wake and the first divider edge | standby stress at the DC points and through the rf_en fall and rise, start-up, first edge after R1 |
+| standby | `benches/standby.py`: the whole synth with rf_en low at both window ends, the standby entry down to rf_en low, then the wake and the first divider edge, with the release latency of four probes a quarter tank cycle apart | standby stress at the DC points and through the rf_en fall and rise, start-up, first edge after R1 at the wake's own and at each probe's tank phase |
 | pump | `benches/pump.py`: PFD, pump and filter with the oscillator's vtune load at the trim code for the gain measured at the corner, 8 mismatch samples at typical | lock offset and its terms, reference spur, currents, hold leakage, stress |
 | loop | `benches/loop.py`: every block measured at the corner, then the model at 8.0, 8.2 and 8.4 GHz | bandwidth, phase margin, jitter, relock, boundary spur, in-band floor and Banerjee figure with the offset on and off, lock point |
 | lock | `benches/lock.py`: the settling run and ten reference cycles on transistors, each compared with the model from the same start | locked, power, step_error_pct |

@@ -176,12 +176,17 @@ Open, with no fix yet:
 - **At slow even the least start count put the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst followed R0 by 509 ps (337 ps in the kit flop from clock to Q_N, 172 ps in buf_4), and the first divider edge came 257 ps, eleven divide-by-2 periods and 663 ps later, so no count from 8 to 15 landed inside the window (probe deck with inner nodes, run build/att_standby/exp/base_slow). Stronger drivers, a faster retimer output and a faster div2 release took off at most 0.22 ns on one tank phase, and a release on the falling ref_clk edge alone missed at fast. CTRL.start_edge now releases div_rst from a copy registered on the falling edge, half a cycle after the rising edge, with hold and offset_en one cycle after the release, so each start count lands half a reference period earlier. The standby bench chooses the edge and the count at each corner from the probe. The logic stand-in has the same two release flops, and a pair of sg13g2_ebufn_8 tristate drivers on div_rst selects between them, because they add 52 ps at slow to the rising path, where an sg13g2_xor2_1 in the flop's clock adds 146 ps and a mux2 or an and-or gate after the flops 150 to 210 ps (cell deck build/land_standby/exp/select, 50 fF load). The kit has no clock mux.
 - **The parked divider's operating point for count 11 did not converge at slow with rf_en low**, and the wake from the bias seed alone failed after it. Every stepping method failed in 139 s on the default start, while from .nodeset cards of the count-8 solution the same deck converged in 9 s, since the counts differ only in the program bits. A parked divider that fails is now solved again that way, after the default start, which stays first because another start can leave the parked latches in their other state (run build/land_standby/tree/build/sb_slow_try1).
 - **The probe's first divider edge came 390 ps late at slow, from a short first divide-by-2 cycle.** With div_rst 52 ps later than before, div2's reset was still partly on at the first tank edge, its output made a 117 to 127 ps cycle, and the probe read 4.107 ns of latency with a mean period of 249.67 ps. The bench then chose count 11 (0.617 ns predicted) and the wake, on another tank phase, landed at 0.377 ns (run build/land_standby/tree/build/sb_slow_try1). A probe whose first divide-by-2 cycle is shorter than three quarters of the rest now runs again with the oscillator kicked half a tank cycle later, which at slow read 3.784 ns and 259.15 ps (run build/land_standby/tree/build/sb_slow). The loop bench takes its first edge from the same probe.
+- **The rerun hid a first divider edge that depended on the tank's phase at release.** The two slow probes above read 4.107 and 3.784 ns of latency half a tank cycle apart in kick time, so the first edge after R1 had two positions 0.32 ns apart, and the bench measured the wake at one phase only, so the late position could come out near 0.9 ns, the edge of the window. div2's reset pull was switched off through an RC of about 0.2 ns, and its 1.6 mA fell through the 1.2 mA hold of the master at whatever point of the tank cycle div_rst happened to fall. In a narrow band of phase the master was still partly held at its first track phase and the slave passed a short first cycle. The pull is now steered off by a CML flop on the tank clock (master open on clock_p, slave on clock_n, 0.4 mA each) through a request stage that puts div_rst on CML levels, two followers and a steering pair on master_p. The reset therefore lets go early in the master's hold phase, and the master's next track phase always makes a whole first cycle. The tail's own switch turns off about 0.9 ns later through a 12.9 kohm RC, after the current has been steered into a dump resistor. A deck of div2 and the divider chain driven by the slow corner's 0.31 V sine at 8.4 GHz through 20 ohm, released at eight phases over a tank cycle and six more within 16 ps of the step (scratch runs build/exp/new_slow and newfine_slow), gave a first divide-by-2 edge 349 to 467 ps after div_rst with every first cycle 238 ps, the full period. The same deck gave 281 to 362 ps with 215 ps first cycles at fast and 321 to 405 ps with 225 ps at typical. With the flop in its final form (below) it gives 379 to 468 ps at slow with 238 ps first cycles and the steer crossing 23 ps after clock_n rises (build/exp/off_slow). The old release in that deck gave 219 to 329 ps with first cycles of 230 to 238 ps (build/exp/base_slow and fine_slow), so the sine drive does not show the short cycle that the probe's transistor oscillator gave. The flop adds about 130 ps of latency at slow. In reset, xqr_off carries no current at 1.8 V VCE at fast, with its base 0.35 V under that of xqr_on.
+- **With the flop's four clock bases added, the clock coupling ratio fell from 0.448 to 0.401 at fast** (scratch runs build/exp/old_fast and new_fast, during reset), which loads the tank differently and steers the clock pairs less. The shunt capacitors of the clock coupling are now 22 fF instead of 32, which brings the ratio back to 0.450 (build/exp/cap_fast) with the same load on the tank. The oscillator run at slow with the final div2 spans 7.288 to 8.535 GHz with 32.5 to 34.9% band overlap and at least 0.473 V of output swing (build/sim/vco_slow), where it spanned 7.286 to 8.532 GHz with 32.5 to 34.9% before.
+- **With the release flop's master on a plain hold pair, the divider run's operating point failed at slow**, with dynamic and true gmin stepping and source stepping all failing, while the standby decks, which start from their parts' solutions, converged. The same deck converged in 7 to 13 s with the flop master's hold pair left out and failed with the slave's left out instead (scratch decks build/exp/divdeck v1, v7 and v6). The master's hold pair now has 293 ohm in each emitter, which leaves its loop gain near 1.9 at 125 C, and the deck then converges in 9 s (v12).
+- **With the release flop on all the time, the divider run at slow counted 13 and 10 for the programmed 11 and 12**, one output edge two divide-by-2 periods late, while fast counted within 0.013 periods. The flop, its request stage and its followers drew 1.1 mA from vcc and the base current of 11 unit tails from vbn_rf, which in the divider run comes from a replica fed through 15.5 kohm, and the output flop at slow captures within about 0.1 ns of its edge. The cause was not isolated further. The flop's group now returns through a switch of its own, whose gate follows the reset tail's through a second 12.9 kohm RC, so it turns off about 2 ns after the reset tail, once the pull has gone into reset_dump. The divider run at slow then counts within -0.016 to +0.016 periods and the 12 and 13 alternation within 0.0002 (run build/sim/divider_slow), and at fast within -0.009 to +0.013 and 0.0011 (build/sim/divider_fast). At start count 8 the first edge comes 3.651 ns (slow) and 2.632 ns (fast) after div_rst falls, 0.25 and 0.11 ns later than before, and div2 and the divider draw 3.38 and 5.11 mA from vcc against 3.32 and 4.98.
+- **The standby bench measured the first edge at one tank phase.** The probe now runs four times, each kicked a further quarter tank cycle later (an eighth of the first probe's divide-by-2 period), which moves the tank's phase at release by a quarter cycle while the reference path and div_rst keep their timing. A short first divide-by-2 cycle in any probe fails the run, and no probe is run again. The bench gives the first edge after R1 at each probe's phase as the wake's div_rst fall and R1 plus that probe's latency and the wake's extra count periods, because the reference path and the logic stand-in do not see the tank, and it prints the wake's own first edge beside them. The wake's own latency lies within 5 ps of the probes' range at every corner (5.105 ns against 5.007 to 5.100 at typical, 4.681 against 4.665 to 4.762 at slow, 3.547 against 3.483 to 3.572 at fast, runs build/sim/standby_tt, standby_slow and standby_fast). The loop bench's relock takes the probe phase whose first edge lies farthest from the lock offset, which the model puts 0.697 ns after R1 at typical, 0.423 ns at slow and 0.654 ns at fast (0.604 to 0.697, 0.423 to 0.520 and 0.565 to 0.654 over the phases, from the probes' own release delay). Relock to 1 ppm then takes 0.877 to 1.005 us at typical, 1.187 to 1.363 us at slow and 0.717 to 0.787 us at fast (model, runs build/sim/loop_tt, loop_slow and loop_fast), where the single probe gave 0.890 to 1.229 us at slow.
 
 - **At every wake the comparator gates of cml2cmos went above 1.32 V for 1 to 3 ns**, 1.60, 1.50 and 1.34 V at fast, typical and slow in the wake run. The thick-oxide latch closed the shift switches about 2 ns after rf_en rose, while the nmos sinks waited for vbn_rf, so the followers' emitters, near 2 V with no sink current, reached the gates through the switches and the 120 fF shift capacitors. A deck of the bias, div2 and the divider with rf_en through a kit buf_4 showed the same, 1.435 V on gate_n at typical and above 1.32 V from 6.2 to 7.6 ns after the start, with the sink node still under 0.35 V (run build/scratch/w_tt). The standby row judged DC points only, so it never saw the wake, and every 100 us refresh of a long standby repeats it. A second clamp now holds the gates low through a node that a copy of the sink current pulls down from vdd through 40 kohm, and lets go as the sinks come up. With a 5.5 kohm shift the gates then peaked at 0.95 V at typical, 1.01 V at slow and 1.04 V at fast in the same deck, rising from ground (runs build/scratch/g_tt, v2_slow and g_fast). The standby bench now also judges every thin-oxide device over the wake run and over a fall run of the whole synth through the standby entry, with every node written at steps of up to 12 ps.
 - **A clamp and a level shifter gated by a bias detector broke the divider run's operating point at slow.** The first fix held the clamps, and the latch that closes the switches, on the NAND of rf_en and a node where a copy of the reference current met a fixed 16 uA pull-down. The gates then stayed under 0.77 V through the wake (runs build/scratch/a_tt and a_fast), but dynamic gmin, true gmin and source stepping and the transient operating point of the divider run all failed at slow (run build/sim/div_slow_e), and so did the same with a 40 kohm pull-down, with the output clamp back on the driver, with the latch on rf_en, and with the latch pulled over through a copy of the sink current in series with its thick-oxide input (op decks in build/optest). The clamp on the sink-current node alone converges, but a wire load of 0.5 to 2 fF on that node fails the same way, so the node carries none. The divider deck's operating point at slow rests on gmin stepping narrowly enough that any change in the converter can break it.
 - **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The sink-current node now also pulls the comparator's output node low through a minimum device, so fo1 rests low, as the parked divider holds it, and makes no edge at wake. A 0.5 um clamp there moved one output edge of the divider run at slow by 0.07 input periods, over the 0.05 allowed (build/optest/run_Y), and two of them with the 5.5 kohm shift made it count wrong by two periods (run_P); the minimum one with the 7.8 kohm shift moved it by 0.089 (run_Z1), and with the 6.3 kohm shift by 0.036 (run_Z2). The RF bias then took about 45 ns to fall after rf_en (vbn_rf under 50 mV 46 ns after it at slow, run build/scratch/z_slow), and meanwhile the comparator, with its gates clamped and its tail still on, drove fo1 high from about 6 to 16 ns after rf_en, because the clamp node waited for the sink current to go. A pmos on rf_en now raises that node at once.
 
-The standby run (`signoff sim` standby, schematic, runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 12 at slow, and on the rising edge with 11 at fast. The first divider edge then comes 0.593, 0.640 and 0.575 ns after R1, the reference edge it pairs with, and the PFD's UP pulse at R1 is 0.952, 1.184 and 0.832 ns.
+The standby run (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.86, 15.77 and 10.82 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 11 at slow, and on the rising edge with 11 at fast. The probes release at tank phases a quarter cycle apart (0.15, 0.90, 0.65 and 0.40 of a cycle at typical, 1.00, 0.75, 0.49 and 0.25 at slow, 0.60, 0.35, 0.10 and 0.85 at fast), and over those phases and the wake's own the first divider edge comes 0.629 to 0.727 ns after R1 at typical, 0.477 to 0.574 ns at slow and 0.563 to 0.652 ns at fast. Every first divide-by-2 cycle is a whole one. The PFD's UP pulse at R1 is 1.093, 1.016 and 0.884 ns.
 
 The standby run of the final netlists (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.211 V at typical, 1.154 V at slow and 1.269 V at fast with rf_en low. Through the rf_en fall (the fall run of the whole synth) the worst is 1.420, 1.423 and 1.496 V, on the retimer's xma_op between a_m and a_mb at typical and fast and on the pump's xlsu.xmna between lowb and ground at slow. Through the rf_en rise (the wake run) it is 1.421, 1.339 and 1.500 V, each on the retimer's xma_op once the divider runs after the release. cml2cmos itself stays within 1.237, 1.173 and 1.293 V through the rise and 1.234, 1.170 and 1.295 V through the fall, and its comparator gates peak at 0.95, 0.97 and 0.97 V through the rise, where they had reached 1.50, 1.34 and 1.60 V. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, and the first divider edge comes 0.561, 0.624 and 0.557 ns after R1. The bench took 6.1, 5.8 and 6.7 CPU minutes, of which the fall run took 123, 87 and 97 s; the RF bias is under 60 mV 31.4, 48.9 and 21.0 ns after rf_en.
 
@@ -189,7 +194,7 @@ Open, with no fix yet:
 
 - **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at every corner. The retimer's master node a_mb rises to 1.40 V at fo1 edges while a_m sits at ground (1.42 V on xma_op at typical in both runs), the keeper stack node first_k of each CMOS cell takes 1.38 V against first_b, and the PFD's DN evaluate stack 1.34 V in the fall run at typical, and 1.50, 1.46 and 1.42 V at fast. These nodes sit between two off devices and take the kick of a clock edge, and the retimer and the CMOS cells carry no junction areas, so nothing holds them. At slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. Every one of them comes from the running divider or the running pump, not from rf_en, and the fix belongs in those blocks (junction areas, or the stack nodes driven).
 
-- **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast).
+- **The standby run takes 8 to 11 minutes of CPU a corner**, against about 6 planned (8.8, 8.2 and 11.3 at typical, slow and fast with one probe, runs build/cpu_standby/c_tt, c_slow and c_fast). It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast). With four probes a corner the runs take 8.5, 7.8 and 11.2 minutes at typical, slow and fast (runs build/sim/standby_tt, standby_slow and standby_fast), each probe 42 to 111 s and the wake 110 to 205 s. At fast the probes start from the bias seed alone, because the tail-bias ramp of the parked divider's seed returned 8 of its 9 points, and they take about 105 s each against 69 to 96 s from the full seed.
 
 ## Oscillator
 
