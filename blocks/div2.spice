@@ -50,7 +50,7 @@ xqs_tail slave_tail vbn slave_emitter vss npn13G2 Nx=1 m=12 selft=0 ; as xqm_tai
 xrs_tail slave_emitter tail_return vss rppd w=1u l=6u m=12 ; as xrm_tail
 
 * enable
-xmen tail_return rf_en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 ; about 2 ohm at VGS 1.14 V, 5 mV under 160 mV of degeneration
+xmen tail_return rf_en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u ; about 2 ohm at VGS 1.14 V, 5 mV under 160 mV of degeneration
 
 * park on div_rst
 * 16 unit tails pull master_p down harder than the 12 of the latch can hold it, so the master reads
@@ -67,7 +67,7 @@ xqr_d master_n clock_bias clock_bias vss npn13G2 Nx=1 selft=0 ; matches xqr_on's
 xqr_i reset_common vbn reset_emitter vss npn13G2 Nx=1 m=16 selft=0 ; 1.6 mA, a third over the latch tail
 xrr_i reset_emitter reset_return vss rppd w=1u l=6u m=16 ; unit degeneration each
 xrr_g div_rst reset_gate vss rppd w=1u l=50u ; 12.9 kohm (rppd.csv) with 70 fF of switch gate, 0.9 ns, well after the steer
-xmr reset_return reset_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ; about 15 ohm, under 25 mV at 1.6 mA
+xmr reset_return reset_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; about 15 ohm, under 25 mV at 1.6 mA
 xrr_g2 reset_gate retime_gate vss rppd w=1u l=50u ; as xrr_g, with about 150 fF of switch gate
 xmrt retime_return retime_gate vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=17p ad=13.6p ps=53.4u pd=42.7u ; about 8 ohm, 9 mV at 1.1 mA against 160 mV of degeneration
 
