@@ -1,4 +1,5 @@
 * bias
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 .subckt bias en rf_en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc vss
 
 * balance the bandgap core
@@ -12,36 +13,36 @@ xrsmallc drive smallc vss rppd w=1u l=116u ; 30 kohm (rppd): qsmall VCB 0.20 V a
 xqlarge mirror vbg large vss npn13G2 Nx=1 m=8 selft=0 ; eight units for a VT ln 8 delta VBE
 xrdelta large sum vss rppd w=1u l=20u ; 5.2 kohm (rppd) sets 10 uA a side
 xrptat sum vss vss rppd w=1u l=57.5u ; 14.8 kohm, length trimmed for a flat vbg at 27 C
-xpmirror mirror mirror vcc vcc sg13_hv_pmos w=10u l=2u ; |VGS| 1.04 V at 10 uA (hvp_gmid): qlarge VCB 0.23 V at slow, VCE 1.34 V at fast
-xpdrive drive mirror vcc vcc sg13_hv_pmos w=10u l=2u ; matches xpmirror
+xpmirror mirror mirror vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; |VGS| 1.04 V at 10 uA (hvp_gmid): qlarge VCB 0.23 V at slow, VCE 1.34 V at fast
+xpdrive drive mirror vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matches xpmirror
 xcdrive drive vss cap_cmim w=20u l=20u ; 0.6 pF (unit) dominant pole, about 90 degrees of margin
 
 * force vbg across rppd
 xqout pdiode drive vbg vss npn13G2 Nx=1 selft=0 ; follower at 20 uA (npn_ic)
 xrload vbg vss vss rppd w=1u l=202u ; 51.9 kohm (rppd) for 20 uA, 10 uA in each copy unit
-xpdiode pdiode pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=2 ; |VGS| 0.9 V at 10 uA a unit, 0.48 uA/um in hvp_gmid
+xpdiode pdiode pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=2 as=7.14p ad=7.14p ps=42.68u pd=42.68u ; |VGS| 0.9 V at 10 uA a unit, 0.48 uA/um in hvp_gmid
 
 * copy the reference current
-xpfeed follow pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 ; 100 uA into the replica tail
-xpsink sinktop pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=5 ; 50 uA for iref
+xpfeed follow pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 as=7.14p ad=7.14p ps=42.68u pd=42.68u ; 100 uA into the replica tail
+xpsink sinktop pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=5 as=7.14p ad=7.14p ps=42.68u pd=42.68u ; 50 uA for iref
 
 * kick the core at start-up
 * Pull drive up while vbg is low, because the core also balances with no current.
-xnsense kick vbg vss vss sg13_hv_nmos w=1u l=1u ; trips near 0.75 V against the 1.2 uA pull-up (hvn_gmid)
-xpweak1 kick vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
-xnkickoff kick off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
-xpkickinv kickn kick vcc vcc sg13_hv_pmos w=1u l=0.45u ; minimum inverter
-xnkickinv kickn kick vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
-xpkick drive kickn vcc vcc sg13_hv_pmos w=1u l=0.45u ; minimum size, pulls drive to vcc for under 300 ns
+xnsense kick vbg vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; trips near 0.75 V against the 1.2 uA pull-up (hvn_gmid)
+xpweak1 kick vss vcc vcc sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.2 uA pull-up, long channel
+xnkickoff kick off vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
+xpkickinv kickn kick vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
+xnkickinv kickn kick vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xpkick drive kickn vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size, pulls drive to vcc for under 300 ns
 
 * shift en to vcc levels
-xnenable off en vss vss sg13_hv_nmos w=1u l=0.45u ; 1.2 V gate overrides the 1.2 uA pull-up
-xpweak2 off vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
+xnenable off en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.2 V gate overrides the 1.2 uA pull-up
+xpweak2 off vss vcc vcc sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.2 uA pull-up, long channel
 
 * clamp everything off
-xnoffdrive drive off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
-xnofffollow follow off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
-xnoffvbn vbn off vss vss sg13_hv_nmos w=1u l=0.45u ; minimum switch
+xnoffdrive drive off vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
+xnofffollow follow off vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
+xnoffvbn vbn off vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
 
 * replicate a unit tail for vbn
 xrshift follow replica vss rppd w=1u l=19u ; 4.9 kohm drops 0.5 V, replica VCE 0.88 to 1.18 V over the corners against 0.32 to 0.78 V on the oscillator and outbuf tails
@@ -55,10 +56,10 @@ xccomp follow vss cap_cmim w=36u l=36u ; 2 pF (unit) dominant pole, 90 degrees o
 xcvbn vbn vss cap_cmim w=52u l=52u ; 4.1 pF (unit) takes the tails' kickback above 200 MHz
 
 * sink iref
-xncasin sinktop tap9 sinkmidin vss sg13_hv_nmos w=20u l=1u ; cascode, 4.3 uA/um at 0.9 V in hvn_gmid
-xnbotin sinkmidin sinktop vss vss sg13_hv_nmos w=22u l=2u ; VGS 0.9 V at 50 uA, 2.2 uA/um in hvn_gmid
-xncasout iref tap9 sinkmidout vss sg13_hv_nmos w=20u l=1u ; matches xncasin
-xnbotout sinkmidout sinktop vss vss sg13_hv_nmos w=22u l=2u ; matches xnbotin
+xncasin sinktop tap9 sinkmidin vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; cascode, 4.3 uA/um at 0.9 V in hvn_gmid
+xnbotin sinkmidin sinktop vss vss sg13_hv_nmos w=22u l=2u as=7.48p ad=7.48p ps=44.68u pd=44.68u ; VGS 0.9 V at 50 uA, 2.2 uA/um in hvn_gmid
+xncasout iref tap9 sinkmidout vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; matches xncasin
+xnbotout sinkmidout sinktop vss vss sg13_hv_nmos w=22u l=2u as=7.48p ad=7.48p ps=44.68u pd=44.68u ; matches xnbotin
 
 * divide vcc into sixteenths
 xr1 vcc tap15 vss rppd w=1u l=7.5u ; 2.0 kohm a segment (rppd), 32 kohm and 78 uA in all
@@ -127,7 +128,7 @@ cwtap15 tap15 vss 2f
 * replicate a unit tail for the RF group
 * A second replica loop, always on, so switching the RF tails draws nothing from vbn or pdiode. The
 * reference receiver runs on vbn through the whole wake sequence.
-xprf_feed follow_rf pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 ; 100 uA, as xpfeed
+xprf_feed follow_rf pdiode vcc vcc sg13_hv_pmos w=21u l=2u m=10 as=7.14p ad=7.14p ps=42.68u pd=42.68u ; 100 uA, as xpfeed
 xrrf_shift follow_rf replica_rf vss rppd w=1u l=19u ; as xrshift
 xqrf_replica replica_rf loop_rf replicae_rf vss npn13G2 Nx=1 selft=0 ; as xqreplica
 xrrf_replica replicae_rf vss vss rppd w=1u l=6u ; unit degeneration
@@ -142,17 +143,17 @@ xcrf_loop loop_rf vss cap_cmim w=18u l=18u ; 0.5 pF
 * The output follower copies the loop follower. Its 100 uA pull and the RF group's base current (16 uA at
 * typical, 5 to 43 uA over the corners) stand against the loop's 130 uA load, which holds vbn_rf within 8 mV
 * of loop_rf.
-xnrf_on off_rf rf_en rf_mid vss sg13_hv_nmos w=1u l=0.45u ; 1.2 V gate overrides the 1.2 uA pull-up
-xnrf_en rf_mid en vss vss sg13_hv_nmos w=1u l=0.45u ; and en, so vbn_rf is off with the bias
-xprf_weak off_rf vss vcc vcc sg13_hv_pmos w=0.5u l=20u ; 1.2 uA pull-up, long channel
-xprf_switch follow_rf off_rf gate_rf vcc sg13_hv_pmos w=2u l=0.45u ; VSG 1.54 to 1.84 V on, 0.2 uA of base current
-xnrf_gate gate_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u ; holds the follower off in standby
+xnrf_on off_rf rf_en rf_mid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.2 V gate overrides the 1.2 uA pull-up
+xnrf_en rf_mid en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and en, so vbn_rf is off with the bias
+xprf_weak off_rf vss vcc vcc sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.2 uA pull-up, long channel
+xprf_switch follow_rf off_rf gate_rf vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; VSG 1.54 to 1.84 V on, 0.2 uA of base current
+xnrf_gate gate_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the follower off in standby
 xrrf_out vcc outc_rf vss rppd w=1u l=19u ; as xrfollower
 xqrf_out outc_rf gate_rf vbn_rf vss npn13G2 Nx=1 selft=0 ; as xqrf_loop
 xqrf_pull vbn_rf vbn_rf pulle_rf vss npn13G2 Nx=1 selft=0 ; unit tail as the follower's 100 uA load
 xrrf_pull pulle_rf vss vss rppd w=1u l=6u ; unit degeneration
 xcrf_vbn vbn_rf vss cap_cmim w=31u l=31u ; 1.5 pF with about 1.3 pF of tail bases
-xnrf_vbn vbn_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u ; clamps the RF tails off in standby
+xnrf_vbn vbn_rf off_rf vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clamps the RF tails off in standby
 cwfollow_rf follow_rf vss 5f
 cwreplica_rf replica_rf vss 2f
 cwreplicae_rf replicae_rf vss 2f

@@ -1,4 +1,5 @@
 * outbuf
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
 .subckt outbuf osc_p osc_n en vbn out_p out_n vcc vss
 
@@ -6,20 +7,20 @@
 * There is no vdd here, so en is shifted to vcc by a resistor-loaded stage, which draws
 * current only while the buffer is on.
 xrenable vcc enable_b vss rhigh w=0.5u l=60u ; 195 kohm (3.24 kohm/um at 0.5 um in the kit's model), 12.5 uA while on
-xmenable enable_b en vss vss sg13_hv_nmos w=1u l=0.45u ; 44 uA/um at VGS 1.15 V (hvn_gmid.csv) against the 12.5 uA pull-up
-xminv1_p enable_hv enable_b vcc vcc sg13_hv_pmos w=0.5u l=3u ; weak, sets the enable_hv ramp below
-xminv1_n enable_hv enable_b vss vss sg13_hv_nmos w=0.5u l=0.45u ; turns the pass gate off within a nanosecond
-xminv2_p disable enable_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ; static inverter, speed is not needed
-xminv2_n disable enable_hv vss vss sg13_hv_nmos w=0.5u l=0.45u ; as xminv2_p
+xmenable enable_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 44 uA/um at VGS 1.15 V (hvn_gmid.csv) against the 12.5 uA pull-up
+xminv1_p enable_hv enable_b vcc vcc sg13_hv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, sets the enable_hv ramp below
+xminv1_n enable_hv enable_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the pass gate off within a nanosecond
+xminv2_p disable enable_hv vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static inverter, speed is not needed
+xminv2_n disable enable_hv vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xminv2_p
 
 * tail bias switch
 * The pass gate turns on over about 10 ns, because the weak inverter above ramps enable_hv, so the
 * 0.55 pC that the tail bases need is drawn slowly from the shared vbn. The pull-down is two
 * devices in series, so it opens as soon as enable_b falls and closes only after enable_hv
 * has fallen, and it never shorts vbn to vss.
-xmpass vbn enable_hv tail_base vss sg13_hv_nmos w=40u l=0.45u ng=8 ; VGS 1.55 V, 106 uA/um (hvn_gmid.csv), under 3 mV drop for the tail base current
-xmoff1 tail_base enable_b off_mid vss sg13_hv_nmos w=1u l=0.45u ; holds the tails off in standby
-xmoff2 off_mid disable vss vss sg13_hv_nmos w=1u l=0.45u ; as xmoff1
+xmpass vbn enable_hv tail_base vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; VGS 1.55 V, 106 uA/um (hvn_gmid.csv), under 3 mV drop for the tail base current
+xmoff1 tail_base enable_b off_mid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the tails off in standby
+xmoff2 off_mid disable vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmoff1
 
 * input coupling from the tank
 * The pair takes 0.66 to 0.68 of the tank swing over the corners, so it still switches fully on the 0.30 V a side

@@ -1,4 +1,5 @@
 * refrx
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 .subckt refrx ref_p ref_n en vbn ref_clk vcc vdd vss
 
 * terminate the input
@@ -32,11 +33,11 @@ xqtail tailc tailb tailem vss npn13G2 Nx=1 m=6 selft=0 ; six unit tails, 0.6 mA
 xrtailem tailem vss vss rppd w=1u l=6u m=6 ; unit degeneration
 
 * switch the tails
-xpenable tailb enb vbn vdd sg13_lv_pmos w=5u l=0.13u ; 0.5 mV drop with the tails' base current
-xnoff tailb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum pull-down
+xpenable tailb enb vbn vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 0.5 mV drop with the tails' base current
+xnoff tailb enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum pull-down
 xctailb tailb vss cap_cmim w=26u l=26u ; 1 pF (unit) behind the switch
-xpenb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ; inv_delay row 0.5/1
-xnenb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; inv_delay row 0.5/1
+xpenb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inv_delay row 0.5/1
+xnenb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inv_delay row 0.5/1
 
 * couple both phases into stage 2
 * Sense both phases to cancel vcc ripple and tail noise on the collectors.
@@ -46,28 +47,28 @@ xrcmpp cmpbias cmpinp vss rhigh w=0.5u l=31u ; 100 kohm (rhigh), 6 MHz corner an
 xrcmpn cmpbias cmpinn vss rhigh w=0.5u l=31u ; as xrcmpp
 
 * bias the comparator
-xpbiasen biastop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ; switch, 40 mV drop at 40 uA
+xpbiasen biastop enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, 40 mV drop at 40 uA
 xrbiastop biastop cmpbias vss rppd w=1u l=48u ; 12.4 kohm (rppd) sets about 40 uA
 xrbiasmid cmpbias ampbias vss rppd w=1u l=19u ; 4.9 kohm puts cmpbias 0.2 V above the tail gate
-xnbias ampbias ampbias vss vss sg13_lv_nmos w=2.5u l=0.5u ; VGS 0.5 V at 40 uA, 18 uA/um in lvn_gmid
-xnbiasoff ampbias enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum pull-down
+xnbias ampbias ampbias vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; VGS 0.5 V at 40 uA, 18 uA/um in lvn_gmid
+xnbiasoff ampbias enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum pull-down
 xccmpbias cmpbias vss cap_cmim w=26u l=26u ; 1 pF (unit) ac ground for the re-bias resistors
 
 * compare the phases
-xnampn ampa cmpinn amptail vss sg13_lv_nmos w=4u l=0.13u ; gm/ID 17 at 20 uA, lvn_gmid
-xnampp amp cmpinp amptail vss sg13_lv_nmos w=4u l=0.13u ; as xnampn
-xpampa ampa ampa vdd vdd sg13_lv_pmos w=2u l=0.13u ; |VGS| 0.6 V at 20 uA (lvp_gmid) puts amp near the inverter trip
-xpampb amp ampa vdd vdd sg13_lv_pmos w=2u l=0.13u ; as xpampa
-xnamptail amptail ampbias vss vss sg13_lv_nmos w=2.5u l=0.5u ; mirrors xnbias, 40 uA
-xpampoff amp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, holds ref_clk low while off
+xnampn ampa cmpinn amptail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 17 at 20 uA, lvn_gmid
+xnampp amp cmpinp amptail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xnampn
+xpampa ampa ampa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; |VGS| 0.6 V at 20 uA (lvp_gmid) puts amp near the inverter trip
+xpampb amp ampa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xpampa
+xnamptail amptail ampbias vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; mirrors xnbias, 40 uA
+xpampoff amp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds ref_clk low while off
 
 * buffer the output
-xp2 stage2 amp vdd vdd sg13_lv_pmos w=2u l=0.13u ; trip near 0.7 V, where the comparator output is high half the period
-xn2 stage2 amp vss vss sg13_lv_nmos w=0.4u l=0.13u ; with xp2 five to one
-xp3 stage3 stage2 vdd vdd sg13_lv_pmos w=1u l=0.13u ; inv_delay row 0.5/1
-xn3 stage3 stage2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; inv_delay row 0.5/1
-xp4 ref_clk stage3 vdd vdd sg13_lv_pmos w=1.95u l=0.13u ; inv_delay row 1/2, trimmed to centre the edges in 30 to 60 ps
-xn4 ref_clk stage3 vss vss sg13_lv_nmos w=0.95u l=0.13u ; as xp4
+xp2 stage2 amp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trip near 0.7 V, where the comparator output is high half the period
+xn2 stage2 amp vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; with xp2 five to one
+xp3 stage3 stage2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inv_delay row 0.5/1
+xn3 stage3 stage2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inv_delay row 0.5/1
+xp4 ref_clk stage3 vdd vdd sg13_lv_pmos w=1.95u l=0.13u as=0.663p ad=0.663p ps=4.58u pd=4.58u ; inv_delay row 1/2, trimmed to centre the edges in 30 to 60 ps
+xn4 ref_clk stage3 vss vss sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u ; as xp4
 
 * wire loads
 cwtermmid termmid vss 2f

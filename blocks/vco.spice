@@ -1,4 +1,5 @@
 * vco
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
 .subckt vco vtune band0 band1 band2 en vbn vvar0 vvar1 vvar2 vvar3 osc_p osc_n vcc vss
 
@@ -40,14 +41,14 @@ xq_tail tail vbn tail_emitter vss npn13G2 Nx=1 m=31 ; 31 unit tails at 100 uA (u
 xr_tail tail_emitter tail_return vss rppd w=1u l=6u m=31 ; unit degeneration for each tail, 1.61 kohm (rppd.csv)
 xq_step0 tail vbn step0_emitter vss npn13G2 Nx=1 m=2 ; 2 unit tails for bit 0
 xr_step0 step0_emitter step0 vss rppd w=1u l=6u m=2 ; as xr_tail
-xm_step0 step0 select0 tail_return vss sg13_lv_nmos w=20u l=0.13u ng=4 ; about 40 ohm at VGS 1.0 V, 8 mV against 160 mV of degeneration
+xm_step0 step0 select0 tail_return vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 40 ohm at VGS 1.0 V, 8 mV against 160 mV of degeneration
 xq_step1 tail vbn step1_emitter vss npn13G2 Nx=1 m=4 ; 4 unit tails for bit 1
 xr_step1 step1_emitter step1 vss rppd w=1u l=6u m=4 ; as xr_tail
-xm_step1 step1 select1 tail_return vss sg13_lv_nmos w=40u l=0.13u ng=8 ; twice xm_step0
+xm_step1 step1 select1 tail_return vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; twice xm_step0
 xq_step2 tail vbn step2_emitter vss npn13G2 Nx=1 m=8 ; 8 unit tails for bit 2
 xr_step2 step2_emitter step2 vss rppd w=1u l=6u m=8 ; as xr_tail
-xm_step2 step2 select2 tail_return vss sg13_lv_nmos w=80u l=0.13u ng=16 ; four times xm_step0
-xm_en tail_return en vss vss sg13_lv_nmos w=600u l=0.13u ng=60 ; about 1 ohm at VGS 1.2 V, 5 mV in series with 160 mV of degeneration
+xm_step2 step2 select2 tail_return vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; four times xm_step0
+xm_en tail_return en vss vss sg13_lv_nmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u ; about 1 ohm at VGS 1.2 V, 5 mV in series with 160 mV of degeneration
 
 * capacitor bank
 * The block has no vdd, so each band bit drives its switch through a resistor-loaded inverter. Code 0 turns every
@@ -55,35 +56,35 @@ xm_en tail_return en vss vss sg13_lv_nmos w=600u l=0.13u ng=60 ; about 1 ohm at 
 * 0.95 to 1.05 V over the corners, so the switch gates stay under the band bits' own 1.14 to 1.26 V.
 xc_bank0_p osc_p bank0_p cap_cmim w=5.2u l=5.2u ; 41 fF (unit.csv), a step of 0.53 of a band's span at 27 C
 xc_bank0_n osc_n bank0_n cap_cmim w=5.2u l=5.2u ; as xc_bank0_p
-xm_bank0 bank0_p select0 bank0_n vss sg13_lv_nmos w=21u l=0.13u ng=4 ; 40 ohm on at VGS 1.0 V against 15 fF off, differential so each side sees half
+xm_bank0 bank0_p select0 bank0_n vss sg13_lv_nmos w=21u l=0.13u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u ; 40 ohm on at VGS 1.0 V against 15 fF off, differential so each side sees half
 xr_top0_p band0 bank0_p vss rhigh w=0.5u l=73.5u ; 238 kohm (3.24 kohm/um at 0.5 um in the kit's model), with xr_bot0_p holds an off switch at half of band0
 xr_top0_n band0 bank0_n vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot0_p bank0_p vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot0_n bank0_n vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
-xm_inv0 select0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ; minimum, sinks the 14 uA of the load
+xm_inv0 select0 band0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, sinks the 14 uA of the load
 xr_up0 vcc select0 vss rhigh w=0.5u l=55.1u ; 179 kohm, with xr_dn0 sets select0 near 0.4 of vcc
 xr_dn0 select0 vss vss rhigh w=0.5u l=36.8u ; 119 kohm
 
 * Bits 1 and 2 are trimmed 5 and 10% under their binary weight, because the wiring and resistor capacitance on each bank node does not scale.
 xc_bank1_p osc_p bank1_p cap_cmim w=7.12u l=7.12u ; 77 fF (unit.csv), twice the LSB less the trim
 xc_bank1_n osc_n bank1_n cap_cmim w=7.12u l=7.12u ; as xc_bank1_p
-xm_bank1 bank1_p select1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=8 ; scaled with xc_bank1_p from xm_bank0
+xm_bank1 bank1_p select1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; scaled with xc_bank1_p from xm_bank0
 xr_top1_p band1 bank1_p vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_top1_n band1 bank1_n vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot1_p bank1_p vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot1_n bank1_n vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
-xm_inv1 select1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ; as xm_inv0
+xm_inv1 select1 band1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm_inv0
 xr_up1 vcc select1 vss rhigh w=0.5u l=55.1u ; as xr_up0
 xr_dn1 select1 vss vss rhigh w=0.5u l=36.8u ; as xr_dn0
 
 xc_bank2_p osc_p bank2_p cap_cmim w=9.89u l=9.89u ; 148 fF (unit.csv), four LSBs less the trim
 xc_bank2_n osc_n bank2_n cap_cmim w=9.89u l=9.89u ; as xc_bank2_p
-xm_bank2 bank2_p select2 bank2_n vss sg13_lv_nmos w=76u l=0.13u ng=15 ; scaled with xc_bank2_p from xm_bank0
+xm_bank2 bank2_p select2 bank2_n vss sg13_lv_nmos w=76u l=0.13u ng=15 as=15.2p ad=15.2p ps=87.07u pd=87.07u ; scaled with xc_bank2_p from xm_bank0
 xr_top2_p band2 bank2_p vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_top2_n band2 bank2_n vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot2_p bank2_p vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
 xr_bot2_n bank2_n vss vss rhigh w=0.5u l=73.5u ; as xr_top0_p
-xm_inv2 select2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ; as xm_inv0
+xm_inv2 select2 band2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm_inv0
 xr_up2 vcc select2 vss rhigh w=0.5u l=55.1u ; as xr_up0
 xr_dn2 select2 vss vss rhigh w=0.5u l=36.8u ; as xr_dn0
 
@@ -110,58 +111,62 @@ xc_level14 level14 vss cap_cmim w=36u l=36u ; as xc_level9
 * Each slice's Q below is at 8.2 GHz and 27 C at its own gate level over the window (ac run of the slice alone,
 * up to a fifth lower at 125 C). In the kit's model it falls with the finger count more than with the finger
 * width, so the six-finger slices are the lossiest and hvvar.csv's four-finger device (Q 7.7 to 16) stands for none.
+* A slice's source and drain are one node, so every one of its diffusion strips sits on vtune. as and ad split
+* the strips as the fingers lie (both outer strips on the source at an even count) and count each strip once.
+* On the substrate they add 12 to 15 fF a side to vtune over the window (ac run of the slices alone at typical).
+* In the isolated well they sit on their own bulk and load nothing.
 xc_var0_p osc_p gate0_p cap_cmim w=13.61u l=13.61u ; 281 fF (unit.csv), 18 fF per um of slice width, passes about 0.9 of the swing
-xm_var0_p vtune gate0_p vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 rfmode=1 ; 2.5 um fingers at the shortest thick-oxide length, Q 6.3 at the C-V step to 9.2 in place
+xm_var0_p vtune gate0_p vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 as=3.703p ad=2.932p ps=23.45u pd=17.71u rfmode=1 ; 2.5 um fingers at the shortest thick-oxide length, Q 6.3 at the C-V step to 9.2 in place
 xr_var0_p vvar0 gate0_p vss rhigh w=0.5u l=14.7u ; 48 kohm, loads the tank by under 3% and filters its own noise above about 20 MHz
 xc_var0_n osc_n gate0_n cap_cmim w=13.61u l=13.61u ; as xc_var0_p
-xm_var0_n vtune gate0_n vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 rfmode=1 ; as xm_var0_p
+xm_var0_n vtune gate0_n vtune vss sg13_hv_nmos w=15.43u l=0.45u ng=6 as=3.703p ad=2.932p ps=23.45u pd=17.71u rfmode=1 ; as xm_var0_p
 xr_var0_n vvar0 gate0_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var1_p osc_p gate1_p cap_cmim w=8.51u l=8.51u ; 110 fF, as xc_var0_p
-xm_var1_p vtune gate1_p vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 rfmode=1 ; 3.0 um fingers, Q 10 to 23 in place
+xm_var1_p vtune gate1_p vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 as=2.05p ad=1.146p ps=13.42u pd=6.79u rfmode=1 ; 3.0 um fingers, Q 10 to 23 in place
 xr_var1_p level9 gate1_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var1_n osc_n gate1_n cap_cmim w=8.51u l=8.51u ; as xc_var1_p
-xm_var1_n vtune gate1_n vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
+xm_var1_n vtune gate1_n vtune vss sg13_hv_nmos w=6.03u l=0.45u ng=2 as=2.05p ad=1.146p ps=13.42u pd=6.79u rfmode=1 ; as xm_var0_p
 xr_var1_n level9 gate1_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var2_p osc_p gate2_p cap_cmim w=10.06u l=10.06u ; 153 fF, as xc_var0_p
-xm_var2_p vtune gate2_p vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 rfmode=1 ; 2.8 um fingers, Q 8.7 to 16.5 in place
+xm_var2_p vtune gate2_p vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 as=2.023p ad=2.023p ps=12.68u pd=12.68u rfmode=1 ; 2.8 um fingers, Q 8.7 to 16.5 in place
 xr_var2_p vvar1 gate2_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var2_n osc_n gate2_n cap_cmim w=10.06u l=10.06u ; as xc_var2_p
-xm_var2_n vtune gate2_n vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 rfmode=1 ; as xm_var0_p
+xm_var2_n vtune gate2_n vtune vss sg13_hv_nmos w=8.43u l=0.45u ng=3 as=2.023p ad=2.023p ps=12.68u pd=12.68u rfmode=1 ; as xm_var0_p
 xr_var2_n vvar1 gate2_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var3_p osc_p gate3_p cap_cmim w=6.85u l=6.85u ; 71 fF, as xc_var0_p
-xm_var3_p vtune gate3_p vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 rfmode=1 ; 2.0 um fingers, Q 11 to 27 in place
+xm_var3_p vtune gate3_p vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 as=1.329p ad=0.7429p ps=9.18u pd=4.67u rfmode=1 ; 2.0 um fingers, Q 11 to 27 in place
 xr_var3_p level12 gate3_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var3_n osc_n gate3_n cap_cmim w=6.85u l=6.85u ; as xc_var3_p
-xm_var3_n vtune gate3_n vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
+xm_var3_n vtune gate3_n vtune vss sg13_hv_nmos w=3.91u l=0.45u ng=2 as=1.329p ad=0.7429p ps=9.18u pd=4.67u rfmode=1 ; as xm_var0_p
 xr_var3_n level12 gate3_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var4_p osc_p gate4_p cap_cmim w=8.26u l=8.26u ; 104 fF, as xc_var0_p
-xm_var4_p vtune gate4_p vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 rfmode=1 ; 2.8 um fingers, Q 10 to 26 in place
+xm_var4_p vtune gate4_p vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 as=1.935p ad=1.081p ps=12.74u pd=6.45u rfmode=1 ; 2.8 um fingers, Q 10 to 26 in place
 xr_var4_p vvar2 gate4_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var4_n osc_n gate4_n cap_cmim w=8.26u l=8.26u ; as xc_var4_p
-xm_var4_n vtune gate4_n vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 rfmode=1 ; as xm_var0_p
+xm_var4_n vtune gate4_n vtune vss sg13_hv_nmos w=5.69u l=0.45u ng=2 as=1.935p ad=1.081p ps=12.74u pd=6.45u rfmode=1 ; as xm_var0_p
 xr_var4_n vvar2 gate4_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var5_p osc_p gate5_p cap_cmim w=11.15u l=11.15u ; 188 fF, as xc_var0_p
-xm_var5_p vtune gate5_p vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 rfmode=1 ; bulk tied in xiso_var, no body effect, Q 7.5 at the C-V step, 6.9 to 8.5 below it and 9.4 to 15.4 above it in place
+xm_var5_p vtune gate5_p vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 as=2.745p ad=1.968p ps=17.66u pd=11.88u rfmode=1 ; bulk tied in xiso_var, no body effect, Q 7.5 at the C-V step, 6.9 to 8.5 below it and 9.4 to 15.4 above it in place
 xr_var5_p vvar2 gate5_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var5_n osc_n gate5_n cap_cmim w=11.15u l=11.15u ; as xc_var5_p
-xm_var5_n vtune gate5_n vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 rfmode=1 ; as xm_var5_p
+xm_var5_n vtune gate5_n vtune vtune sg13_hv_nmos w=10.36u l=0.45u ng=4 as=2.745p ad=1.968p ps=17.66u pd=11.88u rfmode=1 ; as xm_var5_p
 xr_var5_n vvar2 gate5_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 xc_var6_p osc_p gate6_p cap_cmim w=5.46u l=5.46u ; 45 fF, as xc_var0_p
-xm_var6_p vtune gate6_p vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 rfmode=1 ; bulk tied as xm_var5_p, one finger, Q 14.5 to 34.5 in place
+xm_var6_p vtune gate6_p vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 as=0.8432p ad=0.8432p ps=5.64u pd=5.64u rfmode=1 ; bulk tied as xm_var5_p, one finger, Q 14.5 to 34.5 in place
 xr_var6_p level14 gate6_p vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 xc_var6_n osc_n gate6_n cap_cmim w=5.46u l=5.46u ; as xc_var6_p
-xm_var6_n vtune gate6_n vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 rfmode=1 ; as xm_var5_p
+xm_var6_n vtune gate6_n vtune vtune sg13_hv_nmos w=2.48u l=0.45u ng=1 as=0.8432p ad=0.8432p ps=5.64u pd=5.64u rfmode=1 ; as xm_var5_p
 xr_var6_n level14 gate6_n vss rhigh w=0.5u l=14.7u ; as xr_var0_p
 
 * The top slice's gate sits on the tank at vcc, the highest level there is.
-xm_var7_p vtune osc_p vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 rfmode=1 ; bulk tied as xm_var5_p, no coupling capacitor, Q 12.1 at the bottom of the window to 6.0 at the top in place
-xm_var7_n vtune osc_n vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 rfmode=1 ; as xm_var7_p
+xm_var7_p vtune osc_p vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 as=3.679p ad=2.913p ps=23.32u pd=17.61u rfmode=1 ; bulk tied as xm_var5_p, no coupling capacitor, Q 12.1 at the bottom of the window to 6.0 at the top in place
+xm_var7_n vtune osc_n vtune vtune sg13_hv_nmos w=15.33u l=0.45u ng=6 as=3.679p ad=2.913p ps=23.32u pd=17.61u rfmode=1 ; as xm_var7_p
 xiso_var vtune vcc vss isolbox w=11u l=11u ; isolated p-well of the three tied slices, 79 um2 inside its n-well ring at vcc, 67 fF on vtune at 1.2 V and 125 C
 
 * fixed tank capacitance
