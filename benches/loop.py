@@ -28,6 +28,10 @@ SWEEP_HZ = np.arange(8.0e9, 8.4e9 + 1.0, 2e6)
 TARGET_BANDWIDTH_HZ = 2.95e6
 STANDBY_S = (100e-6, 10e-3)
 JITTER_CORNER = "tt"
+# A 240-cycle run costs about 200 s of CPU at typical, and its fit's folded term moves by under 1.5 dB
+# from its first 120 cycles (see the bench's own print); 2000 cycles would take about 28 minutes a run.
+FOLD_CYCLES = 240
+MAX_EDGE_SKEW_S = 5e-12
 
 
 class BenchError(RuntimeError):
@@ -190,14 +194,26 @@ def main():
     # The other lock points share the pulsed run and the 8.2 GHz channel's vtune load, because the load
     # moves the charge into vctrl far less than vctrl itself does.
     others = [item for item in channels + [spur] if item is not middle]
-    pump, hold_leak, mapped = blocks.pump(corner, middle.code, middle.vlock, middle.network.vtune_load,
-                                          [item.vlock for item in others])
-    pump_run = leak_run = "tools/pumpmeasure.py currents, one pulsed run of charge points, hold_leakage"
+    figures = blocks.pump(corner, middle.code, middle.vlock, middle.network.vtune_load,
+                          [item.vlock for item in others])
+    pump, hold_leak, mapped = figures.pump, figures.hold_leak, figures.mapped
+    pump_run = leak_run = "tools/pumpmeasure.py currents, one steady-state run of charge points, hold_leakage"
     middle.pump = pump
     for item, there in zip(others, mapped):
         item.pump = there
+    log(f"charge curves in steady state ({figures.run}), the mean of cycles 8 to 10 of each point, vctrl "
+        f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 4 to 10")
     log("lock phase of the charge curve at the code of 8.2 GHz: " + ", ".join(
         f"{item.pump.lock_phase_s() * 1e9:.3f} ns at {item.vlock:.3f} V" for item in channels + [spur]))
+
+    # the PFD, pump and filter driven with the modulator's own edges about each lock offset, beside the rest
+    sequence = (2 / middle.hertz) * phasenoise.divider_phase(middle.nint, middle.frac)
+    run_timing = sequence[:FOLD_CYCLES] - np.mean(sequence[:FOLD_CYCLES])
+    locks = {offset_en: phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s).lock_s
+             for offset_en in (True, False)}
+    fold_job = ThreadPoolExecutor(max_workers=1).submit(
+        blocks.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
+        {offset_en: locks[offset_en] + run_timing for offset_en in (True, False)})
     first_edge, start_count, edge_run = edge_job.result()
     noise = noise_run.result()
 
@@ -258,16 +274,69 @@ def main():
                               for name, value in sorted(parts.items(), key=lambda kv: -kv[1]))
             print(f"# {item.hertz / 1e9:.1f} GHz jitter from 10 kHz to 100 MHz by source (rms): {split}")
             print(f"jitter_ps = {total.jitter_s() * 1e12:.4g}")
-    floors = {}
-    _, _, timing = loops[middle.hertz]
+    # in-band floor at 8.2 GHz with the folded term from the charge of each cycle of the run
+    runs = fold_job.result()
+    floors, device, folded, sources = {}, {}, {}, {}
     for offset_en in (True, False):
-        folding = phasenoise.fold(charge_of(middle, offset_en), timing, pump.reset_s)
+        state = "on" if offset_en else "off"
+        phases, charges, walk, run, cpu = runs[offset_en]
+        skew = np.max(np.abs((phases - np.mean(phases)) - run_timing))
+        if skew > MAX_EDGE_SKEW_S:
+            raise BenchError(f"{run}: the PFD's edges depart from the driven sequence by {skew * 1e12:.1f} ps")
+        folding, fitted = phasenoise.fold_cycles(charges, run_timing, locks[offset_en], pump.reset_s, sequence)
+        half, _ = phasenoise.fold_cycles(charges[:FOLD_CYCLES // 2], run_timing[:FOLD_CYCLES // 2],
+                                         locks[offset_en], pump.reset_s, sequence)
+        folding.run = run
         loop = LinearLoop(middle.transimpedance, folding.gain_a, middle.gain, middle.ratio)
-        total = phasenoise.loop_noise(loop, noise, folding, timing, middle.hertz, offset_en)
+        total = phasenoise.loop_noise(loop, noise, folding, sequence, middle.hertz, offset_en)
         floors[offset_en] = phasenoise.inband_floor_dbc(total, loop)
-        print(f"# offset {'on' if offset_en else 'off'}: lock offset {folding.lock_s * 1e9:.3f} ns, pump gain "
-              f"{folding.gain_a * 1e6:.1f} uA, in-band floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz "
+        device[offset_en] = phasenoise.inband_floor_dbc(total, loop, without=("folding",))
+        folded[offset_en] = phasenoise.inband_floor_dbc(total, loop, names=("folding",))
+        half_loop = LinearLoop(middle.transimpedance, half.gain_a, middle.gain, middle.ratio)
+        half_total = phasenoise.loop_noise(half_loop, noise, half, sequence, middle.hertz, offset_en)
+        first_half = phasenoise.inband_floor_dbc(half_total, half_loop, names=("folding",))
+        curve = phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s)
+        curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
+        from_curve = phasenoise.inband_floor_dbc(
+            phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, offset_en), curve_loop,
+            names=("folding",))
+        sources[offset_en] = run
+        log(f"offset {state}: {FOLD_CYCLES} cycles about {locks[offset_en] * 1e9:.3f} ns in {run}, {cpu:.1f} s of "
+            f"CPU, vctrl walk {walk * 1e3:.1f} mV, edges within {skew * 1e12:.2f} ps of the sequence")
+        print(f"# offset {state}: pump gain {folding.gain_a * 1e6:.1f} uA from the run ({curve.gain_a * 1e6:.1f} "
+              f"from the curve), cycles fitted within {fitted.rms_c * 1e15:.2f} fC rms (straight line "
+              f"{np.std(fitted.direct_c) * 1e15:.2f} fC), folded term {folded[offset_en]:.2f} dBc/Hz from "
+              f"the run, {first_half:.2f} from its first {FOLD_CYCLES // 2} cycles, {from_curve:.2f} from the "
+              f"steady-state curve; in-band floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz "
               f"{floors[offset_en]:.2f} dBc/Hz")
+    for offset_en in (True, False):
+        state = "on" if offset_en else "off"
+        print(f"# model {phasenoise.NOTE}: in-band device floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz, "
+              f"8.2 GHz, offset {state}, every in-band device source of {corner.folder}/noise, no folding")
+        print(f"device_floor_{state}_dbc = {device[offset_en]:.4g}")
+    for offset_en in (True, False):
+        state = "on" if offset_en else "off"
+        print(f"# model {phasenoise.NOTE}: folded term at {phasenoise.INBAND_HZ / 1e3:.0f} kHz, 8.2 GHz, offset "
+              f"{state}, from the charge of each of {FOLD_CYCLES} cycles of the transistor PFD, pump and filter "
+              f"driven with the MASH 1-1 edges ({sources[offset_en]})")
+        print(f"fold_{state}_dbc = {folded[offset_en]:.4g}")
+    print(f"# model {phasenoise.NOTE}: device floor less folded term, offset on, 8.2 GHz ({sources[True]})")
+    print(f"fold_margin_db = {device[True] - folded[True]:.4g}")
+
+    # folded term from the curves of six and ten cycles a point
+    settle = {}
+    for count, source in ((6, figures.early), (10, pump)):
+        curve = phasenoise.fold(lambda phase, source=source: source.charge(phase, middle.code, True), sequence,
+                                source.reset_s)
+        curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
+        settle[count] = phasenoise.inband_floor_dbc(
+            phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, True), curve_loop,
+            names=("folding",))
+    print(f"# model {phasenoise.NOTE}: folded term, offset on, 8.2 GHz, from the steady-state curve of "
+          f"{figures.run} with 6 cycles a point ({settle[6]:.2f} dBc/Hz) and with 10 ({settle[10]:.2f} dBc/Hz)")
+    print(f"fold_settle_db = {abs(settle[6] - settle[10]):.4g}")
+    print(f"# model {phasenoise.NOTE}: in-band floors and Banerjee figures with the folded term from the runs "
+          f"of {sources[True]} and {sources[False]}")
     print(f"inband_on_dbc = {floors[True]:.4g}")
     print(f"inband_off_dbc = {floors[False]:.4g}")
     print(f"bfm_on_db = {phasenoise.banerjee_db(floors[True], middle.ratio):.4g}")

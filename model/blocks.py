@@ -3,6 +3,7 @@
 import dataclasses
 import importlib
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +15,16 @@ from model.plant import REFERENCE_HZ, Plant, Pump
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# charge curve points, dense where the modulator spreads the phase with the offset on and off
-# The curve stops at 1.2 ns because at slow an up pulse of 1.5 ns and the reset runs out of the pump tool's
-# cycle window, and starts at -0.5 ns because at slow the PFD misses a divider edge 0.6 ns after its hold
-# is released, which a -1.0 ns point needs. Beyond the end points the model goes on at the end slopes.
-CHARGE_PHASES_S = [-0.5e-9, -0.3e-9, -0.15e-9, 0.0, 0.15e-9, 0.3e-9, 0.45e-9, 0.6e-9, 0.75e-9, 0.9e-9, 1.05e-9,
-                   1.2e-9]
+# charge curve points with the offset on, dense over the modulator's spread about the lock offset, and
+# with it off, dense about zero
+# The curves stop at 1.2 ns because at slow an up pulse of 1.5 ns and the reset runs out of the pump
+# tool's cycle window, and start at -0.5 ns because at slow the PFD misses a divider edge 0.6 ns after its
+# hold is released, which a -1.0 ns point needs. Beyond the end points the model goes on at the end slopes.
+CHARGE_PHASES_S = [-0.5e-9, -0.2e-9, 0.1e-9, 0.3e-9, 0.4e-9, 0.5e-9, 0.575e-9, 0.65e-9, 0.725e-9, 0.8e-9,
+                   0.875e-9, 0.95e-9, 1.05e-9, 1.2e-9]
+CHARGE_OFF_PHASES_S = [-0.5e-9, -0.35e-9, -0.25e-9, -0.15e-9, -0.075e-9, 0.0, 0.075e-9, 0.15e-9, 0.25e-9,
+                       0.35e-9, 0.5e-9]
+CURVE_CENTRES_S = {True: 0.65e-9, False: 0.0}
 
 
 # points about the lock offset that map the curve to another control voltage
@@ -28,6 +33,18 @@ MAP_PHASES_S = (0.45e-9, 0.85e-9)
 
 class BlockError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass
+class PumpFigures:
+    """The pump at the lock voltage from its settled curves, the hold leakage, the pumps mapped to the
+    other voltages, the pump from the curves of the first count, and the settled run's own figures."""
+    pump: Pump
+    hold_leak: object
+    mapped: list
+    early: Pump
+    walk_v: float
+    run: str
 
 
 def _tool(name):
@@ -49,46 +66,95 @@ def noise(corner, item, oscillator=True):
 
 
 def pump(corner, code, vctrl, vtune_load, others=()):
-    """Pump units across the window, PFD and pump charge curves and hold leakage, from tools/pumpmeasure.py.
+    """Pump units across the window, PFD and pump charge curves in periodic steady state and hold leakage.
 
     The charge curves are taken at the lock voltage with vtune loaded as the oscillator loads it there.
-    Each voltage in others gets two points about the lock offset in the same pulsed run, which saves a
-    power-up for each, and mapped() carries the curve over to it through them. The up pulse loses part of
-    its charge to the up sources' drain, which follows vctrl's ripple, so the slope and the level of the
-    curve both move with vctrl. Returns the Pump, the hold leakage as a
-    function of vctrl (signed, positive charges the filter) and the Pump at each voltage in others.
+    Each voltage in others gets two points about the lock offset in the same run, and mapped() carries
+    the curve over to it through them. Every point runs ten cycles at its phase from the bench switch at
+    its voltage (tools/pumpmeasure.py steady), and its charge is the mean of cycles 8 to 10, or of 4 to 6
+    for the early pump. The up pulse loses part of its charge to the up sources' drain, which follows
+    vctrl, so the slope and the level of the curve both move with vctrl. Returns PumpFigures, whose hold
+    leakage is a function of vctrl (signed, positive charges the filter).
     """
     tool = _tool("pumpmeasure")
     folder = str(Path(corner.folder) / "pump")
+    curves = {True: list(CHARGE_PHASES_S), False: list(CHARGE_OFF_PHASES_S)}
+    if not any(phase > 0 for phase in curves[True]):
+        raise BlockError("no phase above zero to read the reset pulse from")
     try:
         currents = tool.currents(corner, code, folder=folder)
         session = tool._session(corner, folder)
         load = tool.VtuneLoad(float(vtune_load), tool.TYPICAL_CMIM_F_PER_UM2)
-        blocks = [dict(code=code, vctrl=float(vctrl), offset=offset, delays=[phase])
-                  for offset in (True, False) for phase in CHARGE_PHASES_S]
-        blocks += [dict(code=code, vctrl=float(other), offset=True, delays=[phase])
-                   for other in others for phase in MAP_PHASES_S]
-        results, _, _ = session.pulsed(f"charge_{code}", blocks, load, preset=tool.CURVE_PRESET_S)
-        cycles = [block[0] for block in results]
-        count = len(CHARGE_PHASES_S)
-        on, off, points = cycles[:count], cycles[count:2 * count], cycles[2 * count:]
-        late = [cycle.dn_width for cycle in on if cycle.phase > 0]
-        if not late:
-            raise BlockError("no phase above zero to read the reset pulse from")
-        curves = tool.ChargeCurves(int(code), np.array([cycle.phase for cycle in on]),
-                                   np.array([cycle.charge for cycle in on]),
-                                   np.array([cycle.charge for cycle in off]), float(vctrl), float(np.median(late)),
-                                   f"{session.folder}/charge_{code}")
+
+        # points of each curve alternately above and below its centre, then the map points
+        # At a phase away from the lock offset vctrl walks by up to a few tens of mV over the ten cycles,
+        # as it does in the loop only for a cycle or two. Each point starts from the bench switch at the
+        # lock voltage after a 400 ns hold, and the order turns the walk back from point to point, so the
+        # kept cycles sit within that walk of the lock voltage.
+        points = []
+        for offset, phases in curves.items():
+            points += [dict(code=code, vctrl=float(vctrl), offset=offset, phase=phases[index], curve=offset)
+                       for index in tool.alternating(phases, CURVE_CENTRES_S[offset])]
+        for other in others:
+            points += [dict(code=code, vctrl=float(other), offset=True, phase=phase, curve=None)
+                       for phase in MAP_PHASES_S]
+        found = session.steady(f"charge_{code}", points, load)
         leakage = tool.hold_leakage(corner, code, folder=folder)
     except tool.MeasureError as error:
         raise BlockError(f"pump measurement failed: {error}") from error
-    unit, hold_leak = pump_from(currents, curves, leakage, code)
+
+    # curves of each count, in phase order
+    first, last = tool.SETTLED_COUNTS
+    by_curve = {True: [], False: []}
+    for point, result in zip(points, found):
+        if point["curve"] is not None:
+            by_curve[point["curve"]].append(result)
+    for key in by_curve:
+        by_curve[key].sort(key=lambda result: result["phase"])
+    late = [result["reset"] for result in by_curve[True] if result["phase"] > 0]
+    run = f"{session.folder}/charge_{code}"
+
+    def curves_of(count):
+        return tool.ChargeCurves(int(code), np.array([result["phase"] for result in by_curve[True]]),
+                                 np.array([result["charge"][count] for result in by_curve[True]]),
+                                 np.array([result["charge"][count] for result in by_curve[False]]), float(vctrl),
+                                 float(np.median(late)), run,
+                                 np.array([result["phase"] for result in by_curve[False]]))
+
+    unit, hold_leak = pump_from(currents, curves_of(last), leakage, code)
+    early, _ = pump_from(currents, curves_of(first), leakage, code)
     mapped_pumps = []
+    extra = found[len(found) - len(MAP_PHASES_S) * len(others):] if others else []
     for index, other in enumerate(others):
-        pair = points[len(MAP_PHASES_S) * index:len(MAP_PHASES_S) * (index + 1)]
-        mapped_pumps.append(mapped(unit, code, other, np.array([cycle.phase for cycle in pair]),
-                                   np.array([cycle.charge for cycle in pair])))
-    return unit, hold_leak, mapped_pumps
+        pair = extra[len(MAP_PHASES_S) * index:len(MAP_PHASES_S) * (index + 1)]
+        mapped_pumps.append(mapped(unit, code, other, np.array([result["phase"] for result in pair]),
+                                   np.array([result["charge"][last] for result in pair])))
+    walk = max(result["walk"] for result in found)
+    return PumpFigures(unit, hold_leak, mapped_pumps, early, walk, run)
+
+
+def fold_runs(corner, code, vctrl, vtune_load, delays):
+    """Phase and charge of each cycle of the PFD, pump and filter driven at each offset's delays.
+
+    delays maps offset_en to the divider delays of its run. The two runs go side by side. Returns, for
+    each offset, the phases, the charges, the largest vctrl walk and the run's folder and CPU seconds.
+    """
+    tool = _tool("pumpmeasure")
+    folder = str(Path(corner.folder) / "pump")
+    load = tool.VtuneLoad(float(vtune_load), tool.TYPICAL_CMIM_F_PER_UM2)
+
+    def one(offset):
+        session = tool._session(corner, folder)
+        name = f"fold_{'on' if offset else 'off'}_{code}"
+        phase, charge, walk = session.sequence(name, code, float(vctrl), offset, delays[offset], load)
+        return phase, charge, walk, f"{session.folder}/{name}", session.cpu_s
+
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {offset: pool.submit(one, offset) for offset in (True, False)}
+            return {offset: job.result() for offset, job in jobs.items()}
+    except tool.MeasureError as error:
+        raise BlockError(f"pump sequence run failed: {error}") from error
 
 
 def pump_from(currents, curves, leakage, code):
@@ -97,7 +163,8 @@ def pump_from(currents, curves, leakage, code):
         raise BlockError(f"pump figures are for codes {currents.code}, {curves.code}, {leakage.code}, not {code}")
     unit = Pump(np.asarray(currents.vctrl_v), np.asarray(currents.up_a) / code, np.asarray(currents.dn_a) / code,
                 np.asarray(currents.offset_a) / code, curves.reset_s, code, float(curves.vctrl_v),
-                np.asarray(curves.phase_s), np.asarray(curves.on_c), np.asarray(curves.off_c))
+                np.asarray(curves.phase_s), np.asarray(curves.on_c), np.asarray(curves.off_c),
+                None if getattr(curves, "off_phase_s", None) is None else np.asarray(curves.off_phase_s))
     volts = np.asarray(leakage.vctrl_v, dtype=float)
     current = np.asarray(leakage.current_a, dtype=float)
     if volts.size < 2 or volts.shape != current.shape or not np.all(np.isfinite(current)):
@@ -180,7 +247,8 @@ def plant_at(corner, band, curve, vlock, code, release=False):
     impedance = measure.impedance(runner, band, vlock, held)
     network, _ = fit(impedance.hertz, impedance.passive_ctrl, impedance.passive_tune)
     tap_ohm = measure.tap_resistance(runner, corner.taps[1], held)
-    figures, hold_leak, _ = pump(corner, code, vlock, network.vtune_load)
+    figures = pump(corner, code, vlock, network.vtune_load)
+    figures, hold_leak = figures.pump, figures.hold_leak
     edge, count, edge_run = first_edge(corner) if release else (None, None, "not simulated")
     volts, hertz = curve
     leak = -impedance.vtune_leak_a

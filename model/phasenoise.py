@@ -64,6 +64,7 @@ class Folding:
     residual_c: np.ndarray
     up_duty: float
     dn_duty: float
+    run: str = "PFD and pump charge curve"
 
 
 def fold(charge, timing_s, reset_s, reference_hz=REFERENCE_HZ, span=(-1.5e-9, 2.5e-9)):
@@ -90,6 +91,87 @@ def fold(charge, timing_s, reset_s, reference_hz=REFERENCE_HZ, span=(-1.5e-9, 2.
     up = float(np.mean(np.maximum(phases, 0.0)) + reset_s) * reference_hz
     dn = float(np.mean(np.maximum(-phases, 0.0)) + reset_s) * reference_hz
     return Folding(float(lock), float(slope), residual, up, dn)
+
+
+# folding from the charge of each cycle of a run
+# At 8.2 GHz the folded density of the modulator's sequence peaks near 250 kHz and falls by about 16 dB
+# to 4 MHz (model, on the charge curve), so a run of a few thousand cycles, 156 kHz bins at best, cannot
+# give its level at 300 kHz, and stretches of 2000 cycles read from 10 to 30 dB under the level of the
+# whole sequence. The run's cycles are therefore fitted with a cubic in the cycle's own timing error and
+# a quadratic in the one before, which takes in the memory of vctrl's step and the dump node, and the
+# fit is driven with the whole bit-exact sequence. Welch's estimate of that residual is the in-band
+# term. A slow trend in the cycle count takes out the bench's open-loop vctrl walk, which the loop would
+# hold, and takes no part in the fold.
+FOLD_MIN_CYCLES = 100
+FOLD_SCALE_S = 1e-10
+
+
+@dataclass
+class CycleFit:
+    weights: np.ndarray
+    rms_c: float
+    direct_c: np.ndarray
+
+
+def fold_basis(timing_s, previous_s, trend):
+    present = np.asarray(timing_s) / FOLD_SCALE_S
+    before = np.asarray(previous_s) / FOLD_SCALE_S
+    return np.column_stack([np.ones_like(present), present, present ** 2, present ** 3, before, before ** 2,
+                            present * before, trend, trend ** 2])
+
+
+def fit_cycles(charge_c, timing_s):
+    """Fit of the charges of a run against the timing error of each cycle and of the cycle before.
+
+    The cycle before the first is taken at the first cycle's timing error, as the run drives it.
+    """
+    if charge_c is None or timing_s is None:
+        raise NoiseError("the run's charges and timing errors are both needed")
+    try:
+        charge = np.asarray(charge_c, dtype=float)
+        timing = np.asarray(timing_s, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise NoiseError("charges and timing errors must be lists of numbers") from error
+    if charge.ndim != 1 or charge.shape != timing.shape:
+        raise NoiseError(f"{charge.size} charges against {timing.size} timing errors")
+    if charge.size < FOLD_MIN_CYCLES:
+        raise NoiseError(f"a run of {charge.size} cycles is shorter than {FOLD_MIN_CYCLES}")
+    if not (np.all(np.isfinite(charge)) and np.all(np.isfinite(timing))):
+        raise NoiseError("a charge or timing error is not finite")
+    if np.unique(timing).size < 4:
+        raise NoiseError("the timing errors take fewer than four values")
+    slope, intercept = np.polyfit(timing, charge, 1)
+    if not slope > 0:
+        raise NoiseError(f"the charge falls with the timing error ({slope:.3g} A), a swapped edge or sign")
+    previous = np.concatenate(([timing[0]], timing[:-1]))
+    trend = np.linspace(-1.0, 1.0, charge.size)
+    basis = fold_basis(timing, previous, trend)
+    weights, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    rms = float(np.std(charge - basis @ weights))
+    return CycleFit(weights, rms, charge - (slope * timing + intercept))
+
+
+def fold_cycles(charge_c, timing_s, lock_s, reset_s, sequence_s, reference_hz=REFERENCE_HZ):
+    """Folding of a run's cycle charges, with the divider edges at lock_s plus timing_s, over sequence_s.
+
+    Returns the Folding of the fitted cycles driven with sequence_s, and the fit.
+    """
+    found = fit_cycles(charge_c, timing_s)
+    sequence = np.asarray(sequence_s, dtype=float)
+    if sequence.ndim != 1 or sequence.size < SEGMENT_CYCLES or not np.all(np.isfinite(sequence)):
+        raise NoiseError(f"the sequence to fold needs {SEGMENT_CYCLES} finite timing errors or more")
+    previous = np.concatenate(([sequence[0]], sequence[:-1]))
+    weights = found.weights.copy()
+    weights[-2:] = 0.0
+    charges = fold_basis(sequence, previous, np.zeros_like(sequence)) @ weights
+    slope, intercept = np.polyfit(sequence, charges, 1)
+    if not slope > 0:
+        raise NoiseError(f"the fitted charge falls with the timing error ({slope:.3g} A)")
+    residual = charges - (slope * sequence + intercept)
+    phases = lock_s + sequence
+    up = float(np.mean(np.maximum(phases, 0.0)) + reset_s) * reference_hz
+    dn = float(np.mean(np.maximum(-phases, 0.0)) + reset_s) * reference_hz
+    return Folding(float(lock_s), float(slope), residual, up, dn), found
 
 
 # the sum
@@ -214,17 +296,20 @@ def loop_noise(loop, noise, folding, timing_s, carrier_hz, offset_en=True):
     radians = (2 * math.pi * carrier_hz) ** 2
     total.add("quantisation", hertz, radians * timing_density[inside] * closed_linear, False, "bit-exact MASH 1-1")
 
-    # folding: the curve's departure from a straight line, as a timing error
+    # folding: the charge's departure from a straight line, as a timing error
     _, folded = sequence_psd(folding.residual_c / folding.gain_a, loop.reference_hz)
-    total.add("folding", hertz, radians * folded[inside] * closed_linear, True, "PFD and pump charge curve")
+    total.add("folding", hertz, radians * folded[inside] * closed_linear, True, folding.run)
     return total
 
 
-def inband_floor_dbc(total, loop, at_hz=INBAND_HZ, band=(1e5, 1e6)):
-    """Single-sideband in-band floor of the sources the loop passes, with the loop's gain peaking taken out."""
+def inband_floor_dbc(total, loop, at_hz=INBAND_HZ, band=(1e5, 1e6), names=None, without=()):
+    """Single-sideband in-band floor of the sources the loop passes, with the loop's gain peaking taken out.
+
+    names keeps only the sources named, and without leaves the named ones out.
+    """
     level = 0.0
     for term in total.terms:
-        if not term.inband:
+        if not term.inband or term.name in without or (names is not None and term.name not in names):
             continue
         shaped = np.abs(loop.closed_loop(term.hertz)) ** 2
         flat = term.density / shaped

@@ -49,7 +49,8 @@ class Pump:
     """Per-unit currents across the window, the PFD reset pulse and the charge against phase curves.
 
     Charge is the net charge into vctrl over one reference cycle at charge_code, against the divider edge
-    less the reference edge, with the offset on and with it off, taken with vctrl at charge_vctrl.
+    less the reference edge, with the offset on and with it off, taken with vctrl at charge_vctrl. The
+    curve with the offset off has phases of its own when charge_off_phase_s is given.
     """
 
     volts: np.ndarray
@@ -62,6 +63,7 @@ class Pump:
     charge_phase_s: np.ndarray
     charge_on_c: np.ndarray
     charge_off_c: np.ndarray
+    charge_off_phase_s: np.ndarray = None
 
     def __post_init__(self):
         self.volts = _array(self.volts, "pump volts", rising=True)
@@ -74,11 +76,14 @@ class Pump:
             raise PlantError(f"pump charge_code = {self.charge_code!r} is not a code from 1 to 63")
         self.charge_vctrl = _number(self.charge_vctrl, "pump charge_vctrl")
         self.charge_phase_s = _array(self.charge_phase_s, "pump charge_phase_s", rising=True)
-        count = self.charge_phase_s.size
-        self.charge_on_c = _array(self.charge_on_c, "pump charge_on_c", count)
-        self.charge_off_c = _array(self.charge_off_c, "pump charge_off_c", count)
-        if not self.charge_phase_s[0] < 0 < self.charge_phase_s[-1]:
-            raise PlantError("pump charge curves must span both signs of phase error")
+        self.charge_on_c = _array(self.charge_on_c, "pump charge_on_c", self.charge_phase_s.size)
+        if self.charge_off_phase_s is None:
+            self.charge_off_phase_s = self.charge_phase_s.copy()
+        self.charge_off_phase_s = _array(self.charge_off_phase_s, "pump charge_off_phase_s", rising=True)
+        self.charge_off_c = _array(self.charge_off_c, "pump charge_off_c", self.charge_off_phase_s.size)
+        for phases in (self.charge_phase_s, self.charge_off_phase_s):
+            if not phases[0] < 0 < phases[-1]:
+                raise PlantError("pump charge curves must span both signs of phase error")
         self._shapes = {}
 
     def currents(self, vctrl, code):
@@ -95,12 +100,13 @@ class Pump:
         noise folding; beyond the points the curve goes on at its end slopes.
         """
         key = bool(offset_en)
+        phases = self.charge_phase_s if offset_en else self.charge_off_phase_s
         if key not in self._shapes:
             curve = self.charge_on_c if offset_en else self.charge_off_c
-            self._shapes[key] = PchipInterpolator(self.charge_phase_s, curve, extrapolate=False)
+            self._shapes[key] = PchipInterpolator(phases, curve, extrapolate=False)
         shape = self._shapes[key]
         phase = np.asarray(phase_s, dtype=float)
-        low, high = self.charge_phase_s[0], self.charge_phase_s[-1]
+        low, high = phases[0], phases[-1]
         inside = np.clip(phase, low, high)
         slope = shape.derivative()
         charge = shape(inside) + np.where(phase < low, slope(low) * (phase - low), 0.0) \
@@ -121,11 +127,12 @@ class Pump:
     def lock_phase_s(self, code=None, offset_en=True):
         """Phase error at which the measured curve gives no net charge, on the side the offset sets."""
         curve = self.charge_on_c if offset_en else self.charge_off_c
+        phases = self.charge_phase_s if offset_en else self.charge_off_phase_s
         crossings = np.nonzero(np.diff(np.sign(curve)) > 0)[0]
         if len(crossings) == 0:
             raise PlantError("the charge curve never rises through zero")
-        index = crossings[-1] if offset_en else crossings[np.argmin(np.abs(self.charge_phase_s[crossings]))]
-        x0, x1 = self.charge_phase_s[index], self.charge_phase_s[index + 1]
+        index = crossings[-1] if offset_en else crossings[np.argmin(np.abs(phases[crossings]))]
+        x0, x1 = phases[index], phases[index + 1]
         y0, y1 = curve[index], curve[index + 1]
         return float(x0 - y0 * (x1 - x0) / (y1 - y0))
 

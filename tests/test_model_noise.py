@@ -124,3 +124,127 @@ def test_banerjee_of_the_plan():
     # -100 dBc/Hz at 8.2 GHz from 312.5 MHz is a figure of -213.3 dB.
     print("Banerjee figure of the plan's in-band target")
     assert phasenoise.banerjee_db(-100, 26.24) == pytest.approx(-213.33, abs=0.01)
+
+
+# folding of a run's cycle charges
+
+WHITE_HALF_WIDTH_S = 0.2e-9
+GAIN_A = 350e-6
+CURVATURE_C_PER_S2 = 2e-15 / (1e-10) ** 2
+
+
+def white_timing(count, seed):
+    return np.random.default_rng(seed).uniform(-WHITE_HALF_WIDTH_S, WHITE_HALF_WIDTH_S, count)
+
+
+def inband_density(folding):
+    hertz, density = phasenoise.sequence_psd(folding.residual_c / folding.gain_a)
+    inside = (hertz >= 1e5) & (hertz <= 1e6)
+    return float(np.mean(density[inside]))
+
+
+def quadratic_closed_form(curvature, gain):
+    # For t uniform on -a to a, t^2 is uncorrelated with t, so the residual is c (t^2 - a^2 / 3), white
+    # with a variance of c^2 (a^4 / 5 - a^4 / 9) = 4 c^2 a^4 / 45, one-sided over 0 to fref / 2.
+    variance = 4 * curvature ** 2 * WHITE_HALF_WIDTH_S ** 4 / 45
+    return 2 * variance / (gain ** 2 * REFERENCE_HZ)
+
+
+@pytest.fixture(scope="module")
+def white_sequence():
+    print("white uniform timing, 2^18 cycles, plus or minus 0.2 ns")
+    return white_timing(1 << 18, 7)
+
+
+def test_folding_of_a_linear_run_is_nothing(white_sequence):
+    timing = white_timing(240, 1)
+    folding, fitted = phasenoise.fold_cycles(GAIN_A * timing - 20e-15, timing, 0.6e-9, 0.4e-9, white_sequence)
+    worst = float(np.max(np.abs(folding.residual_c)))
+    print(f"linear run: gain {folding.gain_a * 1e6:.3f} uA, largest residual {worst:.3g} C, fit {fitted.rms_c:.3g} C")
+    assert folding.gain_a == pytest.approx(GAIN_A, rel=1e-9, abs=0)
+    assert worst < 1e-27
+    assert fitted.rms_c < 1e-27
+
+
+def test_folding_of_a_quadratic_run_against_closed_form(white_sequence):
+    timing = white_timing(240, 2)
+    expected = quadratic_closed_form(CURVATURE_C_PER_S2, GAIN_A)
+    folding, _ = phasenoise.fold_cycles(GAIN_A * timing + CURVATURE_C_PER_S2 * timing ** 2, timing, 0.6e-9,
+                                        0.4e-9, white_sequence)
+    found = inband_density(folding)
+    print(f"quadratic run: in-band {10 * math.log10(found):.2f} dB(s^2/Hz), closed form "
+          f"{10 * math.log10(expected):.2f}")
+    assert found == pytest.approx(expected, rel=0.1, abs=0)
+
+
+@pytest.mark.parametrize("curvature, gain", [(2 * CURVATURE_C_PER_S2, GAIN_A), (CURVATURE_C_PER_S2, 2 * GAIN_A)])
+def test_folding_catches_a_factor_of_two(white_sequence, curvature, gain):
+    timing = white_timing(240, 3)
+    expected = quadratic_closed_form(CURVATURE_C_PER_S2, GAIN_A)
+    folding, _ = phasenoise.fold_cycles(gain * timing + curvature * timing ** 2, timing, 0.6e-9, 0.4e-9,
+                                        white_sequence)
+    ratio = inband_density(folding) / expected
+    print(f"curvature {curvature:.3g}, gain {gain * 1e6:.0f} uA: {10 * math.log10(ratio):+.2f} dB from the closed form")
+    assert not 0.5 < ratio < 2
+
+
+def test_folding_refuses_a_swapped_sign(white_sequence):
+    timing = white_timing(240, 4)
+    charge = GAIN_A * timing + CURVATURE_C_PER_S2 * timing ** 2
+    print("charge against a reversed timing error")
+    with pytest.raises(NoiseError):
+        phasenoise.fold_cycles(charge, -timing, 0.6e-9, 0.4e-9, white_sequence)
+
+
+def test_folding_of_the_mash_sequence_matches_the_curve():
+    # A static curve folded from a run of its own cycles gives what the curve gives over the sequence.
+    timing = (2 / 8.2e9) * phasenoise.divider_phase(13, 2013266)
+    run = timing[:240] - np.mean(timing[:240])
+
+    def charge(phase):
+        return GAIN_A * phase + CURVATURE_C_PER_S2 * phase ** 2 - 0.3 * CURVATURE_C_PER_S2 / 1e-9 * phase ** 3
+
+    from_run, _ = phasenoise.fold_cycles(charge(run), run, 0.6e-9, 0.4e-9, timing)
+    curve = phasenoise.fold(lambda phase: charge(phase - 0.6e-9), timing, 0.4e-9, span=(0.0, 1.2e-9))
+    print(f"run {10 * math.log10(inband_density(from_run)):.2f}, curve {10 * math.log10(inband_density(curve)):.2f}")
+    assert inband_density(from_run) == pytest.approx(inband_density(curve), rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "nan", "shapes", "constant", "sequence"])
+def test_folding_refuses_a_missing_short_or_garbled_run(white_sequence, case):
+    timing = white_timing(240, 5)
+    charge = GAIN_A * timing
+    sequence = white_sequence
+    if case == "missing":
+        charge = None
+    elif case == "short":
+        timing, charge = timing[:50], charge[:50]
+    elif case == "nan":
+        charge = charge.copy()
+        charge[17] = np.nan
+    elif case == "shapes":
+        charge = charge[:-1]
+    elif case == "constant":
+        timing = np.zeros_like(timing)
+    else:
+        sequence = white_sequence[:1000]
+    print(f"run with a {case} input")
+    with pytest.raises(NoiseError):
+        phasenoise.fold_cycles(charge, timing, 0.6e-9, 0.4e-9, sequence)
+
+
+def test_floor_splits_device_sources_from_folding():
+    from types import SimpleNamespace
+    grid = phasenoise.log_grid()
+    loop = SimpleNamespace(closed_loop=lambda hertz: np.ones_like(np.asarray(hertz, dtype=float)))
+    total = NoiseSum(8.2e9, 26.24, REFERENCE_HZ)
+    total.add("pump_up", grid, np.full(grid.shape, 2e-10), True, "device")
+    total.add("folding", grid, np.full(grid.shape, 6e-10), True, "run")
+    total.add("vco", grid, np.full(grid.shape, 1e-6), False, "device")
+    every = phasenoise.inband_floor_dbc(total, loop)
+    device = phasenoise.inband_floor_dbc(total, loop, without=("folding",))
+    folded = phasenoise.inband_floor_dbc(total, loop, names=("folding",))
+    print(f"every {every:.2f}, device {device:.2f}, folded {folded:.2f} dBc/Hz")
+    assert device == pytest.approx(10 * math.log10(1e-10), abs=1e-9)
+    assert folded == pytest.approx(10 * math.log10(3e-10), abs=1e-9)
+    assert every == pytest.approx(10 * math.log10(4e-10), abs=1e-9)

@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
 
 from model.filter import Network  # noqa: E402
 from model.plant import Plant, PlantError, Pump  # noqa: E402
+from tools import pumpmeasure as pm  # noqa: E402
 
 REFERENCE_HZ = 312.5e6
 
@@ -195,17 +196,24 @@ def fake_pump_tool(gain_at):
 
     class Session:
         folder = "fake"
+        asked = []
 
-        def pulsed(self, name, blocks, load, preset):
-            results = [[SimpleNamespace(phase=block["delays"][0], dn_width=reset_s,
-                                        charge=charge(block["delays"][0], block["vctrl"], block["offset"]))]
-                       for block in blocks]
-            return results, None, None
+        def steady(self, name, points, load):
+            # The early count reads 5 fC high, so the early curve and the settled one differ.
+            Session.asked.append(points)
+            found = []
+            for point in points:
+                settled = charge(point["phase"], point["vctrl"], point["offset"])
+                found.append(dict(charge={6: settled + 5e-15, 10: settled}, walk=0.01, reset=reset_s,
+                                  phase=point["phase"]))
+            return found
 
     return SimpleNamespace(
         MeasureError=MeasureError, ChargeCurves=lambda *args: SimpleNamespace(
-            code=args[0], phase_s=args[1], on_c=args[2], off_c=args[3], vctrl_v=args[4], reset_s=args[5], run=args[6]),
-        VtuneLoad=lambda farad, density: (farad, density), TYPICAL_CMIM_F_PER_UM2=1.5e-15, CURVE_PRESET_S=60e-9,
+            code=args[0], phase_s=args[1], on_c=args[2], off_c=args[3], vctrl_v=args[4], reset_s=args[5], run=args[6],
+            off_phase_s=args[7]),
+        VtuneLoad=lambda farad, density: (farad, density), TYPICAL_CMIM_F_PER_UM2=1.5e-15, SETTLED_COUNTS=(6, 10),
+        alternating=pm.alternating, session_class=Session,
         _session=lambda corner, folder: Session(), currents=lambda corner, code, folder: currents,
         hold_leakage=lambda corner, code, folder: leakage), code
 
@@ -222,7 +230,8 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
     tool, code = fake_pump_tool(lambda vctrl: shares[round(vctrl, 2)])
     monkeypatch.setattr(blocks, "_tool", lambda name: tool)
     corner = SimpleNamespace(folder="unused")
-    unit, leak, others = blocks.pump(corner, code, 1.25, 0.3e-12, list(order))
+    figures = blocks.pump(corner, code, 1.25, 0.3e-12, list(order))
+    unit, leak, others = figures.pump, figures.hold_leak, figures.mapped
     phase = np.array([0.3e-9, 0.6e-9, 0.9e-9])
     full = 12.5e-6 * code
     for vctrl, there in zip(order, others):
@@ -230,7 +239,29 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
         assert np.allclose(there.charge(phase, code, True), expected, rtol=0, atol=1e-17)
     main = 0.8 * full * (phase + 150e-12) - full * 150e-12
     assert np.allclose(unit.charge(phase, code, False), main, rtol=0, atol=1e-17)
+    assert np.allclose(figures.early.charge(phase, code, False), main + 5e-15, rtol=0, atol=1e-17)
     assert leak(1.25) == pytest.approx(-1e-12, rel=1e-6, abs=0)
+    assert figures.walk_v == pytest.approx(0.01)
+
+
+def test_curve_points_alternate_about_their_centres(monkeypatch):
+    from types import SimpleNamespace
+
+    from model import blocks
+    tool, code = fake_pump_tool(lambda vctrl: 0.8)
+    monkeypatch.setattr(blocks, "_tool", lambda name: tool)
+    tool.session_class.asked.clear()
+    figures = blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12, [0.95])
+    points = tool.session_class.asked[0]
+    on = [point["phase"] for point in points if point["curve"] is True]
+    off = [point["phase"] for point in points if point["curve"] is False]
+    print(f"order with the offset on {np.round(np.array(on) * 1e9, 3)}, off {np.round(np.array(off) * 1e9, 3)}")
+    for phases, centre in ((on, blocks.CURVE_CENTRES_S[True]), (off, blocks.CURVE_CENTRES_S[False])):
+        sides = np.sign(np.array(phases) - centre + 1e-15)
+        assert np.count_nonzero(sides[1:] == sides[:-1]) <= abs(int(np.sum(sides)))
+    assert sorted(on) == sorted(blocks.CHARGE_PHASES_S) and sorted(off) == sorted(blocks.CHARGE_OFF_PHASES_S)
+    assert np.array_equal(figures.pump.charge_off_phase_s, np.array(blocks.CHARGE_OFF_PHASES_S))
+    assert [point["vctrl"] for point in points[-2:]] == [0.95, 0.95]
 
 
 def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
@@ -241,6 +272,7 @@ def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
     tool, code = fake_pump_tool(lambda vctrl: 0.8)
     monkeypatch.setattr(blocks, "_tool", lambda name: tool)
     monkeypatch.setattr(blocks, "CHARGE_PHASES_S", [-1.0e-9, -0.5e-9, -0.2e-9])
+    print("on curve phases all below zero")
     with pytest.raises(blocks.BlockError):
         blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12)
 

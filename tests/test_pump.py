@@ -504,3 +504,88 @@ def test_lock_offsets_share_a_run_and_take_again_only_the_far_one():
     assert [lock.code for lock in found] == [35, 36, 37] and found[2].vctrl == 1.19
     with pytest.raises(pm.MeasureError, match="at least one point"):
         session.lock_offsets([], None)
+
+
+# charge curve in periodic steady state
+def settling(count, settled, first, rate=0.5):
+    """Charges of a block that start first away from settled and close the gap by rate each cycle."""
+    return settled + first * rate ** np.arange(count)
+
+
+def test_settled_mean_of_a_settling_block():
+    charges = settling(pm.CURVE_CYCLES, 100e-15, 40e-15)
+    six, ten = pm.settled(charges, 6), pm.settled(charges, 10)
+    print(f"settling block: cycles 4 to 6 {six * 1e15:.3f} fC, 8 to 10 {ten * 1e15:.3f} fC")
+    assert six == pytest.approx(100e-15 + 40e-15 * (0.125 + 0.0625 + 0.03125) / 3, rel=1e-12)
+    assert ten == pytest.approx(100e-15 + 40e-15 * (2 ** -7 + 2 ** -8 + 2 ** -9) / 3, rel=1e-12)
+    assert abs(ten - 100e-15) < 0.2e-15 < abs(six - 100e-15)
+
+
+def test_settled_takes_the_last_cycles_in_either_order():
+    charges = settling(pm.CURVE_CYCLES, 100e-15, 40e-15)
+    forward, backward = pm.settled(charges, 10), pm.settled(charges[::-1], 10)
+    print(f"settling block forward {forward * 1e15:.3f} fC, reversed {backward * 1e15:.3f} fC")
+    assert forward == pytest.approx(100e-15, abs=0.2e-15)
+    assert backward == pytest.approx(100e-15 + 40e-15 * (1 + 0.5 + 0.25) / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("charges, count", [(np.zeros(8), 10), (np.zeros(10), 2), ([1e-15, np.nan] * 5, 10),
+                                            (np.zeros((2, 5)), 10), ("garbled", 10)])
+def test_settled_refuses_too_few_or_garbled_cycles(charges, count):
+    print(f"settled mean up to cycle {count} of {charges!r}")
+    with pytest.raises((pm.MeasureError, ValueError)):
+        pm.settled(charges, count)
+
+
+def test_alternating_order_crosses_the_centre_farthest_first():
+    phases = [0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1.1e-9]
+    order = pm.alternating(phases, 0.65e-9)
+    print(f"order {order}")
+    assert order == [5, 0, 4, 1, 3, 2]
+    assert sorted(pm.alternating(phases[::-1], 0.65e-9)) == list(range(6))
+
+
+def fake_steady_run(session, settled, first=40e-15, walk=0.02):
+    """Give session a pulsed run whose blocks settle to settled(phase) and whose vctrl walks by walk."""
+    asked = []
+
+    def pulsed(name, blocks, vtune_load, preset=pm.PRESET_S, stress=True):
+        asked.append((blocks, preset))
+        results, windows, begin = [], [], 1e-9
+        for block in blocks:
+            phase = block["delays"][0]
+            charges = settling(len(block["delays"]), settled(phase), first)
+            results.append([pm.Cycle(phase, charge, phase + 0.4e-9, 0.4e-9) for charge in charges])
+            windows.append([(begin + index * PERIOD, begin + (index + 1) * PERIOD)
+                            for index in range(len(block["delays"]))])
+            begin = windows[-1][-1][1] + 5e-9
+        time = np.linspace(0, begin, 20001)
+        vctrl = 1.0 + walk * np.sin(2 * np.pi * time / begin)
+        return results, wave(time, vctrl=vctrl), windows
+
+    session.pulsed = pulsed
+    return asked
+
+
+def test_steady_points_take_ten_cycles_and_both_counts():
+    session = measure()
+    asked = fake_steady_run(session, lambda phase: 350e-6 * (phase - 0.65e-9))
+    points = [dict(code=34, vctrl=1.0, offset=True, phase=phase) for phase in (0.4e-9, 0.9e-9)]
+    found = session.steady("charge_34", points, None)
+    blocks, preset = asked[0]
+    print(f"{len(blocks)} blocks of {len(blocks[0]['delays'])} cycles, held {preset * 1e9:.0f} ns; "
+          f"{[point['charge'] for point in found]}")
+    assert preset == pm.CURVE_HOLD_S and all(len(block["delays"]) == pm.CURVE_CYCLES for block in blocks)
+    assert all(block["tail"] for block in blocks)
+    for point, result in zip(points, found):
+        settled = 350e-6 * (point["phase"] - 0.65e-9)
+        assert result["charge"][10] == pytest.approx(settled, abs=0.2e-15)
+        assert result["charge"][6] - settled == pytest.approx(40e-15 * 0.21875 / 3, rel=1e-9)
+        assert result["phase"] == pytest.approx(point["phase"])
+        assert 0.0 < result["walk"] <= 0.02 + 1e-12
+
+
+def test_steady_refuses_no_points():
+    print("steady-state run with no points")
+    with pytest.raises(pm.MeasureError):
+        measure().steady("charge_34", [], None)

@@ -36,6 +36,21 @@ PRESET_S = 1.2e-6
 OFFSET_LEAD_S = 100e-9
 SWITCH_EDGE_S = 5e-9
 CURVE_PRESET_S = 60e-9
+# Steady-state charge curve. Each point runs CURVE_CYCLES cycles at one phase, and the curve of count n
+# is the mean of cycles n - 2 to n. The dump node and vctrl's first step after the release take several
+# cycles, and cycles 4 to 6 and 8 to 10 are the first two equal spans whose windows all start with the
+# bench switch fully off (cycle 3 is the first, 7.2 ns after the release against the 5 ns gate ramp).
+CURVE_CYCLES = 10
+SETTLED_COUNTS = (6, 10)
+SETTLED_SPAN = 3
+# The bench switch resets vctrl between points, but the zero node follows through R1 into C1 (about
+# 200 ns), so a point held 60 ns after one that moved vctrl by 40 mV would start 30 mV off. Curve points
+# are held 400 ns, which leaves about an eighth of the last point's walk on the zero node.
+CURVE_HOLD_S = 400e-9
+# Charge sequence under the modulator's edges. The first cycles after the release carry the switch ramp
+# and the dump node's start, so they are driven and not kept.
+SEQUENCE_SKIP = 12
+SEQUENCE_NODES = ("ref", "div", "up", "dn", "vctrl")
 # The bench switch holds vctrl, but the filter's zero node follows only through R1 into C1 (about 220 ns).
 # A block that starts at a new level is held for PRESET_S, because one held for CURVE_PRESET_S after a
 # level 0.4 V away let vctrl relax toward the zero node by tens of mV/ns, and the pump's own output
@@ -178,6 +193,35 @@ def window_lead(delays):
         raise MeasureError(f"delays from {min(delays) * 1e9:.3f} to {max(delays) * 1e9:.3f} ns do not fit in one "
                            "window; run them as separate blocks")
     return lead
+
+
+def settled(charges, count, span=SETTLED_SPAN):
+    """Mean charge of cycles count - span + 1 to count (counted from 1) of a block at one phase."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or not np.all(np.isfinite(charges)):
+        raise MeasureError("the charges of a block must be a list of finite numbers")
+    if not 1 <= span <= count or int(count) != count:
+        raise MeasureError(f"a mean over {span} cycles up to cycle {count} cannot be taken")
+    if charges.size < count:
+        raise MeasureError(f"the block has {charges.size} cycles, fewer than the {count} asked for")
+    return float(np.mean(charges[count - span:count]))
+
+
+def alternating(phases, centre):
+    """Order of the points that takes them alternately above and below centre, farthest first.
+
+    A point away from the lock offset walks vctrl, and the zero node keeps part of that walk through the
+    next hold, so the next point is taken on the other side, where it walks back.
+    """
+    phases = np.asarray(phases, dtype=float)
+    above = sorted(np.nonzero(phases >= centre)[0], key=lambda index: -(phases[index] - centre))
+    below = sorted(np.nonzero(phases < centre)[0], key=lambda index: -(centre - phases[index]))
+    order = []
+    while above or below:
+        for side in (above, below):
+            if side:
+                order.append(int(side.pop(0)))
+    return order
 
 
 def hold_times(blocks, preset):
@@ -537,11 +581,12 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} pump_current
         return Leakage(int(code), volts, means)
 
     # pulsed runs: PFD, pump and filter with the vtune load
-    def pulsed(self, name, blocks, vtune_load, preset=PRESET_S):
+    def pulsed(self, name, blocks, vtune_load, preset=PRESET_S, stress=True):
         """Run blocks of reference cycles, each with its code, start voltage, offset and divider delays.
 
         Each block is a dict with code, vctrl, offset (bool) and delays (one per cycle, in s). Returns
-        for each block the list of its Cycles, and the waveform.
+        for each block the list of its Cycles, and the waveform. With stress false the run saves only the
+        edges, vctrl and the charge current, and its Cycles carry no pulse widths, which suits long runs.
 
         The pump answers an edge up to about 0.6 ns late at slow, so the last pulses of a large phase reach
         past the end of its cycle's window. A block with tail set (the default for a single cycle) runs two
@@ -640,7 +685,10 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} pump_current
             "xmset_p level_r gate_p vctrl bench sg13_hv_pmos w=40u l=0.45u",
             f".ic v(vtune)={first_vctrl} v(xlpf.zero)={first_vctrl}",
         ]
-        devices, nodes = self._monitored(True, ["ref", "div", "up", "dn", "vtune", "vctrl"])
+        if stress:
+            devices, nodes = self._monitored(True, ["ref", "div", "up", "dn", "vtune", "vctrl"])
+        else:
+            devices, nodes = {}, list(SEQUENCE_NODES)
         data = self.folder / f"{name}.dat"
         control = f"""
 set wr_singlescale
@@ -653,10 +701,13 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
         log = self.powered(name, lambda: ("\n".join(self._core(*core) + circuit), control, PULSED_OPTIONS))
         self._read_draws(log)
         wave = read_wrdata(data)
-        self._record_stress(wave, devices, name, after=POWER_UP_S)
-        results = [[self._cycle(wave, edge_window, block["delays"][index])
-                    for index, edge_window in enumerate(block_windows)]
-                   for block, block_windows in zip(blocks, windows)]
+        if stress:
+            self._record_stress(wave, devices, name, after=POWER_UP_S)
+            results = [[self._cycle(wave, edge_window, block["delays"][index])
+                        for index, edge_window in enumerate(block_windows)]
+                       for block, block_windows in zip(blocks, windows)]
+        else:
+            results = [self._cycles_fast(wave, block_windows) for block_windows in windows]
         for cycles, periods in zip(results, quiet):
             if periods:
                 cycles[-1] = with_spill(wave, cycles[-1], periods)
@@ -716,6 +767,76 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
     ramp = SUPPLY_RAMP_S
     options = ""
 
+    # charge curve in periodic steady state
+    def steady(self, name, points, vtune_load):
+        """Settled charge per cycle at each point (dicts with code, vctrl, offset and phase), in one run.
+
+        Each point runs CURVE_CYCLES cycles at its phase from the bench switch at its vctrl, and gets the
+        mean charge of the cycles up to each count of SETTLED_COUNTS. Returns one dict a point, with
+        charge (count to coulombs), walk (how far vctrl moved from its level over the kept cycles) and
+        reset (the median dn pulse of the kept cycles).
+        """
+        if not points:
+            raise MeasureError("a steady-state run needs at least one point")
+        kept = max(SETTLED_COUNTS) - (min(SETTLED_COUNTS) - SETTLED_SPAN)
+        if max(SETTLED_COUNTS) > CURVE_CYCLES:
+            raise MeasureError(f"{max(SETTLED_COUNTS)} cycles are asked for, {CURVE_CYCLES} are run")
+        first_kept = min(SETTLED_COUNTS) - SETTLED_SPAN
+        if 2e-9 + first_kept * PERIOD - WINDOW_LEAD_S < SWITCH_EDGE_S:
+            raise MeasureError("the first kept cycle starts before the bench switch is off")
+        blocks = [dict(code=point["code"], vctrl=point["vctrl"], offset=point["offset"],
+                       delays=[float(point["phase"])] * CURVE_CYCLES, tail=True) for point in points]
+        results, wave, windows = self.pulsed(name, blocks, vtune_load, preset=CURVE_HOLD_S)
+        found = []
+        for point, cycles, block_windows in zip(points, results, windows):
+            charges = [cycle.charge for cycle in cycles]
+            begin, end = block_windows[first_kept][0], block_windows[-1][1]
+            inside = (wave.time >= begin) & (wave.time <= end)
+            walk = float(np.max(np.abs(wave.column("vctrl")[inside] - float(point["vctrl"]))))
+            found.append(dict(charge={count: settled(charges, count) for count in SETTLED_COUNTS}, walk=walk,
+                              reset=float(np.median([cycle.dn_width for cycle in cycles[-kept:]])),
+                              phase=float(np.mean([cycle.phase for cycle in cycles[-kept:]]))))
+        return found
+
+    # charge of each cycle under a given edge sequence
+    def sequence(self, name, code, vctrl, offset, delays, vtune_load):
+        """Phase and charge of each cycle with the divider edges at delays after the reference edges.
+
+        The run starts from the bench switch at vctrl and drives SEQUENCE_SKIP cycles at the first delay
+        before the sequence, so the switch is off and the dump node settled when the kept cycles start.
+        Returns the phases, the charges and how far vctrl moved from its start over the kept cycles.
+        """
+        delays = np.asarray(delays, dtype=float)
+        if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+            raise MeasureError("a charge sequence needs a list of finite delays")
+        block = dict(code=code, vctrl=vctrl, offset=offset, delays=[float(delays[0])] * SEQUENCE_SKIP
+                     + [float(delay) for delay in delays], tail=False)
+        results, wave, windows = self.pulsed(name, [block], vtune_load, stress=False)
+        cycles = results[0][SEQUENCE_SKIP:]
+        begin = windows[0][SEQUENCE_SKIP][0]
+        inside = wave.time >= begin
+        walk = wave.column("vctrl")[inside] - float(vctrl)
+        return (np.array([cycle.phase for cycle in cycles]), np.array([cycle.charge for cycle in cycles]),
+                float(walk[np.argmax(np.abs(walk))]))
+
+    def _cycles_fast(self, wave, windows):
+        """Cycles of many windows at once: net charge and measured phase, no pulse widths."""
+        threshold = self.corner.vdd / 2
+        begins = np.array([window[0] for window in windows])
+        ends = np.array([window[1] for window in windows])
+        phases = {}
+        for column in ("ref", "div"):
+            edges = rising_edges(wave.time, wave.column(column), threshold, hysteresis=0.05)
+            first = np.searchsorted(edges, begins)
+            count = np.searchsorted(edges, ends) - first
+            if np.any(count != 1):
+                bad = int(np.argmax(count != 1))
+                raise MeasureError(f"cycle from {begins[bad] * 1e9:.3f} ns has {count[bad]} {column} edges, not one")
+            phases[column] = edges[first]
+        charges = _window_charges(wave, windows)
+        return [Cycle(float(div - ref), float(charge), math.nan, math.nan)
+                for ref, div, charge in zip(phases["ref"], phases["div"], charges)]
+
     def _cycle(self, wave, window, delay):
         """Net charge, measured phase and pulse widths of one reference cycle."""
         begin, end = window
@@ -733,6 +854,18 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
             raise MeasureError(f"cycle from {begin * 1e9:.3f} ns has {len(ref)} reference and {len(div)} "
                                "divider edges, not one of each")
         return Cycle(float(div[0] - ref[0]), charge, up, dn)
+
+
+def _window_charges(wave, windows):
+    """Charge into the filter over each window, from one running integral of the charge current."""
+    time_ = wave.time
+    begins = np.array([window[0] for window in windows])
+    ends = np.array([window[1] for window in windows])
+    if begins.min() < time_[0] or ends.max() > time_[-1]:
+        raise MeasureError("a cycle window lies outside the run")
+    current = wave.column("charge_current")
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time_))))
+    return np.interp(ends, time_, running) - np.interp(begins, time_, running)
 
 
 def _charge(wave, begin, end):
@@ -1093,6 +1226,7 @@ class ChargeCurves:
     vctrl_v: float
     reset_s: float
     run: str
+    off_phase_s: np.ndarray = None
 
 
 @dataclass
@@ -1120,23 +1254,25 @@ def currents(corner, code, folder=None, volts=None):
 def charge_curves(corner, code, folder=None, vctrl=None, vtune_load_f=0.44e-12, phases=None):
     """Net charge per reference cycle into the filter against phase, with the offset on and off.
 
-    Each point is the first reference cycle after a preset of vctrl, with the loop filter attached and vtune
-    loaded by a cmim plate of vtune_load_f at the typical density.
+    Each point is the settled charge of a block of cycles at its phase (PumpMeasure.steady, the last
+    count), with the loop filter attached and vtune loaded by a cmim plate of vtune_load_f at the typical
+    density.
     """
     pump = _session(corner, folder)
     vctrl = pump.corner.vcc / 2 if vctrl is None else float(vctrl)
     load = VtuneLoad(float(vtune_load_f), TYPICAL_CMIM_F_PER_UM2)
     phases = CURVE_PHASES_S if phases is None else np.asarray(phases, dtype=float)
-    blocks = [dict(code=code, vctrl=vctrl, offset=offset_on, delays=[phase])
+    points = [dict(code=code, vctrl=vctrl, offset=offset_on, phase=float(phase))
               for offset_on in (True, False) for phase in phases]
-    results, _, _ = pump.pulsed(f"charge_{code}", blocks, load, preset=CURVE_PRESET_S)
-    cycles = [block[0] for block in results]
-    on, off = cycles[:len(phases)], cycles[len(phases):]
-    late = [cycle.dn_width for cycle in on if cycle.phase > 0]
+    found = pump.steady(f"charge_{code}", points, load)
+    on, off = found[:len(phases)], found[len(phases):]
+    late = [point["reset"] for point in on if point["phase"] > 0]
     if not late:
         raise MeasureError("no phase above zero to read the reset pulse from")
-    return ChargeCurves(int(code), np.array([cycle.phase for cycle in on]), np.array([cycle.charge for cycle in on]),
-                        np.array([cycle.charge for cycle in off]), vctrl, float(np.median(late)),
+    count = max(SETTLED_COUNTS)
+    return ChargeCurves(int(code), np.array([point["phase"] for point in on]),
+                        np.array([point["charge"][count] for point in on]),
+                        np.array([point["charge"][count] for point in off]), vctrl, float(np.median(late)),
                         f"{pump.folder}/charge_{code}")
 
 
