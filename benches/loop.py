@@ -202,18 +202,21 @@ def main():
     for item, there in zip(others, mapped):
         item.pump = there
     log(f"charge curves in steady state ({figures.run}), the mean of cycles 8 to 10 of each point, vctrl "
-        f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 4 to 10")
+        f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 4 to 10 at the points within "
+        f"{blocks.SPREAD_S * 1e9:.2f} ns of the curve's centre")
     log("lock phase of the charge curve at the code of 8.2 GHz: " + ", ".join(
         f"{item.pump.lock_phase_s() * 1e9:.3f} ns at {item.vlock:.3f} V" for item in channels + [spur]))
 
     # the PFD, pump and filter driven with the modulator's own edges about each lock offset, beside the rest
     sequence = (2 / middle.hertz) * phasenoise.divider_phase(middle.nint, middle.frac)
     run_timing = sequence[:FOLD_CYCLES] - np.mean(sequence[:FOLD_CYCLES])
-    locks = {offset_en: phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s).lock_s
-             for offset_en in (True, False)}
-    fold_job = ThreadPoolExecutor(max_workers=1).submit(
-        blocks.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
-        {offset_en: locks[offset_en] + run_timing for offset_en in (True, False)})
+    curves = {offset_en: phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s)
+              for offset_en in (True, False)}
+    fold_pool = ThreadPoolExecutor(max_workers=1)
+    fold_job = fold_pool.submit(blocks.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
+                                {key: value.lock_s for key, value in curves.items()}, run_timing,
+                                {key: value.gain_a for key, value in curves.items()})
+    fold_pool.shutdown(wait=False)
     first_edge, start_count, edge_run = edge_job.result()
     noise = noise_run.result()
 
@@ -279,13 +282,14 @@ def main():
     floors, device, folded, sources = {}, {}, {}, {}
     for offset_en in (True, False):
         state = "on" if offset_en else "off"
-        phases, charges, walk, run, cpu = runs[offset_en]
+        found = runs[offset_en]
+        phases, charges, run, lock = found["phase"], found["charge"], found["run"], found["lock"]
         skew = np.max(np.abs((phases - np.mean(phases)) - run_timing))
         if skew > MAX_EDGE_SKEW_S:
             raise BenchError(f"{run}: the PFD's edges depart from the driven sequence by {skew * 1e12:.1f} ps")
-        folding, fitted = phasenoise.fold_cycles(charges, run_timing, locks[offset_en], pump.reset_s, sequence)
-        half, _ = phasenoise.fold_cycles(charges[:FOLD_CYCLES // 2], run_timing[:FOLD_CYCLES // 2],
-                                         locks[offset_en], pump.reset_s, sequence)
+        folding, fitted = phasenoise.fold_cycles(charges, run_timing, lock, pump.reset_s, sequence)
+        half, _ = phasenoise.fold_cycles(charges[:FOLD_CYCLES // 2], run_timing[:FOLD_CYCLES // 2], lock,
+                                         pump.reset_s, sequence)
         folding.run = run
         loop = LinearLoop(middle.transimpedance, folding.gain_a, middle.gain, middle.ratio)
         total = phasenoise.loop_noise(loop, noise, folding, sequence, middle.hertz, offset_en)
@@ -295,14 +299,16 @@ def main():
         half_loop = LinearLoop(middle.transimpedance, half.gain_a, middle.gain, middle.ratio)
         half_total = phasenoise.loop_noise(half_loop, noise, half, sequence, middle.hertz, offset_en)
         first_half = phasenoise.inband_floor_dbc(half_total, half_loop, names=("folding",))
-        curve = phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s)
+        curve = curves[offset_en]
         curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
         from_curve = phasenoise.inband_floor_dbc(
             phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, offset_en), curve_loop,
             names=("folding",))
         sources[offset_en] = run
-        log(f"offset {state}: {FOLD_CYCLES} cycles about {locks[offset_en] * 1e9:.3f} ns in {run}, {cpu:.1f} s of "
-            f"CPU, vctrl walk {walk * 1e3:.1f} mV, edges within {skew * 1e12:.2f} ps of the sequence")
+        log(f"offset {state}: {FOLD_CYCLES} cycles about {lock * 1e9:.3f} ns in {run} (the curve's lock "
+            f"{curve.lock_s * 1e9:.3f} ns gave {found['probe_c'] * 1e15:.2f} fC a cycle in the probe), "
+            f"{found['cpu']:.1f} s of CPU with the probe, vctrl walk {found['walk'] * 1e3:.1f} mV, edges within "
+            f"{skew * 1e12:.2f} ps of the sequence")
         print(f"# offset {state}: pump gain {folding.gain_a * 1e6:.1f} uA from the run ({curve.gain_a * 1e6:.1f} "
               f"from the curve), cycles fitted within {fitted.rms_c * 1e15:.2f} fC rms (straight line "
               f"{np.std(fitted.direct_c) * 1e15:.2f} fC), folded term {folded[offset_en]:.2f} dBc/Hz from "

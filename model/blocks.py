@@ -25,6 +25,7 @@ CHARGE_PHASES_S = [-0.5e-9, -0.2e-9, 0.1e-9, 0.3e-9, 0.4e-9, 0.5e-9, 0.575e-9, 0
 CHARGE_OFF_PHASES_S = [-0.5e-9, -0.35e-9, -0.25e-9, -0.15e-9, -0.075e-9, 0.0, 0.075e-9, 0.15e-9, 0.25e-9,
                        0.35e-9, 0.5e-9]
 CURVE_CENTRES_S = {True: 0.65e-9, False: 0.0}
+SPREAD_S = 0.35e-9
 
 
 # points about the lock offset that map the curve to another control voltage
@@ -38,7 +39,8 @@ class BlockError(RuntimeError):
 @dataclasses.dataclass
 class PumpFigures:
     """The pump at the lock voltage from its settled curves, the hold leakage, the pumps mapped to the
-    other voltages, the pump from the curves of the first count, and the settled run's own figures."""
+    other voltages, the pump from the curves of the first count, the largest vctrl walk of the points
+    within SPREAD_S of their curve's centre, and the run."""
     pump: Pump
     hold_leak: object
     mapped: list
@@ -129,25 +131,39 @@ def pump(corner, code, vctrl, vtune_load, others=()):
         pair = extra[len(MAP_PHASES_S) * index:len(MAP_PHASES_S) * (index + 1)]
         mapped_pumps.append(mapped(unit, code, other, np.array([result["phase"] for result in pair]),
                                    np.array([result["charge"][last] for result in pair])))
-    walk = max(result["walk"] for result in found)
+    walk = max(result["walk"] for point, result in zip(points, found) if point["curve"] is not None
+               and abs(point["phase"] - CURVE_CENTRES_S[point["curve"]]) <= SPREAD_S)
     return PumpFigures(unit, hold_leak, mapped_pumps, early, walk, run)
 
 
-def fold_runs(corner, code, vctrl, vtune_load, delays):
-    """Phase and charge of each cycle of the PFD, pump and filter driven at each offset's delays.
+def fold_runs(corner, code, vctrl, vtune_load, locks, timing, gains, probe_cycles=48):
+    """Phase and charge of each cycle of the PFD, pump and filter driven at each lock offset plus timing.
 
-    delays maps offset_en to the divider delays of its run. The two runs go side by side. Returns, for
-    each offset, the phases, the charges, the largest vctrl walk and the run's folder and CPU seconds.
+    locks and gains map offset_en to the lock offset and pump gain of the charge curve. The curve's lock
+    is only a start, because the charge of a cycle under the modulator's edges also depends on the
+    cycles before it, so a short run of probe_cycles first moves each lock to where the mean charge is
+    zero, and the run then goes on from there. The runs of the two offsets go side by side. Returns, for
+    each offset, a dict with the phases, the charges, the largest vctrl walk, the lock used, the probe's
+    mean charge, the run's folder and the CPU seconds of both runs.
     """
     tool = _tool("pumpmeasure")
     folder = str(Path(corner.folder) / "pump")
     load = tool.VtuneLoad(float(vtune_load), tool.TYPICAL_CMIM_F_PER_UM2)
+    timing = np.asarray(timing, dtype=float)
+    if timing.size <= probe_cycles:
+        raise BlockError(f"a run of {timing.size} cycles leaves nothing after a {probe_cycles}-cycle probe")
 
     def one(offset):
         session = tool._session(corner, folder)
-        name = f"fold_{'on' if offset else 'off'}_{code}"
-        phase, charge, walk = session.sequence(name, code, float(vctrl), offset, delays[offset], load)
-        return phase, charge, walk, f"{session.folder}/{name}", session.cpu_s
+        state = "on" if offset else "off"
+        probe = timing[:probe_cycles] - np.mean(timing[:probe_cycles])
+        _, charges, _ = session.sequence(f"fold_probe_{state}_{code}", code, float(vctrl), offset,
+                                         locks[offset] + probe, load)
+        lock = locks[offset] - float(np.mean(charges)) / gains[offset]
+        name = f"fold_{state}_{code}"
+        phase, charge, walk = session.sequence(name, code, float(vctrl), offset, lock + timing, load)
+        return dict(phase=phase, charge=charge, walk=walk, lock=lock, probe_c=float(np.mean(charges)),
+                    run=f"{session.folder}/{name}", cpu=session.cpu_s)
 
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:

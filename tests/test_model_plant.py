@@ -103,6 +103,27 @@ def test_lock_phase_of_the_curve():
     assert abs(pump.lock_phase_s(offset_en=False)) < 1e-12
 
 
+def test_curve_with_the_offset_off_keeps_its_own_phases(tmp_path):
+    # The curve with the offset off, on a grid of its own, is read on that grid and survives the JSON file.
+    base = standin_pump()
+    off_phase = np.array([-0.5e-9, -0.2e-9, 0.0, 0.2e-9, 0.5e-9])
+    off = base.charge(off_phase, base.charge_code, False) + 1e-15
+    pump = Pump(base.volts, base.unit_up_a, base.unit_dn_a, base.unit_offset_a, base.reset_s, base.charge_code,
+                base.charge_vctrl, base.charge_phase_s, base.charge_on_c, off, off_phase)
+    print(f"offset off on {off_phase.size} phases, lock {pump.lock_phase_s(offset_en=False) * 1e12:.2f} ps")
+    assert np.allclose(pump.charge(off_phase, base.charge_code, False), off, rtol=0, atol=1e-20)
+    assert pump.lock_phase_s(offset_en=False) < 0
+    assert np.allclose(pump.charge(base.charge_phase_s, base.charge_code, True), base.charge_on_c, rtol=0, atol=1e-20)
+    data = vars(pump).copy()
+    data = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in data.items()
+            if not key.startswith("_")}
+    again = Pump(**json.loads(json.dumps(data)))
+    assert np.array_equal(again.charge_off_phase_s, off_phase)
+    with pytest.raises(PlantError):
+        Pump(base.volts, base.unit_up_a, base.unit_dn_a, base.unit_offset_a, base.reset_s, base.charge_code,
+             base.charge_vctrl, base.charge_phase_s, base.charge_on_c, off[:-1], off_phase)
+
+
 def fake_figures(code=24, reset_s=150e-12, leak_code=None):
     """Pump figures in the shape tools/pumpmeasure.py returns them."""
     from types import SimpleNamespace

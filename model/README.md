@@ -25,6 +25,12 @@ where Zt is the simulated transimpedance from a current into vctrl to vtune, Icp
 
 A plant (`model/plant.py`) holds the block figures of one corner and is written by every loop bench run to `plant_<corner>.json` in its run folder. `Plant.from_json` refuses a missing or garbled field.
 
+## Charge curve
+
+The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns, releases it, and the PFD, pump and filter run ten cycles at the point's phase. The curve is the mean charge of cycles 8 to 10, and the mean of cycles 4 to 6 gives the early curve that `fold_settle_db` compares it with. Cycle 4 starts about 10 ns after the release, when the 5 ns gate ramp of the bench switch has long ended. The points of each curve are taken alternately above and below its centre (0.65 ns with the offset on, zero with it off), so the walk of vctrl and of the filter's zero node at one point is turned back at the next. Two points at each other lock voltage map the curve there (`model/blocks.py` mapped).
+
+The model's pump gain, lock offset and trim constant, and the charge correction of the time-domain loop, all come from this curve.
+
 The first divider edge after R1 comes from the probe run of `tools/standby.py` (powered from the start, released with a start count of 8): its latency and release delay give the start count and the edge that the wake sequence would give. The wake run itself belongs to the standby bench.
 
 ## Scenarios
@@ -33,7 +39,17 @@ The first divider edge after R1 comes from the probe run of `tools/standby.py` (
 
 ## Noise
 
-`model/phasenoise.py` sums the device sources of `tools/noise.py` through the loop, with the bit-exact MASH 1-1 quantisation (each modulus step is two oscillator periods) and the noise that the PFD and pump curve folds in band, with the offset on and off. Every random figure is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The in-band floor and the Banerjee figures take only the sources that the loop passes, so the oscillator's noise enters only the jitter, which is judged at typical. The loop bench simulates the oscillator's noise at tt alone for that reason.
+`model/phasenoise.py` sums the device sources of `tools/noise.py` through the loop, with the bit-exact MASH 1-1 quantisation (each modulus step is two oscillator periods) and the noise that the PFD and pump fold in band, with the offset on and off.
+
+The folded term of the in-band floor comes from a run of the transistor PFD, pump and filter (the same pulsed circuit as the charge curve) driven with the divider edges at the lock offset plus the bit-exact MASH 1-1 edge error of the 8.2 GHz channel, with the offset on and with it off. The charge of each of its 240 cycles is fitted with a cubic in the cycle's timing error and a quadratic in the previous cycle's, which takes in the memory of vctrl's step and the dump node, and the fit is driven with the whole 2^18-cycle sequence. The straight line of that charge against the timing error is the loop's pump gain, and the residual over the gain is the folded timing error (`fold_cycles`). A direct density of the 240 residuals would not do, because at 8.2 GHz the folded density peaks near 250 kHz and falls by about 16 dB to 4 MHz, which a run of a few thousand cycles cannot resolve. The bench prints the folded term from the first half of the run beside the whole, and from the steady-state curve.
+
+| figure | meaning |
+|---|---|
+| `device_floor_on_dbc`, `device_floor_off_dbc` | in-band floor at 300 kHz of the device sources alone |
+| `fold_on_dbc`, `fold_off_dbc` | folded term at 300 kHz from the run |
+| `fold_margin_db` | device floor less folded term, offset on |
+| `fold_settle_db` | change of the folded term between the curves of 6 and 10 cycles a point |
+| `inband_on_dbc`, `inband_off_dbc` | both together, with the Banerjee figures from them | Every random figure is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The in-band floor and the Banerjee figures take only the sources that the loop passes, so the oscillator's noise enters only the jitter, which is judged at typical. The loop bench simulates the oscillator's noise at tt alone for that reason.
 
 ## Trim
 
