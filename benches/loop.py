@@ -32,6 +32,7 @@ JITTER_CORNER = "tt"
 # from its first 120 cycles (see the bench's own print); 2000 cycles would take about 28 minutes a run.
 FOLD_CYCLES = 240
 MAX_EDGE_SKEW_S = 5e-12
+LOCK_SEARCH_INSET_S = 0.25e-9
 
 
 class BenchError(RuntimeError):
@@ -201,8 +202,8 @@ def main():
     middle.pump = pump
     for item, there in zip(others, mapped):
         item.pump = there
-    log(f"charge curves in steady state ({figures.run}), the mean of cycles 8 to 10 of each point, vctrl "
-        f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 4 to 10 at the points within "
+    log(f"charge curves in steady state ({figures.run}), each point the mean of its cycles among 7 to 10, vctrl "
+        f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 3 to 10 at the points within "
         f"{blocks.SPREAD_S * 1e9:.2f} ns of the curve's centre")
     log("lock phase of the charge curve at the code of 8.2 GHz: " + ", ".join(
         f"{item.pump.lock_phase_s() * 1e9:.3f} ns at {item.vlock:.3f} V" for item in channels + [spur]))
@@ -210,12 +211,13 @@ def main():
     # the PFD, pump and filter driven with the modulator's own edges about each lock offset, beside the rest
     sequence = (2 / middle.hertz) * phasenoise.divider_phase(middle.nint, middle.frac)
     run_timing = sequence[:FOLD_CYCLES] - np.mean(sequence[:FOLD_CYCLES])
-    curves = {offset_en: phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s)
-              for offset_en in (True, False)}
+    curve_folds = {offset_en: phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s,
+                                              span=lock_span(pump, offset_en))
+                   for offset_en in (True, False)}
     fold_pool = ThreadPoolExecutor(max_workers=1)
     fold_job = fold_pool.submit(blocks.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
-                                {key: value.lock_s for key, value in curves.items()}, run_timing,
-                                {key: value.gain_a for key, value in curves.items()})
+                                {key: value.lock_s for key, value in curve_folds.items()}, run_timing,
+                                {key: value.gain_a for key, value in curve_folds.items()})
     fold_pool.shutdown(wait=False)
     first_edge, start_count, edge_run = edge_job.result()
     noise = noise_run.result()
@@ -246,7 +248,7 @@ def main():
     constants = []
     for item in channels:
         timing = (2 / item.hertz) * phasenoise.divider_phase(item.nint, item.frac)
-        folding = phasenoise.fold(charge_of(item, True), timing, pump.reset_s)
+        folding = phasenoise.fold(charge_of(item, True), timing, pump.reset_s, span=lock_span(item.pump, True))
         loop = LinearLoop(item.transimpedance, folding.gain_a, item.gain, item.ratio)
         loops[item.hertz] = (loop, folding, timing)
         window = [loop.scaled(factor).phase_margin_deg(hertz) for factor, hertz in window_points(loop)]
@@ -267,7 +269,8 @@ def main():
         f"{constant:.4g} Hz/V (model/trim.py holds {trim.TRIM_CONSTANT_HZ_PER_V:.4g})")
 
     # noise sum, fractional mode
-    print(f"# model {phasenoise.NOTE}: device sources from tools/noise.py in {corner.folder}/noise")
+    print(f"# model {phasenoise.NOTE}: device sources from tools/noise.py in {corner.folder}/noise, the "
+          "jitter's folded term from the steady-state charge curve on each channel")
     if corner.name == JITTER_CORNER:
         for item in channels:
             loop, folding, timing = loops[item.hertz]
@@ -299,7 +302,7 @@ def main():
         half_loop = LinearLoop(middle.transimpedance, half.gain_a, middle.gain, middle.ratio)
         half_total = phasenoise.loop_noise(half_loop, noise, half, sequence, middle.hertz, offset_en)
         first_half = phasenoise.inband_floor_dbc(half_total, half_loop, names=("folding",))
-        curve = curves[offset_en]
+        curve = curve_folds[offset_en]
         curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
         from_curve = phasenoise.inband_floor_dbc(
             phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, offset_en), curve_loop,
@@ -333,7 +336,7 @@ def main():
     settle = {}
     for count, source in ((6, figures.early), (10, pump)):
         curve = phasenoise.fold(lambda phase, source=source: source.charge(phase, middle.code, True), sequence,
-                                source.reset_s)
+                                source.reset_s, span=lock_span(source, True))
         curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
         settle[count] = phasenoise.inband_floor_dbc(
             phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, True), curve_loop,
@@ -381,6 +384,16 @@ def charge_of(item, offset_en):
         return item.pump.charge(phase_s, item.code, offset_en)
 
     return charge
+
+
+def lock_span(pump, offset_en):
+    """Phases that the lock search may take, inside the measured curve by the modulator's spread.
+
+    The end points of the curve are far from the lock offset, where ten cycles walk vctrl by hundreds of mV,
+    and their end slopes are no guide beyond them.
+    """
+    phases = pump.charge_phase_s if offset_en else pump.charge_off_phase_s
+    return phases[0] + LOCK_SEARCH_INSET_S, phases[-1] - LOCK_SEARCH_INSET_S
 
 
 def window_points(loop):

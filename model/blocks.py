@@ -16,19 +16,27 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 # charge curve points with the offset on, dense over the modulator's spread about the lock offset, and
-# with it off, dense about zero
-# The curves stop at 1.2 ns because at slow an up pulse of 1.5 ns and the reset runs out of the pump
-# tool's cycle window, and start at -0.5 ns because at slow the PFD misses a divider edge 0.6 ns after its
-# hold is released, which a -1.0 ns point needs. Beyond the end points the model goes on at the end slopes.
-CHARGE_PHASES_S = [-0.5e-9, -0.2e-9, 0.1e-9, 0.3e-9, 0.4e-9, 0.5e-9, 0.575e-9, 0.65e-9, 0.725e-9, 0.8e-9,
-                   0.875e-9, 0.95e-9, 1.05e-9, 1.2e-9]
-CHARGE_OFF_PHASES_S = [-0.5e-9, -0.35e-9, -0.25e-9, -0.15e-9, -0.075e-9, 0.0, 0.075e-9, 0.15e-9, 0.25e-9,
-                       0.35e-9, 0.5e-9]
+# with it off, dense about zero, each block of one phase or of two taken in turn
+# At one phase away from the lock offset every cycle puts the same charge on C2, so vctrl walks by
+# hundreds of mV over ten cycles (335 mV within 0.35 ns of the offset at slow, build/sim/loop_slow), far
+# from the lock, where the up sources' output follows vctrl. Two phases on either side of the lock
+# offset, taken in turn, cancel most of that charge, as the modulator's own edges do, and keep vctrl near
+# the lock voltage. The curves stop at 1.2 ns because at slow an up pulse of 1.5 ns and the reset run out
+# of the pump tool's cycle window, and start at -0.5 ns because at slow the PFD misses a divider edge
+# 0.6 ns after its hold is released. Beyond the end points the model goes on at the end slopes.
+CHARGE_BLOCKS_S = {
+    True: [(0.65e-9,), (0.575e-9, 0.725e-9), (0.5e-9, 0.8e-9), (0.4e-9, 0.9e-9), (0.3e-9, 1.0e-9),
+           (-0.2e-9, 1.1e-9), (-0.5e-9, 1.2e-9)],
+    False: [(0.0,), (-0.075e-9, 0.075e-9), (-0.15e-9, 0.15e-9), (-0.25e-9, 0.25e-9), (-0.35e-9, 0.35e-9),
+            (-0.5e-9, 0.5e-9)],
+}
+CHARGE_PHASES_S = sorted(phase for pair in CHARGE_BLOCKS_S[True] for phase in pair)
+CHARGE_OFF_PHASES_S = sorted(phase for pair in CHARGE_BLOCKS_S[False] for phase in pair)
 CURVE_CENTRES_S = {True: 0.65e-9, False: 0.0}
 SPREAD_S = 0.35e-9
 
 
-# points about the lock offset that map the curve to another control voltage
+# points about the lock offset that map the curve to another control voltage, taken in turn
 MAP_PHASES_S = (0.45e-9, 0.85e-9)
 
 
@@ -71,35 +79,25 @@ def pump(corner, code, vctrl, vtune_load, others=()):
     """Pump units across the window, PFD and pump charge curves in periodic steady state and hold leakage.
 
     The charge curves are taken at the lock voltage with vtune loaded as the oscillator loads it there.
-    Each voltage in others gets two points about the lock offset in the same run, and mapped() carries
-    the curve over to it through them. Every point runs ten cycles at its phase from the bench switch at
-    its voltage (tools/pumpmeasure.py steady), and its charge is the mean of cycles 8 to 10, or of 4 to 6
-    for the early pump. The up pulse loses part of its charge to the up sources' drain, which follows
+    Each voltage in others gets two points about the lock offset in the same run, taken in turn in one
+    block, and mapped() carries the curve over to it through them. Every block runs ten cycles from the
+    bench switch at its voltage (tools/pumpmeasure.py steady), and each point's charge is the mean of its
+    cycles among 7 to 10, or among 3 to 6 for the early pump. The up pulse loses part of its charge to the up sources' drain, which follows
     vctrl, so the slope and the level of the curve both move with vctrl. Returns PumpFigures, whose hold
     leakage is a function of vctrl (signed, positive charges the filter).
     """
     tool = _tool("pumpmeasure")
     folder = str(Path(corner.folder) / "pump")
-    curves = {True: list(CHARGE_PHASES_S), False: list(CHARGE_OFF_PHASES_S)}
-    if not any(phase > 0 for phase in curves[True]):
+    if not any(phase > 0 for phase in CHARGE_PHASES_S):
         raise BlockError("no phase above zero to read the reset pulse from")
     try:
         currents = tool.currents(corner, code, folder=folder)
         session = tool._session(corner, folder)
         load = tool.VtuneLoad(float(vtune_load), tool.TYPICAL_CMIM_F_PER_UM2)
-
-        # points of each curve alternately above and below its centre, then the map points
-        # At a phase away from the lock offset vctrl walks by up to a few tens of mV over the ten cycles,
-        # as it does in the loop only for a cycle or two. Each point starts from the bench switch at the
-        # lock voltage after a 400 ns hold, and the order turns the walk back from point to point, so the
-        # kept cycles sit within that walk of the lock voltage.
-        points = []
-        for offset, phases in curves.items():
-            points += [dict(code=code, vctrl=float(vctrl), offset=offset, phase=phases[index], curve=offset)
-                       for index in tool.alternating(phases, CURVE_CENTRES_S[offset])]
-        for other in others:
-            points += [dict(code=code, vctrl=float(other), offset=True, phase=phase, curve=None)
-                       for phase in MAP_PHASES_S]
+        points = [dict(code=code, vctrl=float(vctrl), offset=offset, phases=phases, curve=offset)
+                  for offset in (True, False) for phases in CHARGE_BLOCKS_S[offset]]
+        points += [dict(code=code, vctrl=float(other), offset=True, phases=MAP_PHASES_S, curve=None)
+                   for other in others]
         found = session.steady(f"charge_{code}", points, load)
         leakage = tool.hold_leakage(corner, code, folder=folder)
     except tool.MeasureError as error:
@@ -108,9 +106,9 @@ def pump(corner, code, vctrl, vtune_load, others=()):
     # curves of each count, in phase order
     first, last = tool.SETTLED_COUNTS
     by_curve = {True: [], False: []}
-    for point, result in zip(points, found):
+    for point, each in zip(points, found):
         if point["curve"] is not None:
-            by_curve[point["curve"]].append(result)
+            by_curve[point["curve"]] += each
     for key in by_curve:
         by_curve[key].sort(key=lambda result: result["phase"])
     late = [result["reset"] for result in by_curve[True] if result["phase"] > 0]
@@ -126,13 +124,11 @@ def pump(corner, code, vctrl, vtune_load, others=()):
     unit, hold_leak = pump_from(currents, curves_of(last), leakage, code)
     early, _ = pump_from(currents, curves_of(first), leakage, code)
     mapped_pumps = []
-    extra = found[len(found) - len(MAP_PHASES_S) * len(others):] if others else []
-    for index, other in enumerate(others):
-        pair = extra[len(MAP_PHASES_S) * index:len(MAP_PHASES_S) * (index + 1)]
-        mapped_pumps.append(mapped(unit, code, other, np.array([result["phase"] for result in pair]),
-                                   np.array([result["charge"][last] for result in pair])))
-    walk = max(result["walk"] for point, result in zip(points, found) if point["curve"] is not None
-               and abs(point["phase"] - CURVE_CENTRES_S[point["curve"]]) <= SPREAD_S)
+    for other, each in zip(others, found[len(found) - len(others):] if others else []):
+        mapped_pumps.append(mapped(unit, code, other, np.array([result["phase"] for result in each]),
+                                   np.array([result["charge"][last] for result in each])))
+    walk = max(each[0]["walk"] for point, each in zip(points, found) if point["curve"] is not None
+               and all(abs(phase - CURVE_CENTRES_S[point["curve"]]) <= SPREAD_S for phase in point["phases"]))
     return PumpFigures(unit, hold_leak, mapped_pumps, early, walk, run)
 
 

@@ -224,9 +224,12 @@ def fake_pump_tool(gain_at):
             Session.asked.append(points)
             found = []
             for point in points:
-                settled = charge(point["phase"], point["vctrl"], point["offset"])
-                found.append(dict(charge={6: settled + 5e-15, 10: settled}, walk=0.01, reset=reset_s,
-                                  phase=point["phase"]))
+                each = []
+                for phase in point["phases"]:
+                    settled = charge(phase, point["vctrl"], point["offset"])
+                    each.append(dict(charge={6: settled + 5e-15, 10: settled}, walk=0.01, reset=reset_s,
+                                     phase=phase))
+                found.append(each)
             return found
 
     return SimpleNamespace(
@@ -234,7 +237,7 @@ def fake_pump_tool(gain_at):
             code=args[0], phase_s=args[1], on_c=args[2], off_c=args[3], vctrl_v=args[4], reset_s=args[5], run=args[6],
             off_phase_s=args[7]),
         VtuneLoad=lambda farad, density: (farad, density), TYPICAL_CMIM_F_PER_UM2=1.5e-15, SETTLED_COUNTS=(6, 10),
-        alternating=pm.alternating, session_class=Session,
+        session_class=Session,
         _session=lambda corner, folder: Session(), currents=lambda corner, code, folder: currents,
         hold_leakage=lambda corner, code, folder: leakage), code
 
@@ -265,7 +268,8 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
     assert figures.walk_v == pytest.approx(0.01)
 
 
-def test_curve_points_alternate_about_their_centres(monkeypatch):
+def test_curve_points_pair_across_their_centres(monkeypatch):
+    # Each block of two phases has one on either side of its curve's centre, and the map points share one.
     from types import SimpleNamespace
 
     from model import blocks
@@ -274,15 +278,14 @@ def test_curve_points_alternate_about_their_centres(monkeypatch):
     tool.session_class.asked.clear()
     figures = blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12, [0.95])
     points = tool.session_class.asked[0]
-    on = [point["phase"] for point in points if point["curve"] is True]
-    off = [point["phase"] for point in points if point["curve"] is False]
-    print(f"order with the offset on {np.round(np.array(on) * 1e9, 3)}, off {np.round(np.array(off) * 1e9, 3)}")
-    for phases, centre in ((on, blocks.CURVE_CENTRES_S[True]), (off, blocks.CURVE_CENTRES_S[False])):
-        sides = np.sign(np.array(phases) - centre + 1e-15)
-        assert np.count_nonzero(sides[1:] == sides[:-1]) <= abs(int(np.sum(sides)))
-    assert sorted(on) == sorted(blocks.CHARGE_PHASES_S) and sorted(off) == sorted(blocks.CHARGE_OFF_PHASES_S)
+    print(f"blocks {[tuple(round(phase * 1e9, 3) for phase in point['phases']) for point in points]}")
+    for point in points[:-1]:
+        if len(point["phases"]) == 2:
+            centre = blocks.CURVE_CENTRES_S[point["curve"]]
+            assert point["phases"][0] < centre < point["phases"][1]
+    assert points[-1]["phases"] == blocks.MAP_PHASES_S and points[-1]["vctrl"] == 0.95
+    assert np.array_equal(figures.pump.charge_phase_s, np.array(blocks.CHARGE_PHASES_S))
     assert np.array_equal(figures.pump.charge_off_phase_s, np.array(blocks.CHARGE_OFF_PHASES_S))
-    assert [point["vctrl"] for point in points[-2:]] == [0.95, 0.95]
 
 
 def test_one_pulsed_run_needs_a_late_phase(monkeypatch):

@@ -515,18 +515,30 @@ def settling(count, settled, first, rate=0.5):
 def test_settled_mean_of_a_settling_block():
     charges = settling(pm.CURVE_CYCLES, 100e-15, 40e-15)
     six, ten = pm.settled(charges, 6), pm.settled(charges, 10)
-    print(f"settling block: cycles 4 to 6 {six * 1e15:.3f} fC, 8 to 10 {ten * 1e15:.3f} fC")
-    assert six == pytest.approx(100e-15 + 40e-15 * (0.125 + 0.0625 + 0.03125) / 3, rel=1e-12)
-    assert ten == pytest.approx(100e-15 + 40e-15 * (2 ** -7 + 2 ** -8 + 2 ** -9) / 3, rel=1e-12)
-    assert abs(ten - 100e-15) < 0.2e-15 < abs(six - 100e-15)
+    print(f"settling block: cycles 3 to 6 {six * 1e15:.3f} fC, 7 to 10 {ten * 1e15:.3f} fC")
+    assert six == pytest.approx(100e-15 + 40e-15 * (2 ** -2 + 2 ** -3 + 2 ** -4 + 2 ** -5) / 4, rel=1e-12)
+    assert ten == pytest.approx(100e-15 + 40e-15 * (2 ** -6 + 2 ** -7 + 2 ** -8 + 2 ** -9) / 4, rel=1e-12)
+    assert abs(ten - 100e-15) < 0.5e-15 < abs(six - 100e-15)
+
+
+def test_settled_takes_each_phase_of_a_pair():
+    # Odd cycles settle to 100 fC and even ones to -80 fC.
+    charges = np.where(np.arange(pm.CURVE_CYCLES) % 2 == 0, settling(pm.CURVE_CYCLES, 100e-15, 40e-15),
+                       settling(pm.CURVE_CYCLES, -80e-15, -20e-15))
+    first, second = pm.settled(charges, 10, period=2, phase=0), pm.settled(charges, 10, period=2, phase=1)
+    print(f"pair: first phase {first * 1e15:.3f} fC, second {second * 1e15:.3f} fC")
+    assert first == pytest.approx(100e-15 + 40e-15 * (2 ** -6 + 2 ** -8) / 2, rel=1e-12)
+    assert second == pytest.approx(-80e-15 - 20e-15 * (2 ** -7 + 2 ** -9) / 2, rel=1e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.settled(charges, 10, span=3, period=2)
 
 
 def test_settled_takes_the_last_cycles_in_either_order():
     charges = settling(pm.CURVE_CYCLES, 100e-15, 40e-15)
     forward, backward = pm.settled(charges, 10), pm.settled(charges[::-1], 10)
     print(f"settling block forward {forward * 1e15:.3f} fC, reversed {backward * 1e15:.3f} fC")
-    assert forward == pytest.approx(100e-15, abs=0.2e-15)
-    assert backward == pytest.approx(100e-15 + 40e-15 * (1 + 0.5 + 0.25) / 3, rel=1e-12)
+    assert forward == pytest.approx(100e-15, abs=0.5e-15)
+    assert backward == pytest.approx(100e-15 + 40e-15 * (1 + 0.5 + 0.25 + 0.125) / 4, rel=1e-12)
 
 
 @pytest.mark.parametrize("charges, count", [(np.zeros(8), 10), (np.zeros(10), 2), ([1e-15, np.nan] * 5, 10),
@@ -537,27 +549,19 @@ def test_settled_refuses_too_few_or_garbled_cycles(charges, count):
         pm.settled(charges, count)
 
 
-def test_alternating_order_crosses_the_centre_farthest_first():
-    phases = [0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1.1e-9]
-    order = pm.alternating(phases, 0.65e-9)
-    print(f"order {order}")
-    assert order == [5, 0, 4, 1, 3, 2]
-    assert sorted(pm.alternating(phases[::-1], 0.65e-9)) == list(range(6))
-
-
 def fake_steady_run(session, settled, first=40e-15, walk=0.02):
-    """Give session a pulsed run whose blocks settle to settled(phase) and whose vctrl walks by walk."""
+    """Give session a pulsed run whose cycles settle to settled(phase) and whose vctrl walks by walk."""
     asked = []
 
     def pulsed(name, blocks, vtune_load, preset=pm.PRESET_S, stress=True):
         asked.append((blocks, preset))
         results, windows, begin = [], [], 1e-9
         for block in blocks:
-            phase = block["delays"][0]
-            charges = settling(len(block["delays"]), settled(phase), first)
-            results.append([pm.Cycle(phase, charge, phase + 0.4e-9, 0.4e-9) for charge in charges])
-            windows.append([(begin + index * PERIOD, begin + (index + 1) * PERIOD)
-                            for index in range(len(block["delays"]))])
+            count = len(block["delays"])
+            charges = [settled(delay) + first * 0.5 ** index for index, delay in enumerate(block["delays"])]
+            results.append([pm.Cycle(delay, charge, delay + 0.4e-9, 0.4e-9)
+                            for delay, charge in zip(block["delays"], charges)])
+            windows.append([(begin + index * PERIOD, begin + (index + 1) * PERIOD) for index in range(count)])
             begin = windows[-1][-1][1] + 5e-9
         time = np.linspace(0, begin, 20001)
         vctrl = 1.0 + walk * np.sin(2 * np.pi * time / begin)
@@ -570,22 +574,29 @@ def fake_steady_run(session, settled, first=40e-15, walk=0.02):
 def test_steady_points_take_ten_cycles_and_both_counts():
     session = measure()
     asked = fake_steady_run(session, lambda phase: 350e-6 * (phase - 0.65e-9))
-    points = [dict(code=34, vctrl=1.0, offset=True, phase=phase) for phase in (0.4e-9, 0.9e-9)]
+    points = [dict(code=34, vctrl=1.0, offset=True, phases=(0.65e-9,)),
+              dict(code=34, vctrl=1.0, offset=True, phases=(0.4e-9, 0.9e-9))]
     found = session.steady("charge_34", points, None)
     blocks, preset = asked[0]
     print(f"{len(blocks)} blocks of {len(blocks[0]['delays'])} cycles, held {preset * 1e9:.0f} ns; "
-          f"{[point['charge'] for point in found]}")
+          f"{[[each['charge'] for each in point] for point in found]}")
     assert preset == pm.CURVE_HOLD_S and all(len(block["delays"]) == pm.CURVE_CYCLES for block in blocks)
     assert all(block["tail"] for block in blocks)
-    for point, result in zip(points, found):
-        settled = 350e-6 * (point["phase"] - 0.65e-9)
-        assert result["charge"][10] == pytest.approx(settled, abs=0.2e-15)
-        assert result["charge"][6] - settled == pytest.approx(40e-15 * 0.21875 / 3, rel=1e-9)
-        assert result["phase"] == pytest.approx(point["phase"])
-        assert 0.0 < result["walk"] <= 0.02 + 1e-12
+    assert blocks[1]["delays"][:4] == [0.4e-9, 0.9e-9, 0.4e-9, 0.9e-9]
+    assert [len(point) for point in found] == [1, 2]
+    for point, results in zip(points, found):
+        for phase, result in zip(point["phases"], results):
+            settled = 350e-6 * (phase - 0.65e-9)
+            assert result["charge"][10] == pytest.approx(settled, abs=1e-15)
+            assert result["charge"][6] - settled > 1e-15
+            assert result["phase"] == pytest.approx(phase)
+            assert 0.0 < result["walk"] <= 0.02 + 1e-12
 
 
-def test_steady_refuses_no_points():
-    print("steady-state run with no points")
+@pytest.mark.parametrize("points", [[], [dict(code=34, vctrl=1.0, offset=True, phases=(0.4e-9, 0.6e-9, 0.9e-9))]])
+def test_steady_refuses_no_points_or_three_phases(points):
+    print(f"steady-state run with {points}")
+    session = measure()
+    fake_steady_run(session, lambda phase: 0.0)
     with pytest.raises(pm.MeasureError):
-        measure().steady("charge_34", [], None)
+        session.steady("charge_34", points, None)

@@ -36,13 +36,14 @@ PRESET_S = 1.2e-6
 OFFSET_LEAD_S = 100e-9
 SWITCH_EDGE_S = 5e-9
 CURVE_PRESET_S = 60e-9
-# Steady-state charge curve. Each point runs CURVE_CYCLES cycles at one phase, and the curve of count n
-# is the mean of cycles n - 2 to n. The dump node and vctrl's first step after the release take several
-# cycles, and cycles 4 to 6 and 8 to 10 are the first two equal spans whose windows all start with the
-# bench switch fully off (cycle 3 is the first, 7.2 ns after the release against the 5 ns gate ramp).
+# Steady-state charge curve. Each block runs CURVE_CYCLES cycles at one phase or at two phases in turn,
+# and the curve of count n is the mean of cycles n - 3 to n at each phase. The dump node and vctrl's
+# first step after the release take several cycles, and cycles 3 to 6 and 7 to 10 are the first two
+# equal spans whose windows all start with the bench switch fully off (cycle 3 starts 7.2 ns after the
+# release against the 5 ns gate ramp).
 CURVE_CYCLES = 10
 SETTLED_COUNTS = (6, 10)
-SETTLED_SPAN = 3
+SETTLED_SPAN = 4
 # The bench switch resets vctrl between points, but the zero node follows through R1 into C1 (about
 # 200 ns), so a point held 60 ns after one that moved vctrl by 40 mV would start 30 mV off. Curve points
 # are held 400 ns, which leaves about an eighth of the last point's walk on the zero node.
@@ -195,33 +196,19 @@ def window_lead(delays):
     return lead
 
 
-def settled(charges, count, span=SETTLED_SPAN):
-    """Mean charge of cycles count - span + 1 to count (counted from 1) of a block at one phase."""
+def settled(charges, count, span=SETTLED_SPAN, period=1, phase=0):
+    """Mean charge of the cycles count - span + 1 to count (counted from 1) of a block that takes period
+    phases in turn, over those of its phase-th phase."""
     charges = np.asarray(charges, dtype=float)
     if charges.ndim != 1 or not np.all(np.isfinite(charges)):
         raise MeasureError("the charges of a block must be a list of finite numbers")
-    if not 1 <= span <= count or int(count) != count:
-        raise MeasureError(f"a mean over {span} cycles up to cycle {count} cannot be taken")
+    if not 1 <= span <= count or int(count) != count or span % period or not 0 <= phase < period:
+        raise MeasureError(f"a mean over {span} cycles up to cycle {count} at phase {phase} of {period} cannot be "
+                           "taken")
     if charges.size < count:
         raise MeasureError(f"the block has {charges.size} cycles, fewer than the {count} asked for")
-    return float(np.mean(charges[count - span:count]))
-
-
-def alternating(phases, centre):
-    """Order of the points that takes them alternately above and below centre, farthest first.
-
-    A point away from the lock offset walks vctrl, and the zero node keeps part of that walk through the
-    next hold, so the next point is taken on the other side, where it walks back.
-    """
-    phases = np.asarray(phases, dtype=float)
-    above = sorted(np.nonzero(phases >= centre)[0], key=lambda index: -(phases[index] - centre))
-    below = sorted(np.nonzero(phases < centre)[0], key=lambda index: -(centre - phases[index]))
-    order = []
-    while above or below:
-        for side in (above, below):
-            if side:
-                order.append(int(side.pop(0)))
-    return order
+    numbers = np.arange(count - span, count)
+    return float(np.mean(charges[numbers[numbers % period == phase]]))
 
 
 def hold_times(blocks, preset):
@@ -769,33 +756,44 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
 
     # charge curve in periodic steady state
     def steady(self, name, points, vtune_load):
-        """Settled charge per cycle at each point (dicts with code, vctrl, offset and phase), in one run.
+        """Settled charge per cycle at each point, in one run.
 
-        Each point runs CURVE_CYCLES cycles at its phase from the bench switch at its vctrl, and gets the
-        mean charge of the cycles up to each count of SETTLED_COUNTS. Returns one dict a point, with
-        charge (count to coulombs), walk (how far vctrl moved from its level over the kept cycles) and
-        reset (the median dn pulse of the kept cycles).
+        Each point is a dict with code, vctrl, offset and phases (one phase, or two taken in turn). It runs
+        CURVE_CYCLES cycles from the bench switch at its vctrl, and each of its phases gets the mean charge
+        of its cycles among the last SETTLED_SPAN up to each count of SETTLED_COUNTS. Returns for each point
+        a list with a dict a phase: charge (count to coulombs), phase (measured), reset (the median dn pulse
+        of the kept cycles) and walk (how far vctrl moved from its level over the kept cycles).
         """
         if not points:
             raise MeasureError("a steady-state run needs at least one point")
-        kept = max(SETTLED_COUNTS) - (min(SETTLED_COUNTS) - SETTLED_SPAN)
         if max(SETTLED_COUNTS) > CURVE_CYCLES:
             raise MeasureError(f"{max(SETTLED_COUNTS)} cycles are asked for, {CURVE_CYCLES} are run")
         first_kept = min(SETTLED_COUNTS) - SETTLED_SPAN
         if 2e-9 + first_kept * PERIOD - WINDOW_LEAD_S < SWITCH_EDGE_S:
             raise MeasureError("the first kept cycle starts before the bench switch is off")
-        blocks = [dict(code=point["code"], vctrl=point["vctrl"], offset=point["offset"],
-                       delays=[float(point["phase"])] * CURVE_CYCLES, tail=True) for point in points]
+        blocks = []
+        for point in points:
+            phases = [float(phase) for phase in point["phases"]]
+            if not 1 <= len(phases) <= 2 or SETTLED_SPAN % len(phases):
+                raise MeasureError(f"a point takes one or two phases, not {len(phases)}")
+            blocks.append(dict(code=point["code"], vctrl=point["vctrl"], offset=point["offset"],
+                               delays=[phases[index % len(phases)] for index in range(CURVE_CYCLES)], tail=True))
         results, wave, windows = self.pulsed(name, blocks, vtune_load, preset=CURVE_HOLD_S)
         found = []
         for point, cycles, block_windows in zip(points, results, windows):
-            charges = [cycle.charge for cycle in cycles]
+            period = len(point["phases"])
             begin, end = block_windows[first_kept][0], block_windows[-1][1]
             inside = (wave.time >= begin) & (wave.time <= end)
             walk = float(np.max(np.abs(wave.column("vctrl")[inside] - float(point["vctrl"]))))
-            found.append(dict(charge={count: settled(charges, count) for count in SETTLED_COUNTS}, walk=walk,
-                              reset=float(np.median([cycle.dn_width for cycle in cycles[-kept:]])),
-                              phase=float(np.mean([cycle.phase for cycle in cycles[-kept:]]))))
+            charges = [cycle.charge for cycle in cycles]
+            each = []
+            for phase in range(period):
+                kept = [cycle for index, cycle in enumerate(cycles) if index >= first_kept and index % period == phase]
+                each.append(dict(charge={count: settled(charges, count, period=period, phase=phase)
+                                         for count in SETTLED_COUNTS}, walk=walk,
+                                 reset=float(np.median([cycle.dn_width for cycle in kept])),
+                                 phase=float(np.mean([cycle.phase for cycle in kept]))))
+            found.append(each)
         return found
 
     # charge of each cycle under a given edge sequence
@@ -1262,9 +1260,9 @@ def charge_curves(corner, code, folder=None, vctrl=None, vtune_load_f=0.44e-12, 
     vctrl = pump.corner.vcc / 2 if vctrl is None else float(vctrl)
     load = VtuneLoad(float(vtune_load_f), TYPICAL_CMIM_F_PER_UM2)
     phases = CURVE_PHASES_S if phases is None else np.asarray(phases, dtype=float)
-    points = [dict(code=code, vctrl=vctrl, offset=offset_on, phase=float(phase))
+    points = [dict(code=code, vctrl=vctrl, offset=offset_on, phases=(float(phase),))
               for offset_on in (True, False) for phase in phases]
-    found = pump.steady(f"charge_{code}", points, load)
+    found = [each[0] for each in pump.steady(f"charge_{code}", points, load)]
     on, off = found[:len(phases)], found[len(phases):]
     late = [point["reset"] for point in on if point["phase"] > 0]
     if not late:
