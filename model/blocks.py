@@ -23,12 +23,16 @@ ROOT = Path(__file__).resolve().parent.parent
 # offset, taken in turn, cancel most of that charge, as the modulator's own edges do, and keep vctrl near
 # the lock voltage. The curves stop at 1.2 ns because at slow an up pulse of 1.5 ns and the reset run out
 # of the pump tool's cycle window, and start at -0.5 ns because at slow the PFD misses a divider edge
-# 0.6 ns after its hold is released. Beyond the end points the model goes on at the end slopes.
+# 0.6 ns after its hold is released. A pair's phases lie at most 0.9 ns apart, because the divider
+# source's high half-period then leaves the PFD a low time of 0.7 ns before the earlier edge (a 0.2 ns low
+# time after a 1.4 ns step lost that edge at typical), so the three points beyond the pairs, which only the
+# lock search and the relock reach, run at one phase, first and on alternate sides. Beyond the end points the model goes on at the end
+# slopes.
 CHARGE_BLOCKS_S = {
-    True: [(0.65e-9,), (0.575e-9, 0.725e-9), (0.5e-9, 0.8e-9), (0.4e-9, 0.9e-9), (0.3e-9, 1.0e-9),
-           (-0.2e-9, 1.1e-9), (-0.5e-9, 1.2e-9)],
+    True: [(-0.5e-9,), (1.2e-9,), (-0.2e-9,), (0.65e-9,), (0.575e-9, 0.725e-9), (0.5e-9, 0.8e-9),
+           (0.4e-9, 0.9e-9), (0.3e-9, 1.0e-9), (0.2e-9, 1.1e-9)],
     False: [(0.0,), (-0.075e-9, 0.075e-9), (-0.15e-9, 0.15e-9), (-0.25e-9, 0.25e-9), (-0.35e-9, 0.35e-9),
-            (-0.5e-9, 0.5e-9)],
+            (-0.45e-9, 0.45e-9)],
 }
 CHARGE_PHASES_S = sorted(phase for pair in CHARGE_BLOCKS_S[True] for phase in pair)
 CHARGE_OFF_PHASES_S = sorted(phase for pair in CHARGE_BLOCKS_S[False] for phase in pair)

@@ -27,7 +27,9 @@ A plant (`model/plant.py`) holds the block figures of one corner and is written 
 
 ## Charge curve
 
-The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns, releases it, and the PFD, pump and filter run ten cycles at the point's phase. The curve is the mean charge of cycles 8 to 10, and the mean of cycles 4 to 6 gives the early curve that `fold_settle_db` compares it with. Cycle 4 starts about 10 ns after the release, when the 5 ns gate ramp of the bench switch has long ended. The points of each curve are taken alternately above and below its centre (0.65 ns with the offset on, zero with it off), so the walk of vctrl and of the filter's zero node at one point is turned back at the next. Two points at each other lock voltage map the curve there (`model/blocks.py` mapped).
+The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns and releases it, and the PFD, pump and filter then run ten cycles, either at one phase or at two phases in turn, one on either side of the curve's centre (0.65 ns with the offset on, zero with it off). The curve takes each phase's cycles among 7 to 10, and its cycles among 3 to 6 give the early curve that `fold_settle_db` compares it with. Cycle 3 starts about 7 ns after the release, when the 5 ns gate ramp of the bench switch has ended.
+
+The two phases are taken in turn because a block at one phase away from the lock offset puts the same charge on C2 every cycle, and vctrl then walks by hundreds of mV over ten cycles, where the up sources' output follows vctrl. A pair cancels most of that charge, as the modulator's own edges do. The two points at each other lock voltage that map the curve there (`model/blocks.py` mapped) share one block too.
 
 The model's pump gain, lock offset and trim constant, and the charge correction of the time-domain loop, all come from this curve.
 
@@ -41,7 +43,7 @@ The first divider edge after R1 comes from the probe run of `tools/standby.py` (
 
 `model/phasenoise.py` sums the device sources of `tools/noise.py` through the loop, with the bit-exact MASH 1-1 quantisation (each modulus step is two oscillator periods) and the noise that the PFD and pump fold in band, with the offset on and off.
 
-The folded term of the in-band floor comes from a run of the transistor PFD, pump and filter (the same pulsed circuit as the charge curve) driven with the divider edges at the lock offset plus the bit-exact MASH 1-1 edge error of the 8.2 GHz channel, with the offset on and with it off. The charge of each of its 240 cycles is fitted with a cubic in the cycle's timing error and a quadratic in the previous cycle's, which takes in the memory of vctrl's step and the dump node, and the fit is driven with the whole 2^18-cycle sequence. The straight line of that charge against the timing error is the loop's pump gain, and the residual over the gain is the folded timing error (`fold_cycles`). A direct density of the 240 residuals would not do, because at 8.2 GHz the folded density peaks near 250 kHz and falls by about 16 dB to 4 MHz, which a run of a few thousand cycles cannot resolve. The bench prints the folded term from the first half of the run beside the whole, and from the steady-state curve.
+The folded term of the in-band floor comes from a run of the transistor PFD, pump and filter (the same pulsed circuit as the charge curve) driven with the divider edges at the lock offset plus the bit-exact MASH 1-1 edge error of the 8.2 GHz channel, with the offset on and with it off. A probe of 48 cycles first moves the curve's lock offset to where the mean charge under the sequence is zero, because a cycle's charge also depends on the cycles before it. The charge of each of the 240 cycles that follow is fitted with a cubic in the cycle's timing error and a quadratic in the previous cycle's, which takes in the memory of vctrl's step and the dump node, and the fit is driven with the whole 2^18-cycle sequence. The straight line of that charge against the timing error is the loop's pump gain, and the residual over the gain is the folded timing error (`fold_cycles`). A direct density of the 240 residuals would not do, because at 8.2 GHz the folded density peaks near 250 kHz and falls by about 16 dB to 4 MHz, which a run of a few thousand cycles cannot resolve. The bench prints the folded term from the first half of the run beside the whole, and from the steady-state curve. The jitter takes its folded term from the steady-state curve of each channel, since only the 8.2 GHz channel has a run.
 
 | figure | meaning |
 |---|---|
