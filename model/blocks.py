@@ -16,32 +16,36 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 # charge curve points with the offset on, dense over the modulator's spread about the lock offset, and
-# with it off, dense about zero, each block of one phase or of two taken in turn
-# At one phase away from the lock offset every cycle puts the same charge on C2, so vctrl walks by
-# hundreds of mV over ten cycles (335 mV within 0.35 ns of the offset at slow, build/sim/loop_slow), far
-# from the lock, where the up sources' output follows vctrl. Two phases on either side of the lock
-# offset, taken in turn, cancel most of that charge, as the modulator's own edges do, and keep vctrl near
-# the lock voltage. The curves stop at 1.2 ns because at slow an up pulse of 1.5 ns and the reset run out
-# of the pump tool's cycle window, and start at -0.5 ns because at slow the PFD misses a divider edge
-# 0.6 ns after its hold is released. A pair's phases lie at most 0.9 ns apart, because the divider
-# source's high half-period then leaves the PFD a low time of 0.7 ns before the earlier edge (a 0.2 ns low
-# time after a 1.4 ns step lost that edge at typical), so the three points beyond the pairs, which only the
-# lock search and the relock reach, run at one phase, first and on alternate sides. Beyond the end points the model goes on at the end
-# slopes.
-CHARGE_BLOCKS_S = {
-    True: [(-0.5e-9,), (1.2e-9,), (-0.2e-9,), (0.65e-9,), (0.575e-9, 0.725e-9), (0.5e-9, 0.8e-9),
-           (0.4e-9, 0.9e-9), (0.3e-9, 1.0e-9), (0.2e-9, 1.1e-9)],
-    False: [(0.0,), (-0.075e-9, 0.075e-9), (-0.15e-9, 0.15e-9), (-0.25e-9, 0.25e-9), (-0.35e-9, 0.35e-9),
-            (-0.45e-9, 0.45e-9)],
-}
-CHARGE_PHASES_S = sorted(phase for pair in CHARGE_BLOCKS_S[True] for phase in pair)
-CHARGE_OFF_PHASES_S = sorted(phase for pair in CHARGE_BLOCKS_S[False] for phase in pair)
+# with it off, dense about zero
+# The curves stop at 1.2 ns because at slow an up pulse of 1.5 ns and the reset run out of the pump tool's
+# cycle window, and start at -0.5 ns because at slow the PFD misses a divider edge 0.6 ns after its hold
+# is released. Beyond the end points the model goes on at the end slopes.
+CHARGE_PHASES_S = [-0.5e-9, -0.2e-9, 0.1e-9, 0.3e-9, 0.4e-9, 0.5e-9, 0.575e-9, 0.65e-9, 0.725e-9, 0.8e-9,
+                   0.875e-9, 0.95e-9, 1.05e-9, 1.2e-9]
+CHARGE_OFF_PHASES_S = [-0.5e-9, -0.35e-9, -0.25e-9, -0.15e-9, -0.075e-9, 0.0, 0.075e-9, 0.15e-9, 0.25e-9,
+                       0.35e-9, 0.5e-9]
 CURVE_CENTRES_S = {True: 0.65e-9, False: 0.0}
 SPREAD_S = 0.35e-9
 
 
-# points about the lock offset that map the curve to another control voltage, taken in turn
+# points about the lock offset that map the curve to another control voltage
 MAP_PHASES_S = (0.45e-9, 0.85e-9)
+
+
+def alternating(phases, centre):
+    """Order of the points that takes them alternately above and below centre, farthest first.
+
+    A point away from the lock offset walks vctrl, and the zero node keeps part of that walk through the
+    next hold, so the next point is taken on the other side, where it walks back.
+    """
+    above = sorted((phase for phase in phases if phase >= centre), key=lambda phase: centre - phase)
+    below = sorted((phase for phase in phases if phase < centre), key=lambda phase: phase - centre)
+    order = []
+    while above or below:
+        for side in (above, below):
+            if side:
+                order.append(side.pop(0))
+    return order
 
 
 class BlockError(RuntimeError):
@@ -83,10 +87,10 @@ def pump(corner, code, vctrl, vtune_load, others=()):
     """Pump units across the window, PFD and pump charge curves in periodic steady state and hold leakage.
 
     The charge curves are taken at the lock voltage with vtune loaded as the oscillator loads it there.
-    Each voltage in others gets two points about the lock offset in the same run, taken in turn in one
-    block, and mapped() carries the curve over to it through them. Every block runs ten cycles from the
-    bench switch at its voltage (tools/pumpmeasure.py steady), and each point's charge is the mean of its
-    cycles among 7 to 10, or among 3 to 6 for the early pump. The up pulse loses part of its charge to the up sources' drain, which follows
+    Each voltage in others gets two points about the lock offset in the same run, and mapped() carries
+    the curve over to it through them. Every point runs ten cycles at its phase from the bench switch at
+    its voltage (tools/pumpmeasure.py steady), and its charge is the mean of cycles 7 to 10, or of 3 to 6
+    for the early pump. The up pulse loses part of its charge to the up sources' drain, which follows
     vctrl, so the slope and the level of the curve both move with vctrl. Returns PumpFigures, whose hold
     leakage is a function of vctrl (signed, positive charges the filter).
     """
@@ -98,10 +102,20 @@ def pump(corner, code, vctrl, vtune_load, others=()):
         currents = tool.currents(corner, code, folder=folder)
         session = tool._session(corner, folder)
         load = tool.VtuneLoad(float(vtune_load), tool.TYPICAL_CMIM_F_PER_UM2)
-        points = [dict(code=code, vctrl=float(vctrl), offset=offset, phases=phases, curve=offset)
-                  for offset in (True, False) for phases in CHARGE_BLOCKS_S[offset]]
-        points += [dict(code=code, vctrl=float(other), offset=True, phases=MAP_PHASES_S, curve=None)
-                   for other in others]
+
+        # points of each curve alternately above and below its centre, then the map points
+        # Ten cycles at one phase put the same charge on C2 each cycle, so vctrl walks from its level by
+        # up to about 140 mV within 0.35 ns of the lock offset at typical (far more at the end points),
+        # where the up sources' output follows vctrl. Two phases taken in turn would cancel that charge,
+        # but the pump's current tails after a late pulse then land in the other phase's window (the lock
+        # offset read 0.405 ns at slow), while a block at one phase gets back in each window what it
+        # loses. Each point therefore runs at one phase from the bench switch at the lock voltage after a
+        # 400 ns hold, and the order turns the walk back from point to point.
+        points = [dict(code=code, vctrl=float(vctrl), offset=offset, phases=(phase,), curve=offset)
+                  for offset, phases in ((True, CHARGE_PHASES_S), (False, CHARGE_OFF_PHASES_S))
+                  for phase in alternating(phases, CURVE_CENTRES_S[offset])]
+        points += [dict(code=code, vctrl=float(other), offset=True, phases=(phase,), curve=None)
+                   for other in others for phase in MAP_PHASES_S]
         found = session.steady(f"charge_{code}", points, load)
         leakage = tool.hold_leakage(corner, code, folder=folder)
     except tool.MeasureError as error:
@@ -128,9 +142,11 @@ def pump(corner, code, vctrl, vtune_load, others=()):
     unit, hold_leak = pump_from(currents, curves_of(last), leakage, code)
     early, _ = pump_from(currents, curves_of(first), leakage, code)
     mapped_pumps = []
-    for other, each in zip(others, found[len(found) - len(others):] if others else []):
-        mapped_pumps.append(mapped(unit, code, other, np.array([result["phase"] for result in each]),
-                                   np.array([result["charge"][last] for result in each])))
+    extra = found[len(found) - len(MAP_PHASES_S) * len(others):] if others else []
+    for index, other in enumerate(others):
+        pair = [each[0] for each in extra[len(MAP_PHASES_S) * index:len(MAP_PHASES_S) * (index + 1)]]
+        mapped_pumps.append(mapped(unit, code, other, np.array([result["phase"] for result in pair]),
+                                   np.array([result["charge"][last] for result in pair])))
     walk = max(each[0]["walk"] for point, each in zip(points, found) if point["curve"] is not None
                and all(abs(phase - CURVE_CENTRES_S[point["curve"]]) <= SPREAD_S for phase in point["phases"]))
     return PumpFigures(unit, hold_leak, mapped_pumps, early, walk, run)

@@ -268,8 +268,8 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
     assert figures.walk_v == pytest.approx(0.01)
 
 
-def test_curve_points_pair_across_their_centres(monkeypatch):
-    # Each block of two phases has one on either side of its curve's centre, and the map points share one.
+def test_curve_points_alternate_about_their_centres(monkeypatch):
+    # Each curve's points cross its centre from one point to the next wherever both sides have points left.
     from types import SimpleNamespace
 
     from model import blocks
@@ -278,14 +278,23 @@ def test_curve_points_pair_across_their_centres(monkeypatch):
     tool.session_class.asked.clear()
     figures = blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12, [0.95])
     points = tool.session_class.asked[0]
-    print(f"blocks {[tuple(round(phase * 1e9, 3) for phase in point['phases']) for point in points]}")
-    for point in points[:-1]:
-        if len(point["phases"]) == 2:
-            centre = blocks.CURVE_CENTRES_S[point["curve"]]
-            assert point["phases"][0] < centre < point["phases"][1]
-    assert points[-1]["phases"] == blocks.MAP_PHASES_S and points[-1]["vctrl"] == 0.95
-    assert np.array_equal(figures.pump.charge_phase_s, np.array(blocks.CHARGE_PHASES_S))
+    for curve, grid in ((True, blocks.CHARGE_PHASES_S), (False, blocks.CHARGE_OFF_PHASES_S)):
+        phases = np.array([point["phases"][0] for point in points if point["curve"] is curve])
+        sides = phases >= blocks.CURVE_CENTRES_S[curve]
+        print(f"offset {'on' if curve else 'off'}: {np.round(phases * 1e9, 3)}")
+        assert sorted(phases) == sorted(grid)
+        assert np.count_nonzero(sides[1:] == sides[:-1]) <= abs(2 * int(np.count_nonzero(sides)) - sides.size)
+        assert phases[0] == max(grid) and phases[1] == min(grid)
+    assert [point["vctrl"] for point in points[-2:]] == [0.95, 0.95]
     assert np.array_equal(figures.pump.charge_off_phase_s, np.array(blocks.CHARGE_OFF_PHASES_S))
+
+
+def test_alternating_order_in_either_order():
+    from model import blocks
+    phases = [0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1.1e-9]
+    print(f"order {blocks.alternating(phases, 0.65e-9)}")
+    assert blocks.alternating(phases, 0.65e-9) == [1.1e-9, 0.3e-9, 0.8e-9, 0.5e-9, 0.7e-9, 0.6e-9]
+    assert blocks.alternating(phases[::-1], 0.65e-9) == blocks.alternating(phases, 0.65e-9)
 
 
 def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
