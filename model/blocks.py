@@ -105,7 +105,7 @@ def pump(corner, code, vctrl, vtune_load, others=()):
 
         # points of each curve alternately above and below its centre, then the map points
         # Ten cycles at one phase put the same charge on C2 each cycle, so vctrl walks from its level by
-        # up to about 140 mV within 0.35 ns of the lock offset at typical (far more at the end points),
+        # up to 441 mV within 0.35 ns of the lock offset at typical (build/sim/loop_tt), more at the ends,
         # where the up sources' output follows vctrl. Two phases taken in turn would cancel that charge,
         # but the pump's current tails after a late pulse then land in the other phase's window (the lock
         # offset read 0.405 ns at slow), while a block at one phase gets back in each window what it

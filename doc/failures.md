@@ -90,7 +90,7 @@ Open, with no fix yet:
 - **The pump bench took 4 to 5 minutes of CPU a corner and each mismatch sample 3.5 to 4.4.** The lock runs take eight cycles below the zero and two above, the gain run steps from vmid at 1.6 ns and takes the vmid frequency from the band search's run of the same band (a count from 1.0 ns read 4 MHz low at slow, one from 1.6 ns is within 0.5 MHz of one from 3 ns), and the charge curve holds the PFD only through the first block's power-up, which takes 24% of its time points out. A mismatch sample runs only what lock_offset_ns needs (the band search, the gain runs and one lock run shared by the three channels at the 8.2 GHz vtune load, within 2 ps of three separate runs on sample 1). The nominal runs now take 3.0 to 3.5 minutes and a sample about 2.0 (runs build/cpu_pump/t2_tt, t2_slow, t2_fast and m2). A 40 ns settle after a mode change in the static currents run read the dn currents 5 to 10% wrong, so it stays at 200 ns.
 - **The pump tools counted other runs' CPU.** Each run's CPU was the change of RUSAGE_CHILDREN around it, so inside the loop bench, where the noise runs finish in a second thread meanwhile, the charge curve read 197.5 s of CPU in 106.8 s of wall time. Each run's CPU is now read from its own process (os.wait4), in the standby and noise tools too.
 - **The loop bench's charge curve was the first cycle after a 60 ns hold.** The window of that cycle started about 0.85 ns after the bench switch was released, while its gate was still ramping (5 ns), and a first cycle differs from settled cycles at the same phase by 35 to 80 fC. The model's pump gain, lock offset, trim constant and folded noise all rested on it (8.2 GHz at typical: 327.9 uA and 0.609 ns with the offset on, in-band floors -96.18 and -89.00 dBc/Hz on and off, trim constant for 2.95 MHz 2.895e8 Hz/V, run build/sim/loop_tt_before). Each point now runs ten cycles from the bench switch, and the curve takes the cycles among 7 to 10 (tools/pumpmeasure.py steady).
-- **Ten cycles at one phase walked vctrl by hundreds of mV.** Every cycle at a phase away from the lock offset puts the same charge on C2, and within 0.35 ns of the offset vctrl moved by up to 335 mV at slow over cycles 4 to 10 (build/sim/loop_slow_single), 709 mV at the far points at typical. The slope at the lock offset read 414.6 uA at typical, the trim constant for 2.95 MHz fell to 2.306e8 at typical and 1.864e8 at slow (no single constant then holds 2.5 to 3.5 MHz at both), the folded term moved by 2.16 dB between cycles 4 to 6 and 8 to 10, and the jitter at typical read 2.079 ps (build/sim/loop_tt_single). The points about the lock offset now run two phases in turn, one on either side, which cancels most of the charge as the modulator's edges do. A first try paired phases up to 1.7 ns apart, and after a 1.4 ns step the divider source left the PFD a 0.2 ns low time and the PFD lost the edge (build/sim/loop_tt_pairfail), so pairs lie within 0.9 ns and the three far points run at one phase.
+- **Ten cycles at one phase walked vctrl by hundreds of mV.** Every cycle at a phase away from the lock offset puts the same charge on C2, and within 0.35 ns of the offset vctrl moved by up to 335 mV at slow over cycles 4 to 10 (build/sim/loop_slow_single) and by 709 mV at the far points at typical, where the slope at the lock offset read 414.6 uA and the trim constant for 2.95 MHz 2.306e8 (build/sim/loop_tt_single). Taking the points about the lock offset as two phases in turn, one on either side, cancelled most of that charge, but the pump's current tails after the later pulse then fell in the earlier phase's window: at slow the curve's lock offset read 0.405 ns where the run with the modulator's edges found 0.885 ns, and the bandwidth after trim fell to 1.72 to 2.05 MHz (build/sim/loop_slow_pairs, typical in build/sim/loop_tt_pairs). A first version of the pairs stepped the divider edge by up to 1.7 ns, and after a 1.4 ns step the divider source left the PFD a 0.2 ns low time and the PFD lost the edge (build/sim/loop_tt_pairfail). Each point runs at one phase again, alternately above and below the curve's centre so the walk that the zero node keeps through the next hold is turned back, and the walk stays open (up to 441 mV within 0.35 ns of the lock offset at typical, build/sim/loop_tt).
 - **The run with the modulator's edges at the curve's lock offset walked vctrl by 266 mV in 240 cycles** (typical, offset on, build/sim/loop_tt_single), because a cycle's charge under the sequence also depends on the cycles before it, so the curve's lock offset left about 31 fC a cycle. A 48-cycle probe now moves the lock offset to where its mean charge is zero before the run.
 
 The pump bench (`signoff sim` pump, schematic, runs build/cpu_pump/t2_tt, t2_slow and t2_fast, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.645 to 0.653 ns at typical, 0.598 to 0.603 ns at slow and 0.663 to 0.690 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.4, -55.8 and -48.1 dBc at worst, the hold leakage 0.042, 0.124 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.217 and 1.318 V in the pump and 1.248, 1.182 and 1.311 V in the PFD. The eight mismatch samples at typical (run build/cpu_pump/m2) give 0.623 to 0.688 ns. The PFD reset pulse is 393 ps at typical, about 550 ps at slow and 287 ps at fast.
@@ -101,7 +101,7 @@ Open, with no fix yet:
 - **The slow preset step did not settle to 1 mV within 2 us.**
 - **The charge delivered per cycle grows by only about 0.75 to 0.85 of the up current per unit of phase** (297 to 348 uA at code 32 and vctrl 0.963 V at typical against 400 uA, loop bench run r5_tt), with a bump to 436 uA between 0.15 and 0.3 ns. vctrl rises on C2 during an up pulse, and the up sources' common drain xp follows it through the switch, so part of each pulse's charge goes to xp and then to the dump node. The loop is trimmed from the measured curve.
 - **The pump's thin-oxide stress at fast is 1.318 V against 1.32 V** (xdn1.xmn, drain to source, in the 15-cycle lock runs), from the overshoot of the dn inverter.
-- **With the steady-state curve the folded noise lies above the device floor, and the bandwidth and jitter no longer hold.** At typical, 8.2 GHz (model, build/sim/loop_tt), the run with the modulator's edges gives a folded term of -85.58 dBc/Hz with the offset on against a device floor of -97.47 (fold_margin_db -11.89), and -86.40 against -101.5 with it off. The curve's slope at the lock offset is 286.7 uA where the first cycle read 327.9, so the bandwidth after trim is 2.44 to 2.68 MHz (2.443 at 8.0 GHz, under 2.5) and the constant that centres it on 2.95 MHz is 3.29e8 Hz/V against the 2.83e8 of model/trim.py. The curve's folded term takes the jitter to 2.48, 1.65 and 2.10 ps at 8.0, 8.2 and 8.4 GHz, and the curve moves the folded term by 1.69 dB between cycles 3 to 6 and 7 to 10 (fold_settle_db), so ten cycles a point do not settle it. Under the modulator's sequence the lock offset is 0.677 ns, 0.07 ns later than the curve's 0.606 ns, which a cycle's dependence on the cycles before it explains. The up charge must be made linear across the spread before the trim constant is set again.
+- **With the steady-state curve the folded noise lies above the device floor, and the bandwidth and jitter no longer hold at typical.** At 8.2 GHz (model, build/sim/loop_tt) the run with the modulator's edges gives a folded term of -86.50 dBc/Hz with the offset on against a device floor of -97.90 (fold_margin_db -11.40), and -90.27 against -101.5 with it off. The curve's slope at the lock offset is 404.3 uA where the first cycle read 327.9, so the bandwidth after trim is 3.29 to 3.67 MHz (3.665 at 8.2 GHz) and the constant that centres it on 2.95 MHz at typical is 2.365e8 Hz/V against the 2.83e8 of model/trim.py. The curve's folded term takes the jitter to 2.018, 1.909 and 1.969 ps at 8.0, 8.2 and 8.4 GHz, the boundary spur (stretch) to -32.4 dBc, and the folded term moves by 2.30 dB between cycles 3 to 6 and 7 to 10 (fold_settle_db), so ten cycles a point do not settle it while vctrl walks (up to 441 mV over cycles 3 to 10 within 0.35 ns of the lock offset). Under the modulator's sequence the lock offset is 0.655 ns, 0.03 ns later than the curve's 0.623 ns, and the pump gain of each cycle is 225.7 uA, because a cycle's charge also depends on the cycles before it. The up charge must be made linear across the spread before the trim constant is set again.
 
 ## Divider
 

@@ -27,9 +27,9 @@ A plant (`model/plant.py`) holds the block figures of one corner and is written 
 
 ## Charge curve
 
-The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns and releases it, and the PFD, pump and filter then run ten cycles, either at one phase or at two phases in turn, one on either side of the curve's centre (0.65 ns with the offset on, zero with it off). The curve takes each phase's cycles among 7 to 10, and its cycles among 3 to 6 give the early curve that `fold_settle_db` compares it with. Cycle 3 starts about 7 ns after the release, when the 5 ns gate ramp of the bench switch has ended.
+The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns and releases it, and the PFD, pump and filter then run ten cycles at the point's phase. The curve is the mean charge of cycles 7 to 10, and cycles 3 to 6 give the early curve that `fold_settle_db` compares it with. Cycle 3 starts about 7 ns after the release, when the 5 ns gate ramp of the bench switch has ended. Two points at each other lock voltage map the curve there (`model/blocks.py` mapped).
 
-The two phases are taken in turn because a block at one phase away from the lock offset puts the same charge on C2 every cycle, and vctrl then walks by hundreds of mV over ten cycles, where the up sources' output follows vctrl. A pair cancels most of that charge, as the modulator's own edges do. The two points at each other lock voltage that map the curve there (`model/blocks.py` mapped) share one block too.
+Note that every cycle at a phase away from the lock offset puts the same charge on C2, so vctrl walks from its level over the ten cycles, by up to 441 mV within 0.35 ns of the lock offset at typical (build/sim/loop_tt) and more at the end points. The points of each curve are therefore taken alternately above and below its centre (0.65 ns with the offset on, zero with it off), so the walk that the filter's zero node keeps through the next hold is turned back. Two phases taken in turn in one block would hold vctrl nearer its level, but the pump's current tails after the later pulse then fall in the other phase's window.
 
 The model's pump gain, lock offset and trim constant, and the charge correction of the time-domain loop, all come from this curve.
 
