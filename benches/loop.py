@@ -294,19 +294,19 @@ def main():
         half, _ = phasenoise.fold_cycles(charges[:FOLD_CYCLES // 2], run_timing[:FOLD_CYCLES // 2], lock,
                                          pump.reset_s, sequence)
         folding.run = run
-        loop = LinearLoop(middle.transimpedance, folding.gain_a, middle.gain, middle.ratio)
+
+        # device sources through the loop of the curve's gain, as the jitter takes them, and the run's
+        # folded charge as a timing error through its own gain
+        curve = curve_folds[offset_en]
+        loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
         total = phasenoise.loop_noise(loop, noise, folding, sequence, middle.hertz, offset_en)
         floors[offset_en] = phasenoise.inband_floor_dbc(total, loop)
         device[offset_en] = phasenoise.inband_floor_dbc(total, loop, without=("folding",))
         folded[offset_en] = phasenoise.inband_floor_dbc(total, loop, names=("folding",))
-        half_loop = LinearLoop(middle.transimpedance, half.gain_a, middle.gain, middle.ratio)
-        half_total = phasenoise.loop_noise(half_loop, noise, half, sequence, middle.hertz, offset_en)
-        first_half = phasenoise.inband_floor_dbc(half_total, half_loop, names=("folding",))
-        curve = curve_folds[offset_en]
-        curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
+        half_total = phasenoise.loop_noise(loop, noise, half, sequence, middle.hertz, offset_en)
+        first_half = phasenoise.inband_floor_dbc(half_total, loop, names=("folding",))
         from_curve = phasenoise.inband_floor_dbc(
-            phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, offset_en), curve_loop,
-            names=("folding",))
+            phasenoise.loop_noise(loop, noise, curve, sequence, middle.hertz, offset_en), loop, names=("folding",))
         sources[offset_en] = run
         log(f"offset {state}: {FOLD_CYCLES} cycles about {lock * 1e9:.3f} ns in {run} (the curve's lock "
             f"{curve.lock_s * 1e9:.3f} ns gave {found['probe_c'] * 1e15:.2f} fC a cycle in the probe), "
