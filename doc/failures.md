@@ -101,8 +101,8 @@ Open, with no fix yet:
 - **The slow preset step did not settle to 1 mV within 2 us.**
 - **The charge delivered per cycle grows by only about 0.75 to 0.85 of the up current per unit of phase** (297 to 348 uA at code 32 and vctrl 0.963 V at typical against 400 uA, loop bench run r5_tt), with a bump to 436 uA between 0.15 and 0.3 ns. vctrl rises on C2 during an up pulse, and the up sources' common drain xp follows it through the switch, so part of each pulse's charge goes to xp and then to the dump node. The loop is trimmed from the measured curve.
 - **The pump's thin-oxide stress at fast is 1.318 V against 1.32 V** (xdn1.xmn, drain to source, in the 15-cycle lock runs), from the overshoot of the dn inverter.
-- **The steady-state curve and the run under the modulator's edges take the loop bench from 6.2 to about 17 CPU minutes a corner** (16.9 at typical, 18.2 at slow, 16.5 at fast, runs build/sim/loop_tt_rungain, loop_slow and loop_fast, against build/sim/loop_tt_before). The curve's run takes 215 to 236 s where the first-cycle curve took 35 s, each 48-cycle probe 31 to 43 s and each 240-cycle run 126 to 202 s, at about 0.8 s of CPU a cycle (100 time points a cycle, model evaluation 84% of it). 2000 cycles a run would take about 28 minutes; 240 cycles give the folded term within 1.2 dB of their first 120. The savings found so far are small: at slow the pump tool's 20 ns supply ramp fails at every run and costs about 3 s each before the 60 ns ramp, and two noise decks fail their unseeded start (about 30 s).
-- **With the steady-state curve the folded noise lies above the device floor, and the bandwidth and jitter no longer hold at typical.** At 8.2 GHz (model, build/sim/loop_tt_rungain) the run with the modulator's edges gives a folded term of -86.50 dBc/Hz with the offset on against a device floor of -97.90 (fold_margin_db -11.40), and -90.27 against -101.5 with it off. The curve's slope at the lock offset is 404.3 uA where the first cycle read 327.9, so the bandwidth after trim is 3.29 to 3.67 MHz (3.665 at 8.2 GHz) and the constant that centres it on 2.95 MHz at typical is 2.365e8 Hz/V against the 2.83e8 of model/trim.py. The curve's folded term takes the jitter to 2.018, 1.909 and 1.969 ps at 8.0, 8.2 and 8.4 GHz, the boundary spur (stretch) to -32.4 dBc, and the folded term moves by 2.30 dB between cycles 3 to 6 and 7 to 10 (fold_settle_db), so ten cycles a point do not settle it while vctrl walks (up to 441 mV over cycles 3 to 10 within 0.35 ns of the lock offset). Under the modulator's sequence the lock offset is 0.655 ns, 0.03 ns later than the curve's 0.623 ns, and the pump gain of each cycle is 225.7 uA, because a cycle's charge also depends on the cycles before it. At slow (build/sim/loop_slow) the curve's slope is 402.8 uA at 8.2 GHz, the bandwidth 3.80 to 4.20 MHz (2.89 to 3.12 in the clean-clone run) and the centring constant 2.026e8, the run under the modulator's edges locks at 0.627 ns against the curve's 0.569 ns with a pump gain of only 37.1 uA a cycle, and its folded term is -60.03 dBc/Hz with the offset on and -84.23 with it off. At fast (build/sim/loop_fast) the bandwidth holds (3.03 to 3.40 MHz, centring constant 2.546e8), the folded term is -86.67 dBc/Hz against a device floor of -103.0 (fold_margin_db -16.36), and fold_settle_db is 3.63. In the slow and first typical runs the device floor went through the run's own gain, and the bench now takes it through the curve's gain, as before. The up charge must be made linear across the spread before the trim constant is set again.
+- **The steady-state curve and the run under the modulator's edges take the loop bench from 6.2 to about 17 CPU minutes a corner** (15.9 at typical, 18.2 at slow, 16.5 at fast, runs build/sim/loop_tt, loop_slow and loop_fast, against build/sim/loop_tt_before). The curve's run takes 203 to 254 s where the first-cycle curve took 35 s, each 48-cycle probe 31 to 53 s and each 240-cycle run 126 to 218 s, at about 0.8 s of CPU a cycle (100 time points a cycle, model evaluation 84% of it). 2000 cycles a run would take about 28 minutes; 240 cycles give the folded term within 1.2 dB of their first 120. The savings found so far are small: at slow the pump tool's 20 ns supply ramp fails at every run and costs about 3 s each before the 60 ns ramp, and two noise decks fail their unseeded start (about 30 s).
+- **With the steady-state curve the folded noise lies above the device floor, and the bandwidth and jitter no longer hold at typical.** At 8.2 GHz (model, build/sim/loop_tt) the run with the modulator's edges gives a folded term of -86.50 dBc/Hz with the offset on against a device floor of -101.8 (fold_margin_db -15.32), and -90.27 against -103.5 with it off, so the in-band floors are -86.38 and -90.07 dBc/Hz (Banerjee -199.7 and -203.4 dB). The curve's slope at the lock offset is 404.3 uA where the first cycle read 327.9, so the bandwidth after trim is 3.29 to 3.67 MHz (3.665 at 8.2 GHz) and the constant that centres it on 2.95 MHz at typical is 2.365e8 Hz/V against the 2.83e8 of model/trim.py. The curve's folded term takes the jitter to 2.018, 1.909 and 1.969 ps at 8.0, 8.2 and 8.4 GHz, the boundary spur (stretch) to -32.4 dBc, and the folded term moves by 2.30 dB between cycles 3 to 6 and 7 to 10 (fold_settle_db), so ten cycles a point do not settle it while vctrl walks (up to 441 mV over cycles 3 to 10 within 0.35 ns of the lock offset). Under the modulator's sequence the lock offset is 0.655 ns, 0.03 ns later than the curve's 0.623 ns, and the pump gain of each cycle is 225.7 uA, because a cycle's charge also depends on the cycles before it. At slow (build/sim/loop_slow) the curve's slope is 402.8 uA at 8.2 GHz, the bandwidth 3.80 to 4.20 MHz (2.89 to 3.12 in the clean-clone run) and the centring constant 2.026e8, the run under the modulator's edges locks at 0.627 ns against the curve's 0.569 ns with a pump gain of only 37.1 uA a cycle, and its folded term is -60.03 dBc/Hz with the offset on and -84.23 with it off. At fast (build/sim/loop_fast) the bandwidth holds (3.03 to 3.40 MHz, centring constant 2.546e8), the folded term is -86.67 dBc/Hz against a device floor of -103.0 (fold_margin_db -16.36), and fold_settle_db is 3.63. In the slow run and the first typical one (build/sim/loop_tt_rungain, fold_margin_db -11.40) the device floor went through the run's own gain, and the bench now takes it through the curve's gain, as before. The up charge must be made linear across the spread before the trim constant is set again.
 
 ## Divider
 
