@@ -28,6 +28,11 @@ SWEEP_HZ = np.arange(8.0e9, 8.4e9 + 1.0, 2e6)
 TARGET_BANDWIDTH_HZ = 2.95e6
 STANDBY_S = (100e-6, 10e-3)
 JITTER_CORNER = "tt"
+# A 240-cycle run costs about 200 s of CPU at typical, and its fit's folded term moves by under 1.5 dB
+# from its first 120 cycles (see the bench's own print); 2000 cycles would take about 28 minutes a run.
+FOLD_CYCLES = 240
+MAX_EDGE_SKEW_S = 5e-12
+LOCK_SEARCH_INSET_S = 0.25e-9
 
 
 class BenchError(RuntimeError):
@@ -190,14 +195,30 @@ def main():
     # The other lock points share the pulsed run and the 8.2 GHz channel's vtune load, because the load
     # moves the charge into vctrl far less than vctrl itself does.
     others = [item for item in channels + [spur] if item is not middle]
-    pump, hold_leak, mapped = blocks.pump(corner, middle.code, middle.vlock, middle.network.vtune_load,
-                                          [item.vlock for item in others])
-    pump_run = leak_run = "tools/pumpmeasure.py currents, one pulsed run of charge points, hold_leakage"
+    figures = blocks.pump(corner, middle.code, middle.vlock, middle.network.vtune_load,
+                          [item.vlock for item in others])
+    pump, hold_leak, mapped = figures.pump, figures.hold_leak, figures.mapped
+    pump_run = leak_run = "tools/pumpmeasure.py currents, one steady-state run of charge points, hold_leakage"
     middle.pump = pump
     for item, there in zip(others, mapped):
         item.pump = there
+    log(f"charge curves in steady state ({figures.run}), each point the mean of its cycles among 7 to 10, vctrl "
+        f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 3 to 10 at the points within "
+        f"{blocks.SPREAD_S * 1e9:.2f} ns of the curve's centre")
     log("lock phase of the charge curve at the code of 8.2 GHz: " + ", ".join(
         f"{item.pump.lock_phase_s() * 1e9:.3f} ns at {item.vlock:.3f} V" for item in channels + [spur]))
+
+    # the PFD, pump and filter driven with the modulator's own edges about each lock offset, beside the rest
+    sequence = (2 / middle.hertz) * phasenoise.divider_phase(middle.nint, middle.frac)
+    run_timing = sequence[:FOLD_CYCLES] - np.mean(sequence[:FOLD_CYCLES])
+    curve_folds = {offset_en: phasenoise.fold(charge_of(middle, offset_en), sequence, pump.reset_s,
+                                              span=lock_span(pump, offset_en))
+                   for offset_en in (True, False)}
+    fold_pool = ThreadPoolExecutor(max_workers=1)
+    fold_job = fold_pool.submit(blocks.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
+                                {key: value.lock_s for key, value in curve_folds.items()}, run_timing,
+                                {key: value.gain_a for key, value in curve_folds.items()})
+    fold_pool.shutdown(wait=False)
     first_edge, start_count, edge_run = edge_job.result()
     noise = noise_run.result()
 
@@ -227,7 +248,7 @@ def main():
     constants = []
     for item in channels:
         timing = (2 / item.hertz) * phasenoise.divider_phase(item.nint, item.frac)
-        folding = phasenoise.fold(charge_of(item, True), timing, pump.reset_s)
+        folding = phasenoise.fold(charge_of(item, True), timing, pump.reset_s, span=lock_span(item.pump, True))
         loop = LinearLoop(item.transimpedance, folding.gain_a, item.gain, item.ratio)
         loops[item.hertz] = (loop, folding, timing)
         window = [loop.scaled(factor).phase_margin_deg(hertz) for factor, hertz in window_points(loop)]
@@ -248,7 +269,8 @@ def main():
         f"{constant:.4g} Hz/V (model/trim.py holds {trim.TRIM_CONSTANT_HZ_PER_V:.4g})")
 
     # noise sum, fractional mode
-    print(f"# model {phasenoise.NOTE}: device sources from tools/noise.py in {corner.folder}/noise")
+    print(f"# model {phasenoise.NOTE}: device sources from tools/noise.py in {corner.folder}/noise, the "
+          "jitter's folded term from the steady-state charge curve on each channel")
     if corner.name == JITTER_CORNER:
         for item in channels:
             loop, folding, timing = loops[item.hertz]
@@ -258,16 +280,72 @@ def main():
                               for name, value in sorted(parts.items(), key=lambda kv: -kv[1]))
             print(f"# {item.hertz / 1e9:.1f} GHz jitter from 10 kHz to 100 MHz by source (rms): {split}")
             print(f"jitter_ps = {total.jitter_s() * 1e12:.4g}")
-    floors = {}
-    _, _, timing = loops[middle.hertz]
+    # in-band floor at 8.2 GHz with the folded term from the charge of each cycle of the run
+    runs = fold_job.result()
+    floors, device, folded, sources = {}, {}, {}, {}
     for offset_en in (True, False):
-        folding = phasenoise.fold(charge_of(middle, offset_en), timing, pump.reset_s)
-        loop = LinearLoop(middle.transimpedance, folding.gain_a, middle.gain, middle.ratio)
-        total = phasenoise.loop_noise(loop, noise, folding, timing, middle.hertz, offset_en)
+        state = "on" if offset_en else "off"
+        found = runs[offset_en]
+        phases, charges, run, lock = found["phase"], found["charge"], found["run"], found["lock"]
+        skew = np.max(np.abs((phases - np.mean(phases)) - run_timing))
+        if skew > MAX_EDGE_SKEW_S:
+            raise BenchError(f"{run}: the PFD's edges depart from the driven sequence by {skew * 1e12:.1f} ps")
+        folding, fitted = phasenoise.fold_cycles(charges, run_timing, lock, pump.reset_s, sequence)
+        half, _ = phasenoise.fold_cycles(charges[:FOLD_CYCLES // 2], run_timing[:FOLD_CYCLES // 2], lock,
+                                         pump.reset_s, sequence)
+        folding.run = run
+
+        # device sources through the loop of the curve's gain, as the jitter takes them, and the run's
+        # folded charge as a timing error through its own gain
+        curve = curve_folds[offset_en]
+        loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
+        total = phasenoise.loop_noise(loop, noise, folding, sequence, middle.hertz, offset_en)
         floors[offset_en] = phasenoise.inband_floor_dbc(total, loop)
-        print(f"# offset {'on' if offset_en else 'off'}: lock offset {folding.lock_s * 1e9:.3f} ns, pump gain "
-              f"{folding.gain_a * 1e6:.1f} uA, in-band floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz "
+        device[offset_en] = phasenoise.inband_floor_dbc(total, loop, without=("folding",))
+        folded[offset_en] = phasenoise.inband_floor_dbc(total, loop, names=("folding",))
+        half_total = phasenoise.loop_noise(loop, noise, half, sequence, middle.hertz, offset_en)
+        first_half = phasenoise.inband_floor_dbc(half_total, loop, names=("folding",))
+        from_curve = phasenoise.inband_floor_dbc(
+            phasenoise.loop_noise(loop, noise, curve, sequence, middle.hertz, offset_en), loop, names=("folding",))
+        sources[offset_en] = run
+        log(f"offset {state}: {FOLD_CYCLES} cycles about {lock * 1e9:.3f} ns in {run} (the curve's lock "
+            f"{curve.lock_s * 1e9:.3f} ns gave {found['probe_c'] * 1e15:.2f} fC a cycle in the probe), "
+            f"{found['cpu']:.1f} s of CPU with the probe, vctrl walk {found['walk'] * 1e3:.1f} mV, edges within "
+            f"{skew * 1e12:.2f} ps of the sequence")
+        print(f"# offset {state}: pump gain {folding.gain_a * 1e6:.1f} uA from the run ({curve.gain_a * 1e6:.1f} "
+              f"from the curve), cycles fitted within {fitted.rms_c * 1e15:.2f} fC rms (straight line "
+              f"{np.std(fitted.direct_c) * 1e15:.2f} fC), folded term {folded[offset_en]:.2f} dBc/Hz from "
+              f"the run, {first_half:.2f} from its first {FOLD_CYCLES // 2} cycles, {from_curve:.2f} from the "
+              f"steady-state curve; in-band floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz "
               f"{floors[offset_en]:.2f} dBc/Hz")
+    for offset_en in (True, False):
+        state = "on" if offset_en else "off"
+        print(f"# model {phasenoise.NOTE}: in-band device floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz, "
+              f"8.2 GHz, offset {state}, every in-band device source of {corner.folder}/noise, no folding")
+        print(f"device_floor_{state}_dbc = {device[offset_en]:.4g}")
+    for offset_en in (True, False):
+        state = "on" if offset_en else "off"
+        print(f"# model {phasenoise.NOTE}: folded term at {phasenoise.INBAND_HZ / 1e3:.0f} kHz, 8.2 GHz, offset "
+              f"{state}, from the charge of each of {FOLD_CYCLES} cycles of the transistor PFD, pump and filter "
+              f"driven with the MASH 1-1 edges ({sources[offset_en]})")
+        print(f"fold_{state}_dbc = {folded[offset_en]:.4g}")
+    print(f"# model {phasenoise.NOTE}: device floor less folded term, offset on, 8.2 GHz ({sources[True]})")
+    print(f"fold_margin_db = {device[True] - folded[True]:.4g}")
+
+    # folded term from the curves of six and ten cycles a point
+    settle = {}
+    for count, source in ((6, figures.early), (10, pump)):
+        curve = phasenoise.fold(lambda phase, source=source: source.charge(phase, middle.code, True), sequence,
+                                source.reset_s, span=lock_span(source, True))
+        curve_loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
+        settle[count] = phasenoise.inband_floor_dbc(
+            phasenoise.loop_noise(curve_loop, noise, curve, sequence, middle.hertz, True), curve_loop,
+            names=("folding",))
+    print(f"# model {phasenoise.NOTE}: folded term, offset on, 8.2 GHz, from the steady-state curve of "
+          f"{figures.run} with 6 cycles a point ({settle[6]:.2f} dBc/Hz) and with 10 ({settle[10]:.2f} dBc/Hz)")
+    print(f"fold_settle_db = {abs(settle[6] - settle[10]):.4g}")
+    print(f"# model {phasenoise.NOTE}: in-band floors and Banerjee figures with the folded term from the runs "
+          f"of {sources[True]} and {sources[False]}")
     print(f"inband_on_dbc = {floors[True]:.4g}")
     print(f"inband_off_dbc = {floors[False]:.4g}")
     print(f"bfm_on_db = {phasenoise.banerjee_db(floors[True], middle.ratio):.4g}")
@@ -306,6 +384,16 @@ def charge_of(item, offset_en):
         return item.pump.charge(phase_s, item.code, offset_en)
 
     return charge
+
+
+def lock_span(pump, offset_en):
+    """Phases that the lock search may take, inside the measured curve by the modulator's spread.
+
+    The end points of the curve are far from the lock offset, where ten cycles walk vctrl by hundreds of mV,
+    and their end slopes are no guide beyond them.
+    """
+    phases = pump.charge_phase_s if offset_en else pump.charge_off_phase_s
+    return phases[0] + LOCK_SEARCH_INSET_S, phases[-1] - LOCK_SEARCH_INSET_S
 
 
 def window_points(loop):

@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
 
 from model.filter import Network  # noqa: E402
 from model.plant import Plant, PlantError, Pump  # noqa: E402
+from tools import pumpmeasure as pm  # noqa: E402
 
 REFERENCE_HZ = 312.5e6
 
@@ -100,6 +101,27 @@ def test_lock_phase_of_the_curve():
     pump = standin_pump()
     assert pump.lock_phase_s(offset_en=True) == pytest.approx(0.6e-9, rel=1e-3, abs=0)
     assert abs(pump.lock_phase_s(offset_en=False)) < 1e-12
+
+
+def test_curve_with_the_offset_off_keeps_its_own_phases(tmp_path):
+    # The curve with the offset off, on a grid of its own, is read on that grid and survives the JSON file.
+    base = standin_pump()
+    off_phase = np.array([-0.5e-9, -0.2e-9, 0.0, 0.2e-9, 0.5e-9])
+    off = base.charge(off_phase, base.charge_code, False) + 1e-15
+    pump = Pump(base.volts, base.unit_up_a, base.unit_dn_a, base.unit_offset_a, base.reset_s, base.charge_code,
+                base.charge_vctrl, base.charge_phase_s, base.charge_on_c, off, off_phase)
+    print(f"offset off on {off_phase.size} phases, lock {pump.lock_phase_s(offset_en=False) * 1e12:.2f} ps")
+    assert np.allclose(pump.charge(off_phase, base.charge_code, False), off, rtol=0, atol=1e-20)
+    assert pump.lock_phase_s(offset_en=False) < 0
+    assert np.allclose(pump.charge(base.charge_phase_s, base.charge_code, True), base.charge_on_c, rtol=0, atol=1e-20)
+    data = vars(pump).copy()
+    data = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in data.items()
+            if not key.startswith("_")}
+    again = Pump(**json.loads(json.dumps(data)))
+    assert np.array_equal(again.charge_off_phase_s, off_phase)
+    with pytest.raises(PlantError):
+        Pump(base.volts, base.unit_up_a, base.unit_dn_a, base.unit_offset_a, base.reset_s, base.charge_code,
+             base.charge_vctrl, base.charge_phase_s, base.charge_on_c, off[:-1], off_phase)
 
 
 def fake_figures(code=24, reset_s=150e-12, leak_code=None):
@@ -195,17 +217,27 @@ def fake_pump_tool(gain_at):
 
     class Session:
         folder = "fake"
+        asked = []
 
-        def pulsed(self, name, blocks, load, preset):
-            results = [[SimpleNamespace(phase=block["delays"][0], dn_width=reset_s,
-                                        charge=charge(block["delays"][0], block["vctrl"], block["offset"]))]
-                       for block in blocks]
-            return results, None, None
+        def steady(self, name, points, load):
+            # The early count reads 5 fC high, so the early curve and the settled one differ.
+            Session.asked.append(points)
+            found = []
+            for point in points:
+                each = []
+                for phase in point["phases"]:
+                    settled = charge(phase, point["vctrl"], point["offset"])
+                    each.append(dict(charge={6: settled + 5e-15, 10: settled}, walk=0.01, reset=reset_s,
+                                     phase=phase))
+                found.append(each)
+            return found
 
     return SimpleNamespace(
         MeasureError=MeasureError, ChargeCurves=lambda *args: SimpleNamespace(
-            code=args[0], phase_s=args[1], on_c=args[2], off_c=args[3], vctrl_v=args[4], reset_s=args[5], run=args[6]),
-        VtuneLoad=lambda farad, density: (farad, density), TYPICAL_CMIM_F_PER_UM2=1.5e-15, CURVE_PRESET_S=60e-9,
+            code=args[0], phase_s=args[1], on_c=args[2], off_c=args[3], vctrl_v=args[4], reset_s=args[5], run=args[6],
+            off_phase_s=args[7]),
+        VtuneLoad=lambda farad, density: (farad, density), TYPICAL_CMIM_F_PER_UM2=1.5e-15, SETTLED_COUNTS=(6, 10),
+        session_class=Session,
         _session=lambda corner, folder: Session(), currents=lambda corner, code, folder: currents,
         hold_leakage=lambda corner, code, folder: leakage), code
 
@@ -222,7 +254,8 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
     tool, code = fake_pump_tool(lambda vctrl: shares[round(vctrl, 2)])
     monkeypatch.setattr(blocks, "_tool", lambda name: tool)
     corner = SimpleNamespace(folder="unused")
-    unit, leak, others = blocks.pump(corner, code, 1.25, 0.3e-12, list(order))
+    figures = blocks.pump(corner, code, 1.25, 0.3e-12, list(order))
+    unit, leak, others = figures.pump, figures.hold_leak, figures.mapped
     phase = np.array([0.3e-9, 0.6e-9, 0.9e-9])
     full = 12.5e-6 * code
     for vctrl, there in zip(order, others):
@@ -230,7 +263,38 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
         assert np.allclose(there.charge(phase, code, True), expected, rtol=0, atol=1e-17)
     main = 0.8 * full * (phase + 150e-12) - full * 150e-12
     assert np.allclose(unit.charge(phase, code, False), main, rtol=0, atol=1e-17)
+    assert np.allclose(figures.early.charge(phase, code, False), main + 5e-15, rtol=0, atol=1e-17)
     assert leak(1.25) == pytest.approx(-1e-12, rel=1e-6, abs=0)
+    assert figures.walk_v == pytest.approx(0.01)
+
+
+def test_curve_points_alternate_about_their_centres(monkeypatch):
+    # Each curve's points cross its centre from one point to the next wherever both sides have points left.
+    from types import SimpleNamespace
+
+    from model import blocks
+    tool, code = fake_pump_tool(lambda vctrl: 0.8)
+    monkeypatch.setattr(blocks, "_tool", lambda name: tool)
+    tool.session_class.asked.clear()
+    figures = blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12, [0.95])
+    points = tool.session_class.asked[0]
+    for curve, grid in ((True, blocks.CHARGE_PHASES_S), (False, blocks.CHARGE_OFF_PHASES_S)):
+        phases = np.array([point["phases"][0] for point in points if point["curve"] is curve])
+        sides = phases >= blocks.CURVE_CENTRES_S[curve]
+        print(f"offset {'on' if curve else 'off'}: {np.round(phases * 1e9, 3)}")
+        assert sorted(phases) == sorted(grid)
+        assert np.count_nonzero(sides[1:] == sides[:-1]) <= abs(2 * int(np.count_nonzero(sides)) - sides.size)
+        assert phases[0] == max(grid) and phases[1] == min(grid)
+    assert [point["vctrl"] for point in points[-2:]] == [0.95, 0.95]
+    assert np.array_equal(figures.pump.charge_off_phase_s, np.array(blocks.CHARGE_OFF_PHASES_S))
+
+
+def test_alternating_order_in_either_order():
+    from model import blocks
+    phases = [0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1.1e-9]
+    print(f"order {blocks.alternating(phases, 0.65e-9)}")
+    assert blocks.alternating(phases, 0.65e-9) == [1.1e-9, 0.3e-9, 0.8e-9, 0.5e-9, 0.7e-9, 0.6e-9]
+    assert blocks.alternating(phases[::-1], 0.65e-9) == blocks.alternating(phases, 0.65e-9)
 
 
 def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
@@ -241,6 +305,7 @@ def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
     tool, code = fake_pump_tool(lambda vctrl: 0.8)
     monkeypatch.setattr(blocks, "_tool", lambda name: tool)
     monkeypatch.setattr(blocks, "CHARGE_PHASES_S", [-1.0e-9, -0.5e-9, -0.2e-9])
+    print("on curve phases all below zero")
     with pytest.raises(blocks.BlockError):
         blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12)
 

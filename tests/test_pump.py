@@ -504,3 +504,99 @@ def test_lock_offsets_share_a_run_and_take_again_only_the_far_one():
     assert [lock.code for lock in found] == [35, 36, 37] and found[2].vctrl == 1.19
     with pytest.raises(pm.MeasureError, match="at least one point"):
         session.lock_offsets([], None)
+
+
+# charge curve in periodic steady state
+def settling(count, settled, first, rate=0.5):
+    """Charges of a block that start first away from settled and close the gap by rate each cycle."""
+    return settled + first * rate ** np.arange(count)
+
+
+def test_settled_mean_of_a_settling_block():
+    charges = settling(pm.CURVE_CYCLES, 100e-15, 40e-15)
+    six, ten = pm.settled(charges, 6), pm.settled(charges, 10)
+    print(f"settling block: cycles 3 to 6 {six * 1e15:.3f} fC, 7 to 10 {ten * 1e15:.3f} fC")
+    assert six == pytest.approx(100e-15 + 40e-15 * (2 ** -2 + 2 ** -3 + 2 ** -4 + 2 ** -5) / 4, rel=1e-12)
+    assert ten == pytest.approx(100e-15 + 40e-15 * (2 ** -6 + 2 ** -7 + 2 ** -8 + 2 ** -9) / 4, rel=1e-12)
+    assert abs(ten - 100e-15) < 0.5e-15 < abs(six - 100e-15)
+
+
+def test_settled_takes_each_phase_of_a_pair():
+    # Odd cycles settle to 100 fC and even ones to -80 fC.
+    charges = np.where(np.arange(pm.CURVE_CYCLES) % 2 == 0, settling(pm.CURVE_CYCLES, 100e-15, 40e-15),
+                       settling(pm.CURVE_CYCLES, -80e-15, -20e-15))
+    first, second = pm.settled(charges, 10, period=2, phase=0), pm.settled(charges, 10, period=2, phase=1)
+    print(f"pair: first phase {first * 1e15:.3f} fC, second {second * 1e15:.3f} fC")
+    assert first == pytest.approx(100e-15 + 40e-15 * (2 ** -6 + 2 ** -8) / 2, rel=1e-12)
+    assert second == pytest.approx(-80e-15 - 20e-15 * (2 ** -7 + 2 ** -9) / 2, rel=1e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.settled(charges, 10, span=3, period=2)
+
+
+def test_settled_takes_the_last_cycles_in_either_order():
+    charges = settling(pm.CURVE_CYCLES, 100e-15, 40e-15)
+    forward, backward = pm.settled(charges, 10), pm.settled(charges[::-1], 10)
+    print(f"settling block forward {forward * 1e15:.3f} fC, reversed {backward * 1e15:.3f} fC")
+    assert forward == pytest.approx(100e-15, abs=0.5e-15)
+    assert backward == pytest.approx(100e-15 + 40e-15 * (1 + 0.5 + 0.25 + 0.125) / 4, rel=1e-12)
+
+
+@pytest.mark.parametrize("charges, count", [(np.zeros(8), 10), (np.zeros(10), 2), ([1e-15, np.nan] * 5, 10),
+                                            (np.zeros((2, 5)), 10), ("garbled", 10)])
+def test_settled_refuses_too_few_or_garbled_cycles(charges, count):
+    print(f"settled mean up to cycle {count} of {charges!r}")
+    with pytest.raises((pm.MeasureError, ValueError)):
+        pm.settled(charges, count)
+
+
+def fake_steady_run(session, settled, first=40e-15, walk=0.02):
+    """Give session a pulsed run whose cycles settle to settled(phase) and whose vctrl walks by walk."""
+    asked = []
+
+    def pulsed(name, blocks, vtune_load, preset=pm.PRESET_S, stress=True):
+        asked.append((blocks, preset))
+        results, windows, begin = [], [], 1e-9
+        for block in blocks:
+            count = len(block["delays"])
+            charges = [settled(delay) + first * 0.5 ** index for index, delay in enumerate(block["delays"])]
+            results.append([pm.Cycle(delay, charge, delay + 0.4e-9, 0.4e-9)
+                            for delay, charge in zip(block["delays"], charges)])
+            windows.append([(begin + index * PERIOD, begin + (index + 1) * PERIOD) for index in range(count)])
+            begin = windows[-1][-1][1] + 5e-9
+        time = np.linspace(0, begin, 20001)
+        vctrl = 1.0 + walk * np.sin(2 * np.pi * time / begin)
+        return results, wave(time, vctrl=vctrl), windows
+
+    session.pulsed = pulsed
+    return asked
+
+
+def test_steady_points_take_ten_cycles_and_both_counts():
+    session = measure()
+    asked = fake_steady_run(session, lambda phase: 350e-6 * (phase - 0.65e-9))
+    points = [dict(code=34, vctrl=1.0, offset=True, phases=(0.65e-9,)),
+              dict(code=34, vctrl=1.0, offset=True, phases=(0.4e-9, 0.9e-9))]
+    found = session.steady("charge_34", points, None)
+    blocks, preset = asked[0]
+    print(f"{len(blocks)} blocks of {len(blocks[0]['delays'])} cycles, held {preset * 1e9:.0f} ns; "
+          f"{[[each['charge'] for each in point] for point in found]}")
+    assert preset == pm.CURVE_HOLD_S and all(len(block["delays"]) == pm.CURVE_CYCLES for block in blocks)
+    assert all(block["tail"] for block in blocks)
+    assert blocks[1]["delays"][:4] == [0.4e-9, 0.9e-9, 0.4e-9, 0.9e-9]
+    assert [len(point) for point in found] == [1, 2]
+    for point, results in zip(points, found):
+        for phase, result in zip(point["phases"], results):
+            settled = 350e-6 * (phase - 0.65e-9)
+            assert result["charge"][10] == pytest.approx(settled, abs=1e-15)
+            assert result["charge"][6] - settled > 1e-15
+            assert result["phase"] == pytest.approx(phase)
+            assert 0.0 < result["walk"] <= 0.02 + 1e-12
+
+
+@pytest.mark.parametrize("points", [[], [dict(code=34, vctrl=1.0, offset=True, phases=(0.4e-9, 0.6e-9, 0.9e-9))]])
+def test_steady_refuses_no_points_or_three_phases(points):
+    print(f"steady-state run with {points}")
+    session = measure()
+    fake_steady_run(session, lambda phase: 0.0)
+    with pytest.raises(pm.MeasureError):
+        session.steady("charge_34", points, None)

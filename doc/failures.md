@@ -89,6 +89,9 @@ Open, with no fix yet:
 - **The pump bench's lock offset was read before vctrl settled.** Four cycles below the zero read 0.045 ns under the settled value at 1.37 V. The run took twelve cycles below the zero and three above. The charge per cycle still creeps by 0.2 to 0.4 fC a cycle after twenty cycles at any phase, so no count gives a settled lock, and eight below with two above read the same 0.654 ns as twelve and three (code 36, 0.948 V, typical, runs build/cpu_pump/scratch/s1 to s6). The run now takes eight and two.
 - **The pump bench took 4 to 5 minutes of CPU a corner and each mismatch sample 3.5 to 4.4.** The lock runs take eight cycles below the zero and two above, the gain run steps from vmid at 1.6 ns and takes the vmid frequency from the band search's run of the same band (a count from 1.0 ns read 4 MHz low at slow, one from 1.6 ns is within 0.5 MHz of one from 3 ns), and the charge curve holds the PFD only through the first block's power-up, which takes 24% of its time points out. A mismatch sample runs only what lock_offset_ns needs (the band search, the gain runs and one lock run shared by the three channels at the 8.2 GHz vtune load, within 2 ps of three separate runs on sample 1). The nominal runs now take 3.0 to 3.5 minutes and a sample about 2.0 (runs build/cpu_pump/t2_tt, t2_slow, t2_fast and m2). A 40 ns settle after a mode change in the static currents run read the dn currents 5 to 10% wrong, so it stays at 200 ns.
 - **The pump tools counted other runs' CPU.** Each run's CPU was the change of RUSAGE_CHILDREN around it, so inside the loop bench, where the noise runs finish in a second thread meanwhile, the charge curve read 197.5 s of CPU in 106.8 s of wall time. Each run's CPU is now read from its own process (os.wait4), in the standby and noise tools too.
+- **The loop bench's charge curve was the first cycle after a 60 ns hold.** The window of that cycle started about 0.85 ns after the bench switch was released, while its gate was still ramping (5 ns), and a first cycle differs from settled cycles at the same phase by 35 to 80 fC. The model's pump gain, lock offset, trim constant and folded noise all rested on it (8.2 GHz at typical: 327.9 uA and 0.609 ns with the offset on, in-band floors -96.18 and -89.00 dBc/Hz on and off, trim constant for 2.95 MHz 2.895e8 Hz/V, run build/sim/loop_tt_before). Each point now runs ten cycles from the bench switch, and the curve takes the cycles among 7 to 10 (tools/pumpmeasure.py steady).
+- **Ten cycles at one phase walked vctrl by hundreds of mV.** Every cycle at a phase away from the lock offset puts the same charge on C2, and within 0.35 ns of the offset vctrl moved by up to 335 mV at slow over cycles 4 to 10 (build/sim/loop_slow_single) and by 709 mV at the far points at typical, where the slope at the lock offset read 414.6 uA and the trim constant for 2.95 MHz 2.306e8 (build/sim/loop_tt_single). Taking the points about the lock offset as two phases in turn, one on either side, cancelled most of that charge, but the pump's current tails after the later pulse then fell in the earlier phase's window: at slow the curve's lock offset read 0.405 ns where the run with the modulator's edges found 0.885 ns, and the bandwidth after trim fell to 1.72 to 2.05 MHz (build/sim/loop_slow_pairs, typical in build/sim/loop_tt_pairs). A first version of the pairs stepped the divider edge by up to 1.7 ns, and after a 1.4 ns step the divider source left the PFD a 0.2 ns low time and the PFD lost the edge (build/sim/loop_tt_pairfail). Each point runs at one phase again, alternately above and below the curve's centre so the walk that the zero node keeps through the next hold is turned back, and the walk stays open (up to 441 mV within 0.35 ns of the lock offset at typical, build/sim/loop_tt).
+- **The run with the modulator's edges at the curve's lock offset walked vctrl by 266 mV in 240 cycles** (typical, offset on, build/sim/loop_tt_single), because a cycle's charge under the sequence also depends on the cycles before it, so the curve's lock offset left about 31 fC a cycle. A 48-cycle probe now moves the lock offset to where its mean charge is zero before the run.
 
 - **The charge per cycle grew ever more slowly with phase across the modulator's spread, with the offset on.** In periodic steady state (eight cycles at each phase, the last four averaged, every bench switch off, tools/pumpmeasure.py pulsed runs from a scratch harness) the slope of a quadratic fit to the curve at lock − 0.3, lock and lock + 0.3 ns was 435, 340 and 244 uA at slow (code 36, 1.020 V), and the spread from one end to the other was 34 to 63% at the slow lock points, 25 to 51% at typical and 43 to 45% at fast (schematic, runs build/curve/slow_base, tt_base and fast_base). Sixteen cycles at each phase read the same (64% against 63%, build/curve/slow_base_c16). The waveforms of a settled cycle at slow (code 35, 1.165 V, 0.9 ns phase, with 10 ohm probes on the output, dn and offset paths) showed three causes. First, the switch gates: gupd, which turns the dump switch off, rose through the 4 um latch of the fast shifter from 0 to 2 V in 0.8 ns, so for the first 0.6 ns of each up pulse both switches conducted and only 110 to 290 uA of the 384 uA reached vctrl. How much of that reached vctrl depended on how far the pulse had run, because xp tracked the on-state of the switches. Second, the common drain xp moved by 0.1 to 0.25 V within each pulse (1.49 to 1.62 V at 0.8 V of vctrl, up to 1.76 V at 1.3 V, where the output switch ran in triode), and through the sources' gate-drain capacitance gp5 moved by 11 mV with it, about 6% of the up current. Third, the PFD's reset pulse grew from 488 to 575 ps between 0.3 and 0.9 ns of phase at slow, because both_s charged through the upper stack device, gated by up, for as long as up had been high before dn came. Note that in steady state away from the lock phase vctrl settles at the net current times R1 from the zero node, 0.2 to 0.27 V either side at lock ± 0.3 ns, so each point is taken at its own vctrl. Points at the lock phase preset 0.3 V either side read -9.3, -6.4 and -6.8 fC (build/curve/vs_E12m), so the level of vctrl alone does not bend the curve.
 - **Decoupling the up sources' gates alone moved the lock offset out of its window.** 0.5 pF of cmim from each gp node to vcc for each unit (31 pF in all) cut the spread at slow, code 35, from 46 to 13% of the segment slopes (353, 356, 331 and 312 uA), but took 68 fC from the cycle at the lock phase, which moves the lock offset by about 0.2 ns to 0.8 ns (build/curve/slow_E1). It was not kept.
@@ -126,6 +129,8 @@ Open, with no fix yet:
 - **The slow preset step did not settle to 1 mV within 2 us.**
 - **At slow and fast the charge curve still bends across the spread** (16 to 21% at slow above 1.0 V of vctrl, 10 to 12% at fast, against 1 to 5% at typical, runs above). At slow the up pulse at lock + 0.3 ns ends about 1.7 ns after the reference edge, near the reference's own fall, and the gate that turns the dump switch off still takes about 0.4 ns. The loop is trimmed from the measured curve.
 - **The pump's thin-oxide stress at fast is 1.314 V against 1.32 V, short of a 50 mV margin** (xdng.xmnb, gate to source, in the static currents run of build/sim/pump_fast_final2). Every vdd node of the up and dn paths leaves the rails by 20 to 55 mV at fast (the dn pin 1.314 V from its kit driver, dn_1 1.314 V, hold_b 1.310 V, dn_i 1.306 V, gdno and gdnd 1.303 V, and gdnd down to -0.037 V, build/curve/fast_base), and with vdd at 1.26 V a bound of 1.27 V leaves 10 mV for each. Larger plates on ten of those nodes (hold_b 256 fF, dn_1, up_1, up_b_i, up_i and dn_i 20 fF, gdno and gdnd 30 fF, the PFD outputs 38 fF) brought the pump to 1.291 V at fast and moved the lock offset at slow from 0.553 to 0.50 ns (build/curve/fast_S1, slow_S1, an earlier step of the pump). They were not kept.
+- **The steady-state curve and the run under the modulator's edges take the loop bench from 6.2 to about 17 CPU minutes a corner** (15.9 at typical, 18.2 at slow, 16.5 at fast, runs build/sim/loop_tt, loop_slow and loop_fast, against build/sim/loop_tt_before). The curve's run takes 203 to 254 s where the first-cycle curve took 35 s, each 48-cycle probe 31 to 53 s and each 240-cycle run 126 to 218 s, at about 0.8 s of CPU a cycle (100 time points a cycle, model evaluation 84% of it). 2000 cycles a run would take about 28 minutes; 240 cycles give the folded term within 1.2 dB of their first 120. The savings found so far are small: at slow the pump tool's 20 ns supply ramp fails at every run and costs about 3 s each before the 60 ns ramp, and two noise decks fail their unseeded start (about 30 s).
+- **With the steady-state curve the folded noise lies above the device floor, and the bandwidth and jitter no longer hold at typical.** At 8.2 GHz (model, build/sim/loop_tt) the run with the modulator's edges gives a folded term of -86.50 dBc/Hz with the offset on against a device floor of -101.8 (fold_margin_db -15.32), and -90.27 against -103.5 with it off, so the in-band floors are -86.38 and -90.07 dBc/Hz (Banerjee -199.7 and -203.4 dB). The curve's slope at the lock offset is 404.3 uA where the first cycle read 327.9, so the bandwidth after trim is 3.29 to 3.67 MHz (3.665 at 8.2 GHz) and the constant that centres it on 2.95 MHz at typical is 2.365e8 Hz/V against the 2.83e8 of model/trim.py. The curve's folded term takes the jitter to 2.018, 1.909 and 1.969 ps at 8.0, 8.2 and 8.4 GHz, the boundary spur (stretch) to -32.4 dBc, and the folded term moves by 2.30 dB between cycles 3 to 6 and 7 to 10 (fold_settle_db), so ten cycles a point do not settle it while vctrl walks (up to 441 mV over cycles 3 to 10 within 0.35 ns of the lock offset). Under the modulator's sequence the lock offset is 0.655 ns, 0.03 ns later than the curve's 0.623 ns, and the pump gain of each cycle is 225.7 uA, because a cycle's charge also depends on the cycles before it. At slow (build/sim/loop_slow) the curve's slope is 402.8 uA at 8.2 GHz, the bandwidth 3.80 to 4.20 MHz (2.89 to 3.12 in the clean-clone run) and the centring constant 2.026e8, the run under the modulator's edges locks at 0.627 ns against the curve's 0.569 ns with a pump gain of only 37.1 uA a cycle, and its folded term is -60.03 dBc/Hz with the offset on and -84.23 with it off. At fast (build/sim/loop_fast) the bandwidth holds (3.03 to 3.40 MHz, centring constant 2.546e8), the folded term is -86.67 dBc/Hz against a device floor of -103.0 (fold_margin_db -16.36), and fold_settle_db is 3.63. In the slow run and the first typical one (build/sim/loop_tt_rungain, fold_margin_db -11.40) the device floor went through the run's own gain, and the bench now takes it through the curve's gain, as before. The up charge must be made linear across the spread before the trim constant is set again.
 
 ## Divider
 
