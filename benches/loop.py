@@ -290,14 +290,17 @@ def main():
         skew = np.max(np.abs((phases - np.mean(phases)) - run_timing))
         if skew > MAX_EDGE_SKEW_S:
             raise BenchError(f"{run}: the PFD's edges depart from the driven sequence by {skew * 1e12:.1f} ps")
-        folding, fitted = phasenoise.fold_cycles(charges, run_timing, lock, pump.reset_s, sequence)
+        # The folded charge enters the loop as any charge does, so the curve's gain, the loop's own, turns it
+        # into a timing error. The run's straight line reads less, because under the modulator's edges part
+        # of each cycle's answer comes in the cycles after it.
+        curve = curve_folds[offset_en]
+        run_gain = float(np.polyfit(run_timing, charges, 1)[0])
+        folding, fitted = phasenoise.fold_cycles(charges, run_timing, lock, pump.reset_s, sequence, curve.gain_a)
         half, _ = phasenoise.fold_cycles(charges[:FOLD_CYCLES // 2], run_timing[:FOLD_CYCLES // 2], lock,
-                                         pump.reset_s, sequence)
+                                         pump.reset_s, sequence, curve.gain_a)
         folding.run = run
 
-        # device sources through the loop of the curve's gain, as the jitter takes them, and the run's
-        # folded charge as a timing error through its own gain
-        curve = curve_folds[offset_en]
+        # device sources and the folded charge through the loop of the curve's gain, as the jitter takes them
         loop = LinearLoop(middle.transimpedance, curve.gain_a, middle.gain, middle.ratio)
         total = phasenoise.loop_noise(loop, noise, folding, sequence, middle.hertz, offset_en)
         floors[offset_en] = phasenoise.inband_floor_dbc(total, loop)
@@ -312,8 +315,8 @@ def main():
             f"{curve.lock_s * 1e9:.3f} ns gave {found['probe_c'] * 1e15:.2f} fC a cycle in the probe), "
             f"{found['cpu']:.1f} s of CPU with the probe, vctrl walk {found['walk'] * 1e3:.1f} mV, edges within "
             f"{skew * 1e12:.2f} ps of the sequence")
-        print(f"# offset {state}: pump gain {folding.gain_a * 1e6:.1f} uA from the run ({curve.gain_a * 1e6:.1f} "
-              f"from the curve), cycles fitted within {fitted.rms_c * 1e15:.2f} fC rms (straight line "
+        print(f"# offset {state}: pump gain {run_gain * 1e6:.1f} uA from the run's straight line "
+              f"({curve.gain_a * 1e6:.1f} from the curve), cycles fitted within {fitted.rms_c * 1e15:.2f} fC rms (straight line "
               f"{np.std(fitted.direct_c) * 1e15:.2f} fC), folded term {folded[offset_en]:.2f} dBc/Hz from "
               f"the run, {first_half:.2f} from its first {FOLD_CYCLES // 2} cycles, {from_curve:.2f} from the "
               f"steady-state curve; in-band floor at {phasenoise.INBAND_HZ / 1e3:.0f} kHz "

@@ -97,13 +97,20 @@ def fold(charge, timing_s, reset_s, reference_hz=REFERENCE_HZ, span=(-1.5e-9, 2.
 # At 8.2 GHz the folded density of the modulator's sequence peaks near 250 kHz and falls by about 16 dB
 # to 4 MHz (model, on the charge curve), so a run of a few thousand cycles, 156 kHz bins at best, cannot
 # give its level at 300 kHz, and stretches of 2000 cycles read from 10 to 30 dB under the level of the
-# whole sequence. The run's cycles are therefore fitted with a cubic in the cycle's own timing error and
-# a quadratic in the one before, which takes in the memory of vctrl's step and the dump node, and the
-# fit is driven with the whole bit-exact sequence. Welch's estimate of that residual is the in-band
-# term. A slow trend in the cycle count takes out the bench's open-loop vctrl walk, which the loop would
-# hold, and takes no part in the fold.
+# whole sequence. The run's cycles are therefore fitted with a cubic in the cycle's own timing error, a
+# quadratic in the one before and a product of the two, which takes in the memory of vctrl's step and the
+# dump node, and the fit is driven with the whole bit-exact sequence. Welch's estimate of that residual is
+# the in-band term. A slow trend in the cycle count takes out the bench's open-loop vctrl walk, which the
+# loop would hold, and takes no part in the fold.
+# The pump's answer to one cycle's phase spreads over the cycles after it (261, 58, 12, 6.5 and 4.3 uA
+# for the cycle and the four after it at typical, scratch runs under the modulator's edges), so the fit
+# also carries the timing errors of FOLD_TAPS cycles before as linear terms. With the cycle before alone,
+# the missing linear memory leaked into the nonlinear terms and read 6 dB more folding. Only the
+# nonlinear terms fold; the linear ones are the loop's own gain, spread over a few cycles.
 FOLD_MIN_CYCLES = 100
 FOLD_SCALE_S = 1e-10
+FOLD_TAPS = 4
+NONLINEAR_TERMS = 4
 
 
 @dataclass
@@ -113,17 +120,24 @@ class CycleFit:
     direct_c: np.ndarray
 
 
-def fold_basis(timing_s, previous_s, trend):
+def delayed(timing_s, cycles):
+    """The timing error of the cycle that many cycles before, the first cycle's standing in before it."""
+    timing = np.asarray(timing_s, dtype=float)
+    return np.concatenate((np.full(cycles, timing[0]), timing[:-cycles]))
+
+
+def fold_basis(timing_s, trend):
     present = np.asarray(timing_s) / FOLD_SCALE_S
-    before = np.asarray(previous_s) / FOLD_SCALE_S
-    return np.column_stack([np.ones_like(present), present, present ** 2, present ** 3, before, before ** 2,
-                            present * before, trend, trend ** 2])
+    before = delayed(timing_s, 1) / FOLD_SCALE_S
+    linear = [delayed(timing_s, cycles) / FOLD_SCALE_S for cycles in range(1, FOLD_TAPS + 1)]
+    nonlinear = [present ** 2, present ** 3, before ** 2, present * before]
+    return np.column_stack([np.ones_like(present), present] + linear + nonlinear + [trend, trend ** 2])
 
 
 def fit_cycles(charge_c, timing_s):
-    """Fit of the charges of a run against the timing error of each cycle and of the cycle before.
+    """Fit of the charges of a run against the timing error of each cycle and of the cycles before.
 
-    The cycle before the first is taken at the first cycle's timing error, as the run drives it.
+    The cycles before the first are taken at the first cycle's timing error, as the run drives it.
     """
     if charge_c is None or timing_s is None:
         raise NoiseError("the run's charges and timing errors are both needed")
@@ -143,35 +157,41 @@ def fit_cycles(charge_c, timing_s):
     slope, intercept = np.polyfit(timing, charge, 1)
     if not slope > 0:
         raise NoiseError(f"the charge falls with the timing error ({slope:.3g} A), a swapped edge or sign")
-    previous = np.concatenate(([timing[0]], timing[:-1]))
     trend = np.linspace(-1.0, 1.0, charge.size)
-    basis = fold_basis(timing, previous, trend)
+    basis = fold_basis(timing, trend)
     weights, *_ = np.linalg.lstsq(basis, charge, rcond=None)
     rms = float(np.std(charge - basis @ weights))
     return CycleFit(weights, rms, charge - (slope * timing + intercept))
 
 
-def fold_cycles(charge_c, timing_s, lock_s, reset_s, sequence_s, reference_hz=REFERENCE_HZ):
+def fold_cycles(charge_c, timing_s, lock_s, reset_s, sequence_s, gain_a=None, reference_hz=REFERENCE_HZ):
     """Folding of a run's cycle charges, with the divider edges at lock_s plus timing_s, over sequence_s.
 
-    Returns the Folding of the fitted cycles driven with sequence_s, and the fit.
+    The nonlinear terms of the fit, driven with sequence_s, less their straight line in the cycle's own
+    timing error, are the folded charge. gain_a is the loop's pump gain that turns it into a timing error;
+    without it the run's own straight line of charge against timing error is taken. Returns the Folding and
+    the fit.
     """
     found = fit_cycles(charge_c, timing_s)
     sequence = np.asarray(sequence_s, dtype=float)
     if sequence.ndim != 1 or sequence.size < SEGMENT_CYCLES or not np.all(np.isfinite(sequence)):
         raise NoiseError(f"the sequence to fold needs {SEGMENT_CYCLES} finite timing errors or more")
-    previous = np.concatenate(([sequence[0]], sequence[:-1]))
+    basis = fold_basis(sequence, np.zeros_like(sequence))
     weights = found.weights.copy()
     weights[-2:] = 0.0
-    charges = fold_basis(sequence, previous, np.zeros_like(sequence)) @ weights
-    slope, intercept = np.polyfit(sequence, charges, 1)
+    slope, _ = np.polyfit(sequence, basis @ weights, 1)
     if not slope > 0:
         raise NoiseError(f"the fitted charge falls with the timing error ({slope:.3g} A)")
-    residual = charges - (slope * sequence + intercept)
+    first = 2 + FOLD_TAPS
+    folded = basis[:, first:first + NONLINEAR_TERMS] @ weights[first:first + NONLINEAR_TERMS]
+    line, offset = np.polyfit(sequence, folded, 1)
+    residual = folded - (line * sequence + offset)
+    if gain_a is not None and not (math.isfinite(gain_a) and gain_a > 0):
+        raise NoiseError(f"the loop's pump gain {gain_a!r} is not a positive number")
     phases = lock_s + sequence
     up = float(np.mean(np.maximum(phases, 0.0)) + reset_s) * reference_hz
     dn = float(np.mean(np.maximum(-phases, 0.0)) + reset_s) * reference_hz
-    return Folding(float(lock_s), float(slope), residual, up, dn), found
+    return Folding(float(lock_s), float(slope if gain_a is None else gain_a), residual, up, dn), found
 
 
 # the sum

@@ -248,3 +248,27 @@ def test_floor_splits_device_sources_from_folding():
     assert device == pytest.approx(10 * math.log10(1e-10), abs=1e-9)
     assert folded == pytest.approx(10 * math.log10(3e-10), abs=1e-9)
     assert every == pytest.approx(10 * math.log10(4e-10), abs=1e-9)
+
+
+def test_linear_memory_folds_nothing(white_sequence):
+    timing = white_timing(240, 8)
+    gains = (261e-6, 58e-6, 12e-6, 6.5e-6, 4.3e-6)
+    charge = sum(gain * phasenoise.delayed(timing, cycles) if cycles else gain * timing
+                 for cycles, gain in enumerate(gains))
+    folding, fitted = phasenoise.fold_cycles(charge, timing, 0.6e-9, 0.4e-9, white_sequence)
+    print(f"memory of four cycles: largest residual {np.max(np.abs(folding.residual_c)):.3g} C")
+    assert np.max(np.abs(folding.residual_c)) < 1e-24
+    assert fitted.rms_c < 1e-24
+
+
+def test_loop_gain_sets_the_timing_of_the_folded_charge(white_sequence):
+    timing = white_timing(240, 9)
+    charge = GAIN_A * timing + CURVATURE_C_PER_S2 * timing ** 2
+    own, _ = phasenoise.fold_cycles(charge, timing, 0.6e-9, 0.4e-9, white_sequence)
+    doubled, _ = phasenoise.fold_cycles(charge, timing, 0.6e-9, 0.4e-9, white_sequence, 2 * GAIN_A)
+    ratio = inband_density(doubled) / inband_density(own)
+    print(f"twice the loop gain: {10 * math.log10(ratio):+.2f} dB")
+    assert ratio == pytest.approx(0.25, rel=1e-6)
+    assert np.allclose(doubled.residual_c, own.residual_c)
+    with pytest.raises(NoiseError):
+        phasenoise.fold_cycles(charge, timing, 0.6e-9, 0.4e-9, white_sequence, -GAIN_A)
