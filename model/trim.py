@@ -6,10 +6,10 @@ UNIT_CURRENT_A = 12.5e-6
 CODE_RANGE = (1, 63)
 
 # code per ratio, times the oscillator gain between vmid and the lock-side tap
-# The loop bench puts the crossover at 2.95 MHz with 2.62e8 at tt and 2.96e8 at fast (build/model/r5_tt,
-# r5_fast), because the pump's charge slope at a given code is 11% lower at fast, which N over the gain
-# does not follow. The constant sits midway between the values that hold 2.5 to 3.5 MHz at both corners.
-TRIM_CONSTANT_HZ_PER_V = 2.83e8
+# With the pump's charge slope taken in periodic steady state, the loop bench centres the crossover on
+# 2.95 MHz with 2.177e8 at tt and 2.192e8 at fast (build/sim/loop_tt, loop_fast), so the constant sits
+# between them.
+TRIM_CONSTANT_HZ_PER_V = 2.18e8
 
 
 class TrimRangeError(ValueError):

@@ -36,6 +36,9 @@ ALLOCATION_DB = {"refrx": -225, "pfd": -225, "divider": -225, "pump_up": -222, "
                  "filter": -225}
 
 
+SEED_SHUNT = ".option rshunt=1e10"
+
+
 class NoiseError(RuntimeError):
     pass
 
@@ -273,7 +276,18 @@ class Runner:
         except OperatingPointError as error:
             print(f"noise: {name}: {error}; running it again with gmin stepped {'later' if first else 'at once'}",
                   flush=True)
+        try:
             return self._run(name, fragment, params, control, extra, not first, False)
+        except OperatingPointError as error:
+            if not cold:
+                raise
+
+            # The divider deck's cold solve at slow runs the bandgap core to nan by either path since the
+            # converter's wake clamp came in, and converges with 10 Gohm on every node, which moves a node
+            # held by a microamp by under a millivolt. Only a seed is solved this way; the runs that start
+            # from it carry no shunts.
+            print(f"noise: {name}: {error}; running it again with 10 Gohm on every node", flush=True)
+            return self._run(name, fragment, params, control, [*extra, SEED_SHUNT], True, False)
 
     def frozen(self, name, fragment, params, control, extra):
         """A run held at one point of a transient, starting from the transient's nodes there.
