@@ -204,3 +204,73 @@ A second reading of the plan and the specification raised the cases below. Each 
      - high
      - In standby the sequencer wakes every 31250 reference cycles (100 us) and runs the loop closed for 1024 cycles on the word in use, with no calibration (state REFRESH in ``rtl/sequencer.sv``). The thick-oxide varactor removed the gate leakage (row 12).
      - Logic case long_standby, 10 ms of standby on the slow plant (``tests/cases/plant_slow.json``), checks a refresh every 100 us, no calibration, band and code kept, the filter voltage restored at wake, and relock. Row relock of the loop bench includes a 10 ms standby at every corner and channel. Tests ``test_long_standby_refreshes`` (``tests/test_model_scenarios.py``) and ``test_refreshes_counts_wakes_and_longest_hold`` (``tests/test_logic.py``).
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop (model, pump, loop, lock, standby and logic benches at every corner) was read as netlists, benches and run folders of a clean-clone sign-off, with the model replayed from the runs' own files and short transistor runs where a question needed one. Rows 29, 30, 37 and 38 are repaired by the model and sign-off work that follows this one, so they say only what stands today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The settling run releases hold 0.28 ns after a divider edge and 0.72 ns before the next reference edge. The transistor PFD pairs the divider edge first and the model pairs the reference edge first, which alone makes step_error_pct 116.8% at typical.
+     - high
+     - Not repaired yet. The PFD's blind time after hold is to be measured by the pump bench and taken by the model's step and the lock bench's edge pairing.
+     - Open. Row model_agreement stands in ``signoff/pending`` with its figures.
+   * - 30
+     - step_error_pct is the worst cycle-by-cycle difference over a pull-in from a preset start, and the ten cycles start both runs at one absolute phase, so it measures alignment and the lock offset rather than a response to a phase step.
+     - high
+     - Not repaired yet. Reference steps of plus and minus 0.15 ns once the settling run holds lock, each compared with the model from the run's own state, are to replace it.
+     - Open. Row model_agreement stands in ``signoff/pending``.
+   * - 31
+     - Each charge-curve point was the first cycle after a 60 ns hold with the bench switch still ramping, so the in-band floors, the pump gain behind the trim and the model's lock offset followed a measurement error of 35 to 80 fC a point.
+     - high
+     - Each point now runs ten cycles at its phase after a 400 ns hold, with the bench switch off from the third cycle, and the curve is the mean of cycles 7 to 10 (``tools/pumpmeasure.py``, steady). The folded term comes from 240 cycles of the transistor PFD, pump and filter driven with the bit-exact MASH 1-1 edges of the 8.2 GHz channel, fitted with four cycles of linear memory and the nonlinear terms of the cycle and the one before, and driven with the whole sequence (``model/phasenoise.py``, fold_cycles). The trim constant follows the steady-state gain (``model/trim.py``, ``rtl/sequencer.sv``).
+     - Rows fold_margin and fold_settle of the loop bench at every corner, and the in-band and Banerjee rows printed on and off. Tests ``test_folding_of_a_linear_run_is_nothing``, ``test_folding_of_a_quadratic_run_against_closed_form``, ``test_folding_catches_a_factor_of_two``, ``test_folding_refuses_a_swapped_sign``, ``test_folding_of_the_mash_sequence_matches_the_curve``, ``test_linear_memory_folds_nothing``, ``test_loop_gain_sets_the_timing_of_the_folded_charge`` and the refusals (``tests/test_model_noise.py``), ``test_settled_mean_of_a_settling_block`` and the steady tests (``tests/test_pump.py``).
+   * - 32
+     - In steady state the charge slope with the offset on fell across the spread, 385 to 322 uA at typical and 392 to 247 uA at slow, so the offset lowered the in-band floor by 3.3 dB at typical and raised it by 12 dB at slow.
+     - high
+     - The dump switch's gate now falls in time (a 12 um latch with 32 um pull-downs in the up level shifter), a 320 um cascode holds the up sources' drain, the output switch is 32 um, and the PFD's reset no longer grows with the phase (up on the lower device of the coincidence stack, 66 fF on rst). Across the spread the slope now moves by 1 to 4% at typical, 6 to 17% at slow and 8 to 10% at fast (``doc/failures.md``).
+     - Row fold_margin (device floor less folded term, offset on, at least 6 dB), which is not met and stands in ``signoff/pending`` with its figures and the attempts in ``doc/failures.md``. Rows lock_offset, lock_offset_mismatch, ref_spur and pump_stress of the pump bench.
+   * - 33
+     - At every wake the comparator gates of cml2cmos reached 1.60, 1.50 and 1.34 V for 1 to 3 ns, because the level shifter opened before the sinks were up, and the standby row judged DC points only.
+     - high
+     - A clamp held from a node that a copy of the sink current pulls down keeps the comparator gates low until the sinks carry current, and a pmos on rf_en sets it again at once when rf_en falls (``blocks/cml2cmos.spice``). fo1 now rests low in standby.
+     - Row standby_stress, now printed for the DC points, the rf_en fall run and the rf_en rise run of the standby bench. Tests ``test_a_nanosecond_excursion_is_found_on_its_device_in_either_order``, ``test_the_transient_window_leaves_out_what_lies_outside_it``, ``test_coarse_samples_a_missing_node_or_a_garbled_file_fail`` and the fall-run tests (``tests/test_standby.py``).
+   * - 34
+     - div2's first cycle after release depended on the tank's phase, so the first divider edge had two positions 0.32 ns apart and the bench measured one phase.
+     - high
+     - div2's reset pull is removed by a CML flop clocked by the tank, so the first divide-by-2 cycle is a whole one at every phase (``blocks/div2.spice``). The probe's rerun on a short first cycle is gone, and a short first cycle now fails the run.
+     - Row standby_first_edge, printed for the wake and for four probes a quarter tank cycle apart at every corner. The relock model takes the probe farthest from the lock offset (``model/blocks.py``, first_edge). Tests ``test_the_probes_release_at_four_tank_phases``, ``test_a_short_first_cycle_fails_the_probe_without_a_rerun``, ``test_phase_offsets_put_each_latency_on_the_wake_release`` and ``test_worst_offset_is_the_one_farthest_from_the_lock_offset`` (``tests/test_standby.py``).
+   * - 35
+     - The divider run drove one swing a corner, below the least at slow and under the largest at fast, at 8.4 GHz where slow's top band reaches 8.53 GHz, and the cml2cmos tail sat in triode.
+     - medium
+     - The divider run drives the corner's least and largest tank swing at the top band's upper end (``benches/divider.sp``). The second CMOS cell's latches were made fast enough for 8.532 GHz at slow (``blocks/mmd_cell.spice``). The comparator's shift resistor is 6.3 kohm, which lifts the pair node to about 0.14 V.
+     - Rows divider_count and divider_toggle at both swings and every corner. The tail headroom is only part of what was asked (``doc/failures.md``).
+   * - 36
+     - The core's VCE against BVceo rested on a comment, the vtune load had no bound, the least tank swing was printed for one band only, and several reasons beside devices were false.
+     - medium
+     - The oscillator bench measures the breakdown of a core device on its own 2.1 kohm base feed and prints the margin, prints the tank swing of every band at both window ends and the vtune load at five points, and the false reasons are corrected (``benches/vco.sp``, ``blocks/vco.spice``, ``blocks/outbuf.spice``, ``blocks/bias.spice``).
+     - Rows vco_tank_swing and vco_vtune_load (band from ``tools/vtune_band.py``, with ``tests/test_vtune_band.py``) are met. Row vco_breakdown is not met and stands in ``signoff/pending`` with its figures.
+   * - 37
+     - The clean-clone sign-off took 62 minutes and about 355 CPU-minutes, so a 2-core machine could not finish it inside CI's 120 minutes.
+     - high
+     - The C1 fault is now judged on a short filter bench (``benches/filter.py``, row filter_margin), which takes seconds a corner where the loop bench took minutes. The rest is repaired by the sign-off work that follows.
+     - Row ci_time stands in ``signoff/pending``. ``.ci/run`` prints its wall time and CPU at its end.
+   * - 38
+     - The oscillator bench printed 0.010 to 0.012 nA into vtune while the loop bench's plant took 2.2 to 3.8 nA, the current of its own 10 Gohm convergence shunts.
+     - medium
+     - Not repaired yet.
+     - Open, with the model and sign-off work that follows.
+   * - 39
+     - The pump's thin-oxide stress was 1.3175 V at fast against 1.32 V, from the dn inverter's overshoot.
+     - medium
+     - See ``doc/failures.md`` for the pump's input logic and its stress at fast.
+     - Row pump_stress of the pump bench at every corner.
