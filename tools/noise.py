@@ -36,7 +36,7 @@ ALLOCATION_DB = {"refrx": -225, "pfd": -225, "divider": -225, "pump_up": -222, "
                  "filter": -225}
 
 
-SEED_SHUNT = ".option rshunt=1e10"
+SEED_SHUNTS = (".option rshunt=1e10", ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9")
 
 
 class NoiseError(RuntimeError):
@@ -282,12 +282,18 @@ class Runner:
             if not cold:
                 raise
 
-            # The divider deck's cold solve at slow runs the bandgap core to nan by either path since the
-            # converter's wake clamp came in, and converges with 10 Gohm on every node, which moves a node
-            # held by a microamp by under a millivolt. Only a seed is solved this way; the runs that start
-            # from it carry no shunts.
-            print(f"noise: {name}: {error}; running it again with 10 Gohm on every node", flush=True)
-            return self._run(name, fragment, params, control, [*extra, SEED_SHUNT], True, False)
+            # The divider and pump decks' cold solves at slow run the bandgap core to nan by either path since
+            # the converter's wake clamp and the pump's cascode bias came in, and each converges with shunts on
+            # every node, though not the same ones (the divider with 10 Gohm alone, the pump with 10 Gohm and
+            # gmin at 1e-11). 1 Gohm moves a node held by a microamp by about a millivolt. Only a seed is solved
+            # this way; the runs that start from it carry no shunts.
+            for shunts in SEED_SHUNTS:
+                print(f"noise: {name}: {error}; running it again with {shunts.split(None, 1)[1]}", flush=True)
+                try:
+                    return self._run(name, fragment, params, control, [*extra, shunts], True, False)
+                except OperatingPointError as again:
+                    error = again
+            raise error
 
     def frozen(self, name, fragment, params, control, extra):
         """A run held at one point of a transient, starting from the transient's nodes there.
