@@ -1,4 +1,5 @@
 * cmos2cml
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
 .subckt cmos2cml in vbn out_p out_n vcc vdd vss
 
@@ -9,14 +10,14 @@
 * The two leading inverters are a delay. They put the modulus pulse of the second cell clear of the sampling
 * edges of the first cell at every corner. The skewed pair favours a falling input, because a CMOS latch
 * output falls later than it rises, and a late fall would stretch the pulse onto a second sampling edge.
-xmia_p in_a in   vdd vdd sg13_lv_pmos w=1u l=0.13u         ; light input, inv_delay 0.5x
-xmia_n in_a in   vss vss sg13_lv_nmos w=0.5u l=0.13u       ; half the pull-up, inv_delay 0.5x
-xmic_p in_c in_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u       ; fan-out of two, inv_delay 0.5x
-xmic_n in_c in_a vss vss sg13_lv_nmos w=0.75u l=0.13u      ; half the pull-up, inv_delay 0.5x
-xmib_p in_b in_c vdd vdd sg13_lv_pmos w=2u l=0.13u         ; a divider and an inverter, inv_delay 1x
-xmib_n in_b in_c vss vss sg13_lv_nmos w=0.7u l=0.13u       ; a third of the pull-up, so a falling input wins
-xmit_p in_t in_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u       ; one divider, about 20 fF, inv_delay 1x
-xmit_n in_t in_b vss vss sg13_lv_nmos w=1.5u l=0.13u       ; as strong as the pull-up, so a rising in_b wins
+xmia_p in_a in   vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light input, inv_delay 0.5x
+xmia_n in_a in   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up, inv_delay 0.5x
+xmic_p in_c in_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; fan-out of two, inv_delay 0.5x
+xmic_n in_c in_a vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up, inv_delay 0.5x
+xmib_p in_b in_c vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a divider and an inverter, inv_delay 1x
+xmib_n in_b in_c vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; a third of the pull-up, so a falling input wins
+xmit_p in_t in_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; one divider, about 20 fF, inv_delay 1x
+xmit_n in_t in_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as strong as the pull-up, so a rising in_b wins
 
 * dividers to vcc
 * Each base sits halfway between vcc and its inverter, so a 1.2 V step becomes 0.6 V at the pair. The

@@ -1,13 +1,14 @@
 * mmd
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
 .subckt mmd clk_p clk_n p0 p1 p2 rf_en div_rst vbn div_out strobe vcc vdd vss
 
 * reset inverses
 * The first cell has a driver of its own, so its tails are on before div2 gives its first edge.
-xmrst_p rst_b div_rst vdd vdd sg13_lv_pmos w=4u l=0.13u   ; CMOS cells and retimer, 30 fF, inv_delay 2x
-xmrst_n rst_b div_rst vss vss sg13_lv_nmos w=2u l=0.13u   ; half the pull-up, inv_delay 2x
-xmrst1_p rst1_b div_rst vdd vdd sg13_lv_pmos w=6u l=0.13u ; the first cell's tail switches, 45 fF, inv_delay 4x
-xmrst1_n rst1_b div_rst vss vss sg13_lv_nmos w=3u l=0.13u ; half the pull-up, inv_delay 4x
+xmrst_p rst_b div_rst vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CMOS cells and retimer, 30 fF, inv_delay 2x
+xmrst_n rst_b div_rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pull-up, inv_delay 2x
+xmrst1_p rst1_b div_rst vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the first cell's tail switches, 45 fF, inv_delay 4x
+xmrst1_n rst1_b div_rst vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; half the pull-up, inv_delay 4x
 
 * first cell, in CML
 xcell1 clk_p clk_n modin_p modin_n q0_p q0_n mod1_p mod1_n fo1_p fo1_n div_rst rst1_b vbn vcc vss mmd_cell_cml

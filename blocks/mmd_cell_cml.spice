@@ -1,4 +1,5 @@
 * mmd_cell_cml
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
 .subckt mmd_cell_cml clk_p clk_n modin_p modin_n p_p p_n modout_p modout_n out_p out_n div_rst rst_b vbn vcc vss
 
@@ -115,15 +116,15 @@ xre_tn shift_emitter_n vss vss rppd w=1u l=6u                    ; unit degenera
 xqk_p clock_p vbn offset_emitter vss npn13G2 Nx=1 selft=0                ; 57 uA through 5.2 kohm, about 0.29 V
 xqk_n clock_n vss vss vss npn13G2 Nx=1 selft=0                           ; matches its load on clock_n
 xrk offset_emitter reset_return vss rppd w=1u l=12u              ; 3.1 kohm, rppd
-xmsw_f first_return rst_b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ; about 20 ohm, 4 mV at 200 uA
-xmsw_m mod_return rst_b vss vss sg13_lv_nmos w=10u l=0.13u       ; as xmsw_f at 100 uA
+xmsw_f first_return rst_b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; about 20 ohm, 4 mV at 200 uA
+xmsw_m mod_return rst_b vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmsw_f at 100 uA
 xqrf_p out_p vbn first_emitter_r vss npn13G2 Nx=1 selft=0                ; 40 uA, 60 mV on the 1.5 kohm load
 xqrf_n out_n vss vss vss npn13G2 Nx=1 selft=0                            ; matches its load on out_n
 xrrf first_emitter_r reset_return vss rppd w=1u l=17.5u          ; 4.6 kohm, rppd
 xqrm_p modout_p vbn mod_emitter_r vss npn13G2 Nx=1 selft=0               ; 40 uA, 0.12 V on the 3 kohm load
 xqrm_n modout_n vss vss vss npn13G2 Nx=1 selft=0                         ; matches its load on modout_n
 xrrm mod_emitter_r reset_return vss rppd w=1u l=17.5u            ; as xrrf
-xmrr reset_return div_rst vss vss sg13_lv_nmos w=4u l=0.13u      ; about 100 ohm, 14 mV at 140 uA
+xmrr reset_return div_rst vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 100 ohm, 14 mV at 140 uA
 
 * wire loads
 cw1  clock_p         vss 5f

@@ -1,182 +1,183 @@
 * retimer
+* Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
 .subckt retimer d clk clk2 mod p0 p1 p2 rst rst_b q strobe q0 q1 q2 vdd vss
 
 * local clock inverse
-xmck_p clock_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u  ; twelve switch gates, about 14 fF, fast so the flop's phases barely overlap, inv_delay 2x
-xmck_n clock_b clk vss vss sg13_lv_nmos w=2u l=0.13u  ; half the pull-up, inv_delay 2x
-xmd_p d_b d vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum, inv_delay 0.5x
-xmd_n d_b d vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
-xmk_p clock2_b clk2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two switch gates, inv_delay 0.5x
-xmk_n clock2_b clk2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
+xmck_p clock_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twelve switch gates, about 14 fF, fast so the flop's phases barely overlap, inv_delay 2x
+xmck_n clock_b clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pull-up, inv_delay 2x
+xmd_p d_b d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmd_n d_b d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xmk_p clock2_b clk2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two switch gates, inv_delay 0.5x
+xmk_n clock2_b clk2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 
 * hold back the first output edge after rst
 * The divider parks with its last cell's output already low, so the edge it would give at once is held
 * back until mod has been seen and d has been high again. The first edge out then ends a whole cycle of the
 * start count. seen is a static latch, armed follows it while d is high.
-xmt_pa t_s    rst    vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum two-stack, a static set-reset latch
-xmt_pb seen   seen_b t_s vdd sg13_lv_pmos w=1u l=0.13u  ; as xmt_pa
-xmt_na seen   rst    vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmt_nb seen   seen_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmt_pc t_u    a_q    vdd vdd sg13_lv_pmos w=1u l=0.13u  ; as xmt_pa
-xmt_pd seen_b seen   t_u vdd sg13_lv_pmos w=1u l=0.13u  ; as xmt_pa
-xmt_nc seen_b a_q    vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmt_nd seen_b seen   vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xma2_pi h_s     seen  vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xma2_ps armed_b d_b   h_s vdd sg13_lv_pmos w=1u l=0.13u  ; as xma2_pi
-xma2_ns armed_b d     h_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xma2_ni h_m     seen  vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xma2_ns
-xma2_r  armed_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; clears armed while rst is high
-xma2_op armed   armed_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two gates, inv_delay 0.5x
-xma2_on armed   armed_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
+xmt_pa t_s    rst    vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum two-stack, a static set-reset latch
+xmt_pb seen   seen_b t_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmt_pa
+xmt_na seen   rst    vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmt_nb seen   seen_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmt_pc t_u    a_q    vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmt_pa
+xmt_pd seen_b seen   t_u vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmt_pa
+xmt_nc seen_b a_q    vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmt_nd seen_b seen   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xma2_pi h_s     seen  vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xma2_ps armed_b d_b   h_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xma2_pi
+xma2_ns armed_b d     h_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xma2_ni h_m     seen  vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xma2_ns
+xma2_r  armed_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears armed while rst is high
+xma2_op armed   armed_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two gates, inv_delay 0.5x
+xma2_on armed   armed_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 
 * align d to clk2
 * d falls while clk2 is low and holds while it is high, so a latch open while clk2 is high gives an edge a
 * fixed delay after a rising edge of clk2. That edge reaches the output flop a whole clk cycle before the
 * falling edge of clk that takes it, whatever the delay of the cells, where d itself could land on either
 * side of that edge. armed gates the latch, so the gate adds nothing to the path from d.
-xml_pi align_s  d_b      vdd     vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xml_pa align_s  armed    vdd     vdd sg13_lv_pmos w=1u l=0.13u  ; as xml_pi
-xml_ps align_b  clock2_b align_s vdd sg13_lv_pmos w=1u l=0.13u  ; as xml_pi
-xml_ns align_b  clk2     align_m vss sg13_lv_nmos w=0.75u l=0.13u  ; stack of three, three quarters of the pull-up
-xml_ni align_m  d_b      align_n vss sg13_lv_nmos w=0.75u l=0.13u  ; as xml_ns
-xml_na align_n  armed    vss     vss sg13_lv_nmos w=0.75u l=0.13u  ; as xml_ns
-xml_r  align_b  rst_b    vdd     vdd sg13_lv_pmos w=1u l=0.13u  ; parks the latch low
-xml_op align    align_b  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u  ; output flop input, inv_delay 0.5x
-xml_on align    align_b  vss     vss sg13_lv_nmos w=0.75u l=0.13u  ; half the pull-up
+xml_pi align_s  d_b      vdd     vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xml_pa align_s  armed    vdd     vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xml_pi
+xml_ps align_b  clock2_b align_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xml_pi
+xml_ns align_b  clk2     align_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; stack of three, three quarters of the pull-up
+xml_ni align_m  d_b      align_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xml_ns
+xml_na align_n  armed    vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xml_ns
+xml_r  align_b  rst_b    vdd     vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the latch low
+xml_op align    align_b  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; output flop input, inv_delay 0.5x
+xml_on align    align_b  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up
 
 * output flop on the falling edge of clk
-xmm_pi master_s align   vdd      vdd sg13_lv_pmos w=1.5u l=0.13u  ; two-stack sized for 125 C, inv_delay 0.5x
-xmm_ps master_b clock_b master_s vdd sg13_lv_pmos w=1.5u l=0.13u  ; as xmm_pi
-xmm_ns master_b clk     master_m vss sg13_lv_nmos w=0.75u l=0.13u  ; half the pull-up stack
-xmm_ni master_m align   vss      vss sg13_lv_nmos w=0.75u l=0.13u  ; as xmm_ns
-xmm_op master master_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; slave input and keeper, inv_delay 0.5x
-xmm_on master master_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xmm_op
-xmm_kp master_k master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u  ; keeper, minimum
-xmm_kq master_b clk     master_k vdd sg13_lv_pmos w=0.5u l=0.13u  ; keeper, minimum
-xmm_kn master_b clock_b master_l vss sg13_lv_nmos w=0.5u l=0.13u  ; keeper, minimum
-xmm_ko master_l master  vss      vss sg13_lv_nmos w=0.5u l=0.13u  ; keeper, minimum
-xmm_r  master_b rst_b   vdd      vdd sg13_lv_pmos w=2u l=0.13u  ; parks the master and q low
-xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u  ; as the master
-xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=1.5u l=0.13u  ; as the master
-xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=0.75u l=0.13u  ; half the pull-up stack
-xms_ni slave_m master  vss     vss sg13_lv_nmos w=0.75u l=0.13u  ; as xms_ns
-xms_op q slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u  ; PFD input and route, 20 fF at 31 ps, inv_delay 2x
-xms_on q slave_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as xms_op
-xms_kp slave_k q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u  ; keeper, minimum
-xms_kq slave_b clock_b slave_k vdd sg13_lv_pmos w=0.5u l=0.13u  ; keeper, minimum
-xms_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u  ; keeper, minimum
-xms_ko slave_l q       vss     vss sg13_lv_nmos w=0.5u l=0.13u  ; keeper, minimum
+xmm_pi master_s align   vdd      vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two-stack sized for 125 C, inv_delay 0.5x
+xmm_ps master_b clock_b master_s vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as xmm_pi
+xmm_ns master_b clk     master_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up stack
+xmm_ni master_m align   vss      vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xmm_ns
+xmm_op master master_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave input and keeper, inv_delay 0.5x
+xmm_on master master_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmm_op
+xmm_kp master_k master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kq master_b clk     master_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kn master_b clock_b master_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_ko master_l master  vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_r  master_b rst_b   vdd      vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parks the master and q low
+xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
+xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
+xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up stack
+xms_ni slave_m master  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xms_ns
+xms_op q slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PFD input and route, 20 fF at 31 ps, inv_delay 2x
+xms_on q slave_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xms_op
+xms_kp slave_k q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kq slave_b clock_b slave_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_ko slave_l q       vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 
 * strobe from mod, two flops on the rising edge of clk
 * mod changes just after a rising edge of clk, so it is taken a whole clk cycle later. The strobe rises at
 * the first rising edge of clk after mod has fallen, which is after the last cell has taken p0. The flops run
 * on clock_b and its inverse, so clk carries no more load.
-xmcd_p clock_d clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; four switch gates, inv_delay 0.5x
-xmcd_n clock_d clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
-xma_pi a_ms mod vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; light on mod, which also feeds the level converter
-xma_ps a_mb clock_d a_ms vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xma_ns a_mb clock_b a_mm vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xma_ni a_mm mod vss vss sg13_lv_nmos w=0.4u l=0.13u ; light on mod, which also feeds the level converter
-xma_op a_m a_mb vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum, inv_delay 0.5x
-xma_on a_m a_mb vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up
-xsa_pi a_ss a_m vdd vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xsa_ps a_sb clock_b a_ss vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xsa_ns a_sb clock_d a_sm vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xsa_ni a_sm a_m vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xsa_r a_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; clears the flop while rst is high
-xsa_op a_q a_sb vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum, inv_delay 0.5x
-xsa_on a_q a_sb vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up
-xmb_pi b_ms a_q vdd vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xmb_ps b_mb clock_d b_ms vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xmb_ns b_mb clock_b b_mm vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xmb_ni b_mm a_q vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xmb_op b_m b_mb vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum, inv_delay 0.5x
-xmb_on b_m b_mb vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up
-xsb_pi b_ss b_m vdd vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xsb_ps b_sb clock_b b_ss vdd sg13_lv_pmos w=1u l=0.13u ; two-stack, inv_delay 0.5x
-xsb_ns b_sb clock_d b_sm vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xsb_ni b_sm b_m vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the pull-up stack
-xsb_r b_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; clears the flop while rst is high
+xmcd_p clock_d clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four switch gates, inv_delay 0.5x
+xmcd_n clock_d clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xma_pi a_ms mod vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; light on mod, which also feeds the level converter
+xma_ps a_mb clock_d a_ms vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xma_ns a_mb clock_b a_mm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xma_ni a_mm mod vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light on mod, which also feeds the level converter
+xma_op a_m a_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xma_on a_m a_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xsa_pi a_ss a_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsa_ps a_sb clock_b a_ss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsa_ns a_sb clock_d a_sm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsa_ni a_sm a_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsa_r a_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the flop while rst is high
+xsa_op a_q a_sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xsa_on a_q a_sb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xmb_pi b_ms a_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmb_ps b_mb clock_d b_ms vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmb_ns b_mb clock_b b_mm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmb_ni b_mm a_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmb_op b_m b_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmb_on b_m b_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xsb_pi b_ss b_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsb_ps b_sb clock_b b_ss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsb_ns b_sb clock_d b_sm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsb_ni b_sm b_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsb_r b_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the flop while rst is high
 
 
 * gate the strobe with rst
 * s1 drives one inverter only, and the register's clocks are taken from a buffered copy, so a short strobe at
 * slow still has sharp edges and opens the register's slave.
-xmg_pa g_sa b_sb vdd  vdd sg13_lv_pmos w=4u l=0.13u  ; three-stack NOR, eight times the pull-down
-xmg_pb g_sb a_q  g_sa vdd sg13_lv_pmos w=4u l=0.13u  ; as xmg_pa
-xmg_pc s1   rst  g_sb vdd sg13_lv_pmos w=4u l=0.13u  ; as xmg_pa
-xmg_na s1   b_sb vss  vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xmg_nb s1   a_q  vss  vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xmg_nc s1   rst  vss  vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xmo1_p strobe_b s1 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; two inverters, inv_delay 1x
-xmo1_n strobe_b s1 vss vss sg13_lv_nmos w=1u l=0.13u ; half the pull-up
-xmo2_p strobe strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u ; modulator clock and route, 20 fF, inv_delay 2x
-xmo2_n strobe strobe_b vss vss sg13_lv_nmos w=2u l=0.13u ; half the pull-up
-xmo3_p sr strobe_b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; the register's clock gates, inv_delay 1x
-xmo3_n sr strobe_b vss vss sg13_lv_nmos w=1u l=0.13u  ; half the pull-up
+xmg_pa g_sa b_sb vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three-stack NOR, eight times the pull-down
+xmg_pb g_sb a_q  g_sa vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmg_pa
+xmg_pc s1   rst  g_sb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmg_pa
+xmg_na s1   b_sb vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmg_nb s1   a_q  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmg_nc s1   rst  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmo1_p strobe_b s1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two inverters, inv_delay 1x
+xmo1_n strobe_b s1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
+xmo2_p strobe strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; modulator clock and route, 20 fF, inv_delay 2x
+xmo2_n strobe strobe_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pull-up
+xmo3_p sr strobe_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the register's clock gates, inv_delay 1x
+xmo3_n sr strobe_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
 
 * register clocks, non-overlapping
 * The master closes on sr and opens on the later s2, the slave opens on s2 and closes on sr, so a word
 * that changes while the strobe is high never races through. rst holds the slave open.
-xmd1_p s1_b sr vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; minimum, sets the non-overlap
-xmd1_n s1_b sr vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmd2_p s2 s1_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; as xmd1_p
-xmd2_n s2 s1_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmc_pa c_s sr vdd vdd sg13_lv_pmos w=2u l=0.13u  ; NOR of sr and s2, two-stack
-xmc_pb en_m s2 c_s vdd sg13_lv_pmos w=2u l=0.13u  ; as xmc_pa
-xmc_na en_m sr vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmc_nb en_m s2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmc1_p en_m_b en_m vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum, inv_delay 0.5x
-xmc1_n en_m_b en_m vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
-xmc_pc c_t sr  vdd vdd sg13_lv_pmos w=2u l=0.13u  ; AOI of sr, s2 and rst, two-stack
-xmc_pd c_t s2  vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xmc_pc
-xmc_pe en_s_b rst c_t vdd sg13_lv_pmos w=2u l=0.13u  ; as xmc_pc
-xmc_nc en_s_b sr c_u vss sg13_lv_nmos w=1u l=0.13u  ; two-stack, twice minimum
-xmc_nd c_u s2 vss vss sg13_lv_nmos w=1u l=0.13u  ; as xmc_nc
-xmc_ne en_s_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-xmc2_p en_s en_s_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum, inv_delay 0.5x
-xmc2_n en_s en_s_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
+xmd1_p s1_b sr vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, sets the non-overlap
+xmd1_n s1_b sr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmd2_p s2 s1_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmd1_p
+xmd2_n s2 s1_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmc_pa c_s sr vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR of sr and s2, two-stack
+xmc_pb en_m s2 c_s vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmc_pa
+xmc_na en_m sr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmc_nb en_m s2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmc1_p en_m_b en_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmc1_n en_m_b en_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xmc_pc c_t sr  vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; AOI of sr, s2 and rst, two-stack
+xmc_pd c_t s2  vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmc_pc
+xmc_pe en_s_b rst c_t vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmc_pc
+xmc_nc en_s_b sr c_u vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, twice minimum
+xmc_nd c_u s2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmc_nc
+xmc_ne en_s_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xmc2_p en_s en_s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmc2_n en_s en_s_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 
 
 * program register, transparent while rst is high
-xmr0_pi mr0_s p0 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xmr0_ps r0_mb en_m_b mr0_s vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xmr0_ns r0_mb en_m mr0_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xmr0_ni mr0_m p0 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xmr0i_p r0_m r0_mb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum, inv_delay 0.5x
-xmr0i_n r0_m r0_mb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
-xsr0_pi sr0_s r0_m vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xsr0_ps r0_sb en_s_b sr0_s vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xsr0_ns r0_sb en_s sr0_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xsr0_ni sr0_m r0_m vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xsr0o_p q0 r0_sb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; level converter input and route, inv_delay 1x
-xsr0o_n q0 r0_sb vss vss sg13_lv_nmos w=1u l=0.13u  ; half the pull-up
-xmr1_pi mr1_s p1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xmr1_ps r1_mb en_m_b mr1_s vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xmr1_ns r1_mb en_m mr1_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xmr1_ni mr1_m p1 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xmr1i_p r1_m r1_mb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum, inv_delay 0.5x
-xmr1i_n r1_m r1_mb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
-xsr1_pi sr1_s r1_m vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xsr1_ps r1_sb en_s_b sr1_s vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xsr1_ns r1_sb en_s sr1_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xsr1_ni sr1_m r1_m vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xsr1o_p q1 r1_sb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; a cell's p input and route, inv_delay 1x
-xsr1o_n q1 r1_sb vss vss sg13_lv_nmos w=1u l=0.13u  ; half the pull-up
-xmr2_pi mr2_s p2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xmr2_ps r2_mb en_m_b mr2_s vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xmr2_ns r2_mb en_m mr2_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xmr2_ni mr2_m p2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xmr2i_p r2_m r2_mb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum, inv_delay 0.5x
-xmr2i_n r2_m r2_mb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up
-xsr2_pi sr2_s r2_m vdd vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xsr2_ps r2_sb en_s_b sr2_s vdd sg13_lv_pmos w=1u l=0.13u  ; two-stack, inv_delay 0.5x
-xsr2_ns r2_sb en_s sr2_m vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xsr2_ni sr2_m r2_m vss vss sg13_lv_nmos w=0.5u l=0.13u  ; half the pull-up stack
-xsr2o_p q2 r2_sb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; a cell's p input and route, inv_delay 1x
-xsr2o_n q2 r2_sb vss vss sg13_lv_nmos w=1u l=0.13u  ; half the pull-up
+xmr0_pi mr0_s p0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmr0_ps r0_mb en_m_b mr0_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmr0_ns r0_mb en_m mr0_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr0_ni mr0_m p0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr0i_p r0_m r0_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmr0i_n r0_m r0_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xsr0_pi sr0_s r0_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsr0_ps r0_sb en_s_b sr0_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsr0_ns r0_sb en_s sr0_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsr0_ni sr0_m r0_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsr0o_p q0 r0_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; level converter input and route, inv_delay 1x
+xsr0o_n q0 r0_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
+xmr1_pi mr1_s p1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmr1_ps r1_mb en_m_b mr1_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmr1_ns r1_mb en_m mr1_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr1_ni mr1_m p1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr1i_p r1_m r1_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmr1i_n r1_m r1_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xsr1_pi sr1_s r1_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsr1_ps r1_sb en_s_b sr1_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsr1_ns r1_sb en_s sr1_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsr1_ni sr1_m r1_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsr1o_p q1 r1_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a cell's p input and route, inv_delay 1x
+xsr1o_n q1 r1_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
+xmr2_pi mr2_s p2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmr2_ps r2_mb en_m_b mr2_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xmr2_ns r2_mb en_m mr2_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr2_ni mr2_m p2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr2i_p r2_m r2_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
+xmr2i_n r2_m r2_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
+xsr2_pi sr2_s r2_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsr2_ps r2_sb en_s_b sr2_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
+xsr2_ns r2_sb en_s sr2_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsr2_ni sr2_m r2_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsr2o_p q2 r2_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a cell's p input and route, inv_delay 1x
+xsr2o_n q2 r2_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
 
 * wire loads
 cw1 clock_b vss 2f
