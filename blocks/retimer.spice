@@ -24,8 +24,8 @@ xmt_pd seen_b seen   t_u vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xmt_nc seen_b a_q    vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 xmt_nd seen_b seen   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 xma2_pi h_s     seen  vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xma2_ps armed_b d_b   h_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xma2_pi
-xma2_ns armed_b d     h_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xma2_ps armed_b d_b   h_s vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked by d, 0.4 um so its channel charge kicks armed_b less, timing is loose
+xma2_ns armed_b d     h_m vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; as xma2_ps, half its width
 xma2_ni h_m     seen  vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xma2_ns
 xma2_r  armed_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears armed while rst is high
 xma2_op armed   armed_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two gates, inv_delay 0.5x
@@ -53,10 +53,11 @@ xmm_ns master_b clk     master_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0
 xmm_ni master_m align   vss      vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xmm_ns
 xmm_op master master_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave input and keeper, inv_delay 0.5x
 xmm_on master master_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmm_op
-xmm_kp master_k master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xmm_kq master_b clk     master_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xmm_kn master_b clock_b master_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xmm_ko master_l master  vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+* keepers, an inverter into a transmission gate as in mmd_cell
+xmm_kp master_fb master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kq master_b clk     master_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kn master_b clock_b master_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_ko master_fb master  vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xmm_r  master_b rst_b   vdd      vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parks the master and q low
 xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
 xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
@@ -64,40 +65,42 @@ xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.2
 xms_ni slave_m master  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xms_ns
 xms_op q slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PFD input and route, 20 fF at 31 ps, inv_delay 2x
 xms_on q slave_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xms_op
-xms_kp slave_k q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_kq slave_b clock_b slave_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_ko slave_l q       vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kp slave_fb q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kq slave_b clock_b slave_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kn slave_b clk     slave_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_ko slave_fb q       vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 
 * strobe from mod, two flops on the rising edge of clk
 * mod changes just after a rising edge of clk, so it is taken a whole clk cycle later. The strobe rises at
 * the first rising edge of clk after mod has fallen, which is after the last cell has taken p0. The flops run
-* on clock_b and its inverse, so clk carries no more load.
+* on clock_b and its inverse, so clk carries no more load. Their nodes are dynamic, and the clocked devices
+* are small because their channel charge at a closing edge lifted a held-high node past vdd (0.24 V at fast
+* with 1 um pull-ups).
 xmcd_p clock_d clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four switch gates, inv_delay 0.5x
 xmcd_n clock_d clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xma_pi a_ms mod vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; light on mod, which also feeds the level converter
-xma_ps a_mb clock_d a_ms vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xma_ns a_mb clock_b a_mm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xma_ps a_mb clock_d a_ms vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
+xma_ns a_mb clock_b a_mm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xma_ni a_mm mod vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light on mod, which also feeds the level converter
 xma_op a_m a_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xma_on a_m a_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xsa_pi a_ss a_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xsa_ps a_sb clock_b a_ss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xsa_ns a_sb clock_d a_sm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsa_ps a_sb clock_b a_ss vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
+xsa_ns a_sb clock_d a_sm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xsa_ni a_sm a_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xsa_r a_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the flop while rst is high
 xsa_op a_q a_sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xsa_on a_q a_sb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xmb_pi b_ms a_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmb_ps b_mb clock_d b_ms vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmb_ns b_mb clock_b b_mm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmb_ps b_mb clock_d b_ms vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
+xmb_ns b_mb clock_b b_mm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xmb_ni b_mm a_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xmb_op b_m b_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xmb_on b_m b_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xsb_pi b_ss b_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xsb_ps b_sb clock_b b_ss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xsb_ns b_sb clock_d b_sm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xsb_ps b_sb clock_b b_ss vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
+xsb_ns b_sb clock_d b_sm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xsb_ni b_sm b_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xsb_r b_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the flop while rst is high
 
@@ -134,8 +137,10 @@ xmc1_n en_m_b en_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xmc_pc c_t sr  vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; AOI of sr, s2 and rst, two-stack
 xmc_pd c_t s2  vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmc_pc
 xmc_pe en_s_b rst c_t vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmc_pc
-xmc_nc en_s_b sr c_u vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, twice minimum
-xmc_nd c_u s2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmc_nc
+* s2 falls after sr, so s2 is on top. With sr on top, c_u was left at ground with both off and the fall of
+* s2 pulled it below ground.
+xmc_nc en_s_b s2 c_u vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, twice minimum
+xmc_nd c_u sr vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xmc_nc
 xmc_ne en_s_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 xmc2_p en_s en_s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xmc2_n en_s en_s_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
@@ -143,8 +148,8 @@ xmc2_n en_s en_s_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 
 * program register, transparent while rst is high
 xmr0_pi mr0_s p0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmr0_ps r0_mb en_m_b mr0_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmr0_ns r0_mb en_m mr0_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr0_ps r0_mb en_m_b mr0_s vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um as in the strobe flops, the master is open for most of a cycle
+xmr0_ns r0_mb en_m mr0_m vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xmr0_ni mr0_m p0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xmr0i_p r0_m r0_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xmr0i_n r0_m r0_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
@@ -155,8 +160,8 @@ xsr0_ni sr0_m r0_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xsr0o_p q0 r0_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; level converter input and route, inv_delay 1x
 xsr0o_n q0 r0_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
 xmr1_pi mr1_s p1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmr1_ps r1_mb en_m_b mr1_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmr1_ns r1_mb en_m mr1_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr1_ps r1_mb en_m_b mr1_s vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um as in the strobe flops, the master is open for most of a cycle
+xmr1_ns r1_mb en_m mr1_m vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xmr1_ni mr1_m p1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xmr1i_p r1_m r1_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xmr1i_n r1_m r1_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
@@ -167,8 +172,8 @@ xsr1_ni sr1_m r1_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xsr1o_p q1 r1_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a cell's p input and route, inv_delay 1x
 xsr1o_n q1 r1_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
 xmr2_pi mr2_s p2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmr2_ps r2_mb en_m_b mr2_s vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
-xmr2_ns r2_mb en_m mr2_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
+xmr2_ps r2_mb en_m_b mr2_s vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um as in the strobe flops, the master is open for most of a cycle
+xmr2_ns r2_mb en_m mr2_m vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
 xmr2_ni mr2_m p2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xmr2i_p r2_m r2_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xmr2i_n r2_m r2_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
@@ -179,19 +184,24 @@ xsr2_ni sr2_m r2_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xsr2o_p q2 r2_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a cell's p input and route, inv_delay 1x
 xsr2o_n q2 r2_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
 
+* stack plates
+* t_u and g_sb float between two off devices and keep what the last gate edge left there. The plates cut
+* the kick they take.
+xct_u  t_u  vss cap_cmim w=1.6u l=1.6u ; 3.8 fF, about four times the node
+xcg_sb g_sb vss cap_cmim w=1.6u l=1.6u ; as xct_u
+xcg_sa g_sa vss cap_cmim w=1.6u l=1.6u ; as xct_u, the other node of the same stack
+
 * wire loads
 cw1 clock_b vss 2f
 cw2 master_b vss 1.5f
 cw3 master vss 1.5f
 cw4 master_s vss 0.5f
 cw5 master_m vss 0.5f
-cw6 master_k vss 0.3f
-cw7 master_l vss 0.3f
+cw6 master_fb vss 0.5f
 cw8 slave_b vss 1.5f
 cw9 slave_s vss 0.5f
 cw10 slave_m vss 0.5f
-cw11 slave_k vss 0.3f
-cw12 slave_l vss 0.3f
+cw11 slave_fb vss 0.5f
 cw13 q vss 3f
 cw14 d vss 1f
 cw15 clk vss 3f
