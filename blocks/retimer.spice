@@ -53,11 +53,10 @@ xmm_ns master_b clk     master_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0
 xmm_ni master_m align   vss      vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xmm_ns
 xmm_op master master_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave input and keeper, inv_delay 0.5x
 xmm_on master master_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmm_op
-* keepers, an inverter into a transmission gate as in mmd_cell
-xmm_kp master_fb master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xmm_kq master_b clk     master_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xmm_kn master_b clock_b master_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xmm_ko master_fb master  vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kp master_k master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kq master_b clk     master_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_kn master_b clock_b master_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xmm_ko master_l master  vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xmm_r  master_b rst_b   vdd      vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parks the master and q low
 xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
 xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
@@ -65,10 +64,10 @@ xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.2
 xms_ni slave_m master  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xms_ns
 xms_op q slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PFD input and route, 20 fF at 31 ps, inv_delay 2x
 xms_on q slave_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xms_op
-xms_kp slave_fb q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_kq slave_b clock_b slave_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_kn slave_b clk     slave_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_ko slave_fb q       vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kp slave_k q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kq slave_b clock_b slave_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_ko slave_l q       vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 
 * strobe from mod, two flops on the rising edge of clk
@@ -197,11 +196,13 @@ cw2 master_b vss 1.5f
 cw3 master vss 1.5f
 cw4 master_s vss 0.5f
 cw5 master_m vss 0.5f
-cw6 master_fb vss 0.5f
+cw6 master_k vss 0.3f
+cw7 master_l vss 0.3f
 cw8 slave_b vss 1.5f
 cw9 slave_s vss 0.5f
 cw10 slave_m vss 0.5f
-cw11 slave_fb vss 0.5f
+cw11 slave_k vss 0.3f
+cw12 slave_l vss 0.3f
 cw13 q vss 3f
 cw14 d vss 1f
 cw15 clk vss 3f
