@@ -184,11 +184,12 @@ xsr2o_p q2 r2_sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xsr2o_n q2 r2_sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
 
 * stack plates
-* t_u and g_sb float between two off devices and keep what the last gate edge left there. The plates cut
-* the kick they take.
-xct_u  t_u  vss cap_cmim w=1.6u l=1.6u ; 3.8 fF, about four times the node
-xcg_sb g_sb vss cap_cmim w=1.6u l=1.6u ; as xct_u
-xcg_sa g_sa vss cap_cmim w=1.6u l=1.6u ; as xct_u, the other node of the same stack
+* t_s, t_u and g_sb float between two off devices and keep what the last gate edge left there. The plates
+* cut the kick they take.
+xct_s  t_s  vss cap_cmim w=1.6u l=1.6u ; 3.8 fF, about four times the node
+xct_u  t_u  vss cap_cmim w=1.6u l=1.6u ; as xct_s
+xcg_sb g_sb vss cap_cmim w=1.6u l=1.6u ; as xct_s
+xcg_sa g_sa vss cap_cmim w=1.6u l=1.6u ; as xct_s, the other node of the same stack
 
 * wire loads
 cw1 clock_b vss 2f

@@ -130,6 +130,17 @@ Open, with no fix yet:
 - **Wider clocked gates alone (three-stacks at 2.5 um, slave at 3 and 2 um) still counted moduli 10, 14 and 15 two periods long at slow**, at both swings (count_error +2.017, +1.998 and +2.002). mod2 fell about 0.3 ns after the rising edge of fo1, because modout also drives the level converter and the retimer, so the swallow latch rose only to 0.75 V in its phase and sagged to 0.55 V, and the prescaler master swallowed again. The operating point of that netlist also failed at slow with the 1 Gohm node shunt, and the run now tries 10, 1, 100 and 3 Gohm in turn.
 - **A light local copy of modout for the swallow latch, with that latch's pull-up at 3 and 4 um, let modulus 10 count right but lost an edge later at 0.300 V (a 23-period cycle).** The prescaler master's pull-up finished only at the end of its phase, so the slave's storage node rose to 0.85 V before the slave closed and fo2 gave a runt. The master's pull-up is now 3 and 4 um with a 3 um output inverter, the slave's pull-up two 4 um devices and its pull-down 2 um, and the end-of-cycle master 2, 3 and 2.5 um. At slow and 0.300 V this counted every modulus within -0.013 to +0.019 periods, and the divider drew 1.18 mA from vdd against 1.12 mA with the wider gates alone.
 
+- **The divider chain's schematics carried no junction areas.** Every MOS device of retimer, mmd_cell, mmd_cell_cml, cmos2cml, cml2cmos and mmd now carries as, ad, ps and pd by the rule of the pump (0.34 um of diffusion at an outer edge, 0.38 um between the two fingers of the first cell's tail switch). These are the values that the kit's model computes for itself when as is zero (z1 and z2 in sg13g2_moslv_mod.lib), so the junction capacitance was already simulated and no figure moves. The kicks below are not from missing junction capacitance.
+- **Clock edges lifted dynamic and stacked nodes of the running divider up to 0.24 V past a rail.** A scratch copy of the divider run (build/scr, schematic, the largest swing of the corner, 14 ns, every thin-oxide device of mmd judged at every step) found 54 devices over 1.32 V at typical and 148 at fast, 1.422 and 1.499 V at worst, and none counting wrong (runs base_tt and base_fast). Four mechanisms made them:
+  - In the retimer's strobe flops and armed latch, a node held high with its input low floats once the latch closes, and the channel charge of its 1 um clocked pmos went into it. a_mb rose from 1.26 to 1.43 V at fast when clock_d rose, then to 1.50 V when clock_b rose and the clocked nmos joined it to the lower a_mm, until clock_d fell again (base_fast, 11.10 to 11.35 ns). a_m sat at ground, so xma_op saw 1.50 V.
+  - Each keeper of the CMOS cells and of the output flop was a clocked two-stack. Its middle node floated at vdd once the latch's output had flipped, and the next clock edge kicked it to 1.46 V at fast (first_k of the second cell, with first_b low, base_fast 2.05 to 2.15 ns).
+  - Static stacks kept what the last gate edge left in their middle node: c_u under en_s_b went below ground when s2 fell with sr already off, t_u in the seen latch sat at 1.46 V at fast with both its pmos off, and g_sb in the strobe gate went 0.17 V below ground.
+  - In the prescaler master of each CMOS cell, swallow_b rises as clk falls, so its pull-up turns off while clock_b is still closing the master, and the charge of the 4 um clocked pmos lifts the floating first_b to 1.35 V at typical and 1.43 V at fast (base_fast and e2_fast, 8.45 to 8.53 ns). swallow_b and mod_b do the same by 0.14 V at typical.
+- **Static keepers of 0.15 um, in place of the clocked ones, removed the keeper nodes but let first_b go to 1.465 V at fast** (run build/scr/e1_fast), because nothing then held the master's node through the closing edge. They were not kept.
+- **A slow copy of clock_b with 10 fF plates on it and on clock_d, for the strobe flops, lifted a_mb to 1.62 V at fast** (e3_fast), because the wider gap between the two phases left the clocked nmos coupling into a_mb longer while the pmos was off. Plates of 6 fF on the register's clocks moved r2_mb from 1.477 to 1.458 V. Neither was kept.
+- **Moving the clocked devices of the retimer's flops and register to the rails put the kick on the smaller middle node**, a_mm at -0.25 V under a_mb at 1.29 V, 1.545 V on xma_ni at typical (e4_tt). It was not kept.
+- **Clocked devices of 0.4 and 0.2 um in the register as well as in the strobe flops lost counts at slow**, -8.16 to +0.009 periods over the 16 counts and a toggle error of +4.0 (run build/sim/div_slow_e5), because the register's slave did not finish within the short strobe (register setup 0.12 ns, 0.21 ns before). The register keeps its 1 and 0.5 um devices.
+
 The divider run of the final netlists (`signoff sim` divider at each corner, schematic, div2 driven through 20 ohm at the smallest and the largest tank swing of the oscillator bench, at the upper end of its top band) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0036 to +0.0095 divide-by-2 periods at typical (8.898 GHz, 0.485 and 0.531 V a side), -0.0131 to +0.0186 at slow (8.532 GHz, 0.300 and 0.331 V) and -0.0081 to +0.0100 at fast (9.230 GHz, 0.655 and 0.760 V), and the alternating 12 and 13 within 0.0007 periods. The two swings of a corner differ by under 0.001 periods in every figure. The first edge comes 1.35 (typical), 1.59 (slow) and 0.82 ns (fast) plus the start count's periods after div_rst falls (3.14, 3.47 and 2.56 ns for a start count of 8), within 2 ps of the previous cells at the same drive at slow. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.36 to 1.49 ns before the next one, and the register's bits change 0.21 (typical and slow) and 0.35 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.32, 1.18 and 1.53 mA from vdd, so the wider second and third cells add about 0.13 mA from vdd at typical (0.15 mW, with 43.21 mW for the whole synthesizer in lock before the change).
 
 Open, with no fix yet:
