@@ -16,12 +16,10 @@ xm1_na first_m slave_b   first_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.8
 xm1_nb first_n swallow_b vss     vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as xm1_pb
 xm1_op first first_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; slave input of 6 um and keeper, inv_delay 1x
 xm1_on first first_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half the pull-up, inv_delay 1x
-* Each keeper is an inverter into a transmission gate, so its middle node is always driven. As a clocked
-* two-stack it floated at a rail whenever the latch held, and clock edges kicked it 0.2 V past vdd.
-xm1_kp first_fb first   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper only holds the node, minimum
-xm1_kq first_b clk     first_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm1_kn first_b clock_b first_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm1_ko first_fb first   vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm1_kp first_k first   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper only holds the node, minimum
+xm1_kq first_b clk     first_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm1_kn first_b clock_b first_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm1_ko first_l first   vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 * prescaler slave, open while clk is low: slave follows first
 xm2_pi slave_s first   vdd     vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two-stack, rises within a 212 ps phase at slow, inv_delay 2x
@@ -30,10 +28,10 @@ xm2_ns slave_b clock_b slave_m vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p p
 xm2_ni slave_m first   vss     vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xm2_ns
 xm2_op slave slave_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; two gates, the end-of-cycle master and keeper, inv_delay 1x
 xm2_on slave slave_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half the pull-up, inv_delay 1x
-xm2_kp slave_fb slave   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm2_kq slave_b clock_b slave_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm2_kn slave_b clk     slave_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm2_ko slave_fb slave   vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm2_kp slave_k slave   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm2_kq slave_b clock_b slave_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm2_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm2_ko slave_l slave   vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 * end-of-cycle master, open while clk is high: modout = modin and slave
 xm3_pa mod_s modin   vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parallel pair for a 195 ps phase at slow, inv_delay 1x
@@ -44,10 +42,10 @@ xm3_na mod_m modin   mod_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=
 xm3_nb mod_n slave   vss   vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as xm1_ns
 xm3_op modout mod_b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; level converter or cell and route, 20 fF at 32 ps, inv_delay 1x
 xm3_on modout mod_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half the pull-up, inv_delay 1x
-xm3_kp mod_fb modout  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm3_kq mod_b clk     mod_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm3_kn mod_b clock_b mod_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm3_ko mod_fb modout  vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm3_kp mod_k modout  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm3_kq mod_b clk     mod_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm3_kn mod_b clock_b mod_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm3_ko mod_l modout  vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 * local copy of modout
 * The swallow latch takes its own light copy of modout, because modout also drives the level converter
@@ -64,10 +62,10 @@ xm4_na swallow_m mod_local swallow_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad
 xm4_nb swallow_n p         vss       vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as xm1_ns
 xm4_op swallow swallow_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; feeds only the keeper, minimum
 xm4_on swallow swallow_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; feeds only the keeper, minimum
-xm4_kp swallow_fb swallow   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm4_kq swallow_b clock_b   swallow_fb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm4_kn swallow_b clk       swallow_fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xm4_ko swallow_fb swallow   vss       vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm4_kp swallow_k swallow   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm4_kq swallow_b clock_b   swallow_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm4_kn swallow_b clk       swallow_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xm4_ko swallow_l swallow   vss       vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 * divided clock, inverted
 * The next cell runs on the inverse, so its modulus control moves only while this slave is low, when the
@@ -94,17 +92,20 @@ cw3  first     vss 1.5f
 cw4  first_s   vss 0.5f
 cw5  first_m   vss 0.5f
 cw6  first_n   vss 0.5f
-cw7  first_fb   vss 0.5f
+cw7  first_k   vss 0.3f
+cw8  first_l   vss 0.3f
 cw9  slave_b   vss 1.5f
 cw10 slave     vss 2f
 cw11 slave_s   vss 0.5f
 cw12 slave_m   vss 0.5f
-cw13 slave_fb   vss 0.5f
+cw13 slave_k   vss 0.3f
+cw14 slave_l   vss 0.3f
 cw15 mod_b     vss 1.5f
 cw16 mod_s     vss 0.5f
 cw17 mod_m     vss 0.5f
 cw18 mod_n     vss 0.5f
-cw19 mod_fb     vss 0.5f
+cw19 mod_k     vss 0.3f
+cw20 mod_l     vss 0.3f
 cw21 modout    vss 2f
 cw38 mod_local vss 1f
 cw22 swallow_b vss 1.5f
@@ -112,7 +113,8 @@ cw23 swallow   vss 1f
 cw24 swallow_s vss 0.5f
 cw25 swallow_m vss 0.5f
 cw26 swallow_n vss 0.5f
-cw27 swallow_fb vss 0.5f
+cw27 swallow_k vss 0.3f
+cw28 swallow_l vss 0.3f
 cw29 out_pre   vss 1f
 cw30 out       vss 3f
 cw31 clk       vss 2f

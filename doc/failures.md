@@ -139,11 +139,15 @@ Open, with no fix yet:
 - **Static keepers of 0.15 um, in place of the clocked ones, removed the keeper nodes but let first_b go to 1.465 V at fast** (run build/scr/e1_fast), because nothing then held the master's node through the closing edge. They were not kept.
 - **A slow copy of clock_b with 10 fF plates on it and on clock_d, for the strobe flops, lifted a_mb to 1.62 V at fast** (e3_fast), because the wider gap between the two phases left the clocked nmos coupling into a_mb longer while the pmos was off. Plates of 6 fF on the register's clocks moved r2_mb from 1.477 to 1.458 V. Neither was kept.
 - **Moving the clocked devices of the retimer's flops and register to the rails put the kick on the smaller middle node**, a_mm at -0.25 V under a_mb at 1.29 V, 1.545 V on xma_ni at typical (e4_tt). It was not kept.
-- **Clocked devices of 0.4 and 0.2 um in the register as well as in the strobe flops lost counts at slow**, -8.16 to +0.009 periods over the 16 counts and a toggle error of +4.0 (run build/sim/div_slow_e5), because the register's slave did not finish within the short strobe (register setup 0.12 ns, 0.21 ns before). The register keeps its 1 and 0.5 um devices.
+- **Transmission-gate keepers in the retimer's output flop gave a second output edge at slow**, in the cycle of modulus 12, which then read 4.84 and 7.14 periods, and every later count read one cycle late (runs build/sim/div_slow_e5 and div_slow_e8, and build/bis_a and build/bis_b with the cells' keepers or the smaller clocked devices left out). The output flop already let its input through once while both its phases were open (see above), and a transmission gate lets its keeper drive either way during the overlap, where the two-stack drives one way only. The output flop keeps its two-stack keepers, and the first transient of the divider run at slow then counted within -0.0114 to +0.0094 periods, with the toggle error 0.0027 (build/sim/div_slow_f1). The tree this work started from, and the same tree with the junction areas alone, found no operating point for the divider run at slow at any of its four node shunts (build/bis_h1 and build/bis_h0), so its count at slow could not be compared.
+
+- **The kicks are now smaller but not gone.** The CMOS cells' keepers are an inverter into a transmission gate, so their middle node is always driven. The strobe flops, the armed latch and the register master have clocked devices of 0.4 and 0.2 um, where the register's slave keeps 1 and 0.5 um for its short strobe, s2 sits above sr in the register's clock gate, and t_s, t_u, g_sa and g_sb carry 3.8 fF plates. In the standby run (runs build/sim/sb_tt_final and sb_fast_final, schematic) the worst divider device through the rf_en rise fell from 1.421 to 1.352 V at typical and from 1.500 to 1.438 V at fast, and through the fall to 1.339 and 1.413 V. xma_op, once the worst, is no longer among them. The smaller strobe flops load the register later, so its bits now change 0.16 ns (typical) and 0.10 ns (slow) before the modulus pulse that takes them, where they changed 0.21 ns before.
 
 The divider run of the final netlists (`signoff sim` divider at each corner, schematic, div2 driven through 20 ohm at the smallest and the largest tank swing of the oscillator bench, at the upper end of its top band) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0036 to +0.0095 divide-by-2 periods at typical (8.898 GHz, 0.485 and 0.531 V a side), -0.0131 to +0.0186 at slow (8.532 GHz, 0.300 and 0.331 V) and -0.0081 to +0.0100 at fast (9.230 GHz, 0.655 and 0.760 V), and the alternating 12 and 13 within 0.0007 periods. The two swings of a corner differ by under 0.001 periods in every figure. The first edge comes 1.35 (typical), 1.59 (slow) and 0.82 ns (fast) plus the start count's periods after div_rst falls (3.14, 3.47 and 2.56 ns for a start count of 8), within 2 ps of the previous cells at the same drive at slow. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.36 to 1.49 ns before the next one, and the register's bits change 0.21 (typical and slow) and 0.35 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.32, 1.18 and 1.53 mA from vdd, so the wider second and third cells add about 0.13 mA from vdd at typical (0.15 mW, with 43.21 mW for the whole synthesizer in lock before the change).
 
 Open, with no fix yet:
+
+- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.352 V at typical and 1.438 V at fast in the standby run (build/sim/sb_tt_final and sb_fast_final), against 1.27 V aimed at. The largest are the prescaler master's first_b in both CMOS cells (1.352 and 1.432 V, swallow_b turning the pull-up off while clock_b closes the master), the output flop's keeper node master_k (1.438 V at fast, kept as a two-stack because the transmission gate gave a second edge), the armed latch, the align latch, the strobe flops' slaves and the register's nodes (up to 1.34 V at typical and 1.41 V at fast in the standby run and the scratch copy of the divider run, build/scr/e9_fast), and g_sb (1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept. The divider also draws more from vdd than before these changes, 1.50 against 1.32 mA at typical and 1.78 against 1.53 mA at fast in the divider run (build/sim/div_tt_final and div_fast_final), which has not been traced.
 
 - **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
 
