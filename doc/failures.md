@@ -141,13 +141,14 @@ Open, with no fix yet:
 - **Moving the clocked devices of the retimer's flops and register to the rails put the kick on the smaller middle node**, a_mm at -0.25 V under a_mb at 1.29 V, 1.545 V on xma_ni at typical (e4_tt). It was not kept.
 - **Transmission-gate keepers in the retimer's output flop gave a second output edge at slow**, in the cycle of modulus 12, which then read 4.84 and 7.14 periods, and every later count read one cycle late (runs build/sim/div_slow_e5 and div_slow_e8, and build/bis_a and build/bis_b with the cells' keepers or the smaller clocked devices left out). The output flop already let its input through once while both its phases were open (see above), and a transmission gate lets its keeper drive either way during the overlap, where the two-stack drives one way only. The output flop keeps its two-stack keepers, and the first transient of the divider run at slow then counted within -0.0114 to +0.0094 periods, with the toggle error 0.0027 (build/sim/div_slow_f1). The tree this work started from, and the same tree with the junction areas alone, found no operating point for the divider run at slow at any of its four node shunts (build/bis_h1 and build/bis_h0), so its count at slow could not be compared.
 
-- **The kicks are now smaller but not gone.** The CMOS cells' keepers are an inverter into a transmission gate, so their middle node is always driven. The strobe flops, the armed latch and the register master have clocked devices of 0.4 and 0.2 um, where the register's slave keeps 1 and 0.5 um for its short strobe, s2 sits above sr in the register's clock gate, and t_s, t_u, g_sa and g_sb carry 3.8 fF plates. In the standby run (runs build/sim/sb_tt_final and sb_fast_final, schematic) the worst divider device through the rf_en rise fell from 1.421 to 1.352 V at typical and from 1.500 to 1.438 V at fast, and through the fall to 1.339 and 1.413 V. xma_op, once the worst, is no longer among them. The smaller strobe flops load the register later, so its bits now change 0.16 ns (typical) and 0.10 ns (slow) before the modulus pulse that takes them, where they changed 0.21 ns before.
+- **Transmission-gate keepers in the CMOS cells, an inverter into a gate so that no keeper node floats, broke the standby bench at slow**, where the parked divider's operating point for start count 8 failed (run build/sim/sb_slow_final), while the same deck with the two-stack keepers converged by gmin stepping (build/opk). Through the rf_en rise they had brought the worst divider device to 1.352 V at typical and 1.438 V at fast (build/sim/sb_tt_final and sb_fast_final), and the divider had drawn 1.50 against 1.32 mA from vdd at typical and 1.78 against 1.53 mA at fast (div_tt_final and div_fast_final). The cells keep their two-stack keepers.
+- **The retimer's kicks are smaller.** The strobe flops, the armed latch and the register master have clocked devices of 0.4 and 0.2 um, where the register's slave keeps 1 and 0.5 um for its short strobe, s2 sits above sr in the register's clock gate, and t_s, t_u, g_sa and g_sb carry 3.8 fF plates. In the standby run (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic) the worst retimer device through the rf_en rise is 1.336, 1.269 and 1.438 V at typical, slow and fast, and through the fall 1.340, 1.273 and 1.413 V, where xma_op alone had taken 1.42, 1.34 and 1.50 V. The smaller strobe flops load the register later, so its bits change 0.16 (typical), 0.10 (slow) and 0.31 ns (fast) before the modulus pulse that takes them, where they changed 0.21, 0.21 and 0.35 ns before.
 
 The divider run of the final netlists (`signoff sim` divider at each corner, schematic, div2 driven through 20 ohm at the smallest and the largest tank swing of the oscillator bench, at the upper end of its top band) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0036 to +0.0095 divide-by-2 periods at typical (8.898 GHz, 0.485 and 0.531 V a side), -0.0131 to +0.0186 at slow (8.532 GHz, 0.300 and 0.331 V) and -0.0081 to +0.0100 at fast (9.230 GHz, 0.655 and 0.760 V), and the alternating 12 and 13 within 0.0007 periods. The two swings of a corner differ by under 0.001 periods in every figure. The first edge comes 1.35 (typical), 1.59 (slow) and 0.82 ns (fast) plus the start count's periods after div_rst falls (3.14, 3.47 and 2.56 ns for a start count of 8), within 2 ps of the previous cells at the same drive at slow. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.36 to 1.49 ns before the next one, and the register's bits change 0.21 (typical and slow) and 0.35 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.32, 1.18 and 1.53 mA from vdd, so the wider second and third cells add about 0.13 mA from vdd at typical (0.15 mW, with 43.21 mW for the whole synthesizer in lock before the change).
 
 Open, with no fix yet:
 
-- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.352 V at typical and 1.438 V at fast in the standby run (build/sim/sb_tt_final and sb_fast_final), against 1.27 V aimed at. The largest are the prescaler master's first_b in both CMOS cells (1.352 and 1.432 V, swallow_b turning the pull-up off while clock_b closes the master), the output flop's keeper node master_k (1.438 V at fast, kept as a two-stack because the transmission gate gave a second edge), the armed latch, the align latch, the strobe flops' slaves and the register's nodes (up to 1.34 V at typical and 1.41 V at fast in the standby run and the scratch copy of the divider run, build/scr/e9_fast), and g_sb (1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept. The divider also draws more from vdd than before these changes, 1.50 against 1.32 mA at typical and 1.78 against 1.53 mA at fast in the divider run (build/sim/div_tt_final and div_fast_final), which has not been traced.
+- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical, 1.308 V at slow and 1.469 V at fast over the rf_en rise and fall of the standby run (build/sim/sb_tt_g, sb_slow_g and sb_fast_g), against 1.27 V aimed at. The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical and 1.46 to 1.47 V at fast), then the prescaler master's first_b (1.35 and 1.43 V in the scratch copy, base_tt and base_fast), the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
 
 - **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
 
@@ -174,7 +175,7 @@ The standby run of the final netlists (`signoff sim` standby, schematic, runs bu
 
 Open, with no fix yet:
 
-- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at every corner. The retimer's master node a_mb rises to 1.40 V at fo1 edges while a_m sits at ground (1.42 V on xma_op at typical in both runs), the keeper stack node first_k of each CMOS cell takes 1.38 V against first_b, and the PFD's DN evaluate stack 1.34 V in the fall run at typical, and 1.50, 1.46 and 1.42 V at fast. These nodes sit between two off devices and take the kick of a clock edge, and the retimer and the CMOS cells carry no junction areas, so nothing holds them. At slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. Every one of them comes from the running divider or the running pump, not from rf_en, and the fix belongs in those blocks (junction areas, or the stack nodes driven).
+- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself.
 
 - **The standby run takes 8 to 11 minutes of CPU a corner** (8.8, 8.2 and 11.3 at typical, slow and fast, runs build/cpu_standby/c_tt, c_slow and c_fast), against about 6 planned. It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast).
 
