@@ -141,10 +141,12 @@ Open, with no fix yet:
 - **Moving the clocked devices of the retimer's flops and register to the rails put the kick on the smaller middle node**, a_mm at -0.25 V under a_mb at 1.29 V, 1.545 V on xma_ni at typical (e4_tt). It was not kept.
 - **Transmission-gate keepers in the retimer's output flop gave a second output edge at slow**, in the cycle of modulus 12, which then read 4.84 and 7.14 periods, and every later count read one cycle late (runs build/sim/div_slow_e5 and div_slow_e8, and build/bis_a and build/bis_b with the cells' keepers or the smaller clocked devices left out). The output flop already let its input through once while both its phases were open (see above), and a transmission gate lets its keeper drive either way during the overlap, where the two-stack drives one way only. The output flop keeps its two-stack keepers, and the first transient of the divider run at slow then counted within -0.0114 to +0.0094 periods, with the toggle error 0.0027 (build/sim/div_slow_f1). The tree this work started from, and the same tree with the junction areas alone, found no operating point for the divider run at slow at any of its four node shunts (build/bis_h1 and build/bis_h0), so its count at slow could not be compared.
 
-- **Transmission-gate keepers in the CMOS cells, an inverter into a gate so that no keeper node floats, broke the standby bench at slow**, where the parked divider's operating point for start count 8 failed (run build/sim/sb_slow_final), while the same deck with the two-stack keepers converged by gmin stepping (build/opk). Through the rf_en rise they had brought the worst divider device to 1.352 V at typical and 1.438 V at fast (build/sim/sb_tt_final and sb_fast_final), and the divider had drawn 1.50 against 1.32 mA from vdd at typical and 1.78 against 1.53 mA at fast (div_tt_final and div_fast_final). The cells keep their two-stack keepers.
+- **Transmission-gate keepers in the CMOS cells, an inverter into a gate so that no keeper node floats, broke the standby bench at slow**, where the parked divider's operating point for start count 8 failed (run build/sim/sb_slow_final), while the same deck with the two-stack keepers converged by gmin stepping (build/opk). Through the rf_en rise they had brought the worst divider device to 1.352 V at typical and 1.438 V at fast (build/sim/sb_tt_final and sb_fast_final), The cells keep their two-stack keepers.
 - **The retimer's kicks are smaller.** The strobe flops, the armed latch and the register master have clocked devices of 0.4 and 0.2 um, where the register's slave keeps 1 and 0.5 um for its short strobe, s2 sits above sr in the register's clock gate, and t_s, t_u, g_sa and g_sb carry 3.8 fF plates. In the standby run (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic) the worst retimer device through the rf_en rise is 1.336, 1.269 and 1.438 V at typical, slow and fast, and through the fall 1.340, 1.273 and 1.413 V, where xma_op alone had taken 1.42, 1.34 and 1.50 V. The smaller strobe flops load the register later, so its bits change 0.16 (typical), 0.10 (slow) and 0.31 ns (fast) before the modulus pulse that takes them, where they changed 0.21, 0.21 and 0.35 ns before.
 
 The divider run of the final netlists (`signoff sim` divider at each corner, schematic, div2 driven through 20 ohm at the smallest and the largest tank swing of the oscillator bench, at the upper end of its top band) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0036 to +0.0095 divide-by-2 periods at typical (8.898 GHz, 0.485 and 0.531 V a side), -0.0131 to +0.0186 at slow (8.532 GHz, 0.300 and 0.331 V) and -0.0081 to +0.0100 at fast (9.230 GHz, 0.655 and 0.760 V), and the alternating 12 and 13 within 0.0007 periods. The two swings of a corner differ by under 0.001 periods in every figure. The first edge comes 1.35 (typical), 1.59 (slow) and 0.82 ns (fast) plus the start count's periods after div_rst falls (3.14, 3.47 and 2.56 ns for a start count of 8), within 2 ps of the previous cells at the same drive at slow. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.36 to 1.49 ns before the next one, and the register's bits change 0.21 (typical and slow) and 0.35 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.32, 1.18 and 1.53 mA from vdd, so the wider second and third cells add about 0.13 mA from vdd at typical (0.15 mW, with 43.21 mW for the whole synthesizer in lock before the change).
+
+With the smaller clocked devices and the plates in the retimer, the divider run (runs build/sim/div_tt_g, div_slow_g and div_fast_g, schematic, same drive) counts every modulus within -0.0026 to +0.0043 periods at typical, -0.0113 to +0.0093 at slow and -0.0052 to +0.0062 at fast, and the alternating 12 and 13 within 0.0027 periods. The first edge comes 1.31, 1.58 and 0.79 ns plus the start count's periods after div_rst falls (3.11, 3.45 and 2.53 ns for a start count of 8), against 1.35, 1.59 and 0.82 ns before. The divider draws 1.49, 1.26 and 1.77 mA from vdd at typical, slow and fast, against the 1.32, 1.18 and 1.53 mA above. That rise has not been traced, and the tree this work started from was not run again to compare. The transients took 211 and 229 s of simulator time at typical, 186 and 196 s at slow and 257 and 262 s at fast. The standby run keeps its start-up and first edge (12.61, 15.66 and 10.77 ns, and 0.594, 0.618 and 0.557 ns after R1, runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g).
 
 Open, with no fix yet:
 
