@@ -140,7 +140,6 @@ Open, with no fix yet:
 - **A slow copy of clock_b with 10 fF plates on it and on clock_d, for the strobe flops, lifted a_mb to 1.62 V at fast** (e3_fast), because the wider gap between the two phases left the clocked nmos coupling into a_mb longer while the pmos was off. Plates of 6 fF on the register's clocks moved r2_mb from 1.477 to 1.458 V. Neither was kept.
 - **Moving the clocked devices of the retimer's flops and register to the rails put the kick on the smaller middle node**, a_mm at -0.25 V under a_mb at 1.29 V, 1.545 V on xma_ni at typical (e4_tt). It was not kept.
 - **Transmission-gate keepers in the retimer's output flop gave a second output edge at slow**, in the cycle of modulus 12, which then read 4.84 and 7.14 periods, and every later count read one cycle late (runs build/sim/div_slow_e5 and div_slow_e8, and build/bis_a and build/bis_b with the cells' keepers or the smaller clocked devices left out). The output flop already let its input through once while both its phases were open (see above), and a transmission gate lets its keeper drive either way during the overlap, where the two-stack drives one way only. The output flop keeps its two-stack keepers, and the first transient of the divider run at slow then counted within -0.0114 to +0.0094 periods, with the toggle error 0.0027 (build/sim/div_slow_f1). The tree this work started from, and the same tree with the junction areas alone, found no operating point for the divider run at slow at any of its four node shunts (build/bis_h1 and build/bis_h0), so its count at slow could not be compared.
-
 - **Transmission-gate keepers in the CMOS cells, an inverter into a gate so that no keeper node floats, broke the standby bench at slow**, where the parked divider's operating point for start count 8 failed (run build/sim/sb_slow_final), while the same deck with the two-stack keepers converged by gmin stepping (build/opk). Through the rf_en rise they had brought the worst divider device to 1.352 V at typical and 1.438 V at fast (build/sim/sb_tt_final and sb_fast_final), The cells keep their two-stack keepers.
 - **The retimer's kicks are smaller.** The strobe flops, the armed latch and the register master have clocked devices of 0.4 and 0.2 um, where the register's slave keeps 1 and 0.5 um for its short strobe, s2 sits above sr in the register's clock gate, and t_s, t_u, g_sa and g_sb carry 3.8 fF plates. In the standby run (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic) the worst retimer device through the rf_en rise is 1.336, 1.269 and 1.438 V at typical, slow and fast, and through the fall 1.340, 1.273 and 1.413 V, where xma_op alone had taken 1.42, 1.34 and 1.50 V. The smaller strobe flops load the register later, so its bits change 0.16 (typical), 0.10 (slow) and 0.31 ns (fast) before the modulus pulse that takes them, where they changed 0.21, 0.21 and 0.35 ns before.
 
@@ -150,7 +149,7 @@ With the smaller clocked devices and the plates in the retimer, the divider run 
 
 Open, with no fix yet:
 
-- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical, 1.308 V at slow and 1.469 V at fast over the rf_en rise and fall of the standby run (build/sim/sb_tt_g, sb_slow_g and sb_fast_g), against 1.27 V aimed at. The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical and 1.46 to 1.47 V at fast), then the prescaler master's first_b (1.35 and 1.43 V in the scratch copy, base_tt and base_fast), the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
+- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run (build/sim/sb_tt_g and sb_fast_g), against 1.27 V aimed at. At slow they stay within 1.308 V (sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical and 1.46 to 1.47 V at fast), then the prescaler master's first_b (1.35 and 1.43 V in the scratch copy, base_tt and base_fast), the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
 
 - **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
 
