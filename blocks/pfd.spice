@@ -22,7 +22,7 @@ xmup_pull yup   xup   vdd   vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6
 xmup_idle yup   ref_i vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds yup while ref is low, so the flop is a static nand there
 xmup_eval yup   ref_i yup_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stacked pair at 2x for a 1x fall, inv_delay 1x row
 xmup_arm  yup_s xup   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_eval
-xmup_park yup_s hold  vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, holds the stack node at vss while hold keeps the arm device off
+xmup_park yup_s hold  vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static; in hold the arm is off and ref kicked the floating stack node past the rails
 xmup_outp up    yup   vdd   vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 15 fF of pump input and wire, inv_delay 2x row
 xmup_outn up    yup   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pmos for a mid-rail trip point
 
@@ -65,17 +65,18 @@ xcdn   xdn    vss cap_cmim w=2.2u l=2.2u                  ; as xcup
 xcph   xp_h   vss cap_cmim w=3.6u l=3.6u                  ; 20 fF, table unit
 xcnh   xn_h   vss cap_cmim w=3.6u l=3.6u                  ; as xcph
 xcboth both_s vss cap_cmim w=7u l=7u                      ; 74 fF, table unit
-* The park devices kicked the evaluate stack nodes to -0.08 V as hold fell, with the arm devices still off.
+* At 0.5 um the park devices kicked the evaluate stack nodes to -0.08 V as hold fell, with the arm devices
+* still off. A 7 fF plate there lengthened the reset, because the node charges with yup at every reset.
 xcus   yup_s  vss cap_cmim w=1.4u l=1.4u                  ; 3 fF, table unit
 xcds   ydn_s  vss cap_cmim w=1.4u l=1.4u                  ; as xcus
 * The both_b plate goes to vdd. To vss it stopped the operating point of the loop bench's divider
 * noise run at slow, on the bias's bandgap, with every size tried from 6 to 14 fF.
-xcbb   vdd    both_b cap_cmim w=2.8u l=2.8u               ; 8 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss
+xcbb   vdd    both_b cap_cmim w=2.8u l=2.8u               ; 12 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss; at 8 fF both_b rang from step to step at 40 ps steps
 * The plates on rst and both_b also set the reset pulse. The shortest up pulse of the spread must outlast
 * the pump's switch-gate edges, and with 20 fF on rst it was 0.68 ns at slow, which bent the charge curve
 * there. The reset must also end before the reference falls, 1.6 ns after its rise, at the latest phase
 * of the spread. With 20 fF on both_b as well it reached 0.77 ns at slow, and the curve fell away there.
-xcrst  rst    vss cap_cmim w=6.1u l=6.1u                  ; 66 fF, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
+xcrst  rst    vss cap_cmim w=6.1u l=6.1u                  ; 56 fF with 12 fF on both_b, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
 xcupo  up     vss cap_cmim w=2.6u l=2.6u                  ; 10 fF, the output overshot the pump's input gates by 65 mV
 xcdno  dn     vss cap_cmim w=2.6u l=2.6u                  ; as xcupo
 

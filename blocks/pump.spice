@@ -66,7 +66,7 @@ xmca outb vcas lowb vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u 
 xmcb out  vcas low  vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; as xmca
 * An off pull-down's drain floated up under its cascode to within a threshold of vcas, 1.42 V at slow.
 * A few uA from each drain hold it near vcas less the cascode's gate drive at that current.
-xmla lowb bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dn unit density on nbias with no degeneration, about 5 uA, table hvn_gmid
+xmla lowb bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on nbias without the dn units' degeneration, table hvn_gmid
 xmlb low  bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmla
 xmpa outb out  vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; latch, 1.2 mA at full drive against 7 mA of pull-down, table hvp_gmid
 xmpb out  outb vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; as xmpa
@@ -79,8 +79,11 @@ cw4 lowb vss 1f
 .subckt pump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1 iref vlo vmid vhi vctrl vcc vdd vss
 
 * logic rail
+* Every gate of the up and dn paths kicks its output about 40 mV past a rail at fast, through its
+* gate-drain overlap while its input moves, and plates hardly change that. These gates run from vdl, which
+* the bleed holds about 30 mV under vdd at fast, so a kicked node stays within vdd of the other rail.
 xrdl  vdd       vdl       vss rppd w=6.5u l=2u           ; 80 ohm, table rppd
-xmdl  vdl       vdd       vss vss sg13_hv_nmos w=4.5u l=0.45u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; 0.59 mA at fast, 0.32 mA at typical, 0.16 mA at slow, table hvn_gmid
+xmdl  vdl       vdd       vss vss sg13_hv_nmos w=4.5u l=0.45u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; 0.44 mA at fast, 0.24 mA at typical, 0.12 mA at slow, so the drop shrinks where the edges are slow
 xcdl  vdl       vss       cap_cmim w=44.5u l=44.5u       ; 3 pF, table unit
 
 * hold input
@@ -254,10 +257,10 @@ xmofs vctrl offon   xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.6
 xmofd dump  offon_b xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmofs, takes the offset while it is off or held
 
 * up and dn inputs
-* The kit inverters that drive up and dn in the static runs overshoot the pins by 55 mV at fast. Each pin
-* reaches its gate through 2 kohm, and the gate with a 6 fF plate takes the overshoot, about 25 ps.
-xcupin up    vss    cap_cmim w=1.8u l=1.8u             ; 5 fF
-xrup  up     up_p   vss rppd w=0.5u l=15.6u                 ; 8.0 kohm, table rppd
+* The kit inverters that drive up and dn in the static runs overshoot the pins by 55 mV at fast, and the
+* nands see the pins' level, not vdl. Each pin reaches its nand through 8 kohm and 10 fF, about 120 ps.
+xcupin up    vss    cap_cmim w=1.8u l=1.8u             ; 5 fF stands in for the gate load the PFD output had, without it xmand_na read 1.325 V at fast
+xrup  up     up_p   vss rppd w=0.5u l=15.6u                 ; 8.0 kohm, 4 kohm left the nand at 1.277 V, table rppd
 xcup  up_p   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF, table unit
 xcdnin dn    vss    cap_cmim w=1.8u l=1.8u             ; as xcupin
 xrdn  dn     dn_p   vss rppd w=0.5u l=15.6u                  ; as xrup
@@ -288,7 +291,7 @@ xrcas vcasb vcas vss rppd w=0.5u l=100u                     ; 51 kohm and 0.5 pF
 xccas vcas vss cap_cmim w=18u l=18u                         ; table unit
 
 * dn steering gates
-xdno dn_b_i gdno vdl vss pump_inv wn=3u wp=8u             ; fast rise and slow fall, so the dn switches also make before break
+xdno dn_b_i gdno vdl vss pump_inv wn=3u wp=8u             ; fast rise and slower fall, so the dn switches also make before break; at 1.5 um the input's edge kicked gdno 40 mV over the rail
 xdnd dn_i   gdnd vdl vss pump_inv wn=3u wp=8u
 xcgdo gdno   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF against the kick from the switch drain
 xcgdd gdnd   vss    cap_cmim w=2.6u l=2.6u             ; as xcgdo
