@@ -11,6 +11,12 @@ xrdiv div div_i vss rppd w=0.5u l=2u                      ; as xrref
 xcref ref_i vss cap_cmim w=6.3u l=6.3u                    ; 60 fF, also takes the flops' gate kicks back into ref_i
 xcdiv div_i vss cap_cmim w=6.3u l=6.3u                    ; as xcref
 
+* park gate
+* hold reaches the park devices through 20 kohm and 10 fF, about 0.2 ns. On the bare hold edge their channel
+* charge kicked the stack nodes to -0.05 V at fast at every wake, 1.316 V across xmup_eval.
+xrpark hold  hold_s vss rppd w=0.5u l=39u                 ; 20 kohm, table rppd
+xcpark hold_s vss cap_cmim w=2.6u l=2.6u                  ; 10 fF, table unit
+
 * reference flop
 xmup_hold xp_s  hold  vdd   vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, first in the stack so xp_s stays at vdd
 xmup_rst  xp_h  rst   xp_s  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off while reset is high
@@ -22,7 +28,7 @@ xmup_pull yup   xup   vdd   vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6
 xmup_idle yup   ref_i vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds yup while ref is low, so the flop is a static nand there
 xmup_eval yup   ref_i yup_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stacked pair at 2x for a 1x fall, inv_delay 1x row
 xmup_arm  yup_s xup   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_eval
-xmup_park yup_s hold  vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static; in hold the arm is off and ref kicked the floating stack node past the rails
+xmup_park yup_s hold_s vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static; in hold the arm is off and ref kicked the floating stack node past the rails
 xmup_outp up    yup   vdd   vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 15 fF of pump input and wire, inv_delay 2x row
 xmup_outn up    yup   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pmos for a mid-rail trip point
 
@@ -37,7 +43,7 @@ xmdn_pull ydn   xdn   vdd   vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6
 xmdn_idle ydn   div_i vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_idle
 xmdn_eval ydn   div_i ydn_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_eval
 xmdn_arm  ydn_s xdn   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_arm
-xmdn_park ydn_s hold  vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xmup_park
+xmdn_park ydn_s hold_s vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xmup_park
 xmdn_outp dn    ydn   vdd   vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmup_outp
 xmdn_outn dn    ydn   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_outn
 
@@ -98,5 +104,6 @@ cw14 xp_h   vss 0.5f
 cw15 xn_h   vss 0.5f
 cw16 ref_i  vss 1f
 cw17 div_i  vss 1f
+cw18 hold_s vss 0.5f
 
 .ends pfd

@@ -27,9 +27,9 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | least overlap of adjacent bands (%) | at least 20 | 46.53 to 49.25 | 32.5 to 34.92 | 56.75 to 59.75 | oscillator bench | schematic |
 | bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | loop bench | model |
 | phase margin after trim (deg) | at least 55 | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | loop bench | model |
-| lock offset after trim (ns) | 0.45 to 0.75 | 0.622 to 0.6346 | 0.5648 to 0.5722 | 0.6643 to 0.676 | pump bench | schematic |
-| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.5921 to 0.6395 |  |  | pump bench | schematic |
-| reference spur (dBc) | at most -40 | -51.46 to -51.13 | -55.23 to -54.9 | -48.72 to -48.02 | pump bench | schematic |
+| lock offset after trim (ns) | 0.45 to 0.75 | 0.5517 to 0.5561 | 0.4952 to 0.515 | 0.5924 to 0.6057 | pump bench | schematic |
+| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.5326 to 0.5748 |  |  | pump bench | schematic |
+| reference spur (dBc) | at most -40 | -51.85 to -51.46 | -55.93 to -55.58 | -49 to -48.31 | pump bench | schematic |
 | rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.565 to 1.683 |  |  | loop bench | model estimate |
 | relock to 1 ppm after standby (us) | at most 1.5 | 0.4288 to 1.05 | 0.8896 to 1.229 | 0.6432 to 0.8096 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
@@ -45,7 +45,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The pump bench rows (lock offset, mismatch samples and reference spur) come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the clean-clone run (build/sim/pump_tt_final, pump_tt_final2, pump_slow_final2 and pump_fast_final2). The rest of the table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 54 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 30 of 34 items. The four it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical) and the three flow rows. The run is over the 30 minutes planned, and at about 348 minutes of CPU over the 200 that a machine with two cores allows (the same tree took 50 minutes and about 323 CPU minutes in the run before, with the same figures). The spec check took 42 minutes, of which the lock bench took 27 to 31 minutes wall (42 to 51 CPU minutes) a corner and could start only 11 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 9 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
+The pump bench rows (lock offset, mismatch samples and reference spur) come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the clean-clone run (build/sim/final_pump_tt, p2_slow and final_pump_fast). The rest of the table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 54 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 30 of 34 items. The four it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical) and the three flow rows. The run is over the 30 minutes planned, and at about 348 minutes of CPU over the 200 that a machine with two cores allows (the same tree took 50 minutes and about 323 CPU minutes in the run before, with the same figures). The spec check took 42 minutes, of which the lock bench took 27 to 31 minutes wall (42 to 51 CPU minutes) a corner and could start only 11 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 9 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
