@@ -81,7 +81,7 @@ cw4 lowb vss 1f
 * logic rail
 * Every gate of the up and dn paths kicks its output about 40 mV past a rail at fast, through its
 * gate-drain overlap while its input moves, and plates hardly change that. These gates run from vdl, which
-* the bleed holds about 30 mV under vdd at fast, so a kicked node stays within vdd of the other rail.
+* the bleed holds 35 mV under vdd at fast and 12 mV at slow, so a kicked node stays within vdd of the other rail.
 xrdl  vdd       vdl       vss rppd w=6.5u l=2u           ; 80 ohm, table rppd
 xmdl  vdl       vdd       vss vss sg13_hv_nmos w=4.5u l=0.45u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; 0.44 mA at fast, 0.24 mA at typical, 0.12 mA at slow, so the drop shrinks where the edges are slow
 xcdl  vdl       vss       cap_cmim w=44.5u l=44.5u       ; 3 pF supplies the paths' edges, 0.24 ns with the feed, table unit

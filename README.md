@@ -45,7 +45,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The pump bench rows (lock offset, mismatch samples and reference spur) come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the clean-clone run (build/sim/final_pump_tt, p2_slow and final_pump_fast). The rest of the table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 54 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 30 of 34 items. The four it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical) and the three flow rows. The run is over the 30 minutes planned, and at about 348 minutes of CPU over the 200 that a machine with two cores allows (the same tree took 50 minutes and about 323 CPU minutes in the run before, with the same figures). The spec check took 42 minutes, of which the lock bench took 27 to 31 minutes wall (42 to 51 CPU minutes) a corner and could start only 11 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 9 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
+The pump bench rows (lock offset, mismatch samples and reference spur) come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the clean-clone run (build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, with the mismatch samples from build/sim/final_pump_tt). The rest of the table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 54 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 30 of 34 items. The four it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical) and the three flow rows. The run is over the 30 minutes planned, and at about 348 minutes of CPU over the 200 that a machine with two cores allows (the same tree took 50 minutes and about 323 CPU minutes in the run before, with the same figures). The spec check took 42 minutes, of which the lock bench took 27 to 31 minutes wall (42 to 51 CPU minutes) a corner and could start only 11 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 9 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
