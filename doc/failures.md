@@ -120,7 +120,7 @@ The loop bench on the final circuit (model on block simulations, runs build/sim/
 
 The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final2, pump_slow_final2 and pump_fast_final2, channels 8.0, 8.2 and 8.4 GHz) puts the lock offset at 0.622 to 0.635 ns at typical, 0.565 to 0.572 ns at slow and 0.664 to 0.676 ns at fast, at trim codes 35 to 38 and lock voltages from 0.81 to 1.45 V. The reference spur is -51.1, -54.9 and -48.0 dBc at worst, the hold leakage 0.042, 0.163 and 0.037 nA, and the largest thin-oxide stress 1.254, 1.210 and 1.314 V in the pump and 1.248, 1.180 and 1.310 V in the PFD. The eight mismatch samples at typical give 0.592 to 0.640 ns (build/sim/pump_tt_final). The PFD reset pulse is 403 to 405 ps at typical, 597 to 598 ps at slow and 280 to 281 ps at fast. The nominal runs took 77, 129 and 113 s of simulator CPU, and the eight samples 606 s.
 
-- **The vdd logic of the up and dn paths left the rails by 20 to 55 mV at fast, which put 1.314 V across xdng.xmnb.** There are two sources. The kit inverter that drives each pin in the static runs overshoots it by 55 mV for about 35 ps, and every gate of the paths kicks its own output past the rail through its gate-drain overlap while its input moves. A chain of the same gates at fast with 0.2 ps steps (build/chain, schematic) shows the second mechanism: the output of a 2/4 um inverter rises 50 mV over vdd while its input climbs from 0 to 0.8 V in 25 ps with the pmos still on. The charge that the overlap carries flows out through the pmos in triode as fast as it comes, so the excursion follows the input's edge rate and hardly the node's capacitance, which is why larger plates on ten nodes reached only 1.291 V. The pump bench reads the same with the step control it uses (static currents run at fast, build/run/b_static).
+- **The vdd logic of the up and dn paths left the rails by 20 to 55 mV at fast, which put 1.314 V across xdng.xmnb.** There are two sources. The kit inverter that drives each pin in the static runs overshoots it by 55 mV for about 35 ps, and every gate of the paths kicks its own output past the rail through its gate-drain overlap while its input moves. A chain of the same gates at fast with 0.2 ps steps (build/chain, schematic) shows the second mechanism: the output of a 2/4 um inverter rises 50 mV over vdd while its input climbs from 0 to 0.8 V in about 30 ps with the pmos still on. The charge that the overlap carries flows out through the pmos in triode as fast as it comes, so the excursion follows the input's edge rate and hardly the node's capacitance, which is why larger plates on ten nodes reached only 1.291 V. The pump bench reads the same with the step control it uses (static currents run at fast, build/run/b_static).
 - **Filtering the pins alone moved the worst device inside the paths.** 2 kohm and 6 fF between each pin and its nand brought the pin nodes to 1.286 V, and the worst became gdnd at 1.309 V (build/run/a_static). Plates of 15 fF on dn_b_i and dn_i and 20 fF on gdno and gdnd gave 1.301 V (b2_static). 2/2 um for xdn2 and xdn3 gave 1.304 V in the static run but put dn_1 at 1.305 V in the lock run (c_static, e_lock), and 3 um pull-downs in xdno and xdnd gave 1.298 V (d_static). None of these were kept except the 3 um pull-downs.
 - **Capacitors that cancel the overlap kicks did not work over a whole path.** A plate from the node two stages back to each output injects the opposite charge, and on one stage it held dn_b_i within 1.262 V and -0.001 V (10 fF from dn_g, build/chain). Each plate also couples the output's own edge back into the earlier node, which is already at its rail, and the best set over the dn path found by a search over the four plates and the xdn1 size still left 40 mV (build/chain/search.py).
 - **Fix: the logic runs from its own rail, vdl, 35 mV under vdd at fast.** vdl comes from vdd through 80 ohm with a 3 pF plate, and a 4.5 um thick-oxide nmos with its gate on vdd sinks 0.44 mA at fast, 0.24 mA at typical and 0.12 mA at slow, which puts vdl 35 mV under vdd at fast and 12 mV at slow while the logic is quiet (static currents runs, build/run/rail_fast and rail_slow), so the drop is largest where the edges are fastest. In lock the logic's own current adds about 10 mV. The hold inverter, both nands, the six inverters of the paths and the dn steering inverters sit on vdl. A node that is kicked 40 mV past vdl stays under vdd, and one kicked 40 mV under ground sees under vdd from a pmos source on vdl. The pins reach the nands through 8 kohm and 10 fF, about 120 ps, and 5 fF at each pin keeps the PFD's output load (with no plate there the PFD's xmand_na read 1.325 V at fast, build/run/l_lock). With 2 kohm and then 4 kohm the pin-fed nand devices still read 1.286 and 1.277 V (h_static, i_static). The rail took 0.034 ns and the 8 kohm filter another 0.04 ns off the lock offset at fast (0.678, 0.644 and 0.606 ns in build/run/b_lock, h_lock and k_lock, code 36 at 1.449 V).
@@ -129,7 +129,7 @@ The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final2, pu
 - **The PFD's evaluate stacks floated in hold.** With hold asserted the arm devices are off, and the evaluate devices, whose gates still see ref and div, kicked yup_s and ydn_s past the rails (1.34 V at typical and 1.42 V at fast across xmdn_eval in the fall run). A small nmos on hold now parks each stack node at vss. At 0.5 um its own gate kicked the node to -0.083 V as hold fell, 1.343 V across xmup_eval at fast (build/run/d_lock), and a 7 fF plate on the node held that to -0.041 V but lengthened the reset pulse at slow, because the node charges with yup at every reset (build/run/e_lock, p_lock_slow). The park devices are 0.3 um with 3 fF plates, -0.041 V and 1.301 V at fast (build/run/q_lock). In the wake run at fast the same kick put 1.316 V across xmup_eval as hold fell (build/sim/final_sb_fast), so hold now reaches the park gates through 20 kohm and 10 fF, about 0.2 ns, and the channel charge drains while the devices are still on.
 - **The lock runs read trapezoidal ringing on both_b as PFD stress (1.325 V across xmand_na at fast).** After the pump's input changed, both_b read 1.314, 1.222 and 1.252 V at three successive 40 ps steps as it rose at reset (build/run/n_lock), and the figure moved from 1.305 to 1.325 V between circuits that differ only in the pump. both_b's own time constant was shorter than half the step. 12 fF on both_b with 56 fF on rst in place of 8 and 66 fF moves the reset pulse by under 10 ps and reads 1.304 V (build/run/o_lock).
 
-- **Result on the circuit with the logic rail, the bleeds and the park devices.** The pump bench (`signoff sim` pump, schematic, runs build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, channels 8.0, 8.2 and 8.4 GHz) reads the largest thin-oxide stress of the pump at 1.209, 1.160 and 1.267 V at typical, slow and fast, where it read 1.254, 1.210 and 1.314 V, so the pump keeps at least 52 mV of margin at every corner. At fast the worst is the nand device on the filtered dn pin (xdng.xmnb, gate to source, static currents run), and no node of the paths on vdl passes 1.255 V there. The PFD reads 1.245, 1.177 and 1.306 V. The lock offset is 0.552 to 0.556 ns at typical, 0.495 to 0.515 ns at slow and 0.592 to 0.606 ns at fast, about 0.07 ns lower than before, and the eight mismatch samples at typical give 0.533 to 0.575 ns (build/sim/final_pump_tt, the same circuit before the park gates' filter, which moves only at hold edges). The reference spur is -51.5, -55.6 and -48.3 dBc at worst and the hold leakage 0.042, 0.163 and 0.037 nA. The reset pulse is 430 to 433 ps at typical, 631 to 632 ps at slow and 289 to 291 ps at fast, 27, 35 and 9 ps longer than before, of which the pump's new input load gives about 19 ps at slow and the PFD's park devices and plates about 11 ps (lock runs of the new pump with the old PFD and the other way round, build/run/mix_slow and mix2_slow). The nominal runs took 117, 153 and 153 s of simulator CPU and the eight samples 741 s. The charge curve (twelve cycles at each of five phases from lock − 0.3 to lock + 0.3 ns, the last six averaged, slopes of a quadratic fit at both ends and at lock, schematic, runs build/run/curve_r_slow, curve_r_tt and curve_r_fast, taken before the park gates' filter) reads as follows.
+- **Result on the circuit with the logic rail, the bleeds and the park devices.** The pump bench (`signoff sim` pump, schematic, runs build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, channels 8.0, 8.2 and 8.4 GHz) reads the largest thin-oxide stress of the pump at 1.209, 1.160 and 1.267 V at typical, slow and fast, where it read 1.254, 1.210 and 1.314 V, so the pump keeps at least 52 mV of margin at every corner. At fast the worst is the nand device on the filtered dn pin (xdng.xmnb, gate to source, static currents run), and no node of the paths on vdl passes 1.255 V there. The PFD reads 1.245, 1.177 and 1.306 V. The lock offset is 0.552 to 0.556 ns at typical, 0.495 to 0.515 ns at slow and 0.592 to 0.606 ns at fast, about 0.07 ns lower than before, and the eight mismatch samples at typical give 0.533 to 0.575 ns (build/sim/final_pump_tt, the same circuit before the park gates' filter, which moves only at hold edges). The reference spur is -51.5, -55.6 and -48.3 dBc at worst and the hold leakage 0.042, 0.163 and 0.037 nA. The reset pulse is 430 to 433 ps at typical, 631 to 632 ps at slow and 289 to 291 ps at fast, 27, 35 and 9 ps longer than before, of which the pump's new input load gives about 19 ps at slow and the PFD's park devices and plates about 11 ps (lock runs of the new pump with the old PFD and the other way round, build/run/mix_slow and mix2_slow). With the offset fault's patch the lock offset at typical is 0.923 to 0.940 ns (build/faultcopy/tree/build/sim/fault_tt, 112 s). The nominal runs took 117, 153 and 153 s of simulator CPU and the eight samples 741 s. The charge curve (twelve cycles at each of five phases from lock − 0.3 to lock + 0.3 ns, the last six averaged, slopes of a quadratic fit at both ends and at lock, schematic, runs build/run/curve_r_slow, curve_r_tt and curve_r_fast, taken before the park gates' filter) reads as follows.
 
 | corner, code, vctrl | before (uA) | spread before | after (uA) | spread after |
 |---|---|---|---|---|
