@@ -11,6 +11,12 @@ xrdiv div div_i vss rppd w=0.5u l=2u                      ; as xrref
 xcref ref_i vss cap_cmim w=6.3u l=6.3u                    ; 60 fF, also takes the flops' gate kicks back into ref_i
 xcdiv div_i vss cap_cmim w=6.3u l=6.3u                    ; as xcref
 
+* park gate
+* hold reaches the park devices through 20 kohm and 10 fF, about 0.2 ns. On the bare hold edge their channel
+* charge kicked the stack nodes to -0.05 V at fast at every wake, 1.316 V across xmup_eval.
+xrpark hold  hold_s vss rppd w=0.5u l=39u                 ; 20 kohm, table rppd
+xcpark hold_s vss cap_cmim w=2.6u l=2.6u                  ; 10 fF, table unit
+
 * reference flop
 xmup_hold xp_s  hold  vdd   vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, first in the stack so xp_s stays at vdd
 xmup_rst  xp_h  rst   xp_s  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off while reset is high
@@ -22,6 +28,7 @@ xmup_pull yup   xup   vdd   vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6
 xmup_idle yup   ref_i vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds yup while ref is low, so the flop is a static nand there
 xmup_eval yup   ref_i yup_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stacked pair at 2x for a 1x fall, inv_delay 1x row
 xmup_arm  yup_s xup   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_eval
+xmup_park yup_s hold_s vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static; in hold the arm is off and ref kicked the floating stack node past the rails
 xmup_outp up    yup   vdd   vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 15 fF of pump input and wire, inv_delay 2x row
 xmup_outn up    yup   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pmos for a mid-rail trip point
 
@@ -36,6 +43,7 @@ xmdn_pull ydn   xdn   vdd   vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6
 xmdn_idle ydn   div_i vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_idle
 xmdn_eval ydn   div_i ydn_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_eval
 xmdn_arm  ydn_s xdn   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_arm
+xmdn_park ydn_s hold_s vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xmup_park
 xmdn_outp dn    ydn   vdd   vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmup_outp
 xmdn_outn dn    ydn   vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmup_outn
 
@@ -63,14 +71,18 @@ xcdn   xdn    vss cap_cmim w=2.2u l=2.2u                  ; as xcup
 xcph   xp_h   vss cap_cmim w=3.6u l=3.6u                  ; 20 fF, table unit
 xcnh   xn_h   vss cap_cmim w=3.6u l=3.6u                  ; as xcph
 xcboth both_s vss cap_cmim w=7u l=7u                      ; 74 fF, table unit
+* At 0.5 um the park devices kicked the evaluate stack nodes to -0.08 V as hold fell, with the arm devices
+* still off. A 7 fF plate there lengthened the reset, because the node charges with yup at every reset.
+xcus   yup_s  vss cap_cmim w=1.4u l=1.4u                  ; 3 fF, table unit
+xcds   ydn_s  vss cap_cmim w=1.4u l=1.4u                  ; as xcus
 * The both_b plate goes to vdd. To vss it stopped the operating point of the loop bench's divider
 * noise run at slow, on the bias's bandgap, with every size tried from 6 to 14 fF.
-xcbb   vdd    both_b cap_cmim w=2.3u l=2.3u               ; 8 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss
+xcbb   vdd    both_b cap_cmim w=2.8u l=2.8u               ; 12 fF, dn's edge kicked both_b 67 mV over vdd through xmand_na at fast with both_s at vss; at 8 fF both_b rang from step to step at 40 ps steps
 * The plates on rst and both_b also set the reset pulse. The shortest up pulse of the spread must outlast
 * the pump's switch-gate edges, and with 20 fF on rst it was 0.68 ns at slow, which bent the charge curve
 * there. The reset must also end before the reference falls, 1.6 ns after its rise, at the latest phase
 * of the spread. With 20 fF on both_b as well it reached 0.77 ns at slow, and the curve fell away there.
-xcrst  rst    vss cap_cmim w=6.6u l=6.6u                  ; 66 fF, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
+xcrst  rst    vss cap_cmim w=6.1u l=6.1u                  ; 56 fF with 12 fF on both_b, table unit; 20 fF let the 4/2 um driver overshoot rst by 75 mV at fast
 xcupo  up     vss cap_cmim w=2.6u l=2.6u                  ; 10 fF, the output overshot the pump's input gates by 65 mV
 xcdno  dn     vss cap_cmim w=2.6u l=2.6u                  ; as xcupo
 
@@ -92,5 +104,6 @@ cw14 xp_h   vss 0.5f
 cw15 xn_h   vss 0.5f
 cw16 ref_i  vss 1f
 cw17 div_i  vss 1f
+cw18 hold_s vss 0.5f
 
 .ends pfd
