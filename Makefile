@@ -8,7 +8,7 @@ PLOT_DIR ?= doc/plots
 PENDING ?= signoff/pending
 SIM = $(PYTHON) tools/simrun.py --config $(CONFIG) --pending $(PENDING) --corner $(CORNER)
 
-.PHONY: all deps lock test tables rtl vco divider loop pump signoff lock-cpu clean logic logic-reset logic-synth
+.PHONY: all deps lock test tables rtl vco divider filter loop pump signoff lock-cpu clean logic logic-reset logic-synth
 
 all: lock
 
@@ -22,6 +22,10 @@ vco:
 
 divider:
 	$(SIM) divider --out $(SIM_DIR)/divider
+
+# the filter's phase margin over the bandwidth window, seconds a corner
+filter: deps
+	$(SIM) filter --out $(SIM_DIR)/filter
 
 # every block measured at one corner, then the loop model
 loop: deps

@@ -68,6 +68,7 @@ Both install the pinned Python packages of `requirements.txt` first. `make lock`
 | divider | `benches/divider.sp`: div2 and the divider chain driven at the tank swing of the corner through the tank's impedance, every modulus from 8 to 15 and a 12 and 13 alternation | count and toggle errors, word setup and register margin |
 | standby | `benches/standby.py`: the whole synth with rf_en low at both window ends, the standby entry down to rf_en low, then the wake and the first divider edge, with the release latency of four probes a quarter tank cycle apart | standby stress at the DC points and through the rf_en fall and rise, start-up, first edge after R1 at the wake's own and at each probe's tank phase |
 | pump | `benches/pump.py`: PFD, pump and filter with the oscillator's vtune load at the trim code for the gain measured at the corner, 8 mismatch samples at typical | lock offset and its terms, reference spur, currents, hold leakage, stress |
+| filter | `benches/filter.py`: ac runs of lpf with the oscillator's vtune load in band 4 at vlo, vmid and vhi and the held pump | least phase margin with the crossover anywhere from 2.5 to 3.5 MHz, which the C1 fault is judged on |
 | loop | `benches/loop.py`: every block measured at the corner, then the model at 8.0, 8.2 and 8.4 GHz | bandwidth, phase margin, jitter, relock, boundary spur, in-band floor and Banerjee figure with the offset on and off, lock point |
 | lock | `benches/lock.py`: the settling run and ten reference cycles on transistors, each compared with the model from the same start | locked, power, step_error_pct |
 | logic | `benches/logic.py`: cocotb in Icarus around the model's plant, and the reset test | failures, cases, unknown outputs |
