@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design was reviewed three times: the plan before any block was designed, the first transistor loop once it had landed, and the revised plan that followed. A second reading of the plan added three more cases. Each row gives the case that failed, its severity, what was changed or why nothing was, and the test or run that now covers it. Tests are pytest functions in ``tests/``, logic cases are the cocotb cases of ``benches/logic/cases.py``, and benches and rows are those of ``signoff/begsynth.toml`` and its limits file. Where a fix or its check is still open, the row says so, and the item stands in ``signoff/pending`` or in an open list of ``doc/failures.md``.
+The design was reviewed four times: the plan before any block was designed, the first transistor loop once it had landed, the revised plan that followed, and the calibrated loop with its benches at every corner. A second reading of the plan added three more cases. Each row gives the case that failed, its severity, what was changed or why nothing was, and the test or run that now covers it. Tests are pytest functions in ``tests/``, logic cases are the cocotb cases of ``benches/logic/cases.py``, and benches and rows are those of ``signoff/begsynth.toml`` and its limits file. Where a fix or its check is still open, the row says so, and the item stands in ``signoff/pending`` or in an open list of ``doc/failures.md``.
 
 You can rerun one bench at one corner with ``signoff sim signoff/begsynth.toml BENCH --corner tt`` and one test with ``python3 -m pytest -q tests/FILE.py -k NAME``.
 
@@ -272,5 +272,5 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
    * - 39
      - The pump's thin-oxide stress was 1.3175 V at fast against 1.32 V, from the dn inverter's overshoot.
      - medium
-     - See ``doc/failures.md`` for the pump's input logic and its stress at fast.
-     - Row pump_stress of the pump bench at every corner.
+     - The up and dn input logic and the hold inverter run from their own rail, vdl, fed from vdd through 80 ohm with a 3 pF plate and a thick-oxide bleed, so it sits 35 mV under vdd at fast, and the up and dn pins reach their gates through 8 kohm and 10 fF (``blocks/pump.spice``). A thick-oxide bleed holds each pull-down drain of the up level shifter, which floated to 1.42 V at slow, and park devices hold the PFD's evaluate stacks in hold (``blocks/pfd.spice``).
+     - Row pump_stress of the pump bench at every corner, and row standby_stress, which judges the pump and the PFD through the rf_en fall and rise.
