@@ -7,9 +7,9 @@ CODE_RANGE = (1, 63)
 
 # code per ratio, times the oscillator gain between vmid and the lock-side tap
 # With the pump's charge slope taken in periodic steady state, the loop bench centres the crossover on
-# 2.95 MHz with 2.177e8 at tt and 2.192e8 at fast (build/sim/loop_tt, loop_fast), so the constant sits
-# between them.
-TRIM_CONSTANT_HZ_PER_V = 2.18e8
+# 2.95 MHz with 1.924e8 at tt and 2.219e8 at slow (clean-clone run of the pump on its own input rail), so
+# the constant sits at their geometric mean, which keeps 2.5 to 3.5 MHz at both.
+TRIM_CONSTANT_HZ_PER_V = 2.07e8
 
 
 class TrimRangeError(ValueError):

@@ -14,7 +14,7 @@ module sequencer #(
     parameter logic [2:0] BAND_RESET            = 3'd3,
     parameter logic [5:0] CODE_NOMINAL          = 6'd30,
     parameter logic [3:0] NINT_RESET            = 4'd13,
-    parameter real        TRIM_HZ_PER_V         = 2.18e8,
+    parameter real        TRIM_HZ_PER_V         = 2.07e8,
     parameter real        TAP_STEP_V            = 0.3,
     parameter real        REFERENCE_HZ          = 312.5e6
 ) (

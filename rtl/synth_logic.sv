@@ -11,7 +11,7 @@ module synth_logic #(
     parameter int         REFRESH_CYCLES        = 1024,
     parameter logic [5:0] CODE_NOMINAL          = 6'd30,
     parameter logic [2:0] START_COUNT_RESET     = 3'd4,
-    parameter real        TRIM_HZ_PER_V         = 2.18e8,
+    parameter real        TRIM_HZ_PER_V         = 2.07e8,
     parameter real        TAP_STEP_V            = 0.3,
     parameter real        REFERENCE_HZ          = 312.5e6
 ) (

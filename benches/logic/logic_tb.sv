@@ -3,7 +3,7 @@
 `timescale 1ps / 1ps
 
 module logic_tb #(
-    parameter real TRIM_HZ_PER_V = 2.18e8
+    parameter real TRIM_HZ_PER_V = 2.07e8
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

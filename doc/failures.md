@@ -320,7 +320,7 @@ Open, with no fix yet:
 - **At slow the lock point lay 0.4075 V from vmid at 8.152 GHz in band 5**, beyond the 0.4 V of the lock_point row. The channel was 0.5 MHz nearer band 5 than band 6 at vmid (80.1 against 80.6 MHz of a 160.7 MHz step), and the search kept the band nearer in frequency. The gain falls towards the top of every band (about 190 MHz/V above vhi in band 5 against about 222 MHz/V below vlo in band 6), so band 5 needed 0.408 V from vmid and band 6 only 0.374 V. The neighbour check now counts the bracket's lower band at vhi and its upper band at vlo, and it keeps the upper band when the two counts sum to less than twice the target (a tie keeps the lower band), in the sequencer, the model's search, the logic bench's expected band and the pump bench's channels. The two tap counts and their three preset settles make a band search about 1500 reference cycles longer. The worst lock point is now 0.3893 V at slow (8.314 GHz in band 6), 0.3482 V at typical and 0.2916 V at fast, and every channel keeps its band and trim code (runs build/land_lockpoint/tree/build/l1_slow, l1_tt and l1_fast). The other loop figures are those of the vmid rule, except the relock of 8.2 GHz at fast (0.6432 against 0.6464 us), because the sweep no longer measures band 1 at the window end, so the model's band 1 curve has one point fewer beyond vhi. A bank of 0.95 times the size also met the row at slow (0.3774 V), but it cost 1.4 dB of in-band floor and 1.2 dB of boundary spur there (run build/att_lockpoint/tree_bank/build/b2_loop_slow), so it was not taken.
 - **At slow the relock after standby took up to 1.488 us**, within 1% of the 1.5 us row, because the probe put the first divider edge 1.078 ns after R1 with the least start count. With the falling-edge release and count 12 the probe puts it 0.581 ns after R1, and the relock takes 0.89 to 1.23 us (run build/land_standby/tree/build/loop_slow).
 
-- **With the charge curve taken in steady state the bandwidth after trim read 3.73 to 3.78 MHz at typical and 3.65 to 3.74 MHz at fast**, against 2.5 to 3.5 MHz, because the steady-state slope at the lock offset (413 uA at code 34, typical) is about a quarter above the first cycle's, on which the trim constant 2.83e8 had been set. The constants that centre the crossover on 2.95 MHz are 2.177e8 at typical and 2.192e8 at fast (runs build/sim/loop_tt and loop_fast), so the constant is 2.18e8 in `model/trim.py` and the RTL. The bandwidth is then 3.05 to 3.12 MHz at typical, 3.15 to 3.30 MHz at slow and 3.03 to 3.08 MHz at fast, and the jitter at typical 1.34 to 1.53 ps (runs build/sim/loop_tt2, loop_slow and loop_fast2, model on the schematic before the pump's input logic moved to its own rail).
+- **With the charge curve taken in steady state the bandwidth after trim read 3.73 to 3.78 MHz at typical and 3.65 to 3.74 MHz at fast**, against 2.5 to 3.5 MHz, because the steady-state slope at the lock offset (413 uA at code 34, typical) is about a quarter above the first cycle's, on which the trim constant 2.83e8 had been set. The constants that centre the crossover on 2.95 MHz are 2.177e8 at typical and 2.192e8 at fast (runs build/sim/loop_tt and loop_fast), so the constant is 2.18e8 in `model/trim.py` and the RTL. The bandwidth is then 3.05 to 3.12 MHz at typical, 3.15 to 3.30 MHz at slow and 3.03 to 3.08 MHz at fast, and the jitter at typical 1.34 to 1.53 ps (runs build/sim/loop_tt2, loop_slow and loop_fast2, model on the schematic before the pump's input logic moved to its own rail). Once the pump's input logic ran from its own rail the lock offset fell by about 0.05 ns and the steady-state gain moved, so at 2.18e8 the bandwidth read 3.15 to 3.44 MHz at typical and 2.86 to 2.91 MHz at slow, with centring constants of 1.924e8 and 2.219e8 (a clean-clone run stopped after its loop bench at fast timed out, logs kept outside the tree). The constant is now their geometric mean, 2.07e8.
 - **The folded term of the run under the modulator's edges read 6 dB high from the fit and 4.5 to 11 dB high from its gain.** The fit took the cycle before as the only memory, so the memory of the cycles before that went into the nonlinear terms; with four cycles of linear memory the product and square terms shrink and the folded level falls by 6 dB (scratch runs under the modulator's edges at typical). The folded charge was also turned into timing through the run's own straight line, 151 to 257 uA, where the loop turns every charge into phase through its own gain, the curve's 313 to 459 uA. Only the nonlinear terms are now folded, through the curve's gain (`model/phasenoise.py`, fold_cycles).
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, and the jitter at typical at 1.554 to 1.686 ps. With the release edge and start count chosen per corner, the relock takes 0.43 to 1.05 us at typical, 0.89 to 1.23 us at slow and 0.65 to 0.81 us at fast (runs build/land_standby/tree/build/loop_tt, loop_slow and loop_fast).
 

@@ -89,7 +89,7 @@ A standby longer than 100 us relocks briefly on its own. Every 31250 reference c
 
 | parameter | default | meaning |
 | --- | --- | --- |
-| TRIM_HZ_PER_V | 2.18e8 | trim constant of `model/trim.py` (TRIM_CONSTANT_HZ_PER_V), code x Kvco / N |
+| TRIM_HZ_PER_V | 2.07e8 | trim constant of `model/trim.py` (TRIM_CONSTANT_HZ_PER_V), code x Kvco / N |
 | TAP_STEP_V | 0.3 | vmid to vlo or vhi |
 | PRESET_SETTLE_CYCLES | 512 | wait after a preset change, about 7 time constants of the tap resistance on C1 |
 | BAND_SETTLE_CYCLES | 16 | wait after a band change |
