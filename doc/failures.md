@@ -158,7 +158,7 @@ Open, with no fix yet:
 - **The PFD's thin-oxide stress in operation at fast is 1.306 V, short of a 50 mV margin** (xmdn_clk, drain to source, in a lock run of build/sim/final_pump_fast). xup and xdn fall about 45 mV under ground when their clear devices turn off, and the precharge stack nodes and ref_i and div_i rise about 45 mV over vdd. The PFD runs from vdd, and a rail like the pump's would move its reset and both flops' delays, which set the lock offset and the curve.
 - **The charge curve at typical reads 5 to 7% across the modulator's spread where it read 1 to 4%** (runs above). The long end falls at each code, and the scatter of the segment slopes is about as large as the change.
 - **The steady-state curve and the run under the modulator's edges take the loop bench from 6.2 to about 17 CPU minutes a corner** (15.9 at typical, 18.2 at slow, 16.5 at fast, runs build/sim/loop_tt, loop_slow and loop_fast, against build/sim/loop_tt_before). The curve's run takes 203 to 254 s where the first-cycle curve took 35 s, each 48-cycle probe 31 to 53 s and each 240-cycle run 126 to 218 s, at about 0.8 s of CPU a cycle (100 time points a cycle, model evaluation 84% of it). 2000 cycles a run would take about 28 minutes; 240 cycles give the folded term within 1.2 dB of their first 120. The savings found so far are small: at slow the pump tool's 20 ns supply ramp fails at every run and costs about 3 s each before the 60 ns ramp, and two noise decks fail their unseeded start (about 30 s).
-- **The pump folds the modulator's noise in band under its own edges, with the offset on, well above the device floor** (fold_margin, 8.2 GHz, 300 kHz, model on 240 cycles of the transistor PFD, pump and filter). The folded term is -88.83 dBc/Hz against a device floor of -102.9 at typical, -97.55 against -100.2 at slow and -91.65 against -105.5 at fast (runs build/sim/loop_tt2, loop_slow and loop_fast2, on the pump before its input logic moved to its own rail). The steady-state curve, driven with the same sequence, folds only -111.9 and -105.9 dBc/Hz at typical and fast, and -95.3 at slow, so at typical and fast the folding comes from each cycle's dependence on the cycles before it. The run's straight line of charge against timing error reads 151, 87 and 194 uA, against the curve's 330, 313 and 370 uA, and a fit with four cycles of linear memory gives 261, 58, 12, 6.5 and 4.3 uA for a cycle and the four after it (scratch runs under the modulator's edges at typical, code 34), so less than two thirds of a cycle's answer to its phase comes in its own cycle, and the product of a cycle's timing error with the one before carries most of what is left after the linear terms. Attempts so far: the static repair of the up path and the PFD reset above, which straightened the curve but not the run; a fit with the cycle before alone, which read 6 dB more folding than the fit with four cycles of memory; and the folded charge turned into timing through the run's own straight line, which read it 4.5 to 11 dB higher than through the loop's gain. The in-band floor with the offset on is -88.66 dBc/Hz at typical against -98.27 off, -95.66 against -92.49 at slow and -91.48 against -81.78 at fast. What holds a cycle's charge to the cycles before it is not found yet: the dump node, the cascode under the up sources and vctrl's step on C2 are the candidates.
+- **The pump folds the modulator's noise in band under its own edges, with the offset on, well above the device floor** (fold_margin, 8.2 GHz, 300 kHz, model on 240 cycles of the transistor PFD, pump and filter). The folded term is -88.83 dBc/Hz against a device floor of -102.9 at typical, -97.55 against -100.2 at slow and -91.65 against -105.5 at fast (runs build/sim/loop_tt2, loop_slow and loop_fast2, on the pump before its input logic moved to its own rail). The steady-state curve, driven with the same sequence, folds only -111.9 and -105.9 dBc/Hz at typical and fast, and -95.3 at slow, so at typical and fast the folding comes from each cycle's dependence on the cycles before it. The run's straight line of charge against timing error reads 151, 87 and 194 uA, against the curve's 330, 313 and 370 uA, and a fit with four cycles of linear memory gives 261, 58, 12, 6.5 and 4.3 uA for a cycle and the four after it (scratch runs under the modulator's edges at typical, code 34), so less than two thirds of a cycle's answer to its phase comes in its own cycle, and the product of a cycle's timing error with the one before carries most of what is left after the linear terms. Attempts so far: the static repair of the up path and the PFD reset above, which straightened the curve but not the run; a fit with the cycle before alone, which read 6 dB more folding than the fit with four cycles of memory; and the folded charge turned into timing through the run's own straight line, which read it 4.5 to 11 dB higher than through the loop's gain. The in-band floor with the offset on is -88.66 dBc/Hz at typical against -98.27 off, -95.66 against -92.49 at slow and -91.48 against -81.78 at fast. What holds a cycle's charge to the cycles before it is not found yet: the dump node, the cascode under the up sources and vctrl's step on C2 are the candidates. Since the pump's input logic moved to its own rail and its pins gained 8 kohm and 10 fF, the end of a late UP pulse reaches past the end of its cycle's window (1.02 ns before the reference edge to 2.18 ns after it), so the run's straight line reads only 10 uA at typical: over 120 cycles the fit gives 129 uA for the cycle and 104 uA for the one after with the bench's window, against 211 and 29 uA with a window that starts 0.21 ns before the reference edge, and the folded level moves by 3 dB between the two (-98.4 against -95.3 dBc/Hz before the loop's shaping, scratch runs on the clean-clone netlist at typical). The sequence run's window must start in the quiet part of the cycle; it does not yet.
 
 ## Divider
 
