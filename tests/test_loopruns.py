@@ -1237,3 +1237,30 @@ def test_parallel_keeps_order(tmp_path, monkeypatch):
     assert runner.parallel([lambda value=value: value * 2 for value in (3, 1, 2)]) == [6, 2, 4]
     with pytest.raises(RunError):
         runner.parallel([lambda: 1, lambda: (_ for _ in ()).throw(RunError("broken"))])
+
+
+def test_seed_run_falls_back_on_each_option():
+    from tools import simulator
+    runner = object.__new__(loopruns.Runner)
+    tried = []
+
+    def ngspice(name, params, circuit, control):
+        tried.append((name, circuit[-1]))
+        if len(tried) < 2:
+            raise loopruns.RunError(f"ngspice failed on {name}")
+        return "vbg = 1.04", 0.0
+
+    runner.ngspice = ngspice
+    assert runner._seed_run("seed", {}, ["seed_rf.sp"], "op") == "vbg = 1.04"
+    assert tried == [("seed", "seed_rf.sp"), ("seed_f1", simulator.OP_FALLBACKS[0])]
+
+
+def test_seed_run_raises_the_last_failure():
+    runner = object.__new__(loopruns.Runner)
+
+    def ngspice(name, params, circuit, control):
+        raise loopruns.RunError(f"ngspice failed on {name}")
+
+    runner.ngspice = ngspice
+    with pytest.raises(loopruns.RunError, match="seed_f4"):
+        runner._seed_run("seed", {}, ["seed_rf.sp"], "op")

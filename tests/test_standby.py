@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import standby  # noqa: E402
+from tools import simulator, standby  # noqa: E402
 from tools.standby import StandbyError  # noqa: E402
 from tools.waveform import Waveform  # noqa: E402
 
@@ -692,3 +692,29 @@ def test_a_vector_is_written_once_when_a_device_shares_it():
     print("the wake's own vectors and a device's nodes that repeat two of them")
     assert standby.written(("v(rf_en)", "tank"), ["v(vdd)", "v(rf_en)", "v(x.gate)", "v(vdd)"]) == [
         "v(rf_en)", "tank", "v(vdd)", "v(x.gate)"]
+
+
+def test_falling_back_tries_each_option_until_one_converges():
+    runner = object.__new__(standby.Runner)
+    runner.log = print
+    tried = []
+
+    def attempt(run, lines):
+        tried.append((run, list(lines)))
+        if len(tried) < 3:
+            raise standby.StandbyError(f"{run} did not converge")
+        return "solved"
+
+    assert runner.falling_back("deck", attempt) == "solved"
+    assert tried == [("deck", []), ("deck_f1", [simulator.OP_FALLBACKS[0]]), ("deck_f2", [simulator.OP_FALLBACKS[1]])]
+
+
+def test_falling_back_raises_the_last_failure():
+    runner = object.__new__(standby.Runner)
+    runner.log = print
+
+    def attempt(run, lines):
+        raise standby.StandbyError(f"{run} did not converge")
+
+    with pytest.raises(standby.StandbyError, match=f"deck_f{len(simulator.OP_FALLBACKS)} did not converge"):
+        runner.falling_back("deck", attempt)

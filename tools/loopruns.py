@@ -668,14 +668,27 @@ shell touch settle.paused
         control = ("optran 0 0 0 1n 1u 0\n" if pseudo_transient else "") + "op\nprint all"
         key = (name, tuple(sorted(params.items())), tuple(circuit), control)
         if key not in self.solved:
-            log, _ = self.ngspice(name, params, circuit, control)
-            self.solved[key] = node_voltages(log)
+            self.solved[key] = node_voltages(self._seed_run(name, params, circuit, control))
         voltages = self.solved[key]
         if "vbg" not in voltages and "vctrl" not in voltages:
             raise RunError(f"the seed run {name} printed no operating point")
         if blocks is None:
             return {node: value for node, value in voltages.items() if node != "div_clk"}
         return {node: value for node, value in voltages.items() if node.split(".")[0] in blocks or node in nets}
+
+    def _seed_run(self, name, params, circuit, control):
+        """A seed deck as it is, then with each of the simulator's fallback options until one converges."""
+        try:
+            return self.ngspice(name, params, circuit, control)[0]
+        except RunError as error:
+            failure = error
+        for index, option in enumerate(simulator.OP_FALLBACKS, 1):
+            print(f"lock: {failure}; running it again with {option.split(None, 1)[1]}", flush=True)
+            try:
+                return self.ngspice(f"{name}_f{index}", params, [*circuit, option], control)[0]
+            except RunError as error:
+                failure = error
+        raise failure
 
     # transistor run
 

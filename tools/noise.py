@@ -36,9 +36,6 @@ ALLOCATION_DB = {"refrx": -225, "pfd": -225, "divider": -225, "pump_up": -222, "
                  "filter": -225}
 
 
-SEED_SHUNTS = (".option rshunt=1e10", ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9")
-
-
 class NoiseError(RuntimeError):
     pass
 
@@ -283,11 +280,9 @@ class Runner:
                 raise
 
             # The divider and pump decks' cold solves at slow run the bandgap core to nan by either path since
-            # the converter's wake clamp and the pump's cascode bias came in, and each converges with shunts on
-            # every node, though not the same ones (the divider with 10 Gohm alone, the pump with 10 Gohm and
-            # gmin at 1e-11). 1 Gohm moves a node held by a microamp by about a millivolt. Only a seed is solved
-            # this way; the runs that start from it carry no shunts.
-            for shunts in SEED_SHUNTS:
+            # the converter's wake clamp and the pump's cascode bias came in. Only a seed is solved with the
+            # fallback options; the runs that start from it carry none.
+            for shunts in simulator.OP_FALLBACKS:
                 print(f"noise: {name}: {error}; running it again with {shunts.split(None, 1)[1]}", flush=True)
                 try:
                     return self._run(name, fragment, params, control, [*extra, shunts], True, False)

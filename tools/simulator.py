@@ -4,6 +4,11 @@ import os
 import subprocess
 import threading
 
+# Options for an operating point that fails both of ngspice's paths, in the order they are tried. The bias
+# block's bandgap core runs to nan in some decks at some corners, and each deck converged with one of these
+# though not always the same one; 1 Gohm on every node moves a node held by a microamp by about a millivolt.
+OP_FALLBACKS = (".option gmin=1e-11", ".option rshunt=1e10", ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9")
+
 SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
             "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
 

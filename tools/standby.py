@@ -515,9 +515,23 @@ class Runner:
     def solve(self, name, params, circuit, lines=(), extra=()):
         """Node voltages of one operating point, run once for each name."""
         if name not in self.solved:
-            self.solved[name] = operating_point(self.ngspice(name, params, circuit, "op\nprint all", extra=extra,
-                                                             lines=lines))
+            self.solved[name] = self.falling_back(name, lambda run, more: operating_point(
+                self.ngspice(run, params, circuit, "op\nprint all", extra=extra, lines=[*lines, *more])))
         return self.solved[name]
+
+    def falling_back(self, name, attempt):
+        """attempt(run, lines) as it is, then with each of the simulator's fallback options until one converges."""
+        try:
+            return attempt(name, [])
+        except StandbyError as error:
+            failure = error
+        for index, option in enumerate(simulator.OP_FALLBACKS, 1):
+            self.log(f"standby: {failure}; running it again with {option.split(None, 1)[1]}")
+            try:
+                return attempt(f"{name}_f{index}", [option])
+            except StandbyError as error:
+                failure = error
+        raise failure
 
     def sweep(self, name, params, circuit, source, values, lines=()):
         """Node voltages at each value of one source's DC sweep, each point started from the one before."""
@@ -527,11 +541,14 @@ class Runner:
         step = float(f"{(values[-1] - values[0]) / steps:.6g}")
         if any(abs(value - (values[0] + index * step)) > 1e-4 for index, value in enumerate(values)):
             raise StandbyError(f"sweep values {values} are not evenly spaced")
-        data = f"{name}.dat"
-        control = (f"set wr_singlescale\nset wr_vecnames\n"
-                   f"dc {source} {values[0]:.6g} {values[0] + steps * step:.6g} {step:.6g}\nwrdata {data} all")
-        self.ngspice(name, params, circuit, control, lines=lines)
-        return sweep_points(self.folder / data, len(values))
+
+        def attempt(run, more):
+            control = (f"set wr_singlescale\nset wr_vecnames\n"
+                       f"dc {source} {values[0]:.6g} {values[0] + steps * step:.6g} {step:.6g}\nwrdata {run}.dat all")
+            self.ngspice(run, params, circuit, control, lines=[*lines, *more])
+            return sweep_points(self.folder / f"{run}.dat", len(values))
+
+        return self.falling_back(name, attempt)
 
     def netlist(self):
         """Text of every cell and level above, for finding the thin-oxide devices."""
