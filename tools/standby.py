@@ -542,9 +542,12 @@ class Runner:
         if any(abs(value - (values[0] + index * step)) > 1e-4 for index, value in enumerate(values)):
             raise StandbyError(f"sweep values {values} are not evenly spaced")
 
+        # The stop sits a thousandth of a step past the last value, because ngspice's accumulated steps can
+        # fall short of a stop given exactly and drop the last point.
         def attempt(run, more):
             control = (f"set wr_singlescale\nset wr_vecnames\n"
-                       f"dc {source} {values[0]:.6g} {values[0] + steps * step:.6g} {step:.6g}\nwrdata {run}.dat all")
+                       f"dc {source} {values[0]:.6g} {values[0] + (steps + 1e-3) * step:.9g} {step:.6g}\n"
+                       f"wrdata {run}.dat all")
             self.ngspice(run, params, circuit, control, lines=[*lines, *more])
             return sweep_points(self.folder / f"{run}.dat", len(values))
 
