@@ -59,15 +59,11 @@ cw2 outb vss 1f
 * dump switch's gate at slow, and while both switches conducted the share of the up current that reached
 * vctrl depended on the pulse width, so the slope of the charge curve fell by 40% across the spread.
 * The latch is 12 um and the pull-downs 32 um, which keeps the pull-down ahead by the same ratio.
-.subckt pump_fshift in inb out outb vcas bleed vcc vss
+.subckt pump_fshift in inb out outb vcas vcc vss
 xmna lowb in   vss  vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 0.4 mA/um at 1.2 V gate, table lvn_gmid
 xmnb low  inb  vss  vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; as xmna
 xmca outb vcas lowb vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; 87 uA/um at 1.4 V gate, table hvn_gmid
 xmcb out  vcas low  vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; as xmca
-* An off pull-down's drain floated up under its cascode to within a threshold of vcas, 1.42 V at slow.
-* A few uA from each drain hold it near vcas less the cascode's gate drive at that current.
-xmla lowb bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on nbias without the dn units' degeneration, table hvn_gmid
-xmlb low  bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmla
 xmpa outb out  vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; latch, 1.2 mA at full drive against 7 mA of pull-down, table hvp_gmid
 xmpb out  outb vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; as xmpa
 cw1 out  vss 2f
@@ -78,20 +74,12 @@ cw4 lowb vss 1f
 
 .subckt pump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1 iref vlo vmid vhi vctrl vcc vdd vss
 
-* logic rail
-* Every gate of the up and dn paths kicks its output about 40 mV past a rail at fast, through its
-* gate-drain overlap while its input moves, and plates hardly change that. These gates run from vdl, which
-* the bleed holds 35 mV under vdd at fast and 12 mV at slow, so a kicked node stays within vdd of the other rail.
-xrdl  vdd       vdl       vss rppd w=6.5u l=2u           ; 80 ohm, table rppd
-xmdl  vdl       vdd       vss vss sg13_hv_nmos w=4.5u l=0.45u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; 0.44 mA at fast, 0.24 mA at typical, 0.12 mA at slow, so the drop shrinks where the edges are slow
-xcdl  vdl       vss       cap_cmim w=44.5u l=44.5u       ; 3 pF supplies the paths' edges, 0.24 ns with the feed, table unit
-
 * hold input
 * The kit inverter that drives hold overshoots a rail by 70 to 110 mV at fast, so the pin reaches the
 * thin-oxide hold inverter through 20 kohm and 10 fF, about 0.2 ns, which the wake sequence allows.
 xrhold hold      hold_f    vss rppd w=0.5u l=39u          ; 20 kohm, table rppd
 xchold hold_f    vss       cap_cmim w=2.6u l=2.6u         ; 10 fF, table unit
-xhb   hold_f    hold_b    vdl vss pump_inv wn=2u wp=4u     ; holds hold_b against the up and dn gates, which kicked it 50 mV over vdd at fast with 1/2 um
+xhb   hold_f    hold_b    vdd vss pump_inv wn=1u wp=2u     ; twice the minimum, so it holds hold_b against the gates' kicks
 xchb  hold_b    vss       cap_cmim w=5u l=5u             ; 38 fF takes the edges that the up and dn gates couple into hold_b every cycle
 
 * bit and offset enables
@@ -256,43 +244,33 @@ xrof5 sof5 vss vss rppd w=0.5u l=166.5u m=32                  ; as xrof0, binary
 xmofs vctrl offon   xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascodes the offset near the window top, 19 uA/um at code 63, table hvn_gmid
 xmofd dump  offon_b xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmofs, takes the offset while it is off or held
 
-* up and dn inputs
-* The kit inverters that drive up and dn in the static runs overshoot the pins by 55 mV at fast, and the
-* nands see the pins' level, not vdl. Each pin reaches its nand through 8 kohm and 10 fF, about 120 ps.
-xcupin up    vss    cap_cmim w=1.8u l=1.8u             ; 5 fF stands in for the gate load the PFD output had, without it xmand_na read 1.325 V at fast
-xrup  up     up_p   vss rppd w=0.5u l=15.6u                 ; 8.0 kohm, 4 kohm left the nand at 1.277 V, table rppd
-xcup  up_p   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF, table unit
-xcdnin dn    vss    cap_cmim w=1.8u l=1.8u             ; as xcupin
-xrdn  dn     dn_p   vss rppd w=0.5u l=15.6u                  ; as xrup
-xcdn  dn_p   vss    cap_cmim w=2.6u l=2.6u             ; as xcup
-
 * up and dn input gating
-xupg hold_b up_p   up_g   vdl vss pump_nand2 wn=2u wp=2u    ; up on the lower device, so the stack node never floats in operation, inv_delay 1x row
+xupg hold_b up     up_g   vdd vss pump_nand2 wn=2u wp=2u    ; up on the lower device, so the stack node never floats in operation, inv_delay 1x row
 xcupg up_g   vss    cap_cmim w=3.2u l=3.2u             ; 15 fF, the kit driver's edges in the static runs overshot up_g by 70 mV
-xup1 up_g   up_1   vdl vss pump_inv wn=2u wp=4u
+xup1 up_g   up_1   vdd vss pump_inv wn=2u wp=4u
 * The half-size pull-up of xup2 delays the up turn-off. The faster shifter had taken 45 fC from each up
 * pulse, which moved the lock offset to 0.74 ns at typical.
-xup2 up_1   up_b_i vdl vss pump_inv wn=4u wp=4u             ; 4 um pull-down drives xup3 and a 32 um thin-oxide pull-down, inv_delay 4x row
-xup3 up_b_i up_i   vdl vss pump_inv wn=2u wp=4u             ; drives one 32 um pull-down, 4/8 um overshot up_i at fast
+xup2 up_1   up_b_i vdd vss pump_inv wn=4u wp=4u             ; 4 um pull-down drives xup3 and a 32 um thin-oxide pull-down, inv_delay 4x row
+xup3 up_b_i up_i   vdd vss pump_inv wn=2u wp=4u             ; drives one 32 um pull-down, 4/8 um overshot up_i at fast
 xcupi up_i   vss    cap_cmim w=2u l=2u                 ; 6 fF, table unit
-xdng hold_b dn_p   dn_g   vdl vss pump_nand2 wn=2u wp=2u    ; as xupg
+xdng hold_b dn     dn_g   vdd vss pump_nand2 wn=2u wp=2u    ; as xupg
 xcdng dn_g   vss    cap_cmim w=3.2u l=3.2u             ; as xcupg
-xdn1 dn_g   dn_1   vdl vss pump_inv wn=2u wp=4u
-xdn2 dn_1   dn_b_i vdl vss pump_inv wn=2u wp=4u
+xdn1 dn_g   dn_1   vdd vss pump_inv wn=2u wp=4u
+xdn2 dn_1   dn_b_i vdd vss pump_inv wn=2u wp=4u
 xcdnb dn_b_i vss    cap_cmim w=2u l=2u                 ; as xcupi
-xdn3 dn_b_i dn_i   vdl vss pump_inv wn=2u wp=4u
+xdn3 dn_b_i dn_i   vdd vss pump_inv wn=2u wp=4u
 xcdni dn_i   vss    cap_cmim w=2u l=2u                 ; as xcupi
 
 * up steering gates
 * The shifter nodes drive the switch gates directly. A gate falls fast through the pull-down and
 * rises through the latch device, so each switch turns on before the other turns off.
-xlsu  up_i up_b_i gupd gupo vcas nbias vcc vss pump_fshift
+xlsu  up_i up_b_i gupd gupo vcas vcc vss pump_fshift
 xrcas vcasb vcas vss rppd w=0.5u l=100u                     ; 51 kohm and 0.5 pF keep switching kicks off the dn cascodes, table rppd
 xccas vcas vss cap_cmim w=18u l=18u                         ; table unit
 
 * dn steering gates
-xdno dn_b_i gdno vdl vss pump_inv wn=3u wp=8u             ; fast rise and slower fall, so the dn switches also make before break; at 1.5 um the input's edge kicked gdno 40 mV over the rail
-xdnd dn_i   gdnd vdl vss pump_inv wn=3u wp=8u
+xdno dn_b_i gdno vdd vss pump_inv wn=1.5u wp=8u             ; fast rise and slow fall, so the dn switches also make before break
+xdnd dn_i   gdnd vdd vss pump_inv wn=1.5u wp=8u
 xcgdo gdno   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF against the kick from the switch drain
 xcgdd gdnd   vss    cap_cmim w=2.6u l=2.6u             ; as xcgdo
 
@@ -461,8 +439,5 @@ cw108 gupd     vss 5f
 cw109 gdno     vss 5f
 cw110 gdnd     vss 5f
 cw111 vcas     vss 2f
-cw120 vdl      vss 20f
-cw118 up_p     vss 1f
-cw119 dn_p     vss 1f
 
 .ends pump

@@ -272,5 +272,5 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
    * - 39
      - The pump's thin-oxide stress was 1.3175 V at fast against 1.32 V, from the dn inverter's overshoot.
      - medium
-     - The up and dn input logic and the hold inverter run from their own rail, vdl, fed from vdd through 80 ohm with a 3 pF plate and a thick-oxide bleed, so it sits 35 mV under vdd at fast, and the up and dn pins reach their gates through 8 kohm and 10 fF (``blocks/pump.spice``). A thick-oxide bleed holds each pull-down drain of the up level shifter, which floated to 1.42 V at slow, and park devices hold the PFD's evaluate stacks in hold (``blocks/pfd.spice``).
-     - Row pump_stress of the pump bench at every corner, and row standby_stress, which judges the pump and the PFD through the rf_en fall and rise.
+     - Not repaired. An input logic rail 35 mV under vdd with 8 kohm and 10 fF on the up and dn pins reached 1.267 V at fast, but left the standby bench's reference-path operating point failing at typical, so the pump was taken back to its form before it (``doc/failures.md``). Park devices now hold the PFD's evaluate stacks in hold (``blocks/pfd.spice``).
+     - Row pump_stress of the pump bench at every corner (met, 1.314 V at fast); the 50 mV margin stands in ``signoff/pending`` as pump_stress_margin.

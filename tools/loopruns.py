@@ -788,8 +788,12 @@ shell touch settle.paused
         params.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
         return params
 
-    def warm_up(self, band, code, vtune, nint, frac, cosim_delay_s, warm_ns=25.0, length_ns=100.0):
+    def warm_up(self, band, code, vtune, nint, frac, cosim_delay_s, warm_ns=30.0, length_ns=100.0):
         """Every block on transistors with the loop held, paused at warm_ns: divider, strobe and receiver timing.
+
+        At slow the first divider edge comes 14.3 ns in, since div2's release is retimed on the tank and the
+        converter holds its gates until its sinks are up, and the period after it still runs 1.4% slow, so
+        the pause is at 30 ns, which leaves two settled periods to predict from.
 
         The run stays paused for cycles(), which places the reference and releases the loop from there, so
         the oscillator and divider start up only once.

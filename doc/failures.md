@@ -50,6 +50,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The ten cycles waited for the whole settling run, and the settling run for the warm-up.** The settling run took the stand-in's strobe delay from the warm-up, and the ten cycles took their start from the settling run's final lock offset, so the three runs followed one another (36 to 46 minutes a corner in the clean-clone run). The stand-in now clocks its modulator on its own divider's falling edge. Through the word register every strobe that leaves the word settled before the next one gives the same moduli, and at typical and fast the settling run gave the same offset, settling time and step errors as before. The settling run starts beside the warm-up and pauses at 1.0 us and then every 0.2 us until the 64-cycle mean of its phase error has stayed within 20 ps over the last 64 of them (tools/lockcheck.estimate_offset). The ten cycles start on that estimate while the settling run goes on to 2 us, and start_error_ns is still taken against the hold window's offset. The estimate stood at 1.201 us at typical and slow and at 1.003 us at fast, within 3, 9 and 1 ps of the final offsets, and the bench took 29, 30 and 33 minutes a corner with the machine fully loaded (runs build/lk1_tt, lk1_slow, lk1_fast).
 - **At slow the new stand-in started the modulator's first word one divider period later.** The first word after the modulator's reset is unknown for one period in both stand-ins, and its period moved from the fifth to the sixth divider period, before the release at 20 ns. The loop then met the reference at another phase, and it settled in 0.852 us instead of 0.334 us, with 6.53 ppm of drift in the hold window instead of -1.23 ppm (run build/lk1_slow). At typical and fast the unknown period stays where it was.
 
+- **At slow the ten cycles could not be placed: the oscillator ran at 8.082 and 8.198 GHz over the warm-up's last two periods.** The first divider edge came 14.3 ns into the warm-up, later than before, since div2's release is retimed on the tank and cml2cmos holds its comparator gates until its sinks are up, so the 25 ns pause held only three edges after the start count, and the first whole period still ran 1.4% slow while the tank grew (run build/sim/v_lock_slow, periods 3.217 and 3.171 ns). The warm-up now pauses at 30 ns.
+- **The seeds of the whole deck failed at every corner once the merged blocks came together** (cycles_rf_seed at typical and slow, cycles_held_pump_seed at fast, all in the bias block's bandgap core xbias.xqsmall, in a clean-clone run). A seed run that fails is now run again with gmin at 1e-11, then with 10 Gohm on every node, then with both, then with 1 Gohm (`tools/simulator.py`, OP_FALLBACKS), and cycles_rf_seed converged at the first of these at slow.
 In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.754 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.852 and 0.538 us with -0.24, 6.53 and -0.20 ppm of drift. The ten cycles started on the estimates 0.746, 0.762 and 0.735 ns, count every period right and correct a start about 0.25 ns late by +176.8, +197.6 and +173.8 mV against +161.4, +196.3 and +168.8 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 35.0, 37.1 and 42.6 CPU minutes and 23, 25 and 26 minutes wall.
 
 Open, with no fix yet:
@@ -235,6 +237,8 @@ Open, with no fix yet:
 - **At every wake the comparator gates of cml2cmos went above 1.32 V for 1 to 3 ns**, 1.60, 1.50 and 1.34 V at fast, typical and slow in the wake run. The thick-oxide latch closed the shift switches about 2 ns after rf_en rose, while the nmos sinks waited for vbn_rf, so the followers' emitters, near 2 V with no sink current, reached the gates through the switches and the 120 fF shift capacitors. A deck of the bias, div2 and the divider with rf_en through a kit buf_4 showed the same, 1.435 V on gate_n at typical and above 1.32 V from 6.2 to 7.6 ns after the start, with the sink node still under 0.35 V (run build/scratch/w_tt). The standby row judged DC points only, so it never saw the wake, and every 100 us refresh of a long standby repeats it. A second clamp now holds the gates low through a node that a copy of the sink current pulls down from vdd through 40 kohm, and lets go as the sinks come up. With a 5.5 kohm shift the gates then peaked at 0.95 V at typical, 1.01 V at slow and 1.04 V at fast in the same deck, rising from ground (runs build/scratch/g_tt, v2_slow and g_fast). The standby bench now also judges every thin-oxide device over the wake run and over a fall run of the whole synth through the standby entry, with every node written at steps of up to 12 ps.
 - **A clamp and a level shifter gated by a bias detector broke the divider run's operating point at slow.** The first fix held the clamps, and the latch that closes the switches, on the NAND of rf_en and a node where a copy of the reference current met a fixed 16 uA pull-down. The gates then stayed under 0.77 V through the wake (runs build/scratch/a_tt and a_fast), but dynamic gmin, true gmin and source stepping and the transient operating point of the divider run all failed at slow (run build/sim/div_slow_e), and so did the same with a 40 kohm pull-down, with the output clamp back on the driver, with the latch on rf_en, and with the latch pulled over through a copy of the sink current in series with its thick-oxide input (op decks in build/optest). The clamp on the sink-current node alone converges, but a wire load of 0.5 to 2 fF on that node fails the same way, so the node carries none. The divider deck's operating point at slow rests on gmin stepping narrowly enough that any change in the converter can break it.
 - **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The sink-current node now also pulls the comparator's output node low through a minimum device, so fo1 rests low, as the parked divider holds it, and makes no edge at wake. A 0.5 um clamp there moved one output edge of the divider run at slow by 0.07 input periods, over the 0.05 allowed (build/optest/run_Y), and two of them with the 5.5 kohm shift made it count wrong by two periods (run_P); the minimum one with the 7.8 kohm shift moved it by 0.089 (run_Z1), and with the 6.3 kohm shift by 0.036 (run_Z2). The RF bias then took about 45 ns to fall after rf_en (vbn_rf under 50 mV 46 ns after it at slow, run build/scratch/z_slow), and meanwhile the comparator, with its gates clamped and its tail still on, drove fo1 high from about 6 to 16 ns after rf_en, because the clamp node waited for the sink current to go. A pmos on rf_en now raises that node at once.
+- **The standby bench's tail-bias ramp of the running divider returned 8 of its 9 points at fast**, because its stop was written rounded down to six digits and ngspice's accumulated steps stopped short of it. The stop now sits a thousandth of a step past the last value (run build/sim/v_sb_fast).
+- **With the pump's input logic on its own rail the reference path's standby operating point failed at typical from both starts and with every fallback option**, in the bandgap core. The same deck converged with the pump from before that change, and also with the new pump less any one of the rail's 80 ohm feed, its bleed or the level shifter's drain bleeds (hand runs of standby_ref_0 from run build/sim/v_sb_tt), so the operating point sat on an edge rather than failing on one element. The pump was taken back to its form before the rail (pump_stress 1.314 V at fast), and the rail, the pin filters and the drain bleeds stay recorded above as what reached 1.267 V.
 
 The standby run (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.86, 15.77 and 10.82 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 11 at slow, and on the rising edge with 11 at fast. The probes release at tank phases a quarter cycle apart (0.15, 0.90, 0.65 and 0.40 of a cycle at typical, 1.00, 0.75, 0.49 and 0.25 at slow, 0.60, 0.35, 0.10 and 0.85 at fast), and over those phases and the wake's own the first divider edge comes 0.629 to 0.727 ns after R1 at typical, 0.477 to 0.574 ns at slow and 0.563 to 0.652 ns at fast. Every first divide-by-2 cycle is a whole one. The PFD's UP pulse at R1 is 1.093, 1.016 and 0.884 ns.
 
