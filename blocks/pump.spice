@@ -79,8 +79,8 @@ cw4 lowb vss 1f
 * thin-oxide hold inverter through 20 kohm and 10 fF, about 0.2 ns, which the wake sequence allows.
 xrhold hold      hold_f    vss rppd w=0.5u l=39u          ; 20 kohm, table rppd
 xchold hold_f    vss       cap_cmim w=2.6u l=2.6u         ; 10 fF, table unit
-xhb   hold_f    hold_b    vdd vss pump_inv wn=2u wp=4u     ; four times the minimum, the filter keeps its gate off the pin; at 1/2 um the gates' kicks reached 1.310 V at fast
-xchb  hold_b    vss       cap_cmim w=7.3u l=7.3u         ; 80 fF takes the edges that the up and dn gates couple into hold_b every cycle, 38 fF left 50 mV
+xhb   hold_f    hold_b    vdd vss pump_inv wn=1u wp=2u     ; twice the minimum, so it holds hold_b against the gates' kicks
+xchb  hold_b    vss       cap_cmim w=5u l=5u             ; 38 fF takes the edges that the up and dn gates couple into hold_b every cycle
 
 * bit and offset enables
 * hold does not reach the bit enables. The sources stay biased in hold with their currents parked
@@ -244,36 +244,22 @@ xrof5 sof5 vss vss rppd w=0.5u l=166.5u m=32                  ; as xrof0, binary
 xmofs vctrl offon   xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascodes the offset near the window top, 19 uA/um at code 63, table hvn_gmid
 xmofd dump  offon_b xoff vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmofs, takes the offset while it is off or held
 
-* up and dn inputs
-* The kit inverters that drive up and dn in the static runs overshoot the pins by 55 mV at fast for
-* about 30 ps. No thin-oxide gate sits on a pin. Each pin reaches its nand through 8 kohm and 10 fF.
-xcupin up    vss    cap_cmim w=1.8u l=1.8u             ; 5 fF keeps the PFD's output load of the nand gates it replaces
-xrup  up     up_p   vss rppd w=0.5u l=15.6u            ; 8.0 kohm, 80 ps with xcup, 4 kohm left up_p at 1.277 V, table rppd
-xcup  up_p   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF, table unit
-xcdnin dn    vss    cap_cmim w=1.8u l=1.8u             ; as xcupin
-xrdn  dn     dn_p   vss rppd w=0.5u l=15.6u            ; as xrup
-xcdn  dn_p   vss    cap_cmim w=2.6u l=2.6u             ; as xcup
-
 * up and dn input gating
-* Each gate kicks its own output past a rail through its gate-drain overlap while its input moves,
-* by an amount that follows the input's edge rate. The plates on the inner nodes slow those edges.
-xupg hold_b up_p   up_g   vdd vss pump_nand2 wn=2u wp=2u    ; up on the lower device, so the stack node never floats in operation, inv_delay 1x row
+xupg hold_b up     up_g   vdd vss pump_nand2 wn=2u wp=2u    ; up on the lower device, so the stack node never floats in operation, inv_delay 1x row
 xcupg up_g   vss    cap_cmim w=3.2u l=3.2u             ; 15 fF, the kit driver's edges in the static runs overshot up_g by 70 mV
 xup1 up_g   up_1   vdd vss pump_inv wn=2u wp=4u
-xcup1 up_1   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF, table unit
 * The half-size pull-up of xup2 delays the up turn-off. The faster shifter had taken 45 fC from each up
 * pulse, which moved the lock offset to 0.74 ns at typical.
 xup2 up_1   up_b_i vdd vss pump_inv wn=4u wp=4u             ; 4 um pull-down drives xup3 and a 32 um thin-oxide pull-down, inv_delay 4x row
 xup3 up_b_i up_i   vdd vss pump_inv wn=2u wp=4u             ; drives one 32 um pull-down, 4/8 um overshot up_i at fast
 xcupi up_i   vss    cap_cmim w=2u l=2u                 ; 6 fF, table unit
-xdng hold_b dn_p   dn_g   vdd vss pump_nand2 wn=2u wp=2u    ; as xupg
+xdng hold_b dn     dn_g   vdd vss pump_nand2 wn=2u wp=2u    ; as xupg
 xcdng dn_g   vss    cap_cmim w=3.2u l=3.2u             ; as xcupg
 xdn1 dn_g   dn_1   vdd vss pump_inv wn=2u wp=4u
-xcdn1 dn_1   vss    cap_cmim w=2.6u l=2.6u             ; as xcup1
 xdn2 dn_1   dn_b_i vdd vss pump_inv wn=2u wp=4u
-xcdnb dn_b_i vss    cap_cmim w=3.2u l=3.2u             ; 15 fF, with 6 fF dn_b_i's edge kicked dn_i and gdno 45 mV over vdd at fast
+xcdnb dn_b_i vss    cap_cmim w=2u l=2u                 ; as xcupi
 xdn3 dn_b_i dn_i   vdd vss pump_inv wn=2u wp=4u
-xcdni dn_i   vss    cap_cmim w=3.2u l=3.2u             ; as xcdnb, for gdnd
+xcdni dn_i   vss    cap_cmim w=2u l=2u                 ; as xcupi
 
 * up steering gates
 * The shifter nodes drive the switch gates directly. A gate falls fast through the pull-down and
@@ -283,8 +269,8 @@ xrcas vcasb vcas vss rppd w=0.5u l=100u                     ; 51 kohm and 0.5 pF
 xccas vcas vss cap_cmim w=18u l=18u                         ; table unit
 
 * dn steering gates
-xdno dn_b_i gdno vdd vss pump_inv wn=3u wp=8u             ; fast rise and slower fall, so the dn switches also make before break; at 1.5 um the input's edge kicked gdno 40 mV over the rail, a 12 um pmos kicked it more
-xdnd dn_i   gdnd vdd vss pump_inv wn=3u wp=8u
+xdno dn_b_i gdno vdd vss pump_inv wn=1.5u wp=8u             ; fast rise and slow fall, so the dn switches also make before break
+xdnd dn_i   gdnd vdd vss pump_inv wn=1.5u wp=8u
 xcgdo gdno   vss    cap_cmim w=2.6u l=2.6u             ; 10 fF against the kick from the switch drain
 xcgdd gdnd   vss    cap_cmim w=2.6u l=2.6u             ; as xcgdo
 
@@ -453,7 +439,5 @@ cw108 gupd     vss 5f
 cw109 gdno     vss 5f
 cw110 gdnd     vss 5f
 cw111 vcas     vss 2f
-cw118 up_p     vss 1f
-cw119 dn_p     vss 1f
 
 .ends pump
