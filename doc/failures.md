@@ -152,8 +152,25 @@ The spread of one run at typical is good to about 5 points, because the neighbou
 
 The standby runs (`signoff sim` standby, schematic, runs build/sim/final2_sb_tt, final2_sb_slow and final2_sb_fast) find the pump within 1.200, 1.190 and 1.260 V and the PFD within 1.238, 1.172 and 1.307 V through the rf_en fall and rise at typical, slow and fast, where the PFD's DN evaluate stack had reached 1.34 and 1.42 V at typical and fast and lowb 1.42 V at slow. In the fall run at slow lowb peaks at 1.170 V. The PFD's worst at fast is ref_i in the wake run, as in operation. The row's worst is still the retimer's xma_op (1.420, 1.339 and 1.499 V), and the runs took 7.2, 8.5 and 8.8 CPU minutes.
 
+- **With the rail taken back the pump's thin-oxide stress at fast was 1.3143 V again**, across xdng.xmnb from gate to source in the static currents run (pump bench, schematic, run build/sim/base_fast). The same bench with every node kept (build/probe/base_fast) shows that about a dozen nodes of the up and dn paths pass 1.27 V, so no single node sets the figure. vdd is 1.26 V at fast, and a 50 mV margin leaves each node of the paths 10 mV beyond either rail. The PFD's output is not the cause, because in lock the pins peak at 1.291 V, under the inner nodes.
+
+| node | static run (V) | lock run (V) | what lifts it |
+|---|---|---|---|
+| up, dn | 1.3143 and -0.045 | 1.291 | the kit inverter's own overlap while its input rises, 55 mV for about 30 ps as its output starts to fall |
+| gdnd | 1.3110 and -0.040 | 1.303 | xdnd's overlap while dn_i moves (0 to 0.6 V in 40 ps), with the step of xn through xmdnd's gate capacitance as gdno turns on |
+| up_g, dn_g | 1.310 | 1.288 and 1.283 | the nand's overlap with the kit driver's pin edge |
+| dn_i, dn_b_i, gdno | 1.309, 1.305 and 1.302 | 1.297, 1.293 and 1.295 | each inverter's overlap while its input moves |
+| hold_b | 1.285 | 1.310 | up_g and dn_g rising through the overlaps of xmna and xmpa, against the 1/2 um hold inverter |
+| up_1, dn_1, up_b_i, up_i | 1.279 to 1.287 | 1.277 to 1.286 | the same overlap kicks, while the up shifter's low and lowb move by under 0.1 V |
+
+- **Pin filters, plates on the inner nodes and 3 um pull-downs in xdno and xdnd reached 1.298 V at fast, but only by changing the dn steering.** Each pin reached its nand through 8 kohm and 10 fF with 5 fF on the pin, up_1 and dn_1 carried 10 fF, dn_b_i and dn_i 15 fF, and the hold inverter was 2/4 um with 80 fF on hold_b. The pump bench read 1.2982, 1.2632 and 1.2068 V at fast, typical and slow (xdnd.xmn from drain to source at fast, and xup2 at typical, where hold_b's later edge fell outside the static run's forced time points and the trapezoidal rule rang on up_b_i). The lock offset was 0.638 to 0.651, 0.600 to 0.611 and 0.562 to 0.569 ns, and the reset pulse 289 to 293, 428 to 431 and 624 to 628 ps, where the pump before read 0.699 to 0.709, 0.654 to 0.670 and 0.569 to 0.577 ns and 284 to 286, 409 to 411 and 604 to 609 ps (runs build/sim/m1_fast, m1_tt and m1_slow against base_fast, base_tt and base_slow). The runs took 185, 130 and 184 s of simulator CPU against 189, 132 and 130 s, because at slow every lock run was taken twice. The standby bench at typical converged with this pump (build/sim/m1_sb_tt, 14.8 CPU minutes). The pump was taken back for the reasons below. The scratch runs named below take the static currents at codes 26 and 63 and one lock run at code 26 (1.437 V at fast) on the schematic, in build/probe.
+- **The pin filter loaded the PFD and lengthened its reset.** The nand gates behind the resistor add about 10 fF to the filter's plate, so the PFD's dn fell in 85 ps where it fell in 56 ps, and the reset pulse read 429 against 412 ps at typical (c5_tt against base_tt). Without the plate after the resistor and without the pin plate the nand gates alone filter the pin, dn_p peaks at 1.275 V at fast, and the reset is 416 ps at typical and 287 ps at fast (c10_tt and c10_fast). 12 kohm in place of 8 kohm moved the reset by 1 ps (c9_tt), and a 3 fF pin plate with 14 kohm and 6 fF put 1.3196 V across the PFD's xmand_na at fast (c6_fast). The filter also delays both paths, from the dn pin to gdno's rise by 108 to 136 ps at typical (c12_tt and c10_tt) and by 193 ps at slow (c8_slow against base_slowq), which would carry the late up pulses further past their cycle's window, as the rail's filters did.
+- **The plates on dn_b_i and dn_i and the 3 um pull-downs slowed the make and broke before make.** With 25 fF on dn_b_i and dn_i and 15 fF on dn_1, at typical the switch gates rose in 94 and 76 ps where they rose in 78 and 57 ps, and at the end of each dn pulse gdno fell through mid-rail 66 ps before gdnd rose, where gdnd had risen 7 ps before gdno fell, so for a moment neither switch conducted (c10_tt against base_tt). With the former plates on dn_b_i and dn_i the rise came back (78 and 63 ps), but the 3 um pull-downs alone still broke 38 ps before the make and read 1.3035 V at fast (c11_tt and c11_fast). With the former dn drivers and plates the steering matched the pump before and the stress read 1.3089 V at fast (c12_tt and c12_fast), 5 mV for 108 ps of latency, which was not kept.
+- **A 12 um pmos in xdno and xdnd raised the stress to 1.3015 V** from 1.2982 V (c3_fast), because its overlap adds as much charge to the gate node as its lower resistance takes out.
+
 Open, with no fix yet:
 
+- **The dn switch gates and the inverters of the paths set a floor near 1.30 V at fast with the present edges** (pump_stress_margin). gdnd is held at vdd by xdnd's 8 um pmos in triode while dn_i rises, and the charge that the overlap and the xn step carry in lifts it by 40 to 50 mV. At the start of the make the same overlap pulls it 40 mV under ground. Both follow dn_i's edge rate, which also sets the make. A 50 mV margin therefore needs either a high level under vdd for the paths, as the rail gave, or slower switch-gate edges, which bend the charge curve.
 - **At the slow corner and code 63 the dn current is 8% below up at the bottom of the window** (626 against 677 uA at 0.6 V), where the dn cascode runs short. The up current now holds at the top (660 against 656 uA of dn at 1.775 V, where it was 572 against 657 uA before the up cascode). At the trim codes of every corner both stay within 4.4%, where they stayed within 4% before the dn switches' gates moved to vdl (pump bench runs build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, schematic). In the steady-state curve at slow, code 37 and 0.808 V, vctrl sits near 0.55 V at lock − 0.3 ns, and the dn charge there falls by 25% (build/curve/slow_W1m, an earlier step of the same pump).
 - **The slow preset step did not settle to 1 mV within 2 us.**
 - **At slow and fast the charge curve still bends across the spread** (3 to 20% at slow, 10 to 15% at fast, against 6 to 9% at typical, runs above). At slow the up pulse at lock + 0.3 ns ends about 1.7 ns after the reference edge, near the reference's own fall, and the gate that turns the dump switch off still takes about 0.4 ns. The loop is trimmed from the measured curve.
