@@ -205,14 +205,26 @@ Open, with no fix yet:
 - **Transmission-gate keepers in the retimer's output flop gave a second output edge at slow**, in the cycle of modulus 12, which then read 4.84 and 7.14 periods, and every later count read one cycle late (runs build/sim/div_slow_e5 and div_slow_e8, and build/bis_a and build/bis_b with the cells' keepers or the smaller clocked devices left out). The output flop already let its input through once while both its phases were open (see above), and a transmission gate lets its keeper drive either way during the overlap, where the two-stack drives one way only. The output flop keeps its two-stack keepers, and the first transient of the divider run at slow then counted within -0.0114 to +0.0094 periods, with the toggle error 0.0027 (build/sim/div_slow_f1). The tree this work started from, and the same tree with the junction areas alone, found no operating point for the divider run at slow at any of its four node shunts (build/bis_h1 and build/bis_h0), so its count at slow could not be compared.
 - **Transmission-gate keepers in the CMOS cells, an inverter into a gate so that no keeper node floats, broke the standby bench at slow**, where the parked divider's operating point for start count 8 failed (run build/sim/sb_slow_final), while the same deck with the two-stack keepers converged by gmin stepping (build/opk). Through the rf_en rise they had brought the worst divider device to 1.352 V at typical and 1.438 V at fast (build/sim/sb_tt_final and sb_fast_final), The cells keep their two-stack keepers.
 - **The retimer's kicks are smaller.** The strobe flops, the armed latch and the register master have clocked devices of 0.4 and 0.2 um, where the register's slave keeps 1 and 0.5 um for its short strobe, s2 sits above sr in the register's clock gate, and t_s, t_u, g_sa and g_sb carry 3.8 fF plates. In the standby run (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic) the worst retimer device through the rf_en rise is 1.336, 1.269 and 1.438 V at typical, slow and fast, and through the fall 1.340, 1.273 and 1.413 V, where xma_op alone had taken 1.42, 1.34 and 1.50 V. The smaller strobe flops load the register later, so its bits change 0.16 (typical), 0.10 (slow) and 0.31 ns (fast) before the modulus pulse that takes them, where they changed 0.21, 0.21 and 0.35 ns before.
+- **A short copy of the divider run at fast shows the standby run's kicks in normal operation.** The copy (scratch deck in build/kick, schematic, the divider run's circuit at the largest swing for 14 ns, every node written, every thin-oxide device of mmd judged after 2 ns, run base_fast) counts 8, 9, 10 and 11 right and finds 142 devices over 1.32 V, 1.475 V at worst on xm4_kn of the third cell. They come from three mechanisms:
+  - Each keeper two-stack strands its middle node at a rail when its data device turns off while its clocked device is off, and the data device's channel charge takes the node past the rail. swallow_l rests at -0.14 V after swallow falls, so xm4_kn takes 1.47 V once swallow_b is at vdd. All eight keepers of a cell and both of the output flop do this, 1.40 to 1.475 V.
+  - In the prescaler master, slave_b or swallow_b rises just after clk falls and turns its data pmos off while clock_b is still closing xm1_ps. first_s and first_b then float high and take the channel charge of the 4 um xm1_ps (first_s 1.52 V, first_b 1.429 V, base_fast 8.49 to 8.56 ns).
+  - The rest are clock and data edges coupling into light or floating nodes, 1.35 to 1.41 V: swallow_b and mod_b when their own clocked devices switch, the retimer's armed_b, which rests at 1.39 V between edges, the strobe gate's g_sb, the align latch, the register masters, and the Miller kick of the minimum inverter that drives s2.
+- **xm1_ps is 2 um instead of 4 um**, so a floating first_b takes half the charge. In the copy at fast first_b then stays within 1.371 V against ground and 1.375 V against first, where it reached 1.429 and 1.424 V (run v13_fast). In a copy at slow at the smallest swing the second cell's first_b crosses half of vdd at most 158 ps after the edge that opens the master, against 149 ps before, in a 214 ps phase (v13_slow and base_slow). The keeper nodes are not changed by it (1.474 V at fast).
+- **Static keepers, weak inverters of 0.15 by 0.5 um from each latch's output back onto its storage node, removed every keeper node but left the divider run without an operating point at slow.** At fast first_b then reached 1.465 V (v1_fast), because the clocked keeper's pmos no longer took back part of the charge of xm1_ps. At slow every node shunt failed (v1_slow), as did keepers of 0.15 by 1 um (op_k1) and static keepers in the cells' slaves alone (op_kc2), while static keepers in the cells' masters alone (op_kc1) or in the output flop alone (op_kr) converged. They were not kept.
+- **Keepers of the kit's least width, 0.15 um, lowered the keeper nodes to 1.41 V at fast, but the divider run at slow then moved an output edge by two input periods.** In the copy at fast the worst cell device was 1.407 V on swallow_l and first_b rose to 1.455 V (v5_fast), and with xm1_ps at 2 um as well the copy stayed within 1.411 V, on the retimer's armed latch (v10_fast). The divider run with both changes counted within -0.0054 to +0.0085 periods at fast (run build/sim/div_fast_k) but read 7 and 12 for the programmed 9 and 10 at slow at both swings (build/sim/div_slow_k). The cells counted right in the copy at slow, and the moved edge came from the output flop (s1_slow with the output flop's keepers as they were, s2_slow with xm1_ps at 4 um). That flop's master takes align about 56 ps after fo1 rises at slow, and in the run as it stands it does not finish within the phase, so it holds master_b and master near 0.58 V through the next low phase and resolves in the phase after (base_slow, 8.26 to 8.62 ns). The narrower keepers in the cells moved fo3 and mod2 by about 20 ps, which let the master resolve within its first phase, and the slave then held slave_b near 0.58 V and div_out near 0.48 V for a phase before the edge (s1_slow, 8.80 ns). The keepers stay at 0.5 um.
+- **Minimum data devices under 0.5 um clocked ones in the keepers left mod_k of the third cell 0.33 V under ground**, 1.597 V against its gate (v6_fast), because the smaller junction no longer held the node against the clocked pmos's gate edge. **A 2 um clocked pmos in the master's keeper**, sized to take back the charge of xm1_ps, pulled a low first_b under ground instead (1.459 V against first, v7_fast). **A stronger local clock inverse** of 6 and 3 um or 8 and 4 um moved first_b by 2 and 3 mV only (v8_fast and v9_fast). None was kept.
 
 The divider run of the final netlists (`signoff sim` divider at each corner, schematic, div2 driven through 20 ohm at the smallest and the largest tank swing of the oscillator bench, at the upper end of its top band) counts every modulus from 8 to 15 with the modulus changing at every cycle within -0.0036 to +0.0095 divide-by-2 periods at typical (8.898 GHz, 0.485 and 0.531 V a side), -0.0131 to +0.0186 at slow (8.532 GHz, 0.300 and 0.331 V) and -0.0081 to +0.0100 at fast (9.230 GHz, 0.655 and 0.760 V), and the alternating 12 and 13 within 0.0007 periods. The two swings of a corner differ by under 0.001 periods in every figure. The first edge comes 1.35 (typical), 1.59 (slow) and 0.82 ns (fast) plus the start count's periods after div_rst falls (3.14, 3.47 and 2.56 ns for a start count of 8), within 2 ps of the previous cells at the same drive at slow. The counter's word on p0..p2 changes 0.19 to 0.38 ns after each strobe (a kit flop's delay) and is settled 1.36 to 1.49 ns before the next one, and the register's bits change 0.21 (typical and slow) and 0.35 ns (fast) before the modulus pulse that takes them and at least 0.91 ns after the one before. div2 and the divider draw 4.15, 3.32 and 4.98 mA from vcc and 1.32, 1.18 and 1.53 mA from vdd, so the wider second and third cells add about 0.13 mA from vdd at typical (0.15 mW, with 43.21 mW for the whole synthesizer in lock before the change).
 
 With the smaller clocked devices and the plates in the retimer, the divider run (runs build/sim/div_tt_g, div_slow_g and div_fast_g, schematic, same drive) counts every modulus within -0.0026 to +0.0043 periods at typical, -0.0113 to +0.0093 at slow and -0.0052 to +0.0062 at fast, and the alternating 12 and 13 within 0.0027 periods. The first edge comes 1.31, 1.58 and 0.79 ns plus the start count's periods after div_rst falls (3.11, 3.45 and 2.53 ns for a start count of 8), against 1.35, 1.59 and 0.82 ns before. The divider draws 1.49, 1.26 and 1.77 mA from vdd at typical, slow and fast, against the 1.32, 1.18 and 1.53 mA above. That rise has not been traced, and the tree this work started from was not run again to compare. The transients took 211 and 229 s of simulator time at typical, 186 and 196 s at slow and 257 and 262 s at fast. The standby run keeps its start-up and first edge (12.61, 15.66 and 10.77 ns, and 0.594, 0.618 and 0.557 ns after R1, runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g).
 
+With xm1_ps at 2 um the divider run (runs build/sim/div_tt_p, div_slow_p and div_fast_p, schematic, same drive) counts every modulus within -0.0023 to +0.0053 periods at typical, -0.0115 to +0.0097 at slow and -0.0054 to +0.0085 at fast, and the alternating 12 and 13 within 0.0027 periods. For a start count of 8 the first edge comes 3.22, 3.57 and 2.53 ns after div_rst falls, and the divider draws 1.47, 1.25 and 1.75 mA from vdd. The transients took 202 and 232 s of simulator time at typical, 210 and 243 s at slow and 317 and 476 s at fast, the last two with the machine loaded by other runs.
+
 Open, with no fix yet:
 
 - **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run (build/sim/sb_tt_g and sb_fast_g), against 1.27 V aimed at. At slow they stay within 1.308 V (sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical and 1.46 to 1.47 V at fast), then the prescaler master's first_b (1.35 and 1.43 V in the scratch copy, base_tt and base_fast), the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
+
+- **The output flop's master does not resolve within its phase at slow.** align rises about 56 ps after fo1 at 8.532 GHz, and the master's 0.75 um two-stack leaves master_b and master near 0.58 V through the next low phase, so the master resolves only in the phase after (copy at slow, build/kick/base_slow, 8.26 to 8.62 ns). The run counts right because the slave takes the settled value one fo1 cycle later, but a shift of about 20 ps in the cells moved an output edge by two input periods (see the 0.15 um keepers above), so every change in the cells or the retimer must be run at slow.
 
 - **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
 
