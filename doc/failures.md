@@ -222,7 +222,7 @@ With xm1_ps at 2 um the divider run (runs build/sim/div_tt_p, div_slow_p and div
 
 Open, with no fix yet:
 
-- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run (build/sim/sb_tt_g and sb_fast_g), against 1.27 V aimed at. At slow they stay within 1.308 V (sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical and 1.46 to 1.47 V at fast), then the prescaler master's first_b (1.35 and 1.43 V in the scratch copy, base_tt and base_fast), the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
+- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.461 V on first_k through the fall in sb_fast_p, with xm1_ps at 2 um). With xm1_ps at 2 um the second cell's first_b stays within 1.371 V through the rise at fast, where it reached 1.429 V (build/sim/v_sb_fast), and 123 thin-oxide devices of the wake run pass 1.32 V against 124. Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
 
 - **The output flop's master does not resolve within its phase at slow.** align rises about 56 ps after fo1 at 8.532 GHz, and the master's 0.75 um two-stack leaves master_b and master near 0.58 V through the next low phase, so the master resolves only in the phase after (copy at slow, build/kick/base_slow, 8.26 to 8.62 ns). The run counts right because the slave takes the settled value one fo1 cycle later, but a shift of about 20 ps in the cells moved an output edge by two input periods (see the 0.15 um keepers above), so every change in the cells or the retimer must be run at slow.
 
@@ -258,7 +258,7 @@ The standby run of the final netlists (`signoff sim` standby, schematic, runs bu
 
 Open, with no fix yet:
 
-- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself.
+- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um (run build/sim/sb_fast_p, schematic) fast gives 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k, so the keeper nodes still set the figure (see Divider). That run took 16.3 CPU minutes with the machine loaded by other runs (wake 256 s, fall 198 s). Typical and slow were not run with it.
 
 - **The standby run takes 8 to 11 minutes of CPU a corner**, against about 6 planned (8.8, 8.2 and 11.3 at typical, slow and fast with one probe, runs build/cpu_standby/c_tt, c_slow and c_fast). It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast). With four probes a corner the runs take 8.5, 7.8 and 11.2 minutes at typical, slow and fast (runs build/sim/standby_tt, standby_slow and standby_fast), each probe 42 to 111 s and the wake 110 to 205 s. At fast the probes start from the bias seed alone, because the tail-bias ramp of the parked divider's seed returned 8 of its 9 points, and they take about 105 s each against 69 to 96 s from the full seed.
 
