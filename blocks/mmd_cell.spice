@@ -10,7 +10,7 @@ xmck_n clock_b clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 * prescaler master, open while clk is high: first = not slave and not swallow
 xm1_pa first_s slave_b   vdd     vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; rises within a 195 ps phase of fo1 at slow, inv_delay 2x
 xm1_pb first_s swallow_b vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; light on swallow_b, whose latch has the latest input, inv_delay 1x
-xm1_ps first_b clock_b   first_s vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um, because the channel charge of 4 um lifted a floating first_b 0.17 V past vdd as the latch closed
+xm1_ps first_b clock_b   first_s vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shared by the pair, so wider
 xm1_ns first_b clk       first_m vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; stack of three for a 195 ps phase at slow, inv_delay 2x
 xm1_na first_m slave_b   first_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as xm1_ns
 xm1_nb first_n swallow_b vss     vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as xm1_pb

@@ -226,7 +226,7 @@ Open, with no fix yet:
   - Each keeper two-stack strands its middle node at a rail when its data device turns off while its clocked device is off, and the data device's channel charge takes the node past the rail. swallow_l rests at -0.14 V after swallow falls, so xm4_kn takes 1.47 V once swallow_b is at vdd. All eight keepers of a cell and both of the output flop do this, 1.40 to 1.475 V.
   - In the prescaler master, slave_b or swallow_b rises just after clk falls and turns its data pmos off while clock_b is still closing xm1_ps. first_s and first_b then float high and take the channel charge of the 4 um xm1_ps (first_s 1.52 V, first_b 1.429 V, base_fast 8.49 to 8.56 ns).
   - The rest are clock and data edges coupling into light or floating nodes, 1.35 to 1.41 V: swallow_b and mod_b when their own clocked devices switch, the retimer's armed_b, which rests at 1.39 V between edges, the strobe gate's g_sb, the align latch, the register masters, and the Miller kick of the minimum inverter that drives s2.
-- **xm1_ps is 2 um instead of 4 um**, so a floating first_b takes half the charge. In the copy at fast first_b then stays within 1.371 V against ground and 1.375 V against first, where it reached 1.429 and 1.424 V (run v13_fast). In a copy at slow at the smallest swing the second cell's first_b crosses half of vdd at most 158 ps after the edge that opens the master, against 149 ps before, in a 214 ps phase (v13_slow and base_slow). The keeper nodes are not changed by it (1.474 V at fast).
+- **xm1_ps at 2 um instead of 4 um, so that a floating first_b takes half the charge, left the lock bench without an operating point at slow, so it was taken back.** In the copy at fast first_b then stays within 1.371 V against ground and 1.375 V against first, where it reached 1.429 and 1.424 V (run v13_fast). In a copy at slow at the smallest swing the second cell's first_b crosses half of vdd at most 158 ps after the edge that opens the master, against 149 ps before, in a 214 ps phase (v13_slow and base_slow). The keeper nodes are not changed by it (1.474 V at fast). With it the lock bench's operating point of the RF group for the ten cycles at slow failed at its default start and with gmin at 1e-11, 10 Gohm shunts, both, and 1 Gohm shunts (run build/sim/lockd_slow, schematic), where the same seed had converged in 8 s with gmin at 1e-11 (build/sim/v_lock_slow), while the standby runs at typical and slow with it kept their figures (build/sim/sbd_tt and sbd_slow). xm1_ps is 4 um again.
 - **Static keepers, weak inverters of 0.15 by 0.5 um from each latch's output back onto its storage node, removed every keeper node but left the divider run without an operating point at slow.** At fast first_b then reached 1.465 V (v1_fast), because the clocked keeper's pmos no longer took back part of the charge of xm1_ps. At slow every node shunt failed (v1_slow), as did keepers of 0.15 by 1 um (op_k1) and static keepers in the cells' slaves alone (op_kc2), while static keepers in the cells' masters alone (op_kc1) or in the output flop alone (op_kr) converged. They were not kept.
 - **Keepers of the kit's least width, 0.15 um, lowered the keeper nodes to 1.41 V at fast, but the divider run at slow then moved an output edge by two input periods.** In the copy at fast the worst cell device was 1.407 V on swallow_l and first_b rose to 1.455 V (v5_fast), and with xm1_ps at 2 um as well the copy stayed within 1.411 V, on the retimer's armed latch (v10_fast). The divider run with both changes counted within -0.0054 to +0.0085 periods at fast (run build/sim/div_fast_k) but read 7 and 12 for the programmed 9 and 10 at slow at both swings (build/sim/div_slow_k). The cells counted right in the copy at slow, and the moved edge came from the output flop (s1_slow with the output flop's keepers as they were, s2_slow with xm1_ps at 4 um). That flop's master takes align about 56 ps after fo1 rises at slow, and in the run as it stands it does not finish within the phase, so it holds master_b and master near 0.58 V through the next low phase and resolves in the phase after (base_slow, 8.26 to 8.62 ns). The narrower keepers in the cells moved fo3 and mod2 by about 20 ps, which let the master resolve within its first phase, and the slave then held slave_b near 0.58 V and div_out near 0.48 V for a phase before the edge (s1_slow, 8.80 ns). The keepers stay at 0.5 um.
 - **Minimum data devices under 0.5 um clocked ones in the keepers left mod_k of the third cell 0.33 V under ground**, 1.597 V against its gate (v6_fast), because the smaller junction no longer held the node against the clocked pmos's gate edge. **A 2 um clocked pmos in the master's keeper**, sized to take back the charge of xm1_ps, pulled a low first_b under ground instead (1.459 V against first, v7_fast). **A stronger local clock inverse** of 6 and 3 um or 8 and 4 um moved first_b by 2 and 3 mV only (v8_fast and v9_fast). None was kept.
@@ -235,11 +235,11 @@ The divider run of the final netlists (`signoff sim` divider at each corner, sch
 
 With the smaller clocked devices and the plates in the retimer, the divider run (runs build/sim/div_tt_g, div_slow_g and div_fast_g, schematic, same drive) counts every modulus within -0.0026 to +0.0043 periods at typical, -0.0113 to +0.0093 at slow and -0.0052 to +0.0062 at fast, and the alternating 12 and 13 within 0.0027 periods. The first edge comes 1.31, 1.58 and 0.79 ns plus the start count's periods after div_rst falls (3.11, 3.45 and 2.53 ns for a start count of 8), against 1.35, 1.59 and 0.82 ns before. The divider draws 1.49, 1.26 and 1.77 mA from vdd at typical, slow and fast, against the 1.32, 1.18 and 1.53 mA above. That rise has not been traced, and the tree this work started from was not run again to compare. The transients took 211 and 229 s of simulator time at typical, 186 and 196 s at slow and 257 and 262 s at fast. The standby run keeps its start-up and first edge (12.61, 15.66 and 10.77 ns, and 0.594, 0.618 and 0.557 ns after R1, runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g).
 
-With xm1_ps at 2 um the divider run (runs build/sim/div_tt_p, div_slow_p and div_fast_p, schematic, same drive) counts every modulus within -0.0023 to +0.0053 periods at typical, -0.0115 to +0.0097 at slow and -0.0054 to +0.0085 at fast, and the alternating 12 and 13 within 0.0027 periods. For a start count of 8 the first edge comes 3.22, 3.57 and 2.53 ns after div_rst falls, and the divider draws 1.47, 1.25 and 1.75 mA from vdd. The transients took 202 and 232 s of simulator time at typical, 210 and 243 s at slow and 317 and 476 s at fast, the last two with the machine loaded by other runs.
+With xm1_ps at 2 um, before it was taken back, the divider run (runs build/sim/div_tt_p, div_slow_p and div_fast_p, schematic, same drive) counts every modulus within -0.0023 to +0.0053 periods at typical, -0.0115 to +0.0097 at slow and -0.0054 to +0.0085 at fast, and the alternating 12 and 13 within 0.0027 periods. For a start count of 8 the first edge comes 3.22, 3.57 and 2.53 ns after div_rst falls, and the divider draws 1.47, 1.25 and 1.75 mA from vdd. The transients took 202 and 232 s of simulator time at typical, 210 and 243 s at slow and 317 and 476 s at fast, the last two with the machine loaded by other runs.
 
 Open, with no fix yet:
 
-- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.461 V on first_k through the fall in sb_fast_p, with xm1_ps at 2 um). With xm1_ps at 2 um the second cell's first_b stays within 1.371 V through the rise at fast, where it reached 1.429 V (build/sim/v_sb_fast), and 123 thin-oxide devices of the wake run pass 1.32 V against 124. Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
+- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.460 V on first_k through the fall in build/sim/sb_fast). The second cell's first_b reaches 1.429 V through the rise at fast (build/sim/v_sb_fast); with xm1_ps at 2 um it stayed within 1.371 V and 123 thin-oxide devices of the wake run passed 1.32 V against 124 (sb_fast_p), but that change was taken back (see above). Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
 
 - **The output flop's master does not resolve within its phase at slow.** align rises about 56 ps after fo1 at 8.532 GHz, and the master's 0.75 um two-stack leaves master_b and master near 0.58 V through the next low phase, so the master resolves only in the phase after (copy at slow, build/kick/base_slow, 8.26 to 8.62 ns). The run counts right because the slave takes the settled value one fo1 cycle later, but a shift of about 20 ps in the cells moved an output edge by two input periods (see the 0.15 um keepers above), so every change in the cells or the retimer must be run at slow.
 
@@ -276,7 +276,7 @@ The standby run of the final netlists (`signoff sim` standby, schematic, runs bu
 
 Open, with no fix yet:
 
-- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um (run build/sim/sb_fast_p, schematic) fast gives 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k, so the keeper nodes still set the figure (see Divider). That run took 16.3 CPU minutes with the machine loaded by other runs (wake 256 s, fall 198 s). Typical and slow were not run with it.
+- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um, a change later taken back (see Divider), fast gave 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k (run build/sim/sb_fast_p, schematic), and typical and slow gave 1.384 and 1.401 V through the fall (sbd_tt and sbd_slow), so the keeper nodes still set the figure. With the cells as they are the fall run gives 1.386, 1.401 and 1.460 V at typical, slow and fast and the rise 1.385, 1.308 and 1.469 V (runs build/sim/sb_tt, sb_slow and sb_fast).
 
 - **The standby run takes 8 to 11 minutes of CPU a corner**, against about 6 planned (8.8, 8.2 and 11.3 at typical, slow and fast with one probe, runs build/cpu_standby/c_tt, c_slow and c_fast). It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast). With four probes a corner the runs take 8.5, 7.8 and 11.2 minutes at typical, slow and fast (runs build/sim/standby_tt, standby_slow and standby_fast), each probe 42 to 111 s and the wake 110 to 205 s. At fast the probes start from the bias seed alone, because the tail-bias ramp of the parked divider's seed returned 8 of its 9 points, and they take about 105 s each against 69 to 96 s from the full seed.
 
