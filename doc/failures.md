@@ -168,6 +168,40 @@ The standby runs (`signoff sim` standby, schematic, runs build/sim/final2_sb_tt,
 - **The plates on dn_b_i and dn_i and the 3 um pull-downs slowed the make and broke before make.** With 25 fF on dn_b_i and dn_i and 15 fF on dn_1, at typical the switch gates rose in 94 and 76 ps where they rose in 78 and 57 ps, and at the end of each dn pulse gdno fell through mid-rail 66 ps before gdnd rose, where gdnd had risen 7 ps before gdno fell, so for a moment neither switch conducted (c10_tt against base_tt). With the former plates on dn_b_i and dn_i the rise came back (78 and 63 ps), but the 3 um pull-downs alone still broke 38 ps before the make and read 1.3035 V at fast (c11_tt and c11_fast). With the former dn drivers and plates the steering matched the pump before and the stress read 1.3089 V at fast (c12_tt and c12_fast), 5 mV for 108 ps of latency, which was not kept.
 - **A 12 um pmos in xdno and xdnd raised the stress to 1.3015 V** from 1.2982 V (c3_fast), because its overlap adds as much charge to the gate node as its lower resistance takes out.
 
+- **The sequence run's windows still cut the end of each late turn-off.** Each window started 1.09 ns ahead of its reference edge (window_lead of the run's delays) and so ended 2.11 ns after it, but after a late up pulse the pump's current settles only about 2.4 ns after the reference edge, 1.6 ns after the divider edge. In 120 cycles at typical (code 26, 0.953 V, offset on, divider edges at 0.66 ± 0.15 ns) 0.3 to 6.5 fC of each cycle fell into the next window, and that spill rose by 20 uA times the cycle's timing error. The fit read 183 uA for the cycle and 77 uA for the next with those windows, against 221 and 46 uA with windows that start 0.3 ns ahead of the reference edge, where the current is quiet (scratch run build/scratch/runs/base). Windows that start 0.3 ns ahead of the earlier of the reference edge and the earliest divider edge, refusing a delay that leaves the pump under 1.6 ns before its window ends, cure it, but the bench does not take them yet, because they were run only at typical and together with the tighter tolerance of the next entry. At reltol 1e-4 (next entry) the old windows read the folded term 4.0 dB lower than the new ones (-101.2 against -97.2 dB), so the fit depends on which window takes a cycle's turn-off.
+- **Most of the folding that the sequence run found was the simulator's step control.** At the default reltol of 1e-3 the run took steps of 20 to 40 ps through the pulses, and the PFD's reset pulse scattered by 2 ps rms from cycle to cycle. That error depends on where each edge falls on the time grid, so the fit took it for nonlinear memory, and a straight line with white scatter of the same 0.7 fC rms reads about 19 dB less folding than the run did. At reltol 1e-4 the reset pulse scatters by 0.09 ps, the fit's rms falls from 0.82 to 0.22 fC and the folded term before the loop's shaping falls by 13.6 dB (-83.6 to -97.2 dB, rad²/Hz at the oscillator through 329.8 uA, mean from 100 kHz to 1 MHz, model on 120 cycles at typical). trtol 1 in place of the tighter reltol reads -96.0 dB (scratch runs build/scratch/runs/base, reltol and trtol). reltol 1e-4 costs about 2.4 times the CPU (333 against 140 s for 132 cycles), which took the loop bench at typical from about 26 to 43 CPU minutes (run build/sim/loop_tt_window below) and would take the whole `.ci/run` past its CPU budget, so the bench still runs the sequence at the default reltol and its folded term with the offset on reads high by about 10 dB at typical.
+- **vctrl's step on C2 carries the linear memory, and the up cascode's source xs carries most of the folding.** Scratch runs of 120 cycles under the modulator's edges (typical, code 26, 0.953 V, offset on, lock 0.66 ns, windows from 0.3 ns ahead of the reference edge) each held one node with a source and were fitted as the bench fits them. The folded term is taken before the loop's shaping as above, and the last column takes the pump alone, with each cycle's charge fitted against the PFD's own pulse widths.
+
+| node held | reltol | cycle and the four after it (uA) | folded (dB) | pump alone (dB) |
+|---|---|---|---|---|
+| none | 1e-3 | 221, 46, 19, 11, 2 | -83.6 | -87.9 |
+| vctrl at 0.953 V | 1e-3 | 314, 13, -1, -1, -4 | -84.3 | -87.5 |
+| dump node at vctrl | 1e-3 | 238, 30, 16, 12, 3 | -85.2 | -87.7 |
+| gcas at 1.184 V | 1e-3 | 223, 46, 18, 12, 3 | -84.9 | -88.7 |
+| gp1, gp3 and gp4 at 1.613 V | 1e-3 | 220, 48, 17, 11, 3 | -87.0 | -91.7 |
+| xs at 2.104 V | 1e-3 | 230, 43, 13, 10, 3 | -87.7 | -93.0 |
+| none | 1e-4 | 218, 40, 15, 8, 3 | -97.2 | -99.6 |
+| dump node at vctrl | 1e-4 | 233, 24, 13, 6, 2 | -99.3 | -101.6 |
+| xs at 2.104 V | 1e-4 | 224, 40, 13, 6, 2 | -101.1 | -104.7 |
+
+With vctrl held the memory beyond the next cycle is gone but the folded term stays, so vctrl's step on C2 (0.82 pF, relaxing through R1 in about 6 ns) spreads the pump's gain over the cycles without folding. xs falls by 3.7 mV at each up turn-on, overshoots by about 1 mV after the turn-off and creeps back over the next 3 ns, because the common drain xp steps by about 0.25 V at every steering edge (1.42 V through the 16 um dump switch, 1.17 to 1.27 V through the 32 um output switch) and the cascode passes a few mV of that to its source. The charge that xs gives and takes back at each step reaches vctrl or the dump node according to the pulse width and to where xs stood after the cycle before. The dump node sits 45 to 75 mV above vctrl before each up pulse, and holding it at vctrl takes 2 dB off. The PFD alone, its pulse widths through 329.8 uA, folds -105.4 to -108.7 dB in the 1e-4 runs, so the pump still folds most. Runs build/scratch/runs/fixv, hdump, hgcas, hgp, hxs, reltol, hdump_t and hxs_t.
+- **A 5 pF plate from xs to vcc took only 1.4 dB off the folding** (-98.6 against -97.2 dB at reltol 1e-4, scratch run build/scratch/runs/cxs_t). The step of xs shrank from 3.7 to about 1.5 mV, but xs then fell through the whole pulse and came back over the whole quiet time. It was not kept.
+- **Matching the dump switch to the output switch took the folding with the offset on under the device floor at typical, but moved the lock offset of two mismatch samples out of its window at fast.** With xmupd at 32 um in 8 fingers like xmupo, in place of 16 um in 4, between pulses xp sits at 1.21 to 1.29 V instead of 1.42 to 1.51 V, near the 1.0 to 1.29 V that it spans under an up pulse. In the scratch run at reltol 1e-4 the folded term fell by 3.7 dB (-100.9 against -97.2 dB, the pump alone -105.1 against -99.6 dB, build/scratch/runs/w32_t). The loop bench at typical with the sequence run's new windows and reltol (`signoff sim` loop, model on the schematic, build/sim/loop_tt_w32) reads the folded term at -110.32 dBc/Hz against a device floor of -102.9 dBc/Hz, so fold_margin is 7.45 dB. Its first 120 cycles read -117.63 dBc/Hz, so 240 cycles now resolve the term to a few dB only. The same bench on the 16 um dump switch with the new measurement (build/sim/loop_tt_window) gives the other column below.
+
+| typical, model on the schematic | 16 um dump switch | 32 um dump switch |
+|---|---|---|
+| folded term with the offset on, 240 cycles (first 120) | -99.34 (-100.49) dBc/Hz | -110.32 (-117.63) dBc/Hz |
+| fold_margin | -3.51 dB | 7.45 dB |
+| folded term with the offset off | -88.99 dBc/Hz | -87.52 dBc/Hz |
+| steady-state curve's folding, ten and six cycles a point | -114.12, -117.33 dBc/Hz | -99.51, -108.59 dBc/Hz |
+| fold_settle | 3.20 dB | 9.08 dB |
+| jitter at worst, and at 8.0 GHz | 1.442 ps, 1.301 ps | 1.569 ps, 1.569 ps |
+| boundary spur | -42.67 dBc | -53.84 dBc |
+| lock offset of the curve at 8.2 GHz | 0.635 ns | 0.651 ns |
+| CPU | 43.4 minutes | 42.8 minutes |
+
+The wider dump switch cures the run under the modulator's edges but bends the steady-state curve, whose folding feeds the jitter estimate (folding 975 fs of the 1.569 ps at 8.0 GHz) and fold_settle. The pump bench at typical (`signoff sim` pump, schematic, build/sim/pump_tt_w32) puts the lock offset at 0.692 to 0.701 ns and 0.684 to 0.732 ns over the eight mismatch samples, the reference spur at -52.98 dBc at worst, the thin-oxide stress at 1.254 V in the pump and 1.244 V in the PFD and the hold leakage at 0.042 nA, all within their rows. At fast (build/sim/pump_fast_w32) the lock offset is 0.702 to 0.719 ns, but samples 1 and 7 pass 0.75 ns on the 8.2 GHz channel (0.758 and 0.753 ns, 0.699 to 0.758 ns over the 24 figures), and the pump's thin-oxide stress reads 1.319 V. The nominal runs took 153 and 208 s of simulator CPU at typical and fast and the samples 970 and 1287 s. The loop bench took 42.8 CPU minutes, of which the two sequence runs and their probes took 1473 s. The switch was taken back to 16 um. A 32 um dump switch needs the lock offset brought down by about 0.05 ns at fast as well.
+
 Open, with no fix yet:
 
 - **The dn switch gates and the inverters of the paths set a floor near 1.30 V at fast with the present edges** (pump_stress_margin). gdnd is held at vdd by xdnd's 8 um pmos in triode while dn_i rises, and the charge that the overlap and the xn step carry in lifts it by 40 to 50 mV. At the start of the make the same overlap pulls it 40 mV under ground. Both follow dn_i's edge rate, which also sets the make. A 50 mV margin therefore needs either a high level under vdd for the paths, as the rail gave, or slower switch-gate edges, which bend the charge curve.
@@ -177,7 +211,7 @@ Open, with no fix yet:
 - **The PFD's thin-oxide stress in operation at fast is 1.306 V, short of a 50 mV margin** (xmdn_clk, drain to source, in a lock run of build/sim/final_pump_fast). xup and xdn fall about 45 mV under ground when their clear devices turn off, and the precharge stack nodes and ref_i and div_i rise about 45 mV over vdd. The PFD runs from vdd, and a rail like the pump's would move its reset and both flops' delays, which set the lock offset and the curve.
 - **The charge curve at typical reads 5 to 7% across the modulator's spread where it read 1 to 4%** (runs above). The long end falls at each code, and the scatter of the segment slopes is about as large as the change.
 - **The steady-state curve and the run under the modulator's edges take the loop bench from 6.2 to about 17 CPU minutes a corner** (15.9 at typical, 18.2 at slow, 16.5 at fast, runs build/sim/loop_tt, loop_slow and loop_fast, against build/sim/loop_tt_before). The curve's run takes 203 to 254 s where the first-cycle curve took 35 s, each 48-cycle probe 31 to 53 s and each 240-cycle run 126 to 218 s, at about 0.8 s of CPU a cycle (100 time points a cycle, model evaluation 84% of it). 2000 cycles a run would take about 28 minutes; 240 cycles give the folded term within 1.2 dB of their first 120. The savings found so far are small: at slow the pump tool's 20 ns supply ramp fails at every run and costs about 3 s each before the 60 ns ramp, and two noise decks fail their unseeded start (about 30 s).
-- **The pump folds the modulator's noise in band under its own edges, with the offset on, well above the device floor** (fold_margin, 8.2 GHz, 300 kHz, model on 240 cycles of the transistor PFD, pump and filter). The folded term is -88.83 dBc/Hz against a device floor of -102.9 at typical, -97.55 against -100.2 at slow and -91.65 against -105.5 at fast (runs build/sim/loop_tt2, loop_slow and loop_fast2, on the pump before its input logic moved to its own rail). The steady-state curve, driven with the same sequence, folds only -111.9 and -105.9 dBc/Hz at typical and fast, and -95.3 at slow, so at typical and fast the folding comes from each cycle's dependence on the cycles before it. The run's straight line of charge against timing error reads 151, 87 and 194 uA, against the curve's 330, 313 and 370 uA, and a fit with four cycles of linear memory gives 261, 58, 12, 6.5 and 4.3 uA for a cycle and the four after it (scratch runs under the modulator's edges at typical, code 34), so less than two thirds of a cycle's answer to its phase comes in its own cycle, and the product of a cycle's timing error with the one before carries most of what is left after the linear terms. Attempts so far: the static repair of the up path and the PFD reset above, which straightened the curve but not the run; a fit with the cycle before alone, which read 6 dB more folding than the fit with four cycles of memory; and the folded charge turned into timing through the run's own straight line, which read it 4.5 to 11 dB higher than through the loop's gain. The in-band floor with the offset on is -88.66 dBc/Hz at typical against -98.27 off, -95.66 against -92.49 at slow and -91.48 against -81.78 at fast. What holds a cycle's charge to the cycles before it is not found yet: the dump node, the cascode under the up sources and vctrl's step on C2 are the candidates. Since the pump's input logic moved to its own rail and its pins gained 8 kohm and 10 fF, the end of a late UP pulse reaches past the end of its cycle's window (1.02 ns before the reference edge to 2.18 ns after it), so the run's straight line reads only 10 uA at typical: over 120 cycles the fit gives 129 uA for the cycle and 104 uA for the one after with the bench's window, against 211 and 29 uA with a window that starts 0.21 ns before the reference edge, and the folded level moves by 3 dB between the two (-98.4 against -95.3 dBc/Hz before the loop's shaping, scratch runs on the clean-clone netlist at typical). The sequence run's window must start in the quiet part of the cycle; it does not yet.
+- **The pump still folds the modulator's noise above the device floor with the offset on** (fold_margin, 8.2 GHz, 300 kHz, model on 240 cycles of the transistor PFD, pump and filter). The bench, on its windows and the default reltol, read -88.83 dBc/Hz against a device floor of -102.9 at typical in the clean-clone run. With the sequence run's windows in the quiet part of the cycle and reltol 1e-4, which the bench does not take yet (entries above), typical reads -99.34 dBc/Hz against a device floor of -102.9 dBc/Hz (-3.51 dB, build/sim/loop_tt_window). The 32 um dump switch above read -110.32 dBc/Hz (7.45 dB, build/sim/loop_tt_w32), on a run whose first 120 cycles read -117.63 dBc/Hz, and was not kept. Slow and fast were not run on the new measurement. The clean-clone runs on the old measurement and the earlier pump read -88.83 against -102.9 dBc/Hz at typical, -97.55 against -100.2 at slow and -91.65 against -105.5 at fast (build/sim/loop_tt2, loop_slow and loop_fast2), and at typical most of that was the step control (entries above). vctrl's step on C2 still spreads a cycle's answer over the next ones (218, 40, 15, 8 and 3 uA for a cycle and the four after it at reltol 1e-4, scratch), which the fit takes as linear memory and does not fold. Earlier attempts: the static repair of the up path and the PFD reset, which straightened the curve but not the run; a fit with the cycle before alone, which read 6 dB more folding than the fit with four cycles of memory; and the folded charge turned into timing through the run's own straight line, which read it 4.5 to 11 dB higher than through the loop's gain. The up cascode's source xs carries most of what folds. To settle small figures the run needs more cycles or a fit with fewer free terms.
 
 ## Divider
 
