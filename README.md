@@ -22,30 +22,30 @@ Every figure names the run that made it. Schematic means transistor-level simula
 
 | figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| lowest frequency of the lowest band (GHz) | at most 8.0 | 7.602 | 7.286 | 7.902 | oscillator bench | schematic |
-| highest frequency of the highest band (GHz) | at least 8.4 | 8.898 | 8.532 | 9.23 | oscillator bench | schematic |
-| least overlap of adjacent bands (%) | at least 20 | 46.53 to 49.25 | 32.5 to 34.92 | 56.75 to 59.75 | oscillator bench | schematic |
-| bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | loop bench | model |
-| phase margin after trim (deg) | at least 55 | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | loop bench | model |
-| lock offset after trim (ns) | 0.45 to 0.75 | 0.5517 to 0.5561 | 0.4952 to 0.515 | 0.5924 to 0.6057 | pump bench | schematic |
-| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.5326 to 0.5748 |  |  | pump bench | schematic |
-| reference spur (dBc) | at most -40 | -51.85 to -51.46 | -55.93 to -55.58 | -49 to -48.31 | pump bench | schematic |
-| rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.565 to 1.683 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.8768 to 1.005 | 1.187 to 1.363 | 0.7168 to 0.7872 | loop bench | model |
+| lowest frequency of the lowest band (GHz) | at most 8.0 | 7.604 | 7.288 | 7.904 | oscillator bench | schematic |
+| highest frequency of the highest band (GHz) | at least 8.4 | 8.901 | 8.535 | 9.233 | oscillator bench | schematic |
+| least overlap of adjacent bands (%) | at least 20 | 46.55 to 49.26 | 32.52 to 34.93 | 56.75 to 59.73 | oscillator bench | schematic |
+| bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.941 to 2.964 | 3.074 to 3.169 | 2.889 to 2.959 | loop bench | model |
+| phase margin after trim (deg) | at least 55 | 61.21 to 61.95 | 59.29 to 60.19 | 59.79 to 60.34 | loop bench | model |
+| lock offset after trim (ns) | 0.45 to 0.75 | 0.6538 to 0.6704 | 0.5694 to 0.5774 | 0.6989 to 0.7094 | pump bench | schematic |
+| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.6329 to 0.6973 |  |  | pump bench | schematic |
+| reference spur (dBc) | at most -40 | -53.94 to -53.58 | -57.35 to -57.31 | -51.51 to -50.83 | pump bench | schematic |
+| rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.301 to 1.442 |  |  | loop bench | model estimate |
+| relock to 1 ppm after standby (us) | at most 1.5 | 0.9888 to 1.136 | 0.8832 to 1.306 | 0.752 to 0.8448 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
 | locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
-| model against transistors, share of the step (%) | at most 20 | 19.82 to 116.8 | 11.62 to 99.02 | 34.25 to 112.3 | lock bench, both runs | model and schematic |
-| power, both supplies, in lock (mW) | at most 50 at tt | 43.21 |  |  | transistor run | schematic |
-| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -51.82 | -38.62 | -46.11 | loop bench | model |
-| in-band floor, offset on (dBc/Hz) |  | -96.18 | -92.38 | -94.43 | loop bench | model estimate |
-| in-band floor, offset off (dBc/Hz) |  | -89 | -96.96 | -95.86 | loop bench | model estimate |
-| Banerjee figure, offset on (dB) |  | -209.5 | -205.7 | -207.8 | loop bench | model estimate |
-| Banerjee figure, offset off (dB) |  | -202.3 | -210.3 | -209.2 | loop bench | model estimate |
+| model against transistors, share of the step (%) | at most 20 | 21.28 to 116.7 | 20.33 to 105.2 | 43.54 to 92.01 | lock bench, both runs | model and schematic |
+| power, both supplies, in lock (mW) | at most 50 at tt | 44.01 |  |  | transistor run | schematic |
+| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -42.67 | -36.47 | -39.45 | loop bench | model |
+| in-band floor, offset on (dBc/Hz) |  | -88.0 | -97.01 | -92.4 | loop bench | model estimate |
+| in-band floor, offset off (dBc/Hz) |  | -95.07 | -95.19 | -82.3 | loop bench | model estimate |
+| Banerjee figure, offset on (dB) |  | -201.3 | -210.3 | -205.7 | loop bench | model estimate |
+| Banerjee figure, offset off (dB) |  | -208.4 | -208.5 | -195.6 | loop bench | model estimate |
 | logic bench failures | 0 | 0 |  |  | logic bench | RTL against the model |
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The pump bench rows (lock offset, mismatch samples and reference spur) come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the clean-clone run (build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, with the mismatch samples from build/sim/final_pump_tt). The rest of the table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 54 minutes and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught. Its spec check passed 30 of 34 items. The four it failed stand in `signoff/pending`, which are model_agreement (the settling run differs from the model by 116.8% of the step at typical) and the three flow rows. The run is over the 30 minutes planned, and at about 348 minutes of CPU over the 200 that a machine with two cores allows (the same tree took 50 minutes and about 323 CPU minutes in the run before, with the same figures). The spec check took 42 minutes, of which the lock bench took 27 to 31 minutes wall (42 to 51 CPU minutes) a corner and could start only 11 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 9 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 64 minutes and 353 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault with 29 failures, the offset resistor fault with a lock offset of 0.93 to 1.08 ns, the filter fault with 29 to 38 degrees of filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the settling run differs from the model by 116.7% of the step at typical), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is over the 30 minutes planned and the 200 minutes of CPU that a machine with two cores allows. The lock bench took 26 to 33 minutes wall (35 to 46 CPU minutes) a corner and started 23 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 5 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 

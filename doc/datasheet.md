@@ -58,82 +58,90 @@ In standby the pump keeps its sources biased with their currents parked on the d
 
 ## Performance
 
-The pump bench rows come from `signoff sim` runs of the pump bench on the present pump and PFD, which changed after the last `.ci/run`. The other figures come from the `signoff run` of `.ci/run` at the corners of `signoff/begsynth.limits.toml` (tt: 27 C, 1.2 and 2.5 V; slow: ss, 125 C, 1.14 and 2.375 V, worst-case resistors, capacitors and HBTs; fast: ff, -40 C, 1.26 and 2.625 V, best-case). A range gives the least and greatest value over the channels, bands or samples that the run covers. Schematic figures come from transistor-level runs of the blocks with estimated wire loads. The settling run has bias, refrx, pfd, pump and lpf on transistors and a stand-in for the oscillator and dividers fitted at that corner, and the transistor run has every block on transistors for ten reference cycles.
+The figures come from the `signoff run` of a `.ci/run` on a clean clone at the corners of `signoff/begsynth.limits.toml` (tt: 27 C, 1.2 and 2.5 V; slow: ss, 125 C, 1.14 and 2.375 V, worst-case resistors, capacitors and HBTs; fast: ff, -40 C, 1.26 and 2.625 V, best-case). A range gives the least and greatest value over the channels, bands or samples that the run covers. Schematic figures come from transistor-level runs of the blocks with estimated wire loads. The settling run has bias, refrx, pfd, pump and lpf on transistors and a stand-in for the oscillator and dividers fitted at that corner, and the transistor run has every block on transistors for ten reference cycles.
 
 | parameter | tt | slow | fast | unit | run | from |
 |---|---|---|---|---|---|---|
-| lowest frequency of the lowest band | 7.602 | 7.286 | 7.902 | GHz | oscillator bench | schematic |
-| highest frequency of the highest band | 8.898 | 8.532 | 9.23 | GHz | oscillator bench | schematic |
-| least overlap of adjacent bands | 46.53 to 49.25 | 32.5 to 34.92 | 56.75 to 59.75 | % | oscillator bench | schematic |
+| lowest frequency of the lowest band | 7.604 | 7.288 | 7.904 | GHz | oscillator bench | schematic |
+| highest frequency of the highest band | 8.901 | 8.535 | 9.233 | GHz | oscillator bench | schematic |
+| least overlap of adjacent bands | 46.55 to 49.26 | 32.52 to 34.93 | 56.75 to 59.73 | % | oscillator bench | schematic |
 | largest thin-oxide stress with the swing | 1.2 | 1.14 | 1.265 | V | oscillator bench | schematic |
 | largest current into vtune over the window | 0.01136 | 0.01007 | 0.01215 | nA | oscillator bench | schematic |
-| least output swing into 100 ohm, differential peak-to-peak | 0.5969 to 0.6074 | 0.4736 to 0.4832 | 0.641 to 0.6546 | V | oscillator bench | schematic |
-| count error, moduli 8 to 15 | -0.00255 to 0.009527 | -0.02845 to 0.02692 | -0.007874 to 0.01028 | periods | divider run | schematic |
-| 12 and 13 alternation less 25 | -0.000455 | -0.000105 | -0.0006917 | periods | divider run | schematic |
-| release latency, start count 8 | 3.14 | 3.414 | 2.525 | ns | divider run | schematic |
-| largest thin-oxide stress with rf_en low | 1.214 | 1.154 | 1.272 | V | standby run | schematic |
-| start-up after rf_en | 12.73 | 15.66 | 10.77 | ns | standby run | schematic |
-| first divider edge after R1 | 0.5925 | 0.6399 | 0.5748 | ns | standby run | schematic |
-| lock offset, 8.0 / 8.2 / 8.4 GHz | 0.622 to 0.6346 | 0.5648 to 0.5722 | 0.6643 to 0.676 | ns | pump bench | schematic |
-| lock offset, 8 mismatch samples | 0.5921 to 0.6395 |  |  | ns | pump bench | schematic |
-| reference spur | -51.46 to -51.13 | -55.23 to -54.9 | -48.72 to -48.02 | dBc | pump bench | schematic |
-| hold leakage at vctrl | 0.04226 | 0.1631 | 0.0366 | nA | pump bench | schematic |
-| largest thin-oxide stress in the pump | 1.254 | 1.21 | 1.314 | V | pump bench | schematic |
-| largest thin-oxide stress in the PFD | 1.248 | 1.18 | 1.31 | V | pump bench | schematic |
-| bandwidth after trim | 2.762 to 3.024 | 2.89 to 3.124 | 2.617 to 2.878 | MHz | loop bench | model |
-| phase margin after trim | 61.2 to 61.98 | 61.36 to 62.51 | 59.73 to 59.83 | deg | loop bench | model |
-| rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.565 to 1.683 |  |  | ps | loop bench | model |
-| relock to 1 ppm after 100 us and 10 ms of standby | 0.4288 to 1.05 | 0.8896 to 1.229 | 0.6432 to 0.8096 | us | loop bench | model |
-| boundary spur, 8.126 GHz channel | -51.82 | -38.62 | -46.11 | dBc | loop bench | model |
-| in-band floor at 8.2 GHz, offset on (estimate) | -96.18 | -92.38 | -94.43 | dBc/Hz | loop bench | model |
-| in-band floor at 8.2 GHz, offset off (estimate) | -89 | -96.96 | -95.86 | dBc/Hz | loop bench | model |
-| Banerjee figure, offset on (estimate) | -209.5 | -205.7 | -207.8 | dB | loop bench | model |
-| Banerjee figure, offset off (estimate) | -202.3 | -210.3 | -209.2 | dB | loop bench | model |
-| worst lock point from vmid, 8.0 to 8.4 GHz | 0.3482 | 0.3893 | 0.2916 | V | loop bench | model |
+| tank swing a side, peak, both window ends of every band | 0.4855 to 0.5312 | 0.3003 to 0.3311 | 0.6553 to 0.7603 | V | oscillator bench | schematic |
+| oscillator load on vtune, vmid +-0.4 V | 0.2852 to 0.3556 | 0.2827 to 0.3487 | 0.2898 to 0.3676 | pF | oscillator bench | schematic |
+| core VCE with the swing less its breakdown | -0.06341 | -0.04682 | -0.1057 | V | oscillator bench | schematic |
+| least output swing into 100 ohm, differential peak-to-peak | 0.597 to 0.6077 | 0.4734 to 0.4831 | 0.6423 to 0.655 | V | oscillator bench | schematic |
+| count error, moduli 8 to 15 | -0.002178 to 0.005281 | -0.01133 to 0.009416 | -0.00545 to 0.008528 | periods | divider run | schematic |
+| 12 and 13 alternation less 25 | -0.0002225 to -0.0002013 | 0.002637 to 0.002658 | -0.0006369 to -0.0006126 | periods | divider run | schematic |
+| release latency, start count 8 | 3.223 | 3.57 | 2.527 | ns | divider run | schematic |
+| largest thin-oxide stress, DC points with rf_en low | 1.211 | 1.154 | 1.269 | V | standby run | schematic |
+| largest thin-oxide stress through the rf_en rise and fall | 1.386 | 1.401 | 1.469 | V | standby run | schematic |
+| start-up after rf_en | 12.74 | 15.77 | 10.82 | ns | standby run | schematic |
+| first divider edge after R1, over four release phases | 0.4766 to 0.5868 | 0.7182 to 0.8156 | 0.5507 to 0.6393 | ns | standby run | schematic |
+| lock offset, 8.0 / 8.2 / 8.4 GHz | 0.6538 to 0.6704 | 0.5694 to 0.5774 | 0.6989 to 0.7094 | ns | pump bench | schematic |
+| lock offset, 8 mismatch samples | 0.6329 to 0.6973 |  |  | ns | pump bench | schematic |
+| reference spur | -53.94 to -53.58 | -57.35 to -57.31 | -51.51 to -50.83 | dBc | pump bench | schematic |
+| hold leakage at vctrl | 0.04227 | 0.1544 | 0.03689 | nA | pump bench | schematic |
+| largest thin-oxide stress in the pump | 1.254 | 1.209 | 1.314 | V | pump bench | schematic |
+| largest thin-oxide stress in the PFD | 1.244 | 1.176 | 1.306 | V | pump bench | schematic |
+| least phase margin of the filter, crossover anywhere from 2.5 to 3.5 MHz | 60.6 to 61.84 | 58.35 to 59.58 | 58.91 to 59.75 | deg | filter bench | schematic and model |
+| bandwidth after trim | 2.941 to 2.964 | 3.074 to 3.169 | 2.889 to 2.959 | MHz | loop bench | model |
+| phase margin after trim | 61.21 to 61.95 | 59.29 to 60.19 | 59.79 to 60.34 | deg | loop bench | model |
+| rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.301 to 1.442 |  |  | ps | loop bench | model |
+| relock to 1 ppm after 100 us and 10 ms of standby | 0.9888 to 1.136 | 0.8832 to 1.306 | 0.752 to 0.8448 | us | loop bench | model |
+| boundary spur, 8.126 GHz channel | -42.67 | -36.47 | -39.45 | dBc | loop bench | model |
+| in-band floor at 8.2 GHz, offset on (estimate) | -88.0 | -97.01 | -92.4 | dBc/Hz | loop bench | model |
+| in-band floor at 8.2 GHz, offset off (estimate) | -95.07 | -95.19 | -82.3 | dBc/Hz | loop bench | model |
+| Banerjee figure, offset on (estimate) | -201.3 | -210.3 | -205.7 | dB | loop bench | model |
+| Banerjee figure, offset off (estimate) | -208.4 | -208.5 | -195.6 | dB | loop bench | model |
+| worst lock point from vmid, 8.0 to 8.4 GHz | 0.3463 | 0.3888 | 0.2919 | V | loop bench | model |
 | locked on transistors (1) | 1 | 1 | 1 |  | lock bench, both runs | schematic and stand-in |
-| settling time from the preset start | 0.724 | 0.8521 | 0.5382 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
-| model against transistors, share of the step | 19.82 to 116.8 | 11.62 to 99.02 | 34.25 to 112.3 | % | lock bench, both runs | model and schematic |
-| power, both supplies, in lock | 43.21 |  |  | mW | transistor run | schematic |
+| settling time from the preset start | 0.7784 | 0.8777 | 0.5446 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
+| model against transistors, share of the step | 21.28 to 116.7 | 20.33 to 105.2 | 43.54 to 92.01 | % | lock bench, both runs | model and schematic |
+| power, both supplies, in lock | 44.01 |  |  | mW | transistor run | schematic |
 
 ## Phase noise
 
 Random jitter and phase noise are estimates from simulated device noise and sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient. The loop bench takes the noise of the reference receiver, PFD, pump, divider and filter from .noise at their bias points through the cycle, the oscillator's from 20 charge kicks in one transient for its impulse sensitivity and .noise at the cycle's bias points, and the modulator's quantisation noise with each modulus step of two oscillator periods. The PFD and pump's charge-against-phase curve, measured with the offset on and off, folds the modulator's timing spread into band.
 
-At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.683, 1.565 and 1.636 ps rms on the 8.0, 8.2 and 8.4 GHz channels. The share of each source at 8.2 GHz is below (loop bench at typical, model estimate).
+At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.301, 1.442 and 1.435 ps rms on the 8.0, 8.2 and 8.4 GHz channels. The share of each source at 8.2 GHz is below (loop bench at typical, model estimate). The folding term of the jitter comes from the steady-state charge curve of each channel.
 
 | source | rms jitter at 8.2 GHz (fs) |
 |---|---|
-| modulator quantisation | 1408 |
-| folding of the modulator spread through the charge curve | 429 |
-| pump up sources | 396 |
-| reference receiver | 217 |
-| pump dn sinks | 207 |
-| offset sink | 125 |
-| divider after retiming | 88 |
+| modulator quantisation | 1373 |
+| pump up sources | 286 |
+| reference receiver | 216 |
+| pump dn sinks | 168 |
+| offset sink | 99 |
+| folding of the modulator spread through the charge curve | 95 |
+| divider after retiming | 81 |
 | oscillator | 78 |
-| filter resistors | 55 |
+| filter resistors | 56 |
 | PFD | 53 |
 
-The in-band floor is taken at 300 kHz on the 8.2 GHz channel, and the Banerjee figure is that floor less 10 log10(fref) and 20 log10(N).
+The in-band floor is taken at 300 kHz on the 8.2 GHz channel, and the Banerjee figure is that floor less 10 log10(fref) and 20 log10(N). The floor is the sum of two terms that the loop bench prints: the device floor, from every in-band device source, and the folded term, from the charge of each of 240 cycles of the transistor PFD, pump and filter driven with the modulator's own divider edges about the lock offset.
 
-| corner | floor, offset on (dBc/Hz) | floor, offset off (dBc/Hz) | Banerjee, offset on (dB) | Banerjee, offset off (dB) |
-|---|---|---|---|---|
-| tt | -96.2 | -89.0 | -209.5 | -202.3 |
-| slow | -92.4 | -97.0 | -205.7 | -210.3 |
-| fast | -94.4 | -95.9 | -207.8 | -209.2 |
+| corner | offset | device floor (dBc/Hz) | folded term (dBc/Hz) | in-band floor (dBc/Hz) | Banerjee (dB) |
+|---|---|---|---|---|---|
+| tt | on | -102.8 | -88.15 | -88.0 | -201.3 |
+| tt | off | -105.2 | -95.51 | -95.07 | -208.4 |
+| slow | on | -100.2 | -99.89 | -97.01 | -210.3 |
+| slow | off | -101.5 | -96.36 | -95.19 | -208.5 |
+| fast | on | -105.4 | -92.63 | -92.4 | -205.7 |
+| fast | off | -108.3 | -82.31 | -82.3 | -195.6 |
 
-With the offset off the loop locks with the divider edge 0.063 ns after the reference edge at typical, so the modulator's spread crosses zero phase, and the floor rises by 7.2 dB. At slow and fast the floor is lower with the offset off. The model's split of that floor by source at those corners has not been examined yet, so the cause is not known.
-
+The folded term sets the floor at every corner, and the device floor differs by only 1.3 to 2.9 dB between offset on and off, so every difference between the two columns comes from folding. With the offset off the loop locks with the divider edge near 0.1 ns after the reference edge, so the modulator's spread crosses zero phase. At fast and slow that folds 10.3 and 3.5 dB more than with the offset on. At typical it is the other way round, and the offset on folds 7.4 dB more than off. The run's straight line of charge against timing error gives 143 uA with the offset on against 320 uA from the steady-state curve, so with the offset on less than half of a cycle's charge answers its own phase. Note that at the default simulator tolerance the sequence run scatters each PFD pulse by about 2 ps, and a run at typical with a tighter tolerance and quiet windows reads the folded term with the offset on near -99.3 dBc/Hz instead (`doc/failures.md`), so the folded terms above are upper estimates.
 
 ## Open items
 
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
-- The model and the transistors disagree on the settling run's response by 116.8% of the step at typical, 99.0% at slow and 112.3% at fast, and on the ten cycles' change of vtune by 19.8%, 11.6% and 34.3%.
-- At slow and code 63 the up current is 13% below dn at the top of the window.
+- The model and the transistors disagree on the settling run's response by 116.7% of the step at typical, 105.2% at slow and 92.0% at fast.
+- With the offset on the pump folds the modulator's noise above the device floor at 300 kHz (fold_margin -14.69, -0.27 and -12.75 dB against 6 dB, model estimate), and the steady-state curve's folded term moves by 3.2 dB at typical between six and ten cycles a point.
+- The running divider's clock edges kick keeper and latch nodes of the CMOS cells past 1.32 V, up to 1.469 V at fast.
+- The pump's thin-oxide stress at fast (1.314 V) keeps less than 50 mV of margin.
+- At slow and code 63 the dn current is 8% below up at the bottom of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.
 - The oscillator core's VCE peaks 0.05 to 0.11 V above the breakdown of a core device on its own base feed (1.74 to 1.82 V, schematic).
-- At slow above about 8.45 GHz the second divider cell makes runt pulses when the modulus changes every cycle.
-- The boundary spur on the 8.126 GHz channel, a stretch row, is -38.6 dBc at slow against -45 dBc (-51.8 dBc at typical and -46.1 dBc at fast, model).
-- At slow and fast the in-band floor is lower with the offset off than with it on (model estimate).
+- The boundary spur on the 8.126 GHz channel, a stretch row, is -42.7, -36.5 and -39.5 dBc at typical, slow and fast against -45 dBc (model).
 - The flow of the logic, the drawn pump and its layout fault are not built yet.

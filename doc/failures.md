@@ -128,7 +128,7 @@ The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final2, pu
 - **The vdd logic of the up and dn paths left the rails by 20 to 55 mV at fast, which put 1.314 V across xdng.xmnb.** There are two sources. The kit inverter that drives each pin in the static runs overshoots it by 55 mV for about 35 ps, and every gate of the paths kicks its own output past the rail through its gate-drain overlap while its input moves. A chain of the same gates at fast with 0.2 ps steps (build/chain, schematic) shows the second mechanism: the output of a 2/4 um inverter rises 50 mV over vdd while its input climbs from 0 to 0.8 V in about 30 ps with the pmos still on. The charge that the overlap carries flows out through the pmos in triode as fast as it comes, so the excursion follows the input's edge rate and hardly the node's capacitance, which is why larger plates on ten nodes reached only 1.291 V. The pump bench reads the same with the step control it uses (static currents run at fast, build/run/b_static).
 - **Filtering the pins alone moved the worst device inside the paths.** 2 kohm and 6 fF between each pin and its nand brought the pin nodes to 1.286 V, and the worst became gdnd at 1.309 V (build/run/a_static). Plates of 15 fF on dn_b_i and dn_i and 20 fF on gdno and gdnd gave 1.301 V (b2_static). 2/2 um for xdn2 and xdn3 gave 1.304 V in the static run but put dn_1 at 1.305 V in the lock run (c_static, e_lock), and 3 um pull-downs in xdno and xdnd gave 1.298 V (d_static). None of these were kept except the 3 um pull-downs.
 - **Capacitors that cancel the overlap kicks did not work over a whole path.** A plate from the node two stages back to each output injects the opposite charge, and on one stage it held dn_b_i within 1.262 V and -0.001 V (10 fF from dn_g, build/chain). Each plate also couples the output's own edge back into the earlier node, which is already at its rail, and the best set over the dn path found by a search over the four plates and the xdn1 size still left 40 mV (build/chain/search.py).
-- **Fix: the logic runs from its own rail, vdl, 35 mV under vdd at fast.** vdl comes from vdd through 80 ohm with a 3 pF plate, and a 4.5 um thick-oxide nmos with its gate on vdd sinks 0.44 mA at fast, 0.24 mA at typical and 0.12 mA at slow, which puts vdl 35 mV under vdd at fast and 12 mV at slow while the logic is quiet (static currents runs, build/run/rail_fast and rail_slow), so the drop is largest where the edges are fastest. In lock the logic's own current adds about 10 mV. The hold inverter, both nands, the six inverters of the paths and the dn steering inverters sit on vdl. A node that is kicked 40 mV past vdl stays under vdd, and one kicked 40 mV under ground sees under vdd from a pmos source on vdl. The pins reach the nands through 8 kohm and 10 fF, about 120 ps, and 5 fF at each pin keeps the PFD's output load (with no plate there the PFD's xmand_na read 1.325 V at fast, build/run/l_lock). With 2 kohm and then 4 kohm the pin-fed nand devices still read 1.286 and 1.277 V (h_static, i_static). The rail took 0.034 ns and the 8 kohm filter another 0.04 ns off the lock offset at fast (0.678, 0.644 and 0.606 ns in build/run/b_lock, h_lock and k_lock, code 36 at 1.449 V).
+- **A fix since taken back (see Standby): the logic ran from its own rail, vdl, 35 mV under vdd at fast.** vdl comes from vdd through 80 ohm with a 3 pF plate, and a 4.5 um thick-oxide nmos with its gate on vdd sinks 0.44 mA at fast, 0.24 mA at typical and 0.12 mA at slow, which puts vdl 35 mV under vdd at fast and 12 mV at slow while the logic is quiet (static currents runs, build/run/rail_fast and rail_slow), so the drop is largest where the edges are fastest. In lock the logic's own current adds about 10 mV. The hold inverter, both nands, the six inverters of the paths and the dn steering inverters sit on vdl. A node that is kicked 40 mV past vdl stays under vdd, and one kicked 40 mV under ground sees under vdd from a pmos source on vdl. The pins reach the nands through 8 kohm and 10 fF, about 120 ps, and 5 fF at each pin keeps the PFD's output load (with no plate there the PFD's xmand_na read 1.325 V at fast, build/run/l_lock). With 2 kohm and then 4 kohm the pin-fed nand devices still read 1.286 and 1.277 V (h_static, i_static). The rail took 0.034 ns and the 8 kohm filter another 0.04 ns off the lock offset at fast (0.678, 0.644 and 0.606 ns in build/run/b_lock, h_lock and k_lock, code 36 at 1.449 V).
 - **A 6 um pull-up in xup2 brought the lock offset back and bent the typical curve.** It gave 0.628 ns at fast and 0.538 ns at slow (build/run/n_lock, n_lock_slow), but with a 6 um bleed on vdl the slopes at typical, code 35, read 366 to 421 uA (14%, build/run/curve_p1_tt). The pull-up stays at 4 um. A 10 pF rail plate or a 20 ohm feed with a 24 um bleed, tried to see whether the rail's droop under each pulse bent the curve, read 17 to 19% at typical, code 35, where the 3 pF, 80 ohm rail read 9% (build/run/curve_v1_tt, curve_v2_tt, curve_r_tt).
 - **At slow the up shifter's lowb rested at 1.42 V whenever the pump was not held and no up pulse came** (standby fall run, xlsu.xmna between lowb and ground). An off pull-down's drain floats up under its cascode to within a threshold of vcas. A 2/2 um thick-oxide nmos on nbias now sinks a few uA from lowb and from low, which holds each node near vcas less the cascode's gate drive at that current. At slow lowb now rests at 0.72 V in the static currents run (build/run/rail_slow) and peaks at 1.170 V in the fall run (build/sim/final2_sb_slow).
 - **The PFD's evaluate stacks floated in hold.** With hold asserted the arm devices are off, and the evaluate devices, whose gates still see ref and div, kicked yup_s and ydn_s past the rails (1.34 V at typical and 1.42 V at fast across xmdn_eval in the fall run). A small nmos on hold now parks each stack node at vss. At 0.5 um its own gate kicked the node to -0.083 V as hold fell, 1.343 V across xmup_eval at fast (build/run/d_lock), and a 7 fF plate on the node held that to -0.041 V but lengthened the reset pulse at slow, because the node charges with yup at every reset (build/run/e_lock, p_lock_slow). The park devices are 0.3 um with 3 fF plates, -0.041 V and 1.301 V at fast (build/run/q_lock). In the wake run at fast the same kick put 1.316 V across xmup_eval as hold fell (build/sim/final_sb_fast), so hold now reaches the park gates through 20 kohm and 10 fF, about 0.2 ns, and the channel charge drains while the devices are still on.
@@ -205,13 +205,13 @@ The wider dump switch cures the run under the modulator's edges but bends the st
 Open, with no fix yet:
 
 - **The dn switch gates and the inverters of the paths set a floor near 1.30 V at fast with the present edges** (pump_stress_margin). gdnd is held at vdd by xdnd's 8 um pmos in triode while dn_i rises, and the charge that the overlap and the xn step carry in lifts it by 40 to 50 mV. At the start of the make the same overlap pulls it 40 mV under ground. Both follow dn_i's edge rate, which also sets the make. A 50 mV margin therefore needs either a high level under vdd for the paths, as the rail gave, or slower switch-gate edges, which bend the charge curve.
-- **At the slow corner and code 63 the dn current is 8% below up at the bottom of the window** (626 against 677 uA at 0.6 V), where the dn cascode runs short. The up current now holds at the top (660 against 656 uA of dn at 1.775 V, where it was 572 against 657 uA before the up cascode). At the trim codes of every corner both stay within 4.4%, where they stayed within 4% before the dn switches' gates moved to vdl (pump bench runs build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, schematic). In the steady-state curve at slow, code 37 and 0.808 V, vctrl sits near 0.55 V at lock − 0.3 ns, and the dn charge there falls by 25% (build/curve/slow_W1m, an earlier step of the same pump).
+- **At the slow corner and code 63 the dn current is 8% below up at the bottom of the window** (626 against 677 uA at 0.6 V), where the dn cascode runs short. The up current now holds at the top (660 against 656 uA of dn at 1.775 V, where it was 572 against 657 uA before the up cascode). At the trim codes of every corner both stayed within 4.4% with the dn switches' gates on vdl, and within 4% before (pump bench runs build/sim/final2_pump_tt, final2_pump_slow and final2_pump_fast, schematic); the pump is back in its form before vdl and these figures were not taken again. In the steady-state curve at slow, code 37 and 0.808 V, vctrl sits near 0.55 V at lock − 0.3 ns, and the dn charge there falls by 25% (build/curve/slow_W1m, an earlier step of the same pump).
 - **The slow preset step did not settle to 1 mV within 2 us.**
 - **At slow and fast the charge curve still bends across the spread** (3 to 20% at slow, 10 to 15% at fast, against 6 to 9% at typical, runs above). At slow the up pulse at lock + 0.3 ns ends about 1.7 ns after the reference edge, near the reference's own fall, and the gate that turns the dump switch off still takes about 0.4 ns. The loop is trimmed from the measured curve.
 - **The PFD's thin-oxide stress in operation at fast is 1.306 V, short of a 50 mV margin** (xmdn_clk, drain to source, in a lock run of build/sim/final_pump_fast). xup and xdn fall about 45 mV under ground when their clear devices turn off, and the precharge stack nodes and ref_i and div_i rise about 45 mV over vdd. The PFD runs from vdd, and a rail like the pump's would move its reset and both flops' delays, which set the lock offset and the curve.
 - **The charge curve at typical reads 5 to 7% across the modulator's spread where it read 1 to 4%** (runs above). The long end falls at each code, and the scatter of the segment slopes is about as large as the change.
 - **The steady-state curve and the run under the modulator's edges take the loop bench from 6.2 to about 17 CPU minutes a corner** (15.9 at typical, 18.2 at slow, 16.5 at fast, runs build/sim/loop_tt, loop_slow and loop_fast, against build/sim/loop_tt_before). The curve's run takes 203 to 254 s where the first-cycle curve took 35 s, each 48-cycle probe 31 to 53 s and each 240-cycle run 126 to 218 s, at about 0.8 s of CPU a cycle (100 time points a cycle, model evaluation 84% of it). 2000 cycles a run would take about 28 minutes; 240 cycles give the folded term within 1.2 dB of their first 120. The savings found so far are small: at slow the pump tool's 20 ns supply ramp fails at every run and costs about 3 s each before the 60 ns ramp, and two noise decks fail their unseeded start (about 30 s).
-- **The pump still folds the modulator's noise above the device floor with the offset on** (fold_margin, 8.2 GHz, 300 kHz, model on 240 cycles of the transistor PFD, pump and filter). The bench, on its windows and the default reltol, read -88.83 dBc/Hz against a device floor of -102.9 at typical in the clean-clone run. With the sequence run's windows in the quiet part of the cycle and reltol 1e-4, which the bench does not take yet (entries above), typical reads -99.34 dBc/Hz against a device floor of -102.9 dBc/Hz (-3.51 dB, build/sim/loop_tt_window). The 32 um dump switch above read -110.32 dBc/Hz (7.45 dB, build/sim/loop_tt_w32), on a run whose first 120 cycles read -117.63 dBc/Hz, and was not kept. Slow and fast were not run on the new measurement. The clean-clone runs on the old measurement and the earlier pump read -88.83 against -102.9 dBc/Hz at typical, -97.55 against -100.2 at slow and -91.65 against -105.5 at fast (build/sim/loop_tt2, loop_slow and loop_fast2), and at typical most of that was the step control (entries above). vctrl's step on C2 still spreads a cycle's answer over the next ones (218, 40, 15, 8 and 3 uA for a cycle and the four after it at reltol 1e-4, scratch), which the fit takes as linear memory and does not fold. Earlier attempts: the static repair of the up path and the PFD reset, which straightened the curve but not the run; a fit with the cycle before alone, which read 6 dB more folding than the fit with four cycles of memory; and the folded charge turned into timing through the run's own straight line, which read it 4.5 to 11 dB higher than through the loop's gain. The up cascode's source xs carries most of what folds. To settle small figures the run needs more cycles or a fit with fewer free terms.
+- **The pump still folds the modulator's noise above the device floor with the offset on** (fold_margin, 8.2 GHz, 300 kHz, model on 240 cycles of the transistor PFD, pump and filter). The bench, on its windows and the default reltol, read -88.15 dBc/Hz against a device floor of -102.8 at typical, -99.89 against -100.2 at slow and -92.63 against -105.4 at fast in the last clean-clone run (fold_margin -14.69, -0.27 and -12.75 dB). With the sequence run's windows in the quiet part of the cycle and reltol 1e-4, which the bench does not take yet (entries above), typical reads -99.34 dBc/Hz against a device floor of -102.9 dBc/Hz (-3.51 dB, build/sim/loop_tt_window). The 32 um dump switch above read -110.32 dBc/Hz (7.45 dB, build/sim/loop_tt_w32), on a run whose first 120 cycles read -117.63 dBc/Hz, and was not kept. Slow and fast were not run on the new measurement. The clean-clone runs on the old measurement and the earlier pump read -88.83 against -102.9 dBc/Hz at typical, -97.55 against -100.2 at slow and -91.65 against -105.5 at fast (build/sim/loop_tt2, loop_slow and loop_fast2), and at typical most of that was the step control (entries above). vctrl's step on C2 still spreads a cycle's answer over the next ones (218, 40, 15, 8 and 3 uA for a cycle and the four after it at reltol 1e-4, scratch), which the fit takes as linear memory and does not fold. Earlier attempts: the static repair of the up path and the PFD reset, which straightened the curve but not the run; a fit with the cycle before alone, which read 6 dB more folding than the fit with four cycles of memory; and the folded charge turned into timing through the run's own straight line, which read it 4.5 to 11 dB higher than through the loop's gain. The up cascode's source xs carries most of what folds. To settle small figures the run needs more cycles or a fit with fewer free terms.
 
 ## Divider
 
