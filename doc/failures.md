@@ -394,8 +394,8 @@ The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts 
 
 Open, with no fix yet:
 
-- **At slow the boundary spur is -38.0 dBc** against the -45 dBc stretch row (-49.6 dBc at typical, -46.1 dBc at fast).
-- **At slow and fast the in-band floor is lower with the offset off** (-96.7 against -92.5 dBc/Hz at slow, -96.1 against -94.9 at fast), where at typical the offset lowers it from -89.0 to -96.4 dBc/Hz. The model's split by source at those corners has not been examined yet.
+- **The boundary spur misses its -45 dBc stretch row at every corner**, -42.67, -36.47 and -39.45 dBc at typical, slow and fast (loop bench, model, clean-clone run of 3ad3b1d), where an earlier clean-clone run read -51.82, -38.62 and -46.11 dBc. The pump, the PFD's reset, the charge curve's measurement and the trim constant all changed between the two runs, and the regression has not been traced to one of them.
+- **The in-band floor with the offset on is set by the folded term at every corner** (device floor -102.8, -100.2 and -105.4 dBc/Hz at typical, slow and fast, folded term -88.15, -99.89 and -92.63 dBc/Hz, clean-clone run of 3ad3b1d). With the offset off the folded term is -95.51, -96.36 and -82.31 dBc/Hz, so the offset lowers the floor at typical and raises it at slow and fast relative to the run without it, through the folding alone. The folded terms read high at the sequence run's default tolerance (see Charge pump).
 
 ## Logic
 
