@@ -395,7 +395,7 @@ The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts 
 Open, with no fix yet:
 
 - **The boundary spur misses its -45 dBc stretch row at every corner**, -42.67, -36.47 and -39.45 dBc at typical, slow and fast (loop bench, model, clean-clone run of 3ad3b1d), where an earlier clean-clone run read -51.82, -38.62 and -46.11 dBc. The pump, the PFD's reset, the charge curve's measurement and the trim constant all changed between the two runs, and the regression has not been traced to one of them.
-- **The in-band floor with the offset on is set by the folded term at every corner** (device floor -102.8, -100.2 and -105.4 dBc/Hz at typical, slow and fast, folded term -88.15, -99.89 and -92.63 dBc/Hz, clean-clone run of 3ad3b1d). With the offset off the folded term is -95.51, -96.36 and -82.31 dBc/Hz, so the offset lowers the floor at typical and raises it at slow and fast relative to the run without it, through the folding alone. The folded terms read high at the sequence run's default tolerance (see Charge pump).
+- **The in-band floor with the offset on is set by the folded term at every corner** (device floor -102.8, -100.2 and -105.4 dBc/Hz at typical, slow and fast, folded term -88.15, -99.89 and -92.63 dBc/Hz, clean-clone run of 3ad3b1d). With the offset off the folded term is -95.51, -96.36 and -82.31 dBc/Hz, so the offset raises the floor at typical and lowers it at slow and fast, through the folding alone. The folded terms read high at the sequence run's default tolerance (see Charge pump).
 
 ## Logic
 
