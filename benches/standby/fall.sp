@@ -1,7 +1,7 @@
 * shunt every node and junction
 * Without both the operating point fails with the divider parked, with VBIC self-heating nodes at NaN. At
 * fast the running synth's initial solution still failed with 10 Gohm shunts (gmin and source stepping),
-* and converges with 1 Gohm, which holds a floating keeper node 1 fF for 1 us, far past the 80 ns run.
+* and converges with 1 Gohm, which on a 1 fF keeper node is a time constant of 1 us, far past the 80 ns run.
 .option rshunt=1e9 gmin=1e-11
 
 * supplies

@@ -302,7 +302,7 @@ Open, with no fix yet:
 - **fo1 rested at vdd in standby, not low as the block's comment said.** With the gates clamped, the comparator's output node floated high and the first driver's 2.2 um pull-down beat the 0.5 um clamp on its output. At wake fo1 then fell to the level of the parked divider while div_rst held it, and that edge pulled the internal stack node of the retimer's strobe flop to -0.22 V, 1.42 V from its drain (run build/scratch/w_tt, 8.4 ns). The sink-current node now also pulls the comparator's output node low through a minimum device, so fo1 rests low, as the parked divider holds it, and makes no edge at wake. A 0.5 um clamp there moved one output edge of the divider run at slow by 0.07 input periods, over the 0.05 allowed (build/optest/run_Y), and two of them with the 5.5 kohm shift made it count wrong by two periods (run_P); the minimum one with the 7.8 kohm shift moved it by 0.089 (run_Z1), and with the 6.3 kohm shift by 0.036 (run_Z2). The RF bias then took about 45 ns to fall after rf_en (vbn_rf under 50 mV 46 ns after it at slow, run build/scratch/z_slow), and meanwhile the comparator, with its gates clamped and its tail still on, drove fo1 high from about 6 to 16 ns after rf_en, because the clamp node waited for the sink current to go. A pmos on rf_en now raises that node at once.
 - **The standby bench's tail-bias ramp of the running divider returned 8 of its 9 points at fast**, because its stop was written rounded down to six digits and ngspice's accumulated steps stopped short of it. The stop now sits a thousandth of a step past the last value (run build/sim/v_sb_fast).
 - **With the pump's input logic on its own rail the reference path's standby operating point failed at typical from both starts and with every fallback option**, in the bandgap core. The same deck converged with the pump from before that change, and also with the new pump less any one of the rail's 80 ohm feed, its bleed or the level shifter's drain bleeds (hand runs of standby_ref_0 from run build/sim/v_sb_tt), so the operating point sat on an edge rather than failing on one element. The pump was taken back to its form before the rail (pump_stress 1.314 V at fast), and the rail, the pin filters and the drain bleeds stay recorded above as what reached 1.267 V.
-- **With the pump back in its earlier form the fall run's initial solution failed at fast from both starts**, in a clean-clone run (dynamic and true gmin stepping and source stepping, with a VBIC self-heating node at NaN), so the bench gave no standby figures at fast. The same deck converged with a 1 Gohm shunt on every node in 2 minutes and with gmin at 1e-10 in 3 minutes (hand runs of the 10 ps start of the fall deck from run build/sim/sb_fast_ci), while the failing start had run 18 minutes. The fall deck now shunts every node with 1 Gohm, which holds a floating 1 fF keeper node for 1 us, far past the 80 ns run. The fall run then takes 191, 202 and 370 s of CPU at fast, slow and typical and finds the same worst devices as before (1.460, 1.401 and 1.386 V, runs build/sim/sb_fast, sb_slow and sb_tt).
+- **With the pump back in its earlier form the fall run's initial solution failed at fast from both starts**, in a clean-clone run (dynamic and true gmin stepping and source stepping, with a VBIC self-heating node at NaN), so the bench gave no standby figures at fast. The same deck converged with a 1 Gohm shunt on every node in 2 minutes and with gmin at 1e-10 in 3 minutes (hand runs of the 10 ps start of the fall deck from run build/sim/sb_fast_ci), while the failing start had run 18 minutes. The fall deck now shunts every node with 1 Gohm, which on a 1 fF keeper node is a time constant of 1 us, far past the 80 ns run. The fall run then takes 191, 202 and 370 s of CPU at fast, slow and typical and finds the same worst devices as before (1.460, 1.401 and 1.386 V, runs build/sim/sb_fast, sb_slow and sb_tt).
 
 The standby run (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.86, 15.77 and 10.82 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 11 at slow, and on the rising edge with 11 at fast. The probes release at tank phases a quarter cycle apart (0.15, 0.90, 0.65 and 0.40 of a cycle at typical, 1.00, 0.75, 0.49 and 0.25 at slow, 0.60, 0.35, 0.10 and 0.85 at fast), and over those phases and the wake's own the first divider edge comes 0.629 to 0.727 ns after R1 at typical, 0.477 to 0.574 ns at slow and 0.563 to 0.652 ns at fast. Every first divide-by-2 cycle is a whole one. The PFD's UP pulse at R1 is 1.093, 1.016 and 0.884 ns.
 
