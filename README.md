@@ -45,7 +45,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 64 minutes and 353 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault with 29 failures, the offset resistor fault with a lock offset of 0.93 to 1.08 ns, the filter fault with 29 to 38 degrees of filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the settling run differs from the model by 116.7% of the step at typical), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is over the 30 minutes planned and the 200 minutes of CPU that a machine with two cores allows. The lock bench took 26 to 33 minutes wall (35 to 46 CPU minutes) a corner and started 23 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 5 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 64 minutes and 353 minutes of CPU by its own accounting and ended in SIGNOFF OPEN (a second run of the same tree with only documents changed gave the same figures in 58 minutes and 367 minutes of CPU): every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault with 29 failures, the offset resistor fault with a lock offset of 0.93 to 1.08 ns, the filter fault with 29 to 38 degrees of filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the settling run differs from the model by 116.7% of the step at typical), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is over the 30 minutes planned and the 200 minutes of CPU that a machine with two cores allows. The lock bench took 26 to 35 minutes wall (35 to 50 CPU minutes) a corner and started 15 to 23 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 5 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
