@@ -130,7 +130,7 @@ The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final2, pu
 - **Capacitors that cancel the overlap kicks did not work over a whole path.** A plate from the node two stages back to each output injects the opposite charge, and on one stage it held dn_b_i within 1.262 V and -0.001 V (10 fF from dn_g, build/chain). Each plate also couples the output's own edge back into the earlier node, which is already at its rail, and the best set over the dn path found by a search over the four plates and the xdn1 size still left 40 mV (build/chain/search.py).
 - **A fix since taken back (see Standby): the logic ran from its own rail, vdl, 35 mV under vdd at fast.** vdl comes from vdd through 80 ohm with a 3 pF plate, and a 4.5 um thick-oxide nmos with its gate on vdd sinks 0.44 mA at fast, 0.24 mA at typical and 0.12 mA at slow, which puts vdl 35 mV under vdd at fast and 12 mV at slow while the logic is quiet (static currents runs, build/run/rail_fast and rail_slow), so the drop is largest where the edges are fastest. In lock the logic's own current adds about 10 mV. The hold inverter, both nands, the six inverters of the paths and the dn steering inverters sit on vdl. A node that is kicked 40 mV past vdl stays under vdd, and one kicked 40 mV under ground sees under vdd from a pmos source on vdl. The pins reach the nands through 8 kohm and 10 fF, about 120 ps, and 5 fF at each pin keeps the PFD's output load (with no plate there the PFD's xmand_na read 1.325 V at fast, build/run/l_lock). With 2 kohm and then 4 kohm the pin-fed nand devices still read 1.286 and 1.277 V (h_static, i_static). The rail took 0.034 ns and the 8 kohm filter another 0.04 ns off the lock offset at fast (0.678, 0.644 and 0.606 ns in build/run/b_lock, h_lock and k_lock, code 36 at 1.449 V).
 - **A 6 um pull-up in xup2 brought the lock offset back and bent the typical curve.** It gave 0.628 ns at fast and 0.538 ns at slow (build/run/n_lock, n_lock_slow), but with a 6 um bleed on vdl the slopes at typical, code 35, read 366 to 421 uA (14%, build/run/curve_p1_tt). The pull-up stays at 4 um. A 10 pF rail plate or a 20 ohm feed with a 24 um bleed, tried to see whether the rail's droop under each pulse bent the curve, read 17 to 19% at typical, code 35, where the 3 pF, 80 ohm rail read 9% (build/run/curve_v1_tt, curve_v2_tt, curve_r_tt).
-- **At slow the up shifter's lowb rested at 1.42 V whenever the pump was not held and no up pulse came** (standby fall run, xlsu.xmna between lowb and ground). An off pull-down's drain floats up under its cascode to within a threshold of vcas. A 2/2 um thick-oxide nmos on nbias now sinks a few uA from lowb and from low, which holds each node near vcas less the cascode's gate drive at that current. At slow lowb now rests at 0.72 V in the static currents run (build/run/rail_slow) and peaks at 1.170 V in the fall run (build/sim/final2_sb_slow).
+- **At slow the up shifter's lowb rested at 1.42 V whenever the pump was not held and no up pulse came** (standby fall run, xlsu.xmna between lowb and ground). An off pull-down's drain floats up under its cascode to within a threshold of vcas. A 2/2 um thick-oxide nmos on nbias sank a few uA from lowb and from low, which holds each node near vcas less the cascode's gate drive at that current. At slow lowb then rested at 0.72 V in the static currents run (build/run/rail_slow) and peaked at 1.170 V in the fall run (build/sim/final2_sb_slow). The bleeds went with the logic rail when the pump was taken back to its form before it (see Standby), so the fall run at slow again finds 1.401 V across xlsu.xmna between lowb and ground (clean-clone run of 3ad3b1d).
 - **The PFD's evaluate stacks floated in hold.** With hold asserted the arm devices are off, and the evaluate devices, whose gates still see ref and div, kicked yup_s and ydn_s past the rails (1.34 V at typical and 1.42 V at fast across xmdn_eval in the fall run). A small nmos on hold now parks each stack node at vss. At 0.5 um its own gate kicked the node to -0.083 V as hold fell, 1.343 V across xmup_eval at fast (build/run/d_lock), and a 7 fF plate on the node held that to -0.041 V but lengthened the reset pulse at slow, because the node charges with yup at every reset (build/run/e_lock, p_lock_slow). The park devices are 0.3 um with 3 fF plates, -0.041 V and 1.301 V at fast (build/run/q_lock). In the wake run at fast the same kick put 1.316 V across xmup_eval as hold fell (build/sim/final_sb_fast), so hold now reaches the park gates through 20 kohm and 10 fF, about 0.2 ns, and the channel charge drains while the devices are still on.
 - **The lock runs read trapezoidal ringing on both_b as PFD stress (1.325 V across xmand_na at fast).** After the pump's input changed, both_b read 1.314, 1.222 and 1.252 V at three successive 40 ps steps as it rose at reset (build/run/n_lock), and the figure moved from 1.305 to 1.325 V between circuits that differ only in the pump. both_b's own time constant was shorter than half the step. 12 fF on both_b with 56 fF on rst in place of 8 and 66 fF moves the reset pulse by under 10 ps and reads 1.304 V (build/run/o_lock).
 
@@ -150,7 +150,7 @@ The pump bench (`signoff sim` pump, schematic, runs build/sim/pump_tt_final2, pu
 
 The spread of one run at typical is good to about 5 points, because the neighbouring segment slopes scatter by up to 15% (382, 384, 426 and 335 uA at code 36). The same pump with the old PFD read 1.9, 13.7 and 0.2% at typical and with the new PFD but the old plates on both_b and rst 3.3, 4.9 and 1.7% (build/run/curve_v3_tt, curve_v4_tt). Across the modulator's own spread of ± 0.244 ns the spread is 2 to 17% at slow, 5 to 7% at typical and 8 to 12% at fast.
 
-The standby runs (`signoff sim` standby, schematic, runs build/sim/final2_sb_tt, final2_sb_slow and final2_sb_fast) find the pump within 1.200, 1.190 and 1.260 V and the PFD within 1.238, 1.172 and 1.307 V through the rf_en fall and rise at typical, slow and fast, where the PFD's DN evaluate stack had reached 1.34 and 1.42 V at typical and fast and lowb 1.42 V at slow. In the fall run at slow lowb peaks at 1.170 V. The PFD's worst at fast is ref_i in the wake run, as in operation. The row's worst is still the retimer's xma_op (1.420, 1.339 and 1.499 V), and the runs took 7.2, 8.5 and 8.8 CPU minutes.
+The standby runs (`signoff sim` standby, schematic, runs build/sim/final2_sb_tt, final2_sb_slow and final2_sb_fast) find the pump within 1.200, 1.190 and 1.260 V and the PFD within 1.238, 1.172 and 1.307 V through the rf_en fall and rise at typical, slow and fast, where the PFD's DN evaluate stack had reached 1.34 and 1.42 V at typical and fast and lowb 1.42 V at slow. In the fall run at slow lowb peaks at 1.170 V. The PFD's worst at fast is ref_i in the wake run, as in operation. The row's worst is still the retimer's xma_op (1.420, 1.339 and 1.499 V), and the runs took 7.2, 8.5 and 8.8 CPU minutes. These figures are of the pump with its logic rail and bleeds, since taken back.
 
 - **With the rail taken back the pump's thin-oxide stress at fast was 1.3143 V again**, across xdng.xmnb from gate to source in the static currents run (pump bench, schematic, run build/sim/base_fast). The same bench with every node kept (build/probe/base_fast) shows that about a dozen nodes of the up and dn paths pass 1.27 V, so no single node sets the figure. vdd is 1.26 V at fast, and a 50 mV margin leaves each node of the paths 10 mV beyond either rail. The PFD's output is not the cause, because in lock the pins peak at 1.291 V, under the inner nodes.
 
