@@ -243,7 +243,7 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
      - At every wake the comparator gates of cml2cmos reached 1.60, 1.50 and 1.34 V for 1 to 3 ns, because the level shifter opened before the sinks were up, and the standby row judged DC points only.
      - high
      - A clamp held from a node that a copy of the sink current pulls down keeps the comparator gates low until the sinks carry current, and a pmos on rf_en sets it again at once when rf_en falls (``blocks/cml2cmos.spice``). fo1 now rests low in standby.
-     - Row standby_stress, now printed for the DC points, the rf_en fall run and the rf_en rise run of the standby bench. Tests ``test_a_nanosecond_excursion_is_found_on_its_device_in_either_order``, ``test_the_transient_window_leaves_out_what_lies_outside_it``, ``test_coarse_samples_a_missing_node_or_a_garbled_file_fail`` and the fall-run tests (``tests/test_standby.py``).
+     - Row standby_stress, now printed for the DC points, the rf_en fall run and the rf_en rise run of the standby bench. Tests ``test_a_nanosecond_excursion_is_found_on_its_device_in_either_order``, ``test_the_transient_window_leaves_out_what_lies_outside_it``, ``test_coarse_samples_a_missing_node_or_a_garbled_file_fail`` and the fall-run tests (``tests/test_standby.py``). cml2cmos stays within 1.30 V, but the row is missed at every corner (1.386, 1.401 and 1.469 V, clean-clone run) on the running divider's keeper nodes and, at slow, the pump's lowb, and stands in ``signoff/pending``.
    * - 34
      - div2's first cycle after release depended on the tank's phase, so the first divider edge had two positions 0.32 ns apart and the bench measured one phase.
      - high
@@ -272,5 +272,5 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
    * - 39
      - The pump's thin-oxide stress was 1.3175 V at fast against 1.32 V, from the dn inverter's overshoot.
      - medium
-     - Not repaired. An input logic rail 35 mV under vdd with 8 kohm and 10 fF on the up and dn pins reached 1.267 V at fast, but left the standby bench's reference-path operating point failing at typical, so the pump was taken back to its form before it (``doc/failures.md``). Park devices now hold the PFD's evaluate stacks in hold (``blocks/pfd.spice``).
+     - Not repaired. An input logic rail 35 mV under vdd with 8 kohm and 10 fF on the up and dn pins reached 1.267 V at fast, but left the standby bench's reference-path operating point failing at typical, so the pump was taken back to its form before it. Pin filters with inner plates reached 1.298 V but slowed the dn steering and broke before make, and were taken back too (``doc/failures.md``). Park devices now hold the PFD's evaluate stacks in hold (``blocks/pfd.spice``).
      - Row pump_stress of the pump bench at every corner (met, 1.314 V at fast); the 50 mV margin stands in ``signoff/pending`` as pump_stress_margin.
