@@ -390,6 +390,7 @@ Open, with no fix yet:
 
 - **With the charge curve taken in steady state the bandwidth after trim read 3.73 to 3.78 MHz at typical and 3.65 to 3.74 MHz at fast**, against 2.5 to 3.5 MHz, because the steady-state slope at the lock offset (413 uA at code 34, typical) is about a quarter above the first cycle's, on which the trim constant 2.83e8 had been set. The constants that centre the crossover on 2.95 MHz are 2.177e8 at typical and 2.192e8 at fast (runs build/sim/loop_tt and loop_fast), so the constant is 2.18e8 in `model/trim.py` and the RTL. The bandwidth is then 3.05 to 3.12 MHz at typical, 3.15 to 3.30 MHz at slow and 3.03 to 3.08 MHz at fast, and the jitter at typical 1.34 to 1.53 ps (runs build/sim/loop_tt2, loop_slow and loop_fast2, model on the schematic before the pump's input logic moved to its own rail). Once the pump's input logic ran from its own rail the lock offset fell by about 0.05 ns and the steady-state gain moved, so at 2.18e8 the bandwidth read 3.15 to 3.44 MHz at typical and 2.86 to 2.91 MHz at slow, with centring constants of 1.924e8 and 2.219e8 (a clean-clone run stopped after its loop bench at fast timed out, logs kept outside the tree). The constant is now their geometric mean, 2.07e8.
 - **The folded term of the run under the modulator's edges read 6 dB high from the fit and 4.5 to 11 dB high from its gain.** The fit took the cycle before as the only memory, so the memory of the cycles before that went into the nonlinear terms; with four cycles of linear memory the product and square terms shrink and the folded level falls by 6 dB (scratch runs under the modulator's edges at typical). The folded charge was also turned into timing through the run's own straight line, 151 to 257 uA, where the loop turns every charge into phase through its own gain, the curve's 313 to 459 uA. Only the nonlinear terms are now folded, through the curve's gain (`model/phasenoise.py`, fold_cycles).
+- **A sampled loop with half a cycle of delay on its charge lagged the time-domain loop by 3.2% of a 50 ps step.** The half cycle that the continuous loop carries (LinearLoop) stands for the sampling itself, so a loop sampled once a cycle that adds it again counts it twice. The sampled loop (`model/sampled.py`) puts each cycle's charge on vctrl at the edge that ends its pulse, and the time-domain loop then follows its step within 0.95% of a 50 ps step either way on the stand-in plant (tests/test_model_sampled.py). Its margin reads 180 fc/fref degrees above the continuous loop's, 1.8 degrees at 3.2 MHz, so the phase_margin row, which is judged on the continuous loop, carries that much in hand.
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, and the jitter at typical at 1.554 to 1.686 ps. With the release edge and start count chosen per corner, the relock takes 0.43 to 1.05 us at typical, 0.89 to 1.23 us at slow and 0.65 to 0.81 us at fast (runs build/land_standby/tree/build/loop_tt, loop_slow and loop_fast).
 
 Open, with no fix yet:
