@@ -275,7 +275,7 @@ Open, with no fix yet:
 
 - **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.460 V on first_k through the fall in build/sim/sb_fast). The second cell's first_b reaches 1.429 V through the rise at fast (build/sim/v_sb_fast); with xm1_ps at 2 um it stayed within 1.371 V and 123 thin-oxide devices of the wake run passed 1.32 V against 124 (sb_fast_p), but that change was taken back (see above). Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
 
-- **A lower rail for the CMOS cells and the retimer is the change that reaches the rating, and it is not built.** Every kick above comes from a node that floats at one rail while its neighbour swings to the other, by 0.19 to 0.21 V at fast whatever the keeper, so at fast the stress is the rail plus about 0.2 V. A copy of the divider run at fast with the larger swing, whose mmd (the CMOS cells, the retimer, cml2cmos and the reset inverters) ran from 1.13 V while the counter and the PFD replica kept 1.26 V, put the worst of its 306 thin-oxide devices at 1.322 V, on the same keeper (xm4_kn of the second cell), where the same copy at 1.26 V read 1.469 V with 135 devices over 1.32 V (build/scr/rail, v113 and v126, 9 ns each, 72 s of CPU). The register's input from the 1.26 V counter reached 1.297 V. The same copy at slow on 1.10 V found no operating point at any of its four node shunts (build/scr/rail/slow110.log), so the count at slow on a lower rail is not known. A rail of about 1.10 V at every corner, from a regulator on vbg with its own decoupling, would hold the divider within the rating at fast with about 20 mV to spare. It needs its own block, a run of the divider at slow on that rail, and every bench that holds the mmd to take the regulator in place of its supply.
+- **A lower rail for the CMOS cells and the retimer is the change that reaches the rating, and it is not built.** Each of the kicks above takes a weakly held node about 0.2 V past a rail at fast, and none of the keeper and latch changes tried moved the worst below 1.40 V, so at fast the stress is about the rail plus 0.2 V. A copy of the divider run at fast with the larger swing, whose mmd (the CMOS cells, the retimer, cml2cmos and the reset inverters) ran from 1.13 V while the counter and the PFD replica kept 1.26 V, put the worst of its 306 thin-oxide devices at 1.322 V, on the same keeper (xm4_kn of the second cell), where the same copy at 1.26 V read 1.469 V with 135 devices over 1.32 V (build/scr/rail, v113 and v126, 9 ns each, 72 s of CPU). The register's input from the 1.26 V counter reached 1.297 V. The same copy at slow on 1.10 V found no operating point at any of its four node shunts (build/scr/rail/slow110.log), so the count at slow on a lower rail is not known. A rail of about 1.10 V at every corner, from a regulator on vbg with its own decoupling, would hold the divider within the rating at fast with about 20 mV to spare. It needs its own block, a run of the divider at slow on that rail, and every bench that holds the mmd to take the regulator in place of its supply.
 - **The output flop's master does not resolve within its phase at slow.** align rises about 56 ps after fo1 at 8.532 GHz, and the master's 0.75 um two-stack leaves master_b and master near 0.58 V through the next low phase, so the master resolves only in the phase after (copy at slow, build/kick/base_slow, 8.26 to 8.62 ns). The run counts right because the slave takes the settled value one fo1 cycle later, but a shift of about 20 ps in the cells moved an output edge by two input periods (see the 0.15 um keepers above), so every change in the cells or the retimer must be run at slow.
 
 - **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
