@@ -831,9 +831,9 @@ xpump.mid = 0.0000000000e+00
 stray = 3.0000000000e+00
 """
 SEED_LOGS = {"cycles_bias_seed": BIAS_SEED_LOG, "cycles_pump_seed": PUMP_SEED_LOG,
-             "cycles_loop_seed": LOOP_SEED_LOG, "cycles_rf_seed": RF_SEED_LOG,
+             "cycles_loop_seed": LOOP_SEED_LOG, "cycles_rf_seed_f1": RF_SEED_LOG,
              "cycles_held_pump_seed": HELD_PUMP_SEED_LOG}
-NODESET_SEEDS = ["cycles_bias_seed", "cycles_pump_seed", "cycles_loop_seed", "cycles_rf_seed"]
+NODESET_SEEDS = ["cycles_bias_seed", "cycles_pump_seed", "cycles_loop_seed", "cycles_rf_seed_f1"]
 
 
 def seeded_runner(tmp_path, logs):
@@ -881,7 +881,7 @@ def test_transistor_seed_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("broken, choice", [(name, "loop") for name in NODESET_SEEDS]
-                         + [(name, "held") for name in ("cycles_loop_seed", "cycles_rf_seed", "cycles_held_pump_seed")])
+                         + [(name, "held") for name in ("cycles_loop_seed", "cycles_rf_seed_f1", "cycles_held_pump_seed")])
 def test_transistor_seed_refuses_a_seed_without_operating_point(tmp_path, broken, choice):
     logs = dict(SEED_LOGS)
     logs[broken] = "doAnalyses: OP:  Timestep too small\n"
@@ -928,7 +928,7 @@ def test_transistor_seed_held_known_answer(tmp_path):
     assert len(calls) == 5
 
 
-@pytest.mark.parametrize("broken, node", [("cycles_rf_seed", "vbn_rf"), ("cycles_held_pump_seed", "iref"),
+@pytest.mark.parametrize("broken, node", [("cycles_rf_seed_f1", "vbn_rf"), ("cycles_held_pump_seed", "iref"),
                                           ("cycles_loop_seed", "ref_clk")])
 def test_transistor_seed_held_refuses_a_missing_part(tmp_path, broken, node):
     logs = dict(SEED_LOGS)
@@ -1251,6 +1251,7 @@ def test_seed_run_falls_back_on_each_option():
         return "vbg = 1.04", 0.0
 
     runner.ngspice = ngspice
+    runner.first_option = {}
     assert runner._seed_run("seed", {}, ["seed_rf.sp"], "op") == "vbg = 1.04"
     assert tried == [("seed", "seed_rf.sp"), ("seed_f1", simulator.OP_FALLBACKS[0])]
 
@@ -1262,5 +1263,93 @@ def test_seed_run_raises_the_last_failure():
         raise loopruns.RunError(f"ngspice failed on {name}")
 
     runner.ngspice = ngspice
+    runner.first_option = {}
     with pytest.raises(loopruns.RunError, match="seed_f4"):
         runner._seed_run("seed", {}, ["seed_rf.sp"], "op")
+
+
+def test_seed_run_starts_from_the_option_that_converged():
+    from tools import simulator
+    runner = object.__new__(loopruns.Runner)
+    runner.first_option = {}
+    tried = []
+    passes = {simulator.OP_FALLBACKS[1]}
+
+    def ngspice(name, params, circuit, control):
+        tried.append(name)
+        if circuit[-1] not in passes:
+            raise loopruns.RunError(f"ngspice failed on {name}")
+        return "vctrl = 1.25", 0.0
+
+    # find the option on the first deck of a seed file
+    runner.ngspice = ngspice
+    runner._seed_run("pump_seed", {}, ["seed_pump.sp"], "op")
+    assert tried == ["pump_seed", "pump_seed_f1", "pump_seed_f2"]
+
+    # start the next deck of that file from it
+    tried.clear()
+    runner._seed_run("held_seed", {}, ["seed_pump.sp", "vseed_vctrl vctrl 0 {vt}"], "op")
+    assert tried == ["held_seed_f2"]
+
+    # go back to the deck as it is when that option fails there
+    tried.clear()
+    passes.clear()
+    passes.add("vseed_vctrl vctrl 0 {vt}")
+    runner._seed_run("held_seed", {}, ["seed_pump.sp", "vseed_vctrl vctrl 0 {vt}"], "op")
+    assert tried == ["held_seed_f2", "held_seed"]
+    assert runner.first_option["seed_pump.sp"] == 0
+
+    # a deck of another file still starts as it is
+    tried.clear()
+    with pytest.raises(loopruns.RunError, match="bias_seed_f4"):
+        runner._seed_run("bias_seed", {}, ["seed_bias.sp"], "op")
+    assert tried[0] == "bias_seed" and len(tried) == len(simulator.OP_FALLBACKS) + 1
+
+
+def test_seed_run_starts_the_rf_seed_with_gmin(tmp_path):
+    from tools import simulator
+    runner, calls = seeded_runner(tmp_path, {"cycles_rf_seed_f1": RF_SEED_LOG})
+    circuits = []
+    ngspice = runner.ngspice
+
+    def recorded(name, params, circuit, control, **options):
+        circuits.append(circuit[-1])
+        return ngspice(name, params, circuit, control)
+
+    runner.ngspice = recorded
+    runner._seed_run("cycles_rf_seed", {}, ["seed_rf.sp", ".nodeset v(vtune)=0.9"], "op")
+    assert [name for name, _ in calls] == ["cycles_rf_seed_f1"]
+    assert circuits == [simulator.OP_FALLBACKS[0]] and "gmin=1e-11" in circuits[0]
+
+
+def test_named_params():
+    text = "vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)\nvcode0 code0 0 {vdd * code0}\n* vt here"
+    found = loopruns.named_params({"release": "20n", "code0": 1, "code1": 0, "vt": "0.9"}, text)
+    assert found == {"release": "20n", "code0": 1}
+    assert loopruns.named_params({"vt": "0.9"}, "") == {}
+
+
+def test_seed_solves_a_deck_once_for_timing_alone(tmp_path):
+    runner, calls = seeded_runner(tmp_path, {"pump_seed": PUMP_SEED_LOG, "cycles_pump_seed": PUMP_SEED_LOG})
+    params = {"release": "20n", "ref_delay": "1n", "offset": 1, "preset": 1, "code0": 1}
+    first = runner.seed("pump_seed", params, ["seed_pump.sp"], ("xpump", "xlpf"), ("vctrl", "vtune"))
+    later = dict(params, release="1u", vt="0.9430")
+    second = runner.seed("cycles_pump_seed", later, ["seed_pump.sp"], ("xpump", "xlpf"), ("vctrl",))
+    print(f"seed calls: {[name for name, _ in calls]}")
+    assert [name for name, _ in calls] == ["pump_seed"]
+    assert first == {"vctrl": 1.25, "vtune": 1.25, "xpump.nbias": 1.05}
+    assert second == {"vctrl": 1.25, "xpump.nbias": 1.05}
+
+    # a parameter that the deck reads is solved again
+    runner.seed("cycles_pump_seed", dict(later, preset=0), ["seed_pump.sp"], ("xpump", "xlpf"), ("vctrl",))
+    assert [name for name, _ in calls] == ["pump_seed", "cycles_pump_seed"]
+
+
+def test_shared_point_takes_a_measured_neighbour(tmp_path):
+    runner, _ = seeded_runner(tmp_path, {})
+    runner.measured = {(4, 0.9375): 8.198e9, (3, 1.5625): 8.31e9, (4, 1.25): 8.2676e9}
+    assert runner.shared_point(4, 0.925) == 0.9375
+    assert runner.shared_point(4, 1.575) == 1.575
+    assert runner.shared_point(3, 1.575) == 1.5625
+    assert runner.shared_point(4, 1.25) == 1.25
+    assert runner.shared_point(4, 0.95, within_v=0.01) == 0.95

@@ -48,6 +48,15 @@ CORRECTION_RATIO = (2 / 3, 3 / 2)
 
 # ngspice processes of the bench at once, each on one thread
 SLOTS = 3
+
+# A fit point this close to a point the band search measured on the same band takes that point.
+SHARED_POINT_V = 0.015
+
+# fallback option each seed file is first solved with, by its index in the simulator's list
+# With the RF group off its CML tails float, and the RF seed's plain Newton failed at typical and slow
+# only after about 230 s of stepping and transient op, where gmin at 1e-11 converges in 9 s.
+FIRST_OPTION = {"seed_rf.sp": 1}
+
 SETTLE_HEAD = "settle_head.dat"
 # A pause lands just after a rising edge of the reference source and before the receiver moves, where the
 # settling run takes its longest steps.
@@ -331,6 +340,12 @@ def run_counted(command, folder, log_path, timeout):
     return returncode, cpu
 
 
+def named_params(params, text):
+    """The parameters that a deck's brace expressions name."""
+    words = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", text))))
+    return {key: value for key, value in params.items() if key in words}
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -352,6 +367,9 @@ class Runner:
         self.measured = {}
         self.seeds = {}
         self.solved = {}
+        self.solving = {}
+        self.solving_guard = threading.Lock()
+        self.first_option = dict(FIRST_OPTION)
         self.seeded = None
         self.cpu_s = 0.0
         self.slots = threading.BoundedSemaphore(SLOTS)
@@ -528,9 +546,15 @@ wrdata {data.name} osc
         vcc = self.corner.vcc
         band, _ = pick_band(lambda b: self.vco_point(b, vcc / 2), channel_hz,
                             lambda b, side: self.vco_point(b, vcc / 2 + side * vcc / 8))
-        volts = np.linspace(0.6, vcc - 0.6, points)
+        volts = np.array([self.shared_point(band, v) for v in np.linspace(0.6, vcc - 0.6, points)])
         hertz = np.array(self.parallel([lambda v=v: self.vco_point(band, v) for v in volts]))
         return band, check_curve((volts, hertz))
+
+    def shared_point(self, band, vtune, within_v=SHARED_POINT_V):
+        """The nearest control voltage already measured on the band if it lies within within_v, else vtune."""
+        near = [volts for measured_band, volts in self.measured if measured_band == band
+                and abs(volts - vtune) <= within_v]
+        return min(near, key=lambda volts: abs(volts - vtune)) if near else vtune
 
     def vtune_load_near(self, band, volts, vtune):
         """vtune capacitance at a lock voltage, interpolated between the fit's two points around it.
@@ -666,9 +690,15 @@ shell touch settle.paused
         leaves vctrl and vbg within 40 uV of a 3 us one; ngspice's own fallback, in 100 ns steps, fails.
         """
         control = ("optran 0 0 0 1n 1u 0\n" if pseudo_transient else "") + "op\nprint all"
-        key = (name, tuple(sorted(params.items())), tuple(circuit), control)
-        if key not in self.solved:
-            self.solved[key] = node_voltages(self._seed_run(name, params, circuit, control))
+
+        # Solve each deck once, because the settling run and the whole deck ask for some of the same seeds
+        # with parameters that differ only in their timing, which an operating point never reads.
+        key = (tuple(circuit), control, tuple(sorted(named_params(params, self.deck_text(circuit)).items())))
+        with self.solving_guard:
+            guard = self.solving.setdefault(key, threading.Lock())
+        with guard:
+            if key not in self.solved:
+                self.solved[key] = node_voltages(self._seed_run(name, params, circuit, control))
         voltages = self.solved[key]
         if "vbg" not in voltages and "vctrl" not in voltages:
             raise RunError(f"the seed run {name} printed no operating point")
@@ -676,18 +706,33 @@ shell touch settle.paused
             return {node: value for node, value in voltages.items() if node != "div_clk"}
         return {node: value for node, value in voltages.items() if node.split(".")[0] in blocks or node in nets}
 
+    def deck_text(self, circuit):
+        """The circuit part of a deck as write_deck puts it together."""
+        return "\n".join((self.decks / part).read_text() if part.endswith(".sp") else part for part in circuit)
+
     def _seed_run(self, name, params, circuit, control):
-        """A seed deck as it is, then with each of the simulator's fallback options until one converges."""
-        try:
-            return self.ngspice(name, params, circuit, control)[0]
-        except RunError as error:
-            failure = error
-        for index, option in enumerate(simulator.OP_FALLBACKS, 1):
-            print(f"lock: {failure}; running it again with {option.split(None, 1)[1]}", flush=True)
+        """A seed deck as it is, then with each of the simulator's fallback options until one converges.
+
+        A failed operating point can take minutes, so a deck made from the same seed file as one that has
+        converged starts with the option that converged there.
+        """
+        options = ("",) + simulator.OP_FALLBACKS
+        first = self.first_option.get(circuit[0], 0)
+        failure = None
+        for index in [first] + [index for index in range(len(options)) if index != first]:
+            if failure is not None:
+                print(f"lock: {failure}; running it again with "
+                      f"{options[index].split(None, 1)[1] if index else 'no fallback option'}", flush=True)
             try:
-                return self.ngspice(f"{name}_f{index}", params, [*circuit, option], control)[0]
+                if index:
+                    log = self.ngspice(f"{name}_f{index}", params, [*circuit, options[index]], control)[0]
+                else:
+                    log = self.ngspice(name, params, circuit, control)[0]
             except RunError as error:
                 failure = error
+                continue
+            self.first_option[circuit[0]] = index
+            return log
         raise failure
 
     # transistor run
