@@ -52,6 +52,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **At slow the ten cycles could not be placed: the oscillator ran at 8.082 and 8.198 GHz over the warm-up's last two periods.** The first divider edge came 14.3 ns into the warm-up, later than before, since div2's release is retimed on the tank and cml2cmos holds its comparator gates until its sinks are up, so the 25 ns pause held only three edges after the start count, and the first whole period still ran 1.4% slow while the tank grew (run build/sim/v_lock_slow, periods 3.217 and 3.171 ns). The warm-up now pauses at 30 ns.
 - **The seeds of the whole deck failed at every corner once the merged blocks came together** (cycles_rf_seed at typical and slow, cycles_held_pump_seed at fast, all in the bias block's bandgap core xbias.xqsmall, in a clean-clone run). A seed run that fails is now run again with gmin at 1e-11, then with 10 Gohm on every node, then with both, then with 1 Gohm (`tools/simulator.py`, OP_FALLBACKS), and cycles_rf_seed converged at the first of these at slow.
+- **The lock bench solved two seeds twice and sat through failed fallbacks it had already seen.** The settling run and the whole deck each solved the bias alone and the pump alone, with parameters that differ only in the release time, which no operating point reads. At fast both pump seeds failed plain and with gmin at 1e-11 before the 10 Gohm node shunt converged, and the held pump seed then failed the same two ways, so the clean-clone run spent 163 s of CPU on cycles_pump_seed and 130 s on the held seed's failures there. At typical and slow cycles_rf_seed failed plain only after 220 and 240 s of gmin stepping, source stepping and transient op, and converged with gmin at 1e-11 in 9 s. A seed deck is now solved once for the parameters that its netlist names, a deck made from the same seed file as one that converged starts with the option that converged there, and the RF seed starts with gmin at 1e-11. With gmin at 1e-11 the RF seed at fast converges in 11 s, and the floating CML tails of the RF group, which is off there, come out 0.09 V from the plain solution. In run build/sim/lk_fast_a the settling run gave the same figures as the clean-clone run, and the ten cycles counted every period right with start_error_ns 0.2535 against 0.2537, +162.7 against +163.0 mV of correction, 54.3 mW and 43.84% against 43.54% on the model. The pump seeds still fail twice at fast before the node shunt (88 s of CPU in build/sim/lk_fast_a). Starting them with the shunt at every corner would save that, but at typical and slow it moved floating middle nodes of the pump's switches by up to 1.2 V in the held seed, so it was not done. With these changes and the shared fit point below, the bench took 24.6, 21.3 and 29.7 CPU minutes at typical, slow and fast (runs build/sim/lk_tt_a, lk_slow_a and lk_fast_a) against 40.2, 39.5 and 49.8 in the clean-clone run. The machine carried less load than in that run, so the settling run and the ten cycles, which do the same work as before, took 0.68, 0.62 and 0.69 of their CPU there. Scaled by those shares, the bench would take about 36, 34 and 43 CPU minutes under the clean-clone run's load.
+- **A point of the tuning curve lay 12.5 mV from a band-search tap.** The fit's five points and the band search's taps at vmid plus or minus vcc/8 fell 12.5 mV apart at typical (0.925 and 0.9375 V) and 3 mV apart at slow, so the oscillator was run twice at almost one voltage. A fit point within 15 mV of a point already measured on the same band now takes that point. With the clean-clone run's own points this moves the lock voltage by 0.1 mV and the gain near the channel by 0.04% at typical, and the trim code stays 24 (25 at slow). At fast the nearest tap is 28 mV away, which would move the gain by 0.8%, so it is not shared. In run build/sim/lk_tt_a the settling run held 0.7445 ns (0.7446 ns before), settled in the same 0.7784 us and ended with vtune 0.3 mV lower. Its drift over the hold window read +0.78 ppm against -1.08 ppm, because the slope of a line through 193 moving means of a locked loop moves with any small change of the stand-in's table. At slow (build/sim/lk_slow_a) the offset, settling time and vtune stayed as they were and the drift read 3.66 against 3.01 ppm. Every drift lies far inside the 10 ppm bound.
+- **A longer largest step saved no CPU in either transistor deck.** Over the first 16 ns of the whole deck at fast, 2.4 ps steps took 131.7 s of CPU (6834 steps, 59 rejected) and 6 ps took 133.5 s (4545 steps, 997 rejected), because each longer step needs more Newton iterations and many are rejected. A truncation tolerance of 14 instead of 7 took 129.9 s at 2.4 ps with much the same steps and 137.2 s at 4 ps, and at 6 ps it stopped at 6.9 ns with too small a time step in the output buffer's tail device. Gear integration took 231 s (12258 steps). The settling deck at fast took 9097 steps over its first 300 ns with its 100 ps largest step and 8977 with 250 ps, at the same CPU, and the longer step moved the mean vtune over 250 to 300 ns by 1.7 mV. A print step five times longer gave the same steps in both decks. None of these was kept (decks in build/probe, from the clean-clone run's fast decks).
 In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.754 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.852 and 0.538 us with -0.24, 6.53 and -0.20 ppm of drift. The ten cycles started on the estimates 0.746, 0.762 and 0.735 ns, count every period right and correct a start about 0.25 ns late by +176.8, +197.6 and +173.8 mV against +161.4, +196.3 and +168.8 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 35.0, 37.1 and 42.6 CPU minutes and 23, 25 and 26 minutes wall.
 
 Open, with no fix yet:
