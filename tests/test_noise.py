@@ -426,3 +426,35 @@ def test_unseeded_run_that_needs_the_transient_fallback_goes_to_its_seed(runner)
     runner.noise("floating", "floating.sp", {}, "v(float)", "vdrive", "dec 10 1e4 1e8", seeded=False)
     assert (runner.folder / "floating_seed.sp").exists()
     assert ".nodeset" in (runner.folder / "floating.sp").read_text()
+
+
+def test_cold_solve_takes_its_fragment_fallback_first(runner, monkeypatch):
+    print("a cold seed of a fragment with a known fallback, which converges on it")
+    monkeypatch.setattr(noise, "COLD_FIRST", {"divider.sp": ".option gmin=1e-11"})
+    log = runner.attempts("first_seed", "divider.sp", {}, "op\nprint v(drive)", [], cold=True)
+    deck = (runner.folder / "first_seed.sp").read_text()
+    assert ".option gmin=1e-11" in deck and ".option noopiter" in deck
+    assert "v(drive) = " in log
+
+
+def test_cold_solve_whose_first_fallback_fails_runs_the_ladder_once(runner, monkeypatch):
+    print("the fragment's fallback fails, then every other path is tried, none twice")
+    monkeypatch.setattr(noise, "COLD_FIRST", {"divider.sp": ".option rshunt=1e9"})
+    calls = []
+
+    def failing(name, fragment, params, control, extra, stepped, warm, **kwargs):
+        calls.append(tuple(line for line in extra if line.startswith(".option")))
+        raise noise.OperatingPointError("the operating point failed")
+    monkeypatch.setattr(runner, "_run", failing)
+    with pytest.raises(noise.OperatingPointError):
+        runner.attempts("ladder_seed", "divider.sp", {}, "op", [], cold=True)
+    options = [call[0] if call else "" for call in calls]
+    assert options[0] == ".option rshunt=1e9" and options[1:3] == ["", ""]
+    assert options.count(".option rshunt=1e9") == 1
+    assert len(options) == 3 + len(noise.simulator.OP_FALLBACKS) - 1
+
+
+def test_warm_run_never_takes_the_cold_fallback(runner, monkeypatch):
+    monkeypatch.setattr(noise, "COLD_FIRST", {"divider.sp": ".option gmin=1e-11"})
+    runner.attempts("warm_point", "divider.sp", {}, "op\nprint v(drive)", [])
+    assert "gmin=1e-11" not in (runner.folder / "warm_point.sp").read_text()

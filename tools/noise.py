@@ -32,6 +32,7 @@ NOTE = ("estimate from simulated sensitivities and device noise: ngspice has no 
         "devices are silent in transient")
 
 # Allocations of the device sources, dB
+COLD_FIRST = {"noise_divider.sp": ".option gmin=1e-11", "noise_refrx.sp": ".option rshunt=1e9"}
 ALLOCATION_DB = {"refrx": -225, "pfd": -225, "divider": -225, "pump_up": -222, "offset_sink": -222,
                  "filter": -225}
 
@@ -268,6 +269,17 @@ class Runner:
 
     def attempts(self, name, fragment, params, control, extra, cold=False):
         first = cold and fragment not in ("noise_vco.sp", "noise_divider.sp")
+        fallbacks = list(simulator.OP_FALLBACKS)
+
+        # The divider's and the receiver's cold solves fail both plain paths at slow, at about 65 and 20 s of
+        # CPU each, before the one fallback that gets them through, so a seed of theirs takes it first.
+        if cold and fragment in COLD_FIRST:
+            fallbacks.remove(COLD_FIRST[fragment])
+            try:
+                return self._run(name, fragment, params, control, [*extra, COLD_FIRST[fragment]], True, False)
+            except OperatingPointError as error:
+                print(f"noise: {name}: {error} with {COLD_FIRST[fragment].split(None, 1)[1]}; running it again the "
+                      "usual way", flush=True)
         try:
             return self._run(name, fragment, params, control, extra, first, not cold)
         except OperatingPointError as error:
@@ -282,7 +294,7 @@ class Runner:
             # The divider and pump decks' cold solves at slow run the bandgap core to nan by either path since
             # the converter's wake clamp and the pump's cascode bias came in. Only a seed is solved with the
             # fallback options; the runs that start from it carry none.
-            for shunts in simulator.OP_FALLBACKS:
+            for shunts in fallbacks:
                 print(f"noise: {name}: {error}; running it again with {shunts.split(None, 1)[1]}", flush=True)
                 try:
                     return self._run(name, fragment, params, control, [*extra, shunts], True, False)
