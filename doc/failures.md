@@ -202,6 +202,9 @@ With vctrl held the memory beyond the next cycle is gone but the folded term sta
 
 The wider dump switch cures the run under the modulator's edges but bends the steady-state curve, whose folding feeds the jitter estimate (folding 975 fs of the 1.569 ps at 8.0 GHz) and fold_settle. The pump bench at typical (`signoff sim` pump, schematic, build/sim/pump_tt_w32) puts the lock offset at 0.692 to 0.701 ns and 0.684 to 0.732 ns over the eight mismatch samples, the reference spur at -52.98 dBc at worst, the thin-oxide stress at 1.254 V in the pump and 1.244 V in the PFD and the hold leakage at 0.042 nA, all within their rows. At fast (build/sim/pump_fast_w32) the lock offset is 0.702 to 0.719 ns, but samples 1 and 7 pass 0.75 ns on the 8.2 GHz channel (0.758 and 0.753 ns, 0.699 to 0.758 ns over the 24 figures), and the pump's thin-oxide stress reads 1.319 V. The nominal runs took 153 and 208 s of simulator CPU at typical and fast and the samples 970 and 1287 s. The loop bench took 42.8 CPU minutes, of which the two sequence runs and their probes took 1473 s. The switch was taken back to 16 um. A 32 um dump switch needs the lock offset brought down by about 0.05 ns at fast as well.
 
+- **The holds between charge-curve points are not where the curve's CPU goes.** The curve's deck at typical, run to several stop times (scratch runs build/scratch/prof_q1 to q3, prof_p1, p2, p5 and h5), took 2.3 s of CPU up to the end of its first 1.2 us hold, 0.3 s for each 400 ns hold after that and about 1 s for each reference cycle (2415 equations, 85 time points a cycle, model evaluation 84% of the time). The 31 points already share one run, so the holds and the set-up come to about 10 s of the curve's 220 to 385 s, and the rest is the ten cycles and two quiet periods of each point. The holds and the points were left as they were.
+- **The pump bench's oscillator runs did not solve faster from the first run's operating point.** About a quarter of each run goes into its operating point (1363 of 4819 Newton iterations, band 4 at vmid, mismatch sample 1 at typical), because plain Newton fails and dynamic gmin stepping takes over. With a nodeset on every node from the first run's initial transient solution, plain Newton still failed, and the operating point took 1467 iterations for the same band and 1307 against 930 for band 5 at vmid to vhi (scratch runs build/scratch/osc). KLU also refuses a nodeset on a node between a source and a kit resistor. .option noopiter saved only the 100 iterations of the failed plain solve, about 2% of a run. The oscillator runs were left as they were.
+
 Open, with no fix yet:
 
 - **The dn switch gates and the inverters of the paths set a floor near 1.30 V at fast with the present edges** (pump_stress_margin). gdnd is held at vdd by xdnd's 8 um pmos in triode while dn_i rises, and the charge that the overlap and the xn step carry in lifts it by 40 to 50 mV. At the start of the make the same overlap pulls it 40 mV under ground. Both follow dn_i's edge rate, which also sets the make. A 50 mV margin therefore needs either a high level under vdd for the paths, as the rail gave, or slower switch-gate edges, which bend the charge curve.
@@ -390,6 +393,8 @@ Open, with no fix yet:
 
 - **With the charge curve taken in steady state the bandwidth after trim read 3.73 to 3.78 MHz at typical and 3.65 to 3.74 MHz at fast**, against 2.5 to 3.5 MHz, because the steady-state slope at the lock offset (413 uA at code 34, typical) is about a quarter above the first cycle's, on which the trim constant 2.83e8 had been set. The constants that centre the crossover on 2.95 MHz are 2.177e8 at typical and 2.192e8 at fast (runs build/sim/loop_tt and loop_fast), so the constant is 2.18e8 in `model/trim.py` and the RTL. The bandwidth is then 3.05 to 3.12 MHz at typical, 3.15 to 3.30 MHz at slow and 3.03 to 3.08 MHz at fast, and the jitter at typical 1.34 to 1.53 ps (runs build/sim/loop_tt2, loop_slow and loop_fast2, model on the schematic before the pump's input logic moved to its own rail). Once the pump's input logic ran from its own rail the lock offset fell by about 0.05 ns and the steady-state gain moved, so at 2.18e8 the bandwidth read 3.15 to 3.44 MHz at typical and 2.86 to 2.91 MHz at slow, with centring constants of 1.924e8 and 2.219e8 (a clean-clone run stopped after its loop bench at fast timed out, logs kept outside the tree). The constant is now their geometric mean, 2.07e8.
 - **The folded term of the run under the modulator's edges read 6 dB high from the fit and 4.5 to 11 dB high from its gain.** The fit took the cycle before as the only memory, so the memory of the cycles before that went into the nonlinear terms; with four cycles of linear memory the product and square terms shrink and the folded level falls by 6 dB (scratch runs under the modulator's edges at typical). The folded charge was also turned into timing through the run's own straight line, 151 to 257 uA, where the loop turns every charge into phase through its own gain, the curve's 313 to 459 uA. Only the nonlinear terms are now folded, through the curve's gain (`model/phasenoise.py`, fold_cycles).
+- **At slow the divider's and the receiver's noise seeds spent about 5.7 CPU minutes failing before their fallback converged.** Both plain paths of these cold solves run the bandgap core to nan at slow, and each failed attempt cost about 100 s of CPU on the divider deck and 25 s on the receiver deck (divider_edges_seed 211.5 s and refrx_edges_seed 130.6 s in all, clean-clone run). Only gmin=1e-11 got the divider through and only rshunt=1e9 the receiver, so a seed of either deck now takes that option first at every corner and runs the usual ladder only when it fails. At slow the two seeds then took 4.9 and 1.2 s (loop bench run build/sim/loop_slow_a), at fast 12.4 and 1.1 s where the usual first attempt had taken 5.7 and 0.7 s (loop_fast_a), and at typical 4.3 and 0.9 s where it had taken 6.0 and 0.9 s (loop_tt_a). Every figure of the loop bench came out as in the clean-clone run at all three corners.
+
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, and the jitter at typical at 1.554 to 1.686 ps. With the release edge and start count chosen per corner, the relock takes 0.43 to 1.05 us at typical, 0.89 to 1.23 us at slow and 0.65 to 0.81 us at fast (runs build/land_standby/tree/build/loop_tt, loop_slow and loop_fast).
 
 Open, with no fix yet:
