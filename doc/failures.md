@@ -204,6 +204,7 @@ The wider dump switch cures the run under the modulator's edges but bends the st
 
 - **The holds between charge-curve points are not where the curve's CPU goes.** The curve's deck at typical, run to several stop times (scratch runs build/scratch/prof_q1 to q3, prof_p1, p2, p5 and h5), took 2.3 s of CPU up to the end of its first 1.2 us hold, 0.3 s for each 400 ns hold after that and about 1 s for each reference cycle (2415 equations, 85 time points a cycle, model evaluation 84% of the time). The 31 points already share one run, so the holds and the set-up come to about 10 s of the curve's 220 to 385 s, and the rest is the ten cycles and two quiet periods of each point. The holds and the points were left as they were.
 - **The pump bench's oscillator runs did not solve faster from the first run's operating point.** About a quarter of each run goes into its operating point (1363 of 4819 Newton iterations, band 4 at vmid, mismatch sample 1 at typical), because plain Newton fails and dynamic gmin stepping takes over. With a nodeset on every node from the first run's initial transient solution, plain Newton still failed, and the operating point took 1467 iterations for the same band and 1307 against 930 for band 5 at vmid to vhi (scratch runs build/scratch/osc). KLU also refuses a nodeset on a node between a source and a kit resistor. .option noopiter saved only the 100 iterations of the failed plain solve, about 2% of a run. The oscillator runs were left as they were.
+- **The folded term of the sequence run moves by whole decibels when its divider edges move by a picosecond, so nothing upstream of that run was cut.** The deck gives each edge to 1 ps. The offset-on run of the loop bench at slow (build/sim/loop_slow_a, fold_on_25) was taken again from its own deck, unchanged, with 17 of its 252 divider pulses 1 ps later, and with all of them 1 ps later (scratch runs build/scratch/fold/base, r5 and p1). The unchanged deck reproduced the bench's run to the time point (22912 rows). Fitted as the bench fits its cycles, the folded charge density from 100 kHz to 1 MHz rose by 0.95 dB with the 17 pulses moved and by 5.4 dB with all of them moved. The tuning points of 8.2 GHz, the filter fit's vtune load, the charge curve and the probes all set the edges, the level or the load of this run, so a cut in any of them would move fold_margin, the in-band floors and the Banerjee figures by far more than 0.3 dB. The charge curve, the two probes and the two sequence runs take about 18 of the loop bench's 33 CPU minutes a corner on a fully loaded machine, and the standby probes for the first divider edge take another 6.
 
 Open, with no fix yet:
 
@@ -398,6 +399,18 @@ Open, with no fix yet:
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, and the jitter at typical at 1.554 to 1.686 ps. With the release edge and start count chosen per corner, the relock takes 0.43 to 1.05 us at typical, 0.89 to 1.23 us at slow and 0.65 to 0.81 us at fast (runs build/land_standby/tree/build/loop_tt, loop_slow and loop_fast).
 
 Open, with no fix yet:
+
+- **The loop bench still takes 30 to 35 CPU minutes a corner on a fully loaded machine, and the pump bench about 23 in all.** Only the noise seeds at slow could be cut (entry above), because the folded term pins every run upstream of the sequence runs and the holds cost almost nothing. The runs below were made on a machine with less load than the clean-clone run's, where the runs that did not change took about two thirds of their clean-clone CPU, so the last column scales them back to that load. The pump bench's code did not change.
+
+| bench and corner | clean-clone run (CPU min) | this tree (CPU min) | run | share of unchanged runs | at the clean-clone load (CPU min) |
+|---|---|---|---|---|---|
+| loop, typical | 32.5 | 22.2 | build/sim/loop_tt_a | 0.675 | 32.9 |
+| loop, slow | 35.9 | 20.5 | build/sim/loop_slow_a | 0.673 | 30.5 |
+| loop, fast | 33.8 | 22.5 | build/sim/loop_fast_a | 0.651 | 34.6 |
+| pump, typical | 2.3 | 1.5 | build/sim/pump_tt_a | 0.68 | 2.3 |
+| pump, slow | 2.3 | 1.8 | build/sim/pump_slow_a | 0.77 | 2.3 |
+| pump, fast | 3.3 | 2.5 | build/sim/pump_fast_a | 0.78 | 3.3 |
+| pump, 8 samples at typical | 15.5 | 9.6 | build/sim/pump_tt_a | 0.62 | 15.5 |
 
 - **The boundary spur misses its -45 dBc stretch row at every corner**, -42.67, -36.47 and -39.45 dBc at typical, slow and fast (loop bench, model, clean-clone run of 3ad3b1d), where an earlier clean-clone run read -51.82, -38.62 and -46.11 dBc. The pump, the PFD's reset, the charge curve's measurement and the trim constant all changed between the two runs, and the regression has not been traced to one of them.
 - **The in-band floor with the offset on is set by the folded term at every corner** (device floor -102.8, -100.2 and -105.4 dBc/Hz at typical, slow and fast, folded term -88.15, -99.89 and -92.63 dBc/Hz, clean-clone run of 3ad3b1d). With the offset off the folded term is -95.51, -96.36 and -82.31 dBc/Hz, so the offset raises the floor at typical and lowers it at slow and fast, through the folding alone. The folded terms read high at the sequence run's default tolerance (see Charge pump).
