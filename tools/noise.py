@@ -31,8 +31,10 @@ BANERJEE_BAND_HZ = (1e4, 3e6)
 NOTE = ("estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its "
         "devices are silent in transient")
 
-# Allocations of the device sources, dB
+# Fallback that a cold seed of these decks takes first
 COLD_FIRST = {"noise_divider.sp": ".option gmin=1e-11", "noise_refrx.sp": ".option rshunt=1e9"}
+
+# Allocations of the device sources, dB
 ALLOCATION_DB = {"refrx": -225, "pfd": -225, "divider": -225, "pump_up": -222, "offset_sink": -222,
                  "filter": -225}
 
