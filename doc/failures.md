@@ -205,6 +205,10 @@ With vctrl held the memory beyond the next cycle is gone but the folded term sta
 
 The wider dump switch cures the run under the modulator's edges but bends the steady-state curve, whose folding feeds the jitter estimate (folding 975 fs of the 1.569 ps at 8.0 GHz) and fold_settle. The pump bench at typical (`signoff sim` pump, schematic, build/sim/pump_tt_w32) puts the lock offset at 0.692 to 0.701 ns and 0.684 to 0.732 ns over the eight mismatch samples, the reference spur at -52.98 dBc at worst, the thin-oxide stress at 1.254 V in the pump and 1.244 V in the PFD and the hold leakage at 0.042 nA, all within their rows. At fast (build/sim/pump_fast_w32) the lock offset is 0.702 to 0.719 ns, but samples 1 and 7 pass 0.75 ns on the 8.2 GHz channel (0.758 and 0.753 ns, 0.699 to 0.758 ns over the 24 figures), and the pump's thin-oxide stress reads 1.319 V. The nominal runs took 153 and 208 s of simulator CPU at typical and fast and the samples 970 and 1287 s. The loop bench took 42.8 CPU minutes, of which the two sequence runs and their probes took 1473 s. The switch was taken back to 16 um. A 32 um dump switch needs the lock offset brought down by about 0.05 ns at fast as well.
 
+- **The holds between charge-curve points are not where the curve's CPU goes.** The curve's deck at typical, run to several stop times (scratch runs build/scratch/prof_q1 to q3, prof_p1, p2, p5 and h5), took 2.3 s of CPU up to the end of its first 1.2 us hold, 0.3 s for each 400 ns hold after that and about 1 s for each reference cycle (2415 equations, 85 time points a cycle, model evaluation 84% of the time). The 31 points already share one run, so the holds and the set-up come to about 10 s of the curve's 220 to 385 s, and the rest is the ten cycles and two quiet periods of each point. The holds and the points were left as they were.
+- **The pump bench's oscillator runs did not solve faster from the first run's operating point.** About a quarter of each run goes into its operating point (1363 of 4819 Newton iterations, band 4 at vmid, mismatch sample 1 at typical), because plain Newton fails and dynamic gmin stepping takes over. With a nodeset on every node from the first run's initial transient solution, plain Newton still failed, and the operating point took 1467 iterations for the same band and 1307 against 930 for band 5 at vmid to vhi (scratch runs build/scratch/osc). KLU also refuses a nodeset on a node between a source and a kit resistor. .option noopiter saved only the 100 iterations of the failed plain solve, about 2% of a run. The oscillator runs were left as they were.
+- **The folded term of the sequence run moves by whole decibels when its divider edges move by a picosecond, so nothing upstream of that run was cut.** The deck gives each edge to 1 ps. The offset-on run of the loop bench at slow (build/sim/loop_slow_a, fold_on_25) was taken again from its own deck, unchanged, with 17 of its 252 divider pulses 1 ps later, and with all of them 1 ps later (scratch runs build/scratch/fold/base, r5 and p1). The unchanged deck reproduced the bench's run to the time point (22912 rows). Fitted as the bench fits its cycles, the folded charge density from 100 kHz to 1 MHz rose by 0.95 dB with the 17 pulses moved and by 5.4 dB with all of them moved. The tuning points of 8.2 GHz, the filter fit's vtune load, the charge curve and the probes all set the edges, the level or the load of this run, so a cut in any of them would move fold_margin, the in-band floors and the Banerjee figures by far more than 0.3 dB. The charge curve, the two probes and the two sequence runs take about 18 of the loop bench's 33 CPU minutes a corner on a fully loaded machine, and the standby probes for the first divider edge take another 6.
+
 Open, with no fix yet:
 
 - **The dn switch gates and the inverters of the paths set a floor near 1.30 V at fast with the present edges** (pump_stress_margin). gdnd is held at vdd by xdnd's 8 um pmos in triode while dn_i rises, and the charge that the overlap and the xn step carry in lifts it by 40 to 50 mV. At the start of the make the same overlap pulls it 40 mV under ground. Both follow dn_i's edge rate, which also sets the make. A 50 mV margin therefore needs either a high level under vdd for the paths, as the rail gave, or slower switch-gate edges, which bend the charge curve.
@@ -395,9 +399,22 @@ Open, with no fix yet:
 - **With the charge curve taken in steady state the bandwidth after trim read 3.73 to 3.78 MHz at typical and 3.65 to 3.74 MHz at fast**, against 2.5 to 3.5 MHz, because the steady-state slope at the lock offset (413 uA at code 34, typical) is about a quarter above the first cycle's, on which the trim constant 2.83e8 had been set. The constants that centre the crossover on 2.95 MHz are 2.177e8 at typical and 2.192e8 at fast (runs build/sim/loop_tt and loop_fast), so the constant is 2.18e8 in `model/trim.py` and the RTL. The bandwidth is then 3.05 to 3.12 MHz at typical, 3.15 to 3.30 MHz at slow and 3.03 to 3.08 MHz at fast, and the jitter at typical 1.34 to 1.53 ps (runs build/sim/loop_tt2, loop_slow and loop_fast2, model on the schematic before the pump's input logic moved to its own rail). Once the pump's input logic ran from its own rail the lock offset fell by about 0.05 ns and the steady-state gain moved, so at 2.18e8 the bandwidth read 3.15 to 3.44 MHz at typical and 2.86 to 2.91 MHz at slow, with centring constants of 1.924e8 and 2.219e8 (a clean-clone run stopped after its loop bench at fast timed out, logs kept outside the tree). The constant is now their geometric mean, 2.07e8.
 - **The folded term of the run under the modulator's edges read 6 dB high from the fit and 4.5 to 11 dB high from its gain.** The fit took the cycle before as the only memory, so the memory of the cycles before that went into the nonlinear terms; with four cycles of linear memory the product and square terms shrink and the folded level falls by 6 dB (scratch runs under the modulator's edges at typical). The folded charge was also turned into timing through the run's own straight line, 151 to 257 uA, where the loop turns every charge into phase through its own gain, the curve's 313 to 459 uA. Only the nonlinear terms are now folded, through the curve's gain (`model/phasenoise.py`, fold_cycles).
 - **A sampled loop with half a cycle of delay on its charge lagged the time-domain loop by 3.2% of a 50 ps step.** The half cycle that the continuous loop carries (LinearLoop) stands for the sampling itself, so a loop sampled once a cycle that adds it again counts it twice. The sampled loop (`model/sampled.py`) puts each cycle's charge on vctrl at the edge that ends its pulse, and the time-domain loop then follows its step within 0.95% of a 50 ps step either way on the stand-in plant (tests/test_model_sampled.py). Its margin reads 180 fc/fref degrees above the continuous loop's, 1.8 degrees at 3.2 MHz, so the phase_margin row, which is judged on the continuous loop, carries that much in hand.
+- **At slow the divider's and the receiver's noise seeds spent about 5.7 CPU minutes failing before their fallback converged.** Both plain paths of these cold solves run the bandgap core to nan at slow, and each failed attempt cost about 100 s of CPU on the divider deck and 25 s on the receiver deck (divider_edges_seed 211.5 s and refrx_edges_seed 130.6 s in all, clean-clone run). Only gmin=1e-11 got the divider through and only rshunt=1e9 the receiver, so a seed of either deck now takes that option first at every corner and runs the usual ladder only when it fails. At slow the two seeds then took 4.9 and 1.2 s (loop bench run build/sim/loop_slow_a), at fast 12.4 and 1.1 s where the usual first attempt had taken 5.7 and 0.7 s (loop_fast_a), and at typical 4.3 and 0.9 s where it had taken 6.0 and 0.9 s (loop_tt_a). Every figure of the loop bench came out as in the clean-clone run at all three corners.
 The loop bench (`signoff sim` loop, model on schematic runs of the corner) puts the bandwidth after trim at 2.741 to 3.009 MHz at typical, 2.876 to 3.120 MHz at slow and 2.605 to 2.794 MHz at fast with 59.6 to 62.5 degrees of margin, and the jitter at typical at 1.554 to 1.686 ps. With the release edge and start count chosen per corner, the relock takes 0.43 to 1.05 us at typical, 0.89 to 1.23 us at slow and 0.65 to 0.81 us at fast (runs build/land_standby/tree/build/loop_tt, loop_slow and loop_fast).
 
 Open, with no fix yet:
+
+- **The loop bench still takes 30 to 35 CPU minutes a corner on a fully loaded machine, and the pump bench about 23 in all.** Only the noise seeds at slow could be cut (entry above), because the folded term pins every run upstream of the sequence runs and the holds cost almost nothing. The runs below were made on a machine with less load than the clean-clone run's, where the runs that did not change took about two thirds of their clean-clone CPU, so the last column scales them back to that load. The pump bench's code did not change.
+
+| bench and corner | clean-clone run (CPU min) | this tree (CPU min) | run | share of unchanged runs | at the clean-clone load (CPU min) |
+|---|---|---|---|---|---|
+| loop, typical | 32.5 | 22.2 | build/sim/loop_tt_a | 0.675 | 32.9 |
+| loop, slow | 35.9 | 20.5 | build/sim/loop_slow_a | 0.673 | 30.5 |
+| loop, fast | 33.8 | 22.5 | build/sim/loop_fast_a | 0.651 | 34.6 |
+| pump, typical | 2.3 | 1.5 | build/sim/pump_tt_a | 0.68 | 2.3 |
+| pump, slow | 2.3 | 1.8 | build/sim/pump_slow_a | 0.77 | 2.3 |
+| pump, fast | 3.3 | 2.5 | build/sim/pump_fast_a | 0.78 | 3.3 |
+| pump, 8 samples at typical | 15.5 | 9.6 | build/sim/pump_tt_a | 0.62 | 15.5 |
 
 - **The boundary spur misses its -45 dBc stretch row at every corner**, -42.67, -36.47 and -39.45 dBc at typical, slow and fast (loop bench, model, clean-clone run of 3ad3b1d), where an earlier clean-clone run read -51.82, -38.62 and -46.11 dBc. The pump, the PFD's reset, the charge curve's measurement and the trim constant all changed between the two runs, and the regression has not been traced to one of them.
 - **The in-band floor with the offset on is set by the folded term at every corner** (device floor -102.8, -100.2 and -105.4 dBc/Hz at typical, slow and fast, folded term -88.15, -99.89 and -92.63 dBc/Hz, clean-clone run of 3ad3b1d). With the offset off the folded term is -95.51, -96.36 and -82.31 dBc/Hz, so the offset raises the floor at typical and lowers it at slow and fast, through the folding alone. The folded terms read high at the sequence run's default tolerance (see Charge pump).
