@@ -30,6 +30,11 @@
 .param large=0
 .param swing={large > 0.5 ? swing_large : swing_small}
 
+* end of each run
+* The last measure is the eleventh output edge after release, which came at 32.52, 31.05 and 29.41 ns at slow,
+* typical and fast (signoff sim divider, schematic). Each run stops about 0.3 ns, two to three input periods, after it.
+.csparam t_stop={vcc < 2.45 ? 32.8n : (vcc > 2.55 ? 29.7n : 31.35n)}
+
 * supplies, the divider on its own pair for its current
 vcc  vcc   0 {vcc}
 vdd  vdd   0 {vdd}
@@ -101,16 +106,20 @@ let moduli[10] = 13
 
 * the smallest swing, then the largest
 foreach drive 0 1
-  * release, then the start cycle and ten more, about 50 steps a cycle at 8.5 GHz
+  * release, then the start cycle and ten more, at most 5 ps a step
   * The parked divider's operating point fails for some cell sizes at one node shunt and converges at
   * another, so the run tries a few shunts in turn. 1 Gohm moves a dynamic latch node by under 2 mV in a cycle.
+  * Only the vectors that the measures read are kept, because storing every node took about two thirds
+  * of the run's CPU.
   alterparam large = $drive
   let points = 0
   foreach shunt 1e10 1e9 1e11 3e9
     if points = 0
       option rshunt=$shunt
       reset
-      tran 2.4p 34n
+      save v(sine_p) v(vdd) v(div_rst) v(div_out) v(d2_p) v(d2_n) v(strobe) v(p0) v(p1) v(p2) i(vccm) i(vddm)
+      save v(xmmd.q0_p) v(xmmd.q0_n) v(xmmd.q1) v(xmmd.q2) v(xmmd.mod1_p) v(xmmd.mod1_n) v(xmmd.mod2) v(xmmd.mod3)
+      tran 2.4p $&t_stop 0 5p
       let points = length(v(div_out))
     end
   end
