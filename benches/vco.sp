@@ -89,12 +89,10 @@ xc_out_n out_n 0 cap_cmim w=11.5u l=11.5u
 set num_threads=1
 
 * read the corner's levels
-op
-let level = v(vcc)
+let level = @vcc[dc]
 set supply_level = "$&level"
-let level = v(vdd)
+let level = @vdd[dc]
 set logic_level = "$&level"
-destroy all
 
 * hold the results in a plot of their own
 setplot new
@@ -142,19 +140,19 @@ set oxide = ( $oxide "v(xvco.select1)-v(xvco.step1)" "v(xvco.select1)-v(xvco.tai
 set oxide = ( $oxide "v(xvco.select2)-v(xvco.step2)" "v(xvco.select2)-v(xvco.tail_return)" "v(xvco.step2)-v(xvco.tail_return)" )
 set oxide = ( $oxide "v(rf_en)-v(xvco.tail_return)" "v(rf_en)" "v(xvco.tail_return)" )
 
-* leakage into vtune in band 3 at both ends of the window and at vmid, with rf_en high and low
-foreach enable 1 0
+* leakage into vtune in band 3 at both ends of the window and at vmid, with rf_en low
+* The same points with rf_en high are the operating points of three oscillator runs below, which read
+* the current at their first time point.
 foreach point 0 1 2
   setplot $results
   let tune = leak_points[$point]
-  let enabled = $enable*logic_high
   set tune = "$&tune"
   reset
   alter vband0 dc = $&logic_high
   alter vband1 dc = $&logic_high
   alter vband2 dc = 0
   alter vtune_drive dc = $tune
-  alter vrf_en dc = $&enabled
+  alter vrf_en dc = 0
   op
   let current = -1
   let current = abs(i(vtune_drive))*1e9
@@ -167,7 +165,6 @@ foreach point 0 1 2
     let {$results}.leak = current
   end
   destroy $curplot
-end
 end
 
 * vtune load in band 3 over vmid +-0.4 V in 0.2 V steps, small signal at 1 MHz
@@ -267,7 +264,26 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
   alter vrf_en dc = $&logic_high
   alter vtune_drive dc = $tune
   alter vtune_drive ac = 0
+  save v(osc_p) v(osc_n) v(out_p) v(out_n) i(vcore) i(vbuf) i(vtune_drive) v(band0) v(band1) v(band2) v(rf_en)
+  save v(xvco.select0) v(xvco.select1) v(xvco.select2) v(xvco.step0) v(xvco.step1) v(xvco.step2)
+  save v(xvco.bank0_p) v(xvco.bank0_n) v(xvco.bank1_p) v(xvco.bank1_n) v(xvco.bank2_p) v(xvco.bank2_n)
+  save v(xvco.tail_return) v(xvco.tail) v(xvco.base_p) v(xvco.base_n)
   tran 2.5p 3.5n 0 2.5p
+  rusage time
+
+  * read the leakage with rf_en high at t = 0
+  if $run = 6 or $run = 7 or $run = 18
+    let current = -1
+    let current = abs(i(vtune_drive)[0])*1e9
+    if current < 0
+      echo Error: no vtune current at $tune V
+      let {$results}.failures = {$results}.failures + 1
+    end
+    let held = {$results}.leak
+    if current > held
+      let {$results}.leak = current
+    end
+  end
 
   * measure 1.5 to 3.5 ns
   let diff = v(osc_p) - v(osc_n)
