@@ -14,7 +14,8 @@
 
 .param vcc=2.5 vdd=1.2
 * Go straight to gmin stepping, because plain Newton fails on this deck's operating point at every corner.
-.option seed=1 method=trap noopiter
+* KLU takes about a fifth off each oscillator run.
+.option seed=1 method=trap noopiter klu
 
 * supplies
 * The oscillator with its coil and the output buffer have supply sources of their own, so their currents can be read.
@@ -264,6 +265,10 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
   alter vrf_en dc = $&logic_high
   alter vtune_drive dc = $tune
   alter vtune_drive ac = 0
+
+  * keep only what the measures read
+  * A pair added to the oxide list must have its nodes saved here, or its reading fails. Storing every node
+  * took more than half of each run's CPU.
   save v(osc_p) v(osc_n) v(out_p) v(out_n) i(vcore) i(vbuf) i(vtune_drive) v(band0) v(band1) v(band2) v(rf_en)
   save v(xvco.select0) v(xvco.select1) v(xvco.select2) v(xvco.step0) v(xvco.step1) v(xvco.step2)
   save v(xvco.bank0_p) v(xvco.bank0_n) v(xvco.bank1_p) v(xvco.bank1_n) v(xvco.bank2_p) v(xvco.bank2_n)
