@@ -271,6 +271,10 @@ With the smaller clocked devices and the plates in the retimer, the divider run 
 
 With xm1_ps at 2 um, before it was taken back, the divider run (runs build/sim/div_tt_p, div_slow_p and div_fast_p, schematic, same drive) counts every modulus within -0.0023 to +0.0053 periods at typical, -0.0115 to +0.0097 at slow and -0.0054 to +0.0085 at fast, and the alternating 12 and 13 within 0.0027 periods. For a start count of 8 the first edge comes 3.22, 3.57 and 2.53 ns after div_rst falls, and the divider draws 1.47, 1.25 and 1.75 mA from vdd. The transients took 202 and 232 s of simulator time at typical, 210 and 243 s at slow and 317 and 476 s at fast, the last two with the machine loaded by other runs.
 
+- **The divider run took 15 to 18 minutes of CPU a corner** in the clean-clone run, two transients of 317 to 656 s each. About two thirds of that went into storing every node of the deck at every step. The run now keeps only the 20 vectors that its measures read, and it stops 0.3 ns after the eleventh output edge (at 32.8, 31.35 and 29.7 ns at slow, typical and fast, where it ran to 34 ns). At slow this printed every figure to the last digit as before in 141 and 146 s (run build/sim/div_slow_a).
+- **A largest step of 5 ps in place of 2.4 ps moved no timing figure by more than 0.69 ps**, so it was kept. The step had sat at its largest for the whole run, so this halves the steps. Against the clean-clone run at both swings, the count errors moved by 0.69 ps at most (modulus 9 at slow, 0.0027 periods), the alternation by 0.27 ps, the release latency by 0.06, 0.35 and 0.51 ps at slow, typical and fast, and the word setup and register margins by 0.66 ps at most (reg_hold at fast). Each transient took 76 s at slow, 94 and 142 s at typical and 118 and 121 s at fast (runs build/t/div_slow_s5, div_tt_s5 and div_fast_s5).
+- **KLU made the divider run slower**, 98.5 s against 76.2 s for the first transient at slow (run build/t/div_slow_klu), so the default solver is kept.
+
 Open, with no fix yet:
 
 - **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.460 V on first_k through the fall in build/sim/sb_fast). The second cell's first_b reaches 1.429 V through the rise at fast (build/sim/v_sb_fast); with xm1_ps at 2 um it stayed within 1.371 V and 123 thin-oxide devices of the wake run passed 1.32 V against 124 (sb_fast_p), but that change was taken back (see above). Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
@@ -345,6 +349,10 @@ Open, with no fix yet:
 - **The least tank swing was printed for band 3 alone.** The bench now prints the swing a side (peak, a quarter of the differential peak-to-peak) of every band at both window ends, and vco_tank_swing judges the least against 0.2 V, twice the 0.1 V a side from which div2 divides. The least is 0.485 V at typical and 0.655 V at fast in band 7, and 0.300 V at slow in band 0, each at the bottom of the window, and the most 0.531, 0.331 and 0.759 V (runs build/sim/vco_tt, vco_slow and vco_fast). At fast that is above the 0.7 V a side up to which div2 was shown to divide. swing_v, the differential peak in band 3 at vmid, is twice the swing a side.
 - **The vtune load had no bound.** The bench reads it at five points over vmid +-0.4 V in 0.2 V steps (0.285 to 0.356 pF at typical, 0.283 to 0.349 pF at slow and 0.290 to 0.368 pF at fast, same runs), and vco_vtune_load holds it within 0.12 to 0.50 pF. The band comes from the loop model on the plan's filter (`tools/vtune_band.py`): above 0.50 pF the phase margin falls under 56.5 degrees with the crossover at 3.5 MHz, and under 0.12 pF the reference spur of the offset sink and its up pulse rises over -40 dBc (crossover 2.5 to 3.5 MHz, ratio 25.6 to 26.88, lock offset 0.45 to 0.75 ns). The margin alone sets no lower bound, because it grows as the load falls. The drawn lpf has R3 at 10.8 kohm and C2 at 0.82 pF in the loop, which the band does not take.
 - **Several reasons in the oscillator and outbuf did not match the operating point** (op and transients of the bench netlist at each corner, and ac runs of each varactor slice and of the rhigh lengths alone at typical, run by hand from build/oppt and build/bv). A cleared band bit leaves select at 0.95 to 1.05 V, not 1.0 to 1.13 V, and the largest thin-oxide voltage is the band bit itself, 1.14 to 1.26 V. The core's bases sit 0.77 to 0.84 V under vcc, not 0.83 V, and their base-collector junction reaches 0.11 V of forward bias at typical and 0.54 V at fast, not 0.45 V. The slices' Q was quoted from the four-finger device of hvvar.csv (8 at the C-V step, 11 to 16 away), but in place at 8.2 GHz and 27 C the six-finger slices read 6.0 to 12.1 and the one- and two-finger slices up to 23 to 34.5, because the model's loss grows with the finger count. Every rhigh resistor is 3.24 kohm per um at 0.5 um wide in the kit's model, about 19% above the 1360 ohm/sq that the values were worked from (238 kohm for the 200 kohm segments, 48 kohm for the 40 kohm gate feeds, 195 kohm and 12.5 uA for outbuf's 177 kohm and 14 uA). outbuf's bases sit 0.82 (fast) to 1.04 V (slow) under vcc, not 0.83 V, because the pair's base current also flows in the 8.3 kohm and 5.2 kohm feeds, the input takes 0.66 to 0.68 of the tank swing, not 0.6, and the pair's base-collector junction reaches 0.54 V of forward bias at fast. The reasons now give these figures.
+
+- **The oscillator bench took 8 to 12 minutes of CPU a corner** in the clean-clone run (8.3, 11.8 and 10.6 minutes at typical, slow and fast), and more than half of each 3.5 ns run went into storing every node. Each run now keeps the 27 vectors that its measures and the oxide pairs read. The leakage with rf_en high is read at the first time point of the three band 3 runs that start from the same operating points (the ends of the window and vmid), where it took three operating points of its own, and the corner's levels come from the supply sources instead of an operating point. Every figure printed to the last digit as before, and the bench took 3.3, 4.5 and 4.3 minutes at typical, slow and fast (runs build/t/vco_tt_a, vco_slow_a and vco_fast_a).
+- **KLU took about a fifth off each oscillator run**, 8.4 s against 10.0 s at slow, and moved the frequencies by 0.001% at most, the overlap by 0.012 points, the tank swing by 1.0 mV (fast), the output swing by 0.24 mV and the reverse and forward junction voltages and the breakdown margin by 0.16 mV (runs build/t/vco_tt_klu, vco_slow_klu and vco_fast_klu, against the clean-clone run). It is kept, and the bench took 2.6, 3.7 and 3.6 minutes at typical, slow and fast.
+- **The 2.5 ps step is kept.** Trapezoidal integration reads an oscillator's frequency low by about (2 pi f h)^2/12, 0.17% at 9.2 GHz with 2.5 ps steps, and 3 ps would lower the top band by another 0.08%, so the step was not lengthened.
 
 Open, with no fix yet:
 
