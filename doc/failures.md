@@ -275,6 +275,8 @@ With xm1_ps at 2 um, before it was taken back, the divider run (runs build/sim/d
 - **A largest step of 5 ps in place of 2.4 ps moved no timing figure by more than 0.69 ps**, so it was kept. The step had sat at its largest for the whole run, so this halves the steps. Against the clean-clone run at both swings, the count errors moved by 0.69 ps at most (modulus 9 at slow, 0.0027 periods), the alternation by 0.27 ps, the release latency by 0.06, 0.35 and 0.51 ps at slow, typical and fast, and the word setup and register margins by 0.66 ps at most (reg_hold at fast). Each transient took 76 s at slow, 94 and 142 s at typical and 118 and 121 s at fast (runs build/t/div_slow_s5, div_tt_s5 and div_fast_s5).
 - **KLU made the divider run slower**, 98.5 s against 76.2 s for the first transient at slow (run build/t/div_slow_klu), so the default solver is kept.
 
+With these changes the divider run (`signoff sim` divider at each corner, schematic, runs build/sim/div_tt_final, div_slow_final and div_fast_final) prints the same figures as the 5 ps trials above and takes 3.8, 3.2 and 4.3 minutes of CPU at typical, slow and fast, where the clean-clone run spent 17.8, 15.0 and 15.9 minutes in its two transients.
+
 Open, with no fix yet:
 
 - **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.460 V on first_k through the fall in build/sim/sb_fast). The second cell's first_b reaches 1.429 V through the rise at fast (build/sim/v_sb_fast); with xm1_ps at 2 um it stayed within 1.371 V and 123 thin-oxide devices of the wake run passed 1.32 V against 124 (sb_fast_p), but that change was taken back (see above). Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
@@ -352,6 +354,7 @@ Open, with no fix yet:
 
 - **The oscillator bench took 8 to 12 minutes of CPU a corner** in the clean-clone run (8.3, 11.8 and 10.6 minutes at typical, slow and fast), and more than half of each 3.5 ns run went into storing every node. Each run now keeps the 27 vectors that its measures and the oxide pairs read. The leakage with rf_en high is read at the first time point of the three band 3 runs that start from the same operating points (the ends of the window and vmid), where it took three operating points of its own, and the corner's levels come from the supply sources instead of an operating point. Every figure printed to the last digit as before, and the bench took 3.3, 4.5 and 4.3 minutes at typical, slow and fast (runs build/t/vco_tt_a, vco_slow_a and vco_fast_a).
 - **KLU took about a fifth off each oscillator run**, 8.4 s against 10.0 s at slow, and moved the frequencies by 0.001% at most, the overlap by 0.012 points, the tank swing by 1.0 mV (fast), the output swing by 0.24 mV and the reverse and forward junction voltages and the breakdown margin by 0.16 mV (runs build/t/vco_tt_klu, vco_slow_klu and vco_fast_klu, against the clean-clone run). It is kept, and the bench took 2.6, 3.7 and 3.6 minutes at typical, slow and fast.
+- **A gmin factor of 100 a step (ngspice gminfactor, 10 by default) sped up the operating points at slow but slowed them at typical and fast.** Most of each operating point's 3 s at slow went into dynamic gmin stepping that stalled near 0.36 uS and failed after about 2500 iterations, before true gmin stepping converged in about 400. Over the bench's 28 operating point settings alone (scratch op scans in build/t/opscan), factors of 10, 30 and 100 took 22, 34 and 36 s at typical, 57, 38 and 39 s at slow and 28, 25 and 38 s at fast, and every factor reached the same operating point within 0.1 mV. No one factor saves more than about 10 s over the three corners, so the default is kept.
 - **The 2.5 ps step is kept.** Trapezoidal integration reads an oscillator's frequency low by about (2 pi f h)^2/12, 0.17% at 9.2 GHz with 2.5 ps steps, and 3 ps would lower the top band by another 0.08%, so the step was not lengthened.
 
 Open, with no fix yet:
