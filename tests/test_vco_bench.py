@@ -18,7 +18,7 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run_bench(folder, swap=0, dead=-1, drop=None, edit=None):
+def run_bench(folder, swap=0, dead=-1, drop=None, edit=None, enabled_leak=0):
     """Run the bench deck on the stand-ins and return its figures, each a list of values, and its log."""
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1"] + [f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}'" for name in OSDI]
@@ -33,7 +33,8 @@ def run_bench(folder, swap=0, dead=-1, drop=None, edit=None):
         assert edit[0] in deck, f"the bench has no line {edit[0]!r} to edit"
         deck = deck.replace(*edit)
     deck = re.sub(r"^\.include \.\./blocks/(\w+\.spice)$", r".include \1", deck, flags=re.M)
-    deck = deck.replace(".param vcc=2.5 vdd=1.2", f".param vcc=2.5 vdd=1.2\n.param swap={swap} dead={dead}")
+    deck = deck.replace(".param vcc=2.5 vdd=1.2",
+                        f".param vcc=2.5 vdd=1.2\n.param swap={swap} dead={dead} enabled_leak={enabled_leak}")
     (folder / "vco.sp").write_text(deck)
     print(f"running the oscillator bench on the stand-ins in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "vco.sp"], cwd=folder, capture_output=True, text=True,
@@ -132,6 +133,19 @@ def test_forward_bias_picks_either_base(nominal, swapped):
 def test_leak_picks_either_end(swapped):
     # With swap the stand-in leaks to vcc, so the largest current is at the bottom of the window.
     assert single(swapped[0], "vtune_leak_na") == pytest.approx(1.9 / 1.5, abs=0.01)
+
+
+def test_leak_with_rf_en_high_comes_from_the_oscillator_runs(tmp_path):
+    # rf_en high adds 1.9 nA at the top of the window to the 0.95 nA that leaks with rf_en low.
+    figures, log = run_bench(tmp_path, enabled_leak=1)
+    assert "Error" not in log
+    assert single(figures, "vtune_leak_na") == pytest.approx(2.85, abs=0.01)
+
+
+def test_a_leak_that_cannot_be_read_prints_nothing(tmp_path):
+    figures, log = run_bench(tmp_path, edit=("i(vbuf) i(vtune_drive) ", "i(vbuf) "))
+    assert "no vtune current" in log
+    assert figures == {}
 
 
 def test_a_band_that_does_not_start_prints_nothing(tmp_path):

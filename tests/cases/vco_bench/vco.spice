@@ -1,6 +1,6 @@
 * vco stand-in for the oscillator bench test
 * Ideal sources with known answers on every node that the bench reads. The global parameters
-* swap (0 or 1) and dead (band code that never oscillates, -1 for none) pick the case.
+* swap (0 or 1), dead (band code that never oscillates, -1 for none) and enabled_leak (0 or 1) pick the case.
 
 .subckt vco vtune band0 band1 band2 en vbn vvar0 vvar1 vvar2 vvar3 osc_p osc_n vcc vss
 
@@ -34,8 +34,9 @@ bbase_p base_p vss v = 1.6 + (swap > 0.5 ? 0.5 : 0.9)*sin(2*pi*v(freq)*1e9*time)
 bbase_n base_n vss v = 1.6 - (swap > 0.5 ? 1.0 : 0.5)*sin(2*pi*v(freq)*1e9*time)
 
 * vtune: 0.3 pF, and 2 Gohm to vss, or with swap 1.5 Gohm to vcc
+* With enabled_leak another 1 Gohm to vss leaks while en is high, so the largest current needs en high.
 cload vtune vss 0.3p
-bleak vtune vss i = (swap > 0.5 ? (v(vtune) - v(vcc))/1.5e9 : v(vtune)/2e9)
+bleak vtune vss i = (swap > 0.5 ? (v(vtune) - v(vcc))/1.5e9 : v(vtune)/2e9) + enabled_leak*u(v(en) - 0.6)*v(vtune)/1e9
 
 * supply: 4 mA from vcc
 isupply vcc vss 4m
