@@ -352,9 +352,9 @@ Open, with no fix yet:
 - **The vtune load had no bound.** The bench reads it at five points over vmid +-0.4 V in 0.2 V steps (0.285 to 0.356 pF at typical, 0.283 to 0.349 pF at slow and 0.290 to 0.368 pF at fast, same runs), and vco_vtune_load holds it within 0.12 to 0.50 pF. The band comes from the loop model on the plan's filter (`tools/vtune_band.py`): above 0.50 pF the phase margin falls under 56.5 degrees with the crossover at 3.5 MHz, and under 0.12 pF the reference spur of the offset sink and its up pulse rises over -40 dBc (crossover 2.5 to 3.5 MHz, ratio 25.6 to 26.88, lock offset 0.45 to 0.75 ns). The margin alone sets no lower bound, because it grows as the load falls. The drawn lpf has R3 at 10.8 kohm and C2 at 0.82 pF in the loop, which the band does not take.
 - **Several reasons in the oscillator and outbuf did not match the operating point** (op and transients of the bench netlist at each corner, and ac runs of each varactor slice and of the rhigh lengths alone at typical, run by hand from build/oppt and build/bv). A cleared band bit leaves select at 0.95 to 1.05 V, not 1.0 to 1.13 V, and the largest thin-oxide voltage is the band bit itself, 1.14 to 1.26 V. The core's bases sit 0.77 to 0.84 V under vcc, not 0.83 V, and their base-collector junction reaches 0.11 V of forward bias at typical and 0.54 V at fast, not 0.45 V. The slices' Q was quoted from the four-finger device of hvvar.csv (8 at the C-V step, 11 to 16 away), but in place at 8.2 GHz and 27 C the six-finger slices read 6.0 to 12.1 and the one- and two-finger slices up to 23 to 34.5, because the model's loss grows with the finger count. Every rhigh resistor is 3.24 kohm per um at 0.5 um wide in the kit's model, about 19% above the 1360 ohm/sq that the values were worked from (238 kohm for the 200 kohm segments, 48 kohm for the 40 kohm gate feeds, 195 kohm and 12.5 uA for outbuf's 177 kohm and 14 uA). outbuf's bases sit 0.82 (fast) to 1.04 V (slow) under vcc, not 0.83 V, because the pair's base current also flows in the 8.3 kohm and 5.2 kohm feeds, the input takes 0.66 to 0.68 of the tank swing, not 0.6, and the pair's base-collector junction reaches 0.54 V of forward bias at fast. The reasons now give these figures.
 
-- **The oscillator bench took 8 to 12 minutes of CPU a corner** in the clean-clone run (8.3, 11.8 and 10.6 minutes at typical, slow and fast), and more than half of each 3.5 ns run went into storing every node. Each run now keeps the 27 vectors that its measures and the oxide pairs read. The leakage with rf_en high is read at the first time point of the three band 3 runs that start from the same operating points (the ends of the window and vmid), where it took three operating points of its own, and the corner's levels come from the supply sources instead of an operating point. Every figure printed to the last digit as before, and the bench took 3.3, 4.5 and 4.3 minutes at typical, slow and fast (runs build/t/vco_tt_a, vco_slow_a and vco_fast_a).
-- **KLU took about a fifth off each oscillator run**, 8.4 s against 10.0 s at slow, and moved the frequencies by 0.001% at most, the overlap by 0.012 points, the tank swing by 1.0 mV (fast), the output swing by 0.24 mV and the reverse and forward junction voltages and the breakdown margin by 0.16 mV (runs build/t/vco_tt_klu, vco_slow_klu and vco_fast_klu, against the clean-clone run). It is kept, and the bench took 2.6, 3.7 and 3.6 minutes at typical, slow and fast.
-- **A gmin factor of 100 a step (ngspice gminfactor, 10 by default) sped up the operating points at slow but slowed them at typical and fast.** Most of each operating point's 3 s at slow went into dynamic gmin stepping that stalled near 0.36 uS and failed after about 2500 iterations, before true gmin stepping converged in about 400. Over the bench's 28 operating point settings alone (scratch op scans in build/t/opscan), factors of 10, 30 and 100 took 22, 34 and 36 s at typical, 57, 38 and 39 s at slow and 28, 25 and 38 s at fast, and every factor reached the same operating point within 0.1 mV. No one factor saves more than about 10 s over the three corners, so the default is kept.
+- **The oscillator bench took 8 to 12 minutes of CPU a corner** in the clean-clone run (8.3, 11.8 and 10.6 minutes from deck to log on one thread at typical, slow and fast), and more than half of each 3.5 ns run went into storing every node. Each run now keeps the 27 vectors that its measures and the oxide pairs read. The leakage with rf_en high is read at the first time point of the three band 3 runs that start from the same operating points (the ends of the window and vmid), where it took three operating points of its own, and the corner's levels come from the supply sources instead of an operating point. Every figure printed to the last digit as before, and the bench took 3.3, 4.5 and 4.3 minutes at typical, slow and fast (runs build/t/vco_tt_a, vco_slow_a and vco_fast_a).
+- **KLU took about a fifth off each oscillator run**, 8.4 s against 10.0 s at slow, and moved the frequencies by 0.001% at most, the overlap by 0.012 points, the tank swing by 1.0 mV (fast), the output swing by 0.24 mV and the reverse and forward junction voltages and the breakdown margin by 0.16 mV (runs build/t/vco_tt_klu, vco_slow_klu and vco_fast_klu, against the clean-clone run). It is kept, and the bench took 2.6, 3.7 and 3.6 minutes at typical, slow and fast. On the final deck (`signoff sim` vco at each corner, schematic) it prints the same figures as these runs and took 2.8, 3.2 and 4.1 minutes of CPU at typical, slow and fast (runs build/sim/vco_tt_final, vco_slow_final and vco_fast_final), and 3.7 minutes in a second run at fast (vco_fast_final2).
+- **A gmin factor of 100 a step (ngspice gminfactor, 10 by default) sped up the operating points at slow but slowed them at typical and fast.** At slow most of each operating point's 3 s went into dynamic gmin stepping, which stalled near 0.36 uS and gave up before true gmin stepping converged (2958 iterations in all for the deck's own settings). Over the bench's 28 operating point settings alone (scratch op scans in build/t/opscan), factors of 10, 30 and 100 took 22, 34 and 36 s at typical, 57, 38 and 39 s at slow and 28, 25 and 38 s at fast, and every factor reached the same operating point within 0.1 mV. No one factor saves more than about 10 s over the three corners, so the default is kept.
 - **The 2.5 ps step is kept.** Trapezoidal integration reads an oscillator's frequency low by about (2 pi f h)^2/12, 0.17% at 9.2 GHz with 2.5 ps steps, and 3 ps would lower the top band by another 0.08%, so the step was not lengthened.
 
 Open, with no fix yet:
