@@ -277,6 +277,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
   rusage time
 
   * read the leakage with rf_en high at t = 0
+  * Runs 6 and 7 are band 3 at the ends of the window and run 18 is band 3 at vmid, the leakage points.
   if $run = 6 or $run = 7 or $run = 18
     let current = -1
     let current = abs(i(vtune_drive)[0])*1e9
