@@ -354,7 +354,7 @@ Open, with no fix yet:
 
 - **The oscillator bench took 8 to 12 minutes of CPU a corner** in the clean-clone run (8.3, 11.8 and 10.6 minutes from deck to log on one thread at typical, slow and fast), and more than half of each 3.5 ns run went into storing every node. Each run now keeps the 27 vectors that its measures and the oxide pairs read. The leakage with rf_en high is read at the first time point of the three band 3 runs that start from the same operating points (the ends of the window and vmid), where it took three operating points of its own, and the corner's levels come from the supply sources instead of an operating point. Every figure printed to the last digit as before, and the bench took 3.3, 4.5 and 4.3 minutes at typical, slow and fast (runs build/t/vco_tt_a, vco_slow_a and vco_fast_a).
 - **KLU took about a fifth off each oscillator run**, 8.4 s against 10.0 s at slow, and moved the frequencies by 0.001% at most, the overlap by 0.012 points, the tank swing by 1.0 mV (fast), the output swing by 0.24 mV and the reverse and forward junction voltages and the breakdown margin by 0.16 mV (runs build/t/vco_tt_klu, vco_slow_klu and vco_fast_klu, against the clean-clone run). It is kept, and the bench took 2.6, 3.7 and 3.6 minutes at typical, slow and fast. On the final deck (`signoff sim` vco at each corner, schematic) it prints the same figures as these runs and took 2.8, 3.2 and 4.1 minutes of CPU at typical, slow and fast (runs build/sim/vco_tt_final, vco_slow_final and vco_fast_final), and 3.7 minutes in a second run at fast (vco_fast_final2).
-- **A gmin factor of 100 a step (ngspice gminfactor, 10 by default) sped up the operating points at slow but slowed them at typical and fast.** At slow most of each operating point's 3 s went into dynamic gmin stepping, which stalled near 0.36 uS and gave up before true gmin stepping converged (2958 iterations in all for the deck's own settings). Over the bench's 28 operating point settings alone (scratch op scans in build/t/opscan), factors of 10, 30 and 100 took 22, 34 and 36 s at typical, 57, 38 and 39 s at slow and 28, 25 and 38 s at fast, and every factor reached the same operating point within 0.1 mV. No one factor saves more than about 10 s over the three corners, so the default is kept.
+- **A gmin factor of 100 a step (ngspice gminfactor, 10 by default) sped up the operating points at slow but slowed them at typical and fast.** At slow most of each operating point's 3 s went into dynamic gmin stepping, which stalled near 0.36 uS and gave up before true gmin stepping converged (2958 iterations in all for the deck's own settings). Over the bench's 28 operating point settings alone (scratch op scans in build/t/opscan), factors of 10, 30 and 100 took 22, 34 and 36 s at typical, 57, 38 and 39 s at slow and 28, 25 and 38 s at fast, and every factor reached the same operating point within 0.1 mV. No one factor saves more than about 10 s over the three corners, so the default is kept. Nodesets on div2's clock bias nodes, and on the bias block's outputs as well, still left 22 and 23 of the 28 points at slow failing dynamic gmin stepping (op scans n1 and n2), so they were not kept either.
 - **The 2.5 ps step is kept.** Trapezoidal integration reads an oscillator's frequency low by about (2 pi f h)^2/12, 0.17% at 9.2 GHz with 2.5 ps steps, and 3 ps would lower the top band by another 0.08%, so the step was not lengthened.
 
 Open, with no fix yet:
