@@ -35,7 +35,7 @@ def main():
               f"{fall.stress.time_s * 1e9:.2f} ns, {fall.devices} devices", flush=True)
         print("# schematic: fall run of every block of the synth, the divider released from its parked state and the "
               "oscillator kicked, then the pump and PFD held, div_rst asserted and rf_en low, until vbn_rf is under "
-              "50 mV, at steps of up to 25 ps, every node of every thin-oxide device judged from the hold")
+              "50 mV, at steps of up to 80 ps, every node of every thin-oxide device judged from the hold")
         figure("stress_v", fall.stress.volts)
         result = standby.measure_wake(runner, stress, devices)
     except standby.StandbyError as error:

@@ -468,6 +468,11 @@ LEVELS = ("mmd.spice", "synth.spice")
 # clears the row of every .ic node against every node of the deck in every iteration. The DC decks keep the
 # default path, because another path can park a divider latch in its other state.
 HELD_OP_OPTIONS = "option noopiter gminfactor=100"
+# gmin factor of the fall deck's held operating point, by corner
+# In factors of 100 the steps failed and backed off so often at typical that the operating point took 236 s,
+# against 85 s in factors of 3, while at fast factors of 3 took 301 s against 89 s. Every factor tried gave
+# the same solution within 1 uV.
+FALL_GMIN_FACTORS = {"tt": 3, "slow": 3, "fast": 100}
 FAILURE = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", re.M)
 
 
@@ -742,7 +747,14 @@ def standby_starts(runner, circuit, vtune):
     yield bias_seed(runner, False)
 
 
-def standby_stress(runner, window=0.6, points=5):
+# DC points per standby deck
+# The RF deck takes the upper end in one step, which gives the same point within 3 uV as five points and
+# saves 24 s at typical. The reference path's deck keeps five, because in one step its receiver settled
+# 57 mV away at genc and saved nothing.
+STANDBY_POINTS = (("standby_rf.sp", 2), ("standby_ref.sp", 5))
+
+
+def standby_stress(runner, window=0.6, decks=STANDBY_POINTS):
     """Worst thin-oxide stress of every block in standby, with vtune held at each end of the window.
 
     The RF group and the reference path run as two decks on the same bias, because the operating point of the
@@ -753,10 +765,10 @@ def standby_stress(runner, window=0.6, points=5):
     circuits = read_subcircuits(runner.netlist(), "cells and levels")
     bits = program_bits(STANDBY_COUNT)
     low, high = window, runner.corner.vcc - window
-    values = [low + (high - low) * index / (points - 1) for index in range(points)]
     results = []
     count = 0
-    for circuit in ("standby_rf.sp", "standby_ref.sp"):
+    for circuit, points in decks:
+        values = [low + (high - low) * index / (points - 1) for index in range(points)]
         text = (runner.root / "benches" / "standby" / circuit).read_text()
         devices = deck_devices(circuits, text, circuit)
         if not devices:
@@ -1169,7 +1181,7 @@ def settled_until(wave, vectors, stop_s, span_s):
     return moved
 
 
-def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
+def fall_stress(runner, count=SEED_COUNT, step_s=80e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
                 settle_s=80e-9, settled_v=0.02, bias_off_v=0.05):
     """Worst stress of every thin-oxide device of the synth through the standby entry, ending with rf_en low.
 
@@ -1177,7 +1189,9 @@ def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.
     and the PFD, asserts div_rst and drops rf_en, and ends once vbn_rf is under bias_off_v, which takes about
     45 ns at slow, or settle_s after rf_en. It is judged from just before the
     hold, and every node of the RF group must move less than settled_v over its last half nanosecond, while the
-    reference path runs on.
+    reference path runs on. While the divider runs, the truncation error keeps the steps near 4 ps, so the
+    80 ps limit acts only on the tail after the tank has stopped, and it keeps the samples closer than the
+    0.1 ns that transient_stress asks for.
     """
     circuits = read_subcircuits(runner.netlist(), "cells and levels")
     devices = deck_devices(circuits, (runner.root / "benches" / "standby" / "fall.sp").read_text(), "fall.sp")
@@ -1188,7 +1202,9 @@ def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.
     stop = t_off + settle_s
     params = {"t_hold": f"{t_hold * 1e9:.4f}n", "t_rst": f"{t_rst * 1e9:.4f}n", "t_off": f"{t_off * 1e9:.4f}n",
               "s0": bits[0], "s1": bits[1], "s2": bits[2], "t_kick": "0.02n", "kick": "2m"}
-    control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap",
+    factor = FALL_GMIN_FACTORS.get(runner.corner.name, 100)
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", f"option noopiter gminfactor={factor}",
+                         "option method=trap",
                          f"stop when v(vbn_rf) < {bias_off_v:.4g}",
                          f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p",
                          "let tank = v(osc_p) - v(osc_n)",
