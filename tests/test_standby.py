@@ -603,6 +603,30 @@ def test_ngspice_stops_on_the_chain_and_keeps_the_waveform(tmp_path):
     assert time[-1] == pytest.approx(3.15e-9 + 1e-9 * np.log(out.max() / 0.3), abs=20e-12)
 
 
+def test_ic_cards_become_holds_and_other_lines_pass():
+    print("two held nodes beside a nodeset card, then garbled and empty cards")
+    lines = standby.hold_lines([".ic v(a)=1.25 v(x.b)=-2.5e-08", ".nodeset v(c)=1"])
+    assert lines == ["bhold1 a 0 i=(v(a)-(1.25))*1000*u(1e-18-time)",
+                     "bhold2 x.b 0 i=(v(x.b)-(-2.5e-08))*1000*u(1e-18-time)", ".nodeset v(c)=1"]
+    for garbled in (".ic v(a)=1 b=2", ".ic v(a)=", ".ic "):
+        with pytest.raises(StandbyError, match="not an .ic card"):
+            standby.hold_lines([garbled])
+
+
+def test_a_hold_sets_the_start_and_lets_go_after_time_zero(tmp_path):
+    print("an RC held at 1 V against a 0.2 V source, which must start at 1 V and decay with 1 ns")
+    deck = ["* hold", "v1 in 0 0.2", "r1 in out 1k", "c1 out 0 1p", *standby.hold_lines([".ic v(out)=1"]),
+            ".control", "tran 10p 3n", "wrdata hold.dat v(out)", ".endc", ".end", ""]
+    (tmp_path / "hold.sp").write_text("\n".join(deck))
+    status, _ = standby.run_counted(["ngspice", "-b", "hold.sp"], tmp_path, tmp_path / "hold.log", 60)
+    assert status == 0
+    time, out = np.loadtxt(tmp_path / "hold.dat", unpack=True)
+    assert out[0] == pytest.approx(1.0, abs=1e-3)
+    expected = 0.2 + 0.8 * np.exp(-time / 1e-9)
+    assert np.max(np.abs(out - expected)) < 0.01
+    assert np.interp(1e-9, time, out) == pytest.approx(0.2 + 0.8 / np.e, abs=0.01)
+
+
 def test_a_probe_stops_on_the_first_divider_edge_and_then_on_ref_clk_high():
     print("probe stops at 1.2 V and 1.08 V, divider edge first")
     stops = standby.probe_stops(1.2)

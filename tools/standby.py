@@ -463,16 +463,14 @@ def netlist_text(paths):
 # runs
 
 LEVELS = ("mmd.spice", "synth.spice")
-# Go straight to gmin stepping in larger steps for a transient's operating point. With the parts held as .ic,
-# plain Newton fails at tt and slow after its 100 iterations, and each costs about 0.25 s, because ngspice
-# clears the row of every .ic node against every node of the deck in every iteration. The DC decks keep the
-# default path, because another path can park a divider latch in its other state.
+# Go straight to gmin stepping in larger steps for a transient's operating point. With the parts held,
+# plain Newton fails at tt and slow after its 100 iterations. The DC decks keep the default path, because
+# another path can park a divider latch in its other state.
 HELD_OP_OPTIONS = "option noopiter gminfactor=100"
-# gmin factor of the fall deck's held operating point, by corner
-# In factors of 100 the steps failed and backed off so often at typical that the operating point took 236 s,
-# against 85 s in factors of 3, while at fast factors of 3 took 301 s against 89 s. Every factor tried gave
-# the same solution within 1 uV.
-FALL_GMIN_FACTORS = {"tt": 3, "slow": 3, "fast": 100}
+
+# parts' holds
+HOLD_SIEMENS = 1e3
+IC_ITEM = re.compile(rf"v\(([^()\s]+)\)=({NUMBER})")
 FAILURE = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", re.M)
 
 
@@ -628,6 +626,32 @@ def seed_lines(voltages, skip=(), card=".nodeset"):
     return [f"{card} " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
+def hold_lines(lines):
+    """The nodes of .ic cards held by conductances that the operating point sees and the run does not.
+
+    ngspice holds an .ic node in a transient's operating point by clearing its row against every node of the
+    deck in every iteration, about 0.2 s an iteration with the parts' thousand nodes, and the fall run's
+    operating point took 236 s of its 386 at typical that way. A 1 kS conductance to the same level, switched
+    off after time zero, leaves the same solution within 5 uV at about 5 ms an iteration. Other lines pass
+    unchanged.
+    """
+    held = []
+    count = 0
+    for line in lines:
+        if not line.startswith(".ic "):
+            held.append(line)
+            continue
+        items = line[4:].split()
+        found = [IC_ITEM.fullmatch(item) for item in items]
+        if not items or not all(found):
+            raise StandbyError(f"{line[:60]!r} is not an .ic card of node voltages")
+        for match in found:
+            node, value = match.groups()
+            count += 1
+            held.append(f"bhold{count} {node} 0 i=(v({node})-({value}))*{HOLD_SIEMENS:g}*u(1e-18-time)")
+    return held
+
+
 def level(on):
     return "{vdd}" if on else "0"
 
@@ -721,8 +745,8 @@ def wake_seed(runner, rf_on, count, falling=False):
 
     At slow the transient's operating point fails from the bias seed, with rf_en high as with it low, and it
     fails from .nodeset cards of its parts too. The logic stand-in with the PFD and the RF group with the
-    receiver and the divider are solved on their own, and their voltages are held as .ic while the operating
-    point is found, which then converges.
+    receiver and the divider are solved on their own, and their voltages are held (see hold_lines) while the
+    operating point is found, which then converges.
     """
     try:
         voltages = {node: value for node, value in ref_seed(runner, rf_on, count, falling).items()
@@ -853,7 +877,7 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
         try:
             runner.ngspice(f"{name}" if attempt == 0 else f"{name}_{attempt}", params, "wake.sp",
                            control.replace(data, data if attempt == 0 else f"{name}_{attempt}.dat"),
-                           extra=[STDCELL_SPICE], lines=lines)
+                           extra=[STDCELL_SPICE], lines=hold_lines(lines))
             data = data if attempt == 0 else f"{name}_{attempt}.dat"
             break
         except StandbyError as error:
@@ -1202,9 +1226,7 @@ def fall_stress(runner, count=SEED_COUNT, step_s=80e-12, t_hold=0.6e-9, t_rst=0.
     stop = t_off + settle_s
     params = {"t_hold": f"{t_hold * 1e9:.4f}n", "t_rst": f"{t_rst * 1e9:.4f}n", "t_off": f"{t_off * 1e9:.4f}n",
               "s0": bits[0], "s1": bits[1], "s2": bits[2], "t_kick": "0.02n", "kick": "2m"}
-    factor = FALL_GMIN_FACTORS.get(runner.corner.name, 100)
-    control = "\n".join(["set wr_singlescale", "set wr_vecnames", f"option noopiter gminfactor={factor}",
-                         "option method=trap",
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", HELD_OP_OPTIONS, "option method=trap",
                          f"stop when v(vbn_rf) < {bias_off_v:.4g}",
                          f"tran 2p {stop * 1e9:.3f}n 0 {step_s * 1e12:.1f}p",
                          "let tank = v(osc_p) - v(osc_n)",
@@ -1214,7 +1236,7 @@ def fall_stress(runner, count=SEED_COUNT, step_s=80e-12, t_hold=0.6e-9, t_rst=0.
         name = "fall" if attempt == 0 else f"fall_{attempt}"
         try:
             runner.ngspice(name, params, "fall.sp", control.replace("fall.dat", f"{name}.dat"),
-                           extra=[STDCELL_SPICE], lines=lines)
+                           extra=[STDCELL_SPICE], lines=hold_lines(lines))
             break
         except StandbyError as error:
             if attempt == len(starts) - 1:
