@@ -471,6 +471,7 @@ HELD_OP_OPTIONS = "option noopiter gminfactor=100"
 # parts' holds
 HOLD_SIEMENS = 1e3
 IC_ITEM = re.compile(rf"v\(([^()\s]+)\)=({NUMBER})")
+
 FAILURE = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", re.M)
 
 
