@@ -303,6 +303,12 @@ Open, with no fix yet:
 - **The standby bench's tail-bias ramp of the running divider returned 8 of its 9 points at fast**, because its stop was written rounded down to six digits and ngspice's accumulated steps stopped short of it. The stop now sits a thousandth of a step past the last value (run build/sim/v_sb_fast).
 - **With the pump's input logic on its own rail the reference path's standby operating point failed at typical from both starts and with every fallback option**, in the bandgap core. The same deck converged with the pump from before that change, and also with the new pump less any one of the rail's 80 ohm feed, its bleed or the level shifter's drain bleeds (hand runs of standby_ref_0 from run build/sim/v_sb_tt), so the operating point sat on an edge rather than failing on one element. The pump was taken back to its form before the rail (pump_stress 1.314 V at fast), and the rail, the pin filters and the drain bleeds stay recorded above as what reached 1.267 V.
 - **With the pump back in its earlier form the fall run's initial solution failed at fast from both starts**, in a clean-clone run (dynamic and true gmin stepping and source stepping, with a VBIC self-heating node at NaN), so the bench gave no standby figures at fast. The same deck converged with a 1 Gohm shunt on every node in 2 minutes and with gmin at 1e-10 in 3 minutes (hand runs of the 10 ps start of the fall deck from run build/sim/sb_fast_ci), while the failing start had run 18 minutes. The fall deck now shunts every node with 1 Gohm, which on a 1 fF keeper node is a time constant of 1 us, far past the 80 ns run. The fall run then takes 191, 202 and 370 s of CPU at fast, slow and typical and finds the same worst devices as before (1.460, 1.401 and 1.386 V, runs build/sim/sb_fast, sb_slow and sb_tt).
+- **The standby run took 8 to 11 minutes of CPU a corner**, against about 6 planned (8.8, 8.2 and 11.3 at typical, slow and fast with one probe, runs build/cpu_standby/c_tt, c_slow and c_fast). It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast). With four probes a corner the runs take 8.5, 7.8 and 11.2 minutes at typical, slow and fast (runs build/sim/standby_tt, standby_slow and standby_fast), each probe 42 to 111 s and the wake 110 to 205 s. At fast the probes start from the bias seed alone, because the tail-bias ramp of the parked divider's seed returned 8 of its 9 points, and they take about 105 s each against 69 to 96 s from the full seed.
+- **The standby run took 13 to 17 minutes of CPU a corner in the clean-clone run** (17.4, 13.2 and 15.8 at typical, slow and fast). About a third of it at typical and slow went into the operating points of the transients. ngspice holds an .ic node by clearing its row against every node of the deck in every iteration, and with the parts' 958 to 1072 held nodes an iteration of the fall deck took 0.19 s, against 5 ms for the same deck with those nodes driven by sources (713 iterations in 3.6 s, hand run build/exp/fall_tt_held). The fall run's operating point alone took 236 of its 386 s at typical (build/exp/fall_op). The transients now hold each of those nodes through a behavioural conductance of 1 kS to its level that switches off after time zero, so the operating point is the same held solution, within 5 uV on the fall deck's written nodes, at the cost of an ordinary one. The runs after time zero got faster as well (the probe at typical 39 s against about 56 s after its operating point), for a cause that was not isolated. With it the fall run took 36 s at typical and 43 s at fast, the wake 90 s at typical and 180 s at fast, against 130 s at typical on the same machine (build/sim/sb_tt_a) and 181 and 254 s in the clean-clone run, and the probe 41 s at typical (hand runs build/exp/fall_tt_b, fall_fast_b, wake_tt_b, wake_fast_b and probe_tt_b). The wake at typical settled its bias 0.7 ps later, its first edge came 0.2 ps later and its UP pulse was 0.26 ps longer, the probe's latency moved by 0.13 ps, and the stress through the fall and the rise moved by at most 0.03 mV on the same devices. At fast the wake's first edge moved by 0.1 ps. The standby run now takes 5.6, 4.7 and 7.7 minutes of CPU at typical, slow and fast (runs build/sim/standby_final_tt, standby_final_slow and standby_final_fast), and 6.1, 5.5 and 8.4 minutes in earlier runs of the same code on a busier machine (build/sim/sb_tt_b, sb_slow_b and sb_fast_b). Every figure it prints lies within 0.7 ps and 0.1 mV of the clean-clone run, with the same start counts, release edges and worst devices. Part of the drop comes from a quieter machine, because the unchanged probe took 73 s at typical here against 95 s in the clean-clone run (build/sim/sb_tt_a).
+- **The fall run's steps of up to 25 ps were set by its tail.** While the divider runs, the truncation error keeps the steps near 4 ps, and after the tank has stopped the bias decays for 20 to 50 ns at the largest step. The largest step is now 80 ps, still under the 0.1 ns that the stress search asks between samples. At typical this took 1351 points against 2063, and the worst stress read 1.38634 V against 1.38635 V on the same xm1_kn at 1.363 against 1.367 ns (build/exp/fall_s80).
+- **The RF standby deck swept vtune across the window in five DC points, of which only the two ends are judged.** It now steps from the lower end to the upper one at once, which gave every node of the upper point within 2.5 uV at typical, 1.4 uV at slow and 1.9 uV at fast, in 33 s at typical and 41 s at slow, against 57 and 67 s for five points in the clean-clone run (build/exp/rf2, rf2_slow and rf2_fast). The same single step on the reference path's deck left its receiver 57 mV away at genc at the upper end and took as long as five points (build/exp/ref2), so that deck keeps its five.
+- **Other settings of the fall run's operating point found the same solution, but none was faster at every corner.** Before the holds, gmin stepping in factors of 3 took 85, 87 and 301 s at typical, slow and fast against 236, 103 and 89 s in factors of 100, factors of 10 took 115 s at typical and had not finished after about 90 s at fast, factors of 30 had not finished after about 100 s at either, and source stepping alone had not finished after about 90 s at either (hand runs of the fall deck in build/exp, each within 1 uV of the clean-clone solution where it finished). Plain Newton first failed at typical, and so did plain Newton with .nodeset cards of the free nodes beside the .ic cards. The factors of 3 at typical and slow were in the bench for one run (build/sim/sb_tt_a, 10.3 minutes at typical) and went once the holds made the operating point cheap.
+- **Starts that skip the held operating point, and a looser truncation limit, failed.** .ic cards on every node of the held solution still took 36 s for the probe's operating point, because the kit's internal device nodes cannot be named in a card, and plain Newton still failed (build/exp/probe_full). A transient from those cards with uic stopped on a step too small at its first point (build/exp/probe_uic). Current sources that injected each held node's current at time zero, with .nodeset cards of the solution, failed in gmin and source stepping and in the transient operating point (build/exp/fall_inj). A looser truncation limit on the probe, trtol 14 and 28, stopped on a step too small at 3.5 and 0.6 ns on the oscillator's xq_n (build/exp/probe_tr14 and probe_tr28).
 
 The standby run (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.214 V at typical, 1.154 V at slow and 1.272 V at fast with rf_en low. The RF bias and the tank settle 12.86, 15.77 and 10.82 ns after rf_en, judged up to the release. The bench releases div_rst on the falling edge with start count 14 at typical and 11 at slow, and on the rising edge with 11 at fast. The probes release at tank phases a quarter cycle apart (0.15, 0.90, 0.65 and 0.40 of a cycle at typical, 1.00, 0.75, 0.49 and 0.25 at slow, 0.60, 0.35, 0.10 and 0.85 at fast), and over those phases and the wake's own the first divider edge comes 0.629 to 0.727 ns after R1 at typical, 0.477 to 0.574 ns at slow and 0.563 to 0.652 ns at fast. Every first divide-by-2 cycle is a whole one. The PFD's UP pulse at R1 is 1.093, 1.016 and 0.884 ns.
 
@@ -311,8 +317,6 @@ The standby run of the final netlists (`signoff sim` standby, schematic, runs bu
 Open, with no fix yet:
 
 - **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um, a change later taken back (see Divider), fast gave 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k (run build/sim/sb_fast_p, schematic), and typical and slow gave 1.384 and 1.401 V through the fall (sbd_tt and sbd_slow), so the keeper nodes still set the figure. With the cells as they are the fall run gives 1.386, 1.401 and 1.460 V at typical, slow and fast and the rise 1.385, 1.308 and 1.469 V (runs build/sim/sb_tt, sb_slow and sb_fast).
-
-- **The standby run takes 8 to 11 minutes of CPU a corner**, against about 6 planned (8.8, 8.2 and 11.3 at typical, slow and fast with one probe, runs build/cpu_standby/c_tt, c_slow and c_fast). It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast). With four probes a corner the runs take 8.5, 7.8 and 11.2 minutes at typical, slow and fast (runs build/sim/standby_tt, standby_slow and standby_fast), each probe 42 to 111 s and the wake 110 to 205 s. At fast the probes start from the bias seed alone, because the tail-bias ramp of the parked divider's seed returned 8 of its 9 points, and they take about 105 s each against 69 to 96 s from the full seed.
 
 ## Oscillator
 
