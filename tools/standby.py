@@ -463,11 +463,15 @@ def netlist_text(paths):
 # runs
 
 LEVELS = ("mmd.spice", "synth.spice")
-# Go straight to gmin stepping in larger steps for a transient's operating point. With the parts held as .ic,
-# plain Newton fails at tt and slow after its 100 iterations, and each costs about 0.25 s, because ngspice
-# clears the row of every .ic node against every node of the deck in every iteration. The DC decks keep the
-# default path, because another path can park a divider latch in its other state.
+# Go straight to gmin stepping in larger steps for a transient's operating point. With the parts held,
+# plain Newton fails at tt and slow after its 100 iterations. The DC decks keep the default path, because
+# another path can park a divider latch in its other state.
 HELD_OP_OPTIONS = "option noopiter gminfactor=100"
+
+# parts' holds
+HOLD_SIEMENS = 1e3
+IC_ITEM = re.compile(rf"v\(([^()\s]+)\)=({NUMBER})")
+
 FAILURE = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", re.M)
 
 
@@ -623,6 +627,32 @@ def seed_lines(voltages, skip=(), card=".nodeset"):
     return [f"{card} " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
+def hold_lines(lines):
+    """The nodes of .ic cards held by conductances that the operating point sees and the run does not.
+
+    ngspice holds an .ic node in a transient's operating point by clearing its row against every node of the
+    deck in every iteration, about 0.2 s an iteration with the parts' thousand nodes, and the fall run's
+    operating point took 236 s of its 386 at typical that way. A 1 kS conductance to the same level, switched
+    off after time zero, leaves the same solution within 5 uV at about 5 ms an iteration. Other lines pass
+    unchanged.
+    """
+    held = []
+    count = 0
+    for line in lines:
+        if not line.startswith(".ic "):
+            held.append(line)
+            continue
+        items = line[4:].split()
+        found = [IC_ITEM.fullmatch(item) for item in items]
+        if not items or not all(found):
+            raise StandbyError(f"{line[:60]!r} is not an .ic card of node voltages")
+        for match in found:
+            node, value = match.groups()
+            count += 1
+            held.append(f"bhold{count} {node} 0 i=(v({node})-({value}))*{HOLD_SIEMENS:g}*u(1e-18-time)")
+    return held
+
+
 def level(on):
     return "{vdd}" if on else "0"
 
@@ -716,8 +746,8 @@ def wake_seed(runner, rf_on, count, falling=False):
 
     At slow the transient's operating point fails from the bias seed, with rf_en high as with it low, and it
     fails from .nodeset cards of its parts too. The logic stand-in with the PFD and the RF group with the
-    receiver and the divider are solved on their own, and their voltages are held as .ic while the operating
-    point is found, which then converges.
+    receiver and the divider are solved on their own, and their voltages are held (see hold_lines) while the
+    operating point is found, which then converges.
     """
     try:
         voltages = {node: value for node, value in ref_seed(runner, rf_on, count, falling).items()
@@ -742,7 +772,14 @@ def standby_starts(runner, circuit, vtune):
     yield bias_seed(runner, False)
 
 
-def standby_stress(runner, window=0.6, points=5):
+# DC points per standby deck
+# The RF deck takes the upper end in one step, which gives the same point within 3 uV as five points and
+# saves 24 s at typical. The reference path's deck keeps five, because in one step its receiver settled
+# 57 mV away at genc and saved nothing.
+STANDBY_POINTS = (("standby_rf.sp", 2), ("standby_ref.sp", 5))
+
+
+def standby_stress(runner, window=0.6, decks=STANDBY_POINTS):
     """Worst thin-oxide stress of every block in standby, with vtune held at each end of the window.
 
     The RF group and the reference path run as two decks on the same bias, because the operating point of the
@@ -753,10 +790,10 @@ def standby_stress(runner, window=0.6, points=5):
     circuits = read_subcircuits(runner.netlist(), "cells and levels")
     bits = program_bits(STANDBY_COUNT)
     low, high = window, runner.corner.vcc - window
-    values = [low + (high - low) * index / (points - 1) for index in range(points)]
     results = []
     count = 0
-    for circuit in ("standby_rf.sp", "standby_ref.sp"):
+    for circuit, points in decks:
+        values = [low + (high - low) * index / (points - 1) for index in range(points)]
         text = (runner.root / "benches" / "standby" / circuit).read_text()
         devices = deck_devices(circuits, text, circuit)
         if not devices:
@@ -841,7 +878,7 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
         try:
             runner.ngspice(f"{name}" if attempt == 0 else f"{name}_{attempt}", params, "wake.sp",
                            control.replace(data, data if attempt == 0 else f"{name}_{attempt}.dat"),
-                           extra=[STDCELL_SPICE], lines=lines)
+                           extra=[STDCELL_SPICE], lines=hold_lines(lines))
             data = data if attempt == 0 else f"{name}_{attempt}.dat"
             break
         except StandbyError as error:
@@ -1169,7 +1206,7 @@ def settled_until(wave, vectors, stop_s, span_s):
     return moved
 
 
-def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
+def fall_stress(runner, count=SEED_COUNT, step_s=80e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
                 settle_s=80e-9, settled_v=0.02, bias_off_v=0.05):
     """Worst stress of every thin-oxide device of the synth through the standby entry, ending with rf_en low.
 
@@ -1177,7 +1214,9 @@ def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.
     and the PFD, asserts div_rst and drops rf_en, and ends once vbn_rf is under bias_off_v, which takes about
     45 ns at slow, or settle_s after rf_en. It is judged from just before the
     hold, and every node of the RF group must move less than settled_v over its last half nanosecond, while the
-    reference path runs on.
+    reference path runs on. While the divider runs, the truncation error keeps the steps near 4 ps, so the
+    80 ps limit acts only on the tail after the tank has stopped, and it keeps the samples closer than the
+    0.1 ns that transient_stress asks for.
     """
     circuits = read_subcircuits(runner.netlist(), "cells and levels")
     devices = deck_devices(circuits, (runner.root / "benches" / "standby" / "fall.sp").read_text(), "fall.sp")
@@ -1198,7 +1237,7 @@ def fall_stress(runner, count=SEED_COUNT, step_s=25e-12, t_hold=0.6e-9, t_rst=0.
         name = "fall" if attempt == 0 else f"fall_{attempt}"
         try:
             runner.ngspice(name, params, "fall.sp", control.replace("fall.dat", f"{name}.dat"),
-                           extra=[STDCELL_SPICE], lines=lines)
+                           extra=[STDCELL_SPICE], lines=hold_lines(lines))
             break
         except StandbyError as error:
             if attempt == len(starts) - 1:
