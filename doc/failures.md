@@ -319,6 +319,7 @@ Open, with no fix yet:
 - **With the pump back in its earlier form the fall run's initial solution failed at fast from both starts**, in a clean-clone run (dynamic and true gmin stepping and source stepping, with a VBIC self-heating node at NaN), so the bench gave no standby figures at fast. The same deck converged with a 1 Gohm shunt on every node in 2 minutes and with gmin at 1e-10 in 3 minutes (hand runs of the 10 ps start of the fall deck from run build/sim/sb_fast_ci), while the failing start had run 18 minutes. The fall deck now shunts every node with 1 Gohm, which on a 1 fF keeper node is a time constant of 1 us, far past the 80 ns run. The fall run then takes 191, 202 and 370 s of CPU at fast, slow and typical and finds the same worst devices as before (1.460, 1.401 and 1.386 V, runs build/sim/sb_fast, sb_slow and sb_tt).
 - **The standby run took 8 to 11 minutes of CPU a corner**, against about 6 planned (8.8, 8.2 and 11.3 at typical, slow and fast with one probe, runs build/cpu_standby/c_tt, c_slow and c_fast). It took 9 to 12, because each transient's operating point holds the parts' 943 node voltages as .ic, ngspice clears the row of each such node in every operating-point iteration (about 0.25 s an iteration against 7 ms in the transient), and plain Newton spent 100 iterations failing at typical and slow before gmin stepping. The transients now go straight to gmin stepping in factors of 100 (the same held solution), the probe ends once it holds its first divider edge and R1, and the wake ends once the UP pulse after R1 is over (ngspice `stop when`, resumed only while the run is short of its stop, because a resume after a finished run starts it again). The DC decks keep ngspice's default path, because the faster one put the parked divider's latch in its other state. What remains is mostly the wake (220 s at typical, 420 s at fast), which needs six reference cycles for the 15.4 ns start-up at slow. The KLU solver was slower on the probe (34.7 against 28.6 s on 0.6 ns), so it is not used. With the release edge chosen per corner the runs take 10.2, 9.2 and 12.6 minutes at typical, slow and fast, the slow one with a second probe and the falling-edge wakes a reference cycle longer (runs build/land_standby/tree/build/sb_tt, sb_slow and sb_fast). With four probes a corner the runs take 8.5, 7.8 and 11.2 minutes at typical, slow and fast (runs build/sim/standby_tt, standby_slow and standby_fast), each probe 42 to 111 s and the wake 110 to 205 s. At fast the probes start from the bias seed alone, because the tail-bias ramp of the parked divider's seed returned 8 of its 9 points, and they take about 105 s each against 69 to 96 s from the full seed.
 - **The standby run took 13 to 17 minutes of CPU a corner in the clean-clone run** (17.4, 13.2 and 15.8 at typical, slow and fast). About a third of it at typical and slow went into the operating points of the transients. ngspice holds an .ic node by clearing its row against every node of the deck in every iteration, and with the parts' 958 to 1072 held nodes an iteration of the fall deck took 0.19 s, against 5 ms for the same deck with those nodes driven by sources (713 iterations in 3.6 s, hand run build/exp/fall_tt_held). The fall run's operating point alone took 236 of its 386 s at typical (build/exp/fall_op). The transients now hold each of those nodes through a behavioural conductance of 1 kS to its level that switches off after time zero, so the operating point is the same held solution, within 5 uV on the fall deck's written nodes, at the cost of an ordinary one. The runs after time zero got faster as well (the probe at typical 39 s against about 56 s after its operating point), for a cause that was not isolated. With it the fall run took 36 s at typical and 43 s at fast, the wake 90 s at typical and 180 s at fast, against 130 s at typical on the same machine (build/sim/sb_tt_a) and 181 and 254 s in the clean-clone run, and the probe 41 s at typical (hand runs build/exp/fall_tt_b, fall_fast_b, wake_tt_b, wake_fast_b and probe_tt_b). The wake at typical settled its bias 0.7 ps later, its first edge came 0.2 ps later and its UP pulse was 0.26 ps longer, the probe's latency moved by 0.13 ps, and the stress through the fall and the rise moved by at most 0.03 mV on the same devices. At fast the wake's first edge moved by 0.1 ps. The standby run now takes 5.6, 4.7 and 7.7 minutes of CPU at typical, slow and fast (runs build/sim/standby_final_tt, standby_final_slow and standby_final_fast), and 6.1, 5.5 and 8.4 minutes in earlier runs of the same code on a busier machine (build/sim/sb_tt_b, sb_slow_b and sb_fast_b). Every figure it prints lies within 0.7 ps and 0.1 mV of the clean-clone run, with the same start counts, release edges and worst devices. Part of the drop comes from a quieter machine, because the unchanged probe took 73 s at typical here against 95 s in the clean-clone run (build/sim/sb_tt_a).
+- **A probe that kept only the nets it writes was no faster.** With a save of its thirteen nets the probes took 45, 42 and 41 s at typical and 74 and 69 s at fast, against 36, 36 and 41 s and 61 and 61 s keeping every node (runs build/sim/sbp_tt and sbp_fast, stopped after their probes, against build/sim/standby_final_tt and standby_final_fast of the same tree, on a machine about as loaded), because the solution and not the stored nodes sets a probe's time. The probes keep every node.
 - **The fall run's steps of up to 25 ps were set by its tail.** While the divider runs, the truncation error keeps the steps near 4 ps, and after the tank has stopped the bias decays for 20 to 50 ns at the largest step. The largest step is now 80 ps, still under the 0.1 ns that the stress search asks between samples. At typical this took 1351 points against 2063, and the worst stress read 1.38634 V against 1.38635 V on the same xm1_kn at 1.363 against 1.367 ns (build/exp/fall_s80).
 - **The RF standby deck swept vtune across the window in five DC points, of which only the two ends are judged.** It now steps from the lower end to the upper one at once, which gave every node of the upper point within 2.5 uV at typical, 1.4 uV at slow and 1.9 uV at fast, in 33 s at typical and 41 s at slow, against 57 and 67 s for five points in the clean-clone run (build/exp/rf2, rf2_slow and rf2_fast). The same single step on the reference path's deck left its receiver 57 mV away at genc at the upper end and took as long as five points (build/exp/ref2), so that deck keeps its five.
 - **Other settings of the fall run's operating point found the same solution, but none was faster at every corner.** Before the holds, gmin stepping in factors of 3 took 85, 87 and 301 s at typical, slow and fast against 236, 103 and 89 s in factors of 100, factors of 10 took 115 s at typical and had not finished after about 90 s at fast, factors of 30 had not finished after about 100 s at either, and source stepping alone had not finished after about 90 s at either (hand runs of the fall deck in build/exp, each within 1 uV of the clean-clone solution where it finished). Plain Newton first failed at typical, and so did plain Newton with .nodeset cards of the free nodes beside the .ic cards. The factors of 3 at typical and slow were in the bench for one run (build/sim/sb_tt_a, 10.3 minutes at typical) and went once the holds made the operating point cheap.
