@@ -58,6 +58,10 @@ def main():
              for channel, code in channels]
     spurs = [spur_dbc(channel.gain, lock.ripple) for (channel, _), lock in zip(channels, locks)]
 
+    # PFD blind time after hold, at the middle channel
+    middle, middle_code = channels[len(channels) // 2]
+    blind = pump.blind_time(middle_code, middle.vlock)
+
     print("# threshold shifts drawn for " + ", ".join(f"{device} {value * 1e3:.3f} mV" for device, value in pump.draws.items()))
     print(f"# pump bench at {corner.name}: pfd, pump, lpf and bias schematics with estimated wire loads, driven by "
           "kit inverters; the oscillator's gain and vtune load come from short transients of its schematic")
@@ -72,6 +76,11 @@ def main():
         print(f"mismatch_term_ns = {lock.mismatch * 1e9:.4f}")
         print(f"injection_term_ns = {lock.injection * 1e9:.4f}")
         print(f"ref_spur_dbc = {spur:.2f}")
+    missed = [delay for delay, registered in blind.events if not registered]
+    print(f"# PFD blind time after hold at {middle.hertz / 1e9:.1f} GHz, code {middle_code}: divider edges "
+          f"{blind.events[0][0] * 1e9:.3f} to {blind.events[-1][0] * 1e9:.3f} ns after the release, the latest missed "
+          f"{'none' if not missed else f'{missed[-1] * 1e9:.3f} ns'} (run {blind.run})")
+    print(f"pfd_blind_ns = {blind.seconds * 1e9:.4f}")
     print("# static currents, vctrl held: up into vctrl, dn and offset out of it")
     for code, found in currents.items():
         for index, volt in enumerate(found.volts):

@@ -600,3 +600,67 @@ def test_steady_refuses_no_points_or_three_phases(points):
     fake_steady_run(session, lambda phase: 0.0)
     with pytest.raises(pm.MeasureError):
         session.steady("charge_34", points, None)
+
+
+# blind time after hold
+
+def blind_wave(events):
+    """hold, div, up and dn for release events of (delay, dn_after_div or None, up_after_div or None)."""
+    time = np.arange(0, 8e-9 * len(events) + 1e-9, 2e-12)
+    hold = np.full_like(time, VDD)
+    div = up = dn = np.zeros_like(time)
+    for index, (delay, dn_at, up_at) in enumerate(events):
+        release = 1e-9 + index * 8e-9
+        hold = hold - pulse(time, release - 10e-12, 4e-9)
+        div = div + pulse(time, release + delay - 10e-12, 1e-9)
+        if dn_at is not None:
+            dn = dn + pulse(time, release + delay + dn_at, 0.5e-9)
+        if up_at is not None:
+            up = up + pulse(time, release + delay + up_at, 0.5e-9)
+    return wave(time, pfd_hold=hold, div=div, up=up, dn=dn), [1e-9 + index * 8e-9 for index in range(len(events))]
+
+
+def test_blind_time_lies_between_the_latest_miss_and_the_earliest_edge():
+    print("edges at 0.2 to 0.5 ns, the first two missed: blind time 0.35 ns")
+    assert pm.blind_from([0.2e-9, 0.3e-9, 0.4e-9, 0.5e-9], [False, False, True, True]) == pytest.approx(0.35e-9)
+    assert pm.blind_from([0.2e-9, 0.3e-9, 0.4e-9, 0.5e-9], [False, True, True, True]) == pytest.approx(0.25e-9)
+
+
+def test_no_edge_missed_gives_the_earliest_delay():
+    print("every edge registered: the blind time is taken as the earliest delay")
+    assert pm.blind_from([0.2e-9, 0.3e-9], [True, True]) == pytest.approx(0.2e-9)
+
+
+@pytest.mark.parametrize("delays, registered", [
+    ([0.2e-9, 0.3e-9, 0.4e-9], [False, False, False]),
+    ([0.2e-9, 0.3e-9, 0.4e-9], [False, True, False]),
+    ([0.2e-9, 0.4e-9, 0.3e-9], [False, True, True]),
+    ([0.2e-9, 0.3e-9], [False]),
+    ([0.2e-9], [True]),
+    ([0.2e-9, float("nan")], [False, True]),
+])
+def test_blind_time_refuses_what_it_cannot_read(delays, registered):
+    print(f"delays {delays}, registered {registered}")
+    with pytest.raises(pm.MeasureError):
+        pm.blind_from(delays, registered)
+
+
+def test_edges_read_at_the_pins_in_both_orders():
+    # dn before up registers the divider edge; up first, with dn after it, or up alone misses it
+    print("three releases: dn first, up first, up alone")
+    data, events = blind_wave([(0.35e-9, 40e-12, 1.0e-9), (0.25e-9, 1.1e-9, 1.0e-9), (0.3e-9, None, 1.0e-9)])
+    found = pm.registered_edges(data, events, 4e-9, VDD / 2)
+    print(found)
+    assert [registered for _, registered in found] == [True, False, False]
+    assert [delay for delay, _ in found] == pytest.approx([0.35e-9, 0.25e-9, 0.3e-9], abs=5e-12)
+
+
+def test_edges_refuse_a_missing_release_or_column():
+    print("a release with hold left high, then a wave without dn")
+    data, events = blind_wave([(0.35e-9, 40e-12, 1.0e-9)])
+    with pytest.raises(pm.MeasureError):
+        pm.registered_edges(data, [event + 4.5e-9 for event in events], 3e-9, VDD / 2)
+    time = data.time
+    short = wave(time, pfd_hold=data.column("pfd_hold"), div=data.column("div"), up=data.column("up"))
+    with pytest.raises(WaveformError):
+        pm.registered_edges(short, events, 4e-9, VDD / 2)

@@ -61,6 +61,11 @@ CODE_SETTLE_S = 200e-9
 # Charges of tens of fC rest on currents of hundreds of uA here, so 100 pA of current tolerance is ample.
 PULSED_OPTIONS = "abstol=1e-10"
 PULSED_MAX_STEP_S = 20e-9
+# blind time: divider edges 0.2 to 1.0 ns after each release of the PFD's hold, the reference 1 ns later
+BLIND_DELAYS_S = tuple(round(0.2e-9 + 0.05e-9 * index, 15) for index in range(17))
+BLIND_LEAD_S = 1.0e-9
+BLIND_SPACING_S = 8e-9
+BLIND_MAX_STEP_S = 0.5e-9
 CURVE_PHASES_S = np.array([-1.0, -0.5, -0.2, 0.0, 0.2, 0.5, 0.8, 1.5]) * 1e-9
 SPAN_S = 60e-12
 INJECTION_GUESS_S = 50e-12
@@ -85,6 +90,61 @@ PFD_NETS = ["ref", "div", "pfd_hold", "up", "dn", "vdd", "0"]
 
 class MeasureError(RuntimeError):
     pass
+
+
+@dataclass
+class Blind:
+    seconds: float
+    events: list
+    run: str
+
+
+def registered_edges(wave, events, span, threshold):
+    """(delay, registered) of each release event: the divider edge's delay after hold fell at the PFD's pin,
+    and whether dn rose after that edge and before up did (the reference edge comes after the divider's)."""
+    time = wave.time
+    hold, div, up, dn = (np.asarray(wave.column(name)) for name in ("pfd_hold", "div", "up", "dn"))
+    falls = rising_edges(time, -hold, -threshold)
+    div_rises = rising_edges(time, div, threshold)
+    up_rises = rising_edges(time, up, threshold)
+    dn_rises = rising_edges(time, dn, threshold)
+    found = []
+    for event in events:
+        within = lambda edges, start: edges[(edges >= start) & (edges < event + span)]  # noqa: E731
+        fall = within(falls, event)
+        if not len(fall):
+            raise MeasureError(f"hold did not fall at the PFD within {span * 1e9:.1f} ns of {event * 1e9:.2f} ns")
+        edge = within(div_rises, fall[0])
+        if not len(edge):
+            raise MeasureError(f"no divider edge after the release at {fall[0] * 1e9:.3f} ns")
+        first_dn, first_up = within(dn_rises, edge[0]), within(up_rises, fall[0])
+        if not len(first_dn) and not len(first_up):
+            raise MeasureError(f"neither up nor dn rose after the release at {fall[0] * 1e9:.3f} ns")
+        registered = bool(len(first_dn)) and (not len(first_up) or first_dn[0] < first_up[0])
+        found.append((float(edge[0] - fall[0]), registered))
+    return found
+
+
+def blind_from(delays, registered):
+    """Blind time between the latest divider edge the PFD missed and the earliest it registered.
+
+    Every edge later than a registered one must register too. With no edge missed the blind time is taken
+    as the earliest delay, which it does not exceed.
+    """
+    delays = np.asarray(delays, dtype=float)
+    registered = np.asarray(registered, dtype=bool)
+    if delays.ndim != 1 or delays.shape != registered.shape or len(delays) < 2:
+        raise MeasureError("blind time needs two events or more, each with a delay and an outcome")
+    if not np.all(np.isfinite(delays)) or np.any(np.diff(delays) <= 0):
+        raise MeasureError("blind-time delays must be finite and rise")
+    if not registered.any():
+        raise MeasureError(f"the PFD registered no divider edge up to {delays[-1] * 1e9:.3f} ns after its release")
+    first = int(np.argmax(registered))
+    if not registered[first:].all():
+        raise MeasureError("the PFD missed a divider edge later than one it registered")
+    if first == 0:
+        return float(delays[0])
+    return float((delays[first - 1] + delays[first]) / 2)
 
 
 @dataclass
@@ -700,6 +760,69 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
                 cycles[-1] = with_spill(wave, cycles[-1], periods)
         data.unlink()
         return results, wave, windows
+
+    # blind time after hold
+    def blind_time(self, code, vctrl, name="blind"):
+        """Blind time of the PFD after its hold falls, from divider edges BLIND_DELAYS_S after the release.
+
+        Each release is one event: hold falls, a divider edge follows at the event's delay and a reference
+        edge BLIND_LEAD_S after it, and hold rises again once the pulses have ended. The pump runs at code
+        with vctrl held by the bench, so the PFD drives its own load. Delays are read at the PFD's pins.
+        """
+        vdd = self.corner.vdd
+        hold_points, ref_edges, div_edges, events = [(0.0, vdd)], [], [], []
+        for index, delay in enumerate(BLIND_DELAYS_S):
+            release = POWER_UP_S + index * BLIND_SPACING_S
+            hold_points += [(release, vdd), (release + EDGE_S, 0.0), (release + BLIND_SPACING_S / 2, 0.0),
+                            (release + BLIND_SPACING_S / 2 + EDGE_S, vdd)]
+            div_edges.append(release + delay)
+            ref_edges.append(release + delay + BLIND_LEAD_S)
+            events.append(release)
+        stop = events[-1] + BLIND_SPACING_S
+
+        def clock(edges):
+            points = [(0.0, 0.0)]
+            for edge in edges:
+                points += [(edge, 0.0), (edge + EDGE_S, vdd), (edge + BLIND_SPACING_S / 4, vdd),
+                           (edge + BLIND_SPACING_S / 4 + EDGE_S, 0.0)]
+            return pwl(points)
+
+        codes = [pwl([(0.0, bit * vdd), (1e-9, bit * vdd)]) for bit in bits(code)]
+        core = (pwl([(0.0, 0.0), (1e-9, 0.0)]), pwl([(0.0, vdd), (1e-9, vdd)]), codes)
+        circuit = [
+            "* reference and divider edges through a 50 ohm source and kit inverters",
+            f"vref_src ref_src 0 {clock(ref_edges)}",
+            f"vdiv_src div_src 0 {clock(div_edges)}",
+            "rref_src ref_src ref_in 50",
+            "rdiv_src div_src div_in 50",
+            "xref1 ref_b ref_in vdd 0 sg13g2_inv_2",
+            "xref2 ref ref_b vdd 0 sg13g2_inv_4",
+            "xdiv1 div_b div_in vdd 0 sg13g2_inv_2",
+            "xdiv2 div div_b vdd 0 sg13g2_inv_4",
+            "cw_ref ref 0 10f",
+            "cw_div div 0 10f",
+            "* the PFD's hold through two kit inverters, as the logic drives it",
+            f"vpfd_hold_src pfd_hold_src 0 {pwl(hold_points)}",
+            "xpfd_hold1 pfd_hold_b pfd_hold_src vdd 0 sg13g2_inv_1",
+            "xpfd_hold2 pfd_hold pfd_hold_b vdd 0 sg13g2_inv_1",
+            "xpfd ref div pfd_hold up dn vdd 0 pfd",
+            "* vctrl held by the bench",
+            f"vforce pout 0 {float(vctrl):.4f}",
+        ]
+        data = self.folder / f"{name}.dat"
+        control = f"""
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(div) v(pfd_hold) v(up) v(dn)
+tran 10p {stop:.6e} 0 {BLIND_MAX_STEP_S:.3e} uic
+wrdata {data.name} v(ref) v(div) v(pfd_hold) v(up) v(dn)
+{self._draw_probe()}"""
+        log = self.powered(name, lambda: ("\n".join(self._core(*core) + circuit), control, PULSED_OPTIONS))
+        self._read_draws(log)
+        wave = read_wrdata(data)
+        data.unlink()
+        found = registered_edges(wave, events, BLIND_SPACING_S / 2, vdd / 2)
+        return Blind(blind_from(*zip(*found)), found, f"{self.folder}/{name}")
 
     # lock offset and its terms
     def lock_offset(self, code, vctrl, vtune_load, currents=None, name="lock", guess=None):
