@@ -8,6 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -22,11 +24,16 @@ REFERENCE_HZ = 312.5e6
 CHANNEL_HZ = 8.2e9
 NINT = 13
 FRAC = round((CHANNEL_HZ / (2 * REFERENCE_HZ) - NINT) * 2 ** 24)
-SETTLE_NS = 2000
+SETTLE_NS = 3600
 ESTIMATE_NS = (1000, 1200, 1400, 1600)
+LOCK_BY_NS = 2000
+LOCK_EVERY_NS = 200
+BEFORE_RELEASE_NS = 12
 RELEASE_NS = 20
 START_ERROR_NS = 0.3
 COUNTED_CYCLES = 10
+STEPS_NS = (0.15, -0.15)
+STEP_WINDOW_NS = 600
 
 
 def cycles_run(run, warm, offset_ns):
@@ -52,6 +59,16 @@ def model_plant(run, band, curve, vlock, code):
             return blocks.plant_at(model_measure.Corner.from_environment(), band, curve, vlock, code), None
         except (blocks.BlockError, PlantError, model_measure.MeasureError) as failure:
             return None, failure
+
+
+def held_lock(run, corner, settling):
+    """Lock decision of the settling run at its pauses, from the estimate's pause until it holds or LOCK_BY_NS."""
+    while True:
+        result = check_lock(settling.head, threshold=corner.vdd / 2, start_ns=settling.release_ns)
+        if result.locked or settling.pause_ns >= LOCK_BY_NS:
+            return result
+        print(f"lock: settling run not yet locked at {settling.pause_ns:.2f} ns, {result.reasons}", flush=True)
+        run.settle_on(settling, settling.pause_ns + LOCK_EVERY_NS)
 
 
 def main():
@@ -99,12 +116,19 @@ def measure(run, corner, pool, started):
               f"{around[1]:.3f} V, {load * 1e12:.3f} pF at the lock voltage", flush=True)
         seed_job.result()
 
-        # settle from the preset start beside the warm-up, and estimate its lock offset at the first pause it allows
-        settling = run.settle_begin(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, ESTIMATE_NS[0])
+        # settle from the preset start beside the warm-up
+        # The run pauses before the release, which is then moved onto the falling ref_clk edge before the next
+        # reference edge, as the sequencer releases it.
+        settling = run.settle_begin(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, BEFORE_RELEASE_NS)
+        release_s = loopruns.release_edge(settling.head, corner.vdd, RELEASE_NS * 1e-9)
+        print(f"lock: settling run released on the falling ref_clk edge at {release_s * 1e9:.3f} ns", flush=True)
+        run.settle_release(settling, release_s, ESTIMATE_NS[0])
+
+        # estimate the lock offset at the first pause it allows
         for index, near in enumerate(ESTIMATE_NS):
             if index:
                 run.settle_on(settling, near)
-            estimate = offset_from(settling.head, corner.vdd / 2, start_ns=RELEASE_NS)
+            estimate = offset_from(settling.head, corner.vdd / 2, start_ns=settling.release_ns)
             print(f"lock: settling run at {settling.pause_ns:.2f} ns, lock offset "
                   f"{'still moving' if estimate is None else f'{estimate:.4f} ns'}", flush=True)
             if estimate is not None:
@@ -130,14 +154,26 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
     print(f"lock: strobe {warm.strobe_s * 1e12:.0f} ps after the divider edge, reference receiver "
           f"{warm.receiver_s * 1e12:.0f} ps", flush=True)
 
-    # run the ten cycles on the estimate beside the rest of the settling run, or wait for its end
-    settle_job = pool.submit(run.settle_end, settling)
-    cycles = cycles_run(run, warm, estimate) if estimate is not None else None
+    # run the ten cycles on the estimate beside the rest of the settling run
+    cycles_job = pool.submit(cycles_run, run, warm, estimate) if estimate is not None else None
     plant, failure = model_job.result()
-    settled = settle_job.result()
-    result = check_lock(settled.waveform, threshold=corner.vdd / 2, start_ns=RELEASE_NS)
-    print(f"lock: settling run locked {int(result.locked)}, slips {result.slips}, "
+    result = held_lock(run, corner, settling)
+    print(f"lock: settling run locked {int(result.locked)} at {settling.pause_ns:.2f} ns, slips {result.slips}, "
           f"drift {result.drift_ppm} ppm, reasons {result.reasons}", flush=True)
+    lock_ns = settling.pause_ns
+
+    # step the reference once the lock holds, and back again
+    # The run ends once the last step has its window.
+    if result.locked:
+        window_ns = STEP_WINDOW_NS + 1e9 / REFERENCE_HZ
+        print(f"lock: reference stepped by {STEPS_NS[0]:+.2f} ns at {settling.pause_ns:.2f} ns", flush=True)
+        run.settle_step(settling, STEPS_NS[0] * 1e-9, settling.pause_ns + window_ns)
+        print(f"lock: reference stepped by {STEPS_NS[1]:+.2f} ns at {settling.pause_ns:.2f} ns", flush=True)
+        settled = run.settle_end(settling, settling.pause_ns + window_ns, lock_ns, STEPS_NS[1] * 1e-9)
+    else:
+        settled = run.settle_end(settling, settling.pause_ns, lock_ns)
+    if cycles_job is not None:
+        cycles = cycles_job.result()
     if not result.locked:
         print("# settling run: behavioural oscillator and dividers fitted at this corner, transistors elsewhere")
         print("settle_locked = 0")
@@ -174,36 +210,62 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
     plot_path = Path(corner.folder) / "lock_transient.png"
     loopruns.plot(settled, result, cycles, corner, plot_path)
 
-    # run the model from both runs' own starts
+    # run the model from the preset start, from the run's own state ahead of each step, and from its own lock
     try:
         if plant is None:
             raise failure
-        settle_start = loopruns.settle_start(settled.waveform, corner.vdd, RELEASE_NS * 1e-9)
+        first_step_s = settling.steps[0][0]
+        settle_start = loopruns.settle_start(settled.waveform, corner.vdd, settling.release_ns * 1e-9,
+                                             stop_s=first_step_s)
         model_settle = timeloop.run(plant, band, code, settle_start.moduli, settle_start.cycles, corner.vcc / 2,
                                     settle_start.phase_s, release_cycle=settle_start.release_cycle,
                                     release_at_s=settle_start.release_at_s)
+        stops = [step_s for step_s, _ in settling.steps[1:]] + [settling.pause_ns * 1e-9]
+        step_starts, model_steps = [], []
+        for (step_s, shift_s), stop_s in zip(settling.steps, stops):
+            start = loopruns.step_start(settled.waveform, corner.vdd, step_s, shift_s, stop_s)
+            step_starts.append(start)
+            model_steps.append(timeloop.run(plant, band, code, start.moduli, start.cycles, start.nodes[2],
+                                            start.phase_s, nodes=start.nodes, steps={start.step_cycle: shift_s}))
+        model_lock_s = plant.pump.lock_phase_s()
         cycles_start = loopruns.cycles_start(cycles, NINT, FRAC)
+        start_error_s = cycles_start.phase_s - result.offset_ns * 1e-9
         model_cycles = timeloop.run(plant, band, code, cycles_start.moduli, cycles_start.cycles, vlock,
-                                    cycles_start.phase_s)
+                                    model_lock_s + start_error_s)
     except (blocks.BlockError, PlantError, timeloop.LoopError, model_measure.MeasureError) as failure:
         # The rows that need the model then stand without a figure, so they fail.
         print(f"lock: the model did not run ({failure}), so model_agreement and locked are not printed", flush=True)
         print(f"lock: {time.time() - started:.0f} s in all, {cpu_minutes():.1f} CPU minutes", flush=True)
         return 0
+
     # pair the transistor edges as the model's PFD pairs its own
-    settle_phase = loopruns.pfd_phases(settle_start.reference_s, settle_start.divider_s, RELEASE_NS * 1e-9,
+    settle_phase = loopruns.pfd_phases(settle_start.reference_s, settle_start.divider_s, settling.release_ns * 1e-9,
                                        plant.pump.reset_s)
-    settle_error = loopruns.settle_step_error(settle_phase, model_settle.phase_s, result.offset_ns * 1e-9)
+    start_error = loopruns.settle_step_error(settle_phase, model_settle.phase_s, result.offset_ns * 1e-9)
+    step_errors = [loopruns.step_response_error(start.phase_s_trace, trace.phase_s, start.step_cycle, start.shift_s)
+                   for start, trace in zip(step_starts, model_steps)]
     cycles_error = loopruns.cycles_step_error(cycles.vtune_v[:cycles_start.cycles], model_cycles.vtune)
     model_mv = (model_cycles.vtune[-1] - model_cycles.vtune[0]) * 1e3
     correction = loopruns.correction_check(transistor_mv, model_mv)
     locked, reasons = loopruns.decide(result, cycles.count_errors, correction)
+    for start, trace, error in zip(step_starts, model_steps, step_errors):
+        settle = start.phase_s_trace[start.step_cycle:] - np.mean(start.phase_s_trace[:start.step_cycle])
+        model = trace.phase_s[start.step_cycle:] - np.mean(trace.phase_s[:start.step_cycle])
+        print(f"lock: step of {start.shift_s * 1e9:+.2f} ns over {start.cycles - start.step_cycle} cycles, "
+              f"first cycles {np.round(settle[:6] * 1e12, 1).tolist()} ps against "
+              f"{np.round(model[:6] * 1e12, 1).tolist()} ps in the model, worst at cycle "
+              f"{int(np.argmax(np.abs(settle - model)))}, {error:.1f}%", flush=True)
+    print(f"lock: ten cycles from each run's own lock plus {start_error_s * 1e9:.4f} ns, the model's lock "
+          f"{model_lock_s * 1e9:.4f} ns", flush=True)
     print(f"lock: vtune over the ten cycles {transistor_mv:+.1f} mV on transistors, {model_mv:+.1f} mV in the "
           f"model; reasons {reasons}", flush=True)
 
-    print("# model against each run: settling run phase error, transistor run vtune change, share of the step")
-    figure("step_error_pct", settle_error)
+    print("# model against the settling run's reference steps, then the ten cycles' vtune change, share of the step")
+    for error in step_errors:
+        figure("step_error_pct", error)
     figure("step_error_pct", cycles_error)
+    print("# model against the settling run from its preset start")
+    figure("start_error_pct", start_error)
     figure("model_correction_mv", model_mv)
     print("# both runs: the settling run holds lock, and the transistor run counts right and corrects as the model")
     print(f"locked = {int(locked)}")

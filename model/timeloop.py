@@ -528,15 +528,17 @@ class Trace:
 
 
 def run(plant, band, code, moduli, cycles, vtune, phase_s, release_cycle=0, offset_en=True, preset=2,
-        release_at_s=None):
+        release_at_s=None, nodes=None, steps=None):
     """Cycles of the loop from a preset start: vctrl preset and the pump held until release_cycle.
 
     moduli gives the modulus of each divider period in order (the first is the period that ends on the
     first divider edge, phase_s after the first reference edge, before it when negative). The hold and the
     preset are released release_at_s after the reference edge before release_cycle, half a cycle by
     default as the sequencer does on the falling ref_clk edge, so a divider edge that leads reference edge
-    release_cycle pairs with it. Per reference cycle, the trace holds the divider edge less its reference
-    edge (NaN where none pairs), and vtune, vctrl at the reference edge and the mean oscillator frequency.
+    release_cycle pairs with it. nodes starts the filter from (C1 node, vctrl, vtune) instead of vtune on
+    every node. steps maps a cycle to a reference step in seconds that moves its edge and every later one.
+    Per reference cycle, the trace holds the divider edge less its reference edge (NaN where none pairs),
+    and vtune, vctrl at the reference edge and the mean oscillator frequency.
     """
     moduli = [int(m) for m in moduli]
     if len(moduli) < cycles + 2:
@@ -544,7 +546,13 @@ def run(plant, band, code, moduli, cycles, vtune, phase_s, release_cycle=0, offs
     release = plant.period_s / 2 if release_at_s is None else float(release_at_s)
     if not 0 <= release < plant.period_s:
         raise PlantError(f"release at {release * 1e9:.3f} ns is not within a reference cycle")
+    steps = dict(steps or {})
+    for cycle in steps:
+        if isinstance(cycle, bool) or not isinstance(cycle, (int, np.integer)) or not 1 <= cycle < cycles:
+            raise PlantError(f"a reference step at cycle {cycle!r} is not within cycles 1 to {cycles - 1}")
     loop = Loop(plant, band, code, vtune, phase_s, offset_en, moduli[0])
+    if nodes is not None:
+        loop.z = loop.modes.to_modes(start_nodes(nodes, loop.size))
     loop.queue = list(moduli[1:])
     reference = np.empty(cycles)
     vtunes = np.empty(cycles)
@@ -554,6 +562,8 @@ def run(plant, band, code, moduli, cycles, vtune, phase_s, release_cycle=0, offs
         reference[k] = loop.reference_edge
         vtunes[k] = loop.vtune
         vctrls[k] = loop.vctrl
+        if k + 1 in steps:
+            loop.shift_reference(steps[k + 1])
         if k == release_cycle - 1:
             loop.step(preset=preset, hold=True, offset_en=offset_en, release_at_s=release)
         elif k < release_cycle:
@@ -568,3 +578,11 @@ def run(plant, band, code, moduli, cycles, vtune, phase_s, release_cycle=0, offs
         if i is not None:
             phase[i] = pair.divider_s - pair.reference_s
     return Trace(reference, phase, vtunes, vctrls, frequency)
+
+
+def start_nodes(nodes, size):
+    """Filter node voltages from (C1 node, vctrl, vtune), the load branch's node at vtune."""
+    values = [float(v) for v in nodes]
+    if len(values) != 3 or not all(math.isfinite(v) for v in values):
+        raise PlantError(f"start nodes {nodes!r} are not three voltages")
+    return values + [values[2]] * (size - 3)

@@ -1353,3 +1353,195 @@ def test_shared_point_takes_a_measured_neighbour(tmp_path):
     assert runner.shared_point(3, 1.575) == 1.5625
     assert runner.shared_point(4, 1.25) == 1.25
     assert runner.shared_point(4, 0.95, within_v=0.01) == 0.95
+
+
+# reference steps in the settling run
+
+STEP = 0.15e-9
+BEFORE = loopruns.STEP_MEAN_CYCLES
+
+
+def pattern(count):
+    """A repeating modulator-like phase pattern of about 0.2 ns peak to peak."""
+    return 0.1e-9 * ((np.arange(count) * 0.12) % 1.0 - 0.5)
+
+
+def response(count, step=STEP, tau=15.0):
+    """A phase step response built by hand: the divider lags the stepped reference, then rings back."""
+    k = np.arange(count, dtype=float)
+    return -step * np.exp(-k / tau) * np.cos(k / 10)
+
+
+def step_record(offset, scale=1.0, miss=None, after=200, step=STEP):
+    """Phase record with BEFORE cycles in lock, then after cycles of the response to step, scaled."""
+    shape = np.concatenate((np.zeros(BEFORE), scale * response(after, step)))
+    if miss is not None:
+        shape[BEFORE + miss[0]] += miss[1]
+    return offset + pattern(BEFORE + after) + shape
+
+
+def test_step_response_error_known_answer():
+    transistor = step_record(0.74e-9)
+    model = step_record(0.60e-9, scale=1.1)
+    error = loopruns.step_response_error(transistor, model, BEFORE, STEP)
+    print(f"step response error, model 10% larger and 0.14 ns earlier in lock: {error:.4f} %")
+    assert error == pytest.approx(10.0, abs=1e-6)
+
+
+def test_step_response_error_catches_factor_and_sign():
+    transistor = step_record(0.74e-9)
+    doubled = loopruns.step_response_error(transistor, step_record(0.74e-9, scale=2.0), BEFORE, STEP)
+    mirrored = loopruns.step_response_error(transistor, step_record(0.74e-9, scale=-1.0), BEFORE, STEP)
+    halved_step = loopruns.step_response_error(transistor, step_record(0.74e-9), BEFORE, STEP / 2)
+    print(f"step response error: doubled {doubled:.1f} %, mirrored {mirrored:.1f} %, "
+          f"against half the step {halved_step:.1f} %")
+    assert doubled == pytest.approx(100.0, rel=1e-9)
+    assert mirrored == pytest.approx(200.0, rel=1e-9)
+    assert halved_step == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late", [(0.015e-9, 0.006e-9), (0.006e-9, 0.015e-9)])
+def test_step_response_error_takes_the_worst_cycle(early, late):
+    transistor = step_record(0.74e-9)
+    model = step_record(0.74e-9, miss=(3, early))
+    model[BEFORE + 150] += late
+    error = loopruns.step_response_error(transistor, model, BEFORE, STEP)
+    print(f"misses of {early * 1e12:.0f} ps early and {late * 1e12:.0f} ps late: {error:.3f} %")
+    assert error == pytest.approx(max(early, late) / STEP * 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(STEP, -STEP), (-STEP, STEP)])
+def test_two_steps_each_from_their_own_mean(first, second):
+    # The second step's mean window lies in the first step's tail, and the model misses by 5% on the
+    # first and 15% on the second, so each figure must come from its own step.
+    after = 190
+    transistor = np.concatenate((step_record(0.74e-9, after=after, step=first),
+                                 0.74e-9 + pattern(after) + response(after, first)[-1] + response(after, second)))
+    model = np.concatenate((step_record(0.60e-9, scale=1.05, after=after, step=first),
+                            0.60e-9 + pattern(after) + 1.05 * response(after, first)[-1]
+                            + 1.15 * response(after, second)))
+    split = BEFORE + after
+    errors = [loopruns.step_response_error(transistor[:split], model[:split], BEFORE, first),
+              loopruns.step_response_error(transistor[split - BEFORE:], model[split - BEFORE:], BEFORE, second)]
+    print(f"steps of {first * 1e9:+.2f} and {second * 1e9:+.2f} ns: {errors[0]:.3f} and {errors[1]:.3f} %")
+    assert errors[0] == pytest.approx(5.0, abs=0.01)
+    assert errors[1] == pytest.approx(15.0, abs=0.01)
+
+
+def unpaired(record, index):
+    record = record.copy()
+    record[index] = np.nan
+    return record
+
+
+@pytest.mark.parametrize("transistor, model, cycle, shift", [
+    (step_record(0.74e-9), step_record(0.6e-9)[:-1], BEFORE, STEP),
+    (unpaired(step_record(0.74e-9), 10), step_record(0.6e-9), BEFORE, STEP),
+    (step_record(0.74e-9), unpaired(step_record(0.6e-9), BEFORE + 5), BEFORE, STEP),
+    (step_record(0.74e-9), step_record(0.6e-9), BEFORE, 0.0),
+    (step_record(0.74e-9), step_record(0.6e-9), BEFORE, math.nan),
+    (step_record(0.74e-9), step_record(0.6e-9), BEFORE, None),
+    (step_record(0.74e-9), step_record(0.6e-9), BEFORE - 1, STEP),
+    (step_record(0.74e-9), step_record(0.6e-9), True, STEP),
+    (step_record(0.74e-9), step_record(0.6e-9), 2.5, STEP),
+    (step_record(0.74e-9)[:BEFORE + 1], step_record(0.6e-9)[:BEFORE + 1], BEFORE, STEP),
+])
+def test_step_response_error_refuses(transistor, model, cycle, shift):
+    with pytest.raises(RunError) as caught:
+        loopruns.step_response_error(transistor, model, cycle, shift)
+    print(f"step response error refused: {caught.value}")
+
+
+def reference_clock(path, end_s, rises_s, high_s, extra=()):
+    times = uneven_times(end_s, 10e-12, 23)
+    names = ["time", "v(ref_clk)"] + [name for name, _ in extra]
+    write_wrdata(path, names, [times, clock(times, rises_s, high_s, 29)] + [make(times) for _, make in extra])
+    return times
+
+
+def test_release_edge_known_answer(tmp_path):
+    rises = 1.534e-9 + PERIOD * np.arange(5)
+    reference_clock(tmp_path / "head.dat", 14.05e-9, rises, 1.6e-9)
+    release = loopruns.release_edge(tmp_path / "head.dat", VDD, 20e-9)
+    print(f"release on the falling ref_clk edge at {release * 1e9:.4f} ns")
+    assert release == pytest.approx(1.534e-9 + 1.6e-9 + 5 * PERIOD, abs=1e-12)
+    assert loopruns.release_edge(tmp_path / "head.dat", VDD, 19e-9) == \
+        pytest.approx(1.534e-9 + 1.6e-9 + 4 * PERIOD, abs=1e-12)
+
+
+def test_release_edge_refuses(tmp_path):
+    uneven = 1.534e-9 + PERIOD * np.arange(5) + np.array([0, 0, 0, 50e-12, 0])
+    reference_clock(tmp_path / "uneven.dat", 14.05e-9, uneven, 1.6e-9)
+    reference_clock(tmp_path / "short.dat", 5.5e-9, 1.534e-9 + PERIOD * np.arange(2), 1.6e-9)
+    for path, before in (("uneven.dat", 20e-9), ("short.dat", 20e-9), ("absent.dat", 20e-9)):
+        with pytest.raises(FAILURES) as caught:
+            loopruns.release_edge(tmp_path / path, VDD, before)
+        print(f"release refused on {path}: {caught.value}")
+    reference_clock(tmp_path / "head.dat", 14.05e-9, 1.534e-9 + PERIOD * np.arange(5), 1.6e-9)
+    with pytest.raises(RunError):
+        loopruns.release_edge(tmp_path / "head.dat", VDD, 10e-9)
+
+
+def hold_wave(release_s):
+    return lambda times: VDD * np.clip(1 - (times - release_s) / 50e-12, 0, 1)
+
+
+def test_check_release(tmp_path):
+    rises = 1.534e-9 + PERIOD * np.arange(7)
+    release = 1.534e-9 + 1.6e-9 + 5 * PERIOD
+    reference_clock(tmp_path / "settle.dat", 24e-9, rises, 1.6e-9, [("v(hold)", hold_wave(release))])
+    loopruns.check_release(tmp_path / "settle.dat", release, VDD)
+    with pytest.raises(RunError) as caught:
+        loopruns.check_release(tmp_path / "settle.dat", release + 0.1e-9, VDD)
+    print(f"release check refused: {caught.value}")
+    twice = [("v(hold)", lambda times: hold_wave(release)(times) + VDD * ((times > 21e-9) & (times < 22e-9)))]
+    reference_clock(tmp_path / "twice.dat", 24e-9, rises, 1.6e-9, twice)
+    with pytest.raises(RunError):
+        loopruns.check_release(tmp_path / "twice.dat", release, VDD)
+    reference_clock(tmp_path / "bare.dat", 24e-9, rises, 1.6e-9)
+    with pytest.raises(FAILURES):
+        loopruns.check_release(tmp_path / "bare.dat", release, VDD)
+
+
+def stepped_wave(path, count, step_index, shift_s):
+    """Settling waveform whose reference edges from step_index on come shift_s late, with filter ramps."""
+    references = 1e-9 + PERIOD * np.arange(count) + shift_s * (np.arange(count) >= step_index)
+    phases = 0.7e-9 + 0.05e-9 * np.sin(np.arange(count))
+    dividers = references + phases
+    moduli = [12, 13, 14, 13, 12, 14, 13, 13] * (count // 8 + 1)
+    times = uneven_times(references[-1] + PERIOD, 10e-12, 31)
+    words = []
+    for bit in (2, 1, 0):
+        levels = np.array([((m - 8) >> bit) & 1 for m in moduli[:count]], dtype=float)
+        words.append(VDD * levels[np.clip(np.searchsorted(dividers, times), 0, count - 1)])
+    names = ("time", "v(ref_clk)", "v(div_clk)", "v(xlpf.zero)", "v(vctrl)", "v(vtune)", "v(m2)", "v(m1)", "v(m0)")
+    write_wrdata(path, names, [times, clock(times, references, PERIOD / 2, 37), clock(times, dividers, 0.6e-9, 41),
+                               0.9 + 1e5 * times, 1.0 + 2e5 * times, 1.1 + 3e5 * times, *words])
+    return references, phases, moduli
+
+
+def test_step_start_known_answer(tmp_path):
+    references, phases, moduli = stepped_wave(tmp_path / "settle.dat", 120, 90, STEP)
+    step_s = references[89] + 0.25e-9
+    start = loopruns.step_start(tmp_path / "settle.dat", VDD, step_s, STEP, references[115] + 1e-10)
+    origin = references[90 - BEFORE]
+    print(f"step start at {start.time_origin_s * 1e9:.3f} ns: phase {start.phase_s * 1e9:.4f} ns, nodes "
+          f"{np.round(start.nodes, 5)}, step at cycle {start.step_cycle} of {start.cycles}")
+    assert start.time_origin_s == pytest.approx(origin, abs=1e-12)
+    assert start.phase_s == pytest.approx(phases[90 - BEFORE], abs=1e-12)
+    assert start.nodes == pytest.approx((0.9 + 1e5 * origin, 1.0 + 2e5 * origin, 1.1 + 3e5 * origin), abs=1e-6)
+    assert start.step_cycle == BEFORE
+    assert start.cycles == 116 - (90 - BEFORE)
+    assert start.moduli[:10] == moduli[90 - BEFORE:100 - BEFORE]
+    assert start.phase_s_trace == pytest.approx(phases[90 - BEFORE:116], abs=1e-12)
+
+
+def test_step_start_refuses(tmp_path):
+    references, _, _ = stepped_wave(tmp_path / "settle.dat", 120, 40, STEP)
+    with pytest.raises(RunError) as caught:
+        loopruns.step_start(tmp_path / "settle.dat", VDD, references[39] + 0.25e-9, STEP, references[-1])
+    print(f"step start refused: {caught.value}")
+    with pytest.raises(RunError):
+        loopruns.step_start(tmp_path / "settle.dat", VDD, references[-1] + 1e-9, STEP, references[-1] + 2e-9)
+    with pytest.raises(FAILURES):
+        loopruns.step_start(tmp_path / "absent.dat", VDD, 100e-9, STEP, 200e-9)

@@ -263,3 +263,44 @@ def test_bad_start_refused():
     del plant.bands[7]
     with pytest.raises(PlantError):
         Loop(plant, 7, CODE, 1.25, 0.6e-9)
+
+
+def test_run_takes_a_step_from_given_nodes():
+    # Start from the nodes of a settled loop, so the step response is the only movement.
+    plant = standin_plant()
+    loop = settled_integer_loop(plant)
+    lock = loop.pairs[-1].divider_s - loop.pairs[-1].reference_s
+    c1, vctrl, vtune = (float(v) for v in loop.nodes()[:3])
+    moduli = [13] * 310
+    plain = run(plant, BAND, CODE, moduli, 300, vtune, lock, nodes=(c1, vctrl, vtune))
+    stepped = run(plant, BAND, CODE, moduli, 300, vtune, lock, nodes=(c1, vctrl, vtune), steps={20: 20e-12})
+    error = stepped.phase_s[20:] - plain.phase_s[20:]
+    # The linear response's first sample is the cycle before the step.
+    linear = linear_step(plant, loop, 20e-12, len(error) + 1)[1:]
+    worst = float(np.max(np.abs(error - linear)))
+    print(f"run with a 20 ps step at cycle 20: first {error[0] * 1e12:.2f} ps, largest difference from the "
+          f"linear loop {worst * 1e12:.3f} ps, drift before the step {np.ptp(plain.phase_s[:20]) * 1e12:.3f} ps")
+    assert np.max(np.abs(stepped.phase_s[:20] - plain.phase_s[:20])) == 0
+    assert error[0] == pytest.approx(-20e-12, rel=0.01, abs=0)
+    assert worst < 0.05 * 20e-12
+    assert stepped.reference_s[21] - stepped.reference_s[20] == pytest.approx(plant.period_s, abs=1e-15)
+    assert stepped.reference_s[20] - stepped.reference_s[19] == pytest.approx(plant.period_s + 20e-12, abs=1e-15)
+
+
+def test_run_nodes_of_one_voltage_match_a_plain_start():
+    plant = standin_plant()
+    moduli = [13] * 60
+    plain = run(plant, BAND, CODE, moduli, 50, 0.9, 0.6e-9, release_cycle=0)
+    noded = run(plant, BAND, CODE, moduli, 50, 0.9, 0.6e-9, release_cycle=0, nodes=(0.9, 0.9, 0.9))
+    print(f"vtune after 50 cycles {plain.vtune[-1]:.6f} and {noded.vtune[-1]:.6f} V")
+    assert noded.vtune == pytest.approx(plain.vtune, abs=1e-12)
+
+
+@pytest.mark.parametrize("options", [
+    {"nodes": (0.9, 0.9)}, {"nodes": (0.9, float("nan"), 0.9)}, {"steps": {0: 20e-12}}, {"steps": {50: 20e-12}},
+    {"steps": {True: 20e-12}}, {"steps": {10: 2e-9}},
+])
+def test_run_refuses_bad_nodes_and_steps(options):
+    print(f"run with {options}")
+    with pytest.raises(PlantError):
+        run(standin_plant(), BAND, CODE, [13] * 60, 50, 0.9, 0.6e-9, release_cycle=0, **options)

@@ -58,6 +58,11 @@ SHARED_POINT_V = 0.015
 FIRST_OPTION = {"seed_rf.sp": 1}
 
 SETTLE_HEAD = "settle_head.dat"
+SETTLE_SAVED = ("v(ref_clk)", "v(div_clk)", "v(vtune)", "v(vctrl)", f"v(xlpf.{LPF_C1_NODE})", "v(m2)", "v(m1)", "v(m0)",
+                "v(hold)")
+
+# cycles of the phase mean that a reference step is measured from
+STEP_MEAN_CYCLES = 64
 # A pause lands just after a rising edge of the reference source and before the receiver moves, where the
 # settling run takes its longest steps.
 QUIET_AFTER_S = 0.25e-9
@@ -311,6 +316,8 @@ class Settling:
     release_ns: float
     ref_delay_ns: float
     pause_ns: float
+    steps: list = field(default_factory=list)
+    shift_s: float = 0.0
 
 
 @dataclass
@@ -608,7 +615,8 @@ echo "vtune.charge_step = $&before $&after"
         """Settling run, behavioural oscillator and dividers and every other block on transistors, paused.
 
         The run pauses at the first quiet time from near_ns on (quiet_time) with its clocks so far in
-        settle_head.dat. settle_on() takes it to a later pause and settle_end() to its end.
+        settle_head.dat. settle_on() takes it to a later pause and settle_end() to its end. length_ns is
+        the longest the run may go.
         """
         pause_ns = quiet_time(near_ns * 1e-9, ref_delay_ns * 1e-9) * 1e9
         volts, hertz = check_curve(curve)
@@ -625,7 +633,7 @@ echo "vtune.charge_step = $&before $&after"
 set wr_singlescale
 set wr_vecnames
 option method=trap xtrtol=7
-save v(ref_clk) v(div_clk) v(vtune) v(vctrl) v(xlpf.{LPF_C1_NODE}) v(m2) v(m1) v(m0)
+save {" ".join(SETTLE_SAVED)}
 stop when time > {pause_ns}n
 tran 2p {length_ns}n 0 100p
 wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)
@@ -635,24 +643,77 @@ shell touch settle.paused
         paused = self.start_paused("settle", params, circuit, control)
         return Settling(paused, self.folder / SETTLE_HEAD, length_ns, release_ns, ref_delay_ns, pause_ns)
 
-    def settle_on(self, settling, near_ns):
-        """Take a paused settling run on to its first quiet time from near_ns on."""
+    def settle_on(self, settling, near_ns, commands=()):
+        """Take a paused settling run on to its first quiet time from near_ns on, after the given commands."""
         pause_ns = quiet_time(near_ns * 1e-9, settling.ref_delay_ns * 1e-9) * 1e9
-        self.advance(settling.paused, ["delete all", f"stop when time > {pause_ns}n", "resume",
-                                       f"wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)"])
+        if pause_ns >= settling.length_ns:
+            raise RunError(f"a pause at {pause_ns:.2f} ns is past the settling run's {settling.length_ns:.0f} ns")
+        self.advance(settling.paused, ["delete all"] + list(commands)
+                     + [f"stop when time > {pause_ns}n", "resume", f"wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)"])
         settling.pause_ns = pause_ns
 
-    def settle_end(self, settling):
-        """Take a paused settling run to its end and read its final levels."""
+    def settle_release(self, settling, release_s, near_ns):
+        """Move the hold and preset release of a run paused before it, then take the run on to near_ns."""
+        if not release_s > settling.pause_ns * 1e-9 + 0.1e-9:
+            raise RunError(f"a release at {release_s * 1e9:.3f} ns does not come after the pause at "
+                           f"{settling.pause_ns:.3f} ns")
+        commands = []
+        for source in ("vhold", "vpreset1"):
+            commands += [f"let release_pwl = @{source}[pwl]",
+                         f"let release_pwl[2] = {release_s:.6e}",
+                         f"let release_pwl[4] = {release_s + 50e-12:.6e}",
+                         f"alter @{source}[pwl] = release_pwl"]
+        self.settle_on(settling, near_ns, commands)
+        settling.release_ns = release_s * 1e9
+
+    def settle_step(self, settling, shift_s, near_ns):
+        """Step the reference of a paused settling run by shift_s from its next edge, and run on to near_ns."""
+        step_ns = settling.pause_ns
+        self.settle_on(settling, near_ns, self._step_commands(settling, shift_s))
+        settling.steps.append((step_ns * 1e-9, float(shift_s)))
+
+    @staticmethod
+    def _step_commands(settling, shift_s):
+        """Commands that move both reference sources by shift_s more at the pause.
+
+        The pause lies just after a source edge, where the source is high whichever way its delay moves
+        by less than QUIET_AFTER_S, so the step makes no jump in the source at the pause.
+        """
+        if not 0 < abs(shift_s) < QUIET_AFTER_S - 50e-12:
+            raise RunError(f"a reference step of {shift_s * 1e9:.3f} ns would move the source at the pause")
+        delay_s = settling.ref_delay_ns * 1e-9 + settling.shift_s + shift_s
+        settling.shift_s += shift_s
+        commands = []
+        for source in ("vrefp", "vrefn"):
+            commands += [f"let reference_pulse = @{source}[pulse]",
+                         f"let reference_pulse[2] = {delay_s:.6e}",
+                         f"alter @{source}[pulse] = reference_pulse"]
+        return commands
+
+    def settle_end(self, settling, end_ns, level_ns, shift_s=None):
+        """Take a paused settling run on to end_ns and read its levels over the 200 ns before level_ns.
+
+        With shift_s the reference steps at the pause first. An end_ns at the pause ends the run there.
+        """
         waveform = self.folder / "settle.dat"
-        length_ns = settling.length_ns
-        commands = [
-            "delete all",
-            "resume",
-            f"wrdata {waveform.name} v(ref_clk) v(div_clk) v(vtune) v(vctrl) v(m2) v(m1) v(m0)",
-            f"meas tran vctrl_end avg v(vctrl) from={length_ns - 200}n to={length_ns}n",
-            f"meas tran vtune_end avg v(vtune) from={length_ns - 200}n to={length_ns}n",
-            f"meas tran vfilter_end avg v(xlpf.{LPF_C1_NODE}) from={length_ns - 200}n to={length_ns}n",
+        commands = ["delete all"]
+        if shift_s is not None:
+            commands += self._step_commands(settling, shift_s)
+            settling.steps.append((settling.pause_ns * 1e-9, float(shift_s)))
+        if end_ns > settling.pause_ns:
+            end_ns = quiet_time(end_ns * 1e-9, settling.ref_delay_ns * 1e-9) * 1e9
+            if end_ns >= settling.length_ns:
+                raise RunError(f"the settling run would end at {end_ns:.2f} ns, past its "
+                               f"{settling.length_ns:.0f} ns")
+            commands += [f"stop when time > {end_ns}n", "resume"]
+            settling.pause_ns = end_ns
+        elif shift_s is not None:
+            raise RunError("a reference step needs the run to go on after it")
+        commands += [
+            f"wrdata {waveform.name} {' '.join(SETTLE_SAVED)}",
+            f"meas tran vctrl_end avg v(vctrl) from={level_ns - 200}n to={level_ns}n",
+            f"meas tran vtune_end avg v(vtune) from={level_ns - 200}n to={level_ns}n",
+            f"meas tran vfilter_end avg v(xlpf.{LPF_C1_NODE}) from={level_ns - 200}n to={level_ns}n",
             'echo "settle.vctrl = $&vctrl_end"',
             'echo "settle.vtune = $&vtune_end"',
             'echo "settle.vfilter = $&vfilter_end"',
@@ -662,6 +723,7 @@ shell touch settle.paused
         missing = [key for key in ("settle.vctrl", "settle.vtune", "settle.vfilter") if key not in found]
         if missing:
             raise RunError(f"settle run printed no {', '.join(missing)}")
+        check_release(waveform, settling.release_ns * 1e-9, self.corner.vdd)
         return Settled(waveform, found["settle.vctrl"], found["settle.vtune"], found["settle.vfilter"],
                        settling.release_ns)
 
@@ -1134,6 +1196,40 @@ def judge_cycles(data, start, stop, nint, frac, pipeline, power, vdd):
                   [float(v) for v in sampled], phase, margin * 1e9, data, [float(d) for d in divider], clocks)
 
 
+def falling_edges(time, values, threshold, hysteresis=0.05):
+    """Times at which values fall through threshold, each taken once as rising_edges takes a rise."""
+    return rising_edges(time, -np.asarray(values, dtype=float), -threshold, hysteresis)
+
+
+def release_edge(path, vdd, before_s, period_s=1 / REFERENCE_HZ, count=3, tolerance_s=20e-12):
+    """The last falling ref_clk edge before before_s, predicted from the falls recorded so far.
+
+    The sequencer releases hold and preset on the falling ref_clk edge, so the PFD is armed before the
+    next reference edge. The recorded falls must already repeat at the reference period.
+    """
+    wave = read_wrdata(path)
+    falls = falling_edges(wave.time, wave.column("ref_clk"), vdd / 2)
+    if len(falls) < count:
+        raise RunError(f"{len(falls)} falling ref_clk edges recorded, {count} are needed to predict the release")
+    spread = np.abs(np.diff(falls[-count:]) - period_s)
+    if np.max(spread) > tolerance_s:
+        raise RunError(f"ref_clk falls {np.round(np.diff(falls[-count:]) * 1e9, 4)} ns apart, not yet at the "
+                       "reference period")
+    last = float(falls[-1])
+    if not last < before_s:
+        raise RunError(f"the last recorded fall at {last * 1e9:.3f} ns is not before {before_s * 1e9:.3f} ns")
+    return last + math.ceil((before_s - last) / period_s - 1) * period_s
+
+
+def check_release(path, release_s, vdd, tolerance_s=20e-12):
+    """Refuse a settling run whose hold did not fall at release_s."""
+    wave = read_wrdata(path)
+    falls = falling_edges(wave.time, wave.column("v(hold)"), vdd / 2)
+    if len(falls) != 1 or abs(falls[0] - (release_s + 25e-12)) > tolerance_s:
+        found = ", ".join(f"{fall * 1e9:.4f}" for fall in falls) or "none"
+        raise RunError(f"hold fell at {found} ns, not once at the release {release_s * 1e9:.4f} ns")
+
+
 def time_mean(time, value):
     """Mean over time of a waveform sampled at uneven points."""
     if len(time) < 2:
@@ -1171,12 +1267,31 @@ def pair(reference, divider, period=1 / REFERENCE_HZ):
     return np.where(close, phase, np.nan), np.where(close, pick, -1)
 
 
-def settle_start(path, vdd, release_s, lead_cycles=2):
-    """The settling run's own start for the model: phase, word sequence and hold, a few cycles before release."""
+def period_moduli(wave, divider, first, threshold):
+    """Modulus of every divider period from the one that ends on divider edge first, read halfway through it.
+
+    The register moves its word a ramp ahead of the divider output's threshold, so the end of a period
+    already shows the next word.
+    """
+    if first < 1:
+        raise RunError("the first paired divider edge has no period before it")
+    words = [wave.column(name) for name in ("m2", "m1", "m0")]
+    middles = (divider[first - 1:-1] + divider[first:]) / 2
+    return [8 + sum(weight * int(np.interp(middle, wave.time, word) > threshold)
+                    for weight, word in zip((4, 2, 1), words)) for middle in middles]
+
+
+def settle_start(path, vdd, release_s, lead_cycles=2, stop_s=None):
+    """The settling run's own start for the model: phase, word sequence and hold, a few cycles before release.
+
+    With stop_s only the reference edges before it are modelled.
+    """
     wave = read_wrdata(path)
     threshold = vdd / 2
     reference = rising_edges(wave.time, wave.column("ref_clk"), threshold)
     divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
+    if stop_s is not None:
+        reference = reference[reference < stop_s]
     before = reference[reference < release_s]
     if len(before) < lead_cycles:
         raise RunError(f"{len(before)} reference edges before the release, {lead_cycles} are needed")
@@ -1185,16 +1300,8 @@ def settle_start(path, vdd, release_s, lead_cycles=2):
     if not np.isfinite(phase[0]):
         raise RunError("no divider edge pairs with the settling run's first reference edge")
 
-    # word of each period, read halfway through it
-    # The register moves its word a ramp ahead of the divider output's threshold, so the end of a period
-    # already shows the next word.
-    words = [wave.column(name) for name in ("m2", "m1", "m0")]
-    first = int(index[0])
-    if first < 1:
-        raise RunError("the settling run's first paired divider edge has no period before it")
-    middles = (divider[first - 1:-1] + divider[first:]) / 2
-    moduli = [8 + sum(weight * int(np.interp(middle, wave.time, word) > threshold)
-                      for weight, word in zip((4, 2, 1), words)) for middle in middles]
+    # word of each period
+    moduli = period_moduli(wave, divider, int(index[0]), threshold)
     cycles = min(len(reference), len(moduli) - 2)
     if cycles < 2 * lead_cycles:
         raise RunError(f"only {cycles} reference cycles of the settling run can be modelled")
@@ -1204,6 +1311,79 @@ def settle_start(path, vdd, release_s, lead_cycles=2):
     release_at = float(release_s - reference[release_cycle - 1])
     return ModelStart(float(phase[0]), moduli, int(cycles), release_cycle, float(reference[0]), phase[:cycles],
                       release_at, reference[:cycles], divider)
+
+
+@dataclass
+class StepStart:
+    phase_s: float
+    moduli: list
+    cycles: int
+    step_cycle: int
+    shift_s: float
+    nodes: tuple
+    time_origin_s: float
+    phase_s_trace: np.ndarray
+
+
+def step_start(path, vdd, step_s, shift_s, stop_s, before=STEP_MEAN_CYCLES):
+    """The settling run's own state for the model, before cycles ahead of a reference step at step_s.
+
+    The step moves the source edges after step_s, so the first stepped reference edge is the first received
+    edge more than half a period after it. The state is taken at the reference edge before cycles ahead
+    of that one: the paired divider edge's phase, the filter's C1 node, vctrl and vtune, and the moduli
+    from there on. The record runs to the last reference edge before stop_s.
+    """
+    wave = read_wrdata(path)
+    threshold = vdd / 2
+    reference = rising_edges(wave.time, wave.column("ref_clk"), threshold)
+    divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
+    stepped = np.flatnonzero(reference > step_s + 0.5 / REFERENCE_HZ)
+    if not len(stepped):
+        raise RunError(f"no reference edge after the step at {step_s * 1e9:.3f} ns")
+    first = int(stepped[0]) - before
+    if first < 0:
+        raise RunError(f"only {stepped[0]} reference edges before the step, {before} are needed")
+    reference = reference[first:]
+    reference = reference[reference < stop_s]
+    phase, index = pair(reference, divider)
+    if not np.isfinite(phase[0]):
+        raise RunError("no divider edge pairs with the reference edge the model starts on")
+    moduli = period_moduli(wave, divider, int(index[0]), threshold)
+    cycles = min(len(reference), len(moduli) - 2)
+    if cycles < before + 2:
+        raise RunError(f"only {cycles} reference cycles around the step can be modelled")
+    start = reference[0]
+    nodes = tuple(float(np.interp(start, wave.time, wave.column(name)))
+                  for name in (f"xlpf.{LPF_C1_NODE}", "vctrl", "vtune"))
+    return StepStart(float(phase[0]), moduli, int(cycles), before, float(shift_s), nodes, float(start),
+                     phase[:cycles])
+
+
+def step_response_error(transistor_phase, model_phase, step_cycle, shift_s, before=STEP_MEAN_CYCLES):
+    """Largest difference of the two responses to a reference step, as a share of the step.
+
+    Each response is its phase error less its own mean over the before cycles ahead of step_cycle, the
+    first stepped cycle, so the lock offsets of the two runs and the modulator's pattern drop out.
+    """
+    transistor = np.asarray(transistor_phase, dtype=float)
+    model = np.asarray(model_phase, dtype=float)
+    if transistor.shape != model.shape or transistor.ndim != 1:
+        raise RunError(f"phase records of {transistor.shape} and {model.shape} cycles cannot be compared")
+    if shift_s is None or not math.isfinite(shift_s) or shift_s == 0:
+        raise RunError(f"reference step {shift_s} is not a number other than zero")
+    if isinstance(step_cycle, bool) or not isinstance(step_cycle, (int, np.integer)):
+        raise RunError(f"step cycle {step_cycle!r} is not a cycle index")
+    if before < 1 or step_cycle < before or len(transistor) < step_cycle + 2:
+        raise RunError(f"a step at cycle {step_cycle} of {len(transistor)} leaves no {before} cycles before it "
+                       "and two after")
+    window = slice(step_cycle - before, None)
+    for name, record in (("transistor", transistor), ("model", model)):
+        if not np.all(np.isfinite(record[window])):
+            raise RunError(f"the {name} phase record has an unpaired cycle around the step")
+    ahead = slice(step_cycle - before, step_cycle)
+    response_transistor = transistor[step_cycle:] - np.mean(transistor[ahead])
+    response_model = model[step_cycle:] - np.mean(model[ahead])
+    return float(np.max(np.abs(response_transistor - response_model)) / abs(shift_s) * 100)
 
 
 def cycles_start(cycles, nint, frac):
