@@ -220,14 +220,19 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
         model_settle = timeloop.run(plant, band, code, settle_start.moduli, settle_start.cycles, corner.vcc / 2,
                                     settle_start.phase_s, release_cycle=settle_start.release_cycle,
                                     release_at_s=settle_start.release_at_s)
+        plant.to_json(Path(corner.folder) / f"plant_{corner.name}.json", comment="lock bench")
+
+        # Each run starts as far from its own lock as the settling run is from its mean, because the model
+        # locks elsewhere and would otherwise drift towards its own lock through the step.
+        model_lock_s = plant.pump.lock_phase_s()
         stops = [step_s for step_s, _ in settling.steps[1:]] + [settling.pause_ns * 1e-9]
         step_starts, model_steps = [], []
         for (step_s, shift_s), stop_s in zip(settling.steps, stops):
             start = loopruns.step_start(settled.waveform, corner.vdd, step_s, shift_s, stop_s)
             step_starts.append(start)
             model_steps.append(timeloop.run(plant, band, code, start.moduli, start.cycles, start.nodes[2],
-                                            start.phase_s, nodes=start.nodes, steps={start.step_cycle: shift_s}))
-        model_lock_s = plant.pump.lock_phase_s()
+                                            start.phase_s - start.offset_s + model_lock_s, nodes=start.nodes,
+                                            steps={start.step_cycle: shift_s}))
         cycles_start = loopruns.cycles_start(cycles, NINT, FRAC)
         start_error_s = cycles_start.phase_s - result.offset_ns * 1e-9
         model_cycles = timeloop.run(plant, band, code, cycles_start.moduli, cycles_start.cycles, vlock,
@@ -251,7 +256,9 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
     for start, trace, error in zip(step_starts, model_steps, step_errors):
         settle = start.phase_s_trace[start.step_cycle:] - np.mean(start.phase_s_trace[:start.step_cycle])
         model = trace.phase_s[start.step_cycle:] - np.mean(trace.phase_s[:start.step_cycle])
-        print(f"lock: step of {start.shift_s * 1e9:+.2f} ns over {start.cycles - start.step_cycle} cycles, "
+        print(f"lock: step of {start.shift_s * 1e9:+.2f} ns from a mean of {start.offset_s * 1e9:.4f} ns, "
+              f"{np.mean(trace.phase_s[:start.step_cycle]) * 1e9:.4f} ns in the model, "
+              f"over {start.cycles - start.step_cycle} cycles, "
               f"first cycles {np.round(settle[:6] * 1e12, 1).tolist()} ps against "
               f"{np.round(model[:6] * 1e12, 1).tolist()} ps in the model, worst at cycle "
               f"{int(np.argmax(np.abs(settle - model)))}, {error:.1f}%", flush=True)

@@ -1534,6 +1534,7 @@ def test_step_start_known_answer(tmp_path):
     assert start.cycles == 116 - (90 - BEFORE)
     assert start.moduli[:10] == moduli[90 - BEFORE:100 - BEFORE]
     assert start.phase_s_trace == pytest.approx(phases[90 - BEFORE:116], abs=1e-12)
+    assert start.offset_s == pytest.approx(np.mean(phases[90 - BEFORE:90]), abs=1e-13)
 
 
 def test_step_start_refuses(tmp_path):

@@ -1323,6 +1323,7 @@ class StepStart:
     nodes: tuple
     time_origin_s: float
     phase_s_trace: np.ndarray
+    offset_s: float
 
 
 def step_start(path, vdd, step_s, shift_s, stop_s, before=STEP_MEAN_CYCLES):
@@ -1331,7 +1332,8 @@ def step_start(path, vdd, step_s, shift_s, stop_s, before=STEP_MEAN_CYCLES):
     The step moves the source edges after step_s, so the first stepped reference edge is the first received
     edge more than half a period after it. The state is taken at the reference edge before cycles ahead
     of that one: the paired divider edge's phase, the filter's C1 node, vctrl and vtune, and the moduli
-    from there on. The record runs to the last reference edge before stop_s.
+    from there on. offset_s is the mean phase over those cycles, the run's own lock offset. The record
+    runs to the last reference edge before stop_s.
     """
     wave = read_wrdata(path)
     threshold = vdd / 2
@@ -1352,11 +1354,13 @@ def step_start(path, vdd, step_s, shift_s, stop_s, before=STEP_MEAN_CYCLES):
     cycles = min(len(reference), len(moduli) - 2)
     if cycles < before + 2:
         raise RunError(f"only {cycles} reference cycles around the step can be modelled")
+    if not np.all(np.isfinite(phase[:before])):
+        raise RunError("a reference edge before the step pairs with no divider edge")
     start = reference[0]
     nodes = tuple(float(np.interp(start, wave.time, wave.column(name)))
                   for name in (f"xlpf.{LPF_C1_NODE}", "vctrl", "vtune"))
     return StepStart(float(phase[0]), moduli, int(cycles), before, float(shift_s), nodes, float(start),
-                     phase[:cycles])
+                     phase[:cycles], float(np.mean(phase[:before])))
 
 
 def step_response_error(transistor_phase, model_phase, step_cycle, shift_s, before=STEP_MEAN_CYCLES):

@@ -22,6 +22,7 @@ where Zt is the simulated transimpedance from a current into vctrl to vtune, Icp
 | `Loop.pin(frequency_hz, offset_hz)` | holds the oscillator at a frequency (None releases it) |
 | `Loop.shift_reference(seconds)` | a reference phase step |
 | `run(plant, band, code, moduli, cycles, vtune, phase_s, release_cycle, release_at_s)` | a whole run from a preset start, as arrays per reference cycle; hold and preset end release_at_s after the reference edge before release_cycle (half a cycle by default), so a divider edge that leads edge release_cycle pairs with it |
+| `run(..., nodes, steps)` | the same from given filter nodes (C1, vctrl, vtune), with reference steps that move the edge of a given cycle and every later one |
 
 A plant (`model/plant.py`) holds the block figures of one corner and is written by every loop bench run to `plant_<corner>.json` in its run folder. `Plant.from_json` refuses a missing or garbled field.
 
