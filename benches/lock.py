@@ -24,9 +24,10 @@ REFERENCE_HZ = 312.5e6
 CHANNEL_HZ = 8.2e9
 NINT = 13
 FRAC = round((CHANNEL_HZ / (2 * REFERENCE_HZ) - NINT) * 2 ** 24)
-SETTLE_NS = 3600
+SETTLE_NS = 4000
 ESTIMATE_NS = (1000, 1200, 1400, 1600)
-LOCK_BY_NS = 2000
+LOCK_BY_NS = 2400
+LOCK_FIRST_NS = 400
 LOCK_EVERY_NS = 200
 BEFORE_RELEASE_NS = 12
 RELEASE_NS = 20
@@ -63,12 +64,15 @@ def model_plant(run, band, curve, vlock, code):
 
 def held_lock(run, corner, settling):
     """Lock decision of the settling run at its pauses, from the estimate's pause until it holds or LOCK_BY_NS."""
+    # Pause as seldom as the decision allows, because each pause restarts the step control.
+    wait_ns = LOCK_FIRST_NS
     while True:
         result = check_lock(settling.head, threshold=corner.vdd / 2, start_ns=settling.release_ns)
         if result.locked or settling.pause_ns >= LOCK_BY_NS:
             return result
         print(f"lock: settling run not yet locked at {settling.pause_ns:.2f} ns, {result.reasons}", flush=True)
-        run.settle_on(settling, settling.pause_ns + LOCK_EVERY_NS)
+        run.settle_on(settling, min(settling.pause_ns + wait_ns, LOCK_BY_NS))
+        wait_ns = LOCK_EVERY_NS
 
 
 def main():

@@ -1546,3 +1546,17 @@ def test_step_start_refuses(tmp_path):
         loopruns.step_start(tmp_path / "settle.dat", VDD, references[-1] + 1e-9, STEP, references[-1] + 2e-9)
     with pytest.raises(FAILURES):
         loopruns.step_start(tmp_path / "absent.dat", VDD, 100e-9, STEP, 200e-9)
+
+
+def test_check_paused(tmp_path):
+    rises = 1.534e-9 + PERIOD * np.arange(4)
+    reference_clock(tmp_path / "head.dat", 14.05e-9, rises, 1.6e-9)
+    (tmp_path / "good.log").write_text("13: condition met: stop  when time > 1.405e-08\ndoAnalyses: pause requested\n")
+    (tmp_path / "bad.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\nsimulation aborted\n")
+    loopruns.check_paused(tmp_path / "good.log", tmp_path / "head.dat", 13.5e-9)
+    for log, pause in (("bad.log", 14.0e-9), ("good.log", 16e-9), ("good.log", 12e-9)):
+        with pytest.raises(RunError) as caught:
+            loopruns.check_paused(tmp_path / log, tmp_path / "head.dat", pause)
+        print(f"pause check refused: {caught.value}")
+    with pytest.raises(FAILURES):
+        loopruns.check_paused(tmp_path / "good.log", tmp_path / "absent.dat", 14.0e-9)

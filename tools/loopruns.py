@@ -650,6 +650,7 @@ shell touch settle.paused
             raise RunError(f"a pause at {pause_ns:.2f} ns is past the settling run's {settling.length_ns:.0f} ns")
         self.advance(settling.paused, ["delete all"] + list(commands)
                      + [f"stop when time > {pause_ns}n", "resume", f"wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)"])
+        check_paused(settling.paused.log_path, settling.head, pause_ns * 1e-9)
         settling.pause_ns = pause_ns
 
     def settle_release(self, settling, release_s, near_ns):
@@ -1194,6 +1195,21 @@ def judge_cycles(data, start, stop, nint, frac, pipeline, power, vdd):
     margin = word_margin(strobe, changes, start, stop)
     return Cycles(counts, moduli, errors, float(correction), power * 1e3, start, [float(e) for e in edges],
                   [float(v) for v in sampled], phase, margin * 1e9, data, [float(d) for d in divider], clocks)
+
+
+def check_paused(log_path, head, pause_s, step_s=1e-9):
+    """Refuse a paused run whose transient failed on the way, or whose record stops short of the pause.
+
+    ngspice goes on to the next command after a failed transient, so a run that stopped early still
+    writes its record and reaches its pause marker.
+    """
+    log = Path(log_path).read_text(errors="replace")
+    failed = FAILURE.search(log)
+    if failed:
+        raise RunError(f"{Path(log_path).name}: {failed.group(0)!r} before the pause at {pause_s * 1e9:.2f} ns")
+    end = read_wrdata(head).time[-1]
+    if not pause_s <= end < pause_s + step_s:
+        raise RunError(f"{Path(head).name} ends at {end * 1e9:.3f} ns, not at the pause at {pause_s * 1e9:.3f} ns")
 
 
 def falling_edges(time, values, threshold, hysteresis=0.05):

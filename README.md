@@ -78,14 +78,14 @@ Both install the pinned Python packages of `requirements.txt` first. `make lock`
 Ten reference cycles of the whole deck with every block on transistors (32 ns) took 14.7 minutes of CPU at typical, so a settled run of 2 us would take about 15 hours. The lock bench therefore uses two runs at each corner, and every figure names its run.
 
 - The settling run keeps bias, refrx, pfd, pump and lpf on transistors. The oscillator and dividers are a behavioural stand-in fitted at that corner: the bench measures the transistor oscillator (loaded by div2 and outbuf) at five control voltages in the band that the band search picks, and the stand-in divides that tuning curve by twice the modulus that the modulator gives. The run starts from the preset band and trim code with vctrl preset to vmid. It pauses at 14 ns, and the bench moves the release of preset and hold onto the last falling ref_clk edge before 20 ns, predicted from the receiver's falls so far (19.12 ns at typical). The stand-in's modulator runs on its divider's falling edge, which gives the same moduli as any strobe that leaves the word settled in time. The lock decision (`tools/lockcheck.py`) reads its divider and reference edges and bounds the drift at 10 ppm over the hold window. The run pauses at 1.0, 1.2, 1.4 and 1.6 us until the 64-cycle mean of its phase error has held within 20 ps for 64 cycles, and that mean is the lock offset that the transistor run starts from while the settling run goes on (without one, the transistor run waits for the hold window's offset). From there it pauses every 0.2 us until the lock decision holds on the record so far, at 2 us at the latest. The reference source is then stepped by +0.15 ns in the paused run, and 600 ns later by -0.15 ns, and the run ends 600 ns after that. The offset, settling time, drift and levels are those of the record before the first step.
-- The transistor run has every block on transistors and the modulator in co-simulation, with the d_cosim delay set to the clock-to-output delay of a kit flip-flop at that corner. It starts at the fitted lock voltage with the loop held and pauses at 30 ns, once the divider runs. The bench then predicts the coming divider edges from the moduli and the last period, places the reference edge so that the divider edge follows it about 0.25 ns later than the settling run's lock offset (0.3 ns at the source, and start_error_ns is taken against the offset of the whole hold window), on the first divider edge whose period leaves room for the release, moves the reference source and the hold release in the paused run, and resumes it for ten reference cycles. Every output period must equal the modulus that the modulator gave, and the control voltage must move up by between 2/3 and 3/2 of what the model gives from the same start.
+- The transistor run has every block on transistors and the modulator in co-simulation, with the d_cosim delay set to the clock-to-output delay of a kit flip-flop at that corner. It starts at the fitted lock voltage with the loop held and pauses at 30 ns, once the divider runs. The bench then predicts the coming divider edges from the moduli and the last period, places the reference edge so that the divider edge follows it about 0.25 ns later than the settling run's lock offset (0.3 ns at the source, and start_error_ns is taken against the offset of the whole hold window), on the first divider edge whose period leaves room for the release, moves the reference source and the hold release in the paused run, and resumes it for ten reference cycles. Every output period must equal the modulus that the modulator gave, and the control voltage must move up by between 2/3 and 3/2 of what the model gives when it starts the same distance from its own lock.
 
 The model is compared with both runs, and every figure below is printed once a step or a start.
 
 | figure | model start | compared |
 |---|---|---|
-| step_error_pct | the settling run's filter nodes (C1, vctrl, vtune), phase and moduli 64 cycles before each reference step, then the same step | phase error less its own mean over the 64 cycles before the step, largest difference over the 600 ns after it, as a share of the step |
-| step_error_pct | the transistor run's moduli and vtune, its own lock offset (the charge curve's zero) plus the transistor run's start error | vtune change over the ten cycles, as a share of the model's largest |
+| step_error_pct | the settling run's filter nodes (C1, vctrl, vtune) and moduli 64 cycles before each reference step, and its phase there less its mean over those cycles plus the model's own lock offset (the charge curve's zero), then the same step | phase error less its own mean over the 64 cycles before the step, largest difference over the 600 ns after it, as a share of the step |
+| step_error_pct | the transistor run's moduli and the lock voltage, with the first divider edge at the model's own lock offset plus the transistor run's start error | vtune change over the ten cycles, as a share of the model's largest |
 | start_error_pct | the settling run's preset start and release | phase error up to the first step, as a share of the largest excursion from lock |
 
 The edges of the preset start are paired as the model's PFD pairs them, because the divider edge can come first after the release.
