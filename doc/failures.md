@@ -55,11 +55,16 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The lock bench solved two seeds twice and sat through failed fallbacks it had already seen.** The settling run and the whole deck each solved the bias alone and the pump alone, with parameters that differ only in the release time, which no operating point reads. At fast both pump seeds failed plain and with gmin at 1e-11 before the 10 Gohm node shunt converged, and the held pump seed then failed the same two ways, so the clean-clone run spent 163 s of CPU on cycles_pump_seed and 130 s on the held seed's failures there. At typical and slow cycles_rf_seed failed plain only after 220 and 240 s of gmin stepping, source stepping and transient op, and converged with gmin at 1e-11 in 9 s. A seed deck is now solved once for the parameters that its netlist names, a deck made from the same seed file as one that converged starts with the option that converged there, and the RF seed starts with gmin at 1e-11. With gmin at 1e-11 the RF seed at fast converges in 11 s, and the floating CML tails of the RF group, which is off there, come out 0.09 V from the plain solution. In run build/sim/lk_fast_a the settling run gave the same figures as the clean-clone run, and the ten cycles counted every period right with start_error_ns 0.2535 against 0.2537, +162.7 against +163.0 mV of correction, 54.3 mW and 43.84% against 43.54% on the model. The pump seeds still fail twice at fast before the node shunt (88 s of CPU in build/sim/lk_fast_a). Starting them with the shunt at every corner would save that, but at typical and slow it moved floating middle nodes of the pump's switches by up to 1.2 V in the held seed, so it was not done. With these changes and the shared fit point below, the bench took 24.6, 21.3 and 29.7 CPU minutes at typical, slow and fast (runs build/sim/lk_tt_a, lk_slow_a and lk_fast_a) against 40.2, 39.5 and 49.8 in the clean-clone run. The machine carried less load than in that run, so the settling run and the ten cycles, which do the same work as before, took 0.68, 0.62 and 0.69 of their CPU there. Scaled by those shares, the bench would take about 36, 34 and 43 CPU minutes under the clean-clone run's load.
 - **A point of the tuning curve lay 12.5 mV from a band-search tap.** The fit's five points and the band search's taps at vmid plus or minus vcc/8 fell 12.5 mV apart at typical (0.925 and 0.9375 V) and 3 mV apart at slow, so the oscillator was run twice at almost one voltage. A fit point within 15 mV of a point already measured on the same band now takes that point. With the clean-clone run's own points this moves the lock voltage by 0.1 mV and the gain near the channel by 0.04% at typical, and the trim code stays 24 (25 at slow). At fast the nearest tap is 28 mV away, which would move the gain by 0.8%, so it is not shared. In run build/sim/lk_tt_a the settling run held 0.7445 ns (0.7446 ns before), settled in the same 0.7784 us and ended with vtune 0.3 mV lower. Its drift over the hold window read +0.78 ppm against -1.08 ppm, because the slope of a line through 193 moving means of a locked loop moves with any small change of the stand-in's table. At slow (build/sim/lk_slow_a) the offset, settling time and vtune stayed as they were and the drift read 3.66 against 3.01 ppm. Every drift lies far inside the 10 ppm bound.
 - **A longer largest step saved no CPU in either transistor deck.** Over the first 16 ns of the whole deck at fast, 2.4 ps steps took 131.7 s of CPU (6834 steps, 59 rejected) and 6 ps took 133.5 s (4545 steps, 997 rejected), because each longer step needs more Newton iterations and many are rejected. A truncation tolerance of 14 instead of 7 took 129.9 s at 2.4 ps with much the same steps and 137.2 s at 4 ps, and at 6 ps it stopped at 6.9 ns with too small a time step in the output buffer's tail device. Gear integration took 231 s (12258 steps). The settling deck at fast took 9097 steps over its first 300 ns with its 100 ps largest step and 8977 with 250 ps, at the same CPU, and the longer step moved the mean vtune over 250 to 300 ns by 1.7 mV. A print step five times longer gave the same steps in both decks. None of these was kept (decks in build/probe, from the clean-clone run's fast decks).
+- **The settling run released hold 0.28 ns after a divider edge instead of on a falling ref_clk edge.** At typical the release at 20.0 ns came 0.72 ns before the next reference edge, so the PFD paired the divider edge at 19.725 ns first, and step_error_pct on the preset start read 116.7% (clean-clone run). The settling run now pauses at 14.05 ns, predicts the last falling ref_clk edge before 20 ns from the receiver's falls so far, and moves the hold and preset release onto it in the paused run. A run whose hold falls elsewhere is refused (`tools/loopruns.check_release`), and the model's preset start takes the same release. The release fell at 19.122, 19.295 and 18.999 ns at typical, slow and fast, and the preset start's comparison, now printed as start_error_pct, read 13.35%, 24.55% and 9.90% (runs build/sim/st_tt_a, st_slow_c and st_fast_c, schematic with the stand-in, against the model).
+- **The preset start's comparison measured alignment after the release, not a step response.** The settling run now steps its reference source by +0.15 ns once its lock decision holds at a pause, and by -0.15 ns 600 ns later, by the same alteration of the source's delay in the paused run that places the transistor run's reference edge, and it ends 600 ns after the second step. The lock decision, offset, drift and levels come from the record before the first step. The model starts from the run's filter nodes (C1, vctrl, vtune) and moduli 64 cycles ahead of each step and takes the same step, and step_error_pct compares each run's phase less its own mean over those 64 cycles. Started at the run's own phase, the model read 29.4% and 30.3% at typical (build/sim/st_tt_a), because its lock lies 0.10 ns earlier (the charge curve's zero at 0.644 ns against the run's 0.747 ns) and it drifted towards it through the mean window and the step, so its first stepped cycle read -191.7 ps against the run's -150.0 ps. The model now starts as far from its own lock as the run is from its mean. On the same waveform this gives 12.9% and 11.9% at typical (the plant measured again at typical for the check), and the bench gives 11.4% and 12.3% at typical, 19.0% and 18.5% at slow and 22.4% and 27.4% at fast (build/sim/st_tt_c, st_slow_c, st_fast_c). At slow the error is spread over the whole window. Even before the step the modulator's pattern on the phase differs from the model's by up to 30 ps a cycle, and once that pattern is taken out, the run settles more slowly than the model, 20 to 28 ps behind it 10 to 20 cycles after the step. At fast most 10-cycle spans agree within 4 to 8% of the step, and the worst comes from single cycles, about every 37 cycles (cycles 77, 115, 153, 189 and 226 of the +0.15 ns step's record), where the run's divider edge comes 20 to 38 ps earlier than the model's. Their cause was not found. The settling run now ends 1.21 us after the pause at which its lock decision holds (1.604, 2.004 and 1.403 us at typical, slow and fast) and took 787, 826 and 719 s of CPU (636 s at typical in build/sim/st_tt_a, which did the same work on a less loaded machine) against 549, 516 and 598 s before (runs build/sim/lk_tt_a, lk_slow_a and lk_fast_a of the previous bench), and the whole bench took 28.9, 27.6 and 30.8 CPU minutes against 24.6, 21.3 and 29.7. At slow the lock decision holds only at 2.004 us, so its run grows most.
+- **The settling run at slow stopped at 1.524 us with too small a time step in xbias.xqreplica** (run build/sim/st_slow_b), 40 ps after a reference source edge, after its new pause at 1.403 us for the lock decision. ngspice goes on to the next command after a failed transient, so the run still reached its next pauses, and the bench read a record that ended at 1.524 us as if it reached 1.806 and 2.008 us and measured vctrl and vtune as 0 V. A pause is now refused when the log shows a failed transient or the record stops short of it (`tools/loopruns.check_paused`). The lock decision is checked 0.4 us after the estimate's pause and then every 0.2 us, until 2.4 us at the latest, and with that schedule the slow run went through, locked at 2.004 us (build/sim/st_slow_c). Whether the pause itself caused the failure was not separated.
+- **The ten cycles from each run's own lock read 40.3%, 41.5% and 50.2% at typical, slow and fast.** The model starts the same distance past its own lock (the charge curve's zero) as the transistor run is past the settling run's offset, 0.2565, 0.2721 and 0.2535 ns. It then corrects by +122.1, +116.8 and +114.6 mV against +171.3, +161.0 and +162.7 mV on transistors (runs build/sim/st_tt_a, st_slow_c and st_fast_c). From the transistor run's own phase it read 21.3%, 20.3% and 43.5% in the clean-clone run. The model's lock lies 0.10, 0.16 and 0.08 ns earlier than the settling run's (0.644, 0.542 and 0.661 ns against 0.747, 0.703 and 0.736 ns), so its start sits lower on the charge curve and it corrects about 30% less. The difference therefore comes from the lock offset that the model takes from the charge curve, which the steps take out.
+
 In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.754 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.852 and 0.538 us with -0.24, 6.53 and -0.20 ppm of drift. The ten cycles started on the estimates 0.746, 0.762 and 0.735 ns, count every period right and correct a start about 0.25 ns late by +176.8, +197.6 and +173.8 mV against +161.4, +196.3 and +168.8 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 35.0, 37.1 and 42.6 CPU minutes and 23, 25 and 26 minutes wall.
 
 Open, with no fix yet:
 
-- **The model does not follow the settling run within 20%.** From the settling run's own start (clean-clone `.ci/run`, schematic with the stand-in), step_error_pct reads 116.8%, 99.0% and 112.3% on the settling run at typical, slow and fast, and 19.8%, 11.6% and 34.3% on the ten cycles (29.9% on the settling run at slow before the stand-in's strobe moved to its divider's falling edge, which changed the start at slow) (13.54% at typical when the ten cycles began 16.6 ns into the run, before the warm-up and the ten cycles became one run). At the release of the preset the transistor vctrl falls from 1.25 to 0.34 V within 20 ns under the DN pulses of a 1 ns divider lead, and vtune stays near 0.45 V for about 150 ns, which the model from the same start does not show. Later the model holds lock about 0.25 ns earlier than the transistors (0.45 to 0.64 ns against 0.70 to 0.88 ns over cycles 200 to 380). Three attempts are recorded: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
+- **The model does not follow the settling run's reference steps within 20% at every corner, nor the ten cycles.** With the release on the falling ref_clk edge and the steps of +0.15 and -0.15 ns once locked, step_error_pct reads 11.4% and 12.3% at typical (build/sim/st_tt_c), 19.0% and 18.5% at slow (st_slow_c) and 22.4% and 27.4% at fast (st_fast_c) on the steps, and 40.1%, 41.5% and 50.2% on the ten cycles (schematic with the stand-in, and every block on transistors, against the model). The preset start reads 13.36%, 24.55% and 9.90% (start_error_pct). At slow the run settles more slowly than the model after the step, and at fast single cycles about every 37 cycles differ by up to 38 ps. On the ten cycles the model's lock lies 0.08 to 0.16 ns earlier than the settling run's, so from its own lock it corrects about 30% less. Earlier attempts, from the preset start: the settling run's own release time given to the model, the transistor edges paired as the model's PFD pairs them (163% to 118%), and the pump biased through hold (the ten cycles from 2.7 times the model to 18.55%).
 - **The whole `.ci/run` takes 50 to 54 minutes and about 323 to 348 CPU minutes** (two clean-clone runs of the same figures), against about 30 and 200. The lock bench takes 35 to 51 CPU minutes a corner over the two runs (in the first: settling run 15 to 17, the whole deck's 64 ns 13 to 18, oscillator fits, vtune loads, seeds and the model's measurements about 6), and signoff queues it after the oscillator, loop and pump runs and the pump's eight mismatch samples, so it starts about 12 minutes into the spec check. With the settling run beside the warm-up and the ten cycles on its estimate it takes 23 to 31 minutes wall instead of 36 to 46, and the spec check ends after 38 to 42 minutes. The faults take 9 minutes after it (the C1 fault reruns the loop bench at every corner, two at a time). Starting the tank already swinging gains nothing, because the oscillator cannot start before its RF bias has ramped (about 6 ns), and a lock offset from the pump's charge curve (0.616 ns against the settling run's 0.743 ns at typical) would start the ten cycles 0.17 ns late instead of 0.3.
 
 ## Charge pump, PFD and filter
