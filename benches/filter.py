@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from tools import blockmeasure  # noqa: E402
 from model.linear import LoopError, Transimpedance  # noqa: E402
 
 REFERENCE_HZ = 312.5e6
@@ -42,17 +42,17 @@ def window_margin(transimpedance, window=WINDOW_HZ, points=WINDOW_POINTS, refere
 
 def main():
     started = time.time()
-    corner = measure.Corner.from_environment()
-    runner = measure.Runner(corner, tag="filter")
+    corner = blockmeasure.Corner.from_environment()
+    runner = blockmeasure.Runner(corner, tag="filter")
     vlo, vmid, vhi = corner.taps
     log(f"corner {corner.name}, vcc {corner.vcc} V, band {BAND} at vlo, vmid and vhi")
 
     # held pump on vctrl, then the filter with the oscillator's own vtune load at each tap
-    pump_load = measure.pump_load(runner, vmid, 0)
+    pump_load = blockmeasure.pump_load(runner, vmid, 0)
     print("# model: linear loop on the ac run of lpf with the oscillator's vtune load and the held pump, least "
           "margin with the crossover anywhere from 2.5 to 3.5 MHz, with the half-cycle sampling delay")
     for vtune in (vlo, vmid, vhi):
-        impedance = measure.impedance(runner, BAND, vtune, pump_load)
+        impedance = blockmeasure.impedance(runner, BAND, vtune, pump_load)
         margin, where = window_margin(Transimpedance(impedance.hertz, impedance.z_tune))
         log(f"vtune {vtune:.3f} V ({impedance.run}): least margin {margin:.2f} deg at {where / 1e6:.2f} MHz")
         print(f"margin_deg = {margin:.4g}")

@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, timeloop  # noqa: E402
-from model import measure as model_measure  # noqa: E402
+from model import timeloop  # noqa: E402
+from tools import blockmeasure, plantmeasure  # noqa: E402
 from model.plant import PlantError  # noqa: E402
 from model.trim import trim_code  # noqa: E402
 from tools import loopruns  # noqa: E402
@@ -49,8 +49,8 @@ def model_plant(run, band, curve, vlock, code):
     """The model's plant at this corner, or the reason it could not be measured."""
     with run.slot():
         try:
-            return blocks.plant_at(model_measure.Corner.from_environment(), band, curve, vlock, code), None
-        except (blocks.BlockError, PlantError, model_measure.MeasureError) as failure:
+            return plantmeasure.plant_at(blockmeasure.Corner.from_environment(), band, curve, vlock, code), None
+        except (plantmeasure.BlockError, PlantError, blockmeasure.MeasureError) as failure:
             return None, failure
 
 
@@ -185,7 +185,7 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
         cycles_start = loopruns.cycles_start(cycles, NINT, FRAC)
         model_cycles = timeloop.run(plant, band, code, cycles_start.moduli, cycles_start.cycles, vlock,
                                     cycles_start.phase_s)
-    except (blocks.BlockError, PlantError, timeloop.LoopError, model_measure.MeasureError) as failure:
+    except (plantmeasure.BlockError, PlantError, timeloop.LoopError, blockmeasure.MeasureError) as failure:
         # The rows that need the model then stand without a figure, so they fail.
         print(f"lock: the model did not run ({failure}), so model_agreement and locked are not printed", flush=True)
         print(f"lock: {time.time() - started:.0f} s in all, {cpu_minutes():.1f} CPU minutes", flush=True)

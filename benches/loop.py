@@ -15,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bandsearch, blocks, measure, phasenoise, scenarios, trim  # noqa: E402
+from model import bandsearch, phasenoise, scenarios, trim  # noqa: E402
+from tools import blockmeasure, plantmeasure  # noqa: E402
 from model.filter import fit  # noqa: E402
 from model.linear import LinearLoop, Transimpedance, pump_for_crossover, reference_spur_dbc  # noqa: E402
 from model.plant import Plant  # noqa: E402
@@ -134,7 +135,7 @@ def extrapolated_lock(volts, freqs, hertz):
 
 
 def filter_of(runner, item, pump_load):
-    impedance = measure.impedance(runner, item.band, item.vlock, pump_load)
+    impedance = blockmeasure.impedance(runner, item.band, item.vlock, pump_load)
     network, misfit = fit(impedance.hertz, impedance.passive_ctrl, impedance.passive_tune)
     item.impedance = impedance
     item.network = network
@@ -147,15 +148,15 @@ def filter_of(runner, item, pump_load):
 
 def main():
     started = time.time()
-    corner = measure.Corner.from_environment()
-    runner = measure.Runner(corner)
-    tuning = measure.Tuning(runner)
+    corner = blockmeasure.Corner.from_environment()
+    runner = blockmeasure.Runner(corner)
+    tuning = blockmeasure.Tuning(runner)
     taps = corner.taps
     log(f"corner {corner.name}, vcc {corner.vcc} V, vdd {corner.vdd} V, {corner.temp} C")
 
     # standby probe for the relock's first edge, which needs no channel, beside every run below
     background = ThreadPoolExecutor(max_workers=2)
-    edge_job = background.submit(blocks.first_edge, corner)
+    edge_job = background.submit(plantmeasure.first_edge, corner)
 
     # band search, lock voltage and trim at 8.2 GHz
     window = corner.window
@@ -164,7 +165,7 @@ def main():
     # device noise at 8.2 GHz alongside the tuning and block runs below, which it shares nothing with
     # The oscillator's noise reaches only the jitter, which is judged at typical alone, so the other corners
     # skip its kick transient and frozen points.
-    noise_run = background.submit(blocks.noise, corner, middle, corner.name == JITTER_CORNER)
+    noise_run = background.submit(plantmeasure.noise, corner, middle, corner.name == JITTER_CORNER)
     background.shutdown(wait=False)
 
     # the other channels
@@ -183,10 +184,10 @@ def main():
         f"({distance:.3f} V from vmid) at {worst_hz / 1e9:.3f} GHz in band {worst_band}")
 
     # filter impedance at each lock point, with the oscillator's own vtune load
-    pump_load = measure.pump_load(runner, taps[1], 0)
+    pump_load = blockmeasure.pump_load(runner, taps[1], 0)
     for item in channels + [spur]:
         filter_of(runner, item, pump_load)
-    tap_ohm = measure.tap_resistance(runner, taps[1], pump_load)
+    tap_ohm = blockmeasure.tap_resistance(runner, taps[1], pump_load)
     tap_run = "pump_load runs, preset off and on"
     log(f"preset source {tap_ohm / 1e3:.2f} kohm ({tap_run}), oscillator vtune current in standby "
         + ", ".join(f"{item.impedance.vtune_leak_a * 1e9:.3f} nA at {item.vlock:.3f} V" for item in channels))
@@ -195,8 +196,8 @@ def main():
     # The other lock points share the pulsed run and the 8.2 GHz channel's vtune load, because the load
     # moves the charge into vctrl far less than vctrl itself does.
     others = [item for item in channels + [spur] if item is not middle]
-    figures = blocks.pump(corner, middle.code, middle.vlock, middle.network.vtune_load,
-                          [item.vlock for item in others])
+    figures = plantmeasure.pump(corner, middle.code, middle.vlock, middle.network.vtune_load,
+                                [item.vlock for item in others])
     pump, hold_leak, mapped = figures.pump, figures.hold_leak, figures.mapped
     pump_run = leak_run = "tools/pumpmeasure.py currents, one steady-state run of charge points, hold_leakage"
     middle.pump = pump
@@ -204,7 +205,7 @@ def main():
         item.pump = there
     log(f"charge curves in steady state ({figures.run}), each point the mean of its cycles among 7 to 10, vctrl "
         f"within {figures.walk_v * 1e3:.1f} mV of its level over cycles 3 to 10 at the points within "
-        f"{blocks.SPREAD_S * 1e9:.2f} ns of the curve's centre")
+        f"{plantmeasure.SPREAD_S * 1e9:.2f} ns of the curve's centre")
     log("lock phase of the charge curve at the code of 8.2 GHz: " + ", ".join(
         f"{item.pump.lock_phase_s() * 1e9:.3f} ns at {item.vlock:.3f} V" for item in channels + [spur]))
 
@@ -215,7 +216,7 @@ def main():
                                               span=lock_span(pump, offset_en))
                    for offset_en in (True, False)}
     fold_pool = ThreadPoolExecutor(max_workers=1)
-    fold_job = fold_pool.submit(blocks.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
+    fold_job = fold_pool.submit(plantmeasure.fold_runs, corner, middle.code, middle.vlock, middle.network.vtune_load,
                                 {key: value.lock_s for key, value in curve_folds.items()}, run_timing,
                                 {key: value.gain_a for key, value in curve_folds.items()})
     fold_pool.shutdown(wait=False)

@@ -248,7 +248,7 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
      - div2's first cycle after release depended on the tank's phase, so the first divider edge had two positions 0.32 ns apart and the bench measured one phase.
      - high
      - div2's reset pull is removed by a CML flop clocked by the tank, so the first divide-by-2 cycle is a whole one at every phase (``blocks/div2.spice``). The probe's rerun on a short first cycle is gone, and a short first cycle now fails the run.
-     - Row standby_first_edge, printed for the wake and for four probes a quarter tank cycle apart at every corner. The relock model takes the probe farthest from the lock offset (``model/blocks.py``, first_edge). Tests ``test_the_probes_release_at_four_tank_phases``, ``test_a_short_first_cycle_fails_the_probe_without_a_rerun``, ``test_phase_offsets_put_each_latency_on_the_wake_release`` and ``test_worst_offset_is_the_one_farthest_from_the_lock_offset`` (``tests/test_standby.py``).
+     - Row standby_first_edge, printed for the wake and for four probes a quarter tank cycle apart at every corner. The relock model takes the probe farthest from the lock offset (``tools/plantmeasure.py``, first_edge). Tests ``test_the_probes_release_at_four_tank_phases``, ``test_a_short_first_cycle_fails_the_probe_without_a_rerun``, ``test_phase_offsets_put_each_latency_on_the_wake_release`` and ``test_worst_offset_is_the_one_farthest_from_the_lock_offset`` (``tests/test_standby.py``).
    * - 35
      - The divider run drove one swing a corner, below the least at slow and under the largest at fast, at 8.4 GHz where slow's top band reaches 8.53 GHz, and the cml2cmos tail sat in triode.
      - medium

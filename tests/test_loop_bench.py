@@ -14,8 +14,8 @@ if str(ROOT) not in sys.path:
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from model import measure  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from tools import blockmeasure  # noqa: E402
+from tools.blockmeasure import MeasureError  # noqa: E402
 
 
 def write_wave(path, hertz, stop_s=3e-9, step_s=1e-12):
@@ -29,7 +29,7 @@ def write_wave(path, hertz, stop_s=3e-9, step_s=1e-12):
 def test_frequency_of_a_sine(tmp_path, hertz):
     path = tmp_path / "osc.dat"
     write_wave(path, hertz)
-    measured = measure.frequency(path)
+    measured = blockmeasure.frequency(path)
     print(f"{hertz / 1e9:.3f} GHz sine reads {measured / 1e9:.6f} GHz")
     assert measured == pytest.approx(hertz, rel=2e-5, abs=0)
     assert abs(measured - hertz / 2) > 0.4 * hertz
@@ -40,14 +40,14 @@ def test_frequency_refuses_short_or_garbled(tmp_path):
     path = tmp_path / "osc.dat"
     write_wave(path, 8.2e9, stop_s=1.3e-9)
     with pytest.raises(MeasureError):
-        measure.frequency(path)
+        blockmeasure.frequency(path)
     text = (tmp_path / "osc.dat").read_text().splitlines()
     text[100] = "0.1 garbage"
     path.write_text("\n".join(text))
     with pytest.raises(MeasureError):
-        measure.frequency(path)
+        blockmeasure.frequency(path)
     with pytest.raises(MeasureError):
-        measure.frequency(tmp_path / "absent.dat")
+        blockmeasure.frequency(tmp_path / "absent.dat")
 
 
 def test_read_ac(tmp_path):
@@ -55,20 +55,20 @@ def test_read_ac(tmp_path):
     path = tmp_path / "ac.dat"
     rows = ["frequency real imag real imag"] + [f"{f:.6e} {f:.3e} -1 2 -2" for f in (1e3, 1e4, 1e5)]
     path.write_text("\n".join(rows) + "\n")
-    hertz, z_ctrl, z_tune = measure.read_ac(path)
+    hertz, z_ctrl, z_tune = blockmeasure.read_ac(path)
     assert hertz[1] == 1e4 and z_ctrl[1] == complex(1e4, -1) and z_tune[2] == complex(2, -2)
     path.write_text("\n".join(rows[:-1] + ["1e5 1 2 3"]) + "\n")
     with pytest.raises(MeasureError):
-        measure.read_ac(path)
+        blockmeasure.read_ac(path)
     path.write_text("\n".join(rows[:-1] + ["1e5 nan 2 3 4"]) + "\n")
     with pytest.raises(MeasureError):
-        measure.read_ac(path)
+        blockmeasure.read_ac(path)
 
 
 def test_printed_values():
     log = "filter.vtune_leak = -1.5e-10\nnoise = text\nx = 3\n  indented = 4\nother line\n"
     print("printed pairs of a log")
-    assert measure.printed(log) == {"filter.vtune_leak": -1.5e-10, "x": 3.0}
+    assert blockmeasure.printed(log) == {"filter.vtune_leak": -1.5e-10, "x": 3.0}
 
 
 class Curves:
@@ -160,17 +160,17 @@ def test_pump_taken_as_its_capacitance_at_one_megahertz():
     omega = 2 * np.pi * hertz
     z_ctrl = 1 / (1j * omega * 1e-12) + 1e3
     active = 1j * omega * 180e-15 - 4.6e-5 * (hertz / 1e8) ** 2
-    passive = measure.with_capacitance(hertz, z_ctrl, active)
+    passive = blockmeasure.with_capacitance(hertz, z_ctrl, active)
     exact = 1 / (1 / z_ctrl + 1j * omega * 180e-15)
     assert np.allclose(passive, exact, rtol=1e-3)
-    doubled = measure.with_capacitance(hertz, z_ctrl, 2 * active)
+    doubled = blockmeasure.with_capacitance(hertz, z_ctrl, 2 * active)
     assert not np.allclose(doubled, exact, rtol=0.05)
     with pytest.raises(MeasureError):
-        measure.with_capacitance(hertz, z_ctrl, -active)
+        blockmeasure.with_capacitance(hertz, z_ctrl, -active)
     with pytest.raises(MeasureError):
-        measure.with_capacitance(hertz[:-1], z_ctrl, active)
+        blockmeasure.with_capacitance(hertz[:-1], z_ctrl, active)
     with pytest.raises(MeasureError):
-        measure.with_capacitance(hertz[40:], z_ctrl[40:], active[40:])
+        blockmeasure.with_capacitance(hertz[40:], z_ctrl[40:], active[40:])
 
 
 class ResistorRunner:
@@ -199,11 +199,11 @@ def test_filter_leakage_from_the_ac_operating_point(tmp_path, leak_ohm):
     runner = ResistorRunner(tmp_path, leak_ohm)
     runner.run("grid", {}, [], "ac dec 40 1k 10g\nset wr_singlescale\nset wr_vecnames\n"
                "wrdata grid.dat real(v(vctrl)) imag(v(vctrl)) real(v(vtune)) imag(v(vtune))")
-    hertz, _, _ = measure.read_ac(tmp_path / "grid.dat")
+    hertz, _, _ = blockmeasure.read_ac(tmp_path / "grid.dat")
     pump = (hertz, 2j * np.pi * hertz * 1e-13)
-    result = measure.impedance(runner, 3, 1.0, pump)
+    result = blockmeasure.impedance(runner, 3, 1.0, pump)
     current = 1.0 / (1e3 + leak_ohm)
-    assert result.vtune_leak_a == pytest.approx(current - current * leak_ohm / measure.SHUNT_OHM, rel=1e-4)
+    assert result.vtune_leak_a == pytest.approx(current - current * leak_ohm / blockmeasure.SHUNT_OHM, rel=1e-4)
     low = np.argmin(np.abs(hertz - 1e4))
     assert abs(result.z_ctrl[low]) == pytest.approx(abs(1e3 + 1 / (2j * np.pi * 1e4 * (1e-9 + 1e-13))), rel=0.01)
 
@@ -229,7 +229,7 @@ class SlowRunner:
 def test_tuning_runs_a_point_once_across_threads(tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     runner = SlowRunner(tmp_path)
-    tuning = measure.Tuning(runner)
+    tuning = blockmeasure.Tuning(runner)
     with ThreadPoolExecutor(max_workers=4) as pool:
         found = list(pool.map(lambda v: tuning(3, v), [1.25, 1.25, 0.95, 1.25]))
     volts, freqs = tuning.curve(3, [1.55, 0.95, 1.25])
@@ -243,7 +243,7 @@ def test_tuning_runs_a_point_once_across_threads(tmp_path):
 def test_tuning_failure_reaches_every_waiting_thread(tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     runner = SlowRunner(tmp_path, fail=("tuning_b2_1p250",))
-    tuning = measure.Tuning(runner)
+    tuning = blockmeasure.Tuning(runner)
     with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = [pool.submit(tuning, 2, 1.25) for _ in range(3)]
         for job in jobs:

@@ -139,7 +139,7 @@ def fake_figures(code=24, reset_s=150e-12, leak_code=None):
 
 
 def test_pump_figures_from_the_pump_tools():
-    from model.blocks import pump_from
+    from tools.plantmeasure import pump_from
     print("pump figures taken over from the pump tools' objects")
     pump, leak = pump_from(*fake_figures(), 24)
     assert pump.unit_up_a[1] == pytest.approx(12.5e-6, rel=1e-6, abs=0)
@@ -149,7 +149,7 @@ def test_pump_figures_from_the_pump_tools():
 
 
 def test_pump_figures_refused_when_garbled():
-    from model.blocks import BlockError, pump_from
+    from tools.plantmeasure import BlockError, pump_from
     print("figures of another code, a negative reset pulse, a shuffled curve")
     with pytest.raises(BlockError):
         pump_from(*fake_figures(code=24), 30)
@@ -179,7 +179,7 @@ def test_charge_curve_between_and_beyond_the_points():
 def test_pump_mapped_to_another_control_voltage():
     # At the other voltage the up pulse delivers 80% of its charge and the offset sink 10% more: two points
     # about the lock are enough to carry the whole curve over.
-    from model.blocks import BlockError, mapped
+    from tools.plantmeasure import BlockError, mapped
     print("charge curve carried to another vctrl through two points")
     base = standin_pump(code=30)
     base.unit_offset_a = np.array([12.5e-6, 12.5e-6, 1.1 * 12.5e-6]) * 3 / 16
@@ -248,13 +248,13 @@ def test_one_pulsed_run_gives_every_lock_point(monkeypatch, order):
     # its own curve back through its two points, whichever order they come in.
     from types import SimpleNamespace
 
-    from model import blocks
+    from tools import plantmeasure
     print(f"main curve at 1.25 V, others at {order} V")
     shares = {1.25: 0.8, 0.95: 0.7, 1.55: 0.9}
     tool, code = fake_pump_tool(lambda vctrl: shares[round(vctrl, 2)])
-    monkeypatch.setattr(blocks, "_tool", lambda name: tool)
+    monkeypatch.setattr(plantmeasure, "_tool", lambda name: tool)
     corner = SimpleNamespace(folder="unused")
-    figures = blocks.pump(corner, code, 1.25, 0.3e-12, list(order))
+    figures = plantmeasure.pump(corner, code, 1.25, 0.3e-12, list(order))
     unit, leak, others = figures.pump, figures.hold_leak, figures.mapped
     phase = np.array([0.3e-9, 0.6e-9, 0.9e-9])
     full = 12.5e-6 * code
@@ -272,42 +272,42 @@ def test_curve_points_alternate_about_their_centres(monkeypatch):
     # Each curve's points cross its centre from one point to the next wherever both sides have points left.
     from types import SimpleNamespace
 
-    from model import blocks
+    from tools import plantmeasure
     tool, code = fake_pump_tool(lambda vctrl: 0.8)
-    monkeypatch.setattr(blocks, "_tool", lambda name: tool)
+    monkeypatch.setattr(plantmeasure, "_tool", lambda name: tool)
     tool.session_class.asked.clear()
-    figures = blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12, [0.95])
+    figures = plantmeasure.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12, [0.95])
     points = tool.session_class.asked[0]
-    for curve, grid in ((True, blocks.CHARGE_PHASES_S), (False, blocks.CHARGE_OFF_PHASES_S)):
+    for curve, grid in ((True, plantmeasure.CHARGE_PHASES_S), (False, plantmeasure.CHARGE_OFF_PHASES_S)):
         phases = np.array([point["phases"][0] for point in points if point["curve"] is curve])
-        sides = phases >= blocks.CURVE_CENTRES_S[curve]
+        sides = phases >= plantmeasure.CURVE_CENTRES_S[curve]
         print(f"offset {'on' if curve else 'off'}: {np.round(phases * 1e9, 3)}")
         assert sorted(phases) == sorted(grid)
         assert np.count_nonzero(sides[1:] == sides[:-1]) <= abs(2 * int(np.count_nonzero(sides)) - sides.size)
         assert phases[0] == max(grid) and phases[1] == min(grid)
     assert [point["vctrl"] for point in points[-2:]] == [0.95, 0.95]
-    assert np.array_equal(figures.pump.charge_off_phase_s, np.array(blocks.CHARGE_OFF_PHASES_S))
+    assert np.array_equal(figures.pump.charge_off_phase_s, np.array(plantmeasure.CHARGE_OFF_PHASES_S))
 
 
 def test_alternating_order_in_either_order():
-    from model import blocks
+    from tools import plantmeasure
     phases = [0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1.1e-9]
-    print(f"order {blocks.alternating(phases, 0.65e-9)}")
-    assert blocks.alternating(phases, 0.65e-9) == [1.1e-9, 0.3e-9, 0.8e-9, 0.5e-9, 0.7e-9, 0.6e-9]
-    assert blocks.alternating(phases[::-1], 0.65e-9) == blocks.alternating(phases, 0.65e-9)
+    print(f"order {plantmeasure.alternating(phases, 0.65e-9)}")
+    assert plantmeasure.alternating(phases, 0.65e-9) == [1.1e-9, 0.3e-9, 0.8e-9, 0.5e-9, 0.7e-9, 0.6e-9]
+    assert plantmeasure.alternating(phases[::-1], 0.65e-9) == plantmeasure.alternating(phases, 0.65e-9)
 
 
 def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
     from types import SimpleNamespace
 
-    from model import blocks
+    from tools import plantmeasure
     print("a charge curve with no phase above zero")
     tool, code = fake_pump_tool(lambda vctrl: 0.8)
-    monkeypatch.setattr(blocks, "_tool", lambda name: tool)
-    monkeypatch.setattr(blocks, "CHARGE_PHASES_S", [-1.0e-9, -0.5e-9, -0.2e-9])
+    monkeypatch.setattr(plantmeasure, "_tool", lambda name: tool)
+    monkeypatch.setattr(plantmeasure, "CHARGE_PHASES_S", [-1.0e-9, -0.5e-9, -0.2e-9])
     print("on curve phases all below zero")
-    with pytest.raises(blocks.BlockError):
-        blocks.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12)
+    with pytest.raises(plantmeasure.BlockError):
+        plantmeasure.pump(SimpleNamespace(folder="unused"), code, 1.25, 0.3e-12)
 
 
 def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True, kick_s=20e-12):
@@ -350,7 +350,7 @@ def test_first_edge_from_the_probe(monkeypatch, tmp_path, latency, falling, star
     # The release edge and start count are the ones whose divide-by-2 periods put the first edge nearest
     # 0.6 ns after R1, even when none lands within a period of it. The falling edge lands half a reference
     # period earlier.
-    from model import blocks
+    from tools import plantmeasure
     from tools import standby
     print(f"probe latency {latency * 1e9:.1f} ns at start count 8")
     corner = standby.Corner("tt", 1.2, 2.5, "header", "netlist", str(tmp_path))
@@ -359,7 +359,7 @@ def test_first_edge_from_the_probe(monkeypatch, tmp_path, latency, falling, star
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
     monkeypatch.setattr(standby, "wake_run", phase_wave(latency))
-    landing, count, run = blocks.first_edge(corner)
+    landing, count, run = plantmeasure.first_edge(corner)
     half = 1 / 4.1e9
     middle = 0.3e-9 + (latency + 5e-12 - 8 * half) + start * half - 1 / 312.5e6 * (1.5 if falling else 1)
     edges = {name: middle + spread - 5e-12 for name, spread in SPREADS.items()}
@@ -372,7 +372,7 @@ def test_first_edge_from_the_probe(monkeypatch, tmp_path, latency, falling, star
 
 
 def test_first_edge_refuses_a_probe_without_an_edge(monkeypatch, tmp_path):
-    from model import blocks
+    from tools import plantmeasure
     from tools import standby
     print("probe whose divider never gives an edge")
     corner = standby.Corner("tt", 1.2, 2.5, "header", "netlist", str(tmp_path))
@@ -381,5 +381,5 @@ def test_first_edge_refuses_a_probe_without_an_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(standby, "bias_seed", lambda runner, rf_on: [])
     monkeypatch.setattr(standby, "wake_seed", lambda runner, rf_on, count: [])
     monkeypatch.setattr(standby, "wake_run", phase_wave(3e-9, divider=False))
-    with pytest.raises(blocks.BlockError):
-        blocks.first_edge(corner)
+    with pytest.raises(plantmeasure.BlockError):
+        plantmeasure.first_edge(corner)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from tools import blockmeasure
 from model.filter import fit
 from model.plant import REFERENCE_HZ, Plant, Pump
 
@@ -277,11 +277,11 @@ def plant_at(corner, band, curve, vlock, code, release=False):
     curve is the band's tuning curve (volts, hertz) as the caller measured it. The first divider edge is
     simulated only when release is asked for, since a run that starts with the divider running needs none.
     """
-    runner = measure.Runner(corner, tag="model")
-    held = measure.pump_load(runner, corner.taps[1], 0)
-    impedance = measure.impedance(runner, band, vlock, held)
+    runner = blockmeasure.Runner(corner, tag="model")
+    held = blockmeasure.pump_load(runner, corner.taps[1], 0)
+    impedance = blockmeasure.impedance(runner, band, vlock, held)
     network, _ = fit(impedance.hertz, impedance.passive_ctrl, impedance.passive_tune)
-    tap_ohm = measure.tap_resistance(runner, corner.taps[1], held)
+    tap_ohm = blockmeasure.tap_resistance(runner, corner.taps[1], held)
     figures = pump(corner, code, vlock, network.vtune_load)
     figures, hold_leak = figures.pump, figures.hold_leak
     edge, count, edge_run = first_edge(corner) if release else (None, None, "not simulated")

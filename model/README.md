@@ -10,6 +10,14 @@ The open loop is
 
 where Zt is the simulated transimpedance from a current into vctrl to vtune, Icp the slope of the PFD and pump charge curve at the lock point, Kvco the slope of the tuning curve at the lock voltage and N the total ratio. The exponential is the half-cycle sampling delay of the PFD. The bandwidth is the unity-gain frequency of L and the phase margin is taken there (`model/linear.py`). The bench also prints the least margin with the crossover moved anywhere from 2.5 to 3.5 MHz, which the filter is designed to keep above 56.5 degrees.
 
+## Sampled loop
+
+`model/sampled.py` is the same loop sampled once a reference cycle, as a discrete system of the control package. Each cycle the PFD turns the edge-time error e into the charge Icp e, which steps vctrl by Icp e / C2 at the edge that ends its pulse, and the filter's state equations (`Network.state_matrix`) and the divider edge's advance, Kvco vtune / (N fref) a second, are carried exactly over one cycle:
+
+    x[k+1] = exp(A T) x[k] + exp(A T) b Icp e[k],    advance[k] = c x[k]
+
+The loop is closed on e = -(advance + step) and stepped with `control.step_response`. The sampling itself holds the half cycle of delay that the continuous loop carries, so in band the sampled open loop is L(f) without its exponential, and its margin reads 180 fc / fref degrees above the continuous loop's. The time-domain loop follows its response to a 50 ps reference step within 1% of the step (`tests/test_model_sampled.py`).
+
 ## Time-domain loop
 
 `model/timeloop.py` steps the loop one reference cycle at a time. Within a cycle the pump current is constant between events (reference edge, divider edge, end of the reset pulse, hold), so the filter state is moved on exactly through its eigenmodes, and each divider edge is solved for on the oscillator phase. The measured charge curve corrects the charge of each paired cycle. The filter is the network that `model/filter.py` fits to the ac run.
@@ -27,7 +35,7 @@ A plant (`model/plant.py`) holds the block figures of one corner and is written 
 
 ## Charge curve
 
-The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns and releases it, and the PFD, pump and filter then run ten cycles at the point's phase. The curve is the mean charge of cycles 7 to 10, and cycles 3 to 6 give the early curve that `fold_settle_db` compares it with. Cycle 3 starts about 7 ns after the release, when the 5 ns gate ramp of the bench switch has ended. Two points at each other lock voltage map the curve there (`model/blocks.py` mapped).
+The charge curve is the net charge into vctrl over one reference cycle against the divider edge less the reference edge, with the offset on and with it off, at the lock voltage and code of the 8.2 GHz channel. Each point is taken in periodic steady state by `tools/pumpmeasure.py` (`PumpMeasure.steady`). The bench switch holds vctrl at the lock voltage for 400 ns and releases it, and the PFD, pump and filter then run ten cycles at the point's phase. The curve is the mean charge of cycles 7 to 10, and cycles 3 to 6 give the early curve that `fold_settle_db` compares it with. Cycle 3 starts about 7 ns after the release, when the 5 ns gate ramp of the bench switch has ended. Two points at each other lock voltage map the curve there (`tools/plantmeasure.py` mapped).
 
 Note that every cycle at a phase away from the lock offset puts the same charge on C2, so vctrl walks from its level over the ten cycles, by up to 441 mV within 0.35 ns of the lock offset at typical (build/sim/loop_tt) and more at the end points. The points of each curve are therefore taken alternately above and below its centre (0.65 ns with the offset on, zero with it off), so the walk that the filter's zero node keeps through the next hold is turned back. Two phases taken in turn in one block would hold vctrl nearer its level, but the pump's current tails after the later pulse then fall in the other phase's window.
 
