@@ -20,6 +20,7 @@ from tools import blockmeasure, plantmeasure  # noqa: E402
 from model.filter import fit  # noqa: E402
 from model.linear import LinearLoop, Transimpedance, pump_for_crossover, reference_spur_dbc  # noqa: E402
 from model.plant import Plant  # noqa: E402
+from model.sampled import SampledError, SampledLoop  # noqa: E402
 
 REFERENCE_HZ = 312.5e6
 CHANNELS_HZ = (8.0e9, 8.2e9, 8.4e9)
@@ -258,6 +259,12 @@ def main():
               f"crossover anywhere from 2.5 to 3.5 MHz {min(window):.2f} deg")
         print(f"bandwidth_mhz = {loop.crossover_hz() / 1e6:.4g}")
         print(f"phase_margin_deg = {loop.phase_margin_deg():.4g}")
+        try:
+            sampled = SampledLoop(item.network, folding.gain_a, item.gain, item.ratio)
+            print(f"# {item.hertz / 1e9:.1f} GHz sampled loop on the fitted network: {sampled.phase_margin_deg():.2f} "
+                  f"deg at {sampled.crossover_hz() / 1e6:.3f} MHz")
+        except SampledError as error:
+            print(f"# {item.hertz / 1e9:.1f} GHz sampled loop on the fitted network failed: {error}")
         offset = item.pump.currents(item.vlock, item.code)[2]
         ripple = reference_spur_dbc(item.transimpedance, item.gain, offset, folding.lock_s + pump.reset_s)
         print(f"# {item.hertz / 1e9:.1f} GHz reference spur from the offset through the whole impedance "
