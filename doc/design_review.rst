@@ -222,13 +222,13 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
    * - 29
      - The settling run releases hold 0.28 ns after a divider edge and 0.72 ns before the next reference edge. The transistor PFD pairs the divider edge first and the model pairs the reference edge first, which alone makes step_error_pct 116.8% at typical.
      - high
-     - Not repaired yet. The PFD's blind time after hold is to be measured by the pump bench and taken by the model's step and the lock bench's edge pairing.
-     - Open. Row model_agreement stands in ``signoff/pending`` with its figures.
+     - The settling run now releases hold on the falling ref_clk edge before 20 ns, and the model's preset start takes the same release (``tools/loopruns.py``). The pump bench measures the PFD's blind time after hold with divider edges 0.2 to 1.0 ns after the release and prints pfd_blind_ns (stretch row pfd_blind; ``PumpMeasure.blind_time``, tests ``test_blind_time_lies_between_the_latest_miss_and_the_earliest_edge``, ``test_edges_read_at_the_pins_in_both_orders`` and ``test_edges_refuse_a_missing_release_or_column`` in ``tests/test_pump.py``). The model's step and the lock bench's edge pairing do not take the blind time yet.
+     - Open. The preset start's comparison, now start_error_pct, reads 9.9 to 24.6%. Row model_agreement stands in ``signoff/pending`` with its figures.
    * - 30
      - step_error_pct is the worst cycle-by-cycle difference over a pull-in from a preset start, and the ten cycles start both runs at one absolute phase, so it measures alignment and the lock offset rather than a response to a phase step.
      - high
-     - Not repaired yet. Reference steps of plus and minus 0.15 ns once the settling run holds lock, each compared with the model from the run's own state, are to replace it.
-     - Open. Row model_agreement stands in ``signoff/pending``.
+     - The settling run steps its reference by +0.15 ns once its lock decision holds and by -0.15 ns 600 ns later, and the model starts from the run's own state at each step and takes the same step. step_error_pct is the worst of both steps and the ten cycles, which start each run from its own lock plus 0.3 ns (``tools/loopruns.py`` step_response_error, tests in ``tests/test_loopruns.py``).
+     - Open. The steps read 11.4 to 27.4% and the ten cycles 40.1 to 50.2% (lock bench runs of the schematic). Row model_agreement stands in ``signoff/pending``.
    * - 31
      - Each charge-curve point was the first cycle after a 60 ns hold with the bench switch still ramping, so the in-band floors, the pump gain behind the trim and the model's lock offset followed a measurement error of 35 to 80 fC a point.
      - high

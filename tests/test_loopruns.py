@@ -1560,3 +1560,39 @@ def test_check_paused(tmp_path):
         print(f"pause check refused: {caught.value}")
     with pytest.raises(FAILURES):
         loopruns.check_paused(tmp_path / "good.log", tmp_path / "absent.dat", 14.0e-9)
+
+
+# co-simulation image
+
+def test_image_is_copied_beside_the_decks_under_a_lower_case_name(tmp_path):
+    print("an image under a folder with capitals, copied into the run folder")
+    rtl = tmp_path / "Clone" / "rtl"
+    rtl.mkdir(parents=True)
+    (rtl / "mash11_cosim.vvp").write_text("#! image\n")
+    corner = loopruns.Corner("tt", VDD, 2.5, 27.0, "header.spice", "cells.spice", str(tmp_path / "Run"))
+    runner = loopruns.Runner(corner, tmp_path, rtl, signoff_init(tmp_path / "spice", ["osdi /kit/psp103.osdi"]))
+    name = runner.image()
+    assert name == "mash11_cosim.vvp"
+    assert (tmp_path / "Run" / name).read_text() == "#! image\n"
+    line = loopruns.cosim_model("mash", name, 13, 2013266, 303e-12)
+    assert line == line.lower() and 'sim_args=["mash11_cosim.vvp"' in line
+
+
+def test_image_missing_or_with_capitals_refused(tmp_path):
+    print("no image in the rtl folder, then an image path with capitals")
+    corner = loopruns.Corner("tt", VDD, 2.5, 27.0, "header.spice", "cells.spice", str(tmp_path / "run"))
+    runner = loopruns.Runner(corner, tmp_path, tmp_path / "rtl",
+                             signoff_init(tmp_path / "spice", ["osdi /kit/psp103.osdi"]))
+    with pytest.raises(RunError):
+        runner.image()
+    with pytest.raises(RunError):
+        loopruns.cosim_model("mash", "/work/Clone/build/rtl/mash11_cosim.vvp", 13, 2013266, 303e-12)
+
+
+@pytest.mark.parametrize("line", [
+    "/work/ci_b/build/rtl/mash11_cosim.vvp: Unable to open input file.",
+    "Instance: amash   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+])
+def test_a_co_simulation_that_did_not_load_fails_the_run(line):
+    print(f"log line: {line}")
+    assert loopruns.FAILURE.search(f"Circuit: * settle\n{line}\n")

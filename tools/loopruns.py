@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import threading
 import time
@@ -36,7 +37,8 @@ CYCLES_SAVED = ("v(div_clk)", "v(strobe)", "v(p0)", "v(p1)", "v(p2)", "v(xsynth.
                 "v(xsynth.osc_n)", "v(vtune)", "i(vvcc)", "i(vvdd)", "v(ref_src_p)", "v(hold)")
 RF_BLOCKS = ("xbias", "xvco", "xcoil", "xoutbuf", "xdiv2", "xmmd")
 OPERATING_POINT_FAILED = re.compile(r"Transient solution failed|initial timepoint|Transient op failed")
-FAILURE = re.compile(r"^\s*(Error|ERROR)\b|failed!|cannot|not found|[Tt]imestep too small|aborted", re.M)
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|failed!|cannot|not found|[Tt]imestep too small|aborted|Unable to open|"
+                     r"mismatched XSPICE/co-simulator", re.M)
 
 # The divider loads the word on p0..p2 at each strobe for the period that starts at its next edge, and the
 # modulator clocked by that strobe gives the word for the strobe after, so a word waits one strobe.
@@ -358,9 +360,15 @@ def bits(value, width):
 
 
 def cosim_model(name, image, nint, frac, delay_s):
-    """A d_cosim model line for the MASH image with its delay set, because ngspice defaults it to 1 ns."""
+    """A d_cosim model line for the MASH image with its delay set, because ngspice defaults it to 1 ns.
+
+    ngspice lowercases model lines, quoted strings too, so the image must be named in lower case, as the
+    copy beside the decks is (Runner.image).
+    """
     if not delay_s > 0:
         raise RunError(f"co-simulation delay {delay_s} s is not positive")
+    if str(image) != str(image).lower():
+        raise RunError(f"co-simulation image {image} has capitals, which ngspice's model line would lose")
     return (f'.model {name} d_cosim(simulation="ivlng" delay={delay_s * 1e12:.1f}p'
             f' sim_args=["{image}" "+nint={nint}" "+frac={frac}"])')
 
@@ -376,12 +384,24 @@ class Runner:
         self.solved = {}
         self.solving = {}
         self.solving_guard = threading.Lock()
+        self.image_guard = threading.Lock()
         self.first_option = dict(FIRST_OPTION)
         self.seeded = None
         self.cpu_s = 0.0
         self.slots = threading.BoundedSemaphore(SLOTS)
         self.folder.mkdir(parents=True, exist_ok=True)
         spiceinit(self.folder, environment)
+
+    def image(self):
+        """The MASH image copied beside the decks, named without its folder, whose path may have capitals."""
+        source = self.rtl / "mash11_cosim.vvp"
+        if not source.is_file():
+            raise RunError(f"no co-simulation image {source}; make builds it")
+        target = self.folder / source.name
+        with self.image_guard:
+            if not target.is_file() or target.read_bytes() != source.read_bytes():
+                shutil.copyfile(source, target)
+        return target.name
 
     @contextmanager
     def slot(self):
@@ -626,7 +646,7 @@ echo "vtune.charge_step = $&before $&after"
         table = " ".join(f"({v:.5f}, {f / 1e9:.6f})" for v, f in zip(volts, hertz))
         fit = [
             f"eoscillator fosc 0 table {{v(vtune)}} = {table}",
-            cosim_model("mash", self.rtl / "mash11_cosim.vvp", nint, frac, cosim_delay_s),
+            cosim_model("mash", self.image(), nint, frac, cosim_delay_s),
             f".ic v(vctrl)={vmid} v(vtune)={vmid} v(xlpf.{LPF_C1_NODE})={vmid}",
         ]
         control = f"""
@@ -803,7 +823,7 @@ shell touch settle.paused
     def _transistor_models(self, nint, frac, vtune, cosim_delay_s):
         vdd = self.corner.vdd
         return [
-            cosim_model("mash", self.rtl / "mash11_cosim.vvp", nint, frac, cosim_delay_s),
+            cosim_model("mash", self.image(), nint, frac, cosim_delay_s),
             f".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
             f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}"
             " input_load=1f t_rise=30p t_fall=30p)",
