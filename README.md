@@ -31,11 +31,12 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.6329 to 0.6973 |  |  | pump bench | schematic |
 | reference spur (dBc) | at most -40 | -53.94 to -53.58 | -57.35 to -57.31 | -51.51 to -50.83 | pump bench | schematic |
 | rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.301 to 1.442 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.9888 to 1.136 | 0.8832 to 1.306 | 0.752 to 0.8448 | loop bench | model |
+| relock to 1 ppm after standby (us) | at most 1.5 | 0.9888 to 1.136 | 0.896 to 1.306 | 0.752 to 0.8448 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
 | locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
-| model against transistors, share of the step (%) | at most 20 | 21.28 to 116.7 | 20.33 to 105.2 | 43.54 to 92.01 | lock bench, both runs | model and schematic |
+| model against transistors, share of the step (%) | at most 20 | 11.43 to 40.11 | 18.53 to 41.51 | 22.45 to 50.19 | lock bench, both runs | model and schematic |
 | power, both supplies, in lock (mW) | at most 50 at tt | 44.01 |  |  | transistor run | schematic |
+| PFD blind time after hold (ns) |  | 0.3215 | 0.4712 | 0.2208 | pump bench | schematic |
 | boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -42.67 | -36.47 | -39.45 | loop bench | model |
 | in-band floor, offset on (dBc/Hz) |  | -88.0 | -97.01 | -92.4 | loop bench | model estimate |
 | in-band floor, offset off (dBc/Hz) |  | -95.07 | -95.19 | -82.3 | loop bench | model estimate |
@@ -45,7 +46,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 64 minutes and 353 minutes of CPU by its own accounting and ended in SIGNOFF OPEN (a second run of the same tree with only documents changed gave the same figures in 58 minutes and 367 minutes of CPU): every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault with 29 failures, the offset resistor fault with a lock offset of 0.93 to 1.08 ns, the filter fault with 29 to 38 degrees of filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the settling run differs from the model by 116.7% of the step at typical), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is over the 30 minutes planned and the 200 minutes of CPU that a machine with two cores allows. The lock bench took 26 to 35 minutes wall (35 to 50 CPU minutes) a corner and started 15 to 23 minutes in, behind the oscillator, loop and pump runs that signoff queues first, and the faults took 5 minutes after it. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in, the ten cycles on the schematic).
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 32 minutes and 208 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 11.4 to 27.4% of the step and the ten cycles by 40.1 to 50.2%), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is 2 minutes over the 30 planned and 8 minutes of CPU over the 200 that a machine with two cores allows. The lock bench took 24.6 to 29.1 CPU minutes a corner, the loop bench 19.2 to 21.5, the standby bench 5.1 to 8.8 and the faults 3.5 minutes of wall time after them. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
@@ -58,7 +59,7 @@ make lock      # the closed loop at typical; writes doc/plots/lock_transient_tt.
 make test      # the project's own tests
 ```
 
-Both install the pinned Python packages of `requirements.txt` first. `make lock` took 31.5 minutes of CPU and 15.3 minutes of wall time on a fresh clone with an empty HOME on 8 cores, and exited with 0 after naming its one missed row, model_agreement. It writes the plot whatever the rows say, ends by naming each row it missed with its reason from `signoff/pending`, and exits with 0 only when every missed row stands there (`tools/simrun.py`, which the other bench targets use too). `make vco`, `make divider`, `make pump`, `make loop`, `make logic` and `make signoff` run the oscillator bench, the divider run, the pump bench, the loop bench, the logic bench and the whole sign-off. `make tables` regenerates the device tables that the block sizes come from (`characterise/`). `CORNER=slow make lock` runs another corner.
+Both install the pinned Python packages of `requirements.txt` first. `make lock` took 31.5 minutes of CPU and 15.3 minutes of wall time on a fresh clone with an empty HOME on 8 cores, on the tree before the sign-off's CPU was cut and the settling run took its reference steps, and exited with 0 after naming its one missed row, model_agreement. It writes the plot whatever the rows say, ends by naming each row it missed with its reason from `signoff/pending`, and exits with 0 only when every missed row stands there (`tools/simrun.py`, which the other bench targets use too). `make vco`, `make divider`, `make pump`, `make loop`, `make logic` and `make signoff` run the oscillator bench, the divider run, the pump bench, the loop bench, the logic bench and the whole sign-off. `make tables` regenerates the device tables that the block sizes come from (`characterise/`). `CORNER=slow make lock` runs another corner.
 
 ## Benches
 

@@ -88,7 +88,7 @@ The figures come from the `signoff run` of a `.ci/run` on a clean clone at the c
 | bandwidth after trim | 2.941 to 2.964 | 3.074 to 3.169 | 2.889 to 2.959 | MHz | loop bench | model |
 | phase margin after trim | 61.21 to 61.95 | 59.29 to 60.19 | 59.79 to 60.34 | deg | loop bench | model |
 | rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.301 to 1.442 |  |  | ps | loop bench | model |
-| relock to 1 ppm after 100 us and 10 ms of standby | 0.9888 to 1.136 | 0.8832 to 1.306 | 0.752 to 0.8448 | us | loop bench | model |
+| relock to 1 ppm after 100 us and 10 ms of standby | 0.9888 to 1.136 | 0.896 to 1.306 | 0.752 to 0.8448 | us | loop bench | model |
 | boundary spur, 8.126 GHz channel | -42.67 | -36.47 | -39.45 | dBc | loop bench | model |
 | in-band floor at 8.2 GHz, offset on (estimate) | -88.0 | -97.01 | -92.4 | dBc/Hz | loop bench | model |
 | in-band floor at 8.2 GHz, offset off (estimate) | -95.07 | -95.19 | -82.3 | dBc/Hz | loop bench | model |
@@ -97,8 +97,9 @@ The figures come from the `signoff run` of a `.ci/run` on a clean clone at the c
 | worst lock point from vmid, 8.0 to 8.4 GHz | 0.3463 | 0.3888 | 0.2919 | V | loop bench | model |
 | locked on transistors (1) | 1 | 1 | 1 |  | lock bench, both runs | schematic and stand-in |
 | settling time from the preset start | 0.7784 | 0.8777 | 0.5446 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
-| model against transistors, share of the step | 21.28 to 116.7 | 20.33 to 105.2 | 43.54 to 92.01 | % | lock bench, both runs | model and schematic |
+| model against transistors, share of the step | 11.43 to 40.11 | 18.53 to 41.51 | 22.45 to 50.19 | % | lock bench, both runs | model and schematic |
 | power, both supplies, in lock | 44.01 |  |  | mW | transistor run | schematic |
+| PFD blind time after hold | 0.3215 | 0.4712 | 0.2208 | ns | pump bench | schematic |
 
 ## Phase noise
 
@@ -136,7 +137,7 @@ The folded term sets the floor at every corner, and the device floor differs by 
 
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
-- The model and the transistors disagree on the settling run's response by 116.7% of the step at typical, 105.2% at slow and 92.0% at fast.
+- The model and the transistors differ after reference steps of +0.15 and -0.15 ns in the settling run by 11.4 and 12.3% of the step at typical, 19.0 and 18.5% at slow and 22.4 and 27.4% at fast, and on the ten cycles by 40.1, 41.5 and 50.2%. The preset start, now printed apart as start_error_pct, differs by 13.4, 24.6 and 9.9%.
 - With the offset on the pump folds the modulator's noise above the device floor at 300 kHz (fold_margin -14.69, -0.27 and -12.75 dB against 6 dB, model estimate), and the steady-state curve's folded term moves by 3.2 dB at typical between six and ten cycles a point.
 - The running divider's clock edges kick keeper and latch nodes of the CMOS cells past 1.32 V, up to 1.469 V at fast.
 - The pump's thin-oxide stress at fast (1.314 V) keeps less than 50 mV of margin.
