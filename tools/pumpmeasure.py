@@ -303,6 +303,21 @@ def bits(code):
     return [(int(code) >> index) & 1 for index in range(6)]
 
 
+def edge_drivers(ref_body, div_body):
+    """Reference and divider edges from PWL bodies through a 50 ohm source and kit inverters."""
+    return ["* reference and divider edges through a 50 ohm source and kit inverters",
+            f"vref_src ref_src 0 {ref_body}",
+            f"vdiv_src div_src 0 {div_body}",
+            "rref_src ref_src ref_in 50",
+            "rdiv_src div_src div_in 50",
+            "xref1 ref_b ref_in vdd 0 sg13g2_inv_2",
+            "xref2 ref ref_b vdd 0 sg13g2_inv_4",
+            "xdiv1 div_b div_in vdd 0 sg13g2_inv_2",
+            "xdiv2 div div_b vdd 0 sg13g2_inv_4",
+            "cw_ref ref 0 10f",
+            "cw_div div 0 10f"]
+
+
 def pwl(points):
     """A PWL source body from (time, value) pairs, with times in increasing order."""
     times = [point[0] for point in points]
@@ -704,18 +719,7 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} pump_current
         gate_n = [(0.0, 0.0)] + [(moment, bench_high * state) for moment, state in switch_changes]
         gate_p = [(0.0, bench_high)] + [(moment, bench_high * (1 - state)) for moment, state in switch_changes]
         first_vctrl = float(blocks[0]["vctrl"])
-        circuit += [
-            "* reference and divider edges through a 50 ohm source and kit inverters",
-            f"vref_src ref_src 0 {clock(ref_edges)}",
-            f"vdiv_src div_src 0 {clock(div_edges)}",
-            "rref_src ref_src ref_in 50",
-            "rdiv_src div_src div_in 50",
-            "xref1 ref_b ref_in vdd 0 sg13g2_inv_2",
-            "xref2 ref ref_b vdd 0 sg13g2_inv_4",
-            "xdiv1 div_b div_in vdd 0 sg13g2_inv_2",
-            "xdiv2 div div_b vdd 0 sg13g2_inv_4",
-            "cw_ref ref 0 10f",
-            "cw_div div 0 10f",
+        circuit += edge_drivers(clock(ref_edges), clock(div_edges)) + [
             f"vpfd_hold pfd_hold 0 {levels(pfd_changes[1:], vdd)}",
             "xpfd ref div pfd_hold up dn vdd 0 pfd",
             "* charge into the filter",
@@ -789,18 +793,7 @@ wrdata {data.name} {' '.join(f'v({node})' for node in nodes)} charge_current
 
         codes = [pwl([(0.0, bit * vdd), (1e-9, bit * vdd)]) for bit in bits(code)]
         core = (pwl([(0.0, 0.0), (1e-9, 0.0)]), pwl([(0.0, vdd), (1e-9, vdd)]), codes)
-        circuit = [
-            "* reference and divider edges through a 50 ohm source and kit inverters",
-            f"vref_src ref_src 0 {clock(ref_edges)}",
-            f"vdiv_src div_src 0 {clock(div_edges)}",
-            "rref_src ref_src ref_in 50",
-            "rdiv_src div_src div_in 50",
-            "xref1 ref_b ref_in vdd 0 sg13g2_inv_2",
-            "xref2 ref ref_b vdd 0 sg13g2_inv_4",
-            "xdiv1 div_b div_in vdd 0 sg13g2_inv_2",
-            "xdiv2 div div_b vdd 0 sg13g2_inv_4",
-            "cw_ref ref 0 10f",
-            "cw_div div 0 10f",
+        circuit = edge_drivers(clock(ref_edges), clock(div_edges)) + [
             "* the PFD's hold through two kit inverters, as the logic drives it",
             f"vpfd_hold_src pfd_hold_src 0 {pwl(hold_points)}",
             "xpfd_hold1 pfd_hold_b pfd_hold_src vdd 0 sg13g2_inv_1",
