@@ -58,6 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The settling run released hold 0.28 ns after a divider edge instead of on a falling ref_clk edge.** At typical the release at 20.0 ns came 0.72 ns before the next reference edge, so the PFD paired the divider edge at 19.725 ns first, and step_error_pct on the preset start read 116.7% (clean-clone run). The settling run now pauses at 14.05 ns, predicts the last falling ref_clk edge before 20 ns from the receiver's falls so far, and moves the hold and preset release onto it in the paused run. A run whose hold falls elsewhere is refused (`tools/loopruns.check_release`), and the model's preset start takes the same release. The release fell at 19.122, 19.295 and 18.999 ns at typical, slow and fast, and the preset start's comparison, now printed as start_error_pct, read 13.35%, 24.55% and 9.90% (runs build/sim/st_tt_a, st_slow_c and st_fast_c, schematic with the stand-in, against the model).
 - **The preset start's comparison measured alignment after the release, not a step response.** The settling run now steps its reference source by +0.15 ns once its lock decision holds at a pause, and by -0.15 ns 600 ns later, by the same alteration of the source's delay in the paused run that places the transistor run's reference edge, and it ends 600 ns after the second step. The lock decision, offset, drift and levels come from the record before the first step. The model starts from the run's filter nodes (C1, vctrl, vtune) and moduli 64 cycles ahead of each step and takes the same step, and step_error_pct compares each run's phase less its own mean over those 64 cycles. Started at the run's own phase, the model read 29.4% and 30.3% at typical (build/sim/st_tt_a), because its lock lies 0.10 ns earlier (the charge curve's zero at 0.644 ns against the run's 0.747 ns) and it drifted towards it through the mean window and the step, so its first stepped cycle read -191.7 ps against the run's -150.0 ps. The model now starts as far from its own lock as the run is from its mean. On the same waveform this gives 12.9% and 11.9% at typical (the plant measured again at typical for the check), and the bench gives 11.4% and 12.3% at typical, 19.0% and 18.5% at slow and 22.4% and 27.4% at fast (build/sim/st_tt_c, st_slow_c, st_fast_c). At slow the error is spread over the whole window. Even before the step the modulator's pattern on the phase differs from the model's by up to 30 ps a cycle, and once that pattern is taken out, the run settles more slowly than the model, 20 to 28 ps behind it 10 to 20 cycles after the step. At fast most 10-cycle spans agree within 4 to 8% of the step, and the worst comes from single cycles, about every 37 cycles (cycles 77, 115, 153, 189 and 226 of the +0.15 ns step's record), where the run's divider edge comes 20 to 38 ps earlier than the model's. Their cause was not found. The settling run now ends 1.21 us after the pause at which its lock decision holds (1.604, 2.004 and 1.403 us at typical, slow and fast) and took 787, 826 and 719 s of CPU (636 s at typical in build/sim/st_tt_a, which did the same work on a less loaded machine) against 549, 516 and 598 s before (runs build/sim/lk_tt_a, lk_slow_a and lk_fast_a of the previous bench), and the whole bench took 28.9, 27.6 and 30.8 CPU minutes against 24.6, 21.3 and 29.7. At slow the lock decision holds only at 2.004 us, so its run grows most.
 - **The settling run at slow stopped at 1.524 us with too small a time step in xbias.xqreplica** (run build/sim/st_slow_b), 40 ps after a reference source edge, after its new pause at 1.403 us for the lock decision. ngspice goes on to the next command after a failed transient, so the run still reached its next pauses, and the bench read a record that ended at 1.524 us as if it reached 1.806 and 2.008 us and measured vctrl and vtune as 0 V. A pause is now refused when the log shows a failed transient or the record stops short of it (`tools/loopruns.check_paused`). The lock decision is checked 0.4 us after the estimate's pause and then every 0.2 us, until 2.4 us at the latest, and with that schedule the slow run went through, locked at 2.004 us (build/sim/st_slow_c). Whether the pause itself caused the failure was not separated.
+- **A clean-clone run timed out the divider run at typical after 10 minutes and the standby run at fast after 15 minutes**, with the time-outs set at one and a half times each bench's CPU on a lighter machine, because under the whole sign-off's load (about 10 runnable simulations on 8 cores) a bench gets less than one core (run /work/ci_D, 44 minutes and 280 CPU minutes, exit 1, against 32 minutes and 208 CPU minutes for the run before it with the same benches). The oscillator, divider and standby benches have 30 minutes again and the pump bench 20. No whole run has been made with them.
 - **In two clean-clone runs the settling run locked at no corner, with 153 to 160 slips in its hold window.** The clones lay in folders named with a capital (/work/ci_A and /work/ci_B), and ngspice lowercases a model line, quoted strings too, so d_cosim looked for /work/ci_b/build/rtl/mash11_cosim.vvp, found nothing, and ran on with two warnings and no modulator, and the bench took the run for a loop that would not lock. In the first of the two the slow corner's settling run also stopped at 916.2 ns with a time step of 1.25e-22 s in xbias.xqreplica, on that same deck without a modulator. The lock decks now name a copy of the image beside them, with no folder (`Runner.image`), a model line whose image has capitals is refused, and a log that shows the image unopened or the co-simulator's counts mismatched fails the run (tests in `tests/test_loopruns.py`). Hand runs of the 916 ns deck stopped at the same point with a truncation tolerance of 14 and with itl4 at 100, and ran past it with gear integration and with abstol 1e-10 and vntol 5 uV (build/scr/settle_slow), but the deck had no modulator, so nothing was changed for it.
 - **The ten cycles from each run's own lock read 40.3%, 41.5% and 50.2% at typical, slow and fast.** The model starts the same distance past its own lock (the charge curve's zero) as the transistor run is past the settling run's offset, 0.2565, 0.2721 and 0.2535 ns. It then corrects by +122.1, +116.8 and +114.6 mV against +171.3, +161.0 and +162.7 mV on transistors (runs build/sim/st_tt_a, st_slow_c and st_fast_c). From the transistor run's own phase it read 21.3%, 20.3% and 43.5% in the clean-clone run. The model's lock lies 0.10, 0.16 and 0.08 ns earlier than the settling run's (0.644, 0.542 and 0.661 ns against 0.747, 0.703 and 0.736 ns), so its start sits lower on the charge curve and it corrects about 30% less. The difference therefore comes from the lock offset that the model takes from the charge curve, which the steps take out.
 
