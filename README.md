@@ -46,7 +46,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 32 minutes and 208 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 11.4 to 27.4% of the step and the ten cycles by 40.1 to 50.2%), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is 2 minutes over the 30 planned and 8 minutes of CPU over the 200 that a machine with two cores allows. A second clean-clone run of the same benches took 44 minutes and 280 minutes of CPU on a busier machine and failed, because the divider run at typical and the standby run at fast passed time-outs that had been cut to 10 and 15 minutes; those benches have 30 minutes again, and no whole run has been made since. The lock bench took 24.6 to 29.1 CPU minutes a corner, the loop bench 19.2 to 21.5, the standby bench 5.1 to 8.8 and the faults 3.5 minutes of wall time after them. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic).
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 32 minutes and 208 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 11.4 to 27.4% of the step and the ten cycles by 40.1 to 50.2%), the three flow rows, vco_breakdown, standby_stress, fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is 2 minutes over the 30 planned and 8 minutes of CPU over the 200 that a machine with two cores allows. A second clean-clone run of the same benches took 44 minutes and 280 minutes of CPU and failed, because the divider run at typical and the standby run at fast passed time-outs that had been cut to 10 and 15 minutes; those benches have 30 minutes again, and no whole run has been made since. The lock bench took 24.6 to 29.1 CPU minutes a corner, the loop bench 19.2 to 21.5, the standby bench 5.1 to 8.8 and the faults 3.5 minutes of wall time after them. This stands in `signoff/pending` as ci_time. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
