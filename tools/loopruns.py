@@ -16,7 +16,7 @@ import numpy as np
 
 from tools import simulator
 from tools.mash import modulus, sequence
-from tools.waveform import WaveformError, read_wrdata, rising_edges
+from tools.waveform import WaveformError, falling_edges, read_wrdata, rising_edges
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELL_SPICE = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -1230,11 +1230,6 @@ def check_paused(log_path, head, pause_s, step_s=1e-9):
     end = read_wrdata(head).time[-1]
     if not pause_s <= end < pause_s + step_s:
         raise RunError(f"{Path(head).name} ends at {end * 1e9:.3f} ns, not at the pause at {pause_s * 1e9:.3f} ns")
-
-
-def falling_edges(time, values, threshold, hysteresis=0.05):
-    """Times at which values fall through threshold, each taken once as rising_edges takes a rise."""
-    return rising_edges(time, -np.asarray(values, dtype=float), -threshold, hysteresis)
 
 
 def release_edge(path, vdd, before_s, period_s=1 / REFERENCE_HZ, count=3, tolerance_s=20e-12):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from tools import simulator
-from tools.waveform import read_wrdata, rising_edges
+from tools.waveform import falling_edges, read_wrdata, rising_edges
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -104,7 +104,7 @@ def registered_edges(wave, events, span, threshold):
     and whether dn rose after that edge and before up did (the reference edge comes after the divider's)."""
     time = wave.time
     hold, div, up, dn = (np.asarray(wave.column(name)) for name in ("pfd_hold", "div", "up", "dn"))
-    falls = rising_edges(time, -hold, -threshold)
+    falls = falling_edges(time, hold, threshold)
     div_rises = rising_edges(time, div, threshold)
     up_rises = rising_edges(time, up, threshold)
     dn_rises = rising_edges(time, dn, threshold)

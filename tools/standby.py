@@ -9,7 +9,7 @@ from time import monotonic
 import numpy as np
 
 from tools import simulator
-from tools.waveform import WaveformError, rising_edges
+from tools.waveform import WaveformError, falling_edges, rising_edges
 
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 THIN_OXIDE_LIMIT_V = 1.32
@@ -360,10 +360,6 @@ class Release:
     def latency_s(self):
         """First divider edge after div_rst fell."""
         return self.first_edge_s - self.release_s
-
-
-def falling_edges(time, values, threshold, hysteresis=0.05):
-    return rising_edges(time, -np.asarray(values, dtype=float), -threshold, hysteresis)
 
 
 def release(time, ref_clk, div_clk, div_rst, threshold, falling=False):

@@ -132,3 +132,8 @@ def rising_edges(time, values, threshold, hysteresis=0.05):
     t0, t1 = time[after - 1], time[after]
     v0, v1 = values[after - 1], values[after]
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, values, threshold, hysteresis=0.05):
+    """Times at which values fall through threshold, each taken once as rising_edges takes a rise."""
+    return rising_edges(time, -np.asarray(values, dtype=float), -threshold, hysteresis)
