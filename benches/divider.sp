@@ -11,13 +11,18 @@
 .include ../blocks/cml2cmos.spice
 .include ../blocks/mmd_cell.spice
 .include ../blocks/retimer.spice
+.include ../blocks/divreg.spice
 .include ../blocks/mmd.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vcc=2.5 release=1.5n
-* Shunt every node, raise the junction gmin to 1e-11 and go straight to gmin stepping, because the operating point with the
-* divider parked otherwise fails at some corners.
-.option method=trap rshunt=1e10 gmin=1e-11 noopiter
+* Shunt every node, raise the junction gmin to 1e-11 and go straight to gmin stepping in factors of 3, because the
+* operating point with the divider parked otherwise fails at some corners. With the CMOS cells on their regulator,
+* factors of 10 failed at slow at every node shunt, where an op analysis of the same deck converged.
+.option method=trap rshunt=1e10 gmin=1e-11 noopiter gminfactor=3
+* The regulator's nodes start near their slow values, because at slow every node shunt failed from zero and
+* with a nodeset on the regulator's mirror node as well.
+.nodeset v(xmmd.vdm)=1.12 v(xmmd.xreg.vb)=1.82 v(xmmd.xreg.col)=1.66 v(vbn_rf)=0.86
 
 * tank swings and the top band's upper end
 * The figures are the oscillator bench's (signoff sim vco at each corner, schematic): the smallest and the
@@ -31,9 +36,10 @@
 .param swing={large > 0.5 ? swing_large : swing_small}
 
 * end of each run
-* The last measure is the eleventh output edge after release, which came at 32.52, 31.05 and 29.41 ns at slow,
-* typical and fast (signoff sim divider, schematic). Each run stops about 0.3 ns, two to three input periods, after it.
-.csparam t_stop={vcc < 2.45 ? 32.8n : (vcc > 2.55 ? 29.7n : 31.35n)}
+* The last measure is the eleventh output edge after release, which came at 32.49, 31.05 and 29.85 ns at slow,
+* typical and fast with the CMOS cells on their regulator (signoff sim divider, schematic). Each run stops about
+* 0.3 ns, two to three input periods, after it.
+.csparam t_stop={vcc < 2.45 ? 32.8n : (vcc > 2.55 ? 30.15n : 31.35n)}
 
 * supplies, the divider on its own pair for its current
 vcc  vcc   0 {vcc}
@@ -53,15 +59,23 @@ vsn sine_n 0 dc {vcc} sin({vcc} {-swing} {f_in} 0.1n)
 rsp sine_p osc_p 20
 rsn sine_n osc_n 20
 
-* tail bias replica, a diode-connected unit tail fed through rppd
-xrbias vcc vbn_rf 0 rppd w=1u l=60u
-xqbias vbn_rf vbn_rf bias_emitter 0 npn13G2 Nx=1 selft=0
-xrbias_e bias_emitter 0 0 rppd w=1u l=6u
+* tail bias replica, thirty diode-connected unit tails in parallel fed through rppd thirty times as wide
+* The bias block drives vbn_rf from a follower, so the base currents of the tails and of the regulator's
+* reference do not pull it down. One fed unit, 17 kohm at slow, lost 16 uA of its 89 uA to them, which
+* took 20% off every tail and off the regulator's set point, and ten units still lost 5%, so the replica
+* is thirty units in parallel. The same replica stands for vbn, the bias that the divider's regulator takes.
+* Its feed is 59 um long, so that the regulator's reference current lies within 2% of what the bias block's
+* vbn gives it at typical and slow (1.8% under at slow, 1.1% over at typical, 5% over at fast), and the tails'
+* within 4% of vbn_rf's, under at slow and typical (operating points of the bias with the regulator, and of
+* this deck). It is fed from vcc, and the bias's currents are not, so no length fits all three corners.
+xrbias vcc vbn_rf 0 rppd w=30u l=59u
+xqbias vbn_rf vbn_rf bias_emitter 0 npn13G2 Nx=1 m=30 selft=0
+xrbias_e bias_emitter 0 0 rppd w=30u l=6u
 xcbias vbn_rf 0 cap_cmim w=31u l=31u
 
 * divide-by-2 and the divider
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc_m 0 div2
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_out strobe vcc_m vdd_m 0 mmd
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn_rf div_out strobe vcc_m vdd_m 0 mmd
 
 * PFD input replica, its clock and evaluate gates as two minimum inverters, and the route
 xpfd_clk_p pfd_clk div_out vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -117,7 +131,7 @@ foreach drive 0 1
     if points = 0
       option rshunt=$shunt
       reset
-      save v(sine_p) v(vdd) v(div_rst) v(div_out) v(d2_p) v(d2_n) v(strobe) v(p0) v(p1) v(p2) i(vccm) i(vddm)
+      save v(sine_p) v(vdd) v(div_rst) v(div_out) v(xmmd.vdm) v(d2_p) v(d2_n) v(strobe) v(p0) v(p1) v(p2) i(vccm) i(vddm)
       save v(xmmd.q0_p) v(xmmd.q0_n) v(xmmd.q1) v(xmmd.q2) v(xmmd.mod1_p) v(xmmd.mod1_n) v(xmmd.mod2) v(xmmd.mod3)
       tran 2.4p $&t_stop 0 5p
       let points = length(v(div_out))
@@ -192,6 +206,12 @@ foreach drive 0 1
     let ivdd = -i_vdd * 1e3
     echo "ivcc_ma = $&ivcc"
     echo "ivdd_ma = $&ivdd"
+
+    * the CMOS cells' rail, parked just before release and its mean over the counted cycles
+    meas tran vdm_park find v(xmmd.vdm) at=$&t_rel
+    meas tran vdm_run avg v(xmmd.vdm) from=$&from_i to=$&to_i
+    echo "vdm_park_v = $&vdm_park"
+    echo "vdm_run_v = $&vdm_run"
 
     * p0..p2 against the strobe, over the counted cycles
     * word_hold is the strobe to the first change of p0..p2 after it, word_setup the last change to the next

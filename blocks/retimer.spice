@@ -25,7 +25,7 @@ xmt_nc seen_b a_q    vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xmt_nd seen_b seen   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 xma2_pi h_s     seen  vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
 xma2_ps armed_b d_b   h_s vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked by d, 0.4 um so its channel charge kicks armed_b less, timing is loose
-xma2_ns armed_b d     h_m vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; as xma2_ps, half its width
+xma2_ns armed_b d     h_m vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; as xma2_ps, since at 0.2 um the slow corner on vdm did not pull its node down within a phase
 xma2_ni h_m     seen  vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xma2_ns
 xma2_r  armed_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears armed while rst is high
 xma2_op armed   armed_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two gates, inv_delay 0.5x
@@ -47,21 +47,21 @@ xml_op align    align_b  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.5
 xml_on align    align_b  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up
 
 * output flop on the falling edge of clk
-xmm_pi master_s align   vdd      vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two-stack sized for 125 C, inv_delay 0.5x
-xmm_ps master_b clock_b master_s vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as xmm_pi
-xmm_ns master_b clk     master_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up stack
-xmm_ni master_m align   vss      vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xmm_ns
-xmm_op master master_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slave input and keeper, inv_delay 0.5x
-xmm_on master master_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmm_op
+xmm_pi master_s align   vdd      vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; two-stack sized for 125 C, inv_delay 0.5x
+xmm_ps master_b clock_b master_s vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as xmm_pi
+xmm_ns master_b clk     master_m vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; half the pull-up stack
+xmm_ni master_m align   vss      vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; as xmm_ns
+xmm_op master master_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; slave input and keeper, inv_delay 0.5x
+xmm_on master master_b vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xmm_op
 xmm_kp master_k master  vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xmm_kq master_b clk     master_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xmm_kn master_b clock_b master_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xmm_ko master_l master  vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xmm_r  master_b rst_b   vdd      vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parks the master and q low
-xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
-xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as the master
-xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up stack
-xms_ni slave_m master  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as xms_ns
+xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as the master
+xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as the master
+xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; half the pull-up stack
+xms_ni slave_m master  vss     vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; as xms_ns
 xms_op q slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PFD input and route, 20 fF at 31 ps, inv_delay 2x
 xms_on q slave_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xms_op
 xms_kp slave_k q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
@@ -80,26 +80,26 @@ xmcd_p clock_d clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xmcd_n clock_d clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xma_pi a_ms mod vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; light on mod, which also feeds the level converter
 xma_ps a_mb clock_d a_ms vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
-xma_ns a_mb clock_b a_mm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
+xma_ns a_mb clock_b a_mm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, as the clocked pull-up, since at 0.2 um the slow corner on vdm held b_mb at 0.53 V and gave no strobe
 xma_ni a_mm mod vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light on mod, which also feeds the level converter
 xma_op a_m a_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xma_on a_m a_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xsa_pi a_ss a_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
 xsa_ps a_sb clock_b a_ss vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
-xsa_ns a_sb clock_d a_sm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
+xsa_ns a_sb clock_d a_sm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, as the clocked pull-up, since at 0.2 um the slow corner on vdm held b_mb at 0.53 V and gave no strobe
 xsa_ni a_sm a_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xsa_r a_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the flop while rst is high
 xsa_op a_q a_sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xsa_on a_q a_sb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xmb_pi b_ms a_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
 xmb_ps b_mb clock_d b_ms vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
-xmb_ns b_mb clock_b b_mm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
+xmb_ns b_mb clock_b b_mm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, as the clocked pull-up, since at 0.2 um the slow corner on vdm held b_mb at 0.53 V and gave no strobe
 xmb_ni b_mm a_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xmb_op b_m b_mb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, inv_delay 0.5x
 xmb_on b_m b_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up
 xsb_pi b_ss b_m vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-stack, inv_delay 0.5x
 xsb_ps b_sb clock_b b_ss vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, 0.4 um so its channel charge kicks the dynamic node less, a whole clk cycle of timing
-xsb_ns b_sb clock_d b_sm vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; clocked, half the clocked pull-up
+xsb_ns b_sb clock_d b_sm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clocked, as the clocked pull-up, since at 0.2 um the slow corner on vdm held b_mb at 0.53 V and gave no strobe
 xsb_ni b_sm b_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the pull-up stack
 xsb_r b_sb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the flop while rst is high
 

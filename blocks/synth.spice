@@ -14,7 +14,7 @@ xoutbuf osc_p osc_n rf_en vbn_rf out_p out_n vcc vss outbuf
 
 * dividers
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc vss div2
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_clk strobe vcc vdd vss mmd
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd vss mmd
 
 * phase detector, pump and filter
 xpfd ref_clk div_clk hold up dn vdd vss pfd

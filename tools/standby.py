@@ -689,6 +689,7 @@ def rf_seed(runner, rf_on, count, vtune=None):
     bits = program_bits(count)
     params = {"rf_level": level(rf_on), "s0": bits[0], "s1": bits[1], "s2": bits[2]}
     params.update({node: f"{group[node]:.7g}" for node in ("d2_p", "d2_n", "vbn_rf")})
+    params["vbn"] = f"{bias['vbn']:.7g}"
     name = f"mmd_seed{int(rf_on)}_{count}"
     if rf_on:
         # Ramp the tail bias up from zero, because the divider with its tails on does not converge from the
@@ -1202,7 +1203,7 @@ def settled_until(wave, vectors, stop_s, span_s):
     return moved
 
 
-def fall_stress(runner, count=SEED_COUNT, step_s=80e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
+def fall_stress(runner, count=SEED_COUNT, step_s=20e-12, t_hold=0.6e-9, t_rst=0.9e-9, t_off=1.2e-9,
                 settle_s=80e-9, settled_v=0.02, bias_off_v=0.05):
     """Worst stress of every thin-oxide device of the synth through the standby entry, ending with rf_en low.
 
@@ -1211,8 +1212,8 @@ def fall_stress(runner, count=SEED_COUNT, step_s=80e-12, t_hold=0.6e-9, t_rst=0.
     45 ns at slow, or settle_s after rf_en. It is judged from just before the
     hold, and every node of the RF group must move less than settled_v over its last half nanosecond, while the
     reference path runs on. While the divider runs, the truncation error keeps the steps near 4 ps, so the
-    80 ps limit acts only on the tail after the tank has stopped, and it keeps the samples closer than the
-    0.1 ns that transient_stress asks for.
+    20 ps limit acts on the tail after the tank has stopped, where the receiver's edges still run: steps of
+    80 ps crossed its 30 to 60 ps edges in one or two steps and rang stage3 78 mV under ground at fast.
     """
     circuits = read_subcircuits(runner.netlist(), "cells and levels")
     devices = deck_devices(circuits, (runner.root / "benches" / "standby" / "fall.sp").read_text(), "fall.sp")

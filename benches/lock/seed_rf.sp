@@ -23,7 +23,7 @@ rout out_p out_n 100
 cout_p out_p 0 0.2p
 cout_n out_n 0 0.2p
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc 0 div2
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_clk strobe vcc vdd 0 mmd
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
 cw_vbn_rf vbn_rf 0 30f
 cw_d2p d2_p 0 8f
 cw_d2n d2_n 0 8f

@@ -66,7 +66,7 @@ xr_out out_p out_n 0 rppd w=5u l=1.7u
 xc_out_p out_p 0 cap_cmim w=11.5u l=11.5u
 xc_out_n out_n 0 cap_cmim w=11.5u l=11.5u
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc 0 div2
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_clk strobe vcc vdd 0 mmd
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
 xpfd ref_clk div_clk hold up dn vdd 0 pfd
 xpump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1
 + iref vlo vmid vhi vctrl vcc vdd 0 pump

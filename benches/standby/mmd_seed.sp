@@ -12,4 +12,5 @@ vp2 p2 0 {s2 * vdd}
 vd2_p d2_p 0 {d2_p}
 vd2_n d2_n 0 {d2_n}
 vvbn_rf vbn_rf 0 {vbn_rf}
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_clk strobe vcc vdd 0 mmd
+vvbn vbn 0 {vbn}
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd

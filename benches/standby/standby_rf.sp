@@ -28,7 +28,7 @@ xvco vtune band0 band1 band2 rf_en vbn_rf vvar0 vvar1 vvar2 vvar3 osc_p osc_n vc
 xcoil osc_p osc_n vcc coil
 xoutbuf osc_p osc_n rf_en vbn_rf out_p out_n vcc 0 outbuf
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc 0 div2
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_clk strobe vcc vdd 0 mmd
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
 
 * output into 100 ohm differential, 0.2 pF a side
 rout out_p out_n 100

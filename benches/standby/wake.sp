@@ -71,7 +71,7 @@ xc_out_n out_n 0 cap_cmim w=11.5u l=11.5u
 
 * dividers and the phase detector
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc 0 div2
-xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf div_clk strobe vcc vdd 0 mmd
+xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
 xpfd ref_clk div_clk hold up dn vdd 0 pfd
 cw_d2p d2_p 0 8f
 cw_d2n d2_n 0 8f

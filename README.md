@@ -12,6 +12,7 @@ begsynth is a delta-sigma fractional-N frequency synthesizer IP in IHP SG13G2. I
                                  ^          |              ^   (first 2/3 cell)   |
                                  |          v              └──────────────────── d2
                                  └──── mmd_cell x2 (CMOS 2/3 cells) <── p[2:0] from the MASH 1-1, loaded on strobe
+                                       (the CMOS cells and retimer on vdm, about 1.1 V, from divreg)
 ```
 
 The control logic in `rtl/` (start-up sequencer, band search, pump trim against the oscillator gain, lock and loss-of-lock detection, register block, standby and wake, and the modulator) runs on ref_clk and the divider's program-load strobe. The loop model in `model/` is a sampled z-domain loop in Python that takes every block figure from simulations at the same corner.

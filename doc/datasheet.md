@@ -36,6 +36,8 @@ The analog macro is `blocks/synth.spice`. Its control inputs come from the logic
 
 The bias taps are vlo = vcc/2 - 0.3 V, vmid = vcc/2 and vhi = vcc/2 + 0.3 V. The control window is 0.6 V to vcc - 0.6 V.
 
+The divider's two CMOS 2/3 cells and its retimer run from an internal rail, vdm, of about 1.12, 1.09 and 1.06 V at slow, typical and fast, from their own regulator on vcc (`blocks/divreg.spice`, an npn follower set by the bias current through rppd and rsil). Their clocked and keeper nodes are kicked about 0.2 V past their rail at each edge, which from the 1.26 V of vdd at fast passed the thin oxide's 1.32 V. The level converters between the first cell and the CMOS cells stay on vdd.
+
 ## Loop filter
 
 | element | value | note |
@@ -54,7 +56,7 @@ Write NINT, FRAC0 and FRAC1 (the last write commits the word) and set CTRL.enabl
 
 For standby, set CTRL.standby. hold rises on the falling ref_clk edge, then div_rst and rf_en fall, and the filter keeps its charge. Set the start count in CTRL[10:8], and CTRL.start_edge where the release must come half a cycle later on the falling ref_clk edge, so that the first divider edge after release lands at the lock offset after the reference edge it pairs with. The standby run gives both at each corner: the falling edge and 14 at typical, the falling edge and 12 at slow, and the rising edge and 11 at fast. In a standby longer than 100 us the logic relocks on the old word for 1024 cycles every 100 us to restore the filter voltage. A word committed during standby is applied at wake.
 
-In standby the pump keeps its sources biased with their currents parked on the dump node, so it draws its operating current. The oscillator, dividers and output buffer are off.
+In standby the pump keeps its sources biased with their currents parked on the dump node, so it draws its operating current. The oscillator, dividers and output buffer are off. The divider's regulator stays on with en, holding vdm at about 1.16 V at typical through a 50 uA bleed, because with it off the standby decks' operating points failed at slow (`doc/failures.md`).
 
 ## Performance
 

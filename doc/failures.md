@@ -291,12 +291,21 @@ With xm1_ps at 2 um, before it was taken back, the divider run (runs build/sim/d
 
 With these changes the divider run (`signoff sim` divider at each corner, schematic, runs build/sim/div_tt_final, div_slow_final and div_fast_final) prints the same figures as the 5 ps trials above and takes 3.8, 3.2 and 4.3 minutes of CPU at typical, slow and fast, where the clean-clone run spent 17.8, 15.0 and 15.9 minutes in its two transients.
 
+- **Thin-oxide devices of the running divider passed 1.32 V on vdd**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.460 V on first_k through the fall in build/sim/sb_fast). The second cell's first_b reaches 1.429 V through the rise at fast (build/sim/v_sb_fast); with xm1_ps at 2 um it stayed within 1.371 V and 123 thin-oxide devices of the wake run passed 1.32 V against 124 (sb_fast_p), but that change was taken back (see above). Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
+- **A lower rail for the CMOS cells and the retimer was the change that could reach the rating.** Each of the kicks above takes a weakly held node about 0.2 V past a rail at fast, and none of the keeper and latch changes tried moved the worst below 1.40 V, so at fast the stress is about the rail plus 0.2 V. A copy of the divider run at fast with the larger swing, whose mmd (the CMOS cells, the retimer, cml2cmos and the reset inverters) ran from 1.13 V while the counter and the PFD replica kept 1.26 V, put the worst of its 306 thin-oxide devices at 1.322 V, on the same keeper (xm4_kn of the second cell), where the same copy at 1.26 V read 1.469 V with 135 devices over 1.32 V (build/scr/rail, v113 and v126, 9 ns each, 72 s of CPU). The register's input from the 1.26 V counter reached 1.297 V. The same copy at slow on 1.10 V found no operating point at any of its four node shunts (build/scr/rail/slow110.log), so the count at slow on a lower rail is not known. A rail of about 1.10 V at every corner, from a regulator on vbg with its own decoupling, would hold the divider within the rating at fast with about 20 mV to spare.
+- **The CMOS cells, the retimer and the reset inverter that drives them now run from vdm, the output of the divider's own regulator** (`blocks/divreg.spice`, inside `blocks/mmd.spice`). An npn follower from vcc, whose collector sits under a diode so that its VCE stays near 0.6 V, has its base on three unit tails' current (300 uA from vbn through an hv pmos mirror) into a replica npn and the set resistors, so vdm is that current times the set resistors plus VT ln 10 from the replica's ten-fold current density. The set resistance is 3.16 kohm of rppd and 0.26 kohm of rsil, whose resistance rises against the rppd of the bias current by 30% at slow and falls by 23% at fast, so vdm is about 1.12, 1.09 and 1.06 V at slow, typical and fast with the divider running on the bias block (operating points of the bias with the regulator, build/scr/reg). While div_rst parks the divider with rf_en high, a 1.4 kohm load of the divider's own draw (about 0.6 mA) holds the follower's current, so vdm moves by under 15 mV when the divider starts, and in standby a 22 kohm bleed keeps the follower at about 50 uA, which lifts vdm to 1.16, 1.23 and 1.11 V with the divider parked. The level converters stay on vdd, because only gates cross between the two rails. The follower draws the divider's current from vcc where it drew it from vdd, about 1.3 mW more in lock, and the reference and bleed add about 0.9 mW in standby.
+- **A regulator switched off with the RF group stopped the standby decks at slow.** On vbn_rf, vdm fell to ground in standby, and every npn13G2 of the regulator then carried no current, which ngspice-45 does not solve from plain Newton (see Standby); the RF standby deck at slow failed at every fallback option, naming the bandgap core (run build/sim/sb_slow_i). At wake the rail also took about 10 ns after vbn_rf to rise through the 1 pF base plate and the 3.4 kohm string, so at typical div_rst was released with vdm at 0.74 V and the first edge came 1.17 ns late (build/sim/sb_tt_r). The regulator now runs on vbn, which stays on with en, the park load is switched by rf_en as well as div_rst, and the base plate is 0.2 pF.
+- **The first set point, one unit tail into 11 kohm, fell to 0.845 V at slow**, because the follower's base current, about 4 uA at 125 C with 1 mA of load, flowed through the whole set resistance (50 mV), and because the divider run's tail-bias replica lost 20% of its current to the tails' base currents (below). Three unit tails into 3.4 kohm take the base current's share to about 15 mV. With one flat rppd set resistance the rail came out 1.112, 1.066 and 1.124 V at typical, slow and fast at 1 mA, the fast corner highest, which is why part of the set resistance is rsil.
+- **The rail's limits come from both ends of the corners.** On 1.10 V from an ideal source the divider run at slow gave no strobe, because the strobe flops' 0.2 um clocked nmos held b_mb at 0.53 V through its phase (scratch runs build/scr/s1 and s2); they are 0.4 um now. With the regulator the divider run at slow counted wrong by up to 2 periods with vdm at 1.085 V and by 0.072 periods at 1.11 V (runs build/sim/r_slow_i and r_slow_l), where the output flop's master resolves late (on vdd at slow its 0.75 um two-stack already left master_b near 0.58 V through a whole phase, build/kick/base_slow), while the standby run at slow with vdm at 1.145 V put 1.325 V across the third cell's xm1_kq through the rise (build/sim/sb_slow_k). The output flop's master and slave stacks are now 2.5 and 1.25 um, where they were 1.5 and 0.75 um, and the divider run at slow counts within -0.0089 to +0.0104 periods with vdm at 1.112 V (build/sim/r_slow_n).
+- **The divider run's tail-bias replica was one diode-connected unit fed through 17 kohm at slow**, which lost 16 uA of its 89 uA to the base currents of the tails it biases, so every tail of the divider run, and the regulator's set point, sat 20% low at slow. The replica is thirty units fed through rppd thirty times as wide, 59 um long, which puts the regulator's reference current 1.8% under the bias block's at slow, 1.1% over at typical and 5% over at fast. The bias block itself in the divider run found no operating point at slow with any node shunt, gmin or nodeset tried (build/scr/bias), though it did at typical and fast.
+- **The regulator's mirror node was first named pd, and the divider run's operating point then failed at slow and fast with every node shunt**, while the same deck with the node renamed converged (build/scr/op4, runs N and S). An instance line inside the subcircuit also carries pd= as the drain perimeter. The node is called mirror.
+- **The divider run's transient operating point at slow failed at every node shunt in gmin factors of 10**, where an op analysis of the same deck converged, and so did pseudo-transient starts, gmin 1e-10 and an extra nodeset (build/scr/op6). Factors of 3 converge at every corner, and the deck starts the regulator's nodes near their slow values.
+- **The loop bench's divider noise deck had the CMOS cells and the retimer on vdd**, and with them on the regulator its seed at slow failed with every fallback option from zero (run build/sim/loop_slow_n). From a nodeset of the regulator's nodes it converges with rshunt=1e9, which the seed now takes first, where gmin=1e-11 had been first (scratch decks build/scr/nd).
+- **At fast the first divider edge now comes two divide-by-2 periods later**, 2.97 ns after div_rst for a start count of 8 against 2.53 ns on vdd, and the eleventh edge at 29.85 ns against 29.41 ns, so the divider run stops at 30.15 ns there. Typical and slow moved by under 0.05 ns (3.23 and 3.54 ns). The standby run picks its start count from its own probes, so the wake still lands within the window (start count 9 on the rising edge at fast).
+
 Open, with no fix yet:
 
-- **Thin-oxide devices of the running divider still pass 1.32 V**, at worst 1.384 V at typical and 1.469 V at fast over the rf_en rise and fall of the standby run, against 1.27 V aimed at. At slow they stay within 1.308 V (build/sim/sb_slow_g). The largest are the keeper nodes of the CMOS cells, which keep their two-stack keepers of 0.5 um (first_k, mod_k, swallow_l and slave_l at 1.38 V at typical in sb_tt_g, and at fast 1.469 V on swallow_l through the rise and 1.460 V on first_k through the fall in build/sim/sb_fast). The second cell's first_b reaches 1.429 V through the rise at fast (build/sim/v_sb_fast); with xm1_ps at 2 um it stayed within 1.371 V and 123 thin-oxide devices of the wake run passed 1.32 V against 124 (sb_fast_p), but that change was taken back (see above). Next come the output flop's keeper node master_k (1.438 V at fast, its two-stack kept because the transmission gate gave a second edge), and in the retimer the align latch, the strobe flops' slaves, the armed latch and the register (up to 1.34 V at typical and 1.41 V at fast). At fast vdd is 1.26 V, so a kick of 60 mV past a rail is enough. Wider keepers of 1 um in the cells, with transmission gates, took first_b from 1.432 to 1.403 V at fast only (build/scr/e7_fast) and were not kept.
 
-- **A lower rail for the CMOS cells and the retimer is the change that reaches the rating, and it is not built.** Each of the kicks above takes a weakly held node about 0.2 V past a rail at fast, and none of the keeper and latch changes tried moved the worst below 1.40 V, so at fast the stress is about the rail plus 0.2 V. A copy of the divider run at fast with the larger swing, whose mmd (the CMOS cells, the retimer, cml2cmos and the reset inverters) ran from 1.13 V while the counter and the PFD replica kept 1.26 V, put the worst of its 306 thin-oxide devices at 1.322 V, on the same keeper (xm4_kn of the second cell), where the same copy at 1.26 V read 1.469 V with 135 devices over 1.32 V (build/scr/rail, v113 and v126, 9 ns each, 72 s of CPU). The register's input from the 1.26 V counter reached 1.297 V. The same copy at slow on 1.10 V found no operating point at any of its four node shunts (build/scr/rail/slow110.log), so the count at slow on a lower rail is not known. A rail of about 1.10 V at every corner, from a regulator on vbg with its own decoupling, would hold the divider within the rating at fast with about 20 mV to spare. It needs its own block, a run of the divider at slow on that rail, and every bench that holds the mmd to take the regulator in place of its supply.
-- **The output flop's master does not resolve within its phase at slow.** align rises about 56 ps after fo1 at 8.532 GHz, and the master's 0.75 um two-stack leaves master_b and master near 0.58 V through the next low phase, so the master resolves only in the phase after (copy at slow, build/kick/base_slow, 8.26 to 8.62 ns). The run counts right because the slave takes the settled value one fo1 cycle later, but a shift of about 20 ps in the cells moved an output edge by two input periods (see the 0.15 um keepers above), so every change in the cells or the retimer must be run at slow.
 
 - **At slow the count error reaches 0.019 of a period at 8.532 GHz**, against 0.05, in the cycles of modulus 10 (+0.019) and 9 (-0.013). The second cell's latches now finish within their phases, and the rest of this error has not been traced to a node yet.
 
@@ -336,9 +345,15 @@ The standby run (`signoff sim` standby, schematic, runs build/sim/standby_tt, st
 
 The standby run of the final netlists (`signoff sim` standby, schematic, runs build/sim/standby_tt, standby_slow and standby_fast) finds every thin-oxide device of the synth within 1.211 V at typical, 1.154 V at slow and 1.269 V at fast with rf_en low. Through the rf_en fall (the fall run of the whole synth) the worst is 1.420, 1.423 and 1.496 V, on the retimer's xma_op between a_m and a_mb at typical and fast and on the pump's xlsu.xmna between lowb and ground at slow. Through the rf_en rise (the wake run) it is 1.421, 1.339 and 1.500 V, each on the retimer's xma_op once the divider runs after the release. cml2cmos itself stays within 1.237, 1.173 and 1.293 V through the rise and 1.234, 1.170 and 1.295 V through the fall, and its comparator gates peak at 0.95, 0.97 and 0.97 V through the rise, where they had reached 1.50, 1.34 and 1.60 V. The RF bias and the tank settle 12.73, 15.66 and 10.77 ns after rf_en, and the first divider edge comes 0.561, 0.624 and 0.557 ns after R1. The bench took 6.1, 5.8 and 6.7 CPU minutes, of which the fall run took 123, 87 and 97 s; the RF bias is under 60 mV 31.4, 48.9 and 21.0 ns after rf_en.
 
+- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, passed 1.32 V**, so standby_stress was missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um, a change later taken back (see Divider), fast gave 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k (run build/sim/sb_fast_p, schematic), and typical and slow gave 1.384 and 1.401 V through the fall (sbd_tt and sbd_slow), so the keeper nodes still set the figure. With the cells as they are the fall run gives 1.386, 1.401 and 1.460 V at typical, slow and fast and the rise 1.385, 1.308 and 1.469 V (runs build/sim/sb_tt, sb_slow and sb_fast).
+- **With the divider on its regulator (see Divider) the worst at fast was the reference receiver's stage3, 78 mV under ground, 1.346 V across xp3 in the fall run**, and it had stood at the same figure under the divider's 1.46 V in the clean-clone run. The fall run's largest step was 80 ps, and after the tank stopped it crossed the receiver's 30 to 60 ps edges, which run on through the whole run, in one or two trapezoidal steps, so stage3 rang to -0.078 and then +0.062 V one step later (clean-clone run's fall.dat, 19.77 to 19.92 ns). With steps of up to 20 ps the receiver stays within the pump's and the converters' figures at fast, and the fall run took 45, 40 and 42 s of CPU at fast, typical and slow against 42, 27 and 30 s at 80 ps (runs build/sim/sb_fast_n, sb_tt_n and sb_slow_n against sb_fast_k, sb_tt_r and sb_slow_k).
+- **At slow the pump's lowb rested at 1.42 V in the fall run**, under the hv cascode of the up level shifter, whenever up was low and the pump was not held. The 2/2 um thick-oxide sinks on nbias that the pump's logic rail had brought are back on lowb and low alone (`blocks/pump.spice`, pump_fshift), and the pump bench keeps its figures within 0.01 ns of lock offset (0.5603 to 0.5695 ns at slow, 0.6517 to 0.659 ns at typical and 0.6943 to 0.6984 ns at fast, runs build/sim/p_slow_l, p_tt_n and p_fast_n), with pump_stress 1.2087, 1.2542 and 1.3143 V as before.
+- **standby_stress is met at every corner.** The standby run (`signoff sim` standby, schematic, runs build/sim/sb_tt_n, sb_slow_n and sb_fast_n) finds every thin-oxide device of the synth within 1.211, 1.230 and 1.269 V at the DC points with rf_en low, within 1.277, 1.303 and 1.309 V through the fall and within 1.269, 1.308 and 1.315 V through the rise at typical, slow and fast. The worst are a keeper node of the second or third cell (xm2_kn or xm4_kn) at typical and slow, and at fast the input inverter of cmos2cml on the modulus, on vdd (xup_mod.xmic_n, in_c to ground). The first divider edge after R1 lies 0.625 to 0.752, 0.686 to 0.784 and 0.640 to 0.729 ns after R1 over the wake and the four probes, and the RF bias and tank settle 12.88, 15.93 and 10.83 ns after rf_en. The runs took 4.8, 3.8 and 6.9 CPU minutes.
+- **The wake's own latency lay 57 to 96 ps under the probes' while the wake started from a rail that had fallen with rf_en** (4.804 against 4.900 to 4.994 ns at typical, build/sim/sb_tt_l). With the regulator on through standby it lies within 34 ps of them (4.991 against 5.025 to 5.118 ns at typical, 4.884 against 4.856 to 4.954 at slow, 3.589 against 3.553 to 3.642 at fast), against 5 ps before the rail; the probes do not write vdm, so the rest is not traced.
+
 Open, with no fix yet:
 
-- **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, pass 1.32 V**, so standby_stress is missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um, a change later taken back (see Divider), fast gave 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k (run build/sim/sb_fast_p, schematic), and typical and slow gave 1.384 and 1.401 V through the fall (sbd_tt and sbd_slow), so the keeper nodes still set the figure. With the cells as they are the fall run gives 1.386, 1.401 and 1.460 V at typical, slow and fast and the rise 1.385, 1.308 and 1.469 V (runs build/sim/sb_tt, sb_slow and sb_fast).
+- **standby_stress is met with 5 mV to spare at fast and 12 mV at slow**, against the 50 mV that the pump's stress rows keep. At fast the worst is cmos2cml's input inverter on vdd, whose input now swings to vdm, and the keeper nodes of the cells come next; at slow the third cell's keeper node on vdm at about 1.12 V.
 
 ## Oscillator
 
