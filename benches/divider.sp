@@ -21,8 +21,12 @@
 * factors of 10 failed at slow at every node shunt, where an op analysis of the same deck converged.
 .option method=trap rshunt=1e10 gmin=1e-11 noopiter gminfactor=3
 * The regulator's nodes start near their slow values, because at slow every node shunt failed from zero and
-* with a nodeset on the regulator's mirror node as well.
+* with a nodeset on the regulator's mirror node as well. The rail itself is held at 1.11 V, near its level at
+* every corner, by a conductance that lets go at time zero, as the standby bench holds its parts: a change of
+* one driver in the retimer had again left every node shunt and gmin factor without an operating point at
+* slow. The rail settles to its own level within a nanosecond, before div_rst falls at 1.5 ns.
 .nodeset v(xmmd.vdm)=1.12 v(xmmd.xreg.vb)=1.82 v(xmmd.xreg.col)=1.66 v(vbn_rf)=0.86
+bhold_vdm xmmd.vdm 0 i=(v(xmmd.vdm)-1.11)*1000*u(1e-18-time)
 
 * tank swings and the top band's upper end
 * The figures are the oscillator bench's (signoff sim vco at each corner, schematic): the smallest and the
@@ -36,9 +40,9 @@
 .param swing={large > 0.5 ? swing_large : swing_small}
 
 * end of each run
-* The last measure is the eleventh output edge after release, which came at 32.49, 31.05 and 29.85 ns at slow,
+* The last measure is the eleventh output edge after release, which came at 32.58, 31.12 and 29.90 ns at slow,
 * typical and fast with the CMOS cells on their regulator (signoff sim divider, schematic). Each run stops about
-* 0.3 ns, two to three input periods, after it.
+* 0.2 to 0.3 ns, two to three input periods, after it.
 .csparam t_stop={vcc < 2.45 ? 32.8n : (vcc > 2.55 ? 30.15n : 31.35n)}
 
 * supplies, the divider on its own pair for its current

@@ -35,7 +35,7 @@ xcell3 fo2 vdm  q2 vdm vdm div_rst rst_b mod3 fo3 vdm vss mmd_cell
 * q0..q2 during those pulses, and the word sets the length of the cycle that the next div_out edge starts.
 * The strobe rises after the first cell has taken q0 and loads p0..p2, which then have one whole cycle to
 * settle.
-xretimer fo3 fo1 fo2 mod2 p0 p1 p2 div_rst rst_b div_out strobe q0 q1 q2 vdm vss retimer
+xretimer fo3 fo1 fo2 mod2 p0 p1 p2 div_rst rst_b div_out strobe q0 q1 q2 vdd vdm vss retimer
 
 * wire loads
 cw1  modin_p vss 5f

@@ -59,13 +59,9 @@ cw2 outb vss 1f
 * dump switch's gate at slow, and while both switches conducted the share of the up current that reached
 * vctrl depended on the pulse width, so the slope of the charge curve fell by 40% across the spread.
 * The latch is 12 um and the pull-downs 32 um, which keeps the pull-down ahead by the same ratio.
-* An off pull-down's drain floats up under its cascode to within a threshold of vcas, 1.42 V at slow, so a
-* small sink on each holds it near vcas less the cascode's drive at a few uA.
-.subckt pump_fshift in inb out outb vcas bleed vcc vss
+.subckt pump_fshift in inb out outb vcas vcc vss
 xmna lowb in   vss  vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 0.4 mA/um at 1.2 V gate, table lvn_gmid
 xmnb low  inb  vss  vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; as xmna
-xmla lowb bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dn unit density on nbias with no degeneration, about 5 uA, table hvn_gmid
-xmlb low  bleed vss  vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmla
 xmca outb vcas lowb vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; 87 uA/um at 1.4 V gate, table hvn_gmid
 xmcb out  vcas low  vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u ; as xmca
 xmpa outb out  vcc  vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; latch, 1.2 mA at full drive against 7 mA of pull-down, table hvp_gmid
@@ -268,7 +264,7 @@ xcdni dn_i   vss    cap_cmim w=2u l=2u                 ; as xcupi
 * up steering gates
 * The shifter nodes drive the switch gates directly. A gate falls fast through the pull-down and
 * rises through the latch device, so each switch turns on before the other turns off.
-xlsu  up_i up_b_i gupd gupo vcas nbias vcc vss pump_fshift
+xlsu  up_i up_b_i gupd gupo vcas vcc vss pump_fshift
 xrcas vcasb vcas vss rppd w=0.5u l=100u                     ; 51 kohm and 0.5 pF keep switching kicks off the dn cascodes, table rppd
 xccas vcas vss cap_cmim w=18u l=18u                         ; table unit
 

@@ -1,7 +1,7 @@
 * retimer
 * Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
 
-.subckt retimer d clk clk2 mod p0 p1 p2 rst rst_b q strobe q0 q1 q2 vdd vss
+.subckt retimer d clk clk2 mod p0 p1 p2 rst rst_b q strobe q0 q1 q2 vdo vdd vss
 
 * local clock inverse
 xmck_p clock_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twelve switch gates, about 14 fF, fast so the flop's phases barely overlap, inv_delay 2x
@@ -47,6 +47,12 @@ xml_op align    align_b  vdd     vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.5
 xml_on align    align_b  vss     vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the pull-up
 
 * output flop on the falling edge of clk
+* Its last inverter runs from vdo, which mmd ties to vdd, so div_clk reaches the PFD at the level and with
+* the edges it had before the cells moved to vdm: with the output on vdm, 1.09 V at typical, the lock bench's
+* ten cycles moved vtune by 184 mV against 159 mV with it on vdd, for 115 and 118 mV in the model. An inverter
+* on vdo driven straight from slave_b kicked that latch node 87 mV under ground at fast (1.347 V across its
+* pmos), so a driven inverter on vdm stands between them. The vdo inverter's pmos sees its gate at vdm, 0.1 to
+* 0.2 V under its source, when off.
 xmm_pi master_s align   vdd      vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; two-stack sized for 125 C, inv_delay 0.5x
 xmm_ps master_b clock_b master_s vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as xmm_pi
 xmm_ns master_b clk     master_m vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; half the pull-up stack
@@ -62,12 +68,16 @@ xms_pi slave_s master  vdd     vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p
 xms_ps slave_b clk     slave_s vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as the master
 xms_ns slave_b clock_b slave_m vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; half the pull-up stack
 xms_ni slave_m master  vss     vss sg13_lv_nmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; as xms_ns
-xms_op q slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PFD input and route, 20 fF at 31 ps, inv_delay 2x
-xms_on q slave_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xms_op
-xms_kp slave_k q       vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_op q_int slave_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the keeper and the output buffer, inv_delay 2x
+xms_on q_int slave_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xms_op
+xmb1_p q_b q_int vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the vdo inverter, so its Miller kick lands on a driven node, inv_delay 1x
+xmb1_n q_b q_int vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the pull-up
+xmb2_p q q_b vdo vdo sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PFD input and route on vdo, 20 fF at 31 ps, inv_delay 2x
+xmb2_n q q_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pull-up
+xms_kp slave_k q_int   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xms_kq slave_b clock_b slave_k vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 xms_kn slave_b clk     slave_l vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
-xms_ko slave_l q       vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
+xms_ko slave_l q_int   vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, minimum
 
 
 * strobe from mod, two flops on the rising edge of clk
@@ -205,6 +215,8 @@ cw10 slave_m vss 0.5f
 cw11 slave_k vss 0.3f
 cw12 slave_l vss 0.3f
 cw13 q vss 3f
+cw13a q_int vss 1.5f
+cw13b q_b vss 1f
 cw14 d vss 1f
 cw15 clk vss 3f
 cw16 a_mb vss 1f

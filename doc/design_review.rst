@@ -243,7 +243,7 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
      - At every wake the comparator gates of cml2cmos reached 1.60, 1.50 and 1.34 V for 1 to 3 ns, because the level shifter opened before the sinks were up, and the standby row judged DC points only.
      - high
      - A clamp held from a node that a copy of the sink current pulls down keeps the comparator gates low until the sinks carry current, and a pmos on rf_en sets it again at once when rf_en falls (``blocks/cml2cmos.spice``). fo1 now rests low in standby.
-     - Row standby_stress, now printed for the DC points, the rf_en fall run and the rf_en rise run of the standby bench. Tests ``test_a_nanosecond_excursion_is_found_on_its_device_in_either_order``, ``test_the_transient_window_leaves_out_what_lies_outside_it``, ``test_coarse_samples_a_missing_node_or_a_garbled_file_fail`` and the fall-run tests (``tests/test_standby.py``). cml2cmos stays within 1.30 V. The running divider's keeper nodes took the row to 1.386, 1.401 and 1.469 V (clean-clone run), so the CMOS cells and the retimer now run from their own regulator (``blocks/divreg.spice``) at about 1.09, 1.12 and 1.06 V, and the pump's lowb has its bleeds back; the row reads 1.277, 1.308 and 1.315 V at typical, slow and fast (standby runs build/sim/sb_tt_n, sb_slow_n and sb_fast_n in the regulator's work tree, schematic) and is met.
+     - Row standby_stress, now printed for the DC points, the rf_en fall run and the rf_en rise run of the standby bench. Tests ``test_a_nanosecond_excursion_is_found_on_its_device_in_either_order``, ``test_the_transient_window_leaves_out_what_lies_outside_it``, ``test_coarse_samples_a_missing_node_or_a_garbled_file_fail`` and the fall-run tests (``tests/test_standby.py``). cml2cmos stays within 1.30 V. The running divider's keeper nodes took the row to 1.386, 1.401 and 1.469 V (clean-clone run), so the CMOS cells and the retimer now run from their own regulator (``blocks/divreg.spice``) at about 1.09, 1.12 and 1.06 V, and the row reads 1.277 and 1.316 V at typical and fast (standby runs build/sim/sb_tt_u and sb_fast_u in the regulator's work tree, schematic). At slow the divider stays within 1.310 V, but the pump's lowb at the fall run's start, 1.401 V, keeps the row in ``signoff/pending``: bleeds that held it down cost the charge curve its linearity and were taken back (``doc/failures.md``).
    * - 34
      - div2's first cycle after release depended on the tank's phase, so the first divider edge had two positions 0.32 ns apart and the bench measured one phase.
      - high

@@ -32,9 +32,7 @@ NOTE = ("estimate from simulated sensitivities and device noise: ngspice has no 
         "devices are silent in transient")
 
 # Fallback that a cold seed of these decks takes first
-# With the CMOS cells on their regulator the divider's seed at slow converges with rshunt=1e9 from the
-# regulator's nodeset, and no longer with gmin=1e-11.
-COLD_FIRST = {"noise_divider.sp": ".option rshunt=1e9", "noise_refrx.sp": ".option rshunt=1e9"}
+COLD_FIRST = {"noise_divider.sp": ".option gmin=1e-11", "noise_refrx.sp": ".option rshunt=1e9"}
 
 # Allocations of the device sources, dB
 ALLOCATION_DB = {"refrx": -225, "pfd": -225, "divider": -225, "pump_up": -222, "offset_sink": -222,

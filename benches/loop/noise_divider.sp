@@ -14,21 +14,19 @@ rfo1n fo1_src_n fo1_n 1k noisy=0
 cw_fo1p fo1_p 0 5f
 cw_fo1n fo1_n 0 5f
 
-* converter, CMOS cells and retimer as in mmd, the cells and retimer on the regulator's rail, at modulus 8,
-* with the PFD on div_out
+* converter, CMOS cells and retimer as in mmd, at modulus 8, with the PFD on div_out
+* In mmd the cells and the retimer run from their regulator's vdm, about 1.09 V at typical. Here they run from
+* vdd, because with the regulator in this deck the operating points of its bias-point decks failed at typical
+* and slow with every fallback option, so this estimate leaves out the regulator's noise and runs the cells
+* about 0.1 V above their rail.
 xbias en en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc 0 bias
 riref vcc iref 20k noisy=0
 xdown fo1_p fo1_n vbn_rf en fo1 vcc vdd 0 cml2cmos
-xreg vbn en 0 vdm vcc 0 divreg
-xcell2 fo1 mod3 q1 vdm vdm 0 vdm mod2 fo2 vdm 0 mmd_cell
-xcell3 fo2 vdm q2 vdm vdm 0 vdm mod3 fo3 vdm 0 mmd_cell
-xretimer fo3 fo1 fo2 mod2 0 0 0 0 vdm div_out strobe q0 q1 q2 vdm 0 retimer
+xcell2 fo1 mod3 q1 vdd vdd 0 vdd mod2 fo2 vdd 0 mmd_cell
+xcell3 fo2 vdd q2 vdd vdd 0 vdd mod3 fo3 vdd 0 mmd_cell
+xretimer fo3 fo1 fo2 mod2 0 0 0 0 vdd div_out strobe q0 q1 q2 vdd vdd 0 retimer
 xpfd 0 div_out vdd up dn vdd 0 pfd
 cw_vbn_rf vbn_rf 0 30f
-cw_vdm vdm 0 20f
-* The regulator starts near the rail it gives the running divider, because at slow its operating point failed
-* from zero with every fallback option.
-.nodeset v(vdm)=1.12 v(xreg.vb)=1.85 v(xreg.col)=1.66
 cw_fo1 fo1 0 10f
 cw_mod2 mod2 0 5f
 cw_mod3 mod3 0 3f

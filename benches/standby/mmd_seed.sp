@@ -14,3 +14,6 @@ vd2_n d2_n 0 {d2_n}
 vvbn_rf vbn_rf 0 {vbn_rf}
 vvbn vbn 0 {vbn}
 xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
+* The divider's regulator starts near its running level, because at slow the tail-bias ramp of the parked
+* divider failed from zero at every fallback option with the retimer's output buffer in place.
+.nodeset v(xmmd.vdm)=1.12 v(xmmd.xreg.vb)=1.82 v(xmmd.xreg.col)=1.66

@@ -297,10 +297,11 @@ With these changes the divider run (`signoff sim` divider at each corner, schema
 - **A regulator switched off with the RF group stopped the standby decks at slow.** On vbn_rf, vdm fell to ground in standby, and every npn13G2 of the regulator then carried no current, which ngspice-45 does not solve from plain Newton (see Standby); the RF standby deck at slow failed at every fallback option, naming the bandgap core (run build/sim/sb_slow_i). At wake the rail also took about 10 ns after vbn_rf to rise through the 1 pF base plate and the 3.4 kohm string, so at typical div_rst was released with vdm at 0.74 V and the first edge came 1.17 ns late (build/sim/sb_tt_r). The regulator now runs on vbn, which stays on with en, the park load is switched by rf_en as well as div_rst, and the base plate is 0.2 pF.
 - **The first set point, one unit tail into 11 kohm, fell to 0.845 V at slow**, because the follower's base current, about 4 uA at 125 C with 1 mA of load, flowed through the whole set resistance (50 mV), and because the divider run's tail-bias replica lost 20% of its current to the tails' base currents (below). Three unit tails into 3.4 kohm take the base current's share to about 15 mV. With one flat rppd set resistance the rail came out 1.112, 1.066 and 1.124 V at typical, slow and fast at 1 mA, the fast corner highest, which is why part of the set resistance is rsil.
 - **The rail's limits come from both ends of the corners.** On 1.10 V from an ideal source the divider run at slow gave no strobe, because the strobe flops' 0.2 um clocked nmos held b_mb at 0.53 V through its phase (scratch runs build/scr/s1 and s2); they are 0.4 um now. With the regulator the divider run at slow counted wrong by up to 2 periods with vdm at 1.085 V and by 0.072 periods at 1.11 V (runs build/sim/r_slow_i and r_slow_l), where the output flop's master resolves late (on vdd at slow its 0.75 um two-stack already left master_b near 0.58 V through a whole phase, build/kick/base_slow), while the standby run at slow with vdm at 1.145 V put 1.325 V across the third cell's xm1_kq through the rise (build/sim/sb_slow_k). The output flop's master and slave stacks are now 2.5 and 1.25 um, where they were 1.5 and 0.75 um, and the divider run at slow counts within -0.0089 to +0.0104 periods with vdm at 1.112 V (build/sim/r_slow_n).
+- **With its output on vdm, div_clk reached the PFD at 1.09 V at typical with edges about 15% slower, and the lock bench's ten cycles failed their correction check.** They moved vtune by 184 mV on transistors against 115 mV in the model, a ratio of 1.60 against the 1.5 allowed, where the clean-clone run had 171 against 122 mV (runs build/sim/lock_tt_n, and lock_tt_nb with the pump as it was). The settling run's stand-in drives div_clk from 0 to vdd, so the transistor run's own PFD saw the divider's edges later than the lock it was started from. A 5.5/2.75 um output inverter on vdm gave 179 against 116 mV (lock_tt_q). The retimer's output inverter on vdd gave 159 against 118 mV, but driven straight from the slave's storage node it kicked that node 87 mV under ground at fast, 1.347 V across its pmos (standby run sb_fast_s), gave a spurious output edge in the 12 and 13 alternation at fast (divider run r_fast_s) and left the parked divider's seed at slow without an operating point (sb_slow_s). The slave now drives an inverter on vdm, which drives a second one on vdm, which drives the output inverter on vdd (`blocks/retimer.spice`, vdo), and the ten cycles move vtune by 155 mV against 119 mV in the model (lock_tt_u).
 - **The divider run's tail-bias replica was one diode-connected unit fed through 17 kohm at slow**, which lost 16 uA of its 89 uA to the base currents of the tails it biases, so every tail of the divider run, and the regulator's set point, sat 20% low at slow. The replica is thirty units fed through rppd thirty times as wide, 59 um long, which puts the regulator's reference current 1.8% under the bias block's at slow, 1.1% over at typical and 5% over at fast. The bias block itself in the divider run found no operating point at slow with any node shunt, gmin or nodeset tried (build/scr/bias), though it did at typical and fast.
 - **The regulator's mirror node was first named pd, and the divider run's operating point then failed at slow and fast with every node shunt**, while the same deck with the node renamed converged (build/scr/op4, runs N and S). An instance line inside the subcircuit also carries pd= as the drain perimeter. The node is called mirror.
 - **The divider run's transient operating point at slow failed at every node shunt in gmin factors of 10**, where an op analysis of the same deck converged, and so did pseudo-transient starts, gmin 1e-10 and an extra nodeset (build/scr/op6). Factors of 3 converge at every corner, and the deck starts the regulator's nodes near their slow values.
-- **The loop bench's divider noise deck had the CMOS cells and the retimer on vdd**, and with them on the regulator its seed at slow failed with every fallback option from zero (run build/sim/loop_slow_n). From a nodeset of the regulator's nodes it converges with rshunt=1e9, which the seed now takes first, where gmin=1e-11 had been first (scratch decks build/scr/nd).
+- **The loop bench's divider noise deck keeps the CMOS cells and the retimer on vdd**, so its estimate leaves out the regulator's noise and runs the cells about 0.1 V above their rail. With the regulator in the deck its seed at slow failed with every fallback option from zero (run build/sim/loop_slow_n); from a nodeset of the regulator's nodes with rshunt=1e9 first the seed converged (scratch decks build/scr/nd), but then a bias-point deck of the converter failed at typical with every option (build/sim/loop_tt_o).
 - **At fast the first divider edge now comes two divide-by-2 periods later**, 2.97 ns after div_rst for a start count of 8 against 2.53 ns on vdd, and the eleventh edge at 29.85 ns against 29.41 ns, so the divider run stops at 30.15 ns there. Typical and slow moved by under 0.05 ns (3.23 and 3.54 ns). The standby run picks its start count from its own probes, so the wake still lands within the window (start count 9 on the rising edge at fast).
 
 Open, with no fix yet:
@@ -347,13 +348,13 @@ The standby run of the final netlists (`signoff sim` standby, schematic, runs bu
 
 - **Through the rf_en edges the stacks of the CMOS divider cells, the retimer and the PFD, and a cascoded node of the pump, passed 1.32 V**, so standby_stress was missed at typical and fast, and at slow through the fall. These nodes take the kicks of the running divider's and the PFD's clock edges (see Divider), not of rf_en. With the retimer's clocked devices smaller and its stack nodes held (runs build/sim/sb_tt_g, sb_slow_g and sb_fast_g, schematic), the worst through the rise is 1.384, 1.308 and 1.469 V at typical, slow and fast, each on a keeper node of a CMOS cell, and through the fall 1.381, 1.423 and 1.460 V, on a keeper node of the second cell at typical and fast and on the pump's lowb at slow. The retimer stays within 1.336, 1.269 and 1.438 V through the rise, where its xma_op had reached 1.42, 1.34 and 1.50 V. The PFD's DN evaluate stack took 1.343 V at typical and 1.415 V at fast in the fall run (sb_tt_final and sb_fast_final), and at slow the pump's lowb, under the hv cascode of its up level shifter, rests at 1.42 V whenever up is low and the pump is not held, which the DC points, taken in hold, do not see. The DC points stay within 1.211, 1.154 and 1.269 V. The junction areas that the divider chain lacked are in place, and they move nothing, because the kit's model computed the same values itself. With the prescaler master's clocked pmos at 2 um, a change later taken back (see Divider), fast gave 1.469 V through the rise, on xm4_kn of the second cell between swallow_b and swallow_l, and 1.461 V through the fall, on xm1_kq between first_b and first_k (run build/sim/sb_fast_p, schematic), and typical and slow gave 1.384 and 1.401 V through the fall (sbd_tt and sbd_slow), so the keeper nodes still set the figure. With the cells as they are the fall run gives 1.386, 1.401 and 1.460 V at typical, slow and fast and the rise 1.385, 1.308 and 1.469 V (runs build/sim/sb_tt, sb_slow and sb_fast).
 - **With the divider on its regulator (see Divider) the worst at fast was the reference receiver's stage3, 78 mV under ground, 1.346 V across xp3 in the fall run**, and it had stood at the same figure under the divider's 1.46 V in the clean-clone run. The fall run's largest step was 80 ps, and after the tank stopped it crossed the receiver's 30 to 60 ps edges, which run on through the whole run, in one or two trapezoidal steps, so stage3 rang to -0.078 and then +0.062 V one step later (clean-clone run's fall.dat, 19.77 to 19.92 ns). With steps of up to 20 ps the receiver stays within the pump's and the converters' figures at fast, and the fall run took 45, 40 and 42 s of CPU at fast, typical and slow against 42, 27 and 30 s at 80 ps (runs build/sim/sb_fast_n, sb_tt_n and sb_slow_n against sb_fast_k, sb_tt_r and sb_slow_k).
-- **At slow the pump's lowb rested at 1.42 V in the fall run**, under the hv cascode of the up level shifter, whenever up was low and the pump was not held. The 2/2 um thick-oxide sinks on nbias that the pump's logic rail had brought are back on lowb and low alone (`blocks/pump.spice`, pump_fshift), and the pump bench keeps its figures within 0.01 ns of lock offset (0.5603 to 0.5695 ns at slow, 0.6517 to 0.659 ns at typical and 0.6943 to 0.6984 ns at fast, runs build/sim/p_slow_l, p_tt_n and p_fast_n), with pump_stress 1.2087, 1.2542 and 1.3143 V as before.
-- **standby_stress is met at every corner.** The standby run (`signoff sim` standby, schematic, runs build/sim/sb_tt_n, sb_slow_n and sb_fast_n) finds every thin-oxide device of the synth within 1.211, 1.230 and 1.269 V at the DC points with rf_en low, within 1.277, 1.303 and 1.309 V through the fall and within 1.269, 1.308 and 1.315 V through the rise at typical, slow and fast. The worst are a keeper node of the second or third cell (xm2_kn or xm4_kn) at typical and slow, and at fast the input inverter of cmos2cml on the modulus, on vdd (xup_mod.xmic_n, in_c to ground). The first divider edge after R1 lies 0.625 to 0.752, 0.686 to 0.784 and 0.640 to 0.729 ns after R1 over the wake and the four probes, and the RF bias and tank settle 12.88, 15.93 and 10.83 ns after rf_en. The runs took 4.8, 3.8 and 6.9 CPU minutes.
+- **At slow the pump's lowb rests at 1.42 V at the start of the fall run**, under the hv cascode of the up level shifter, because the run starts from an operating point with up low and the pump not held, where an off pull-down's drain floats up to within a threshold of vcas. Two attempts were taken back. The 2/2 um thick-oxide sinks on nbias that the pump's logic rail had brought, about 5 uA on lowb and on low, held it at 0.72 V, and the fall run's worst at slow became 1.303 V on a divider keeper (build/sim/sb_slow_n), but the loop bench's folded term with the offset on rose by 4.6 dB at typical and 7.4 dB at slow (fold_margin -19.35 against -14.75 dB and -7.63 against -0.27 dB) and fold_settle by 6.0 and 2.5 dB (runs build/sim/loop_tt_p and loop_slow_p against loop_tt_nb and the clean-clone run), while the lock offset moved by under 0.01 ns (pump bench, p_slow_l, p_tt_n and p_fast_n). Sinks of 0.4/10 um, a twenty-fifth of that W/L, still cost 2.0 dB of fold_margin and 4.2 dB of fold_settle at typical (loop_tt_t), because the weakly held node then drifts over many cycles. The pump is as it was.
+- **standby_stress is met at typical and fast, and at slow except at the fall run's start.** The standby run (`signoff sim` standby, schematic, runs build/sim/sb_tt_u, sb_slow_v and sb_fast_u, with the retimer's output buffer and the pump as it was) finds every thin-oxide device of the synth within 1.211, 1.230 and 1.269 V at the DC points with rf_en low, within 1.277, 1.401 and 1.309 V through the fall and within 1.269, 1.310 and 1.316 V through the rise at typical, slow and fast. The worst are a keeper node of the second or third cell at typical, the pump's lowb (fall) and the retimer's output flop master (rise) at slow, and at fast cmos2cml's input inverter on the modulus, on vdd (fall), and div2's xmq on div_rst (rise). The first divider edge lies 0.672 to 0.785, 0.499 to 0.596 and 0.474 to 0.589 ns after R1 over the wake and the four probes.
 - **The wake's own latency lay 57 to 96 ps under the probes' while the wake started from a rail that had fallen with rf_en** (4.804 against 4.900 to 4.994 ns at typical, build/sim/sb_tt_l). With the regulator on through standby it lies within 34 ps of them (4.991 against 5.025 to 5.118 ns at typical, 4.884 against 4.856 to 4.954 at slow, 3.589 against 3.553 to 3.642 at fast), against 5 ps before the rail; the probes do not write vdm, so the rest is not traced.
 
 Open, with no fix yet:
 
-- **standby_stress is met with 5 mV to spare at fast and 12 mV at slow**, against the 50 mV that the pump's stress rows keep. At fast the worst is cmos2cml's input inverter on vdd, whose input now swings to vdm, and the keeper nodes of the cells come next; at slow the third cell's keeper node on vdm at about 1.12 V.
+- **standby_stress is missed at slow by the pump's lowb at the start of the fall run (1.401 V), and met at fast with 4 mV to spare**, against the 50 mV that the pump's stress rows keep. At fast the worst are cmos2cml's input inverter on vdd, whose input now swings to vdm, and div2's xmq on div_rst; at slow the divider's worst is the retimer's output flop master at 1.310 V.
 
 ## Oscillator
 
