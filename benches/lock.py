@@ -281,6 +281,9 @@ def settle_and_count(run, corner, pool, started, band, curve, code, vlock, flop_
     print("# both runs: the settling run holds lock, and the transistor run counts right and corrects as the model")
     print(f"locked = {int(locked)}")
 
+    first, first_trace = step_starts[0], model_steps[0]
+    loopruns.plot_step(first.phase_s_trace, first_trace.phase_s, first.step_cycle, first.shift_s,
+                       f"settling run at {corner.name}", Path(corner.folder) / "phase_step.png")
     loopruns.plot(settled, result, cycles, corner, plot_path,
                   model_settle=(model_settle.reference_s - model_settle.reference_s[0] + settle_start.time_origin_s,
                                 model_settle.phase_s),

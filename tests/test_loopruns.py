@@ -1410,6 +1410,26 @@ def test_step_response_error_takes_the_worst_cycle(early, late):
     assert error == pytest.approx(max(early, late) / STEP * 100, abs=1e-6)
 
 
+def test_step_plot_is_written_with_the_error_of_its_records(tmp_path):
+    transistor = step_record(0.74e-9)
+    model = step_record(0.60e-9, scale=1.1)
+    path = tmp_path / "phase_step.png"
+    error = loopruns.plot_step(transistor, model, BEFORE, STEP, "settling run at tt", path)
+    print(f"step plot written, {path.stat().st_size} bytes, error {error:.4f} %")
+    assert error == pytest.approx(10.0, abs=1e-6)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_step_plot_refuses_records_that_cannot_be_compared(tmp_path):
+    transistor = step_record(0.74e-9)
+    path = tmp_path / "phase_step.png"
+    with pytest.raises(loopruns.RunError):
+        loopruns.plot_step(transistor, transistor[:-1], BEFORE, STEP, "tt", path)
+    with pytest.raises(loopruns.RunError):
+        loopruns.plot_step(transistor, transistor, BEFORE, 0.0, "tt", path)
+    assert not path.exists()
+
+
 @pytest.mark.parametrize("first, second", [(STEP, -STEP), (-STEP, STEP)])
 def test_two_steps_each_from_their_own_mean(first, second):
     # The second step's mean window lies in the first step's tail, and the model misses by 5% on the

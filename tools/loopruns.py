@@ -1559,6 +1559,37 @@ def phase_errors(path, threshold):
     return reference, (divider[pick] - reference) * 1e9, wave
 
 
+def plot_step(transistor_phase, model_phase, step_cycle, shift_s, title, path, before=STEP_MEAN_CYCLES):
+    """Phase after a reference step, transistors beside the model, each less its own mean before the step.
+
+    The records are checked as step_response_error checks them, and the figure's title carries that error.
+    """
+    error = step_response_error(transistor_phase, model_phase, step_cycle, shift_s, before)
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ahead = slice(step_cycle - before, step_cycle)
+    responses = []
+    for record in (transistor_phase, model_phase):
+        record = np.asarray(record, dtype=float)
+        responses.append((record[step_cycle - before:] - np.mean(record[ahead])) * 1e12)
+    cycles = np.arange(-before, len(responses[0]) - before)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    axis.plot(cycles, responses[0], ".-", markersize=2, linewidth=0.6, label="transistors and stand-in")
+    axis.plot(cycles, responses[1], linewidth=0.8, label="model from the run's state")
+    axis.axvline(0, color="k", linewidth=0.5)
+    axis.set_xlabel("reference cycles after the step")
+    axis.set_ylabel("divider - ref, less its mean before (ps)")
+    axis.set_title(f"{title}: reference step of {shift_s * 1e9:+.2f} ns, largest difference {error:.1f}% of it",
+                   fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return error
+
+
 def plot(settled, result, cycles, corner, path, model_settle=None, model_cycles=None):
     """Lock transient: vtune and phase error of the settling run, then the transistor run."""
     import matplotlib

@@ -54,7 +54,7 @@ The bias currents are vbg over rppd resistors, so the pump current times R1 does
 
 Write NINT, FRAC0 and FRAC1 (the last write commits the word) and set CTRL.enable. The logic powers the RF blocks, releases the divider, searches the band at vmid, keeps whichever of the two bands around the channel needs the smaller step beyond its facing tap (the lower band counted at vhi, the upper at vlo), trims the pump code as TRIM_HZ_PER_V x N / Kvco from counts at vmid and at the tap on the lock side, releases the preset and hold on a falling ref_clk edge and reports lock in STATUS after 4096 cycles within one count. A code outside 1 to 63 stops the calibration with STATUS.cal_fail. Every committed channel change runs the band search and trim again.
 
-For standby, set CTRL.standby. hold rises on the falling ref_clk edge, then div_rst and rf_en fall, and the filter keeps its charge. Set the start count in CTRL[10:8], and CTRL.start_edge where the release must come half a cycle later on the falling ref_clk edge, so that the first divider edge after release lands at the lock offset after the reference edge it pairs with. The standby run gives both at each corner: the falling edge and 14 at typical, the falling edge and 12 at slow, and the rising edge and 11 at fast. In a standby longer than 100 us the logic relocks on the old word for 1024 cycles every 100 us to restore the filter voltage. A word committed during standby is applied at wake.
+For standby, set CTRL.standby. hold rises on the falling ref_clk edge, then div_rst and rf_en fall, and the filter keeps its charge. Set the start count in CTRL[10:8], and CTRL.start_edge where the release must come half a cycle later on the falling ref_clk edge, so that the first divider edge after release lands at the lock offset after the reference edge it pairs with. The standby run gives both at each corner: the falling edge and 14 at typical, 11 at slow and 15 at fast. In a standby longer than 100 us the logic relocks on the old word for 1024 cycles every 100 us to restore the filter voltage. A word committed during standby is applied at wake.
 
 In standby the pump keeps its sources biased with their currents parked on the dump node, so it draws its operating current. The oscillator, dividers and output buffer are off. The divider's regulator stays on with en, holding vdm at about 1.16 V at typical through a 50 uA bleed, because with it off the standby decks' operating points failed at slow (`doc/failures.md`).
 
@@ -73,13 +73,14 @@ The figures come from the `signoff run` of a `.ci/run` on a clean clone at the c
 | oscillator load on vtune, vmid +-0.4 V | 0.2852 to 0.3556 | 0.2827 to 0.3487 | 0.2898 to 0.3676 | pF | oscillator bench | schematic |
 | core VCE with the swing less its breakdown | -0.06341 | -0.04682 | -0.1057 | V | oscillator bench | schematic |
 | least output swing into 100 ohm, differential peak-to-peak | 0.597 to 0.6077 | 0.4734 to 0.4831 | 0.6423 to 0.655 | V | oscillator bench | schematic |
-| count error, moduli 8 to 15 | -0.002178 to 0.005281 | -0.01133 to 0.009416 | -0.00545 to 0.008528 | periods | divider run | schematic |
-| 12 and 13 alternation less 25 | -0.0002225 to -0.0002013 | 0.002637 to 0.002658 | -0.0006369 to -0.0006126 | periods | divider run | schematic |
-| release latency, start count 8 | 3.223 | 3.57 | 2.527 | ns | divider run | schematic |
-| largest thin-oxide stress, DC points with rf_en low | 1.211 | 1.154 | 1.269 | V | standby run | schematic |
-| largest thin-oxide stress through the rf_en rise and fall | 1.386 | 1.401 | 1.469 | V | standby run | schematic |
-| start-up after rf_en | 12.74 | 15.77 | 10.82 | ns | standby run | schematic |
-| first divider edge after R1, over four release phases | 0.4766 to 0.5868 | 0.7182 to 0.8156 | 0.5507 to 0.6393 | ns | standby run | schematic |
+| count error, moduli 8 to 15 | -0.005834 to 0.007919 | -0.009167 to 0.01208 | -0.005189 to 0.003343 | periods | divider run | schematic |
+| 12 and 13 alternation less 25 | 0.002787 to 0.002959 | 0.007515 to 0.007532 | 0.001094 to 0.001128 | periods | divider run | schematic |
+| release latency, start count 8 | 3.295 | 3.631 | 3.025 | ns | divider run | schematic |
+| divider's CMOS rail vdm, running (parked) | 1.102 (1.097) | 1.112 (1.107) | 1.114 (1.109) | V | divider run, its tail-bias replica | schematic |
+| largest thin-oxide stress, DC points with rf_en low | 1.211 | 1.23 | 1.269 | V | standby run | schematic |
+| largest thin-oxide stress through the rf_en rise and fall | 1.277 | 1.401 | 1.316 | V | standby run | schematic |
+| start-up after rf_en | 12.88 | 15.8 | 10.95 | ns | standby run | schematic |
+| first divider edge after R1, over four release phases | 0.6719 to 0.7856 | 0.4987 to 0.5964 | 0.4745 to 0.5885 | ns | standby run | schematic |
 | lock offset, 8.0 / 8.2 / 8.4 GHz | 0.6538 to 0.6704 | 0.5694 to 0.5774 | 0.6989 to 0.7094 | ns | pump bench | schematic |
 | lock offset, 8 mismatch samples | 0.6329 to 0.6973 |  |  | ns | pump bench | schematic |
 | reference spur | -53.94 to -53.58 | -57.35 to -57.31 | -51.51 to -50.83 | dBc | pump bench | schematic |
@@ -89,25 +90,25 @@ The figures come from the `signoff run` of a `.ci/run` on a clean clone at the c
 | least phase margin of the filter, crossover anywhere from 2.5 to 3.5 MHz | 60.6 to 61.84 | 58.35 to 59.58 | 58.91 to 59.75 | deg | filter bench | schematic and model |
 | bandwidth after trim | 2.941 to 2.964 | 3.074 to 3.169 | 2.889 to 2.959 | MHz | loop bench | model |
 | phase margin after trim | 61.21 to 61.95 | 59.29 to 60.19 | 59.79 to 60.34 | deg | loop bench | model |
-| rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.301 to 1.442 |  |  | ps | loop bench | model |
-| relock to 1 ppm after 100 us and 10 ms of standby | 0.9888 to 1.136 | 0.896 to 1.306 | 0.752 to 0.8448 | us | loop bench | model |
+| rms jitter, 10 kHz to 100 MHz, fractional (estimate) | 1.300 to 1.441 |  |  | ps | loop bench | model |
+| relock to 1 ppm after 100 us and 10 ms of standby | 0.8448 to 1.043 | 1.088 to 1.334 | 0.7904 to 0.8544 | us | loop bench | model |
 | boundary spur, 8.126 GHz channel | -42.67 | -36.47 | -39.45 | dBc | loop bench | model |
-| in-band floor at 8.2 GHz, offset on (estimate) | -88.0 | -97.01 | -92.4 | dBc/Hz | loop bench | model |
-| in-band floor at 8.2 GHz, offset off (estimate) | -95.07 | -95.19 | -82.3 | dBc/Hz | loop bench | model |
-| Banerjee figure, offset on (estimate) | -201.3 | -210.3 | -205.7 | dB | loop bench | model |
-| Banerjee figure, offset off (estimate) | -208.4 | -208.5 | -195.6 | dB | loop bench | model |
+| in-band floor at 8.2 GHz, offset on (estimate) | -88.0 | -97.11 | -92.4 | dBc/Hz | loop bench | model |
+| in-band floor at 8.2 GHz, offset off (estimate) | -95.08 | -95.26 | -82.3 | dBc/Hz | loop bench | model |
+| Banerjee figure, offset on (estimate) | -201.3 | -210.4 | -205.7 | dB | loop bench | model |
+| Banerjee figure, offset off (estimate) | -208.4 | -208.6 | -195.6 | dB | loop bench | model |
 | worst lock point from vmid, 8.0 to 8.4 GHz | 0.3463 | 0.3888 | 0.2919 | V | loop bench | model |
 | locked on transistors (1) | 1 | 1 | 1 |  | lock bench, both runs | schematic and stand-in |
-| settling time from the preset start | 0.7784 | 0.8777 | 0.5446 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
-| model against transistors, share of the step | 11.43 to 40.11 | 18.53 to 41.51 | 22.45 to 50.19 | % | lock bench, both runs | model and schematic |
-| power, both supplies, in lock | 44.01 |  |  | mW | transistor run | schematic |
+| settling time from the preset start | 0.7184 | 0.8592 | 0.5456 | us | settling run | stand-in oscillator and dividers, schematic elsewhere |
+| model against transistors, share of the step | 11.43 to 32.07 | 18.53 to 29.95 | 22.45 to 48.64 | % | lock bench, both runs | model and schematic |
+| power, both supplies, in lock | 46.13 |  |  | mW | transistor run | schematic |
 | PFD blind time after hold | 0.3215 | 0.4712 | 0.2208 | ns | pump bench | schematic |
 
 ## Phase noise
 
 Random jitter and phase noise are estimates from simulated device noise and sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient. The loop bench takes the noise of the reference receiver, PFD, pump, divider and filter from .noise at their bias points through the cycle, the oscillator's from 20 charge kicks in one transient for its impulse sensitivity and .noise at the cycle's bias points, and the modulator's quantisation noise with each modulus step of two oscillator periods. The PFD and pump's charge-against-phase curve, measured with the offset on and off, folds the modulator's timing spread into band.
 
-At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.301, 1.442 and 1.435 ps rms on the 8.0, 8.2 and 8.4 GHz channels. The share of each source at 8.2 GHz is below (loop bench at typical, model estimate). The folding term of the jitter comes from the steady-state charge curve of each channel.
+At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.300, 1.441 and 1.434 ps rms on the 8.0, 8.2 and 8.4 GHz channels. The share of each source at 8.2 GHz is below (loop bench at typical, model estimate). The folding term of the jitter comes from the steady-state charge curve of each channel.
 
 | source | rms jitter at 8.2 GHz (fs) |
 |---|---|
@@ -117,7 +118,7 @@ At typical the jitter from 10 kHz to 100 MHz in fractional mode is 1.301, 1.442 
 | pump dn sinks | 168 |
 | offset sink | 99 |
 | folding of the modulator spread through the charge curve | 95 |
-| divider after retiming | 81 |
+| divider after retiming | 70 |
 | oscillator | 78 |
 | filter resistors | 56 |
 | PFD | 53 |
@@ -126,22 +127,22 @@ The in-band floor is taken at 300 kHz on the 8.2 GHz channel, and the Banerjee f
 
 | corner | offset | device floor (dBc/Hz) | folded term (dBc/Hz) | in-band floor (dBc/Hz) | Banerjee (dB) |
 |---|---|---|---|---|---|
-| tt | on | -102.8 | -88.15 | -88.0 | -201.3 |
-| tt | off | -105.2 | -95.51 | -95.07 | -208.4 |
-| slow | on | -100.2 | -99.89 | -97.01 | -210.3 |
-| slow | off | -101.5 | -96.36 | -95.19 | -208.5 |
+| tt | on | -102.9 | -88.15 | -88.0 | -201.3 |
+| tt | off | -105.4 | -95.51 | -95.08 | -208.4 |
+| slow | on | -100.4 | -99.89 | -97.11 | -210.4 |
+| slow | off | -101.7 | -96.36 | -95.26 | -208.6 |
 | fast | on | -105.4 | -92.63 | -92.4 | -205.7 |
-| fast | off | -108.3 | -82.31 | -82.3 | -195.6 |
+| fast | off | -108.4 | -82.31 | -82.3 | -195.6 |
 
-The folded term sets the floor at every corner, and the device floor differs by only 1.3 to 2.9 dB between offset on and off, so every difference between the two columns comes from folding. With the offset off the loop locks with the divider edge near 0.1 ns after the reference edge, so the modulator's spread crosses zero phase. At fast and slow that folds 10.3 and 3.5 dB more than with the offset on. At typical it is the other way round, and the offset on folds 7.4 dB more than off. The run's straight line of charge against timing error gives 143 uA with the offset on against 320 uA from the steady-state curve, so with the offset on less than half of a cycle's charge answers its own phase. Note that at the default simulator tolerance the sequence run scatters each PFD pulse by about 2 ps, and a run at typical with a tighter tolerance and quiet windows reads the folded term with the offset on near -99.3 dBc/Hz instead (`doc/failures.md`), so the folded terms above are upper estimates.
+The folded term sets the floor at every corner, and the device floor differs by only 1.3 to 3.0 dB between offset on and off, so every difference between the two columns comes from folding. With the offset off the loop locks with the divider edge near 0.1 ns after the reference edge, so the modulator's spread crosses zero phase. At fast and slow that folds 10.3 and 3.5 dB more than with the offset on. At typical it is the other way round, and the offset on folds 7.4 dB more than off. The run's straight line of charge against timing error gives 143 uA with the offset on against 320 uA from the steady-state curve, so with the offset on less than half of a cycle's charge answers its own phase. Note that at the default simulator tolerance the sequence run scatters each PFD pulse by about 2 ps, and a run at typical with a tighter tolerance and quiet windows reads the folded term with the offset on near -99.3 dBc/Hz instead (`doc/failures.md`), so the folded terms above are upper estimates.
 
 ## Open items
 
 These stand in `signoff/pending` with their figures, and `doc/failures.md` gives their causes:
 
-- The model and the transistors differ after reference steps of +0.15 and -0.15 ns in the settling run by 11.4 and 12.3% of the step at typical, 19.0 and 18.5% at slow and 22.4 and 27.4% at fast, and on the ten cycles by 40.1, 41.5 and 50.2%. The preset start, now printed apart as start_error_pct, differs by 13.4, 24.6 and 9.9%.
-- With the offset on the pump folds the modulator's noise above the device floor at 300 kHz (fold_margin -14.69, -0.27 and -12.75 dB against 6 dB, model estimate), and the steady-state curve's folded term moves by 3.2 dB at typical between six and ten cycles a point.
-- The running divider's clock edges kick keeper and latch nodes of the CMOS cells past 1.32 V, up to 1.469 V at fast.
+- The model and the transistors differ after reference steps of +0.15 and -0.15 ns in the settling run by 11.4 and 12.3% of the step at typical, 19.0 and 18.5% at slow and 22.4 and 27.4% at fast, and on the ten cycles by 32.1, 30.0 and 48.6%. The preset start, now printed apart as start_error_pct, differs by 13.4, 24.6 and 9.9%.
+- With the offset on the pump folds the modulator's noise above the device floor at 300 kHz (fold_margin -14.77, -0.48 and -12.81 dB against 6 dB, model estimate), and the steady-state curve's folded term moves by 3.2 dB at typical between six and ten cycles a point.
+- The thin-oxide stress through the rf_en edges is 1.401 V at slow, on the pump's lowb at the start of the fall run; at typical and fast it is met (1.277 and 1.316 V) since the divider's CMOS cells and retimer run from their own rail, where the running divider's kicks had reached 1.469 V.
 - The pump's thin-oxide stress at fast (1.314 V) keeps less than 50 mV of margin.
 - At slow and code 63 the dn current is 8% below up at the bottom of the window.
 - Two bias devices pass BVceo for about 100 ns during enable at fast while carrying under 1 uA.
