@@ -228,7 +228,7 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
      - step_error_pct is the worst cycle-by-cycle difference over a pull-in from a preset start, and the ten cycles start both runs at one absolute phase, so it measures alignment and the lock offset rather than a response to a phase step.
      - high
      - The settling run steps its reference by +0.15 ns once its lock decision holds and by -0.15 ns 600 ns later, and the model starts from the run's own state at each step and takes the same step. step_error_pct is the worst of both steps and the ten cycles, which start each run from its own lock plus 0.3 ns (``tools/loopruns.py`` step_response_error, tests in ``tests/test_loopruns.py``).
-     - Open. The steps read 11.4 to 27.4% and the ten cycles 40.1 to 50.2% (lock bench runs of the schematic). Row model_agreement stands in ``signoff/pending``.
+     - Open. The steps read 11.4 to 27.4% and the ten cycles 30.0 to 48.6% in the clean-clone runs with the divider's regulator (40.1 to 50.2% before it). The lock bench draws the first step beside the model (``loopruns.plot_step``, tests ``test_step_plot_is_written_with_the_error_of_its_records`` and ``test_step_plot_refuses_records_that_cannot_be_compared``), and ``doc/plots/phase_step_tt.png`` is that of the second clean-clone run. Row model_agreement stands in ``signoff/pending``.
    * - 31
      - Each charge-curve point was the first cycle after a 60 ns hold with the bench switch still ramping, so the in-band floors, the pump gain behind the trim and the model's lock offset followed a measurement error of 35 to 80 fC a point.
      - high
@@ -263,7 +263,7 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
      - The clean-clone sign-off took 62 minutes and about 355 CPU-minutes, so a 2-core machine could not finish it inside CI's 120 minutes.
      - high
      - The C1 fault is judged on a short filter bench (``benches/filter.py``, row filter_margin). The divider and oscillator decks keep only the vectors they read, and the divider run stops after its last edge with a 5 ps largest step; the standby transients hold their start through conductances that end at time zero instead of .ic; the lock bench solves each seed deck once and shares fit points with its band search; the noise seeds start from the fallback that converges at slow. Every trial, kept or not, is in ``doc/failures.md`` with its figures.
-     - A clean-clone ``.ci/run`` took 32 minutes and 208 minutes of CPU, against 30 and 200, and a later one, with the divider's regulator, 27 minutes and 153 minutes of CPU on an otherwise idle machine, so the ci_time item has left ``signoff/pending``. The lock bench's figures changed with its reference steps, and the other figures of the README's table follow the later run. ``.ci/run`` prints its wall time and CPU at its end.
+     - Open. A clean-clone ``.ci/run`` took 32 minutes and 208 minutes of CPU, against 30 and 200. With the divider's regulator one took 27 minutes and 153 minutes of CPU and the next, with the same simulations and figures, 44 minutes and 241, so the machine's speed varies by 1.6 to 1.9 times and ci_time stands in ``signoff/pending`` with both. The lock bench's figures changed with its reference steps, and the other figures of the README's table follow the later runs. ``.ci/run`` prints its wall time and CPU at its end.
    * - 38
      - The oscillator bench printed 0.010 to 0.012 nA into vtune while the loop bench's plant took 2.2 to 3.8 nA, the current of its own 10 Gohm convergence shunts.
      - medium

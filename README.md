@@ -47,7 +47,7 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 27 minutes and 153 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 11.4 to 27.4% of the step and the ten cycles by 30.0 to 48.6%), the three flow rows, vco_breakdown, standby_stress (met at typical and fast since the divider's CMOS cells and retimer run from their own regulated rail, missed at slow by the pump's lowb at the start of the fall run), fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The run is within the 30 minutes and 200 minutes of CPU planned, so that a machine with two cores finishes inside CI's 120 minutes. Earlier clean-clone runs of the tree before the regulator took 32 and 44 minutes and 208 and 280 minutes of CPU, the second on a machine loaded by other runs; this one ran on an otherwise idle machine. The lock bench took 16.4, 22.0 and 19.3 CPU minutes at typical, slow and fast, the loop bench 14.8, 14.0 and 15.9, the standby bench 4.3, 3.5 and 6.5, and the faults 208 s of wall time after them. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, and `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic).
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 27 minutes and 153 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 11.4 to 27.4% of the step and the ten cycles by 30.0 to 48.6%), the three flow rows, vco_breakdown, standby_stress (met at typical and fast since the divider's CMOS cells and retimer run from their own regulated rail, missed at slow by the pump's lowb at the start of the fall run), fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The next clean-clone run, of the same simulations with one plot added, gave every figure the same but took 44 minutes and 241 minutes of CPU, each bench's CPU 1.6 to 1.9 times as long, so the machine's speed varies by that much; the 30 minutes and 200 minutes of CPU planned, which a machine with two cores needs to finish inside CI's 120 minutes, are met by one run and not the other, and ci_time stands in `signoff/pending` with both. Earlier clean-clone runs of the tree before the regulator took 32 and 44 minutes and 208 and 280 minutes of CPU. In the faster run the lock bench took 16.4, 22.0 and 19.3 CPU minutes at typical, slow and fast, the loop bench 14.8, 14.0 and 15.9, the standby bench 4.3, 3.5 and 6.5, and the faults 208 s of wall time after them. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic), and `doc/plots/phase_step_tt.png`, which the lock bench draws, the settling run's phase after its +0.15 ns reference step beside the model's from the run's own state (the second clean-clone run, 11.4% of the step at worst).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
