@@ -24,7 +24,7 @@ xpm vb mirror vcc vcc sg13_hv_pmos w=21u l=2u m=10 as=7.14p ad=7.14p ps=42.68u p
 * on the set resistors plus VT ln 10, about 60 mV at 27 C, which rises with temperature. The rsil part of
 * the set resistance rises against the rppd of the bias current by 30% at slow and falls by 23% at fast,
 * so the rail is about 1.12, 1.09 and 1.06 V at slow, typical and fast with the divider running: the slow corner, whose
-* divider stays within 1.31 V on 1.14 V and lost its strobe at 1.05 V, gets the most, and the fast
+* divider stays within 1.31 V on 1.14 V and counted wrong at 1.085 V, gets the most, and the fast
 * corner, whose nodes are kicked furthest, the least.
 xqrep vb vb repe vss npn13G2 Nx=1 selft=0 ; replica, ten times the follower's current density
 xrset repe settc vss rppd w=2u l=24.2u ; 3.16 kohm (rppd), the flat part of the set point
@@ -40,7 +40,7 @@ xcdm vdm vss cap_cmim w=115u l=115u ; 20 pF (unit), a cycle's switching charge m
 * The divider's own draw on vdm is about 0.6 mA, so the follower's drop, and vdm, stay put when div_rst falls.
 * In standby the bleed alone holds the follower at about 50 uA, which lifts vdm by VT ln 12, about 65 mV at
 * 27 C and 85 mV at 125 C, where the divider is parked and makes no edge.
-xrpark vdm park vss rppd w=5u l=27u ; 1.4 kohm (rppd), 0.75 mA at 1.10 V with the switches, the divider's draw on vdm in the divider run
+xrpark vdm park vss rppd w=5u l=27u ; 1.4 kohm (rppd), 0.75 mA at 1.10 V with the switches, a little over the divider's draw, so the parked vdm sits 4 to 5 mV under the running one in the divider run
 xnpark park div_rst parkm vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; switch on div_rst, a few tens of ohm beside the resistor
 xnpon parkm rf_en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; switch on rf_en, so the load is off in standby
 xrbleed vdm vss vss rppd w=1u l=85u ; 22 kohm (rppd), 50 uA in standby
