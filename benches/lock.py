@@ -121,11 +121,11 @@ def measure(run, corner, pool, started):
         seed_job.result()
 
         # settle from the preset start beside the warm-up
-        # The run pauses before the release, which is then moved onto the falling ref_clk edge before the next
-        # reference edge, as the sequencer releases it.
+        # The run pauses before the release, which is then moved onto the receiver's falling edge (ref_pfd) before
+        # the next reference edge, as the sequencer releases it.
         settling = run.settle_begin(curve, code, load, NINT, FRAC, SETTLE_NS, RELEASE_NS, flop_s, BEFORE_RELEASE_NS)
         release_s = loopruns.release_edge(settling.head, corner.vdd, RELEASE_NS * 1e-9)
-        print(f"lock: settling run released on the falling ref_clk edge at {release_s * 1e9:.3f} ns", flush=True)
+        print(f"lock: settling run released on the falling ref_pfd edge at {release_s * 1e9:.3f} ns", flush=True)
         run.settle_release(settling, release_s, ESTIMATE_NS[0])
 
         # estimate the lock offset at the first pause it allows

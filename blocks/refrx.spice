@@ -1,6 +1,18 @@
 * refrx
 * Junction areas follow the kit's contact rules: 0.34 um of diffusion at an outer edge, 0.38 um between fingers.
-.subckt refrx ref_p ref_n en vbn ref_clk vcc vdd vss
+
+* logic clock buffer
+* The logic's clock input hangs on ref_pfd through this pair, so its load never reaches the PFD's edge. The
+* first inverter delays ref_pfd by 4 to 7 ps over the corners, and ref_clk lags ref_pfd by 0.18 to 0.37 ns.
+.subckt refclk_buf ref_pfd ref_clk vdd vss
+xpl1 ref_clk_b ref_pfd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; least load on ref_pfd, inv_delay row 0.5/1 into the 2/4 gate
+xnl1 ref_clk_b ref_pfd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xpl1
+xpl2 ref_clk ref_clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 70 fF of pin wire, route and clock root, inv_delay row 2/4; 0.11 to 0.23 ns edges
+xnl2 ref_clk ref_clk_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xpl2
+cwref_clk_b ref_clk_b vss 1f
+.ends refclk_buf
+
+.subckt refrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd vss
 
 * terminate the input
 xrtermp ref_p termmid vss rppd w=10u l=1.65u ; 50 ohm a side (rppd)
@@ -15,7 +27,7 @@ xrbiasn rebias basen vss rppd w=1u l=38.7u ; as xrbiasp
 
 * bias the bases at vcc - 0.5 V
 * Self-heating is off in every HBT of the receiver. Above 90 C its thermal nodes stop Newton at the
-* reference edges and in the operating point. The devices heat by 3.3 K at most, which moves ref_clk
+* reference edges and in the operating point. The devices heat by 3.3 K at most, which moves ref_pfd
 * by 0.03 ps at typical.
 xrdrop vcc rebias vss rppd w=1u l=19u ; 4.9 kohm (rppd) at 100 uA, a drop that tracks vbg
 xrgen rebias genc vss rppd w=1u l=31u ; 8 kohm keeps the generator VCE near 1 V
@@ -60,15 +72,18 @@ xnampp amp cmpinp amptail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.6
 xpampa ampa ampa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; |VGS| 0.6 V at 20 uA (lvp_gmid) puts amp near the inverter trip
 xpampb amp ampa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xpampa
 xnamptail amptail ampbias vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; mirrors xnbias, 40 uA
-xpampoff amp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds ref_clk low while off
+xpampoff amp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds ref_pfd and ref_clk low while off
 
 * buffer the output
 xp2 stage2 amp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trip near 0.7 V, where the comparator output is high half the period
 xn2 stage2 amp vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; with xp2 five to one
 xp3 stage3 stage2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inv_delay row 0.5/1
 xn3 stage3 stage2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inv_delay row 0.5/1
-xp4 ref_clk stage3 vdd vdd sg13_lv_pmos w=1.95u l=0.13u as=0.663p ad=0.663p ps=4.58u pd=4.58u ; inv_delay row 1/2, trimmed to centre the edges in 30 to 60 ps
-xn4 ref_clk stage3 vss vss sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u ; as xp4
+xp4 ref_pfd stage3 vdd vdd sg13_lv_pmos w=1.95u l=0.13u as=0.663p ad=0.663p ps=4.58u pd=4.58u ; inv_delay row 1/2, trimmed to centre the edges in 30 to 60 ps
+xn4 ref_pfd stage3 vss vss sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u ; as xp4
+
+* copy the reference to the logic
+xclock ref_pfd ref_clk vdd vss refclk_buf
 
 * wire loads
 cwtermmid termmid vss 2f

@@ -1,11 +1,11 @@
 * synth
 
 .subckt synth ref_p ref_n en rf_en div_rst hold band0 band1 band2 code0 code1 code2 code3 code4 code5
-+ offset_en preset0 preset1 p0 p1 p2 div_clk strobe out_p out_n vtune vcc vdd vss
++ offset_en preset0 preset1 p0 p1 p2 div_clk strobe ref_clk out_p out_n vtune vcc vdd vss
 
 * bias and reference
 xbias en rf_en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc vss bias
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd vss refrx
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd vss refrx
 
 * oscillator, coil and output
 xvco vtune band0 band1 band2 rf_en vbn_rf vvar0 vvar1 vvar2 vvar3 osc_p osc_n vcc vss vco
@@ -17,7 +17,7 @@ xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc vss div2
 xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd vss mmd
 
 * phase detector, pump and filter
-xpfd ref_clk div_clk hold up dn vdd vss pfd
+xpfd ref_pfd div_clk hold up dn vdd vss pfd
 xpump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1
 + iref vlo vmid vhi vctrl vcc vdd vss pump
 xlpf vctrl vtune vss lpf
@@ -34,7 +34,8 @@ cw_vvar0 vvar0 vss 5f
 cw_vvar1 vvar1 vss 5f
 cw_vvar2 vvar2 vss 5f
 cw_vvar3 vvar3 vss 5f
-cw_ref ref_clk vss 10f
+cw_ref ref_pfd vss 10f
+cw_ref_clk ref_clk vss 10f
 cw_d2p d2_p vss 8f
 cw_d2n d2_n vss 8f
 cw_div div_clk vss 10f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design was reviewed four times: the plan before any block was designed, the first transistor loop once it had landed, the revised plan that followed, and the calibrated loop with its benches at every corner. A second reading of the plan added three more cases. Each row gives the case that failed, its severity, what was changed or why nothing was, and the test or run that now covers it. Tests are pytest functions in ``tests/``, logic cases are the cocotb cases of ``benches/logic/cases.py``, and benches and rows are those of ``signoff/begsynth.toml`` and its limits file. Where a fix or its check is still open, the row says so, and the item stands in ``signoff/pending`` or in an open list of ``doc/failures.md``.
+The design was reviewed five times: the plan before any block was designed, the first transistor loop once it had landed, the revised plan that followed, the calibrated loop with its benches at every corner, and the analog macro's pins against the logic's ports. A second reading of the plan added three more cases. Each row gives the case that failed, its severity, what was changed or why nothing was, and the test or run that now covers it. Tests are pytest functions in ``tests/``, logic cases are the cocotb cases of ``benches/logic/cases.py``, and benches and rows are those of ``signoff/begsynth.toml`` and its limits file. Where a fix or its check is still open, the row says so, and the item stands in ``signoff/pending`` or in an open list of ``doc/failures.md``.
 
 You can rerun one bench at one corner with ``signoff sim signoff/begsynth.toml BENCH --corner tt`` and one test with ``python3 -m pytest -q tests/FILE.py -k NAME``.
 
@@ -274,3 +274,23 @@ The calibrated loop (model, pump, loop, lock, standby and logic benches at every
      - medium
      - Not repaired. An input logic rail 35 mV under vdd with 8 kohm and 10 fF on the up and dn pins reached 1.267 V at fast, but left the standby bench's reference-path operating point failing at typical, so the pump was taken back to its form before it. Pin filters with inner plates reached 1.298 V but slowed the dn steering and broke before make, and were taken back too (``doc/failures.md``). Park devices now hold the PFD's evaluate stacks in hold (``blocks/pfd.spice``).
      - Row pump_stress of the pump bench at every corner (met, 1.314 V at fast); the 50 mV margin stands in ``signoff/pending`` as pump_stress_margin.
+
+Review of the macro against the logic
+-------------------------------------
+
+The pins of ``blocks/synth.spice`` were read port by port against the ports of ``rtl/synth_logic.sv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - synth had no ref_clk pin. The logic runs on ref_clk, so it could not be connected to the macro at any corner, and no bench put the macro and the logic together, so nothing compared the two.
+     - high
+     - The receiver drives the PFD's net, ref_pfd, and through a two-inverter buffer on vdd the pin ref_clk (``blocks/refrx.spice``, ``blocks/synth.spice``), so the logic's load never reaches the PFD's edge. Every transient deck with the receiver loads ref_clk with the logic's clock input (``benches/logic_clock.spice``), and the wake's logic stand-in is clocked through it.
+     - Test ``test_every_analog_side_port_of_the_logic_is_a_pin_of_synth`` (``tests/test_macro_pins.py``). Rows lock_offset and lock_offset_mismatch of the pump bench and standby_first_edge of the standby bench at every corner, from runs with ref_clk loaded.

@@ -25,7 +25,7 @@ FIRST_EDGE = 3e-9
 SETTLE_TAU = 300e-9
 SETTLE_STEP = 2.0e-9
 SETTLE_ANALYTIC_US = SETTLE_TAU * 1e6 * np.log(SETTLE_STEP / 20e-12)
-HEADER = ("time", "v(ref_clk)", "v(div_clk)", "v(vtune)")
+HEADER = ("time", "v(ref_pfd)", "v(div_clk)", "v(vtune)")
 
 
 def mash_pattern(count):
@@ -183,7 +183,7 @@ def test_locked_offset_and_settle(tmp_path, offset, step):
 
 
 def test_swapped_columns_flip_sign(tmp_path):
-    names = ("time", "v(div_clk)", "v(ref_clk)", "v(vtune)")
+    names = ("time", "v(div_clk)", "v(ref_pfd)", "v(vtune)")
     path = locked_case(tmp_path / "swapped.dat", names=names)
     result = check_lock(path, 0.6)
     print(f"swapped columns: locked {int(result.locked)}, offset {result.offset_ns:.4f} ns")
@@ -413,7 +413,7 @@ def test_missing_file(tmp_path):
 
 
 def test_missing_column(tmp_path):
-    names = ("time", "v(ref_clk)", "v(div)", "v(vtune)")
+    names = ("time", "v(ref_pfd)", "v(div)", "v(vtune)")
     path = locked_case(tmp_path / "column.dat", end=0.2e-6, names=names)
     assert_refused(path, WaveformError, "no column 'div_clk'", "missing column")
 
@@ -450,7 +450,7 @@ def test_time_not_increasing(tmp_path):
 
 def test_one_row(tmp_path):
     path = tmp_path / "short.dat"
-    path.write_text(" time v(ref_clk) v(div_clk)\n 0.0 0.0 0.0\n")
+    path.write_text(" time v(ref_pfd) v(div_clk)\n 0.0 0.0 0.0\n")
     with pytest.raises(WaveformError, match="at least 2"):
         read_wrdata(path)
     path.write_text("")

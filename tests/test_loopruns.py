@@ -25,11 +25,11 @@ OSCILLATOR_HZ = 8.2e9
 NINT = 13
 FRAC = 2013266
 FAILURES = (RunError, WaveformError)
-CYCLES_NAMES = ("time", "v(div_clk)", "v(strobe)", "v(p0)", "v(p1)", "v(p2)", "v(xsynth.ref_clk)", "osc", "v(vtune)",
+CYCLES_NAMES = ("time", "v(div_clk)", "v(strobe)", "v(p0)", "v(p1)", "v(p2)", "v(xsynth.ref_pfd)", "osc", "v(vtune)",
                 "supply")
 STROBE_DELAY = 1.5e-9
 CLOCK_TO_WORD = 0.2e-9
-SETTLE_NAMES = ("time", "v(ref_clk)", "v(div_clk)", "v(vtune)", "v(vctrl)")
+SETTLE_NAMES = ("time", "v(ref_pfd)", "v(div_clk)", "v(vtune)", "v(vctrl)")
 
 
 def uneven_times(end, step, seed):
@@ -322,7 +322,7 @@ def test_judge_too_few_periods(tmp_path):
         judge(run)
 
 
-@pytest.mark.parametrize("dropped", ["v(div_clk)", "v(xsynth.ref_clk)", "osc", "v(vtune)", "v(strobe)", "v(p1)"])
+@pytest.mark.parametrize("dropped", ["v(div_clk)", "v(xsynth.ref_pfd)", "osc", "v(vtune)", "v(strobe)", "v(p1)"])
 def test_judge_missing_column(tmp_path, dropped):
     names = tuple(name for name in CYCLES_NAMES if name != dropped)
     run = cycles_run(tmp_path / "cycles.dat", names=names)
@@ -379,7 +379,7 @@ def test_phase_errors_bad_input(tmp_path):
     settle_run(path, np.full(1, 0.6e-9))
     with pytest.raises(RunError):
         phase_errors(path, VDD / 2)
-    write_wrdata(path, ("time", "v(ref_clk)", "v(vtune)"), [np.arange(4) * 1e-9, np.zeros(4), np.zeros(4)])
+    write_wrdata(path, ("time", "v(ref_pfd)", "v(vtune)"), [np.arange(4) * 1e-9, np.zeros(4), np.zeros(4)])
     with pytest.raises(FAILURES):
         phase_errors(path, VDD / 2)
 
@@ -709,7 +709,7 @@ def settle_wave(path, phases, moduli, release_s):
         words.append(VDD * levels[np.clip(np.searchsorted(dividers, times), 0, len(levels) - 1)])
     reference = clock(times, references, PERIOD / 2, 19)
     divider = clock(times, dividers, 0.6e-9, 21)
-    names = ("time", "v(ref_clk)", "v(div_clk)", "v(vtune)", "v(vctrl)", "v(m2)", "v(m1)", "v(m0)")
+    names = ("time", "v(ref_pfd)", "v(div_clk)", "v(vtune)", "v(vctrl)", "v(m2)", "v(m1)", "v(m0)")
     write_wrdata(path, names, [times, reference, divider, np.full_like(times, 1.2), np.full_like(times, 1.2),
                                *words])
     return references
@@ -792,7 +792,7 @@ def test_nodeset_lines_as_initial_conditions():
 
 BIAS_SEED_LOG = """vbg = 1.0420000000e+00
 xbias.drive = 1.6800000000e+00
-ref_clk = 1.0000000000e-03
+ref_pfd = 1.0000000000e-03
 n.xbias.xqout.nr1 = 9.9
 """
 PUMP_SEED_LOG = """vctrl = 1.2500000000e+00
@@ -802,7 +802,10 @@ stray = 3.0000000000e+00
 """
 LOOP_SEED_LOG = """vbg = 1.0430000000e+00
 vbn_rf = 9.5000000000e-01
+ref_pfd = 2.0000000000e-03
 ref_clk = 2.0000000000e-03
+logic_clk = 2.0000000000e-03
+xlogic_clock.xroot.net1 = 1.2000000000e+00
 hold = 1.2000000000e+00
 vctrl = 1.2500000000e+00
 vtune = 1.2500000000e+00
@@ -862,7 +865,7 @@ def test_transistor_seed_known_answer(tmp_path):
     runner, calls = seeded_runner(tmp_path, SEED_LOGS)
     found = nodesets(runner.transistor_seed(4, 33, 0.943, "loop"))
     print(f"whole-deck nodesets: {found}")
-    assert found == {"xsynth.vbg": pytest.approx(1.043), "xsynth.ref_clk": pytest.approx(2e-3),
+    assert found == {"xsynth.vbg": pytest.approx(1.043), "xsynth.ref_pfd": pytest.approx(2e-3),
                      "xsynth.xpump.nbias": pytest.approx(1.06), "xsynth.vbn_rf": pytest.approx(1e-3),
                      "xsynth.xpfd.reset": pytest.approx(0.01), "xsynth.up": pytest.approx(1e-6),
                      "xsynth.osc_p": pytest.approx(2.5), "xsynth.xvco.tail": pytest.approx(0.01),
@@ -894,7 +897,7 @@ def test_transistor_seed_parts_and_unknown_choice(tmp_path):
     runner, calls = seeded_runner(tmp_path, SEED_LOGS)
     found = nodesets(runner.transistor_seed(4, 33, 0.943, "parts"))
     assert found == {"xsynth.vbg": pytest.approx(1.042), "xsynth.xbias.drive": pytest.approx(1.68),
-                     "xsynth.ref_clk": pytest.approx(1e-3), "xsynth.xpump.nbias": pytest.approx(1.05),
+                     "xsynth.ref_pfd": pytest.approx(1e-3), "xsynth.xpump.nbias": pytest.approx(1.05),
                      "xsynth.xlpf.zero": pytest.approx(0.943), "xsynth.vctrl": pytest.approx(0.943),
                      "vtune": pytest.approx(0.943)}
     assert [name for name, _ in calls] == ["cycles_bias_seed", "cycles_pump_seed"]
@@ -909,7 +912,7 @@ def test_transistor_seed_held_known_answer(tmp_path):
     print(f"whole-deck initial conditions: {found}")
 
     # receiver and PFD from the settling deck, bias with the RF group, pump with preset off
-    assert found == {"xsynth.ref_clk": pytest.approx(2e-3),
+    assert found == {"xsynth.ref_pfd": pytest.approx(2e-3),
                      "xsynth.xpfd.reset": pytest.approx(0.01), "xsynth.up": pytest.approx(1e-6),
                      "xsynth.vbg": pytest.approx(1.044), "xsynth.vbn": pytest.approx(0.9),
                      "xsynth.xbias.off_rf": pytest.approx(2.375), "xsynth.vbn_rf": pytest.approx(1e-3),
@@ -929,7 +932,7 @@ def test_transistor_seed_held_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("broken, node", [("cycles_rf_seed_f1", "vbn_rf"), ("cycles_held_pump_seed", "iref"),
-                                          ("cycles_loop_seed", "ref_clk")])
+                                          ("cycles_loop_seed", "ref_pfd")])
 def test_transistor_seed_held_refuses_a_missing_part(tmp_path, broken, node):
     logs = dict(SEED_LOGS)
     logs[broken] = re.sub(rf"^{node} = .*\n", "", logs[broken], flags=re.M)
@@ -1474,7 +1477,7 @@ def test_step_response_error_refuses(transistor, model, cycle, shift):
 
 def reference_clock(path, end_s, rises_s, high_s, extra=()):
     times = uneven_times(end_s, 10e-12, 23)
-    names = ["time", "v(ref_clk)"] + [name for name, _ in extra]
+    names = ["time", "v(ref_pfd)"] + [name for name, _ in extra]
     write_wrdata(path, names, [times, clock(times, rises_s, high_s, 29)] + [make(times) for _, make in extra])
     return times
 
@@ -1483,7 +1486,7 @@ def test_release_edge_known_answer(tmp_path):
     rises = 1.534e-9 + PERIOD * np.arange(5)
     reference_clock(tmp_path / "head.dat", 14.05e-9, rises, 1.6e-9)
     release = loopruns.release_edge(tmp_path / "head.dat", VDD, 20e-9)
-    print(f"release on the falling ref_clk edge at {release * 1e9:.4f} ns")
+    print(f"release on the falling ref_pfd edge at {release * 1e9:.4f} ns")
     assert release == pytest.approx(1.534e-9 + 1.6e-9 + 5 * PERIOD, abs=1e-12)
     assert loopruns.release_edge(tmp_path / "head.dat", VDD, 19e-9) == \
         pytest.approx(1.534e-9 + 1.6e-9 + 4 * PERIOD, abs=1e-12)
@@ -1523,6 +1526,7 @@ def test_check_release(tmp_path):
         loopruns.check_release(tmp_path / "bare.dat", release, VDD)
 
 
+
 def stepped_wave(path, count, step_index, shift_s):
     """Settling waveform whose reference edges from step_index on come shift_s late, with filter ramps."""
     references = 1e-9 + PERIOD * np.arange(count) + shift_s * (np.arange(count) >= step_index)
@@ -1534,7 +1538,7 @@ def stepped_wave(path, count, step_index, shift_s):
     for bit in (2, 1, 0):
         levels = np.array([((m - 8) >> bit) & 1 for m in moduli[:count]], dtype=float)
         words.append(VDD * levels[np.clip(np.searchsorted(dividers, times), 0, count - 1)])
-    names = ("time", "v(ref_clk)", "v(div_clk)", "v(xlpf.zero)", "v(vctrl)", "v(vtune)", "v(m2)", "v(m1)", "v(m0)")
+    names = ("time", "v(ref_pfd)", "v(div_clk)", "v(xlpf.zero)", "v(vctrl)", "v(vtune)", "v(m2)", "v(m1)", "v(m0)")
     write_wrdata(path, names, [times, clock(times, references, PERIOD / 2, 37), clock(times, dividers, 0.6e-9, 41),
                                0.9 + 1e5 * times, 1.0 + 2e5 * times, 1.1 + 3e5 * times, *words])
     return references, phases, moduli

@@ -311,7 +311,7 @@ def test_one_pulsed_run_needs_a_late_phase(monkeypatch):
 
 
 def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True, kick_s=20e-12):
-    """Probe waveform: ref_clk from 0.2 ns, div_rst falling after the second reference edge, divide-by-2 at 4.1 GHz.
+    """Probe waveform: ref_pfd from 0.2 ns, div_rst falling after the second reference edge, divide-by-2 at 4.1 GHz.
 
     The tank runs at 8.2 GHz from kick_s.
     """
@@ -327,7 +327,7 @@ def probe_wave(latency_s, release_delay_s=0.3e-9, vdd=1.2, divider=True, kick_s=
 
     references = 0.2e-9 + period * np.arange(4)
     release = references[1] + release_delay_s
-    columns = {"v(ref_clk)": square(references, period / 2),
+    columns = {"v(ref_pfd)": square(references, period / 2),
                "v(div_rst)": vdd * 0.5 * (1 - np.tanh((time - release) / 10e-12)),
                "v(div_clk)": square([release + latency_s] if divider else [], 1e-9),
                "half": 0.3 * np.sin(2 * np.pi * 4.1e9 * time),

@@ -274,7 +274,7 @@ TANK_S = 125e-12
 
 
 def probe_run(latency_s, marginal, release_delay_s=0.4e-9, kick_s=20e-12):
-    """Probe waveform: ref_clk from 0.2 ns, div_rst after the second reference edge, divide-by-2 at 4 GHz.
+    """Probe waveform: ref_pfd from 0.2 ns, div_rst after the second reference edge, divide-by-2 at 4 GHz.
 
     The tank runs at 8 GHz from kick_s with its rising zero crossings at kick_s plus whole cycles.
     """
@@ -287,7 +287,7 @@ def probe_run(latency_s, marginal, release_delay_s=0.4e-9, kick_s=20e-12):
     if marginal:
         half[(time >= start - 130e-12) & (time < start - 120e-12)] = 0.05
     tank = 0.4 * np.sin(2 * np.pi * (time - kick_s) / TANK_S)
-    columns = {"v(ref_clk)": square(time, REFERENCE_S, 0.2e-9),
+    columns = {"v(ref_pfd)": square(time, REFERENCE_S, 0.2e-9),
                "v(div_rst)": step(time, released, VDD, 0.0),
                "v(div_clk)": step(time, released + latency_s, 0.0, VDD),
                "half": half, "tank": tank}
@@ -461,7 +461,7 @@ class SeedRunner:
     def log(self, line):
         self.logged.append(line)
 
-    def solve(self, name, params, circuit, lines=(), extra=()):
+    def solve(self, name, params, circuit, lines=()):
         self.calls.append((name, tuple(lines)))
         if name in self.solved:
             return self.solved[name]
@@ -627,10 +627,10 @@ def test_a_hold_sets_the_start_and_lets_go_after_time_zero(tmp_path):
     assert np.interp(1e-9, time, out) == pytest.approx(0.2 + 0.8 / np.e, abs=0.01)
 
 
-def test_a_probe_stops_on_the_first_divider_edge_and_then_on_ref_clk_high():
+def test_a_probe_stops_on_the_first_divider_edge_and_then_on_ref_pfd_high():
     print("probe stops at 1.2 V and 1.08 V, divider edge first")
     stops = standby.probe_stops(1.2)
-    assert stops == [("v(div_clk)", ">", pytest.approx(0.9)), ("v(ref_clk)", ">", pytest.approx(0.9))]
+    assert stops == [("v(div_clk)", ">", pytest.approx(0.9)), ("v(ref_pfd)", ">", pytest.approx(0.9))]
     assert standby.probe_stops(1.08)[1][2] == pytest.approx(0.81)
     assert standby.stop_chain(standby.probe_stops(1.2), 9.6e-9)[0] == "stop when v(div_clk) > 0.9"
 

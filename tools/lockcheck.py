@@ -191,7 +191,7 @@ def judge_edges(ref_edges, div_edges, span, hold_cycles=HOLD_CYCLES, average=AVE
     )
 
 
-def offset_from(path, threshold, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_clk",
+def offset_from(path, threshold, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_pfd",
                 div_column="div_clk", hysteresis=HYSTERESIS_V):
     """Read the part of a lock bench waveform written so far and estimate its lock offset in ns, or None."""
     ref_edges, div_edges, span = _edges(path, threshold, ref_column, div_column, hysteresis)
@@ -199,7 +199,7 @@ def offset_from(path, threshold, average=AVERAGE, settle_tol_ps=SETTLE_TOL_PS, s
 
 
 def check_lock(path, threshold, hold_cycles=HOLD_CYCLES, average=AVERAGE, lock_tol_ps=LOCK_TOL_PS,
-               settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_clk", div_column="div_clk",
+               settle_tol_ps=SETTLE_TOL_PS, start_ns=0.0, ref_column="ref_pfd", div_column="div_clk",
                hysteresis=HYSTERESIS_V, drift_ppm=DRIFT_PPM):
     """Read a lock bench waveform and decide lock from its reference and divider clocks."""
     ref_edges, div_edges, span = _edges(path, threshold, ref_column, div_column, hysteresis)
@@ -209,7 +209,7 @@ def check_lock(path, threshold, hold_cycles=HOLD_CYCLES, average=AVERAGE, lock_t
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tools.lockcheck",
-                                     description="Decide lock from a wrdata file of ref_clk and div_clk.")
+                                     description="Decide lock from a wrdata file of ref_pfd and div_clk.")
     parser.add_argument("file")
     parser.add_argument("--threshold", type=float, required=True, help="edge threshold in V")
     parser.add_argument("--hold-cycles", type=int, default=HOLD_CYCLES)

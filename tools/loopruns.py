@@ -18,24 +18,24 @@ from tools import simulator
 from tools.mash import modulus, sequence
 from tools.waveform import WaveformError, falling_edges, read_wrdata, rising_edges
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELL_SPICE = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 REFERENCE_HZ = 312.5e6
 LPF_C1_NODE = "zero"
 LEVELS = ["mmd.spice", "synth.spice"]
-BIAS_NETS = ("vbg", "vbn", "vbn_rf", "iref", "vlo", "vmid", "vhi", "vvar0", "vvar1", "vvar2", "vvar3", "ref_clk")
+BIAS_NETS = ("vbg", "vbn", "vbn_rf", "iref", "vlo", "vmid", "vhi", "vvar0", "vvar1", "vvar2", "vvar3", "ref_pfd")
 BENCH_INIT = ["set num_threads=1"]
 
 # nets inside synth that the seed decks have at their top level, and synth's ports, named alike outside
-SYNTH_NETS = ("vbg", "vbn", "vbn_rf", "iref", "vlo", "vmid", "vhi", "vvar0", "vvar1", "vvar2", "vvar3", "ref_clk",
+SYNTH_NETS = ("vbg", "vbn", "vbn_rf", "iref", "vlo", "vmid", "vhi", "vvar0", "vvar1", "vvar2", "vvar3", "ref_pfd",
               "up", "dn", "vctrl")
 RF_NETS = ("osc_p", "osc_n", "d2_p", "d2_n", "vbn_rf")
 SYNTH_PORTS = ("div_clk", "strobe", "out_p", "out_n")
 SEED_CHOICES = ("held", "parts", "loop")
-CYCLES_SAVED = ("v(div_clk)", "v(strobe)", "v(p0)", "v(p1)", "v(p2)", "v(xsynth.ref_clk)", "v(xsynth.osc_p)",
+CYCLES_SAVED = ("v(div_clk)", "v(strobe)", "v(p0)", "v(p1)", "v(p2)", "v(xsynth.ref_pfd)", "v(xsynth.osc_p)",
                 "v(xsynth.osc_n)", "v(vtune)", "i(vvcc)", "i(vvdd)", "v(ref_src_p)", "v(hold)")
 RF_BLOCKS = ("xbias", "xvco", "xcoil", "xoutbuf", "xdiv2", "xmmd")
+# the settling deck also holds the logic's clock input, which is outside synth
+SYNTH_BLOCKS = RF_BLOCKS + ("xrefrx", "xpfd", "xpump", "xlpf")
 OPERATING_POINT_FAILED = re.compile(r"Transient solution failed|initial timepoint|Transient op failed")
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|failed!|cannot|not found|[Tt]imestep too small|aborted|Unable to open|"
                      r"mismatched XSPICE/co-simulator", re.M)
@@ -60,7 +60,7 @@ SHARED_POINT_V = 0.015
 FIRST_OPTION = {"seed_rf.sp": 1}
 
 SETTLE_HEAD = "settle_head.dat"
-SETTLE_SAVED = ("v(ref_clk)", "v(div_clk)", "v(vtune)", "v(vctrl)", f"v(xlpf.{LPF_C1_NODE})", "v(m2)", "v(m1)", "v(m0)",
+SETTLE_SAVED = ("v(ref_pfd)", "v(div_clk)", "v(vtune)", "v(vctrl)", f"v(xlpf.{LPF_C1_NODE})", "v(m2)", "v(m1)", "v(m0)",
                 "v(hold)")
 
 # cycles of the phase mean that a reference step is measured from
@@ -419,6 +419,7 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         text = [f"* {name}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         text += [f".include {self.decks.parent.parent / 'blocks' / level}" for level in LEVELS]
+        text += list(simulator.LOGIC_INCLUDES)
         text += [f".include {path}" for path in extra]
         text += [f".param {key}={value}" for key, value in params.items()]
         text += [(self.decks / part).read_text() if part.endswith(".sp") else part for part in circuit]
@@ -533,7 +534,7 @@ meas tran clock_fall when v(clk)={vdd / 2} rise=4
 echo "flop.rise = $&q_rise $&clock_rise"
 echo "flop.fall = $&q_fall $&clock_fall"
 """
-        log, _ = self.ngspice("flop", {}, ["flop.sp"], control, extra=[STDCELL_SPICE])
+        log, _ = self.ngspice("flop", {}, ["flop.sp"], control)
         found = re.findall(rf"^flop\.(rise|fall) = ({NUMBER}) ({NUMBER})\s*$", log, re.M)
         delays = {edge: float(q) - float(clock) for edge, q, clock in found}
         if set(delays) != {"rise", "fall"}:
@@ -656,7 +657,7 @@ option method=trap xtrtol=7
 save {" ".join(SETTLE_SAVED)}
 stop when time > {pause_ns}n
 tran 2p {length_ns}n 0 100p
-wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)
+wrdata {SETTLE_HEAD} v(ref_pfd) v(div_clk)
 shell touch settle.paused
 """
         circuit = ["settle.sp", "standin.sp"] + fit + nodeset_lines(blocks)
@@ -669,7 +670,7 @@ shell touch settle.paused
         if pause_ns >= settling.length_ns:
             raise RunError(f"a pause at {pause_ns:.2f} ns is past the settling run's {settling.length_ns:.0f} ns")
         self.advance(settling.paused, ["delete all"] + list(commands)
-                     + [f"stop when time > {pause_ns}n", "resume", f"wrdata {SETTLE_HEAD} v(ref_clk) v(div_clk)"])
+                     + [f"stop when time > {pause_ns}n", "resume", f"wrdata {SETTLE_HEAD} v(ref_pfd) v(div_clk)"])
         check_paused(settling.paused.log_path, settling.head, pause_ns * 1e-9)
         settling.pause_ns = pause_ns
 
@@ -857,7 +858,7 @@ shell touch settle.paused
                 loop = self.seed("cycles_loop_seed", params, ["settle.sp", "vseed_divider div_clk 0 0"]
                                  + nodeset_lines(parts), pseudo_transient=True)
                 seeds = {f"xsynth.{node}": value for node, value in loop.items()
-                         if node.startswith("x") or node in SYNTH_NETS}
+                         if node.split(".")[0] in SYNTH_BLOCKS or node in SYNTH_NETS}
                 if choice == "held":
                     seeds = self._held_seeds(params, vtune, seeds)
                 else:
@@ -884,14 +885,14 @@ shell touch settle.paused
         held = dict(params, preset=0)
         pump = self.seed("cycles_held_pump_seed", held, ["seed_pump.sp", "vseed_vctrl vctrl 0 {vt}"],
                          ("xpump", "xlpf"), ("iref",))
-        missing = [node for node, found in (("vbn_rf", rf), ("iref", pump), ("xsynth.ref_clk", seeds))
+        missing = [node for node, found in (("vbn_rf", rf), ("iref", pump), ("xsynth.ref_pfd", seeds))
                    if node not in found]
         if missing:
             raise RunError(f"the held seeds have no {', '.join(missing)}")
         voltages = {node: value for node, value in seeds.items()
-                    if node.split(".")[1] in ("xrefrx", "xpfd", "ref_clk", "up", "dn")}
+                    if node.split(".")[1] in ("xrefrx", "xpfd", "ref_pfd", "up", "dn")}
         voltages.update({node if node in SYNTH_PORTS else f"xsynth.{node}": value for node, value in rf.items()
-                         if node not in ("iref", "ref_clk")})
+                         if node not in ("iref", "ref_pfd")})
         voltages.update({f"xsynth.{node}": value for node, value in pump.items()})
         return voltages
 
@@ -936,7 +937,7 @@ option method=trap xtrtol=7
 save {" ".join(CYCLES_SAVED)}
 stop when time > {warm_ns}n
 tran 1p {length_ns}n 0 2.4p
-wrdata {warm.name} v(div_clk) v(strobe) v(xsynth.ref_clk) v(ref_src_p)
+wrdata {warm.name} v(div_clk) v(strobe) v(xsynth.ref_pfd) v(ref_src_p)
 shell touch cycles.paused
 """
 
@@ -961,7 +962,7 @@ shell touch cycles.paused
             threshold = self.corner.vdd / 2
             divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
             strobe = rising_edges(wave.time, wave.column("strobe"), threshold)
-            refclk = rising_edges(wave.time, wave.column("xsynth.ref_clk"), threshold)
+            refclk = rising_edges(wave.time, wave.column("xsynth.ref_pfd"), threshold)
             source = rising_edges(wave.time, wave.column("ref_src_p"), 1.25)
             if len(divider) < 2:
                 raise RunError(f"warm-up pass: {len(divider)} divider edges")
@@ -1017,7 +1018,7 @@ shell touch cycles.paused
             "resume",
             "let osc = v(xsynth.osc_p) - v(xsynth.osc_n)",
             f"let supply = -(i(vvcc) * {self.corner.vcc} + i(vvdd) * {self.corner.vdd})",
-            f"wrdata {data.name} v(div_clk) v(strobe) v(p0) v(p1) v(p2) v(xsynth.ref_clk) osc v(vtune) supply "
+            f"wrdata {data.name} v(div_clk) v(strobe) v(p0) v(p1) v(p2) v(xsynth.ref_pfd) osc v(vtune) supply "
             "v(hold) v(ref_src_p)",
             f"meas tran power avg supply from={start * 1e9:.4f}n to={stop_ns:.3f}n",
             'echo "cycles.power = $&power"',
@@ -1170,7 +1171,7 @@ def judge_cycles(data, start, stop, nint, frac, pipeline, power, vdd):
     divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
     strobe = rising_edges(wave.time, wave.column("strobe"), threshold)
     oscillator = rising_edges(wave.time, wave.column("osc"), 0.0, hysteresis=0.05)
-    refclk = rising_edges(wave.time, wave.column("xsynth.ref_clk"), threshold)
+    refclk = rising_edges(wave.time, wave.column("xsynth.ref_pfd"), threshold)
 
     # every divider period after release, counted in oscillator cycles
     # Clock j of the modulator is the j-th strobe after its reset, and gives y[j]; the reset word is modulus 8.
@@ -1233,18 +1234,18 @@ def check_paused(log_path, head, pause_s, step_s=1e-9):
 
 
 def release_edge(path, vdd, before_s, period_s=1 / REFERENCE_HZ, count=3, tolerance_s=20e-12):
-    """The last falling ref_clk edge before before_s, predicted from the falls recorded so far.
+    """The last falling ref_pfd edge before before_s, predicted from the falls recorded so far.
 
     The sequencer releases hold and preset on the falling ref_clk edge, so the PFD is armed before the
     next reference edge. The recorded falls must already repeat at the reference period.
     """
     wave = read_wrdata(path)
-    falls = falling_edges(wave.time, wave.column("ref_clk"), vdd / 2)
+    falls = falling_edges(wave.time, wave.column("ref_pfd"), vdd / 2)
     if len(falls) < count:
-        raise RunError(f"{len(falls)} falling ref_clk edges recorded, {count} are needed to predict the release")
+        raise RunError(f"{len(falls)} falling ref_pfd edges recorded, {count} are needed to predict the release")
     spread = np.abs(np.diff(falls[-count:]) - period_s)
     if np.max(spread) > tolerance_s:
-        raise RunError(f"ref_clk falls {np.round(np.diff(falls[-count:]) * 1e9, 4)} ns apart, not yet at the "
+        raise RunError(f"ref_pfd falls {np.round(np.diff(falls[-count:]) * 1e9, 4)} ns apart, not yet at the "
                        "reference period")
     last = float(falls[-1])
     if not last < before_s:
@@ -1319,7 +1320,7 @@ def settle_start(path, vdd, release_s, lead_cycles=2, stop_s=None):
     """
     wave = read_wrdata(path)
     threshold = vdd / 2
-    reference = rising_edges(wave.time, wave.column("ref_clk"), threshold)
+    reference = rising_edges(wave.time, wave.column("ref_pfd"), threshold)
     divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
     if stop_s is not None:
         reference = reference[reference < stop_s]
@@ -1368,7 +1369,7 @@ def step_start(path, vdd, step_s, shift_s, stop_s, before=STEP_MEAN_CYCLES):
     """
     wave = read_wrdata(path)
     threshold = vdd / 2
-    reference = rising_edges(wave.time, wave.column("ref_clk"), threshold)
+    reference = rising_edges(wave.time, wave.column("ref_pfd"), threshold)
     divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
     stepped = np.flatnonzero(reference > step_s + 0.5 / REFERENCE_HZ)
     if not len(stepped):
@@ -1549,7 +1550,7 @@ def decide(settled, count_errors, correction_reasons):
 def phase_errors(path, threshold):
     """Divider edge less the nearest reference edge, for every reference edge, in ns."""
     wave = read_wrdata(path)
-    reference = rising_edges(wave.time, wave.column("ref_clk"), threshold)
+    reference = rising_edges(wave.time, wave.column("ref_pfd"), threshold)
     divider = rising_edges(wave.time, wave.column("div_clk"), threshold)
     if len(reference) < 2 or len(divider) < 2:
         raise RunError(f"{path}: too few edges to plot")

@@ -319,7 +319,8 @@ class Runner:
 
     def _run(self, name, fragment, params, control, extra, stepped, warm, newton=True, trial=False):
         deck = self.folder / f"{name}.sp"
-        text = [f"* noise {name}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
+        text = [f"* noise {name}", f".include {self.corner.header}", f".include {self.corner.netlist}",
+                *simulator.LOGIC_INCLUDES]
         if stepped:
             text.append(".option noopiter gminsteps=1 srcsteps=1")
         elif trial:
@@ -555,7 +556,7 @@ REFRX_CHAIN = [
     Stage("xrefrx.amp", "switch", ("xrefrx.cmpinp", "xrefrx.cmpinn"), "xrefrx.stage2"),
     Stage("xrefrx.stage2", "switch", ("xrefrx.amp",)),
     Stage("xrefrx.stage3", "switch", ("xrefrx.stage2",)),
-    Stage("ref_clk", "switch", ("xrefrx.stage3",)),
+    Stage("ref_pfd", "switch", ("xrefrx.stage3",)),
 ]
 PFD_CHAINS = {
     "up": [Stage("xpfd.yup", "switch", ("ref", "xpfd.xup")), Stage("up", "switch", ("xpfd.yup",))],

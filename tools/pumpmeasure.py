@@ -13,8 +13,6 @@ import numpy as np
 from tools import simulator
 from tools.waveform import falling_edges, read_wrdata, rising_edges
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 REFERENCE_HZ = 312.5e6
 PERIOD = 1 / REFERENCE_HZ
@@ -315,7 +313,11 @@ def edge_drivers(ref_body, div_body):
             "xdiv1 div_b div_in vdd 0 sg13g2_inv_2",
             "xdiv2 div div_b vdd 0 sg13g2_inv_4",
             "cw_ref ref 0 10f",
-            "cw_div div 0 10f"]
+            "cw_div div 0 10f",
+            "* the receiver's buffer to the logic on ref, loaded by the logic's clock input as in synth",
+            "xclock ref ref_clk vdd 0 refclk_buf",
+            "cw_ref_clk ref_clk 0 10f",
+            "xlogic_clock ref_clk logic_clk vdd 0 logic_clock"]
 
 
 def pwl(points):
@@ -412,7 +414,7 @@ class PumpMeasure:
     def ngspice(self, name, circuit, control, options=""):
         deck = self.folder / f"{name}.sp"
         text = [f"* {name}", f".include {self.corner.header}", f".include {self.corner.netlist}",
-                f".include {STDCELLS}", f".option method=trap klu {options}", circuit, ".control", control.strip(),
+                *simulator.LOGIC_INCLUDES, f".option method=trap klu {options}", circuit, ".control", control.strip(),
                 ".endc", ".end", ""]
         deck.write_text("\n".join(text))
         print(f"pump: running {name}", flush=True)

@@ -3,11 +3,18 @@
 import os
 import subprocess
 import threading
+from pathlib import Path
 
 # Options for an operating point that fails both of ngspice's paths, in the order they are tried. The bias
 # block's bandgap core runs to nan in some decks at some corners, and each deck converged with one of these
 # though not always the same one; 1 Gohm on every node moves a node held by a microamp by about a millivolt.
 OP_FALLBACKS = (".option gmin=1e-11", ".option rshunt=1e10", ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9")
+
+# kit cells of the logic stand-ins, and the logic's clock input that loads ref_clk
+STDCELL_SPICE = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+                 / "sg13g2_stdcell.spice")
+LOGIC_CLOCK = Path(__file__).resolve().parent.parent / "benches" / "logic_clock.spice"
+LOGIC_INCLUDES = (f".include {STDCELL_SPICE}", f".include {LOGIC_CLOCK}")
 
 SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
             "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]

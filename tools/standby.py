@@ -362,17 +362,17 @@ class Release:
         return self.first_edge_s - self.release_s
 
 
-def release(time, ref_clk, div_clk, div_rst, threshold, falling=False):
+def release(time, ref_pfd, div_clk, div_rst, threshold, falling=False):
     """Reference edges R0 and R1 around the div_rst release, and the first divider edge after it.
 
-    R0 is the last rising ref_clk edge before div_rst falls, or the last falling one when falling is set.
+    R0 is the last rising ref_pfd edge before div_rst falls, or the last falling one when falling is set.
     hold is released on the first falling edge after div_rst, so R1, the edge that pairs, is the first
     rising edge after that.
     """
     try:
         falls = falling_edges(time, div_rst, threshold)
-        ref = rising_edges(time, ref_clk, threshold)
-        down = falling_edges(time, ref_clk, threshold)
+        ref = rising_edges(time, ref_pfd, threshold)
+        down = falling_edges(time, ref_pfd, threshold)
         div = rising_edges(time, div_clk, threshold)
     except WaveformError as error:
         raise StandbyError(str(error)) from error
@@ -512,11 +512,11 @@ class Runner:
             raise StandbyError(f"{init}: cannot read ({error.strerror or error})") from error
         (self.folder / ".spiceinit").write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
 
-    def solve(self, name, params, circuit, lines=(), extra=()):
+    def solve(self, name, params, circuit, lines=()):
         """Node voltages of one operating point, run once for each name."""
         if name not in self.solved:
             self.solved[name] = self.falling_back(name, lambda run, more: operating_point(
-                self.ngspice(run, params, circuit, "op\nprint all", extra=extra, lines=[*lines, *more])))
+                self.ngspice(run, params, circuit, "op\nprint all", lines=[*lines, *more])))
         return self.solved[name]
 
     def falling_back(self, name, attempt):
@@ -557,11 +557,11 @@ class Runner:
         """Text of every cell and level above, for finding the thin-oxide devices."""
         return netlist_text([self.corner.netlist] + [self.root / "blocks" / level for level in LEVELS])
 
-    def ngspice(self, name, params, circuit, control, extra=(), lines=()):
+    def ngspice(self, name, params, circuit, control, lines=()):
         deck = self.folder / f"{name}.sp"
         text = [f"* {name}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         text += [f".include {self.root / 'blocks' / level}" for level in LEVELS]
-        text += [f".include {path}" for path in extra]
+        text += list(simulator.LOGIC_INCLUDES)
         text += [f".param {key}={value}" for key, value in params.items()]
         text += list(lines)
         text += [(self.root / "benches" / "standby" / circuit).read_text()]
@@ -735,7 +735,7 @@ def ref_seed(runner, rf_on, count, falling=False):
     bits = program_bits(count)
     params = {"on0": level(rf_on), "s0": bits[0], "s1": bits[1], "s2": bits[2], "edge": int(falling)}
     name = f"ref_seed{int(rf_on)}_{count}" + ("_falling" if falling else "")
-    return runner.solve(name, params, "ref_seed.sp", extra=[STDCELL_SPICE])
+    return runner.solve(name, params, "ref_seed.sp")
 
 
 def wake_seed(runner, rf_on, count, falling=False):
@@ -816,7 +816,7 @@ def standby_stress(runner, window=0.6, decks=STANDBY_POINTS):
     return max(results, key=lambda stress: stress.volts), count
 
 
-WAKE_VECTORS = ("v(ref_clk)", "v(div_clk)", "v(div_rst)", "v(hold)", "v(rf_en)", "tank", "v(vbn_rf)", "v(up)",
+WAKE_VECTORS = ("v(ref_pfd)", "v(div_clk)", "v(div_rst)", "v(hold)", "v(rf_en)", "tank", "v(vbn_rf)", "v(up)",
                 "v(dn)", "half", "v(strobe)")
 
 
@@ -840,13 +840,13 @@ def stop_chain(conditions, stop_s):
 
 
 def probe_stops(vdd):
-    """Stop conditions of a probe: the first divider edge, then ref_clk high.
+    """Stop conditions of a probe: the first divider edge, then ref_pfd high.
 
     At fast the first edge with the probe's start count comes before R1, which release() needs as well. Once
-    the edge has come, ref_clk can be high only after R1, because the latency is more than half a reference
+    the edge has come, ref_pfd can be high only after R1, because the latency is more than half a reference
     period.
     """
-    return [("v(div_clk)", ">", 0.75 * vdd), ("v(ref_clk)", ">", 0.75 * vdd)]
+    return [("v(div_clk)", ">", 0.75 * vdd), ("v(ref_pfd)", ">", 0.75 * vdd)]
 
 
 def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick_s=None, seed=(), fallback=(),
@@ -875,7 +875,7 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
         try:
             runner.ngspice(f"{name}" if attempt == 0 else f"{name}_{attempt}", params, "wake.sp",
                            control.replace(data, data if attempt == 0 else f"{name}_{attempt}.dat"),
-                           extra=[STDCELL_SPICE], lines=hold_lines(lines))
+                           lines=hold_lines(lines))
             data = data if attempt == 0 else f"{name}_{attempt}.dat"
             break
         except StandbyError as error:
@@ -886,9 +886,6 @@ def wake_run(runner, name, start, t_on, t_req, stop, powered, kick_a=10e-6, kick
         return read_wrdata(runner.folder / data)
     except WaveformError as error:
         raise StandbyError(str(error)) from error
-
-
-STDCELL_SPICE = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def divide_edges(time, half, start, stop):
@@ -1028,7 +1025,7 @@ def probe(runner, probe_start=8, step_s=12e-12, stop_s=9.6e-9, phases=PHASES):
         wave = wake_run(runner, name, probe_start, 0.1e-9, 3.3e-9, stop_s, powered=True, kick_a=2e-3,
                         kick_s=kick_s, seed=wake_seed(runner, True, probe_start),
                         fallback=bias_seed(runner, rf_on=True), step_s=step_s)
-        found = release(wave.time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"),
+        found = release(wave.time, wave.column("v(ref_pfd)"), wave.column("v(div_clk)"),
                         wave.column("v(div_rst)"), vdd / 2)
         edges = divide_edges(wave.time, wave.column("half"), found.release_s, found.first_edge_s)
         if marginal_start(edges):
@@ -1126,7 +1123,7 @@ def measure_wake(runner, stress, devices, probe_start=8, cycles=6, step_s=12e-12
     for column in ("tank", "v(vbn_rf)"):
         moved = quiet_until(time, wave.column(column), t_on, 0.01)
         runner.log(f"standby: {column} moves {moved * 1e3:.2f} mV before rf_en starts to rise")
-    result = release(time, wave.column("v(ref_clk)"), wave.column("v(div_clk)"), wave.column("v(div_rst)"), vdd / 2,
+    result = release(time, wave.column("v(ref_pfd)"), wave.column("v(div_clk)"), wave.column("v(div_rst)"), vdd / 2,
                      falling)
     ready = startup(time, wave.column("tank"), wave.column("v(vbn_rf)"), float(rf_on[0]), result.release_s)
     pulse = up_pulse(time, wave.column("v(up)"), result.r1_s - 0.2e-9, vdd / 2)
@@ -1234,7 +1231,7 @@ def fall_stress(runner, count=SEED_COUNT, step_s=20e-12, t_hold=0.6e-9, t_rst=0.
         name = "fall" if attempt == 0 else f"fall_{attempt}"
         try:
             runner.ngspice(name, params, "fall.sp", control.replace("fall.dat", f"{name}.dat"),
-                           extra=[STDCELL_SPICE], lines=hold_lines(lines))
+                           lines=hold_lines(lines))
             break
         except StandbyError as error:
             if attempt == len(starts) - 1:

@@ -42,7 +42,10 @@ rrefn ref_src_n ref_n 50
 
 * every block on transistors
 xsynth ref_p ref_n en rf_en div_rst hold band0 band1 band2 code0 code1 code2 code3 code4 code5
-+ offset_en preset0 preset1 p0 p1 p2 div_clk strobe out_p out_n vtune vcc vdd 0 synth
++ offset_en preset0 preset1 p0 p1 p2 div_clk strobe ref_clk out_p out_n vtune vcc vdd 0 synth
+
+* the logic's clock input, on the logic's supply so that the synth's power leaves it out
+xlogic_clock ref_clk logic_clk vdd_logic 0 logic_clock
 
 * output into 100 ohm differential, 0.2 pF a side
 rout out_p out_n 100

@@ -32,8 +32,9 @@ rrefn ref_src_n ref_n 50
 
 * blocks on transistors
 xbias en en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc 0 bias
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd 0 refrx
-xpfd ref_clk div_clk hold up dn vdd 0 pfd
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd 0 refrx
+xlogic_clock ref_clk logic_clk vdd 0 logic_clock
+xpfd ref_pfd div_clk hold up dn vdd 0 pfd
 xpump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1
 + iref vlo vmid vhi vctrl vcc vdd 0 pump
 xlpf vctrl vtune 0 lpf
@@ -41,7 +42,8 @@ xlpf vctrl vtune 0 lpf
 * wire loads as in synth
 cw_vbn vbn 0 40f
 cw_iref iref 0 10f
-cw_ref ref_clk 0 10f
+cw_ref ref_pfd 0 10f
+cw_ref_clk ref_clk 0 10f
 cw_div div_clk 0 10f
 cw_up up 0 5f
 cw_dn dn 0 5f

@@ -16,7 +16,9 @@ rrefn ref_src_n ref_n 50 noisy=0
 * bias and receiver as in synth, loaded by the PFD
 xbias en en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc 0 bias
 riref vcc iref 20k noisy=0
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd 0 refrx
-xpfd ref_clk 0 vdd up dn vdd 0 pfd
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd 0 refrx
+xlogic_clock ref_clk logic_clk vdd 0 logic_clock
+xpfd ref_pfd 0 vdd up dn vdd 0 pfd
 cw_vbn vbn 0 10f
-cw_ref ref_clk 0 10f
+cw_ref ref_pfd 0 10f
+cw_ref_clk ref_clk 0 10f

@@ -57,7 +57,8 @@ vpreset1 preset1 0 0
 * every block as wired in synth
 xbias en rf_en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc 0 bias
 xr_iref vcc iref 0 rppd w=1u l=77u
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd 0 refrx
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd 0 refrx
+xlogic_clock ref_clk logic_clk vdd 0 logic_clock
 xvco vtune band0 band1 band2 rf_en vbn_rf vvar0 vvar1 vvar2 vvar3 osc_p osc_n vcc 0 vco
 xcoil osc_p osc_n vcc coil
 ikick osc_p 0 pulse(0 {kick} {t_kick} 5p 5p 10p)
@@ -67,11 +68,12 @@ xc_out_p out_p 0 cap_cmim w=11.5u l=11.5u
 xc_out_n out_n 0 cap_cmim w=11.5u l=11.5u
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc 0 div2
 xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
-xpfd ref_clk div_clk hold up dn vdd 0 pfd
+xpfd ref_pfd div_clk hold up dn vdd 0 pfd
 xpump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1
 + iref vlo vmid vhi vctrl vcc vdd 0 pump
 xlpf vctrl vtune 0 lpf
-cw_ref ref_clk 0 10f
+cw_ref ref_pfd 0 10f
+cw_ref_clk ref_clk 0 10f
 cw_d2p d2_p 0 8f
 cw_d2n d2_n 0 8f
 cw_div div_clk 0 10f

@@ -9,7 +9,9 @@ vrefp ref_src_p 0 {1.25 - 0.5}
 vrefn ref_src_n 0 {1.25 + 0.5}
 rrefp ref_src_p ref_p 50
 rrefn ref_src_n ref_n 50
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd 0 refrx
+* The logic's clock input is left off ref_clk here, because at a DC point its gates are only a capacitance.
+* With it the operating point failed at slow through every fallback.
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd 0 refrx
 vrf_en rf_en 0 {rf_level}
 vdiv_rst div_rst 0 {vdd}
 vband0 band0 0 {vdd}

@@ -34,8 +34,10 @@ rtune_hold tune_src vtune 1k
 
 * bias, reference receiver, phase detector, pump and filter as wired in synth
 xbias en rf_en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc 0 bias
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd 0 refrx
-xpfd ref_clk div_clk hold up dn vdd 0 pfd
+* The logic's clock input is left off ref_clk here, because at a DC point its gates are only a capacitance.
+* With it the plain operating point failed at typical and went through every fallback.
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd 0 refrx
+xpfd ref_pfd div_clk hold up dn vdd 0 pfd
 xpump up dn code0 code1 code2 code3 code4 code5 offset_en hold preset0 preset1
 + iref vlo vmid vhi vctrl vcc vdd 0 pump
 xlpf vctrl vtune 0 lpf

@@ -16,14 +16,18 @@ rrefn ref_src_n ref_n 50
 ven en 0 {vdd}
 xbias en rf_en vbg vbn vbn_rf iref vlo vmid vhi vvar0 vvar1 vvar2 vvar3 vcc 0 bias
 xr_iref vcc iref 0 rppd w=1u l=77u
-xrefrx ref_p ref_n en vbn ref_clk vcc vdd 0 refrx
-cw_ref ref_clk 0 10f
+xrefrx ref_p ref_n en vbn ref_pfd ref_clk vcc vdd 0 refrx
+xlogic_clock ref_clk logic_clk vdd 0 logic_clock
+cw_ref ref_pfd 0 10f
+cw_ref_clk ref_clk 0 10f
 
 * logic stand-in from kit cells
+* The stand-in is clocked from ref_clk through the logic's clock input, so its edges follow the receiver's
+* edges at the PFD (R0 and R1 on ref_pfd) by the clock buffer and the tree's root.
 * rf_en rises at t_on, or is high from the start when on0 is vdd. A request set at t_req is taken on the
-* next rising ref_clk edge, R0, which releases div_rst, or with edge at 1 on the falling edge after R0. hold
-* is released on the falling edge after div_rst, so the PFD is armed before the rising edge that pairs. The
-* start count sits on p0..p2 from the start.
+* next rising clock edge, that of R0, which releases div_rst, or with edge at 1 on the falling edge after R0.
+* hold is released on the falling edge after div_rst, so the PFD is armed before the rising edge that pairs.
+* The start count sits on p0..p2 from the start.
 * The release flop is selected by two tristate drivers on div_rst, because they add about 50 ps at slow to
 * the rising path, where an xor2 in the flop's clock or a mux2 after the flops adds about 150 ps. The kit
 * has no clock mux.
@@ -31,15 +35,15 @@ vlogic_rst logic_rst_n 0 pwl(0 0 0.1n 0 0.15n {vdd})
 von on_src 0 pwl(0 {on0} {t_on} {on0} {t_on + 50p} {vdd})
 vreq req 0 pwl(0 0 {t_req} 0 {t_req + 50p} {vdd})
 xbuf_on rf_en on_src vdd 0 sg13g2_buf_4
-xref_b ref_clk_b ref_clk vdd 0 sg13g2_inv_1
-xflop_rst released released_n ref_clk req logic_rst_n vdd 0 sg13g2_dfrbp_1
-xflop_fall released_fall released_fall_n ref_clk_b released logic_rst_n vdd 0 sg13g2_dfrbp_1
+xlogic_b logic_clk_b logic_clk vdd 0 sg13g2_inv_1
+xflop_rst released released_n logic_clk req logic_rst_n vdd 0 sg13g2_dfrbp_1
+xflop_fall released_fall released_fall_n logic_clk_b released logic_rst_n vdd 0 sg13g2_dfrbp_1
 vedge start_edge 0 {edge * vdd}
 xedge_n start_edge_n start_edge vdd 0 sg13g2_inv_1
 xdrive_rise div_rst released_n start_edge vdd 0 sg13g2_ebufn_8
 xdrive_fall div_rst released_fall_n start_edge_n vdd 0 sg13g2_ebufn_8
 xdiv_released div_released div_rst vdd 0 sg13g2_inv_1
-xflop_hold armed armed_n ref_clk_b div_released logic_rst_n vdd 0 sg13g2_dfrbp_1
+xflop_hold armed armed_n logic_clk_b div_released logic_rst_n vdd 0 sg13g2_dfrbp_1
 xbuf_hold hold armed_n vdd 0 sg13g2_buf_1
 vs0 s0_src 0 {s0 * vdd}
 vs1 s1_src 0 {s1 * vdd}
@@ -72,7 +76,7 @@ xc_out_n out_n 0 cap_cmim w=11.5u l=11.5u
 * dividers and the phase detector
 xdiv2 osc_p osc_n vbn_rf rf_en div_rst d2_p d2_n vcc 0 div2
 xmmd d2_p d2_n p0 p1 p2 rf_en div_rst vbn_rf vbn div_clk strobe vcc vdd 0 mmd
-xpfd ref_clk div_clk hold up dn vdd 0 pfd
+xpfd ref_pfd div_clk hold up dn vdd 0 pfd
 cw_d2p d2_p 0 8f
 cw_d2n d2_n 0 8f
 cw_div div_clk 0 10f

@@ -3,7 +3,9 @@
 begsynth is a delta-sigma fractional-N frequency synthesizer IP in IHP SG13G2. It makes the 8.0 to 8.4 GHz transmit clock of a serial-link PHY from a 312.5 MHz reference. A MASH 1-1 modulator moves a multi-modulus divider between 11 and 15 around an average of 12.8 to 13.44, after a CML divide-by-2, so the total ratio moves between 22 and 30 in even steps around an average of 25.6 to 26.88. A charge-pump offset current of 3/16 of the pump current sinks from the loop filter all the time, so the loop locks with the divider edge about 0.6 ns after the reference edge. The modulator's timing spread of plus or minus 0.24 ns then stays on the UP side of the PFD, away from its dead zone and from UP and DN mismatch.
 
 ```
- ref_p/n ──> refrx ──ref_clk──> pfd ──up/dn──> pump ──vctrl──> lpf ──vtune──> vco ──osc──> outbuf ──> out_p/n
+                 ┌──ref_clk──> logic (a buffered copy)
+                 |
+ ref_p/n ──> refrx ──ref_pfd──> pfd ──up/dn──> pump ──vctrl──> lpf ──vtune──> vco ──osc──> outbuf ──> out_p/n
                                  ^              ^  (offset sink,                 |
                                  |              |   3/16 per unit)               v
                               div_clk        bias (vbg, tails, taps)           div2 (CML /2)

@@ -30,6 +30,7 @@ The analog macro is `blocks/synth.spice`. Its control inputs come from the logic
 | p[2:0] | in | vdd | modulus less 8, from the modulator, loaded into the program register on strobe |
 | div_clk | out | vdd | divider output, the PFD's feedback input |
 | strobe | out | vdd | program-load strobe, the modulator's clock; gated off while div_rst is high |
+| ref_clk | out | vdd | the reference clock for the logic, a buffered copy of the receiver's edge to the PFD that lags it by 0.18 to 0.37 ns; sized for about 60 fF of route and clock-tree root |
 | out_p, out_n | out | vcc | CML output into 100 ohm differential with 0.2 pF a side |
 | vtune | out | vcc | the oscillator's control node, for observation |
 | vcc, vdd, vss | supply | | 2.5 V for HBT, CML, pump and filter blocks, 1.2 V for CMOS, each plus or minus 5% |
