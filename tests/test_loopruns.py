@@ -1526,6 +1526,23 @@ def test_check_release(tmp_path):
         loopruns.check_release(tmp_path / "bare.dat", release, VDD)
 
 
+def test_check_release_reads_a_fall_stepped_over_in_100_ps(tmp_path):
+    # one sample 11 ps into the 50 ps fall and the next 89 ps past it, as the settling run at typical stepped
+    release = 19.1264e-9
+    times = np.concatenate([np.arange(0, 19.0e-9, 20e-12), release + np.array([-89e-12, 11e-12, 111e-12]),
+                            np.arange(19.3e-9, 20e-9, 20e-12)])
+    path = tmp_path / "stepped.dat"
+    write_wrdata(path, ("time", "v(hold)"), [times, hold_wave(release)(times)])
+    loopruns.check_release(path, release, VDD)
+    print("a fall stepped over in 100 ps is taken")
+
+    # the same samples of a fall 30 ps early and 90 ps late, each caught by a sample on its ramp
+    for shift, sample in ((-30e-12, "19.137"), (90e-12, "19.237")):
+        write_wrdata(path, ("time", "v(hold)"), [times, hold_wave(release + shift)(times)])
+        with pytest.raises(RunError, match=f"V at {sample}"):
+            loopruns.check_release(path, release, VDD)
+        print(f"a fall {shift * 1e12:+.0f} ps off is refused")
+
 
 def stepped_wave(path, count, step_index, shift_s):
     """Settling waveform whose reference edges from step_index on come shift_s late, with filter ramps."""

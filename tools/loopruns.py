@@ -1253,13 +1253,24 @@ def release_edge(path, vdd, before_s, period_s=1 / REFERENCE_HZ, count=3, tolera
     return last + math.ceil((before_s - last) / period_s - 1) * period_s
 
 
-def check_release(path, release_s, vdd, tolerance_s=20e-12):
-    """Refuse a settling run whose hold did not fall at release_s."""
+def check_release(path, release_s, vdd, tolerance_s=20e-12, ramp_s=50e-12):
+    """Refuse a settling run whose hold did not fall once, within tolerance_s of release_s.
+
+    The run can take a 100 ps step across the 50 ps fall, where a crossing interpolated between two samples
+    misses the source's own by up to half a step. So every sample of hold must lie between the source's
+    ramp started tolerance_s early and the same ramp started tolerance_s late, which bounds the fall as
+    closely as the samples around it allow.
+    """
     wave = read_wrdata(path)
-    falls = falling_edges(wave.time, wave.column("v(hold)"), vdd / 2)
-    if len(falls) != 1 or abs(falls[0] - (release_s + 25e-12)) > tolerance_s:
+    hold = wave.column("v(hold)")
+    falls = falling_edges(wave.time, hold, vdd / 2)
+    early = vdd * np.clip(1 - (wave.time - (release_s - tolerance_s)) / ramp_s, 0, 1)
+    late = vdd * np.clip(1 - (wave.time - (release_s + tolerance_s)) / ramp_s, 0, 1)
+    outside = np.flatnonzero((hold < early - 0.02 * vdd) | (hold > late + 0.02 * vdd))
+    if len(falls) != 1 or len(outside):
         found = ", ".join(f"{fall * 1e9:.4f}" for fall in falls) or "none"
-        raise RunError(f"hold fell at {found} ns, not once at the release {release_s * 1e9:.4f} ns")
+        where = (f", {hold[outside[0]]:.3f} V at {wave.time[outside[0]] * 1e9:.4f} ns" if len(outside) else "")
+        raise RunError(f"hold fell at {found} ns{where}, not once at the release {release_s * 1e9:.4f} ns")
 
 
 def time_mean(time, value):
