@@ -248,7 +248,7 @@ def first_edge(corner):
         own = tool.Corner.from_environment(os.environ)
         own = dataclasses.replace(own, folder=str(Path(corner.folder) / "standby"))
         runner = tool.Runner(own, ROOT, os.environ, log=lambda text: print(text, flush=True))
-        probe = tool.probe(runner, PROBE_START, stop_s=8.8e-9)
+        probe = tool.probe(runner, PROBE_START)
         period, rest, delay = probe.period_s, probe.rest_s, probe.delay_s
 
         # release edge and nearest start count, as the wake takes them
