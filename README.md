@@ -28,28 +28,28 @@ Every figure names the run that made it. Schematic means transistor-level simula
 | lowest frequency of the lowest band (GHz) | at most 8.0 | 7.604 | 7.288 | 7.904 | oscillator bench | schematic |
 | highest frequency of the highest band (GHz) | at least 8.4 | 8.901 | 8.535 | 9.233 | oscillator bench | schematic |
 | least overlap of adjacent bands (%) | at least 20 | 46.55 to 49.26 | 32.52 to 34.93 | 56.75 to 59.73 | oscillator bench | schematic |
-| bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.941 to 2.964 | 3.074 to 3.169 | 2.889 to 2.959 | loop bench | model |
-| phase margin after trim (deg) | at least 55 | 61.21 to 61.95 | 59.29 to 60.19 | 59.79 to 60.34 | loop bench | model |
-| lock offset after trim (ns) | 0.45 to 0.75 | 0.6538 to 0.6704 | 0.5694 to 0.5774 | 0.6989 to 0.7094 | pump bench | schematic |
-| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.6329 to 0.6973 |  |  | pump bench | schematic |
-| reference spur (dBc) | at most -40 | -53.94 to -53.58 | -57.35 to -57.31 | -51.51 to -50.83 | pump bench | schematic |
-| rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.300 to 1.441 |  |  | loop bench | model estimate |
-| relock to 1 ppm after standby (us) | at most 1.5 | 0.8448 to 1.043 | 1.088 to 1.334 | 0.7904 to 0.8544 | loop bench | model |
+| bandwidth after trim, 8.0 to 8.4 GHz (MHz) | 2.5 to 3.5 | 2.963 to 3.036 | 2.916 to 3.036 | 2.855 to 2.921 | loop bench | model |
+| phase margin after trim (deg) | at least 55 | 61.21 to 61.92 | 59.66 to 60.63 | 59.75 to 60.28 | loop bench | model |
+| lock offset after trim (ns) | 0.45 to 0.75 | 0.6391 to 0.6565 | 0.5730 to 0.5847 | 0.6908 to 0.6956 | pump bench | schematic |
+| lock offset, 8 mismatch samples (ns) | 0.45 to 0.75 | 0.6251 to 0.6834 |  |  | pump bench | schematic |
+| reference spur (dBc) | at most -40 | -54.00 to -53.59 | -57.34 to -57.32 | -51.54 to -50.84 | pump bench | schematic |
+| rms jitter, 10 kHz to 100 MHz, fractional (ps) | at most 2.0 at tt | 1.299 to 1.446 |  |  | loop bench | model estimate |
+| relock to 1 ppm after standby (us) | at most 1.5 | 1.021 to 1.149 | 0.5632 to 1.261 | 0.7488 to 0.7872 | loop bench | model |
 | locked on transistors | 1 at tt | 1 |  |  | lock bench, both runs | schematic and stand-in |
 | locked on transistors | 1 | 1 | 1 | 1 | lock bench, both runs | schematic and stand-in |
-| model against transistors, share of the step (%) | at most 20 | 11.43 to 32.07 | 18.53 to 29.95 | 22.45 to 48.64 | lock bench, both runs | model and schematic |
-| power, both supplies, in lock (mW) | at most 50 at tt | 46.13 |  |  | transistor run | schematic |
+| model against transistors, share of the step (%) | at most 20 | 10.52 to 32.27 | 12.33 to 30.27 | 22.51 to 49.81 | lock bench, both runs | model and schematic |
+| power, both supplies, in lock (mW) | at most 50 at tt | 46.17 |  |  | transistor run | schematic |
 | PFD blind time after hold (ns) |  | 0.3215 | 0.4712 | 0.2208 | pump bench | schematic |
-| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -42.67 | -36.47 | -39.45 | loop bench | model |
-| in-band floor, offset on (dBc/Hz) |  | -88.0 | -97.11 | -92.4 | loop bench | model estimate |
-| in-band floor, offset off (dBc/Hz) |  | -95.08 | -95.26 | -82.3 | loop bench | model estimate |
-| Banerjee figure, offset on (dB) |  | -201.3 | -210.4 | -205.7 | loop bench | model estimate |
-| Banerjee figure, offset off (dB) |  | -208.4 | -208.6 | -195.6 | loop bench | model estimate |
+| boundary spur, 8.126 GHz channel (dBc) | stretch, at most -45 | -38.64 | -35.99 | -28.82 | loop bench | model |
+| in-band floor, offset on (dBc/Hz) |  | -86.13 | -98.66 | -105.0 | loop bench | model estimate |
+| in-band floor, offset off (dBc/Hz) |  | -87.92 | -101.5 | -83.19 | loop bench | model estimate |
+| Banerjee figure, offset on (dB) |  | -199.5 | -212.0 | -218.3 | loop bench | model estimate |
+| Banerjee figure, offset off (dB) |  | -201.2 | -214.9 | -196.5 | loop bench | model estimate |
 | logic bench failures | 0 | 0 |  |  | logic bench | RTL against the model |
 | logic bench cases | at least 5 | 11 |  |  | logic bench | RTL against the model |
 | outputs unknown after reset | 0 | 0 |  |  | reset test | RTL |
 
-The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 27 minutes and 153 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 11.4 to 27.4% of the step and the ten cycles by 30.0 to 48.6%), the three flow rows, vco_breakdown, standby_stress (met at typical and fast since the divider's CMOS cells and retimer run from their own regulated rail, missed at slow by the pump's lowb at the start of the fall run), fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is known to read high at the default simulator tolerance (see `doc/failures.md`). The next clean-clone run, of the same simulations with one plot added, gave every figure the same but took 44 minutes and 241 minutes of CPU, each bench's CPU 1.6 to 1.9 times as long, so the machine's speed varies by that much; the 30 minutes and 200 minutes of CPU planned, which a machine with two cores needs to finish inside CI's 120 minutes, are met by one run and not the other, and ci_time stands in `signoff/pending` with both. Earlier clean-clone runs of the tree before the regulator took 32 and 44 minutes and 208 and 280 minutes of CPU. In the faster run the lock bench took 16.4, 22.0 and 19.3 CPU minutes at typical, slow and fast, the loop bench 14.8, 14.0 and 15.9, the standby bench 4.3, 3.5 and 6.5, and the faults 208 s of wall time after them. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic), and `doc/plots/phase_step_tt.png`, which the lock bench draws, the settling run's phase after its +0.15 ns reference step beside the model's from the run's own state (the second clean-clone run, 11.4% of the step at worst).
+The table comes from a `.ci/run` on a clean clone with an empty HOME, on 8 cores, which took 37 minutes and 219 minutes of CPU by its own accounting and ended in SIGNOFF OPEN: every binding row that is not in `signoff/pending` is met, and the three planted faults are caught (the logic fault, the offset resistor fault on the lock offset and the filter fault on the filter margin). Its spec check passed 32 of 40 items. The eight it failed stand in `signoff/pending`: model_agreement (the reference steps differ from the model by 10.5 to 23.9% of the step and the ten cycles by 30.3 to 49.8%), the three flow rows, vco_breakdown, standby_stress (met at typical and fast since the divider's CMOS cells and retimer run from their own regulated rail, missed at slow by the pump's lowb at the start of the fall run), fold_margin and fold_settle. The in-band rows are model estimates on a sequence run whose folded term is set largely by the simulator's step control: it moved by up to 23 dB when the pump's reference net gained the receiver's buffer to the logic (see `doc/failures.md`). Earlier clean-clone runs took 27 to 44 minutes and 153 to 280 minutes of CPU on the same kind of machine, whose speed varies by 1.6 to 1.9 times from run to run, so ci_time stands in `signoff/pending`. In this run the lock bench took 24.9, 32.2 and 29.4 CPU minutes at typical, slow and fast, the loop bench 20.7, 18.8 and 22.6, the standby bench 7.2, 6.2 and 10.5, and the faults 228 s of wall time after them. `doc/failures.md` records each design failure with its cause and fix. [`doc/datasheet.md`](doc/datasheet.md) describes the ports, the filter and use, `doc/plots/lock_transient_tt.png` shows the lock at typical from that run's lock bench (the settling run with the stand-in and its two reference steps, the ten cycles on the schematic), and `doc/plots/phase_step_tt.png`, which the lock bench draws, the settling run's phase after its +0.15 ns reference step beside the model's from the run's own state (10.5% of the step at worst).
 
 ![lock transient at typical](doc/plots/lock_transient_tt.png)
 
@@ -81,7 +81,7 @@ Both install the pinned Python packages of `requirements.txt` first. `make lock`
 
 Ten reference cycles of the whole deck with every block on transistors (32 ns) took 14.7 minutes of CPU at typical, so a settled run of 2 us would take about 15 hours. The lock bench therefore uses two runs at each corner, and every figure names its run.
 
-- The settling run keeps bias, refrx, pfd, pump and lpf on transistors. The oscillator and dividers are a behavioural stand-in fitted at that corner: the bench measures the transistor oscillator (loaded by div2 and outbuf) at five control voltages in the band that the band search picks, and the stand-in divides that tuning curve by twice the modulus that the modulator gives. The run starts from the preset band and trim code with vctrl preset to vmid. It pauses at 14 ns, and the bench moves the release of preset and hold onto the last falling ref_clk edge before 20 ns, predicted from the receiver's falls so far (19.12 ns at typical). The stand-in's modulator runs on its divider's falling edge, which gives the same moduli as any strobe that leaves the word settled in time. The lock decision (`tools/lockcheck.py`) reads its divider and reference edges and bounds the drift at 10 ppm over the hold window. The run pauses at 1.0, 1.2, 1.4 and 1.6 us until the 64-cycle mean of its phase error has held within 20 ps for 64 cycles, and that mean is the lock offset that the transistor run starts from while the settling run goes on (without one, the transistor run waits for the hold window's offset). From there it pauses every 0.2 us until the lock decision holds on the record so far, at 2 us at the latest. The reference source is then stepped by +0.15 ns in the paused run, and 600 ns later by -0.15 ns, and the run ends 600 ns after that. The offset, settling time, drift and levels are those of the record before the first step.
+- The settling run keeps bias, refrx, pfd, pump and lpf on transistors. The oscillator and dividers are a behavioural stand-in fitted at that corner: the bench measures the transistor oscillator (loaded by div2 and outbuf) at five control voltages in the band that the band search picks, and the stand-in divides that tuning curve by twice the modulus that the modulator gives. The run starts from the preset band and trim code with vctrl preset to vmid. It pauses at 14 ns, and the bench moves the release of preset and hold onto the receiver's last falling edge at the PFD (ref_pfd) before 20 ns, predicted from its falls so far (19.13 ns at typical). The stand-in's modulator runs on its divider's falling edge, which gives the same moduli as any strobe that leaves the word settled in time. The lock decision (`tools/lockcheck.py`) reads its divider and reference edges and bounds the drift at 10 ppm over the hold window. The run pauses at 1.0, 1.2, 1.4 and 1.6 us until the 64-cycle mean of its phase error has held within 20 ps for 64 cycles, and that mean is the lock offset that the transistor run starts from while the settling run goes on (without one, the transistor run waits for the hold window's offset). From there it pauses every 0.2 us until the lock decision holds on the record so far, at 2 us at the latest. The reference source is then stepped by +0.15 ns in the paused run, and 600 ns later by -0.15 ns, and the run ends 600 ns after that. The offset, settling time, drift and levels are those of the record before the first step.
 - The transistor run has every block on transistors and the modulator in co-simulation, with the d_cosim delay set to the clock-to-output delay of a kit flip-flop at that corner. It starts at the fitted lock voltage with the loop held and pauses at 30 ns, once the divider runs. The bench then predicts the coming divider edges from the moduli and the last period, places the reference edge so that the divider edge follows it about 0.25 ns later than the settling run's lock offset (0.3 ns at the source, and start_error_ns is taken against the offset of the whole hold window), on the first divider edge whose period leaves room for the release, moves the reference source and the hold release in the paused run, and resumes it for ten reference cycles. Every output period must equal the modulus that the modulator gave, and the control voltage must move up by between 2/3 and 3/2 of what the model gives when it starts the same distance from its own lock.
 
 The model is compared with both runs, and every figure below is printed once a step or a start.
@@ -98,7 +98,7 @@ The edges of the preset start are paired as the model's PFD pairs them, because 
 
 The project's sign-off is the `signoff` command installed on the machine (`signoff help`). The project configures it in `signoff/begsynth.toml` and includes the locked limits in `signoff/begsynth.limits.toml`, which it copies and never edits. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, each with its reason. `.ci/run` installs what CI uses, runs the tests, runs `signoff run signoff/begsynth.toml` whole and prints the pending list.
 
-Three planted faults come with the parts they test, each a patch in `tests/faults/` that signoff applies to a copy: the band search keeping the band of its bracket whose facing tap lies farther from the channel (fails logic_bench), the offset sinks' degeneration resistors at half length (fails lock_offset) and C1 drawn with three of its ten plates (fails phase_margin). In the clean-clone run the logic fault gave 30 failures, the offset fault a lock offset of 0.971 to 1.076 ns and the filter fault a phase margin of 33.5 to 41.5 degrees, both at every corner.
+Three planted faults come with the parts they test, each a patch in `tests/faults/` that signoff applies to a copy: the band search keeping the band of its bracket whose facing tap lies farther from the channel (fails logic_bench), the offset sinks' degeneration resistors at half length (fails lock_offset) and C1 drawn with three of its ten plates (fails filter_margin). In the clean-clone run the logic fault gave 29 failures, the offset fault a lock offset of 0.934 to 1.065 ns and the filter fault a filter margin of 29.2 to 37.9 degrees, the last two at every corner.
 
 ## Tools
 

@@ -61,6 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **A clean-clone run timed out the divider run at typical after 10 minutes and the standby run at fast after 15 minutes**, with the time-outs set at one and a half times each bench's CPU on a lighter machine, because under the whole sign-off's load (about 10 runnable simulations on 8 cores) a bench gets less than one core (run /work/ci_D, 44 minutes and 280 CPU minutes, exit 1, against 32 minutes and 208 CPU minutes for the run before it with the same benches). The oscillator, divider and standby benches have 30 minutes again and the pump bench 20. No whole run has been made with them.
 - **In two clean-clone runs the settling run locked at no corner, with 153 to 160 slips in its hold window.** The clones lay in folders named with a capital (/work/ci_A and /work/ci_B), and ngspice lowercases a model line, quoted strings too, so d_cosim looked for /work/ci_b/build/rtl/mash11_cosim.vvp, found nothing, and ran on with two warnings and no modulator, and the bench took the run for a loop that would not lock. In the first of the two the slow corner's settling run also stopped at 916.2 ns with a time step of 1.25e-22 s in xbias.xqreplica, on that same deck without a modulator. The lock decks now name a copy of the image beside them, with no folder (`Runner.image`), a model line whose image has capitals is refused, and a log that shows the image unopened or the co-simulator's counts mismatched fails the run (tests in `tests/test_loopruns.py`). Hand runs of the 916 ns deck stopped at the same point with a truncation tolerance of 14 and with itl4 at 100, and ran past it with gear integration and with abstol 1e-10 and vntol 5 uV (build/scr/settle_slow), but the deck had no modulator, so nothing was changed for it.
 - **The ten cycles from each run's own lock read 40.3%, 41.5% and 50.2% at typical, slow and fast.** The model starts the same distance past its own lock (the charge curve's zero) as the transistor run is past the settling run's offset, 0.2565, 0.2721 and 0.2535 ns. It then corrects by +122.1, +116.8 and +114.6 mV against +171.3, +161.0 and +162.7 mV on transistors (runs build/sim/st_tt_a, st_slow_c and st_fast_c). From the transistor run's own phase it read 21.3%, 20.3% and 43.5% in the clean-clone run. The model's lock lies 0.10, 0.16 and 0.08 ns earlier than the settling run's (0.644, 0.542 and 0.661 ns against 0.747, 0.703 and 0.736 ns), so its start sits lower on the charge curve and it corrects about 30% less. The difference therefore comes from the lock offset that the model takes from the charge curve, which the steps take out.
+- **The settling run at typical was refused with hold falling 22 ps after its release**, once ref_clk carried the logic's clock input (run build/sim/lock_tt_a). The run's largest step is 100 ps, and ngspice takes no time point at a release moved into the paused run, so it sampled the 50 ps fall 11 ps in and 89 ps past its end, and the crossing interpolated between those samples came 22 ps after the source's. The check now holds every sample of hold between the source's ramp started 20 ps early and 20 ps late (`tools/loopruns.check_release`), which bounds the fall as closely as its samples allow. The rerun at typical then passed it (build/sim/lock_tt_c).
 
 In the clean-clone `.ci/run` (schematic, settling run with the stand-in) the loop locks at every corner. The settling run holds the divider edge 0.743, 0.754 and 0.734 ns after the reference edge at typical, slow and fast, settled in 0.724, 0.852 and 0.538 us with -0.24, 6.53 and -0.20 ppm of drift. The ten cycles started on the estimates 0.746, 0.762 and 0.735 ns, count every period right and correct a start about 0.25 ns late by +176.8, +197.6 and +173.8 mV against +161.4, +196.3 and +168.8 mV in the model, and the synth draws 43.2 mW at typical. The lock bench took 35.0, 37.1 and 42.6 CPU minutes and 23, 25 and 26 minutes wall.
 
@@ -319,6 +320,7 @@ Open, with no fix yet:
 - **At slow the standby bench's operating points and transients did not converge.** A lone npn13G2 that carries no current fails plain Newton in ngspice-45 at every temperature (its quasi-saturation terms rci and vo are the trigger), so with rf_en low every operating point rests on gmin stepping, and in the large decks at slow every stepping method failed. ngspice then fell back on its transient operating point, which stopped at the first time point on a NaN solution and named the isolated-well diode of the varactor, the first device it checked. The bench now solves parts first (the bias, the RF group with the reference receiver, the parked divider with its tail bias ramped up in a DC sweep, and the logic stand-in with the PFD). The standby decks start from .nodeset cards of those parts, and the transients hold the parts' voltages as .ic while the operating point is found, then check that the tank and vbn_rf move less than 10 mV before rf_en.
 - **The second window end cost a second full operating point.** Each standby deck now sweeps vtune from the lower to the upper window end in five DC points after one operating point.
 - **The probe stopped before the first divider edge at slow**, which comes 8.1 ns into the run. The probe now runs 8.8 ns.
+- **With the stand-in clocked through the logic's clock input, the loop bench's probe at slow ended before its first divider edge** (clean-clone run, loop bench at slow), because div_rst now follows R0 by 987 ps at slow and the loop bench still ran its probes 8.8 ns where the standby bench runs them 9.6 ns. The loop bench now takes the standby bench's 9.6 ns, and each probe still ends at its first divider edge and R1. Its probes then gave the first edge 0.618 to 0.715 ns after R1 at slow (run build/sim/loop_slow_d).
 - **At slow even the least start count put the first divider edge 1.114 ns after R1**, outside 0.3 to 0.9 ns. div_rst followed R0 by 509 ps (337 ps in the kit flop from clock to Q_N, 172 ps in buf_4), and the first divider edge came 257 ps, eleven divide-by-2 periods and 663 ps later, so no count from 8 to 15 landed inside the window (probe deck with inner nodes, run build/att_standby/exp/base_slow). Stronger drivers, a faster retimer output and a faster div2 release took off at most 0.22 ns on one tank phase, and a release on the falling ref_clk edge alone missed at fast. CTRL.start_edge now releases div_rst from a copy registered on the falling edge, half a cycle after the rising edge, with hold and offset_en one cycle after the release, so each start count lands half a reference period earlier. The standby bench chooses the edge and the count at each corner from the probe. The logic stand-in has the same two release flops, and a pair of sg13g2_ebufn_8 tristate drivers on div_rst selects between them, because they add 52 ps at slow to the rising path, where an sg13g2_xor2_1 in the flop's clock adds 146 ps and a mux2 or an and-or gate after the flops 150 to 210 ps (cell deck build/land_standby/exp/select, 50 fF load). The kit has no clock mux.
 - **The parked divider's operating point for count 11 did not converge at slow with rf_en low**, and the wake from the bias seed alone failed after it. Every stepping method failed in 139 s on the default start, while from .nodeset cards of the count-8 solution the same deck converged in 9 s, since the counts differ only in the program bits. A parked divider that fails is now solved again that way, after the default start, which stays first because another start can leave the parked latches in their other state (run build/land_standby/tree/build/sb_slow_try1).
 - **The probe's first divider edge came 390 ps late at slow, from a short first divide-by-2 cycle.** With div_rst 52 ps later than before, div2's reset was still partly on at the first tank edge, its output made a 117 to 127 ps cycle, and the probe read 4.107 ns of latency with a mean period of 249.67 ps. The bench then chose count 11 (0.617 ns predicted) and the wake, on another tank phase, landed at 0.377 ns (run build/land_standby/tree/build/sb_slow_try1). A probe whose first divide-by-2 cycle is shorter than three quarters of the rest now runs again with the oscillator kicked half a tank cycle later, which at slow read 3.784 ns and 259.15 ps (run build/land_standby/tree/build/sb_slow). The loop bench takes its first edge from the same probe.
@@ -410,6 +412,8 @@ Open, with no fix yet:
 - **Edges at slow were 65 to 70 ps** with two output inverters. Three inverters, with the final PMOS trimmed to 1.95 um, give 58 ps.
 - **The receiver woke slowly** (first edge 72 ns after en, still settling at 180 ns), from a 0.5 pF and 200 kohm re-bias. 0.26 pF and 100 kohm cut it to 18 to 31 ns.
 - **Several reasons in the bias did not match its operating point** (op of the oscillator bench's netlist at each corner, run by hand from build/oppt). The vbn follower carries about 100 uA, not 120 uA. The RF group draws 16 uA of base current at typical (5 to 43 uA over the corners), not 30 uA, and vbn_rf stays within 8 mV of the loop's level. The replica tail sits at 0.88 to 1.18 V VCE, while the oscillator and outbuf tails sit at 0.32 to 0.78 V, not near 1 V. The bandgap pair reaches 1.33 and 1.34 V VCE at fast, not 1.37 V. The reasons now give these figures.
+- **The analog macro had no ref_clk pin, so the logic could not be clocked.** The receiver's output was the PFD's net inside synth, while the logic takes ref_clk as its clock. The cycles deck is the only one that instantiates synth, and it drives the controls from sources, so nothing compared the macro's pins with the logic's ports. `tests/test_macro_pins.py` compares every analog-side port of synth_logic, bit by bit, with the pins of synth, and it failed on ref_clk. The receiver now drives the PFD's net, ref_pfd, and through a two-inverter buffer on vdd the pin ref_clk (refclk_buf), so the logic's load never reaches the PFD's edge. Every transient deck with the receiver loads ref_clk with the logic's clock input (`benches/logic_clock.spice`: 43 fF of route, a kit sg13g2_buf_16 as the tree's root and 92 fF of the tree's first level), the wake's logic stand-in is clocked through it, and the pump bench puts the buffer and that load on its reference net. In a transient of the receiver and PFD at each corner, run by hand (schematic), the logic's load moved ref_pfd's edges by under 0.01 ps, the buffer's input delayed them by 4 to 7 ps, and ref_clk lagged ref_pfd by 0.18 to 0.37 ns. At typical the pump bench's lock offset moved from 0.6538-0.6704 to 0.6391-0.6565 ns through its injection term (pump runs build/sim/pump_tt_old in a work tree of the design before and pump_tt_a after). At wake div_rst now follows R0 at the PFD by 697 ps instead of 409 ps at typical, so the bench picks the start count 12 instead of 14 and the first divider edge lands 0.431 to 0.559 ns after R1 instead of 0.672 to 0.786 ns (standby runs build/sim/standby_tt_old in that work tree and standby_tt_c). The loop bench's sequence run, which drives the same PFD and pump through the same reference net, moved its folded terms by up to 23 dB (fold_margin at fast from -12.81 to +10.57 dB) and the boundary spur at fast from -39.45 to -28.82 dBc (clean-clone runs before and after), which shows how much of those figures the simulator's step control sets.
+- **With the logic's clock input on ref_clk, two DC decks of the receiver lost their operating points.** The standby bench's reference-path deck failed at typical through all five fallbacks before the bias seed converged, about 7 CPU minutes more, and its RF seed failed at slow through all five, which stopped the bench (runs build/sim/standby_tt_a and standby_slow_b). The same decks without the kit buffer converged on the first try, the RF seed at slow in 5.8 s, as before. At a DC point the buffer's gates are only a capacitance, so the DC decks (`benches/standby/standby_ref.sp`, `benches/standby/rf_seed.sp` and the lock bench's `seed_bias.sp`) leave the load off, and the transient decks and the wake's seed keep it. The standby bench then converged at every corner without a fallback (runs build/sim/standby_tt_c, standby_slow_c and standby_fast_c).
 
 Open, with no fix yet:
 
