@@ -1,7 +1,6 @@
 """Logic ports against the analog macro's pins"""
 
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT / "benches" / "logic") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+for path in (ROOT, ROOT / "benches" / "logic"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 import harness  # noqa: E402
+from tools import standby  # noqa: E402
 
 SYNTH = ROOT / "blocks" / "synth.spice"
 
@@ -34,29 +35,26 @@ def logic_ports(folder):
     return {name: (port["direction"], len(port["bits"])) for name, port in ports.items()}
 
 
-def subckt(path, name):
-    """Pins of a subcircuit and the lines of its body, with continuation lines joined."""
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.split(";")[0].split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    heads = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
-    if len(heads) != 1:
-        raise ValueError(f"{path.name} has {len(heads)} definitions of {name}")
-    start = heads[0]
-    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")]
-    if not ends:
-        raise ValueError(f"{path.name}: {name} has no .ends")
-    pins = lines[start].split()[2:]
-    body = [line.split() for line in lines[start + 1:ends[0]]]
-    return pins, body
-
-
 def pin_names(name, width):
     return [name] if width == 1 else [f"{name}{bit}" for bit in range(width)]
+
+
+def missing_pins(ports, text):
+    """Analog-side logic pins that synth lacks, and those it has but connects to no block inside.
+
+    A pin that meets only a wire load counts as connected to no block.
+    """
+    pins, body = standby.read_subcircuits(text, "synth.spice")["synth"]
+    missing, unused = [], []
+    for name, (direction, width) in ports.items():
+        if name in SYSTEM_SIDE:
+            continue
+        for pin in pin_names(name, width):
+            if pin not in pins:
+                missing.append(f"{pin} ({direction} of the logic)")
+            elif not any(line.startswith("x") and pin in line.split()[1:] for _, line in body):
+                unused.append(pin)
+    return missing, unused
 
 
 @pytest.fixture(scope="module")
@@ -72,49 +70,21 @@ def test_every_system_side_port_is_a_logic_port(ports):
 
 
 def test_every_analog_side_port_of_the_logic_is_a_pin_of_synth(ports):
-    pins, body = subckt(SYNTH, "synth")
-    print(f"synth pins: {' '.join(pins)}")
-    missing, unused = [], []
-    for name, (direction, width) in ports.items():
-        if name in SYSTEM_SIDE:
-            continue
-        for pin in pin_names(name, width):
-            if pin not in pins:
-                missing.append(f"{pin} ({direction} of the logic)")
-            elif not any(pin in nodes[1:] for nodes in body):
-                unused.append(pin)
-    print(f"missing: {missing or 'none'}, connected to nothing inside: {unused or 'none'}")
+    missing, unused = missing_pins(ports, SYNTH.read_text())
+    print(f"missing: {missing or 'none'}, connected to no block: {unused or 'none'}")
     assert not missing
     assert not unused
 
 
-def test_a_pin_missing_from_synth_is_found(tmp_path):
-    text = SYNTH.read_text().replace(" div_clk strobe ", " div_clk ", 1)
-    assert text != SYNTH.read_text()
-    path = tmp_path / "synth.spice"
-    path.write_text(text)
-    pins, _ = subckt(path, "synth")
-    assert "strobe" not in pins and "div_clk" in pins
-
-
-def test_a_pin_on_a_continuation_line_is_read(tmp_path):
-    path = tmp_path / "cell.spice"
-    path.write_text(".subckt cell a b\n+ c d ; comment\nr1 a c 1k\n.ends cell\n")
-    pins, body = subckt(path, "cell")
-    assert pins == ["a", "b", "c", "d"]
-    assert body == [["r1", "a", "c", "1k"]]
-
-
-def test_a_subckt_without_ends_or_defined_twice_is_refused(tmp_path):
-    path = tmp_path / "cell.spice"
-    path.write_text(".subckt cell a b\nr1 a b 1k\n")
-    with pytest.raises(ValueError, match="no .ends"):
-        subckt(path, "cell")
-    path.write_text(".subckt cell a\n.ends\n.subckt cell a\n.ends\n")
-    with pytest.raises(ValueError, match="2 definitions"):
-        subckt(path, "cell")
-    with pytest.raises(ValueError, match="0 definitions"):
-        subckt(path, "other")
+def test_a_pin_missing_from_synth_or_left_unconnected_is_found(ports):
+    text = SYNTH.read_text()
+    dropped = text.replace(" div_clk strobe ref_clk ", " div_clk ref_clk ", 1)
+    assert dropped != text
+    assert missing_pins(ports, dropped) == (["strobe (input of the logic)"], [])
+    floating = text.replace("vbn ref_pfd ref_clk vcc", "vbn ref_pfd clock_nc vcc", 1)
+    assert floating != text
+    assert missing_pins(ports, floating) == ([], ["ref_clk"])
+    print("a dropped strobe pin and a ref_clk pin left unconnected are both found")
 
 
 def test_bus_pins_are_numbered_from_zero():
