@@ -62,7 +62,7 @@ make lock      # the closed loop at typical; writes doc/plots/lock_transient_tt.
 make test      # the project's own tests
 ```
 
-Both install the pinned Python packages of `requirements.txt` first. `make lock` took 20.3 minutes of CPU and 11.2 minutes of wall time on a fresh clone with an empty HOME on 8 cores, and exited with 0 after naming its one missed row, model_agreement, which stands in `signoff/pending`. It writes the plot whatever the rows say, ends by naming each row it missed with its reason from `signoff/pending`, and exits with 0 only when every missed row stands there (`tools/simrun.py`, which the other bench targets use too). `make vco`, `make divider`, `make pump`, `make loop`, `make logic` and `make signoff` run the oscillator bench, the divider run, the pump bench, the loop bench, the logic bench and the whole sign-off. `make tables` regenerates the device tables that the block sizes come from (`characterise/`). `CORNER=slow make lock` runs another corner.
+Both install the pinned Python packages of `requirements.txt` first. `make lock` took 23.2 minutes of CPU and 12.4 minutes of wall time on a fresh clone with an empty HOME on 8 cores, and exited with 0 after naming its one missed row, model_agreement, which stands in `signoff/pending`. It writes the plot whatever the rows say, ends by naming each row it missed with its reason from `signoff/pending`, and exits with 0 only when every missed row stands there (`tools/simrun.py`, which the other bench targets use too). `make vco`, `make divider`, `make pump`, `make loop`, `make logic` and `make signoff` run the oscillator bench, the divider run, the pump bench, the loop bench, the logic bench and the whole sign-off. `make tables` regenerates the device tables that the block sizes come from (`characterise/`). `CORNER=slow make lock` runs another corner.
 
 ## Benches
 
