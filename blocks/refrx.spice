@@ -3,11 +3,11 @@
 
 * logic clock buffer
 * The logic's clock input hangs on ref_pfd through this pair, so its load never reaches the PFD's edge. The
-* first inverter delays ref_pfd by 4 to 7 ps over the corners, and ref_clk lags ref_pfd by 0.18 to 0.37 ns.
+* first inverter delays ref_pfd by 4 to 7 ps over the corners, and ref_clk lags ref_pfd by 0.17 to 0.37 ns.
 .subckt refclk_buf ref_pfd ref_clk vdd vss
 xpl1 ref_clk_b ref_pfd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; least load on ref_pfd, inv_delay row 0.5/1 into the 2/4 gate
 xnl1 ref_clk_b ref_pfd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xpl1
-xpl2 ref_clk ref_clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 70 fF of pin wire, route and clock root, inv_delay row 2/4; 0.11 to 0.23 ns edges
+xpl2 ref_clk ref_clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 70 fF of pin wire, route and clock root, inv_delay row 2/4; 0.10 to 0.23 ns edges
 xnl2 ref_clk ref_clk_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xpl2
 cwref_clk_b ref_clk_b vss 1f
 .ends refclk_buf

@@ -37,7 +37,7 @@ The analog macro is `blocks/synth.spice`. Its control inputs come from the logic
 
 The bias taps are vlo = vcc/2 - 0.3 V, vmid = vcc/2 and vhi = vcc/2 + 0.3 V. The control window is 0.6 V to vcc - 0.6 V.
 
-ref_clk is a copy of the receiver's edge to the PFD through a buffer of its own, so the logic's clock tree never loads the PFD's edge. It is sized for the logic's clock input, about 43 fF of route and a sg13g2_buf_16 at the root of the tree, and with that load it lags the PFD's edge by 0.18 to 0.37 ns over the corners (a transient of the receiver and PFD at each corner, schematic). The start count of the wake is chosen with that lag in place.
+ref_clk is a copy of the receiver's edge to the PFD through a buffer of its own, so the logic's clock tree never loads the PFD's edge. It is sized for the logic's clock input, about 43 fF of route and a sg13g2_buf_16 at the root of the tree, and with that load it lags the PFD's edge by 0.17 to 0.37 ns over the corners (a transient of the receiver and PFD at each corner, schematic). The start count of the wake is chosen with that lag in place.
 
 The divider's two CMOS 2/3 cells and its retimer run from an internal rail, vdm, of about 1.12, 1.09 and 1.06 V at slow, typical and fast, from their own regulator on vcc (`blocks/divreg.spice`, an npn follower set by the bias current through rppd and rsil). Their clocked and keeper nodes are kicked about 0.2 V past their rail at each edge, which from the 1.26 V of vdd at fast passed the thin oxide's 1.32 V. The level converters between the first cell and the CMOS cells stay on vdd.
 

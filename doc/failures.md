@@ -412,7 +412,7 @@ Open, with no fix yet:
 - **Edges at slow were 65 to 70 ps** with two output inverters. Three inverters, with the final PMOS trimmed to 1.95 um, give 58 ps.
 - **The receiver woke slowly** (first edge 72 ns after en, still settling at 180 ns), from a 0.5 pF and 200 kohm re-bias. 0.26 pF and 100 kohm cut it to 18 to 31 ns.
 - **Several reasons in the bias did not match its operating point** (op of the oscillator bench's netlist at each corner, run by hand from build/oppt). The vbn follower carries about 100 uA, not 120 uA. The RF group draws 16 uA of base current at typical (5 to 43 uA over the corners), not 30 uA, and vbn_rf stays within 8 mV of the loop's level. The replica tail sits at 0.88 to 1.18 V VCE, while the oscillator and outbuf tails sit at 0.32 to 0.78 V, not near 1 V. The bandgap pair reaches 1.33 and 1.34 V VCE at fast, not 1.37 V. The reasons now give these figures.
-- **The analog macro had no ref_clk pin, so the logic could not be clocked.** The receiver's output was the PFD's net inside synth, while the logic takes ref_clk as its clock. The cycles deck is the only one that instantiates synth, and it drives the controls from sources, so nothing compared the macro's pins with the logic's ports. `tests/test_macro_pins.py` compares every analog-side port of synth_logic, bit by bit, with the pins of synth, and it failed on ref_clk. The receiver now drives the PFD's net, ref_pfd, and through a two-inverter buffer on vdd the pin ref_clk (refclk_buf), so the logic's load never reaches the PFD's edge. Every transient deck with the receiver loads ref_clk with the logic's clock input (`benches/logic_clock.spice`: 43 fF of route, a kit sg13g2_buf_16 as the tree's root and 92 fF of the tree's first level), the wake's logic stand-in is clocked through it, and the pump bench puts the buffer and that load on its reference net. In a transient of the receiver and PFD at each corner, run by hand (schematic), the logic's load moved ref_pfd's edges by under 0.01 ps, the buffer's input delayed them by 4 to 7 ps, and ref_clk lagged ref_pfd by 0.18 to 0.37 ns. At typical the pump bench's lock offset moved from 0.6538-0.6704 to 0.6391-0.6565 ns through its injection term (pump runs build/sim/pump_tt_old in a work tree of the design before and pump_tt_a after). At wake div_rst now follows R0 at the PFD by 697 ps instead of 409 ps at typical, so the bench picks the start count 12 instead of 14 and the first divider edge lands 0.431 to 0.559 ns after R1 instead of 0.672 to 0.786 ns (standby runs build/sim/standby_tt_old in that work tree and standby_tt_c). The loop bench's sequence run, which drives the same PFD and pump through the same reference net, moved its folded terms by up to 23 dB (fold_margin at fast from -12.81 to +10.57 dB) and the boundary spur at fast from -39.45 to -28.82 dBc (clean-clone runs before and after), which shows how much of those figures the simulator's step control sets.
+- **The analog macro had no ref_clk pin, so the logic could not be clocked.** The receiver's output was the PFD's net inside synth, while the logic takes ref_clk as its clock. The cycles deck is the only one that instantiates synth, and it drives the controls from sources, so nothing compared the macro's pins with the logic's ports. `tests/test_macro_pins.py` compares every analog-side port of synth_logic, bit by bit, with the pins of synth, and it failed on ref_clk. The receiver now drives the PFD's net, ref_pfd, and through a two-inverter buffer on vdd the pin ref_clk (refclk_buf), so the logic's load never reaches the PFD's edge. Every transient deck with the receiver loads ref_clk with the logic's clock input (`benches/logic_clock.spice`: 43 fF of route, a kit sg13g2_buf_16 as the tree's root and 92 fF of the tree's first level), the wake's logic stand-in is clocked through it, and the pump bench puts the buffer and that load on its reference net. In a transient of the receiver and PFD at each corner, run by hand (schematic), the logic's load moved ref_pfd's edges by under 0.01 ps, the buffer's input delayed them by 4 to 7 ps, and ref_clk lagged ref_pfd by 0.17 to 0.37 ns. At typical the pump bench's lock offset moved from 0.6538-0.6704 to 0.6391-0.6565 ns through its injection term (pump runs build/sim/pump_tt_old in a work tree of the design before and pump_tt_a after). At wake div_rst now follows R0 at the PFD by 697 ps instead of 409 ps at typical, so the bench picks the start count 12 instead of 14 and the first divider edge lands 0.431 to 0.559 ns after R1 instead of 0.672 to 0.786 ns (standby runs build/sim/standby_tt_old in that work tree and standby_tt_c). The loop bench's sequence run, which drives the same PFD and pump through the same reference net, moved its folded terms by up to 23 dB (fold_margin at fast from -12.81 to +10.57 dB) and the boundary spur at fast from -39.45 to -28.82 dBc (clean-clone runs before and after), which shows how much of those figures the simulator's step control sets.
 - **With the logic's clock input on ref_clk, two DC decks of the receiver lost their operating points.** The standby bench's reference-path deck failed at typical through all five fallbacks before the bias seed converged, about 7 CPU minutes more, and its RF seed failed at slow through all five, which stopped the bench (runs build/sim/standby_tt_a and standby_slow_b). The same decks without the kit buffer converged on the first try, the RF seed at slow in 5.8 s, as before. At a DC point the buffer's gates are only a capacitance, so the DC decks (`benches/standby/standby_ref.sp`, `benches/standby/rf_seed.sp` and the lock bench's `seed_bias.sp`) leave the load off, and the transient decks and the wake's seed keep it. The standby bench then converged at every corner without a fallback (runs build/sim/standby_tt_c, standby_slow_c and standby_fast_c).
 
 Open, with no fix yet:
